@@ -1,1 +1,1085 @@
+use crate::fail;
+use crate::model::Result;
 
+/// settling band as a share of the edge's swing
+const SETTLE_BAND: f64 = 0.005;
+
+/// share of the record at its end in which an edge must no longer move
+const SETTLE_TAIL: f64 = 0.01;
+
+/// largest reversal of an I-V table as a share of its largest current
+const REVERSAL_LIMIT: f64 = 0.01;
+
+/// floor on the reference delay, so that 5 % reads as 2 ps on fast edges
+const DELAY_FLOOR: f64 = 40e-12;
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Crossing {
+    pub time: f64,
+    pub rising: bool,
+}
+
+/// score of one edge window. For I(VDDQ) the delay is the time from the
+/// edge's start to its largest difference.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EdgeScore {
+    pub index: usize,
+    pub rising: bool,
+    pub delay: f64,
+    pub error: f64,
+    pub pct: f64,
+}
+
+fn check_wave(t: &[f64], v: &[f64], what: &str) -> Result<()> {
+    if t.len() != v.len() {
+        fail!("{what} has {} time points and {} values", t.len(), v.len());
+    }
+    if t.len() < 2 {
+        fail!("{what} has fewer than two points");
+    }
+    if t.iter().chain(v).any(|x| !x.is_finite()) {
+        fail!("{what} holds a value that is not finite");
+    }
+    if t.windows(2).any(|w| w[1] <= w[0]) {
+        fail!("{what} is not strictly increasing in time");
+    }
+    Ok(())
+}
+
+/// linear interpolation that holds the end values outside the record, so callers check coverage
+fn interpolate(t: &[f64], v: &[f64], x: f64) -> f64 {
+    let i = t.partition_point(|&s| s <= x);
+    if i == 0 {
+        return v[0];
+    }
+    if i == t.len() {
+        return v[t.len() - 1];
+    }
+    let (t0, t1, v0, v1) = (t[i - 1], t[i], v[i - 1], v[i]);
+    v0 + (v1 - v0) * (x - t0) / (t1 - t0)
+}
+
+pub fn settle_time(t: &[f64], v: &[f64], t_start: f64) -> Result<f64> {
+    check_wave(t, v, "edge")?;
+    let n = t.len();
+    let t_last = t[n - 1];
+    if !(t_start >= t[0] && t_start < t_last) {
+        fail!(
+            "edge start {t_start:.4e} s lies outside the record, {:.4e} to {t_last:.4e} s",
+            t[0]
+        );
+    }
+
+    // band around the last sample
+    let v_start = interpolate(t, v, t_start);
+    let v_end = v[n - 1];
+    let swing = (v_end - v_start).abs();
+    if swing == 0.0 {
+        fail!("edge starting at {t_start:.4e} s has no swing");
+    }
+    let band = SETTLE_BAND * swing;
+
+    // last sample outside the band
+    let Some(last) = v.iter().rposition(|&x| (x - v_end).abs() > band) else {
+        fail!("edge starting at {t_start:.4e} s never leaves its settling band");
+    };
+    if last == n - 2 {
+        fail!("edge starting at {t_start:.4e} s enters 0.5 % of its swing only at the last sample");
+    }
+
+    // entry into the band
+    let target = if v[last] > v_end {
+        v_end + band
+    } else {
+        v_end - band
+    };
+    let fraction = (v[last] - target) / (v[last] - v[last + 1]);
+    let settled = t[last] + fraction * (t[last + 1] - t[last]);
+    let tail = t_last - SETTLE_TAIL * (t_last - t[0]);
+    if settled > tail {
+        fail!(
+            "edge starting at {t_start:.4e} s has not settled: it is outside 0.5 % of its swing \
+             at {settled:.4e} s, within the last 1 % of the record"
+        );
+    }
+    Ok(settled - t_start)
+}
+
+pub fn ramp_20_80(t: &[f64], v: &[f64]) -> Result<(f64, f64)> {
+    check_wave(t, v, "waveform")?;
+    let first = v[0];
+    let swing = v[v.len() - 1] - first;
+    if swing == 0.0 {
+        fail!("waveform has no swing");
+    }
+    let rising = swing > 0.0;
+
+    let crossing_of = |fraction: f64| -> Result<f64> {
+        let level = first + fraction * swing;
+        match crossings(t, v, level)
+            .into_iter()
+            .find(|c| c.rising == rising)
+        {
+            Some(c) => Ok(c.time),
+            None => fail!(
+                "waveform never crosses its {:.0} % level {level} V",
+                100.0 * fraction
+            ),
+        }
+    };
+    let t20 = crossing_of(0.2)?;
+    let t80 = crossing_of(0.8)?;
+    Ok((0.6 * swing.abs(), t80 - t20))
+}
+
+pub fn check_monotonic(
+    x: &[f64],
+    y: &[f64],
+    from: f64,
+    to: f64,
+    increasing: bool,
+    what: &str,
+) -> Result<()> {
+    check_wave(x, y, what)?;
+    if !(from.is_finite() && to.is_finite()) || from > to {
+        fail!("{what}: monotonic range {from} to {to} is empty");
+    }
+    let largest = y.iter().fold(0.0_f64, |m, v| m.max(v.abs()));
+    let sense = if increasing { 1.0 } else { -1.0 };
+
+    // largest reversal from the running extreme
+    let mut extreme: Option<f64> = None;
+    let mut worst: Option<(f64, f64)> = None;
+    let mut count = 0;
+    for (&xi, &yi) in x.iter().zip(y).filter(|(xi, _)| (from..=to).contains(*xi)) {
+        count += 1;
+        let value = sense * yi;
+        let top = extreme.map_or(value, |e| e.max(value));
+        let reversal = top - value;
+        if reversal > worst.map_or(0.0, |w| w.0) {
+            worst = Some((reversal, xi));
+        }
+        extreme = Some(top);
+    }
+    if count < 2 {
+        fail!("{what} has fewer than two points between {from} and {to}");
+    }
+
+    if let Some((size, at)) = worst
+        && size > REVERSAL_LIMIT * largest
+    {
+        fail!(
+            "{what} is not monotonic: it turns back by {size:.4e} at {at:.4e}, {:.2} % of the \
+             table's largest value {largest:.4e}",
+            100.0 * size / largest
+        );
+    }
+    Ok(())
+}
+
+pub fn threshold(low: f64, high: f64) -> f64 {
+    0.5 * (low + high)
+}
+
+/// crossings with linear interpolation, where a sample at the level counts as above it
+pub fn crossings(t: &[f64], v: &[f64], threshold: f64) -> Vec<Crossing> {
+    assert_eq!(t.len(), v.len(), "crossings: time and value counts differ");
+    let mut found = Vec::new();
+    for i in 1..t.len() {
+        let before = v[i - 1] >= threshold;
+        let after = v[i] >= threshold;
+        if before != after {
+            let fraction = (threshold - v[i - 1]) / (v[i] - v[i - 1]);
+            found.push(Crossing {
+                time: t[i - 1] + fraction * (t[i] - t[i - 1]),
+                rising: after,
+            });
+        }
+    }
+    found
+}
+
+struct Window {
+    start: f64,
+    stop: f64,
+    rising: bool,
+    /// the last window includes its stop time
+    closed: bool,
+}
+
+impl Window {
+    fn contains(&self, time: f64) -> bool {
+        time >= self.start && (time < self.stop || (self.closed && time == self.stop))
+    }
+}
+
+fn edge_windows(edges: &[(f64, bool)], t_end: f64) -> Result<Vec<Window>> {
+    if edges.is_empty() {
+        fail!("no input edges");
+    }
+    if !t_end.is_finite() || edges.iter().any(|e| !e.0.is_finite()) {
+        fail!("input edge or end time is not finite");
+    }
+    if edges.windows(2).any(|w| w[1].0 <= w[0].0) {
+        fail!("input edge times are not strictly increasing");
+    }
+    let last = edges[edges.len() - 1].0;
+    if t_end <= last {
+        fail!("end time {t_end:.4e} s is not after the last input edge at {last:.4e} s");
+    }
+
+    let windows = edges
+        .iter()
+        .enumerate()
+        .map(|(k, &(start, rising))| {
+            let closed = k + 1 == edges.len();
+            let stop = if closed { t_end } else { edges[k + 1].0 };
+            Window {
+                start,
+                stop,
+                rising,
+                closed,
+            }
+        })
+        .collect();
+    Ok(windows)
+}
+
+fn check_cover(t: &[f64], edges: &[(f64, bool)], t_end: f64, what: &str) -> Result<()> {
+    let (first, last) = (t[0], t[t.len() - 1]);
+    if first > edges[0].0 || last < t_end {
+        fail!(
+            "{what} runs from {first:.4e} to {last:.4e} s and does not cover {:.4e} to {t_end:.4e} s",
+            edges[0].0
+        );
+    }
+    Ok(())
+}
+
+fn direction(rising: bool) -> &'static str {
+    if rising { "rising" } else { "falling" }
+}
+
+fn worst_pct(scores: &[EdgeScore]) -> f64 {
+    scores.iter().fold(f64::NEG_INFINITY, |m, s| m.max(s.pct))
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn vpad_pct(
+    t_ref: &[f64],
+    v_ref: &[f64],
+    t_play: &[f64],
+    v_play: &[f64],
+    edges: &[(f64, bool)],
+    input_mid_offset: f64,
+    half_period: f64,
+    threshold: f64,
+    t_end: f64,
+) -> Result<(f64, Vec<EdgeScore>)> {
+    check_wave(t_ref, v_ref, "reference V(PAD)")?;
+    check_wave(t_play, v_play, "playback V(PAD)")?;
+    let windows = edge_windows(edges, t_end)?;
+    check_cover(t_ref, edges, t_end, "reference V(PAD)")?;
+    check_cover(t_play, edges, t_end, "playback V(PAD)")?;
+    if !(half_period.is_finite() && half_period > 0.0) {
+        fail!("half period {half_period:.4e} s is not positive");
+    }
+    if !(input_mid_offset.is_finite() && input_mid_offset >= 0.0) {
+        fail!("input 50 % offset {input_mid_offset:.4e} s is negative or not finite");
+    }
+    if !threshold.is_finite() {
+        fail!("crossing threshold is not finite");
+    }
+
+    let reference = crossings(t_ref, v_ref, threshold);
+    let playback = crossings(t_play, v_play, threshold);
+    let first_in = |list: &[Crossing], window: &Window| {
+        list.iter()
+            .find(|c| c.rising == window.rising && window.contains(c.time))
+            .map(|c| c.time)
+    };
+
+    let mut scores = Vec::with_capacity(windows.len());
+    for (index, window) in windows.iter().enumerate() {
+        let Some(t_cross) = first_in(&reference, window) else {
+            fail!(
+                "edge {index} ({} input at {:.4e} s): the reference does not cross {threshold} V \
+                 in the edge's direction",
+                direction(window.rising),
+                window.start
+            );
+        };
+        let delay = t_cross - (window.start + input_mid_offset);
+
+        // a missing or wrong-direction playback crossing scores one half period
+        let error = first_in(&playback, window)
+            .map_or(half_period, |t_play_cross| (t_play_cross - t_cross).abs());
+        let pct = 100.0 * error / delay.max(DELAY_FLOOR);
+        scores.push(EdgeScore {
+            index,
+            rising: window.rising,
+            delay,
+            error,
+            pct,
+        });
+    }
+    Ok((worst_pct(&scores), scores))
+}
+
+pub fn ivddq_pct(
+    t_ref: &[f64],
+    i_ref: &[f64],
+    t_play: &[f64],
+    i_play: &[f64],
+    edges: &[(f64, bool)],
+    t_end: f64,
+) -> Result<(f64, Vec<EdgeScore>)> {
+    check_wave(t_ref, i_ref, "reference I(VDDQ)")?;
+    check_wave(t_play, i_play, "playback I(VDDQ)")?;
+    let windows = edge_windows(edges, t_end)?;
+    check_cover(t_ref, edges, t_end, "reference I(VDDQ)")?;
+    check_cover(t_play, edges, t_end, "playback I(VDDQ)")?;
+
+    let mut scores = Vec::with_capacity(windows.len());
+    for (index, window) in windows.iter().enumerate() {
+        let mut count = 0;
+        let mut peak = 0.0_f64;
+        let mut worst = 0.0;
+        let mut worst_at = window.start;
+        for (&time, &current) in t_ref
+            .iter()
+            .zip(i_ref)
+            .filter(|(time, _)| window.contains(**time))
+        {
+            count += 1;
+            peak = peak.max(current.abs());
+            let difference = (interpolate(t_play, i_play, time) - current).abs();
+            if difference > worst {
+                worst = difference;
+                worst_at = time;
+            }
+        }
+
+        let name = direction(window.rising);
+        if count == 0 {
+            fail!(
+                "edge {index} ({name} input at {:.4e} s): no reference point in its window",
+                window.start
+            );
+        }
+        if peak == 0.0 {
+            fail!(
+                "edge {index} ({name} input at {:.4e} s): reference current is zero in its window",
+                window.start
+            );
+        }
+        scores.push(EdgeScore {
+            index,
+            rising: window.rising,
+            delay: worst_at - window.start,
+            error: worst,
+            pct: 100.0 * worst / peak,
+        });
+    }
+    Ok((worst_pct(&scores), scores))
+}
+
+pub fn train(duration: f64, period_factor: f64, count: usize, t0: f64) -> Vec<(f64, bool)> {
+    let half_period = 0.5 * period_factor * duration;
+    (0..count)
+        .map(|k| (t0 + k as f64 * half_period, k % 2 == 0))
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PS: f64 = 1e-12;
+    const NS: f64 = 1e-9;
+
+    fn close(a: f64, b: f64, tolerance: f64) -> bool {
+        (a - b).abs() <= tolerance
+    }
+
+    /// fixed pseudo-random sequence in +-amplitude
+    fn noise(count: usize, amplitude: f64) -> Vec<f64> {
+        let mut state: u64 = 0x2545_f491_4f6c_dd1d;
+        (0..count)
+            .map(|_| {
+                state = state
+                    .wrapping_mul(6_364_136_223_846_793_005)
+                    .wrapping_add(1_442_695_040_888_963_407);
+                ((state >> 11) as f64 / (1u64 << 53) as f64 * 2.0 - 1.0) * amplitude
+            })
+            .collect()
+    }
+
+    fn grid(t_end: f64, step: f64) -> Vec<f64> {
+        let count = (t_end / step).round() as usize;
+        (0..=count).map(|k| k as f64 * step).collect()
+    }
+
+    /// first-order lag toward low or high, switched a fixed lag after each input edge
+    fn lag_wave(
+        edges: &[(f64, bool)],
+        lag: f64,
+        tau: f64,
+        low: f64,
+        high: f64,
+        t_end: f64,
+    ) -> (Vec<f64>, Vec<f64>) {
+        let t = grid(t_end, PS);
+        let mut level = low;
+        let mut v = Vec::with_capacity(t.len());
+        for &time in &t {
+            v.push(level);
+            let target = edges
+                .iter()
+                .rev()
+                .find(|e| time >= e.0 + lag)
+                .map_or(low, |e| if e.1 { high } else { low });
+            level += (target - level) * PS / tau;
+        }
+        (t, v)
+    }
+
+    // settling
+
+    #[test]
+    fn settle_of_noisy_fall_to_zero_is_physical() {
+        let tau = 100.0 * PS;
+        let t_start = 1.0 * NS;
+        let t = grid(12.0 * NS, PS);
+        let jitter = noise(t.len(), 1e-6);
+        let v: Vec<f64> = t
+            .iter()
+            .zip(&jitter)
+            .map(|(&time, &n)| {
+                if time < t_start {
+                    1.8 + n
+                } else {
+                    1.8 * (-(time - t_start) / tau).exp() + n
+                }
+            })
+            .collect();
+        let settled = settle_time(&t, &v, t_start).unwrap();
+        let expected = tau * 200.0_f64.ln();
+        assert!(
+            close(settled, expected, 0.02 * expected),
+            "settled {settled:e}, expected {expected:e}"
+        );
+    }
+
+    #[test]
+    fn settle_of_edge_still_moving_fails() {
+        let t_start = 1.0 * NS;
+        let t = grid(12.0 * NS, PS);
+        let linear: Vec<f64> = t
+            .iter()
+            .map(|&time| if time < t_start { 0.0 } else { time - t_start })
+            .collect();
+        assert!(settle_time(&t, &linear, t_start).is_err());
+
+        let tau = 20.0 * NS;
+        let slow: Vec<f64> = t
+            .iter()
+            .map(|&time| {
+                if time < t_start {
+                    1.8
+                } else {
+                    1.8 * (-(time - t_start) / tau).exp()
+                }
+            })
+            .collect();
+        assert!(settle_time(&t, &slow, t_start).is_err());
+    }
+
+    #[test]
+    fn settle_band_is_share_of_swing() {
+        // 10 V to 11 V, where 5.01 mV is outside 0.5 % of the swing but inside 0.5 % of the final value
+        let t: Vec<f64> = (0..=100).map(f64::from).collect();
+        let wave = |excursion: f64| -> Vec<f64> {
+            t.iter()
+                .map(|&time| {
+                    if time <= 1.0 {
+                        10.0
+                    } else if time == 3.0 {
+                        11.0 + excursion
+                    } else {
+                        11.0
+                    }
+                })
+                .collect()
+        };
+        let inside = settle_time(&t, &wave(0.00499), 1.0).unwrap();
+        assert!(close(inside, 0.995, 1e-9), "inside {inside}");
+
+        let outside = settle_time(&t, &wave(0.00501), 1.0).unwrap();
+        let expected = 2.0 + (0.00501 - 0.005) / 0.00501;
+        assert!(
+            close(outside, expected, 1e-6),
+            "outside {outside}, expected {expected}"
+        );
+    }
+
+    #[test]
+    fn settle_fails_when_leaving_band_in_last_percent() {
+        // record 0 to 1000 s, so the last 1 % begins at 990 s
+        let t: Vec<f64> = (0..=1000).map(f64::from).collect();
+        let glitch_at = |at: f64| -> Vec<f64> {
+            t.iter()
+                .map(|&time| {
+                    if time <= 10.0 {
+                        0.0
+                    } else if time == at {
+                        1.1
+                    } else {
+                        1.0
+                    }
+                })
+                .collect()
+        };
+        let settled = settle_time(&t, &glitch_at(989.0), 10.0).unwrap();
+        assert!(close(settled, 989.95 - 10.0, 1e-9), "settled {settled}");
+        assert!(settle_time(&t, &glitch_at(990.0), 10.0).is_err());
+    }
+
+    #[test]
+    fn settle_fails_when_band_entered_at_last_sample() {
+        let t = [0.0, 1.0, 2.0, 3.0];
+        let v = [0.0, 0.0, 0.5, 1.0];
+        assert!(settle_time(&t, &v, 1.0).is_err());
+    }
+
+    #[test]
+    fn settle_rejects_garbled_input() {
+        let t = [0.0, 1.0, 2.0, 3.0];
+        assert!(settle_time(&t, &[1.0, 1.0, 1.0, 1.0], 1.0).is_err());
+        assert!(settle_time(&t, &[0.0, 1.0, 1.0], 1.0).is_err());
+        assert!(settle_time(&t, &[0.0, f64::NAN, 1.0, 1.0], 1.0).is_err());
+        assert!(settle_time(&[0.0, 1.0, 1.0, 3.0], &[0.0, 1.0, 1.0, 1.0], 1.0).is_err());
+        assert!(settle_time(&t, &[0.0, 1.0, 1.0, 1.0], 3.0).is_err());
+        assert!(settle_time(&t, &[0.0, 1.0, 1.0, 1.0], -1.0).is_err());
+        assert!(settle_time(&[], &[], 0.0).is_err());
+    }
+
+    // interpolation and crossings
+
+    #[test]
+    fn interpolate_off_grid_and_last_interval() {
+        let t = [0.0, 1.0, 3.0, 4.0];
+        let v = [2.0, 5.0, -1.0, 7.0];
+        assert!(close(interpolate(&t, &v, 0.25), 2.75, 1e-12));
+        assert!(close(interpolate(&t, &v, 2.0), 2.0, 1e-12));
+        assert!(close(interpolate(&t, &v, 3.5), 3.0, 1e-12));
+        assert!(close(interpolate(&t, &v, 4.0), 7.0, 1e-12));
+    }
+
+    #[test]
+    fn crossings_off_grid_and_last_interval() {
+        let t = [0.0, 1.0, 3.0, 4.0];
+        let v = [0.0, 2.0, -1.0, 5.0];
+        let found = crossings(&t, &v, 0.5);
+        assert_eq!(found.len(), 3);
+        assert!(found[0].rising && close(found[0].time, 0.25, 1e-12));
+        assert!(!found[1].rising && close(found[1].time, 2.0, 1e-12));
+        assert!(found[2].rising && close(found[2].time, 3.25, 1e-12));
+    }
+
+    #[test]
+    fn crossings_alternate_when_touching_level() {
+        let found = crossings(&[0.0, 1.0, 2.0, 3.0], &[0.0, 0.5, 0.0, 1.0], 0.5);
+        let directions: Vec<bool> = found.iter().map(|c| c.rising).collect();
+        assert_eq!(directions, [true, false, true]);
+        assert_eq!(found[0].time, 1.0);
+        assert_eq!(found[1].time, 1.0);
+    }
+
+    // ramp
+
+    #[test]
+    fn ramp_of_linear_edges_by_hand() {
+        let t = [0.0, 1.0 * NS, 2.0 * NS, 3.5 * NS];
+        let (dv, dt) = ramp_20_80(&t, &[0.2, 0.2, 1.0, 1.8]).unwrap();
+        assert!(close(dv, 0.96, 1e-12));
+        assert!(close(dt, 1.5 * NS, 1e-21));
+
+        let (dv, dt) = ramp_20_80(&t, &[1.8, 1.8, 1.0, 0.2]).unwrap();
+        assert!(close(dv, 0.96, 1e-12));
+        assert!(close(dt, 1.5 * NS, 1e-21));
+    }
+
+    #[test]
+    fn ramp_takes_first_crossing_through_ringing() {
+        let t = [0.0, 1.0, 2.0, 3.0, 4.0];
+        let (dv, dt) = ramp_20_80(&t, &[0.0, 0.9, 0.7, 1.2, 1.0]).unwrap();
+        assert!(close(dv, 0.6, 1e-12));
+        assert!(close(dt, 0.8 / 0.9 - 0.2 / 0.9, 1e-12));
+    }
+
+    #[test]
+    fn ramp_rejects_garbled_input() {
+        assert!(ramp_20_80(&[0.0, 1.0, 2.0], &[1.0, 2.0, 1.0]).is_err());
+        assert!(ramp_20_80(&[0.0, 1.0, 2.0], &[1.0, 2.0]).is_err());
+        assert!(ramp_20_80(&[0.0, 1.0, 2.0], &[0.0, f64::INFINITY, 1.0]).is_err());
+    }
+
+    // monotonic checks
+
+    #[test]
+    fn reversal_limit_rising() {
+        let x = [0.0, 1.0, 2.0, 3.0, 4.0];
+        let table = |dip: f64| [0.0, 0.5, 0.6, 0.6 - dip, 1.0];
+        let error = check_monotonic(&x, &table(0.0101), 0.0, 4.0, true, "pulldown").unwrap_err();
+        assert!(
+            error.0.contains("pulldown") && error.0.contains("3.0000e0"),
+            "{}",
+            error.0
+        );
+        check_monotonic(&x, &table(0.0099), 0.0, 4.0, true, "pulldown").unwrap();
+    }
+
+    #[test]
+    fn reversal_limit_falling() {
+        let x = [0.0, 1.0, 2.0, 3.0, 4.0];
+        let table = |bump: f64| [1.0, 0.6, 0.5, 0.5 + bump, 0.0];
+        let error = check_monotonic(&x, &table(0.0101), 0.0, 4.0, false, "pullup").unwrap_err();
+        assert!(error.0.contains("pullup"), "{}", error.0);
+        check_monotonic(&x, &table(0.0099), 0.0, 4.0, false, "pullup").unwrap();
+    }
+
+    #[test]
+    fn reversal_outside_range_is_ignored_and_largest_spans_table() {
+        let x = [-1.0, 0.0, 1.0, 2.0, 3.0];
+
+        // the 0.2 A fall from x = -1 to 0 lies outside the checked range
+        check_monotonic(&x, &[0.2, 0.0, 0.5, 0.8, 1.0], 0.0, 3.0, true, "pulldown").unwrap();
+
+        // a 0.015 A dip is 1.5 % of the range's 1 A but 0.75 % of the table's 2 A
+        let y = [-2.0, 0.0, 1.0, 0.985, 1.0];
+        check_monotonic(&x, &y, 0.0, 3.0, true, "gnd clamp").unwrap();
+    }
+
+    #[test]
+    fn reversal_reports_largest_in_both_orders() {
+        let x = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0];
+        let first_larger = [0.0, 0.5, 0.47, 0.6, 0.58, 1.0];
+        let error = check_monotonic(&x, &first_larger, 0.0, 5.0, true, "pulldown").unwrap_err();
+        assert!(
+            error.0.contains("at 2.0000e0") && error.0.contains("3.00 %"),
+            "{}",
+            error.0
+        );
+
+        let last_larger = [0.0, 0.5, 0.48, 0.6, 0.57, 1.0];
+        let error = check_monotonic(&x, &last_larger, 0.0, 5.0, true, "pulldown").unwrap_err();
+        assert!(
+            error.0.contains("at 4.0000e0") && error.0.contains("3.00 %"),
+            "{}",
+            error.0
+        );
+    }
+
+    #[test]
+    fn monotonic_rejects_garbled_input() {
+        let x = [0.0, 1.0, 2.0];
+        let y = [0.0, 0.5, 1.0];
+        assert!(check_monotonic(&x, &y[..2], 0.0, 2.0, true, "pulldown").is_err());
+        assert!(check_monotonic(&x, &[0.0, f64::NAN, 1.0], 0.0, 2.0, true, "pulldown").is_err());
+        assert!(check_monotonic(&[0.0, 2.0, 1.0], &y, 0.0, 2.0, true, "pulldown").is_err());
+        assert!(check_monotonic(&x, &y, 2.0, 0.0, true, "pulldown").is_err());
+        assert!(check_monotonic(&x, &y, 0.2, 0.8, true, "pulldown").is_err());
+    }
+
+    // threshold
+
+    #[test]
+    fn midpoint_threshold_crossed_where_half_supply_is_not() {
+        let vddq = 1.8;
+        let (low, high) = (0.0, 0.47 * vddq);
+        let level = threshold(low, high);
+        assert!(close(level, 0.423, 1e-12));
+
+        let t = [
+            0.0,
+            100.0 * PS,
+            400.0 * PS,
+            600.0 * PS,
+            900.0 * PS,
+            1.0 * NS,
+        ];
+        let v = [low, low, high, high, low, low];
+        let found = crossings(&t, &v, level);
+        assert_eq!(found.len(), 2);
+        assert!(found[0].rising && close(found[0].time, 250.0 * PS, 1e-18));
+        assert!(!found[1].rising && close(found[1].time, 750.0 * PS, 1e-18));
+        assert!(crossings(&t, &v, vddq / 2.0).is_empty());
+
+        let edges = [(0.0, true), (500.0 * PS, false)];
+        assert!(
+            vpad_pct(
+                &t,
+                &v,
+                &t,
+                &v,
+                &edges,
+                25.0 * PS,
+                500.0 * PS,
+                level,
+                1.0 * NS
+            )
+            .is_ok()
+        );
+        assert!(
+            vpad_pct(
+                &t,
+                &v,
+                &t,
+                &v,
+                &edges,
+                25.0 * PS,
+                500.0 * PS,
+                vddq / 2.0,
+                1.0 * NS
+            )
+            .is_err()
+        );
+    }
+
+    // vpad
+
+    /// a 0 to 1 V edge crossing 0.5 V at `at`, with a 20 ps linear ramp
+    fn one_edge(at: f64) -> (Vec<f64>, Vec<f64>) {
+        (
+            vec![0.0, at - 10.0 * PS, at + 10.0 * PS, 1.0 * NS],
+            vec![0.0, 0.0, 1.0, 1.0],
+        )
+    }
+
+    #[test]
+    fn vpad_delay_floor_and_plain_delay() {
+        let edges = [(0.0, true)];
+        let mid = 25.0 * PS;
+
+        // 20 ps delay reads against the 40 ps floor
+        let (t_ref, v_ref) = one_edge(45.0 * PS);
+        let (t_play, v_play) = one_edge(46.0 * PS);
+        let (worst, scores) = vpad_pct(
+            &t_ref,
+            &v_ref,
+            &t_play,
+            &v_play,
+            &edges,
+            mid,
+            250.0 * PS,
+            0.5,
+            1.0 * NS,
+        )
+        .unwrap();
+        assert!(close(worst, 2.5, 1e-6), "worst {worst}");
+        assert!(close(scores[0].delay, 20.0 * PS, 1e-18));
+        assert!(close(scores[0].error, 1.0 * PS, 1e-18));
+
+        let (t_ref, v_ref) = one_edge(125.0 * PS);
+        let (t_play, v_play) = one_edge(126.0 * PS);
+        let (worst, _) = vpad_pct(
+            &t_ref,
+            &v_ref,
+            &t_play,
+            &v_play,
+            &edges,
+            mid,
+            250.0 * PS,
+            0.5,
+            1.0 * NS,
+        )
+        .unwrap();
+        assert!(close(worst, 1.0, 1e-6), "worst {worst}");
+    }
+
+    /// rise crossing 0.5 V at 125 ps plus `rise_shift`, fall at 1.125 ns plus `fall_shift`
+    fn two_edges(rise_shift: f64, fall_shift: f64) -> (Vec<f64>, Vec<f64>) {
+        let t = vec![
+            0.0,
+            75.0 * PS + rise_shift,
+            175.0 * PS + rise_shift,
+            1075.0 * PS + fall_shift,
+            1175.0 * PS + fall_shift,
+            2.0 * NS,
+        ];
+        (t, vec![0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    }
+
+    #[test]
+    fn vpad_worst_in_both_orders() {
+        let edges = [(0.0, true), (1.0 * NS, false)];
+        let (t_ref, v_ref) = two_edges(0.0, 0.0);
+        for (rise, fall, expected) in [(3.0, 1.0, [3.0, 1.0]), (1.0, 3.0, [1.0, 3.0])] {
+            let (t_play, v_play) = two_edges(rise * PS, fall * PS);
+            let (worst, scores) = vpad_pct(
+                &t_ref,
+                &v_ref,
+                &t_play,
+                &v_play,
+                &edges,
+                25.0 * PS,
+                500.0 * PS,
+                0.5,
+                2.0 * NS,
+            )
+            .unwrap();
+            assert!(close(worst, 3.0, 1e-6), "worst {worst}");
+            assert!(
+                close(scores[0].pct, expected[0], 1e-6) && close(scores[1].pct, expected[1], 1e-6)
+            );
+            assert!(scores[0].rising && !scores[1].rising);
+            assert_eq!((scores[0].index, scores[1].index), (0, 1));
+        }
+    }
+
+    #[test]
+    fn vpad_inverted_playback_scores_half_period() {
+        let duration = 700.0 * PS;
+        let edges = train(duration, 0.5, 8, 1.0 * NS);
+        let half_period = 0.25 * duration;
+        let t_end = edges[7].0 + 1.0 * NS;
+        let (low, high) = (0.0, 0.9);
+        let (t, v_ref) = lag_wave(&edges, 60.0 * PS, 50.0 * PS, low, high, t_end);
+        let v_play: Vec<f64> = v_ref.iter().map(|v| high + low - v).collect();
+        let level = threshold(low, high);
+
+        let (worst, scores) = vpad_pct(
+            &t,
+            &v_ref,
+            &t,
+            &v_play,
+            &edges,
+            25.0 * PS,
+            half_period,
+            level,
+            t_end,
+        )
+        .unwrap();
+        assert_eq!(scores.len(), 8);
+        for score in &scores {
+            let floor = 100.0 * half_period / score.delay.max(DELAY_FLOOR);
+            assert!(
+                score.pct >= floor * (1.0 - 1e-9),
+                "edge {} scores {}",
+                score.index,
+                score.pct
+            );
+            assert!(score.pct > 100.0);
+        }
+        assert!(worst >= scores.iter().map(|s| s.pct).fold(0.0, f64::max));
+
+        // the same playback, not inverted, scores zero
+        let (worst, _) = vpad_pct(
+            &t,
+            &v_ref,
+            &t,
+            &v_ref,
+            &edges,
+            25.0 * PS,
+            half_period,
+            level,
+            t_end,
+        )
+        .unwrap();
+        assert_eq!(worst, 0.0);
+    }
+
+    #[test]
+    fn vpad_missing_playback_crossing_scores_half_period() {
+        let edges = [(0.0, true)];
+        let (t_ref, v_ref) = one_edge(125.0 * PS);
+        let t_play = [0.0, 1.0 * NS];
+        let (worst, scores) = vpad_pct(
+            &t_ref,
+            &v_ref,
+            &t_play,
+            &[0.0, 0.0],
+            &edges,
+            25.0 * PS,
+            250.0 * PS,
+            0.5,
+            1.0 * NS,
+        )
+        .unwrap();
+        assert!(close(scores[0].error, 250.0 * PS, 1e-18));
+        assert!(close(worst, 250.0, 1e-6));
+    }
+
+    #[test]
+    fn vpad_missing_reference_crossing_names_edge() {
+        let edges = [(0.0, true), (1.0 * NS, false)];
+        let t = [0.0, 100.0 * PS, 200.0 * PS, 2.0 * NS];
+        let low = [0.0, 0.0, 0.4, 0.4];
+        let error = vpad_pct(
+            &t,
+            &low,
+            &t,
+            &low,
+            &edges,
+            25.0 * PS,
+            500.0 * PS,
+            0.5,
+            2.0 * NS,
+        )
+        .unwrap_err();
+        assert!(error.0.contains("edge 0"), "{}", error.0);
+
+        let stays_high = [0.0, 0.0, 1.0, 1.0];
+        let error = vpad_pct(
+            &t,
+            &stays_high,
+            &t,
+            &stays_high,
+            &edges,
+            25.0 * PS,
+            500.0 * PS,
+            0.5,
+            2.0 * NS,
+        )
+        .unwrap_err();
+        assert!(
+            error.0.contains("edge 1") && error.0.contains("falling"),
+            "{}",
+            error.0
+        );
+    }
+
+    #[test]
+    fn vpad_rejects_garbled_input() {
+        let edges = [(0.0, true)];
+        let (t_ref, v_ref) = one_edge(125.0 * PS);
+        let run = |t_play: &[f64], v_play: &[f64], edges: &[(f64, bool)], half_period: f64| {
+            vpad_pct(
+                &t_ref,
+                &v_ref,
+                t_play,
+                v_play,
+                edges,
+                25.0 * PS,
+                half_period,
+                0.5,
+                1.0 * NS,
+            )
+        };
+
+        // playback ends before the end time
+        assert!(
+            run(
+                &[0.0, 100.0 * PS, 150.0 * PS, 0.9 * NS],
+                &v_ref,
+                &edges,
+                250.0 * PS
+            )
+            .is_err()
+        );
+        assert!(run(&t_ref, &v_ref[..3], &edges, 250.0 * PS).is_err());
+        assert!(run(&t_ref, &v_ref, &[], 250.0 * PS).is_err());
+        assert!(run(&t_ref, &v_ref, &[(0.0, true), (0.0, false)], 250.0 * PS).is_err());
+        assert!(run(&t_ref, &v_ref, &[(2.0 * NS, true)], 250.0 * PS).is_err());
+        assert!(run(&t_ref, &v_ref, &edges, 0.0).is_err());
+    }
+
+    // ivddq
+
+    #[test]
+    fn ivddq_interpolates_playback_onto_reference() {
+        let edges = [(0.0, true)];
+        let t_ref = [0.0, 0.25 * NS, 0.5 * NS, 0.75 * NS, 1.0 * NS];
+        let i_ref = [1e-3, 2e-3, 4e-3, 3e-3, -5e-3];
+        let t_play = [0.0, 0.4 * NS, 1.0 * NS];
+        let i_play = [1e-3, 3e-3, -6e-3];
+
+        // largest difference at 0.75 ns, off the playback grid in its last interval, is 3 mA against -2.25 mA
+        let (worst, scores) =
+            ivddq_pct(&t_ref, &i_ref, &t_play, &i_play, &edges, 1.0 * NS).unwrap();
+        assert!(
+            close(scores[0].error, 5.25e-3, 1e-12),
+            "error {}",
+            scores[0].error
+        );
+        assert!(close(scores[0].delay, 0.75 * NS, 1e-18));
+        assert!(close(worst, 105.0, 1e-6), "worst {worst}");
+    }
+
+    #[test]
+    fn ivddq_worst_in_both_orders() {
+        let edges = [(0.0, true), (1.0 * NS, false)];
+        let t = grid(2.0 * NS, 0.1 * NS);
+        let i_ref = vec![10e-3; t.len()];
+        for (first, second) in [(0.3e-3, 0.1e-3), (0.1e-3, 0.3e-3)] {
+            let i_play: Vec<f64> = t
+                .iter()
+                .map(|&time| 10e-3 + if time < 1.0 * NS { first } else { second })
+                .collect();
+            let (worst, scores) = ivddq_pct(&t, &i_ref, &t, &i_play, &edges, 2.0 * NS).unwrap();
+            assert!(close(worst, 3.0, 1e-6), "worst {worst}");
+            assert!(close(scores[0].pct, 100.0 * first / 10e-3, 1e-6));
+            assert!(close(scores[1].pct, 100.0 * second / 10e-3, 1e-6));
+        }
+    }
+
+    #[test]
+    fn ivddq_empty_or_zero_window_fails() {
+        let edges = [(0.0, true), (1.0 * NS, false), (1.5 * NS, true)];
+        let t = [0.0, 0.5 * NS, 2.0 * NS];
+        let i = [1e-3, 2e-3, 3e-3];
+        let error = ivddq_pct(&t, &i, &t, &i, &edges, 2.0 * NS).unwrap_err();
+        assert!(
+            error.0.contains("edge 1") && error.0.contains("no reference point"),
+            "{}",
+            error.0
+        );
+
+        let t = [0.0, 0.5 * NS, 1.2 * NS, 2.0 * NS];
+        let i = [1e-3, 2e-3, 0.0, 3e-3];
+        let error = ivddq_pct(&t, &i, &t, &i, &edges, 2.0 * NS).unwrap_err();
+        assert!(
+            error.0.contains("edge 1") && error.0.contains("zero"),
+            "{}",
+            error.0
+        );
+    }
+
+    #[test]
+    fn ivddq_rejects_garbled_input() {
+        let edges = [(0.0, true)];
+        let t = [0.0, 0.5 * NS, 1.0 * NS];
+        let i = [1e-3, 2e-3, 3e-3];
+        assert!(ivddq_pct(&t, &i, &t[..2], &i[..2], &edges, 1.0 * NS).is_err());
+        assert!(ivddq_pct(&t, &i, &t, &[1e-3, f64::NAN, 3e-3], &edges, 1.0 * NS).is_err());
+        assert!(ivddq_pct(&t, &i[..2], &t, &i, &edges, 1.0 * NS).is_err());
+        assert!(ivddq_pct(&t, &i, &t, &i, &[(-NS, true)], 1.0 * NS).is_err());
+    }
+
+    // trains
+
+    #[test]
+    fn train_periods_below_duration() {
+        let duration = 710.0 * PS;
+        for factor in [0.8, 0.5] {
+            let edges = train(duration, factor, 8, 1.0 * NS);
+            let period = edges[2].0 - edges[0].0;
+            assert!(period < duration, "factor {factor}: period {period:e}");
+            assert!(close(period, factor * duration, 1e-18));
+        }
+    }
+
+    #[test]
+    fn train_edge_times_and_directions() {
+        let edges = train(800.0 * PS, 0.5, 8, 1.0 * NS);
+        assert_eq!(edges.len(), 8);
+        for (k, &(time, rising)) in edges.iter().enumerate() {
+            assert!(
+                close(time, 1.0 * NS + k as f64 * 200.0 * PS, 1e-18),
+                "edge {k} at {time:e}"
+            );
+            assert_eq!(rising, k % 2 == 0);
+        }
+    }
+}
