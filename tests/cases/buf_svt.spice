@@ -1,0 +1,34 @@
+* buf_svt: two-stage push-pull three-state output buffer, standard threshold 1.8 V devices
+* output stage about 40 ohm at tt; predriver gate width about 1/7 of the output gate it drives
+
+.subckt buf_svt A OE PAD VDDQ VSSQ
+
+* enable inverter
+XMI1 OEB OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
+XMI2 OEB OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
+
+* nand2 (A, OE) to the pullup gate
+XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=2
+XMA2 GP OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=2
+XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
+XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
+
+* nor2 (A, OEB) to the pulldown gate
+XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
+XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
+XMB3 GN A VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+XMB4 GN OEB VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+
+* output stage
+XMP PAD GP VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=28
+XMN PAD GN VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=9
+
+* clamps, area in um2 and perimeter in um, each behind a poly ballast of about 5 ohm
+* the kit's diode series resistance is negligible at these areas, and a larger
+* diode makes the transient fail on timestep, so the ballast sets the forward current
+XDP CP VDDQ sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
+XRP PAD CP sky130_fd_pr__res_generic_po W=10 L=1
+XDN VSSQ CN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XRN CN PAD sky130_fd_pr__res_generic_po W=10 L=1
+
+.ends buf_svt
