@@ -5,3 +5,8 @@ pub mod pick;
 pub mod raw;
 pub mod solve;
 pub mod superpose;
+pub mod corner;
+pub mod deck;
+pub mod pool;
+pub mod extract;
+pub mod characterise;

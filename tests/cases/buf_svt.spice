@@ -14,18 +14,19 @@ XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 
 * nor2 (A, OEB) to the pulldown gate
-XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
-XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
-XMB3 GN A VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
-XMB4 GN OEB VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 m=1
+XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 m=1
+XMB3 GN A VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=1
+XMB4 GN OEB VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=1
 
 * output stage
 XMP PAD GP VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=28
 XMN PAD GN VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=9
 
-* clamps, area in um2 and perimeter in um, each behind a poly ballast of about 5 ohm
-* the kit's diode series resistance is negligible at these areas, and a larger
-* diode makes the transient fail on timestep, so the ballast sets the forward current
+* clamps: 1 um2 diodes, each behind a poly ballast of about 5 ohm
+* the kit's diode series resistance is negligible, so the ballast sets the forward
+* current; the decks need abstol of 1e-6 A or more, because the diode's internal
+* series node otherwise stalls the transient at zero bias
 XDP CP VDDQ sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
 XRP PAD CP sky130_fd_pr__res_generic_po W=10 L=1
 XDN VSSQ CN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4

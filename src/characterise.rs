@@ -1,0 +1,115 @@
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::corner::{Buffer, Corner};
+use crate::extract::{self, Extraction};
+use crate::ibis::{self, Budgets};
+use crate::model::{Direction, Error, Result};
+use crate::pool::{self, Job};
+use crate::raw;
+use crate::solve;
+
+pub struct Options {
+    pub root: PathBuf,
+    pub corner: PathBuf,
+    pub buffers: PathBuf,
+    pub jobs: usize,
+    pub launcher: Option<String>,
+}
+
+pub fn model_folder(root: &Path, corner: &str) -> PathBuf {
+    root.join("build").join("models").join(corner)
+}
+
+pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
+    let corner = Corner::load(&options.corner)?;
+    let buffers = crate::corner::load_buffers(&options.buffers)?;
+    if corner.extrapolated() {
+        eprintln!(
+            "padtab: corner {} at {} C lies outside -40 to 125 C; its models are an extrapolation",
+            corner.name, corner.temp
+        );
+    }
+    let ngspice = pool::ngspice_version()?;
+
+    let mut jobs = Vec::new();
+    for buffer in &buffers {
+        jobs.push(Job {
+            name: format!("{}/{}/characterise", corner.name, buffer.name),
+            folder: pool::run_folder(&options.root, &[&corner.name, &buffer.name, "characterise"]),
+            deck: extract::characterise_deck(&options.root, buffer, &corner)?,
+        });
+    }
+    let finished = pool::run(jobs, options.jobs, options.launcher.as_deref());
+
+    let mut written = Vec::new();
+    let mut failures = Vec::new();
+    for (buffer, result) in buffers.iter().zip(finished) {
+        let outcome = result.and_then(|job| write_model(&options.root, buffer, &corner, &ngspice, &job.folder));
+        match outcome {
+            Ok(path) => written.push(path),
+            Err(e) => failures.push(format!("{}: {e}", buffer.name)),
+        }
+    }
+    if !failures.is_empty() {
+        return Err(Error(failures.join("\n")));
+    }
+    Ok(written)
+}
+
+fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, run: &Path) -> Result<PathBuf> {
+    let plots = raw::read_raw_file(&run.join("characterise.raw"))?;
+    let extraction = extract::extract(&plots, buffer, corner, ngspice)?;
+    let text = ibis::write(&extraction.model, &Budgets::DEFAULT)?;
+
+    let folder = model_folder(root, &corner.name);
+    std::fs::create_dir_all(&folder)?;
+    let ibs = folder.join(format!("{}.ibs", buffer.name));
+    std::fs::write(&ibs, &text)?;
+
+    let written = ibis::read(&std::fs::read_to_string(&ibs)?)?;
+    let mut report = summary(&extraction);
+    let errors = ibis::interpolation_errors(&extraction.model, &written)?;
+    let _ = writeln!(report, "iv_interpolation_ma = {:.6}", errors.iv_amps * 1e3);
+    let _ = writeln!(report, "vt_interpolation_pct = {:.6}", errors.waveform_share * 100.0);
+    let _ = writeln!(report, "it_interpolation_pct = {:.6}", errors.composite_share * 100.0);
+    for direction in [Direction::Rising, Direction::Falling] {
+        let solved = solve::solve_edge(&written, direction)?;
+        let name = direction.name();
+        let _ = writeln!(report, "{name}_ku_raw = {:.6} {:.6}", solved.raw_start.0, solved.raw_end.0);
+        let _ = writeln!(report, "{name}_kd_raw = {:.6} {:.6}", solved.raw_start.1, solved.raw_end.1);
+        let _ = writeln!(report, "{name}_reproduction_pct = {:.6}", solved.reproduction_error * 100.0);
+        let _ = writeln!(report, "{name}_ill_conditioned = {}", solved.ill_conditioned);
+    }
+    crate::playback::write_default(&written, &folder.join(format!("{}.sp", buffer.name)), extraction.duration)?;
+    std::fs::write(folder.join(format!("{}.report.txt", buffer.name)), report)?;
+    Ok(ibs)
+}
+
+fn summary(extraction: &Extraction) -> String {
+    let model = &extraction.model;
+    let mut out = String::new();
+    let header = &model.header;
+    let _ = writeln!(out, "buffer = {}", header.buffer);
+    let _ = writeln!(out, "corner = {}", header.corner);
+    if header.extrapolated {
+        let _ = writeln!(out, "note = temperature {} C lies outside -40 to 125 C; model is an extrapolation", header.temp);
+    }
+    let _ = writeln!(out, "duration_ps = {:.3}", extraction.duration * 1e12);
+    for (direction, v_fixture, settle) in &extraction.settle {
+        let _ = writeln!(out, "settle_{}_vfix{:.2}_ps = {:.3}", direction.name(), v_fixture, settle * 1e12);
+    }
+    for split in &extraction.c_comp {
+        let _ = writeln!(
+            out,
+            "c_comp_{:.0}mhz_ff = pullup {:.4} pulldown {:.4}",
+            split.frequency / 1e6,
+            split.pullup * 1e15,
+            split.pulldown * 1e15
+        );
+    }
+    let ramp = &model.ramp;
+    let _ = writeln!(out, "ramp_rise = {:.6} V / {:.3} ps", ramp.dv_rise, ramp.dt_rise * 1e12);
+    let _ = writeln!(out, "ramp_fall = {:.6} V / {:.3} ps", ramp.dv_fall, ramp.dt_fall * 1e12);
+    out
+}

@@ -1,0 +1,271 @@
+use std::collections::BTreeMap;
+use std::f64::consts::PI;
+use std::path::Path;
+
+use crate::corner::{Buffer, Corner};
+use crate::deck;
+use crate::fail;
+use crate::measure;
+use crate::model::{Direction, EdgeTable, Error, Header, Model, Ramp, Result, Table};
+use crate::raw::{self, Plot};
+
+pub const R_FIXTURE: f64 = 50.0;
+pub const DELAY: f64 = 1e-9;
+pub const INPUT_RAMP: f64 = 50e-12;
+pub const STOP: f64 = 12e-9;
+pub const MAX_STEP: f64 = 1e-12;
+pub const SWEEP_STEP: f64 = 2e-3;
+pub const AC_FREQUENCIES: [f64; 3] = [10e6, 100e6, 1e9];
+
+/// one C_comp split at one frequency
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct CompSplit {
+    pub frequency: f64,
+    pub pullup: f64,
+    pub pulldown: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Extraction {
+    pub model: Model,
+    /// longest settling time of the four fixture waveforms, from the start of the input ramp
+    pub duration: f64,
+    pub settle: Vec<(Direction, f64, f64)>,
+    pub c_comp: Vec<CompSplit>,
+}
+
+pub fn kit_library() -> Result<String> {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    let path = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !path.exists() {
+        fail!("kit library {} is missing (set PDK_ROOT)", path.display());
+    }
+    Ok(path.display().to_string())
+}
+
+pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner) -> Result<String> {
+    let vddq = corner.supply_of(&buffer.class)?;
+    let netlist = std::fs::canonicalize(&buffer.netlist)
+        .map_err(|e| Error(format!("{}: {e}", buffer.netlist.display())))?;
+    let values: BTreeMap<&str, String> = [
+        ("buffer", buffer.name.clone()),
+        ("corner", corner.name.clone()),
+        ("lib", kit_library()?),
+        ("process", corner.process.clone()),
+        ("netlist", netlist.display().to_string()),
+        ("temp", format!("{}", corner.temp)),
+        ("vddq", deck::num(vddq)),
+        ("vddq_half", deck::num(vddq / 2.0)),
+        ("vmax", deck::num(2.0 * vddq)),
+        ("vmin", deck::num(-vddq)),
+        ("vstep", deck::num(SWEEP_STEP)),
+        ("ramp", deck::num(INPUT_RAMP)),
+        ("delay", deck::num(DELAY)),
+        ("ramp_end", deck::num(DELAY + INPUT_RAMP)),
+        ("tstep", deck::num(MAX_STEP)),
+        ("tstop", deck::num(STOP)),
+        ("tmax", deck::num(MAX_STEP)),
+    ]
+    .into_iter()
+    .collect();
+    deck::fill(&deck::load_template(root, "characterise.sp")?, &values, "templates/characterise.sp")
+}
+
+fn strictly_increasing(x: &[f64], y: &[f64]) -> (Vec<f64>, Vec<f64>) {
+    let mut xs = Vec::with_capacity(x.len());
+    let mut ys = Vec::with_capacity(y.len());
+    for (&a, &b) in x.iter().zip(y) {
+        if xs.last().is_none_or(|&last| a > last + 1e-18) {
+            xs.push(a);
+            ys.push(b);
+        }
+    }
+    (xs, ys)
+}
+
+/// joins the outward sweeps 0..2 VDDQ and 0..-VDDQ into one ascending record of each vector
+fn joined_sweep(plots: &[Plot], names: &[&str]) -> Result<Vec<Vec<f64>>> {
+    let up = raw::find_plot(plots, "DC transfer", 0)?;
+    let down = raw::find_plot(plots, "DC transfer", 1)?;
+    let mut out = Vec::new();
+    for name in names {
+        let a = up.real(name)?;
+        let b = down.real(name)?;
+        let mut joined: Vec<f64> = b.iter().skip(1).rev().copied().collect();
+        joined.extend_from_slice(a);
+        out.push(joined);
+    }
+    Ok(out)
+}
+
+fn table_between(x: &[f64], y: &[f64], from: f64, to: f64, what: &str) -> Result<Table> {
+    let pairs: Vec<(f64, f64)> = x
+        .iter()
+        .zip(y)
+        .filter(|(a, _)| **a >= from - 1e-9 && **a <= to + 1e-9)
+        .map(|(a, b)| (*a, *b))
+        .collect();
+    let mut pairs = pairs;
+    pairs.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let (xs, ys): (Vec<f64>, Vec<f64>) = pairs.into_iter().unzip();
+    let (xs, ys) = strictly_increasing(&xs, &ys);
+    if xs.len() < 2 || xs[0] > from + 0.01 || xs[xs.len() - 1] < to - 0.01 {
+        fail!("{what}: the sweep does not cover {from} V to {to} V");
+    }
+    Table::new(xs, ys).map_err(|e| Error(format!("{what}: {e}")))
+}
+
+pub struct IvTables {
+    pub pulldown: Table,
+    pub pullup: Table,
+    pub gnd_clamp: Table,
+    pub power_clamp: Table,
+}
+
+pub fn iv_tables(plots: &[Plot], vddq: f64) -> Result<IvTables> {
+    let v = joined_sweep(plots, &["v(sweep)", "i(vpd)", "i(vpu)", "i(voff)", "i(vdd_off)", "i(vss_off)"])?;
+    let (pad, on_low, on_high, off, vdd, vss) = (&v[0], &v[1], &v[2], &v[3], &v[4], &v[5]);
+
+    let pulldown: Vec<f64> = on_low.iter().zip(off).map(|(a, b)| a - b).collect();
+    let pullup: Vec<f64> = on_high.iter().zip(off).map(|(a, b)| a - b).collect();
+    let below_vddq: Vec<f64> = pad.iter().map(|p| vddq - p).collect();
+
+    let tables = IvTables {
+        pulldown: table_between(pad, &pulldown, -vddq, 2.0 * vddq, "[Pulldown]")?,
+        pullup: table_between(&below_vddq, &pullup, -vddq, 2.0 * vddq, "[Pullup]")?,
+        gnd_clamp: table_between(pad, vss, -vddq, vddq, "[GND Clamp]")?,
+        power_clamp: table_between(&below_vddq, vdd, -vddq, 0.0, "[POWER Clamp]")?,
+    };
+
+    let t = &tables;
+    measure::check_monotonic(&t.pulldown.x, &t.pulldown.y, 0.0, vddq, true, "[Pulldown]")?;
+    measure::check_monotonic(&t.pullup.x, &t.pullup.y, 0.0, vddq, false, "[Pullup]")?;
+    measure::check_monotonic(&t.gnd_clamp.x, &t.gnd_clamp.y, -vddq, 0.0, true, "[GND Clamp]")?;
+    measure::check_monotonic(&t.power_clamp.x, &t.power_clamp.y, -vddq, 0.0, false, "[POWER Clamp]")?;
+    Ok(tables)
+}
+
+pub fn c_comp(plots: &[Plot]) -> Result<Vec<CompSplit>> {
+    let ac = raw::find_plot(plots, "AC Analysis", 0)?;
+    let frequency = ac.complex("frequency")?;
+    let pad = ac.complex("i(vac)")?;
+    let vdd = ac.complex("i(vdd_ac)")?;
+    let vss = ac.complex("i(vss_ac)")?;
+    let mut out = Vec::new();
+    for target in AC_FREQUENCIES {
+        let Some(i) = frequency.iter().position(|f| (f.0 / target - 1.0).abs() < 1e-6) else {
+            fail!("AC analysis has no point at {target} Hz");
+        };
+        let omega = 2.0 * PI * target;
+        let split = CompSplit { frequency: target, pullup: vdd[i].1 / omega, pulldown: vss[i].1 / omega };
+        let total = -pad[i].1 / omega;
+        if !(split.pullup > 0.0 && split.pulldown > 0.0) {
+            fail!("C_comp at {target} Hz is not positive: pullup {} F, pulldown {} F", split.pullup, split.pulldown);
+        }
+        if (split.pullup + split.pulldown - total).abs() > 0.01 * total {
+            fail!("C_comp split at {target} Hz does not add up to the pad's {total} F");
+        }
+        out.push(split);
+    }
+    Ok(out)
+}
+
+/// the part of a transient record from the start of the input ramp, moved to time zero
+fn from_ramp(time: &[f64], value: &[f64], what: &str) -> Result<Table> {
+    let start = time.partition_point(|&t| t < DELAY);
+    if start == 0 || start >= time.len() {
+        fail!("{what}: the transient does not span the input ramp");
+    }
+    let before = Table::new(time[start - 1..=start].to_vec(), value[start - 1..=start].to_vec())
+        .map_err(|e| Error(format!("{what}: {e}")))?;
+    let mut t = vec![0.0];
+    let mut v = vec![before.eval(DELAY)];
+    t.extend(time[start..].iter().map(|x| x - DELAY));
+    v.extend_from_slice(&value[start..]);
+    let (t, v) = strictly_increasing(&t, &v);
+    Table::new(t, v).map_err(|e| Error(format!("{what}: {e}")))
+}
+
+pub fn edge_tables(plots: &[Plot], vddq: f64) -> Result<(Vec<EdgeTable>, Vec<EdgeTable>, Vec<(Direction, f64, f64)>)> {
+    let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
+    let time = tran.real("time")?;
+    let mut rising = Vec::new();
+    let mut falling = Vec::new();
+    let mut settle = Vec::new();
+    for (tag, direction, v_fixture) in [
+        ("r0", Direction::Rising, 0.0),
+        ("r1", Direction::Rising, vddq),
+        ("f0", Direction::Falling, 0.0),
+        ("f1", Direction::Falling, vddq),
+    ] {
+        let what = format!("{} edge, V_fixture {v_fixture} V", direction.name());
+        let pad = tran.real(&format!("v(pad_{tag})"))?;
+        let supply = tran.real(&format!("i(vdd_{tag})"))?;
+        let into_pin: Vec<f64> = supply.iter().map(|i| -i).collect();
+        let duration = measure::settle_time(time, pad, DELAY).map_err(|e| Error(format!("{what}: {e}")))?;
+        settle.push((direction, v_fixture, duration));
+        let edge = EdgeTable {
+            r_fixture: R_FIXTURE,
+            v_fixture,
+            voltage: from_ramp(time, pad, &what)?,
+            current: from_ramp(time, &into_pin, &what)?,
+        };
+        match direction {
+            Direction::Rising => rising.push(edge),
+            Direction::Falling => falling.push(edge),
+        }
+    }
+    Ok((rising, falling, settle))
+}
+
+pub fn ramp(rising: &[EdgeTable], falling: &[EdgeTable]) -> Result<Ramp> {
+    let pick = |edges: &[EdgeTable], v_fixture: f64| -> Result<(f64, f64)> {
+        let Some(edge) = edges.iter().find(|e| e.v_fixture == v_fixture) else {
+            fail!("no waveform at V_fixture {v_fixture} V for [Ramp]");
+        };
+        measure::ramp_20_80(&edge.voltage.x, &edge.voltage.y)
+    };
+    let vddq = falling.iter().map(|e| e.v_fixture).fold(0.0, f64::max);
+    let (dv_rise, dt_rise) = pick(rising, 0.0)?;
+    let (dv_fall, dt_fall) = pick(falling, vddq)?;
+    Ok(Ramp { dv_rise, dt_rise, dv_fall, dt_fall, r_load: R_FIXTURE })
+}
+
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    use sha2::{Digest, Sha256};
+    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
+}
+
+pub fn extract(plots: &[Plot], buffer: &Buffer, corner: &Corner, ngspice: &str) -> Result<Extraction> {
+    let vddq = corner.supply_of(&buffer.class)?;
+    let netlist = std::fs::read(&buffer.netlist).map_err(|e| Error(format!("{}: {e}", buffer.netlist.display())))?;
+    let header = Header {
+        buffer: buffer.name.clone(),
+        corner: corner.name.clone(),
+        process: corner.process.clone(),
+        temp: corner.temp,
+        vddq,
+        netlist_sha256: sha256_hex(&netlist),
+        ngspice_version: ngspice.to_string(),
+        extrapolated: corner.extrapolated(),
+    };
+    let iv = iv_tables(plots, vddq)?;
+    let c_comp = c_comp(plots)?;
+    let at_100m = c_comp[1];
+    let (rising, falling, settle) = edge_tables(plots, vddq)?;
+    let ramp = ramp(&rising, &falling)?;
+    let duration = settle.iter().map(|s| s.2).fold(0.0, f64::max);
+    let model = Model {
+        header,
+        pulldown: iv.pulldown,
+        pullup: iv.pullup,
+        gnd_clamp: iv.gnd_clamp,
+        power_clamp: iv.power_clamp,
+        c_comp_pullup: at_100m.pullup,
+        c_comp_pulldown: at_100m.pulldown,
+        ramp,
+        rising,
+        falling,
+    };
+    Ok(Extraction { model, duration, settle, c_comp })
+}

@@ -1,0 +1,171 @@
+use std::io::{IsTerminal, Write};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::{Arc, Mutex};
+
+use crate::fail;
+use crate::model::{Error, Result};
+
+#[derive(Debug, Clone)]
+pub struct Job {
+    pub name: String,
+    pub folder: PathBuf,
+    pub deck: String,
+}
+
+#[derive(Debug, Clone)]
+pub struct Finished {
+    pub name: String,
+    pub folder: PathBuf,
+    pub log: String,
+}
+
+pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
+const LOG_FAULTS: [&str; 7] = [
+    "is not available",
+    "timestep too small",
+    "simulation(s) aborted",
+    "no such vector",
+    "error:",
+    "singular matrix",
+    "failed!",
+];
+
+pub fn ngspice_version() -> Result<String> {
+    let out = Command::new("ngspice")
+        .arg("-v")
+        .output()
+        .map_err(|e| Error(format!("ngspice: {e}")))?;
+    let text = String::from_utf8_lossy(&out.stdout);
+    match text.lines().find_map(|l| l.split_whitespace().find(|w| w.starts_with("ngspice-"))) {
+        Some(word) => Ok(word.to_string()),
+        None => fail!("ngspice -v printed no version"),
+    }
+}
+
+/// one ngspice run in batch mode in its own folder; the deck is deck.sp and its log run.log
+pub fn run_one(job: &Job, launcher: Option<&str>) -> Result<Finished> {
+    if job.folder.exists() {
+        std::fs::remove_dir_all(&job.folder)?;
+    }
+    std::fs::create_dir_all(&job.folder)?;
+    std::fs::write(job.folder.join("deck.sp"), &job.deck)?;
+    std::fs::write(job.folder.join(".spiceinit"), SPICEINIT)?;
+
+    let mut words: Vec<String> = launcher
+        .map(|l| l.split_whitespace().map(String::from).collect())
+        .unwrap_or_default();
+    words.extend(["ngspice", "-b", "deck.sp"].map(String::from));
+    let output = Command::new(&words[0])
+        .args(&words[1..])
+        .current_dir(&job.folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|e| Error(format!("{}: cannot start {}: {e}", job.name, words[0])))?;
+
+    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
+    log.push_str(&String::from_utf8_lossy(&output.stderr));
+    std::fs::write(job.folder.join("run.log"), &log)?;
+
+    let log_path = job.folder.join("run.log");
+    if !output.status.success() {
+        fail!("{}: ngspice exited with {} (log {})", job.name, output.status, log_path.display());
+    }
+    let lower = log.to_lowercase();
+    for fault in LOG_FAULTS {
+        if let Some(line) = lower.lines().find(|l| l.contains(fault)) {
+            fail!("{}: ngspice reported '{}' (log {})", job.name, line.trim(), log_path.display());
+        }
+    }
+    Ok(Finished { name: job.name.clone(), folder: job.folder.clone(), log })
+}
+
+/// runs the jobs `workers` at a time; results come back in the jobs' order
+pub fn run(jobs: Vec<Job>, workers: usize, launcher: Option<&str>) -> Vec<Result<Finished>> {
+    let total = jobs.len();
+    let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>()));
+    let results: Arc<Mutex<Vec<Option<Result<Finished>>>>> = Arc::new(Mutex::new(vec![None; total]));
+    let done = Arc::new(Mutex::new(0usize));
+    let terminal = std::io::stderr().is_terminal();
+
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1).min(total.max(1)) {
+            let queue = Arc::clone(&queue);
+            let results = Arc::clone(&results);
+            let done = Arc::clone(&done);
+            scope.spawn(move || loop {
+                let next = queue.lock().unwrap().pop();
+                let Some((index, job)) = next else { break };
+                let result = run_one(&job, launcher);
+                let mut count = done.lock().unwrap();
+                *count += 1;
+                report(&job.name, &result, *count, total, terminal);
+                results.lock().unwrap()[index] = Some(result);
+            });
+        }
+    });
+    if terminal {
+        eprintln!();
+    }
+    Arc::try_unwrap(results)
+        .unwrap()
+        .into_inner()
+        .unwrap()
+        .into_iter()
+        .map(|r| r.unwrap_or_else(|| Err(Error("job was not run".into()))))
+        .collect()
+}
+
+fn report(name: &str, result: &Result<Finished>, count: usize, total: usize, terminal: bool) {
+    let state = if result.is_ok() { "done" } else { "FAILED" };
+    let mut err = std::io::stderr();
+    if terminal {
+        let width = 30;
+        let filled = width * count / total.max(1);
+        let _ = write!(err, "\r[{}{}] {count}/{total} {name} {state}  ", "#".repeat(filled), " ".repeat(width - filled));
+    } else {
+        let _ = writeln!(err, "padtab: job {count}/{total} {name} {state}");
+    }
+}
+
+pub fn run_folder(root: &Path, parts: &[&str]) -> PathBuf {
+    parts.iter().fold(root.join("build").join("runs"), |p, part| p.join(part))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn job(folder: &Path, name: &str, deck: &str) -> Job {
+        Job { name: name.into(), folder: folder.join(name), deck: deck.into() }
+    }
+
+    #[test]
+    fn runs_in_order_and_reports_failures() {
+        let base = std::env::temp_dir().join(format!("padtab-pool-{}", std::process::id()));
+        let good = "* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n";
+        let bad = "* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nonode)\n.endc\n.end\n";
+        let jobs = vec![job(&base, "one", good), job(&base, "two", bad), job(&base, "three", good)];
+        let results = run(jobs, 2, None);
+        assert!(results[0].is_ok() && results[2].is_ok());
+        assert_eq!(results[0].as_ref().unwrap().name, "one");
+        let err = results[1].as_ref().unwrap_err().0.clone();
+        assert!(err.contains("two"), "{err}");
+        assert!(base.join("one/run.log").exists() && base.join("one/.spiceinit").exists());
+        std::fs::remove_dir_all(&base).unwrap();
+    }
+
+    #[test]
+    fn missing_launcher_fails() {
+        let base = std::env::temp_dir().join(format!("padtab-pool-l-{}", std::process::id()));
+        let result = run_one(&job(&base, "x", "* x\n.end\n"), Some("no-such-launcher-padtab"));
+        assert!(result.is_err());
+        std::fs::remove_dir_all(&base).ok();
+    }
+
+    #[test]
+    fn version_is_read() {
+        assert!(ngspice_version().unwrap().starts_with("ngspice-"));
+    }
+}

@@ -1,0 +1,55 @@
+* padtab characterise {{buffer}} at {{corner}}
+.lib {{lib}} {{process}}
+.include {{netlist}}
+.temp {{temp}}
+.option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100
+
+* dc sweeps: pulldown on, pullup on, three-stated; 0 V ammeters give I(PAD) into the pin
+vsweep sweep 0 dc 0
+vdd_dc vddq_dc 0 dc {{vddq}}
+vpd sweep pad_pd dc 0
+vpu sweep pad_pu dc 0
+voff sweep pad_off dc 0
+vdd_off vddq_off 0 dc {{vddq}}
+vss_off vssq_off 0 dc 0
+xpd 0 vddq_dc pad_pd vddq_dc 0 {{buffer}}
+xpu vddq_dc vddq_dc pad_pu vddq_dc 0 {{buffer}}
+xoff 0 0 pad_off vddq_off vssq_off {{buffer}}
+
+* ac at VDDQ/2, three-stated
+vac pad_ac 0 dc {{vddq_half}} ac 1
+vdd_ac vddq_ac 0 dc {{vddq}} ac 0
+vss_ac vssq_ac 0 dc 0 ac 0
+xac 0 0 pad_ac vddq_ac vssq_ac {{buffer}}
+
+* fixtures: R_fixture 50 ohm at V_fixture 0 and VDDQ, input ramp of {{ramp}} s at {{delay}} s
+va_rise a_rise 0 pwl(0 0 {{delay}} 0 {{ramp_end}} {{vddq}})
+va_fall a_fall 0 pwl(0 {{vddq}} {{delay}} {{vddq}} {{ramp_end}} 0)
+vfix fixture 0 dc {{vddq}}
+vdd_r0 vddq_r0 0 dc {{vddq}}
+vdd_r1 vddq_r1 0 dc {{vddq}}
+vdd_f0 vddq_f0 0 dc {{vddq}}
+vdd_f1 vddq_f1 0 dc {{vddq}}
+xr0 a_rise vddq_dc pad_r0 vddq_r0 0 {{buffer}}
+xr1 a_rise vddq_dc pad_r1 vddq_r1 0 {{buffer}}
+xf0 a_fall vddq_dc pad_f0 vddq_f0 0 {{buffer}}
+xf1 a_fall vddq_dc pad_f1 vddq_f1 0 {{buffer}}
+rr0 pad_r0 0 50
+rr1 pad_r1 fixture 50
+rf0 pad_f0 0 50
+rf1 pad_f1 fixture 50
+
+.control
+set filetype=binary
+dc vsweep 0 {{vmax}} {{vstep}}
+write characterise.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
+set appendwrite
+dc vsweep 0 {{vmin}} -{{vstep}}
+write characterise.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
+ac dec 1 10meg 1g
+write characterise.raw i(vac) i(vdd_ac) i(vss_ac)
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+write characterise.raw v(pad_r0) v(pad_r1) v(pad_f0) v(pad_f1) i(vdd_r0) i(vdd_r1) i(vdd_f0) i(vdd_f1)
+quit
+.endc
+.end
