@@ -10,3 +10,4 @@ pub mod deck;
 pub mod pool;
 pub mod extract;
 pub mod characterise;
+pub mod bench;

@@ -1,0 +1,416 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::characterise::model_folder;
+use crate::corner::{self, Corner};
+use crate::deck;
+use crate::extract::{self, DELAY, INPUT_RAMP, MAX_STEP};
+use crate::fail;
+use crate::ibis;
+use crate::measure::{self, EdgeScore};
+use crate::model::{Direction, Error, Model, Result};
+use crate::playback;
+use crate::pool::{self, Job};
+use crate::raw;
+
+pub const TRAIN_FACTORS: [(&str, f64); 2] = [("slow", 0.8), ("fast", 0.5)];
+pub const EDGES: usize = 8;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Load {
+    Vfix0,
+}
+
+impl Load {
+    pub fn parse(name: &str) -> Result<Load> {
+        match name {
+            "vfix0" => Ok(Load::Vfix0),
+            "vfix1v5" | "pkg" => fail!("load {name} is not built yet (signoff/pending)"),
+            _ => fail!("unknown load {name} (known: vfix0)"),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Load::Vfix0 => "vfix0",
+        }
+    }
+
+    /// SPICE lines of the load on `pad`, with element names made unique by `tag`
+    pub fn lines(self, pad: &str, tag: &str) -> String {
+        match self {
+            Load::Vfix0 => format!("rload_{tag} {pad} 0 50"),
+        }
+    }
+}
+
+/// the written waveforms' longest settling time: the edge duration D
+pub fn duration(model: &Model) -> Result<f64> {
+    let mut longest: f64 = 0.0;
+    for direction in [Direction::Rising, Direction::Falling] {
+        for edge in model.edges(direction) {
+            let settle = measure::settle_time(&edge.voltage.x, &edge.voltage.y, 0.0)
+                .map_err(|e| Error(format!("{} edge at V_fixture {} V: {e}", direction.name(), edge.v_fixture)))?;
+            longest = longest.max(settle);
+        }
+    }
+    Ok(longest)
+}
+
+pub struct Train {
+    pub name: &'static str,
+    pub factor: f64,
+    pub edges: Vec<(f64, bool)>,
+    pub stop: f64,
+}
+
+impl Train {
+    pub fn new(name: &'static str, factor: f64, duration: f64) -> Train {
+        let edges = measure::train(duration, factor, EDGES, DELAY);
+        let last = edges.last().map(|e| e.0).unwrap_or(DELAY);
+        Train { name, factor, edges, stop: last + 2.0 * duration + 1e-9 }
+    }
+
+    pub fn half_period(&self) -> f64 {
+        self.factor * self.duration() / 2.0
+    }
+
+    fn duration(&self) -> f64 {
+        (self.edges[1].0 - self.edges[0].0) * 2.0 / self.factor
+    }
+
+    pub fn input_pwl(&self, vddq: f64) -> String {
+        let mut points = vec![(0.0, 0.0)];
+        let mut level = 0.0;
+        for (start, rising) in &self.edges {
+            points.push((*start, level));
+            level = if *rising { vddq } else { 0.0 };
+            points.push((start + INPUT_RAMP, level));
+        }
+        points.iter().map(|(t, v)| format!("{} {}", deck::num(*t), deck::num(*v))).collect::<Vec<_>>().join(" ")
+    }
+
+    pub fn directions(&self) -> Vec<(f64, Direction)> {
+        self.edges
+            .iter()
+            .map(|(t, rising)| (*t, if *rising { Direction::Rising } else { Direction::Falling }))
+            .collect()
+    }
+}
+
+pub struct Figures {
+    pub lines: Vec<(String, f64)>,
+    pub notes: Vec<String>,
+}
+
+struct Context {
+    buffer: String,
+    corner: String,
+    process: String,
+    temp: f64,
+    vddq: f64,
+    models: String,
+    work: PathBuf,
+    ibs: PathBuf,
+}
+
+fn context(args: &mut Vec<String>) -> Result<Context> {
+    let buffer = take(args, "--buffer")?.unwrap_or("buf_svt".into());
+    let under_signoff = std::env::var("SIGNOFF_HEADER").is_ok();
+    if under_signoff {
+        let var = |name: &str| std::env::var(name).map_err(|_| Error(format!("{name} is not set")));
+        let number = |name: &str| -> Result<f64> {
+            var(name)?.parse::<f64>().map_err(|_| Error(format!("{name} is not a number")))
+        };
+        let corner = var("SIGNOFF_CORNER")?;
+        let header = var("SIGNOFF_HEADER")?;
+        let netlist = var("SIGNOFF_NETLIST")?;
+        let work = PathBuf::from(var("SIGNOFF_DIR")?);
+        Ok(Context {
+            ibs: model_folder(Path::new("."), &corner).join(format!("{buffer}.ibs")),
+            buffer,
+            corner,
+            process: var("SIGNOFF_PROCESS")?,
+            temp: number("SIGNOFF_TEMP")?,
+            vddq: number("SIGNOFF_VDD")?,
+            models: format!(".include {header}\n.include {netlist}"),
+            work,
+        })
+    } else {
+        let corner_file = take(args, "--corner")?.unwrap_or("tests/cases/corners/tt_025C.toml".into());
+        let buffers_file = take(args, "--buffers")?.unwrap_or("tests/cases/buffers.toml".into());
+        let corner = Corner::load(Path::new(&corner_file))?;
+        let buffers = corner::load_buffers(Path::new(&buffers_file))?;
+        let Some(entry) = buffers.iter().find(|b| b.name == buffer) else {
+            fail!("{buffers_file} lists no buffer {buffer}");
+        };
+        let netlist = std::fs::canonicalize(&entry.netlist)
+            .map_err(|e| Error(format!("{}: {e}", entry.netlist.display())))?;
+        Ok(Context {
+            ibs: model_folder(Path::new("."), &corner.name).join(format!("{buffer}.ibs")),
+            vddq: corner.supply_of(&entry.class)?,
+            models: format!(
+                ".lib {} {}\n.include {}\n.temp {}",
+                extract::kit_library()?,
+                corner.process,
+                netlist.display(),
+                corner.temp
+            ),
+            work: pool::run_folder(Path::new("."), &[&corner.name, &buffer]),
+            buffer,
+            corner: corner.name,
+            process: corner.process,
+            temp: corner.temp,
+        })
+    }
+}
+
+fn take(args: &mut Vec<String>, name: &str) -> Result<Option<String>> {
+    match args.iter().position(|w| w == name) {
+        Some(i) if i + 1 < args.len() => {
+            let value = args.remove(i + 1);
+            args.remove(i);
+            Ok(Some(value))
+        }
+        Some(_) => fail!("{name} needs a value"),
+        None => Ok(None),
+    }
+}
+
+/// the model must be of the corner that the reference runs at
+pub fn same_corner(model: &Model, process: &str, temp: f64, vddq: f64) -> Result<()> {
+    let header = &model.header;
+    if header.process != process || (header.temp - temp).abs() > 1e-9 || (header.vddq - vddq).abs() > 1e-9 {
+        fail!(
+            "model {} is of corner {} ({}, {} C, {} V) but the reference runs at {}, {} C, {} V",
+            header.buffer,
+            header.corner,
+            header.process,
+            header.temp,
+            header.vddq,
+            process,
+            temp,
+            vddq
+        );
+    }
+    Ok(())
+}
+
+pub fn main(args: &mut Vec<String>) -> std::result::Result<(), String> {
+    run(args).map_err(|e| e.to_string())
+}
+
+fn run(args: &mut Vec<String>) -> Result<()> {
+    let load = Load::parse(&take(args, "--load")?.ok_or_else(|| Error("bench needs --load".into()))?)?;
+    let workers = match take(args, "--jobs")? {
+        Some(text) => text.parse::<usize>().map_err(|_| Error(format!("--jobs takes a count, not {text}")))?,
+        None => 2,
+    };
+    let context = context(args)?;
+    if let Some(word) = args.first() {
+        fail!("unexpected argument {word}");
+    }
+
+    let text = std::fs::read_to_string(&context.ibs).map_err(|e| Error(format!("{}: {e}", context.ibs.display())))?;
+    let model = ibis::read(&text).map_err(|e| Error(format!("{}: {e}", context.ibs.display())))?;
+    same_corner(&model, &context.process, context.temp, context.vddq)?;
+
+    let figures = bench(&model, &context, load, workers)?;
+    let mut out = String::new();
+    for (name, value) in &figures.lines {
+        let _ = writeln!(out, "{name} = {value:.6}");
+    }
+    for note in &figures.notes {
+        eprintln!("padtab: {note}");
+    }
+    print!("{out}");
+    Ok(())
+}
+
+fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result<Figures> {
+    let duration = duration(model)?;
+    let vddq = context.vddq;
+    let trains: Vec<Train> = TRAIN_FACTORS.iter().map(|(name, f)| Train::new(name, *f, duration)).collect();
+    let stop = trains.iter().map(|t| t.stop).fold(0.0, f64::max);
+    let load_name = load.name();
+
+    let mut values: BTreeMap<&str, String> = [
+        ("buffer", context.buffer.clone()),
+        ("corner", context.corner.clone()),
+        ("load", load_name.to_string()),
+        ("models", context.models.clone()),
+        ("vddq", deck::num(vddq)),
+        ("load_lo", load.lines("pad_lo", "lo")),
+        ("load_hi", load.lines("pad_hi", "hi")),
+        ("tstep", deck::num(MAX_STEP)),
+        ("tstop", deck::num(stop)),
+        ("tmax", deck::num(MAX_STEP)),
+    ]
+    .into_iter()
+    .collect();
+    for train in &trains {
+        let key: &str = if train.name == "slow" { "pwl_slow" } else { "pwl_fast" };
+        values.insert(key, train.input_pwl(vddq));
+        let key: &str = if train.name == "slow" { "load_slow" } else { "load_fast" };
+        values.insert(key, load.lines(&format!("pad_{}", train.name), train.name));
+    }
+    let reference_deck = deck::fill(&deck::load_template(Path::new("."), "train.sp")?, &values, "templates/train.sp")?;
+
+    let mut subcircuits = String::new();
+    let mut terms = Vec::new();
+    for train in &trains {
+        for plain in [false, true] {
+            let name = if plain { format!("playback_{}_plain", train.name) } else { format!("playback_{}", train.name) };
+            let built = playback::build(model, &train.directions(), plain, &name)?;
+            if !plain {
+                terms.push((train.name, built.term.fixture_difference, built.rising.clone(), built.falling.clone()));
+            }
+            subcircuits.push_str(&built.text);
+            subcircuits.push('\n');
+        }
+    }
+    let mut play_values: BTreeMap<&str, String> = [
+        ("buffer", context.buffer.clone()),
+        ("corner", context.corner.clone()),
+        ("load", load_name.to_string()),
+        ("subcircuits", subcircuits),
+        ("vddq", deck::num(vddq)),
+        ("tstep", deck::num(MAX_STEP)),
+        ("tstop", deck::num(stop)),
+        ("tmax", deck::num(MAX_STEP)),
+    ]
+    .into_iter()
+    .collect();
+    for tag in ["slow", "fast", "slow_plain", "fast_plain"] {
+        let key: &'static str = match tag {
+            "slow" => "load_slow",
+            "fast" => "load_fast",
+            "slow_plain" => "load_slow_plain",
+            _ => "load_fast_plain",
+        };
+        play_values.insert(key, load.lines(&format!("pad_{tag}"), tag));
+    }
+    let playback_deck =
+        deck::fill(&deck::load_template(Path::new("."), "playback.sp")?, &play_values, "templates/playback.sp")?;
+
+    let base = context.work.join(format!("bench_{load_name}"));
+    let jobs = vec![
+        Job { name: format!("{}/{}/{load_name}/transistor", context.corner, context.buffer), folder: base.join("transistor"), deck: reference_deck },
+        Job { name: format!("{}/{}/{load_name}/playback", context.corner, context.buffer), folder: base.join("playback"), deck: playback_deck },
+    ];
+    let mut finished = pool::run(jobs, workers, None).into_iter();
+    let reference = finished.next().unwrap()?;
+    let play = finished.next().unwrap()?;
+
+    let reference = raw::read_raw_file(&reference.folder.join("train.raw"))?;
+    let play = raw::read_raw_file(&play.folder.join("playback.raw"))?;
+    let op = raw::find_plot(&reference, "Operating Point", 0)?;
+    let low = op.real("v(pad_lo)")?[0];
+    let high = op.real("v(pad_hi)")?[0];
+    let threshold = measure::threshold(low, high);
+    let reference = raw::find_plot(&reference, "Transient Analysis", 0)?;
+    let play = raw::find_plot(&play, "Transient Analysis", 0)?;
+    let t_ref = reference.real("time")?;
+    let t_play = play.real("time")?;
+    let t_end = t_ref[t_ref.len() - 1].min(t_play[t_play.len() - 1]);
+
+    let label = |edge: &str, e: Error| Error(format!("{} at {}, load {load_name}, {edge}: {e}", context.buffer, context.corner));
+    let mut lines = Vec::new();
+    let mut worst = [0.0f64; 3];
+    let mut notes = Vec::new();
+    for train in &trains {
+        let tag = train.name;
+        let into_pin = |plot: &raw::Plot, name: &str| -> Result<Vec<f64>> { Ok(plot.real(name)?.iter().map(|i| -i).collect()) };
+        let v_ref = reference.real(&format!("v(pad_{tag})"))?;
+        let v_play = play.real(&format!("v(pad_{tag})"))?;
+        let i_ref = into_pin(reference, &format!("i(vdd_{tag})"))?;
+        let i_play = into_pin(play, &format!("i(vdd_{tag})"))?;
+        let i_plain = into_pin(play, &format!("i(vdd_{tag}_plain)"))?;
+
+        let (vpad, vpad_edges) = measure::vpad_pct(
+            t_ref, v_ref, t_play, v_play, &train.edges, INPUT_RAMP / 2.0, train.half_period(), threshold, t_end,
+        )
+        .map_err(|e| label(&format!("train {tag}"), e))?;
+        let (ivddq, ivddq_edges) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_play, &train.edges, t_end)
+            .map_err(|e| label(&format!("train {tag}"), e))?;
+        let (plain, _) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_plain, &train.edges, t_end)
+            .map_err(|e| label(&format!("train {tag} plain"), e))?;
+        let factor = if tag == "slow" { "0p8d" } else { "0p5d" };
+        lines.push((format!("vpad_{load_name}_{factor}_pct"), vpad));
+        lines.push((format!("ivddq_{load_name}_{factor}_pct"), ivddq));
+        lines.push((format!("ivddq_plain_{load_name}_{factor}_pct"), plain));
+        worst[0] = worst[0].max(vpad);
+        worst[1] = worst[1].max(ivddq);
+        worst[2] = worst[2].max(plain);
+        notes.push(edge_note(tag, "vpad", &vpad_edges));
+        notes.push(edge_note(tag, "ivddq", &ivddq_edges));
+    }
+    lines.insert(0, (format!("ivddq_plain_{load_name}_pct"), worst[2]));
+    lines.insert(0, (format!("ivddq_{load_name}_pct"), worst[1]));
+    lines.insert(0, (format!("vpad_{load_name}_pct"), worst[0]));
+
+    lines.push(("duration_ps".into(), duration * 1e12));
+    lines.push((format!("low_{load_name}_v"), low));
+    lines.push((format!("high_{load_name}_v"), high));
+    lines.push((format!("threshold_{load_name}_v"), threshold));
+    if let Some((_, difference, rising, falling)) = terms.first() {
+        lines.push(("composite_fixture_difference_pct".into(), difference * 100.0));
+        let moved = |raw: (f64, f64), target: (f64, f64)| {
+            100.0 * (raw.0 - target.0).abs().max((raw.1 - target.1).abs())
+        };
+        lines.push(("rising_rescale_start_pct".into(), moved(rising.raw_start, (0.0, 1.0))));
+        lines.push(("rising_rescale_end_pct".into(), moved(rising.raw_end, (1.0, 0.0))));
+        lines.push(("falling_rescale_start_pct".into(), moved(falling.raw_start, (1.0, 0.0))));
+        lines.push(("falling_rescale_end_pct".into(), moved(falling.raw_end, (0.0, 1.0))));
+    }
+    lines.push(("c_comp_pullup_ff".into(), model.c_comp_pullup * 1e15));
+    lines.push(("c_comp_pulldown_ff".into(), model.c_comp_pulldown * 1e15));
+    Ok(Figures { lines, notes })
+}
+
+fn edge_note(train: &str, figure: &str, scores: &[EdgeScore]) -> String {
+    let parts: Vec<String> = scores
+        .iter()
+        .map(|s| format!("{}{}:{:.2}", s.index, if s.rising { "r" } else { "f" }, s.pct))
+        .collect();
+    format!("{figure} train {train} by edge (%): {}", parts.join(" "))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn trains_are_over_clocked() {
+        let duration = 635e-12;
+        for (name, factor) in TRAIN_FACTORS {
+            let train = Train::new(name, factor, duration);
+            let period = 2.0 * (train.edges[1].0 - train.edges[0].0);
+            assert!(period < duration, "{name}");
+            assert!((period - factor * duration).abs() < 1e-18);
+            assert_eq!(train.edges.len(), EDGES);
+            assert!((train.half_period() - period / 2.0).abs() < 1e-18);
+        }
+    }
+
+    #[test]
+    fn input_pwl_alternates() {
+        let train = Train::new("fast", 0.5, 400e-12);
+        let pwl = train.input_pwl(1.8);
+        let values: Vec<f64> = pwl.split_whitespace().map(|w| w.parse().unwrap()).collect();
+        let levels: Vec<f64> = values.chunks(2).map(|p| p[1]).collect();
+        assert_eq!(levels.len(), 1 + 2 * EDGES);
+        assert_eq!(levels[2], 1.8);
+        assert_eq!(levels[4], 0.0);
+        let times: Vec<f64> = values.chunks(2).map(|p| p[0]).collect();
+        assert!(times.windows(2).all(|w| w[1] > w[0]));
+    }
+
+    #[test]
+    fn unknown_and_unbuilt_loads_fail() {
+        assert!(Load::parse("vfix0").is_ok());
+        assert!(Load::parse("vfix1v5").unwrap_err().0.contains("not built"));
+        assert!(Load::parse("nokit").is_err());
+    }
+}
