@@ -5,3 +5,4 @@ pub mod pick;
 pub mod raw;
 pub mod solve;
 pub mod superpose;
+pub mod playback;
