@@ -1,0 +1,817 @@
+use std::fmt::Write;
+
+use crate::fail;
+use crate::model::{Direction, Model, Result, Table};
+use crate::solve::{Solved, solve_edge};
+use crate::superpose::{Term, composite_term, superposed_coefficients};
+
+const UNITS: &str = "V, A, s, F, ohm";
+const EXTRAPOLATION_NOTE: &str =
+    "* The temperature lies outside -40 to 125 C, so the model is an extrapolation.";
+const MAX_LINE: usize = 80;
+const MAX_NAME: usize = 40;
+const DIGITS: usize = 7;
+/// an f64 written with this many significant digits reads back exactly
+const EXACT_DIGITS: usize = 17;
+
+// ngspice's B-source pwl() extends its end segments linearly, so every I-V table gets a
+// flat segment out to this far beyond each end, which makes the table hold its end values.
+const HOLD_MARGIN: f64 = 100.0;
+
+/// keeps the ku and kd nodes defined for every analysis
+const WEIGHT_RESISTANCE: f64 = 1e9;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Playback {
+    pub text: String,
+    pub rising: Solved,
+    pub falling: Solved,
+    pub term: Term,
+}
+
+/// Writes the ngspice playback subcircuit of a model read back from its IBIS file, for the
+/// input edges given as start time and direction.
+pub fn build(
+    model: &Model,
+    edges: &[(f64, Direction)],
+    plain: bool,
+    name: &str,
+) -> Result<Playback> {
+    check_name(name)?;
+    let Some(&(first, _)) = edges.first() else {
+        fail!("playback {name} asked for with no input edges");
+    };
+    if !(first.is_finite() && first >= 0.0) {
+        fail!("playback {name}: the first input edge is at t = {first} s, not at or after 0 s");
+    }
+
+    // coefficients and composite-current term
+    let rising = solve_edge(model, Direction::Rising)?;
+    let falling = solve_edge(model, Direction::Falling)?;
+    let (ku, kd) = superposed_coefficients(&rising, &falling, edges)?;
+    let term = composite_term(model, &rising, &falling, edges, plain)?;
+
+    let text = render(model, edges, plain, name, &ku, &kd, &term.table)?;
+    Ok(Playback {
+        text,
+        rising,
+        falling,
+        term,
+    })
+}
+
+fn check_name(name: &str) -> Result<()> {
+    let mut characters = name.chars();
+    let Some(first) = characters.next() else {
+        fail!("playback subcircuit name is empty");
+    };
+    if !first.is_ascii_alphabetic() || !characters.all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        fail!(
+            "playback subcircuit name '{name}' is not a letter followed by letters, digits and '_'"
+        );
+    }
+    if name.len() > MAX_NAME {
+        fail!(
+            "playback subcircuit name '{name}' has {} characters, more than {MAX_NAME}",
+            name.len()
+        );
+    }
+    Ok(())
+}
+
+/// `digits` significant digits with a signed two-digit exponent, as 1.230000e-02
+fn number(value: f64, digits: usize) -> String {
+    let value = if value == 0.0 { 0.0 } else { value };
+    let text = format!("{value:.*e}", digits - 1);
+    let (mantissa, exponent) = text.split_once('e').unwrap_or((&text, "0"));
+    let exponent: i32 = exponent.parse().unwrap_or(0);
+    let sign = if exponent < 0 { '-' } else { '+' };
+    format!("{mantissa}e{sign}{:02}", exponent.abs())
+}
+
+/// Fewest significant digits, seven or more, that keep the abscissae strictly increasing as
+/// written. A plain sum puts two times 1 fs apart, which seven digits merge beyond 10 ns.
+fn abscissa_digits(x: &[f64]) -> usize {
+    (DIGITS..EXACT_DIGITS)
+        .find(|&digits| {
+            let written: Vec<f64> = x
+                .iter()
+                .map(|&v| number(v, digits).parse().unwrap_or(f64::NAN))
+                .collect();
+            written.windows(2).all(|pair| pair[1] > pair[0])
+        })
+        .unwrap_or(EXACT_DIGITS)
+}
+
+/// one element over `+` continuation lines; an item is never split
+fn card(text: &mut String, head: &str, items: &[String]) {
+    let mut line = head.to_string();
+    for item in items {
+        if line.len() + 1 + item.len() > MAX_LINE {
+            text.push_str(&line);
+            text.push('\n');
+            line = "+".to_string();
+        }
+        if !line.ends_with('(') {
+            line.push(' ');
+        }
+        line.push_str(item);
+    }
+    text.push_str(&line);
+    text.push('\n');
+}
+
+/// x, y pairs of a B-source pwl() with a flat segment added beyond each end
+fn current_items(table: &Table) -> Vec<String> {
+    let n = table.len();
+    let mut x = Vec::with_capacity(n + 2);
+    let mut y = Vec::with_capacity(n + 2);
+    x.push(table.x[0] - HOLD_MARGIN);
+    y.push(table.first());
+    x.extend(&table.x);
+    y.extend(&table.y);
+    x.push(table.x[n - 1] + HOLD_MARGIN);
+    y.push(table.last());
+
+    let digits = abscissa_digits(&x);
+    let last = x.len() - 1;
+    x.iter()
+        .zip(&y)
+        .enumerate()
+        .map(|(i, (&x, &y))| {
+            let end = if i == last { ")" } else { "," };
+            format!("{}, {}{end}", number(x, digits), number(y, DIGITS))
+        })
+        .collect()
+}
+
+/// time, value pairs of a PWL source, from t = 0 at the table's first value to its end
+fn time_items(table: &Table, what: &str) -> Result<Vec<String>> {
+    let mut t = Vec::with_capacity(table.len() + 1);
+    let mut y = Vec::with_capacity(table.len() + 1);
+    if table.x[0] < 0.0 {
+        fail!("{what} starts at t = {} s, before 0 s", table.x[0]);
+    }
+    if table.x[0] > 0.0 {
+        t.push(0.0);
+        y.push(table.first());
+    }
+    t.extend(&table.x);
+    y.extend(&table.y);
+
+    let digits = abscissa_digits(&t);
+    let last = t.len() - 1;
+    Ok(t.iter()
+        .zip(&y)
+        .enumerate()
+        .map(|(i, (&t, &y))| {
+            let end = if i == last { ")" } else { "" };
+            format!("{} {}{end}", number(t, digits), number(y, DIGITS))
+        })
+        .collect())
+}
+
+fn render(
+    model: &Model,
+    edges: &[(f64, Direction)],
+    plain: bool,
+    name: &str,
+    ku: &Table,
+    kd: &Table,
+    term: &Table,
+) -> Result<String> {
+    let header = &model.header;
+    let mut out = String::new();
+    let text = &mut out;
+
+    // file header
+    let _ = writeln!(
+        text,
+        "* padtab playback of {} at corner {}",
+        header.buffer, header.corner
+    );
+    let _ = writeln!(text, "* units: {UNITS}");
+    let _ = writeln!(text, "* netlist sha256:");
+    let _ = writeln!(text, "*   {}", header.netlist_sha256);
+    let _ = writeln!(text, "* ngspice: {}", header.ngspice_version);
+    let superposition = if plain {
+        "plain, without the I(0) shift"
+    } else {
+        "with the I(0) shift"
+    };
+    let _ = writeln!(text, "* composite current superposed {superposition}");
+    let _ = writeln!(text, "* input edges:");
+    let times: Vec<f64> = edges.iter().map(|&(time, _)| time).collect();
+    let digits = abscissa_digits(&times);
+    for &(time, direction) in edges {
+        let _ = writeln!(
+            text,
+            "*   {} at {} s",
+            direction.name(),
+            number(time, digits)
+        );
+    }
+
+    let _ = writeln!(text, ".subckt {name} PAD VDDQ VSSQ");
+    let _ = writeln!(
+        text,
+        "* buffer {}, corner {}, {} C, VDDQ {} V",
+        header.buffer, header.corner, header.temp, header.vddq
+    );
+    if header.extrapolated {
+        let _ = writeln!(text, "{EXTRAPOLATION_NOTE}");
+    }
+
+    // i-v tables, each a current into the pin
+    card(
+        text,
+        "Bpullup PAD VDDQ I = v(ku_weight,VSSQ) * pwl(v(VDDQ)-v(PAD),",
+        &current_items(&model.pullup),
+    );
+    card(
+        text,
+        "Bpulldown PAD VSSQ I = v(kd_weight,VSSQ) * pwl(v(PAD)-v(VSSQ),",
+        &current_items(&model.pulldown),
+    );
+    card(
+        text,
+        "Bpower_clamp PAD VDDQ I = pwl(v(VDDQ)-v(PAD),",
+        &current_items(&model.power_clamp),
+    );
+    card(
+        text,
+        "Bgnd_clamp PAD VSSQ I = pwl(v(PAD)-v(VSSQ),",
+        &current_items(&model.gnd_clamp),
+    );
+
+    let _ = writeln!(
+        text,
+        "Cpullup PAD VDDQ {}",
+        number(model.c_comp_pullup, DIGITS)
+    );
+    let _ = writeln!(
+        text,
+        "Cpulldown PAD VSSQ {}",
+        number(model.c_comp_pulldown, DIGITS)
+    );
+
+    // time sources
+    card(
+        text,
+        "Icomposite VDDQ VSSQ PWL(",
+        &time_items(term, "the composite-current term")?,
+    );
+    for (weight, node, table) in [("ku", "ku_weight", ku), ("kd", "kd_weight", kd)] {
+        card(
+            text,
+            &format!("V{weight} {node} VSSQ PWL("),
+            &time_items(table, weight)?,
+        );
+        let _ = writeln!(
+            text,
+            "R{weight} {node} VSSQ {}",
+            number(WEIGHT_RESISTANCE, DIGITS)
+        );
+    }
+    let _ = writeln!(text, ".ends {name}");
+
+    // line check
+    for (index, line) in out.lines().enumerate() {
+        if !line.is_ascii() {
+            fail!("line {} of playback {name} is not ASCII: {line}", index + 1);
+        }
+        if line.len() > MAX_LINE {
+            fail!(
+                "line {} of playback {name} has {} characters, more than {MAX_LINE}: {line}",
+                index + 1,
+                line.len()
+            );
+        }
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::model::{EdgeTable, Header, Ramp};
+    use crate::solve::dc_level;
+    use std::collections::HashMap;
+    use std::path::PathBuf;
+    use std::process::Command;
+
+    const NS: f64 = 1e-9;
+    const PS: f64 = 1e-12;
+    const VDDQ: f64 = 1.8;
+
+    fn table(x: &[f64], y: &[f64]) -> Table {
+        Table::new(x.to_vec(), y.to_vec()).unwrap()
+    }
+
+    fn header() -> Header {
+        Header {
+            buffer: "buf_test".into(),
+            corner: "tt_025C".into(),
+            process: "tt".into(),
+            temp: 25.0,
+            vddq: VDDQ,
+            netlist_sha256: "0".repeat(64),
+            ngspice_version: "ngspice-45".into(),
+            extrapolated: false,
+        }
+    }
+
+    /// a 200 ps step that starts 100 ps after the input ramp
+    fn smoothstep(t: f64) -> f64 {
+        let u = ((t - 100.0 * PS) / (200.0 * PS)).clamp(0.0, 1.0);
+        u * u * (3.0 - 2.0 * u)
+    }
+
+    /// V(PAD) from -ku (1.8 - V)/40 + kd V/40 = (Vfix - V)/50, the tables being linear in the rails
+    fn static_level(ku: f64, kd: f64, v_fixture: f64) -> f64 {
+        (4.0 * v_fixture + 9.0 * ku) / (5.0 * ku + 5.0 * kd + 4.0)
+    }
+
+    /// The I-V tables are 40 ohm between the rails and bend outside them, and the clamps
+    /// leak a few nA inside the rails, so that no two points of a table are equal.
+    fn tables() -> (Table, Table, Table, Table) {
+        let x = [-1.8, 0.0, 0.9, 1.8, 3.6];
+        let pullup = table(&x, &[0.03, 0.0, -0.0225, -0.045, -0.07]);
+        let pulldown = table(&x, &[-0.03, 0.0, 0.0225, 0.045, 0.07]);
+        let clamp_x = [-1.8, -1.0, -0.6, -0.3, 3.6];
+        let gnd_clamp = table(&clamp_x, &[-0.9, -0.32, -0.04, 0.0, 2e-8]);
+        let power_clamp = table(&clamp_x, &[0.8, 0.27, 0.03, 0.0, -3e-8]);
+        (pullup, pulldown, gnd_clamp, power_clamp)
+    }
+
+    /// the fixture transient of the static solution, with -ku Ipu - Ipc plus a 2 mA
+    /// predriver pulse as its composite current
+    fn fixture(v_fixture: f64, direction: Direction) -> EdgeTable {
+        let (pullup, _, _, power_clamp) = tables();
+        let time: Vec<f64> = (0..=100).map(|k| k as f64 * 10.0 * PS).collect();
+        let mut voltage = Vec::new();
+        let mut current = Vec::new();
+        for &t in &time {
+            let s = smoothstep(t);
+            let (ku, kd) = match direction {
+                Direction::Rising => (s, 1.0 - s),
+                Direction::Falling => (1.0 - s, s),
+            };
+            let v = static_level(ku, kd, v_fixture);
+            let pulse = 2e-3 * (-((t - 150.0 * PS) / (40.0 * PS)).powi(2)).exp();
+            voltage.push(v);
+            current.push(-ku * pullup.eval(VDDQ - v) - power_clamp.eval(VDDQ - v) + pulse);
+        }
+        EdgeTable {
+            r_fixture: 50.0,
+            v_fixture,
+            voltage: table(&time, &voltage),
+            current: table(&time, &current),
+        }
+    }
+
+    fn model() -> Model {
+        let (pullup, pulldown, gnd_clamp, power_clamp) = tables();
+        Model {
+            header: header(),
+            pulldown,
+            pullup,
+            gnd_clamp,
+            power_clamp,
+            c_comp_pullup: 0.2e-12,
+            c_comp_pulldown: 0.3e-12,
+            ramp: Ramp {
+                dv_rise: 0.6,
+                dt_rise: 100.0 * PS,
+                dv_fall: 0.6,
+                dt_fall: 100.0 * PS,
+                r_load: 50.0,
+            },
+            rising: vec![
+                fixture(0.0, Direction::Rising),
+                fixture(VDDQ, Direction::Rising),
+            ],
+            falling: vec![
+                fixture(0.0, Direction::Falling),
+                fixture(VDDQ, Direction::Falling),
+            ],
+        }
+    }
+
+    struct Run {
+        folder: PathBuf,
+    }
+
+    impl Run {
+        fn new(test: &str) -> Run {
+            let folder =
+                std::env::temp_dir().join(format!("padtab_playback_{test}_{}", std::process::id()));
+            let _ = std::fs::remove_dir_all(&folder);
+            std::fs::create_dir_all(&folder).unwrap();
+            Run { folder }
+        }
+
+        fn include(&self, file: &str, text: &str) -> String {
+            let path = self.folder.join(file);
+            std::fs::write(&path, text).unwrap();
+            format!(".include {}", path.display())
+        }
+
+        /// runs a deck in batch mode and returns its "name = value" lines; a missing
+        /// ngspice, an exit other than 0 or any error in the log fails
+        fn ngspice(&self, deck: &str) -> HashMap<String, f64> {
+            let path = self.folder.join("deck.cir");
+            std::fs::write(&path, deck).unwrap();
+            let output = Command::new("ngspice")
+                .arg("-b")
+                .arg(&path)
+                .current_dir(&self.folder)
+                .env("OMP_NUM_THREADS", "1")
+                .output()
+                .expect("ngspice must be on PATH");
+            let log = format!(
+                "{}{}",
+                String::from_utf8_lossy(&output.stdout),
+                String::from_utf8_lossy(&output.stderr)
+            );
+            assert!(output.status.success(), "ngspice failed:\n{log}");
+            assert!(
+                !log.to_lowercase().contains("error"),
+                "ngspice reported an error:\n{log}"
+            );
+            let mut values = HashMap::new();
+            for line in log.lines() {
+                let Some((name, value)) = line.split_once('=') else {
+                    continue;
+                };
+                let name = name.trim();
+                let value = value.split_whitespace().next().unwrap_or("");
+                if let (false, Ok(value)) = (name.contains(' '), value.parse::<f64>()) {
+                    values.insert(name.to_lowercase(), value);
+                }
+            }
+            values
+        }
+    }
+
+    impl Drop for Run {
+        fn drop(&mut self) {
+            if !std::thread::panicking() {
+                let _ = std::fs::remove_dir_all(&self.folder);
+            }
+        }
+    }
+
+    fn value(values: &HashMap<String, f64>, name: &str) -> f64 {
+        *values
+            .get(name)
+            .unwrap_or_else(|| panic!("ngspice printed no {name}: {values:?}"))
+    }
+
+    /// a transient of one edge at 1 ns into 50 ohm to `v_load`, with 0 V ammeters in
+    /// both supply pins of the playback
+    fn edge_deck(include: &str, v_load: f64, samples: &[f64]) -> String {
+        let mut deck = format!(
+            "playback of one edge\n{include}\n\
+             Vsupply supply 0 {VDDQ}\n\
+             Vvddq_sense supply vddq 0\n\
+             Vvssq_sense vssq 0 0\n\
+             Vload load 0 {v_load}\n\
+             Xbuffer pad vddq vssq buf_test\n\
+             Rload pad load 50\n\
+             .options reltol=1e-6 abstol=1e-12 vntol=1e-9\n\
+             .control\n\
+             tran 1p 4n\n"
+        );
+        let mut measures = vec![
+            ("v_before".to_string(), "v(pad)", 0.9 * NS),
+            ("v_settled".to_string(), "v(pad)", 4.0 * NS),
+            ("i_vddq".to_string(), "i(vvddq_sense)", 4.0 * NS),
+            ("i_vssq".to_string(), "i(vvssq_sense)", 4.0 * NS),
+        ];
+        for (k, &t) in samples.iter().enumerate() {
+            measures.push((format!("v_sample{k}"), "v(pad)", t));
+        }
+        for (name, vector, t) in measures {
+            let _ = writeln!(deck, "meas tran {name} find {vector} at={t:e}");
+        }
+        deck.push_str(".endc\n.end\n");
+        deck
+    }
+
+    #[test]
+    fn pullup_into_ground_load_settles_at_hand_solve() {
+        let model = model();
+        let playback = build(&model, &[(1.0 * NS, Direction::Rising)], false, "buf_test").unwrap();
+        let run = Run::new("pullup");
+        let include = run.include("playback.sp", &playback.text);
+        let samples = [1.15 * NS, 1.2 * NS, 1.25 * NS, 1.4 * NS];
+        let values = run.ngspice(&edge_deck(&include, 0.0, &samples));
+
+        // low before the edge, 1.8 * 50 / 90 V after
+        let low = dc_level(&model, 0.0, 1.0, 50.0, 0.0).unwrap();
+        let high = dc_level(&model, 1.0, 0.0, 50.0, 0.0).unwrap();
+        assert!((high - 1.0).abs() < 1e-6);
+        assert!((value(&values, "v_before") - low).abs() < 1e-3);
+        let settled = value(&values, "v_settled");
+        assert!((settled - high).abs() < 1e-3, "settled at {settled} V");
+
+        // the pullup sources the load, so current flows into the VDDQ pin
+        assert!(playback.term.table.last().abs() < 1e-9);
+        let supply = value(&values, "i_vddq");
+        assert!(supply > 0.0);
+        assert!(
+            (supply - settled / 50.0).abs() < 1e-6,
+            "I(VDDQ) = {supply} A"
+        );
+
+        // the fixture the model was taken with is played back
+        for (k, &t) in samples.iter().enumerate() {
+            let played = value(&values, &format!("v_sample{k}"));
+            let fixture = model.rising[0].voltage.eval(t - 1.0 * NS);
+            assert!(
+                (played - fixture).abs() < 2e-3,
+                "{played} V against {fixture} V at {t:e} s"
+            );
+        }
+    }
+
+    #[test]
+    fn pulldown_into_supply_load_settles_at_hand_solve() {
+        let model = model();
+        let playback = build(&model, &[(1.0 * NS, Direction::Falling)], false, "buf_test").unwrap();
+        let run = Run::new("pulldown");
+        let include = run.include("playback.sp", &playback.text);
+        let samples = [1.15 * NS, 1.2 * NS, 1.25 * NS, 1.4 * NS];
+        let values = run.ngspice(&edge_deck(&include, VDDQ, &samples));
+
+        // high before the edge, 1.8 * 40 / 90 V after
+        let high = dc_level(&model, 1.0, 0.0, 50.0, VDDQ).unwrap();
+        let low = dc_level(&model, 0.0, 1.0, 50.0, VDDQ).unwrap();
+        assert!((low - 0.8).abs() < 1e-6);
+        assert!((value(&values, "v_before") - high).abs() < 1e-3);
+        let settled = value(&values, "v_settled");
+        assert!((settled - low).abs() < 1e-3, "settled at {settled} V");
+
+        // the pulldown sinks the load current out of the VSSQ pin, and the ammeter from
+        // VSSQ to ground reads the current leaving that pin
+        let sink = value(&values, "i_vssq");
+        assert!(sink > 0.0);
+        assert!(
+            (sink - (VDDQ - settled) / 50.0).abs() < 1e-6,
+            "I(VSSQ) = {sink} A"
+        );
+        assert!(value(&values, "i_vddq").abs() < 1e-6);
+
+        for (k, &t) in samples.iter().enumerate() {
+            let played = value(&values, &format!("v_sample{k}"));
+            let fixture = model.falling[1].voltage.eval(t - 1.0 * NS);
+            assert!(
+                (played - fixture).abs() < 2e-3,
+                "{played} V against {fixture} V at {t:e} s"
+            );
+        }
+    }
+
+    /// The pad is forced beyond every table and inside their first and last intervals. The
+    /// expected pin currents come from Table::eval, which holds the end values.
+    #[test]
+    fn tables_hold_end_values_beyond_range() {
+        let model = model();
+        let run = Run::new("hold");
+        let mut deck = String::from("playback tables at forced pad voltages\n");
+        let mut expected = Vec::new();
+        let cases = [
+            ("rise", Direction::Rising, 0.0, 1.0),
+            ("fall", Direction::Falling, 1.0, 0.0),
+        ];
+        for (name, direction, ku, kd) in cases {
+            let playback = build(&model, &[(1.0 * NS, direction)], false, name).unwrap();
+            let _ = writeln!(
+                deck,
+                "{}",
+                run.include(&format!("{name}.sp"), &playback.text)
+            );
+            let term = playback.term.table.first();
+            for (k, pad) in [-10.0, -0.8, 2.7, 10.0].into_iter().enumerate() {
+                let instance = format!("{name}{k}");
+                let _ = writeln!(
+                    deck,
+                    "Vpad_{instance} pad_{instance} 0 {pad}\n\
+                     Vvddq_{instance} supply vddq_{instance} 0\n\
+                     Vvssq_{instance} vssq_{instance} 0 0\n\
+                     X{instance} pad_{instance} vddq_{instance} vssq_{instance} {name}"
+                );
+                let into_vddq =
+                    -ku * model.pullup.eval(VDDQ - pad) - model.power_clamp.eval(VDDQ - pad) + term;
+                let into_vssq = -kd * model.pulldown.eval(pad) - model.gnd_clamp.eval(pad) - term;
+                expected.push((format!("i(vvddq_{instance})"), into_vddq));
+                expected.push((format!("i(vvssq_{instance})"), -into_vssq));
+            }
+        }
+        let _ = writeln!(deck, "Vsupply supply 0 {VDDQ}\n.control\nset numdgt=12\nop");
+        for (vector, _) in &expected {
+            let _ = writeln!(deck, "print {vector}");
+        }
+        deck.push_str(".endc\n.end\n");
+
+        let values = run.ngspice(&deck);
+        for (vector, current) in expected {
+            let read = value(&values, &vector);
+            assert!(
+                (read - current).abs() < 1e-9 + 1e-6 * current.abs(),
+                "{vector} = {read} A, expected {current} A"
+            );
+        }
+    }
+
+    #[test]
+    fn two_edges_plain_fit_lines_and_parse() {
+        let model = model();
+        let edges = [
+            (0.5 * NS, Direction::Rising),
+            (0.8 * NS, Direction::Falling),
+        ];
+        let run = Run::new("parse");
+        for plain in [false, true] {
+            let playback = build(&model, &edges, plain, "buf_test").unwrap();
+            for line in playback.text.lines() {
+                assert!(line.len() <= MAX_LINE, "{line}");
+                assert!(!line.contains('\t'));
+            }
+            let continued = playback.text.lines().filter(|l| l.starts_with('+')).count();
+            assert!(continued > 10);
+            let elements: Vec<&str> = playback
+                .text
+                .lines()
+                .filter(|l| !l.starts_with(['*', '+', '.']))
+                .map(|l| l.split_whitespace().next().unwrap())
+                .collect();
+            assert_eq!(
+                elements,
+                [
+                    "Bpullup",
+                    "Bpulldown",
+                    "Bpower_clamp",
+                    "Bgnd_clamp",
+                    "Cpullup",
+                    "Cpulldown",
+                    "Icomposite",
+                    "Vku",
+                    "Rku",
+                    "Vkd",
+                    "Rkd"
+                ]
+            );
+
+            let include = run.include("playback.sp", &playback.text);
+            let deck = format!(
+                "playback of two edges\n{include}\n\
+                 Vsupply vddq 0 {VDDQ}\n\
+                 Xbuffer pad vddq 0 buf_test\n\
+                 Rload pad 0 50\n\
+                 .control\n\
+                 tran 1p 2n\n\
+                 meas tran v_end find v(pad) at=2n\n\
+                 .endc\n.end\n"
+            );
+            let values = run.ngspice(&deck);
+            let low = dc_level(&model, 0.0, 1.0, 50.0, 0.0).unwrap();
+            assert!((value(&values, "v_end") - low).abs() < 1e-3);
+        }
+    }
+
+    #[test]
+    fn extrapolated_header_gives_note() {
+        let mut model = model();
+        let edges = [(1.0 * NS, Direction::Rising)];
+        let text = build(&model, &edges, false, "buf_test").unwrap().text;
+        assert!(!text.contains("outside -40 to 125 C"));
+
+        model.header.temp = 150.0;
+        model.header.extrapolated = true;
+        let text = build(&model, &edges, false, "buf_test").unwrap().text;
+        let subcircuit = text.split_once(".subckt").unwrap().1;
+        assert!(subcircuit.lines().any(|l| l == EXTRAPOLATION_NOTE));
+        assert!(subcircuit.contains("* buffer buf_test, corner tt_025C, 150 C"));
+    }
+
+    #[test]
+    fn time_sources_start_at_zero_and_end_at_table_end() {
+        let model = model();
+        let edges = [(1.0 * NS, Direction::Rising)];
+        let playback = build(&model, &edges, false, "buf_test").unwrap();
+        let vku = playback
+            .text
+            .lines()
+            .find(|l| l.starts_with("Vku"))
+            .unwrap();
+        assert!(vku.starts_with("Vku ku_weight VSSQ PWL(0.000000e+00 0.000000e+00 1.000000e-09 "));
+
+        // an edge at 0 s gives no second point at 0 s
+        let at_zero = build(&model, &[(0.0, Direction::Rising)], false, "buf_test").unwrap();
+        let items = time_items(&playback.term.table, "term").unwrap();
+        assert_eq!(items.len(), playback.term.table.len() + 1);
+        let zero_items = time_items(&at_zero.term.table, "term").unwrap();
+        assert_eq!(zero_items.len(), at_zero.term.table.len());
+        assert!(zero_items[0].starts_with("0.000000e+00 "));
+        let end = playback.term.table.x.last().unwrap();
+        assert!(items.last().unwrap().starts_with(&number(*end, DIGITS)));
+        assert!(items.last().unwrap().ends_with(')'));
+
+        let early = table(&[-1e-12, 1.0 * NS], &[0.0, 1.0]);
+        assert!(time_items(&early, "ku").is_err());
+    }
+
+    #[test]
+    fn current_items_add_flat_ends() {
+        let ramp = table(&[-1.0, 0.5, 2.0], &[-3.0, 1.0, 4.0]);
+        assert_eq!(
+            current_items(&ramp),
+            [
+                "-1.010000e+02, -3.000000e+00,",
+                "-1.000000e+00, -3.000000e+00,",
+                "5.000000e-01, 1.000000e+00,",
+                "2.000000e+00, 4.000000e+00,",
+                "1.020000e+02, 4.000000e+00)",
+            ]
+        );
+    }
+
+    #[test]
+    fn numbers_keep_seven_digits_and_times_stay_apart() {
+        assert_eq!(number(-0.0, DIGITS), "0.000000e+00");
+        assert_eq!(number(1.23456789e-12, DIGITS), "1.234568e-12");
+        assert_eq!(number(-45.0, DIGITS), "-4.500000e+01");
+        assert_eq!(abscissa_digits(&[0.0, 1e-9, 2.5e-9]), 7);
+        // 12.345671 ns and 1 fs on merge at seven digits
+        assert_eq!(abscissa_digits(&[1.2345671e-8, 1.2345672e-8]), 8);
+        assert_eq!(abscissa_digits(&[1.2345671e-8, 1.2345671e-8 + 1e-15]), 8);
+        assert_eq!(abscissa_digits(&[1.2345671e-8, 1.2345671e-8 + 1e-16]), 9);
+    }
+
+    #[test]
+    fn card_wraps_at_eighty_characters() {
+        let mut text = String::new();
+        let head = "X".repeat(69);
+        card(&mut text, &head, &["1234567890".into(), "abc".into()]);
+        assert_eq!(text, format!("{head} 1234567890\n+ abc\n"));
+        let mut text = String::new();
+        card(&mut text, &head, &["12345678901".into()]);
+        assert_eq!(text, format!("{head}\n+ 12345678901\n"));
+    }
+
+    #[test]
+    fn bad_names_fail() {
+        let model = model();
+        let edges = [(1.0 * NS, Direction::Rising)];
+        for name in ["", "buf test", "1buf", "buf-test", &"b".repeat(41)] {
+            assert!(build(&model, &edges, false, name).is_err(), "{name}");
+        }
+        assert!(build(&model, &edges, false, &"b".repeat(40)).is_ok());
+    }
+
+    #[test]
+    fn bad_edge_lists_fail() {
+        let model = model();
+        let rising = Direction::Rising;
+        let falling = Direction::Falling;
+        let lists: [&[(f64, Direction)]; 5] = [
+            &[],
+            &[(-1e-15, rising)],
+            &[(f64::NAN, rising)],
+            &[(1.0 * NS, rising), (2.0 * NS, rising)],
+            &[(2.0 * NS, rising), (1.0 * NS, falling)],
+        ];
+        for edges in lists {
+            assert!(
+                build(&model, edges, false, "buf_test").is_err(),
+                "{edges:?}"
+            );
+        }
+        assert!(build(&model, &[(0.0, falling)], false, "buf_test").is_ok());
+    }
+
+    #[test]
+    fn broken_model_fails() {
+        let edges = [(1.0 * NS, Direction::Rising)];
+        let mut one_fixture = model();
+        one_fixture.falling.pop();
+        assert!(build(&one_fixture, &edges, false, "buf_test").is_err());
+        let mut negative = model();
+        negative.c_comp_pullup = -1e-13;
+        assert!(build(&negative, &edges, false, "buf_test").is_err());
+    }
+
+    #[test]
+    fn line_of_81_characters_fails() {
+        let mut model = model();
+        let edges = [(1.0 * NS, Direction::Rising)];
+        // "* buffer buf_test, corner " and ", 25 C, VDDQ 1.8 V" take 44 characters
+        model.header.corner = "c".repeat(36);
+        let text = build(&model, &edges, false, "buf_test").unwrap().text;
+        assert!(text.lines().any(|l| l.len() == 80));
+        model.header.corner = "c".repeat(37);
+        assert!(build(&model, &edges, false, "buf_test").is_err());
+    }
+}
