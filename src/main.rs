@@ -13,16 +13,6 @@ struct Args {
 }
 
 impl Args {
-    fn flag(&mut self, name: &str) -> bool {
-        match self.words.iter().position(|w| w == name) {
-            Some(i) => {
-                self.words.remove(i);
-                true
-            }
-            None => false,
-        }
-    }
-
     fn value(&mut self, name: &str) -> Result<Option<String>, String> {
         match self.words.iter().position(|w| w == name) {
             Some(i) if i + 1 < self.words.len() => {
@@ -63,8 +53,8 @@ fn main() -> ExitCode {
     let mut args = Args { words };
     let outcome = match command.as_str() {
         "characterise" => run_characterise(&mut args),
-        "bench" => Err("bench: not yet".into()),
-        "playback" => Err("playback: not yet".into()),
+        "bench" => padtab::bench::main(&mut args.words),
+        "playback" => padtab::playback::main(&mut args.words),
         "help" | "--help" | "-h" => {
             println!("{USAGE}");
             Ok(())
