@@ -1,5 +1,5 @@
 * buf_svt: two-stage push-pull three-state output buffer, standard threshold 1.8 V devices
-* output stage about 40 ohm at tt; predriver gate width about 1/7 of the output gate it drives
+* output stage about 40 ohm at tt; predriver input gate width about 1/7 of the output gate it drives
 
 .subckt buf_svt A OE PAD VDDQ VSSQ
 
@@ -31,5 +31,8 @@ XDP CP VDDQ sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
 XRP PAD CP sky130_fd_pr__res_generic_po W=10 L=1
 XDN VSSQ CN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 XRN CN PAD sky130_fd_pr__res_generic_po W=10 L=1
+
+* bond pad and ESD capacitance, about 3.6 pF, so the pad's own RC sets the edge
+XCP PAD VSSQ sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=2
 
 .ends buf_svt
