@@ -1,0 +1,54 @@
+# padtab
+
+padtab re-characterises output buffers at a process, supply and temperature corner of the sky130 kit and writes
+IBIS 5.0 models with composite supply current, together with an ngspice playback netlist built from each written
+.ibs file. A correlation bench runs the playback and the transistor netlist side by side on trains of edges faster
+than the buffer settles and prints the errors. The design is described in doc/ and the review of it in
+doc/design_review.rst.
+
+## On a fresh machine
+
+The main job, on the embedded default (corner tests/cases/corners/tt_025C.toml and the buffer list
+tests/cases/buffers.toml), writes build/models/tt_025C/:
+
+    cargo run --release -- characterise
+
+The tests:
+
+    cargo test --release
+
+CI runs `bash .ci/run`, which installs what is missing, runs the tests, builds the models, signs off buf_svt and
+prints signoff/pending.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| sky130A kit in $PDK_ROOT (default /opt/pdk) | libs.tech/combined/sky130.lib.spice |
+| Rust (cargo) | padtab itself |
+| signoff | the project's sign-off: `signoff run signoff/buf_svt.toml` |
+
+Only a last line of `SIGNOFF PASS` from signoff is signed off. Parts of the mission not built yet and figures not
+yet met stand in signoff/pending, each with its reason, and no release is cut while it holds a row.
+
+## Commands
+
+| command | does |
+|---|---|
+| `padtab characterise [--corner F] [--buffers F] [--jobs N] [--launcher CMD]` | runs templates/characterise.sp for each buffer and writes BUFFER.ibs, BUFFER.sp and BUFFER.report.txt |
+| `padtab bench --load vfix0 [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
+| `padtab playback MODEL.ibs --edges 1e-9:r,2e-9:f [--plain] --out F` | playback subcircuit for any edge list |
+
+## Results
+
+Figures of buf_svt at tt_025C from `padtab bench --load vfix0` on the models of `padtab characterise`
+(ngspice-45, run of 2026-12-20 on this revision's netlist and decks):
+
+| figure | 0.8 D train | 0.5 D train | bound |
+|---|---|---|---|
+| vpad_vfix0_pct | 0.75 | 2.35 | 5 |
+| ivddq_vfix0_pct | 4.73 | 4.55 | 5 |
+| ivddq_plain_vfix0_pct | 182.8 | 172.4 | comparison only |
+
+The edge duration D of buf_svt is 1.17 ns, set by the falling edge into 50 ohm to VDDQ.
