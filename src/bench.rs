@@ -364,9 +364,29 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
         lines.push(("falling_rescale_start_pct".into(), moved(falling.raw_start, (1.0, 0.0))));
         lines.push(("falling_rescale_end_pct".into(), moved(falling.raw_end, (0.0, 1.0))));
     }
+    for (name, value) in written_budget_terms(&context.ibs)? {
+        lines.push((name, value));
+    }
     lines.push(("c_comp_pullup_ff".into(), model.c_comp_pullup * 1e15));
     lines.push(("c_comp_pulldown_ff".into(), model.c_comp_pulldown * 1e15));
     Ok(Figures { lines, notes })
+}
+
+/// the interpolation errors of the written tables, which only characterise can measure against its dense data
+fn written_budget_terms(ibs: &Path) -> Result<Vec<(String, f64)>> {
+    let path = ibs.with_extension("report.txt");
+    let text = std::fs::read_to_string(&path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    let mut terms = Vec::new();
+    for name in ["iv_interpolation_ma", "vt_interpolation_pct", "it_interpolation_pct"] {
+        let value = text
+            .lines()
+            .find_map(|line| line.strip_prefix(name)?.trim().strip_prefix('=')?.trim().parse::<f64>().ok());
+        match value {
+            Some(v) => terms.push((name.to_string(), v)),
+            None => fail!("{}: no figure {name}", path.display()),
+        }
+    }
+    Ok(terms)
 }
 
 fn edge_note(train: &str, figure: &str, scores: &[EdgeScore]) -> String {
@@ -412,5 +432,95 @@ mod tests {
         assert!(Load::parse("vfix0").is_ok());
         assert!(Load::parse("vfix1v5").unwrap_err().0.contains("not built"));
         assert!(Load::parse("nokit").is_err());
+    }
+}
+
+#[cfg(test)]
+mod model_tests {
+    use super::*;
+    use crate::model::{EdgeTable, Header, Ramp, Table};
+
+    fn edge(v_fixture: f64, tau: f64, rising: bool) -> EdgeTable {
+        let t: Vec<f64> = (0..=2000).map(|i| i as f64 * 5e-12).collect();
+        let v: Vec<f64> = t
+            .iter()
+            .map(|x| {
+                let s = 1.0 - (-x / tau).exp();
+                if rising { s } else { 1.0 - s }
+            })
+            .collect();
+        EdgeTable {
+            r_fixture: 50.0,
+            v_fixture,
+            voltage: Table::new(t.clone(), v).unwrap(),
+            current: Table::new(t, vec![0.01; 2001]).unwrap(),
+        }
+    }
+
+    fn model(taus: [f64; 4]) -> Model {
+        let flat = Table::new(vec![-1.8, 3.6], vec![0.0, 0.0]).unwrap();
+        Model {
+            header: Header {
+                buffer: "buf_svt".into(),
+                corner: "tt_025C".into(),
+                process: "tt".into(),
+                temp: 25.0,
+                vddq: 1.8,
+                netlist_sha256: "0".into(),
+                ngspice_version: "ngspice-45".into(),
+                extrapolated: false,
+            },
+            pulldown: flat.clone(),
+            pullup: flat.clone(),
+            gnd_clamp: flat.clone(),
+            power_clamp: flat,
+            c_comp_pullup: 1e-15,
+            c_comp_pulldown: 1e-15,
+            ramp: Ramp { dv_rise: 0.6, dt_rise: 1e-10, dv_fall: 0.6, dt_fall: 1e-10, r_load: 50.0 },
+            rising: vec![edge(0.0, taus[0], true), edge(1.8, taus[1], true)],
+            falling: vec![edge(0.0, taus[2], false), edge(1.8, taus[3], false)],
+        }
+    }
+
+    #[test]
+    fn duration_is_the_longest_edge_in_either_order() {
+        let tau = 100e-12;
+        let expected = tau * 200f64.ln() * 2.0;
+        for slow in 0..4 {
+            let mut taus = [tau; 4];
+            taus[slow] = 2.0 * tau;
+            let d = duration(&model(taus)).unwrap();
+            assert!((d / expected - 1.0).abs() < 0.02, "{slow}: {d}");
+        }
+    }
+
+    #[test]
+    fn another_corner_is_refused() {
+        let m = model([100e-12; 4]);
+        assert!(same_corner(&m, "tt", 25.0, 1.8).is_ok());
+        assert!(same_corner(&m, "ss", 25.0, 1.8).is_err());
+        assert!(same_corner(&m, "tt", 100.0, 1.8).is_err());
+        assert!(same_corner(&m, "tt", 25.0, 1.62).is_err());
+    }
+}
+
+#[cfg(test)]
+mod report_tests {
+    use super::*;
+
+    #[test]
+    fn budget_terms_are_read_and_a_missing_one_fails() {
+        let folder = std::env::temp_dir().join(format!("padtab-terms-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let ibs = folder.join("buf_svt.ibs");
+        let full = "iv_interpolation_ma = 0.098\nvt_interpolation_pct = 0.0495\nit_interpolation_pct = 0.198\n";
+        std::fs::write(folder.join("buf_svt.report.txt"), full).unwrap();
+        let terms = written_budget_terms(&ibs).unwrap();
+        assert_eq!(terms[1], ("vt_interpolation_pct".to_string(), 0.0495));
+        std::fs::write(folder.join("buf_svt.report.txt"), full.replace("0.198", "garbled")).unwrap();
+        assert!(written_budget_terms(&ibs).is_err());
+        std::fs::remove_file(folder.join("buf_svt.report.txt")).unwrap();
+        assert!(written_budget_terms(&ibs).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }

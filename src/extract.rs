@@ -269,3 +269,125 @@ pub fn extract(plots: &[Plot], buffer: &Buffer, corner: &Corner, ngspice: &str) 
     };
     Ok(Extraction { model, duration, settle, c_comp })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::raw::{Data, Vector};
+
+    fn real(name: &str, values: Vec<f64>) -> Vector {
+        Vector { name: name.into(), kind: "voltage".into(), data: Data::Real(values) }
+    }
+
+    fn complex(name: &str, values: Vec<(f64, f64)>) -> Vector {
+        Vector { name: name.into(), kind: "current".into(), data: Data::Complex(values) }
+    }
+
+    fn plot(name: &str, complex: bool, vectors: Vec<Vector>) -> Plot {
+        Plot { title: "t".into(), name: name.into(), complex, vectors }
+    }
+
+    /// linear 40 ohm stages, clamps of 1/10 ohm beyond the rails, leakage of the three-stated pad as a slope
+    fn dc_plots(vddq: f64, reversal_at: Option<f64>) -> Vec<Plot> {
+        let sweep = |to: f64| -> Plot {
+            let count = 181;
+            let pad: Vec<f64> = (0..count).map(|i| to * i as f64 / (count - 1) as f64).collect();
+            let vdd: Vec<f64> = pad.iter().map(|v| if *v > vddq { (v - vddq) / 10.0 } else { 1e-9 * (v - vddq) }).collect();
+            let vss: Vec<f64> = pad.iter().map(|v| if *v < 0.0 { v / 10.0 } else { 1e-9 * v }).collect();
+            let off: Vec<f64> = vdd.iter().zip(&vss).map(|(a, b)| a + b).collect();
+            let mut low: Vec<f64> = pad.iter().zip(&off).map(|(v, o)| v / 40.0 + o).collect();
+            if let Some(at) = reversal_at {
+                for (v, i) in pad.iter().zip(low.iter_mut()) {
+                    if (*v - at).abs() < 0.05 {
+                        *i -= 3e-3;
+                    }
+                }
+            }
+            let high: Vec<f64> = pad.iter().zip(&off).map(|(v, o)| -(vddq - v) / 40.0 + o).collect();
+            plot(
+                "DC transfer characteristic",
+                false,
+                vec![
+                    real("v(sweep)", pad),
+                    real("i(vpd)", low),
+                    real("i(vpu)", high),
+                    real("i(voff)", off),
+                    real("i(vdd_off)", vdd),
+                    real("i(vss_off)", vss),
+                ],
+            )
+        };
+        vec![sweep(2.0 * vddq), sweep(-vddq)]
+    }
+
+    #[test]
+    fn iv_tables_by_hand() {
+        let tables = iv_tables(&dc_plots(1.8, None), 1.8).unwrap();
+        assert!((tables.pulldown.eval(0.91) - 0.91 / 40.0).abs() < 1e-12);
+        assert!((tables.pullup.eval(0.53) + 0.53 / 40.0).abs() < 1e-12);
+        assert!((tables.power_clamp.eval(-1.0) - 0.1).abs() < 1e-9);
+        assert!((tables.gnd_clamp.eval(-0.5) + 0.05).abs() < 1e-9);
+        assert_eq!(tables.power_clamp.x[0], -1.8);
+        assert_eq!(tables.power_clamp.x[tables.power_clamp.len() - 1], 0.0);
+        assert_eq!(tables.gnd_clamp.x[tables.gnd_clamp.len() - 1], 1.8);
+    }
+
+    #[test]
+    fn reversal_in_pulldown_fails() {
+        let err = iv_tables(&dc_plots(1.8, Some(0.9)), 1.8).err().unwrap().0;
+        assert!(err.contains("[Pulldown]"), "{err}");
+    }
+
+    #[test]
+    fn sweep_short_of_range_fails() {
+        let mut plots = dc_plots(1.8, None);
+        plots.truncate(1);
+        assert!(iv_tables(&plots, 1.8).is_err());
+        let plots = dc_plots(1.5, None);
+        assert!(iv_tables(&plots, 1.8).is_err());
+    }
+
+    fn ac_plot(pullup: f64, pulldown: f64) -> Vec<Plot> {
+        let frequency: Vec<(f64, f64)> = AC_FREQUENCIES.iter().map(|f| (*f, 0.0)).collect();
+        let omega = |f: f64| 2.0 * PI * f;
+        vec![plot(
+            "AC Analysis",
+            true,
+            vec![
+                complex("frequency", frequency),
+                complex("i(vac)", AC_FREQUENCIES.iter().map(|f| (0.0, -omega(*f) * (pullup + pulldown))).collect()),
+                complex("i(vdd_ac)", AC_FREQUENCIES.iter().map(|f| (0.0, omega(*f) * pullup)).collect()),
+                complex("i(vss_ac)", AC_FREQUENCIES.iter().map(|f| (0.0, omega(*f) * pulldown)).collect()),
+            ],
+        )]
+    }
+
+    #[test]
+    fn c_comp_split_by_hand() {
+        let split = c_comp(&ac_plot(30e-15, 3.6e-12)).unwrap();
+        assert_eq!(split.len(), 3);
+        assert!((split[1].pullup - 30e-15).abs() < 1e-20);
+        assert!((split[1].pulldown - 3.6e-12).abs() < 1e-18);
+    }
+
+    #[test]
+    fn c_comp_wrong_sense_or_missing_frequency_fails() {
+        assert!(c_comp(&ac_plot(-30e-15, 3.6e-12)).is_err());
+        let mut plots = ac_plot(30e-15, 3.6e-12);
+        if let Data::Complex(f) = &mut plots[0].vectors[0].data {
+            f[1].0 = 2e8;
+        }
+        assert!(c_comp(&plots).is_err());
+    }
+
+    #[test]
+    fn waveform_starts_at_the_input_ramp() {
+        let time = vec![0.0, 0.5e-9, 1.5e-9, 2e-9];
+        let value = vec![0.0, 0.0, 1.0, 1.0];
+        let table = from_ramp(&time, &value, "t").unwrap();
+        assert_eq!(table.x[0], 0.0);
+        assert!((table.y[0] - 0.5).abs() < 1e-12);
+        assert!((table.x[1] - 0.5e-9).abs() < 1e-21);
+        assert!(from_ramp(&[0.0, 0.5e-9], &[0.0, 1.0], "t").is_err());
+    }
+}

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The review of the first architecture found eleven faults (R1 to R11), and a second reading of the plan added three
+cases (S1 to S3). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
+
+Tests are named as ``module::test`` under src/, or as the file under tests/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R1
+     - I-V tables written in mA under an A header are absorbed by the 2EQ/2UK solve (ku and kd come out 1000 times
+       smaller), so no bench figure moves.
+     - high
+     - ku and kd are rescaled per edge to run exactly between 0 and 1, and the raw end values are reported
+       (BUFFER.report.txt, ``rising_ku_raw`` and the bench's ``*_rescale_*_pct``).
+     - ``solve::milliamp_tables_show_as_dc_level``: with the tables scaled by 1000 the high level into 50 ohm to 0 V
+       solves to 1.8 V (45/25.02 V) against 1.0 V by hand. The planted fault is open (issue 3).
+   * - R2
+     - Dropping the I(0) shift changed nothing, because the shift acted on a residual whose I(0) is leakage.
+     - high
+     - The [Composite Current] tables and the fixture draw Ifix are superposed by one routine
+       (``superpose::superpose``); ``--plain`` drops the shift on the composite tables only.
+     - ``superpose::rise_then_fall_refined_and_plain`` against a hand sum (the plain sum keeps 20 mA in the low
+       state). At tt_025C the bench gives ivddq_plain_vfix0_pct of 183 against ivddq_vfix0_pct of 4.7 (README).
+       The planted fault is open (issue 3).
+   * - R3
+     - The pullup B-source ran from VDDQ to PAD carrying a negative current, so it pulled PAD below ground.
+     - high
+     - Every table is a B-source from PAD to its reference rail carrying the table value as it stands.
+     - ``playback::pullup_into_ground_load_settles_at_hand_solve`` and
+       ``playback::pulldown_into_supply_load_settles_at_hand_solve``: ngspice DC levels of the playback against
+       ``solve::dc_level`` of the table within 1 mV, and I(VDDQ) = +V/50.
+   * - R4
+     - The trains had half periods of 0.8 D and 0.5 D, so no period was shorter than the edge.
+     - medium
+     - Periods of 0.8 D and 0.5 D; the planted faults are judged on the 0.5 D train.
+     - ``bench::trains_are_over_clocked``, ``measure::train_periods_below_duration`` and
+       ``superpose::three_overlapping_edges`` against a hand sum.
+   * - R5
+     - Crossings matched by time only score an inverted playback under 5 % on a symmetric driver.
+     - medium
+     - Crossings are matched by direction, and a missing or wrong-direction crossing scores one half period.
+     - ``measure::vpad_inverted_playback_scores_half_period``. The planted fault is open (issue 3).
+   * - R6
+     - CI ran 117 CPU minutes with faults in every configuration.
+     - high
+     - Faults only in signoff/buf_svt.toml, one [[bench]] per load, one ngspice process per load.
+     - Open: the faults and the timed CI stages come with issue 3. .ci/run prints each stage's time.
+   * - R7
+     - Settling within 0.5 % of the final value never happens on a fall to 0 V.
+     - high
+     - Settling within 0.5 % of the edge's swing, fixed stop time, an unsettled edge is an error.
+     - ``measure::settle_of_noisy_fall_to_zero_is_physical`` (exponential to 0 V with 1 uV noise) and
+       ``measure::settle_of_edge_still_moving_fails``.
+   * - R8
+     - The I(VDDQ) bound does not close at vfix1v5, where the falling window's peak is the predriver spike.
+     - high
+     - Table budgets of 0.1 mA (I-V), 0.05 % of swing (V-t) and 0.2 % of peak (composite current); the bench prints
+       its budget terms.
+     - The budgets are met by the writer (``ibis::written_model_meets_the_budgets``, and the figures in
+       BUFFER.report.txt). The worst case, buf_hvt at ss_100C on vfix1v5, is open (issues 4 and 5).
+   * - R9
+     - Raw files of every node and a committed sample model with 8,000 rows.
+     - medium
+     - Decks save only the vectors read (about 1 MB for buf_svt); models are built in CI and never committed.
+     - The cache and its size in CI are open (issue 3).
+   * - R10
+     - A fixed VDDQ/2 threshold is never crossed into 50 ohm to 0 V at ss_100C.
+     - high
+     - The threshold is the midpoint of the load's DC low and high levels from the transistor netlist; a reference
+       edge that misses it is an error naming buffer, corner, load and edge.
+     - ``measure::midpoint_threshold_crossed_where_half_supply_is_not`` (a waveform peaking at 0.47 VDDQ) and
+       ``measure::vpad_missing_reference_crossing_names_edge``. The benches of buf_hvt and buf_g5v0d10v5 at
+       ss_100C are open (issue 5).
+   * - R11
+     - Left-out models did not fit sign-off, and pending accuracy rows would let CI pass with a miss.
+     - high
+     - One configuration per buffer; a missed corner is dropped and listed by buffer and corner with its error;
+       accuracy rows never stand in pending.
+     - .ci/run fails when a vpad or ivddq row stands in signoff/pending, and when the signoff run of buf_svt does
+       not end SIGNOFF PASS. The planted faults are open (issue 3).
+   * - S1
+     - The I-V budget covered only 0 to VDDQ, so a two-row [POWER Clamp] table would pass, and no bench load drives
+       PAD past the rails.
+     - medium
+     - Outside 0 to VDDQ every I-V table is held to the larger of 0.1 mA and 1 % of the current at that point.
+       The unterminated-line load is not built.
+     - ``ibis::steep_power_clamp_is_not_two_rows``. The load stands in signoff/pending as padtab:load:unterminated.
+   * - S2
+     - Sign-off could pass on a playback that carries more than the shipped .ibs file.
+     - high
+     - The bench builds every playback from the .ibs file that it reads back, and the sign-off rows judge only that
+       playback. A remedy that IBIS 5.0 cannot carry must be reported beside the rows, never in them (issue 4).
+     - ``bench`` reads build/models/CORNER/BUFFER.ibs with ``ibis::read`` and passes nothing else to
+       ``playback::build``.
+   * - S3
+     - Two corners that differ only in name and an unused supply share cache keys, and a writer that refuses
+       another corner's entry would refuse a correct one.
+     - medium
+     - Each cache entry must record the process, the temperature and the buffer's own supply, and the writer must
+       compare those, not the corner's name. The cache is not built.
+     - Open (issue 3); the rule stands in signoff/pending as padtab:cache.

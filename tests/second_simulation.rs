@@ -1,0 +1,240 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use padtab::ibis;
+use padtab::solve;
+
+const VDDQ: f64 = 1.8;
+const R_LOAD: f64 = 50.0;
+
+const PAD_LOW: f64 = 0.8;
+const PAD_HIGH: f64 = 1.0;
+const PAD_RAMP: f64 = 2e-9;
+
+const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
+fn copy_tree(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_tree(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+fn preamble(title: &str, netlist: &Path) -> String {
+    let kit = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    format!(
+        "* {title}\n\
+         .lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice tt\n\
+         .include {}\n\
+         .temp 25\n\
+         .option reltol=1e-4 abstol=1e-6\n",
+        netlist.display()
+    )
+}
+
+/// runs `deck` in batch mode in its own folder and returns the printed value of each name
+fn run_deck(folder: &Path, deck: &str, names: &[&str]) -> Vec<f64> {
+    std::fs::create_dir_all(folder).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    std::fs::write(folder.join(".spiceinit"), SPICEINIT).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("cannot start ngspice");
+    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
+    log.push_str(&String::from_utf8_lossy(&output.stderr));
+    std::fs::write(folder.join("run.log"), &log).unwrap();
+
+    let place = folder.display();
+    assert!(output.status.success(), "{place}: ngspice exited with {}", output.status);
+    let lower = log.to_lowercase();
+    for fault in ["error", "aborted"] {
+        if let Some(line) = lower.lines().find(|l| l.contains(fault)) {
+            panic!("{place}: ngspice printed '{}'", line.trim());
+        }
+    }
+
+    names
+        .iter()
+        .map(|name| {
+            let value = log.lines().find_map(|line| {
+                let (left, right) = line.split_once('=')?;
+                if left.trim() != *name {
+                    return None;
+                }
+                right.split_whitespace().next()?.parse::<f64>().ok()
+            });
+            value.unwrap_or_else(|| panic!("{place}: ngspice printed no value of {name}"))
+        })
+        .collect()
+}
+
+// ngspice reports a voltage source's current as flowing into its positive terminal and
+// through the source, so i(vdd) and i(vss) are the currents leaving the buffer at VDDQ and
+// VSSQ. A rising PAD pushes displacement current in at PAD and out at both rails, so both
+// are positive on the up ramp, which is the sense of the model's positive C_comp split.
+// The down ramp passes the same VDDQ/2 and its difference from the up ramp cancels the
+// rails' static leakage (about 2 nA, near 0.06 % of the pullup share).
+fn c_comp_deck(netlist: &Path) -> String {
+    let mut deck = preamble("C_comp split by a slow PAD ramp, three-stated", netlist);
+    let up_end = 1e-9 + PAD_RAMP;
+    let down_end = up_end + PAD_RAMP;
+    deck.push_str(&format!(
+        "vpad pad 0 pwl(0 {PAD_LOW} 1n {PAD_LOW} {up_end:e} {PAD_HIGH} {down_end:e} {PAD_LOW})\n\
+         vdd vddq 0 dc {VDDQ}\n\
+         vss vssq 0 dc 0\n\
+         xbuf 0 0 pad vddq vssq buf_svt\n\
+         .tran 1p {down_end:e} 0 5p\n\
+         .meas tran vdd_up find i(vdd) at={:e}\n\
+         .meas tran vss_up find i(vss) at={:e}\n\
+         .meas tran vdd_down find i(vdd) at={:e}\n\
+         .meas tran vss_down find i(vss) at={:e}\n\
+         .end\n",
+        1e-9 + PAD_RAMP / 2.0,
+        1e-9 + PAD_RAMP / 2.0,
+        up_end + PAD_RAMP / 2.0,
+        up_end + PAD_RAMP / 2.0,
+    ));
+    deck
+}
+
+fn dc_deck(netlist: &Path) -> String {
+    let mut deck = preamble("DC levels into 50 ohm, driven high to 0 V and low to VDDQ", netlist);
+    deck.push_str(&format!(
+        "va_high a_high 0 dc {VDDQ}\n\
+         vdd_high vddq_high 0 dc {VDDQ}\n\
+         vss_high vssq_high 0 dc 0\n\
+         xhigh a_high vddq_high pad_high vddq_high vssq_high buf_svt\n\
+         rhigh pad_high 0 {R_LOAD}\n\
+         vdd_low vddq_low 0 dc {VDDQ}\n\
+         vss_low vssq_low 0 dc 0\n\
+         vfix fixture 0 dc {VDDQ}\n\
+         xlow 0 vddq_low pad_low vddq_low vssq_low buf_svt\n\
+         rlow pad_low fixture {R_LOAD}\n\
+         .control\n\
+         op\n\
+         print v(pad_high) v(pad_low)\n\
+         .endc\n\
+         .end\n"
+    ));
+    deck
+}
+
+// the 20 % and 80 % levels are taken from the swing between the level before the input
+// ramp and the settled level at 8 ns, as [Ramp] takes them from its fixture waveform
+fn ramp_deck(netlist: &Path) -> String {
+    let mut deck = preamble("[Ramp] edges into 50 ohm, rising to 0 V and falling to VDDQ", netlist);
+    deck.push_str(&format!(
+        "va_rise a_rise 0 pwl(0 0 1n 0 1.05n {VDDQ})\n\
+         va_fall a_fall 0 pwl(0 {VDDQ} 1n {VDDQ} 1.05n 0)\n\
+         vdd_rise vddq_rise 0 dc {VDDQ}\n\
+         vdd_fall vddq_fall 0 dc {VDDQ}\n\
+         vfix fixture 0 dc {VDDQ}\n\
+         xrise a_rise vddq_rise pad_rise vddq_rise 0 buf_svt\n\
+         xfall a_fall vddq_fall pad_fall vddq_fall 0 buf_svt\n\
+         rrise pad_rise 0 {R_LOAD}\n\
+         rfall pad_fall fixture {R_LOAD}\n\
+         .tran 1p 8n 0 1p\n\
+         .control\n\
+         run\n\
+         meas tran rise_start find v(pad_rise) at=1n\n\
+         meas tran rise_end find v(pad_rise) at=8n\n\
+         let rise_20 = rise_start + 0.2 * (rise_end - rise_start)\n\
+         let rise_80 = rise_start + 0.8 * (rise_end - rise_start)\n\
+         meas tran rise_t20 when v(pad_rise)=$&rise_20 rise=1\n\
+         meas tran rise_t80 when v(pad_rise)=$&rise_80 rise=1\n\
+         meas tran fall_start find v(pad_fall) at=1n\n\
+         meas tran fall_end find v(pad_fall) at=8n\n\
+         let fall_20 = fall_start + 0.2 * (fall_end - fall_start)\n\
+         let fall_80 = fall_start + 0.8 * (fall_end - fall_start)\n\
+         meas tran fall_t20 when v(pad_fall)=$&fall_20 fall=1\n\
+         meas tran fall_t80 when v(pad_fall)=$&fall_80 fall=1\n\
+         .endc\n\
+         .end\n"
+    ));
+    deck
+}
+
+fn assert_within(what: &str, measured: f64, model: f64, share: f64) {
+    let error = (model - measured).abs() / measured.abs();
+    println!("{what}: second simulation {measured:.6e}, model {model:.6e}, error {:.4} %", 100.0 * error);
+    assert!(error <= share, "{what}: model {model:e} is {:.3} % off the second simulation's {measured:e}", 100.0 * error);
+}
+
+#[test]
+fn written_model_matches_second_simulation() {
+    let source = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let root = std::env::temp_dir().join(format!("padtab-second-{}", std::process::id()));
+    if root.exists() {
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+    copy_tree(&source.join("templates"), &root.join("templates"));
+    copy_tree(&source.join("tests/cases"), &root.join("tests/cases"));
+    let netlist = root.join("tests/cases/buf_svt.spice");
+    let second = root.join("second");
+
+    // second simulations run beside characterise, each in its own folder
+    let (characterise, c_comp, dc, ramp) = std::thread::scope(|scope| {
+        let c_comp = scope.spawn(|| {
+            run_deck(&second.join("c_comp"), &c_comp_deck(&netlist), &["vdd_up", "vss_up", "vdd_down", "vss_down"])
+        });
+        let dc = scope.spawn(|| run_deck(&second.join("dc"), &dc_deck(&netlist), &["v(pad_high)", "v(pad_low)"]));
+        let ramp = scope.spawn(|| {
+            let names = ["rise_start", "rise_end", "rise_t20", "rise_t80", "fall_start", "fall_end", "fall_t20", "fall_t80"];
+            run_deck(&second.join("ramp"), &ramp_deck(&netlist), &names)
+        });
+        let characterise = Command::new(env!("CARGO_BIN_EXE_padtab"))
+            .args(["characterise", "--jobs", "1"])
+            .current_dir(&root)
+            .output()
+            .expect("cannot start padtab");
+        (characterise, c_comp.join().unwrap(), dc.join().unwrap(), ramp.join().unwrap())
+    });
+    assert!(
+        characterise.status.success(),
+        "padtab characterise failed in {}:\n{}",
+        root.display(),
+        String::from_utf8_lossy(&characterise.stderr)
+    );
+
+    let ibs = root.join("build/models/tt_025C/buf_svt.ibs");
+    let text = std::fs::read_to_string(&ibs).unwrap();
+    let model = ibis::read(&text).unwrap_or_else(|e| panic!("{}: {e}", ibs.display()));
+
+    // c_comp split
+    let slope = (PAD_HIGH - PAD_LOW) / PAD_RAMP;
+    let pullup = (c_comp[0] - c_comp[2]) / (2.0 * slope);
+    let pulldown = (c_comp[1] - c_comp[3]) / (2.0 * slope);
+    assert_within("C_comp_pullup", pullup, model.c_comp_pullup, 0.02);
+    assert_within("C_comp_pulldown", pulldown, model.c_comp_pulldown, 0.02);
+
+    // dc levels
+    let high = solve::dc_level(&model, 1.0, 0.0, R_LOAD, 0.0).unwrap();
+    let low = solve::dc_level(&model, 0.0, 1.0, R_LOAD, VDDQ).unwrap();
+    for (what, measured, solved) in [("high into 0 V", dc[0], high), ("low into VDDQ", dc[1], low)] {
+        println!("DC level {what}: second simulation {measured:.6} V, model {solved:.6} V");
+        assert!(
+            (solved - measured).abs() <= 2e-3,
+            "DC level {what}: model {solved} V, second simulation {measured} V"
+        );
+    }
+
+    // ramp
+    let [rise_start, rise_end, rise_t20, rise_t80, fall_start, fall_end, fall_t20, fall_t80] = ramp[..] else {
+        unreachable!()
+    };
+    assert_within("dt_rise", rise_t80 - rise_t20, model.ramp.dt_rise, 0.02);
+    assert_within("dv_rise", 0.6 * (rise_end - rise_start), model.ramp.dv_rise, 0.02);
+    assert_within("dt_fall", fall_t80 - fall_t20, model.ramp.dt_fall, 0.02);
+    assert_within("dv_fall", 0.6 * (fall_start - fall_end), model.ramp.dv_fall, 0.02);
+
+    std::fs::remove_dir_all(&root).unwrap();
+}
