@@ -3,6 +3,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::characterise::model_folder;
+use crate::cli::{self, take};
 use crate::corner::{self, Corner};
 use crate::deck;
 use crate::extract::{self, DELAY, INPUT_RAMP, MAX_STEP};
@@ -166,18 +167,6 @@ fn context(args: &mut Vec<String>) -> Result<Context> {
     }
 }
 
-fn take(args: &mut Vec<String>, name: &str) -> Result<Option<String>> {
-    match args.iter().position(|w| w == name) {
-        Some(i) if i + 1 < args.len() => {
-            let value = args.remove(i + 1);
-            args.remove(i);
-            Ok(Some(value))
-        }
-        Some(_) => fail!("{name} needs a value"),
-        None => Ok(None),
-    }
-}
-
 /// the model must be of the corner that the reference runs at
 pub fn same_corner(model: &Model, process: &str, temp: f64, vddq: f64) -> Result<()> {
     let header = &model.header;
@@ -203,14 +192,9 @@ pub fn main(args: &mut Vec<String>) -> std::result::Result<(), String> {
 
 fn run(args: &mut Vec<String>) -> Result<()> {
     let load = Load::parse(&take(args, "--load")?.ok_or_else(|| Error("bench needs --load".into()))?)?;
-    let workers = match take(args, "--jobs")? {
-        Some(text) => text.parse::<usize>().map_err(|_| Error(format!("--jobs takes a count, not {text}")))?,
-        None => 2,
-    };
+    let workers = cli::count(args, "--jobs", 2)?;
     let context = context(args)?;
-    if let Some(word) = args.first() {
-        fail!("unexpected argument {word}");
-    }
+    cli::finish(args)?;
 
     let text = std::fs::read_to_string(&context.ibs).map_err(|e| Error(format!("{}: {e}", context.ibs.display())))?;
     let model = ibis::read(&text).map_err(|e| Error(format!("{}: {e}", context.ibs.display())))?;

@@ -1,5 +1,6 @@
 pub mod bench;
 pub mod characterise;
+pub mod cli;
 pub mod corner;
 pub mod deck;
 pub mod extract;

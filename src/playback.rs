@@ -843,34 +843,19 @@ fn parse_edges(text: &str) -> Result<Vec<(f64, Direction)>> {
 
 /// padtab playback MODEL.ibs --edges T:r,T:f,... [--plain] --out FILE
 pub fn main(args: &mut Vec<String>) -> std::result::Result<(), String> {
-    let mut take = |name: &str| -> Option<String> {
-        let i = args.iter().position(|w| w == name)?;
-        if i + 1 >= args.len() {
-            return None;
+    let run = |args: &mut Vec<String>| -> Result<()> {
+        let Some(edges) = crate::cli::take(args, "--edges")? else { fail!("playback needs --edges") };
+        let Some(out) = crate::cli::take(args, "--out")? else { fail!("playback needs --out") };
+        let plain = crate::cli::flag(args, "--plain");
+        if args.len() != 1 {
+            fail!("playback needs exactly one MODEL.ibs");
         }
-        let value = args.remove(i + 1);
-        args.remove(i);
-        Some(value)
-    };
-    let edges = take("--edges").ok_or("playback needs --edges")?;
-    let out = take("--out").ok_or("playback needs --out")?;
-    let plain = match args.iter().position(|w| w == "--plain") {
-        Some(i) => {
-            args.remove(i);
-            true
-        }
-        None => false,
-    };
-    if args.len() != 1 {
-        return Err("playback needs exactly one MODEL.ibs".into());
-    }
-    let ibs = args.remove(0);
-    let run = || -> Result<()> {
+        let ibs = args.remove(0);
         let text = std::fs::read_to_string(&ibs).map_err(|e| Error(format!("{ibs}: {e}")))?;
         let model = crate::ibis::read(&text).map_err(|e| Error(format!("{ibs}: {e}")))?;
         let built = build(&model, &parse_edges(&edges)?, plain, &model.header.buffer)?;
         std::fs::write(&out, built.text)?;
         Ok(())
     };
-    run().map_err(|e| e.to_string())
+    run(args).map_err(|e| e.to_string())
 }
