@@ -67,7 +67,9 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - Table budgets of 0.1 mA (I-V), 0.05 % of swing (V-t) and 0.2 % of peak (composite current); the bench prints
        its budget terms.
      - The budgets are met by the writer (``ibis::written_model_meets_the_budgets``, and the figures in
-       BUFFER.report.txt). The worst case, buf_hvt at ss_100C on vfix1v5, is open (issues 4 and 5).
+       BUFFER.report.txt: 0.006 mA, 0.0008 % and 0.003 % for buf_svt at tt_025C, because rows left under the limit
+       buy a tighter fit). ``tests/second_simulation.rs`` holds the written tables' DC levels to a transistor
+       operating point within 2 mV. The worst case, buf_hvt at ss_100C on vfix1v5, is open (issues 4 and 5).
    * - R9
      - Raw files of every node and a committed sample model with 8,000 rows.
      - medium

@@ -426,6 +426,9 @@ fn reduce(model: &Model, budgets: &Budgets) -> Result<Model> {
     })
 }
 
+/// the tightest share of a budget that the writer aims for when rows are left under the limit
+const TIGHTEST_SCALE: f64 = 1.0 / 64.0;
+
 /// picks one table and rounds it to the written digits, checking the result against the full budget
 fn reduce_table(
     dense: &Table,
@@ -433,7 +436,17 @@ fn reduce_table(
     max_rows: usize,
     what: &str,
 ) -> Result<Table> {
-    let picked = pick(dense, &|x, y| PICK_MARGIN * tolerance(x, y), max_rows, what)?;
+    let mut picked = pick(dense, &|x, y| PICK_MARGIN * tolerance(x, y), max_rows, what)?;
+
+    // rows left under the limit buy accuracy: halve the target while the table still fits
+    let mut scale = 0.5;
+    while scale >= TIGHTEST_SCALE {
+        match pick(dense, &|x, y| scale * PICK_MARGIN * tolerance(x, y), max_rows, what) {
+            Ok(tighter) => picked = tighter,
+            Err(_) => break,
+        }
+        scale *= 0.5;
+    }
     let rounded = |values: &[f64]| -> Vec<f64> {
         values
             .iter()

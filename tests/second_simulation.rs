@@ -163,10 +163,12 @@ fn ramp_deck(netlist: &Path) -> String {
     deck
 }
 
-fn assert_within(what: &str, measured: f64, model: f64, share: f64) {
-    let error = (model - measured).abs() / measured.abs();
-    println!("{what}: second simulation {measured:.6e}, model {model:.6e}, error {:.4} %", 100.0 * error);
-    assert!(error <= share, "{what}: model {model:e} is {:.3} % off the second simulation's {measured:e}", 100.0 * error);
+/// prints one comparison and returns a failure line when it is out of bounds
+fn compare(what: &str, measured: f64, model: f64, bound: f64, relative: bool) -> Option<String> {
+    let error = (model - measured).abs() / if relative { measured.abs() } else { 1.0 };
+    let shown = if relative { format!("{:.4} %", 100.0 * error) } else { format!("{:.3} mV", 1e3 * error) };
+    println!("{what}: second simulation {measured:.6e}, model {model:.6e}, off by {shown}");
+    (error > bound).then(|| format!("{what}: model {model:e} is {shown} off the second simulation's {measured:e}"))
 }
 
 #[test]
@@ -209,32 +211,30 @@ fn written_model_matches_second_simulation() {
     let text = std::fs::read_to_string(&ibs).unwrap();
     let model = ibis::read(&text).unwrap_or_else(|e| panic!("{}: {e}", ibs.display()));
 
+    let mut failures = Vec::new();
+
     // c_comp split
     let slope = (PAD_HIGH - PAD_LOW) / PAD_RAMP;
     let pullup = (c_comp[0] - c_comp[2]) / (2.0 * slope);
     let pulldown = (c_comp[1] - c_comp[3]) / (2.0 * slope);
-    assert_within("C_comp_pullup", pullup, model.c_comp_pullup, 0.02);
-    assert_within("C_comp_pulldown", pulldown, model.c_comp_pulldown, 0.02);
+    failures.extend(compare("C_comp_pullup", pullup, model.c_comp_pullup, 0.02, true));
+    failures.extend(compare("C_comp_pulldown", pulldown, model.c_comp_pulldown, 0.02, true));
 
     // dc levels
     let high = solve::dc_level(&model, 1.0, 0.0, R_LOAD, 0.0).unwrap();
     let low = solve::dc_level(&model, 0.0, 1.0, R_LOAD, VDDQ).unwrap();
-    for (what, measured, solved) in [("high into 0 V", dc[0], high), ("low into VDDQ", dc[1], low)] {
-        println!("DC level {what}: second simulation {measured:.6} V, model {solved:.6} V");
-        assert!(
-            (solved - measured).abs() <= 2e-3,
-            "DC level {what}: model {solved} V, second simulation {measured} V"
-        );
-    }
+    failures.extend(compare("DC level high into 0 V", dc[0], high, 2e-3, false));
+    failures.extend(compare("DC level low into VDDQ", dc[1], low, 2e-3, false));
 
     // ramp
     let [rise_start, rise_end, rise_t20, rise_t80, fall_start, fall_end, fall_t20, fall_t80] = ramp[..] else {
         unreachable!()
     };
-    assert_within("dt_rise", rise_t80 - rise_t20, model.ramp.dt_rise, 0.02);
-    assert_within("dv_rise", 0.6 * (rise_end - rise_start), model.ramp.dv_rise, 0.02);
-    assert_within("dt_fall", fall_t80 - fall_t20, model.ramp.dt_fall, 0.02);
-    assert_within("dv_fall", 0.6 * (fall_start - fall_end), model.ramp.dv_fall, 0.02);
+    failures.extend(compare("dt_rise", rise_t80 - rise_t20, model.ramp.dt_rise, 0.02, true));
+    failures.extend(compare("dv_rise", 0.6 * (rise_end - rise_start), model.ramp.dv_rise, 0.02, true));
+    failures.extend(compare("dt_fall", fall_t80 - fall_t20, model.ramp.dt_fall, 0.02, true));
+    failures.extend(compare("dv_fall", 0.6 * (fall_start - fall_end), model.ramp.dv_fall, 0.02, true));
 
+    assert!(failures.is_empty(), "in {}:\n{}", root.display(), failures.join("\n"));
     std::fs::remove_dir_all(&root).unwrap();
 }

@@ -42,13 +42,16 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 
 ## Results
 
-Figures of buf_svt at tt_025C from `padtab bench --load vfix0` on the models of `padtab characterise`
-(ngspice-45, run of 2026-12-20 on this revision's netlist and decks):
+Figures of buf_svt at tt_025C, from the signoff run of signoff/buf_svt.toml in .ci/run (its bench runs
+`padtab bench --load vfix0` on the models that `padtab characterise` wrote in the same run; ngspice-45). The same
+numbers come from the two commands run by hand on this revision.
 
 | figure | 0.8 D train | 0.5 D train | bound |
 |---|---|---|---|
-| vpad_vfix0_pct | 0.75 | 2.35 | 5 |
-| ivddq_vfix0_pct | 4.73 | 4.55 | 5 |
-| ivddq_plain_vfix0_pct | 182.8 | 172.4 | comparison only |
+| vpad_vfix0_pct | 1.18 | 3.10 | 5 |
+| ivddq_vfix0_pct | 4.12 | 4.04 | 5 |
+| ivddq_plain_vfix0_pct | 182.1 | 171.9 | comparison only |
 
-The edge duration D of buf_svt is 1.17 ns, set by the falling edge into 50 ohm to VDDQ.
+The edge duration D of buf_svt is 1.17 ns, set by the falling edge into 50 ohm to VDDQ. The written tables are
+within 0.006 mA (I-V), 0.0008 % of swing (V-t) and 0.003 % of peak (composite current) of the simulated data,
+because the writer spends the rows left under each table's limit on a tighter fit than the budget.
