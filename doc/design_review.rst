@@ -23,7 +23,7 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - ku and kd are rescaled per edge to run exactly between 0 and 1, and the raw end values are reported
        (BUFFER.report.txt, ``rising_ku_raw`` and the bench's ``*_rescale_*_pct``).
      - ``solve::milliamp_tables_show_as_dc_level``: with the tables scaled by 1000 the high level into 50 ohm to 0 V
-       solves to 1.8 V (45/25.02 V) against 1.0 V by hand. The planted fault is open (issue 3).
+       solves to 1.8 V (45/25.02 V) against 1.0 V (1.8 x 50 / 90). The planted fault is open (issue 3).
    * - R2
      - Dropping the I(0) shift changed nothing, because the shift acted on a residual whose I(0) is leakage.
      - high

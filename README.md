@@ -44,7 +44,7 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 
 Figures of buf_svt at tt_025C, from the signoff run of signoff/buf_svt.toml in .ci/run (its bench runs
 `padtab bench --load vfix0` on the models that `padtab characterise` wrote in the same run; ngspice-45). The same
-numbers come from the two commands run by hand on this revision.
+numbers come from running the two commands on this revision.
 
 | figure | 0.8 D train | 0.5 D train | bound |
 |---|---|---|---|
