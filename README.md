@@ -3,8 +3,8 @@
 padtab re-characterises output buffers at a process, supply and temperature corner of the sky130 kit and writes
 IBIS 5.0 models with composite supply current, together with an ngspice playback netlist built from each written
 .ibs file. A correlation bench runs the playback and the transistor netlist side by side on trains of edges faster
-than the buffer settles and prints the errors. The design is described in doc/ and the review of it in
-doc/design_review.rst.
+than the buffer settles and prints the errors. The findings of the design review and the test or run that covers
+each are in doc/design_review.rst.
 
 ## On a fresh machine
 
