@@ -14,8 +14,10 @@ use crate::model::{Direction, Error, Model, Result};
 use crate::playback;
 use crate::pool::{self, Job};
 use crate::raw;
+use crate::solve;
 
-pub const TRAIN_FACTORS: [(&str, f64); 2] = [("slow", 0.8), ("fast", 0.5)];
+/// name, period as a share of D, and the label of its figures
+pub const TRAIN_FACTORS: [(&str, f64, &str); 2] = [("slow", 0.8, "0p8d"), ("fast", 0.5, "0p5d")];
 pub const EDGES: usize = 8;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -61,24 +63,22 @@ pub fn duration(model: &Model) -> Result<f64> {
 
 pub struct Train {
     pub name: &'static str,
+    pub label: &'static str,
     pub factor: f64,
+    pub duration: f64,
     pub edges: Vec<(f64, bool)>,
     pub stop: f64,
 }
 
 impl Train {
-    pub fn new(name: &'static str, factor: f64, duration: f64) -> Train {
+    pub fn new(name: &'static str, factor: f64, label: &'static str, duration: f64) -> Train {
         let edges = measure::train(duration, factor, EDGES, DELAY);
         let last = edges.last().map(|e| e.0).unwrap_or(DELAY);
-        Train { name, factor, edges, stop: last + 2.0 * duration + 1e-9 }
+        Train { name, label, factor, duration, edges, stop: last + 2.0 * duration + 1e-9 }
     }
 
     pub fn half_period(&self) -> f64 {
-        self.factor * self.duration() / 2.0
-    }
-
-    fn duration(&self) -> f64 {
-        (self.edges[1].0 - self.edges[0].0) * 2.0 / self.factor
+        self.factor * self.duration / 2.0
     }
 
     pub fn input_pwl(&self, vddq: f64) -> String {
@@ -196,8 +196,7 @@ fn run(args: &mut Vec<String>) -> Result<()> {
     let context = context(args)?;
     cli::finish(args)?;
 
-    let text = std::fs::read_to_string(&context.ibs).map_err(|e| Error(format!("{}: {e}", context.ibs.display())))?;
-    let model = ibis::read(&text).map_err(|e| Error(format!("{}: {e}", context.ibs.display())))?;
+    let model = ibis::read_file(&context.ibs)?;
     same_corner(&model, &context.process, context.temp, context.vddq)?;
 
     let figures = bench(&model, &context, load, workers)?;
@@ -215,66 +214,58 @@ fn run(args: &mut Vec<String>) -> Result<()> {
 fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result<Figures> {
     let duration = duration(model)?;
     let vddq = context.vddq;
-    let trains: Vec<Train> = TRAIN_FACTORS.iter().map(|(name, f)| Train::new(name, *f, duration)).collect();
+    let trains: Vec<Train> =
+        TRAIN_FACTORS.iter().map(|(name, factor, label)| Train::new(name, *factor, label, duration)).collect();
     let stop = trains.iter().map(|t| t.stop).fold(0.0, f64::max);
     let load_name = load.name();
+    let common = |values: &mut BTreeMap<String, String>| {
+        values.insert("buffer".into(), context.buffer.clone());
+        values.insert("corner".into(), context.corner.clone());
+        values.insert("load".into(), load_name.to_string());
+        values.insert("vddq".into(), deck::num(vddq));
+        values.insert("tstep".into(), deck::num(MAX_STEP));
+        values.insert("tstop".into(), deck::num(stop));
+        values.insert("tmax".into(), deck::num(MAX_STEP));
+    };
 
-    let mut values: BTreeMap<&str, String> = [
-        ("buffer", context.buffer.clone()),
-        ("corner", context.corner.clone()),
-        ("load", load_name.to_string()),
-        ("models", context.models.clone()),
-        ("vddq", deck::num(vddq)),
-        ("load_lo", load.lines("pad_lo", "lo")),
-        ("load_hi", load.lines("pad_hi", "hi")),
-        ("tstep", deck::num(MAX_STEP)),
-        ("tstop", deck::num(stop)),
-        ("tmax", deck::num(MAX_STEP)),
-    ]
-    .into_iter()
-    .collect();
+    let mut values = BTreeMap::new();
+    common(&mut values);
+    values.insert("models".into(), context.models.clone());
+    for level in ["lo", "hi"] {
+        values.insert(format!("load_{level}"), load.lines(&format!("pad_{level}"), level));
+    }
     for train in &trains {
-        let key: &str = if train.name == "slow" { "pwl_slow" } else { "pwl_fast" };
-        values.insert(key, train.input_pwl(vddq));
-        let key: &str = if train.name == "slow" { "load_slow" } else { "load_fast" };
-        values.insert(key, load.lines(&format!("pad_{}", train.name), train.name));
+        values.insert(format!("pwl_{}", train.name), train.input_pwl(vddq));
+        values.insert(format!("load_{}", train.name), load.lines(&format!("pad_{}", train.name), train.name));
     }
     let reference_deck = deck::fill(&deck::load_template(Path::new("."), "train.sp")?, &values, "templates/train.sp")?;
 
+    let rising = solve::solve_edge(model, Direction::Rising)?;
+    let falling = solve::solve_edge(model, Direction::Falling)?;
     let mut subcircuits = String::new();
-    let mut terms = Vec::new();
+    let mut fixture_difference = None;
+    let mut play_values = BTreeMap::new();
+    common(&mut play_values);
     for train in &trains {
         for plain in [false, true] {
-            let name = if plain { format!("playback_{}_plain", train.name) } else { format!("playback_{}", train.name) };
-            let built = playback::build(model, &train.directions(), plain, &name)?;
-            if !plain {
-                terms.push((train.name, built.term.fixture_difference, built.rising.clone(), built.falling.clone()));
+            let tag = if plain { format!("{}_plain", train.name) } else { train.name.to_string() };
+            let built = playback::build_solved(
+                model,
+                rising.clone(),
+                falling.clone(),
+                &train.directions(),
+                plain,
+                &format!("playback_{tag}"),
+            )?;
+            if !plain && fixture_difference.is_none() {
+                fixture_difference = Some(built.term.fixture_difference);
             }
             subcircuits.push_str(&built.text);
             subcircuits.push('\n');
+            play_values.insert(format!("load_{tag}"), load.lines(&format!("pad_{tag}"), &tag));
         }
     }
-    let mut play_values: BTreeMap<&str, String> = [
-        ("buffer", context.buffer.clone()),
-        ("corner", context.corner.clone()),
-        ("load", load_name.to_string()),
-        ("subcircuits", subcircuits),
-        ("vddq", deck::num(vddq)),
-        ("tstep", deck::num(MAX_STEP)),
-        ("tstop", deck::num(stop)),
-        ("tmax", deck::num(MAX_STEP)),
-    ]
-    .into_iter()
-    .collect();
-    for tag in ["slow", "fast", "slow_plain", "fast_plain"] {
-        let key: &'static str = match tag {
-            "slow" => "load_slow",
-            "fast" => "load_fast",
-            "slow_plain" => "load_slow_plain",
-            _ => "load_fast_plain",
-        };
-        play_values.insert(key, load.lines(&format!("pad_{tag}"), tag));
-    }
+    play_values.insert("subcircuits".into(), subcircuits);
     let playback_deck =
         deck::fill(&deck::load_template(Path::new("."), "playback.sp")?, &play_values, "templates/playback.sp")?;
 
@@ -320,7 +311,7 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
             .map_err(|e| label(&format!("train {tag}"), e))?;
         let (plain, _) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_plain, &train.edges, t_end)
             .map_err(|e| label(&format!("train {tag} plain"), e))?;
-        let factor = if tag == "slow" { "0p8d" } else { "0p5d" };
+        let factor = train.label;
         lines.push((format!("vpad_{load_name}_{factor}_pct"), vpad));
         lines.push((format!("ivddq_{load_name}_{factor}_pct"), ivddq));
         lines.push((format!("ivddq_plain_{load_name}_{factor}_pct"), plain));
@@ -338,16 +329,14 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     lines.push((format!("low_{load_name}_v"), low));
     lines.push((format!("high_{load_name}_v"), high));
     lines.push((format!("threshold_{load_name}_v"), threshold));
-    if let Some((_, difference, rising, falling)) = terms.first() {
+    if let Some(difference) = fixture_difference {
         lines.push(("composite_fixture_difference_pct".into(), difference * 100.0));
-        let moved = |raw: (f64, f64), target: (f64, f64)| {
-            100.0 * (raw.0 - target.0).abs().max((raw.1 - target.1).abs())
-        };
-        lines.push(("rising_rescale_start_pct".into(), moved(rising.raw_start, (0.0, 1.0))));
-        lines.push(("rising_rescale_end_pct".into(), moved(rising.raw_end, (1.0, 0.0))));
-        lines.push(("falling_rescale_start_pct".into(), moved(falling.raw_start, (1.0, 0.0))));
-        lines.push(("falling_rescale_end_pct".into(), moved(falling.raw_end, (0.0, 1.0))));
     }
+    let moved = |raw: (f64, f64), target: (f64, f64)| 100.0 * (raw.0 - target.0).abs().max((raw.1 - target.1).abs());
+    lines.push(("rising_rescale_start_pct".into(), moved(rising.raw_start, (0.0, 1.0))));
+    lines.push(("rising_rescale_end_pct".into(), moved(rising.raw_end, (1.0, 0.0))));
+    lines.push(("falling_rescale_start_pct".into(), moved(falling.raw_start, (1.0, 0.0))));
+    lines.push(("falling_rescale_end_pct".into(), moved(falling.raw_end, (0.0, 1.0))));
     for (name, value) in written_budget_terms(&context.ibs)? {
         lines.push((name, value));
     }
@@ -388,8 +377,8 @@ mod tests {
     #[test]
     fn trains_are_over_clocked() {
         let duration = 635e-12;
-        for (name, factor) in TRAIN_FACTORS {
-            let train = Train::new(name, factor, duration);
+        for (name, factor, label) in TRAIN_FACTORS {
+            let train = Train::new(name, factor, label, duration);
             let period = 2.0 * (train.edges[1].0 - train.edges[0].0);
             assert!(period < duration, "{name}");
             assert!((period - factor * duration).abs() < 1e-18);
@@ -400,7 +389,7 @@ mod tests {
 
     #[test]
     fn input_pwl_alternates() {
-        let train = Train::new("fast", 0.5, 400e-12);
+        let train = Train::new("fast", 0.5, "0p5d", 400e-12);
         let pwl = train.input_pwl(1.8);
         let values: Vec<f64> = pwl.split_whitespace().map(|w| w.parse().unwrap()).collect();
         let levels: Vec<f64> = values.chunks(2).map(|p| p[1]).collect();

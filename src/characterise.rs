@@ -67,21 +67,22 @@ fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, run
     let ibs = folder.join(format!("{}.ibs", buffer.name));
     std::fs::write(&ibs, &text)?;
 
-    let written = ibis::read(&std::fs::read_to_string(&ibs)?)?;
+    let written = ibis::read_file(&ibs)?;
     let mut report = summary(&extraction);
     let errors = ibis::interpolation_errors(&extraction.model, &written)?;
     let _ = writeln!(report, "iv_interpolation_ma = {:.6}", errors.iv_amps * 1e3);
     let _ = writeln!(report, "vt_interpolation_pct = {:.6}", errors.waveform_share * 100.0);
     let _ = writeln!(report, "it_interpolation_pct = {:.6}", errors.composite_share * 100.0);
-    for direction in [Direction::Rising, Direction::Falling] {
-        let solved = solve::solve_edge(&written, direction)?;
-        let name = direction.name();
+    let rising = solve::solve_edge(&written, Direction::Rising)?;
+    let falling = solve::solve_edge(&written, Direction::Falling)?;
+    for solved in [&rising, &falling] {
+        let name = solved.direction.name();
         let _ = writeln!(report, "{name}_ku_raw = {:.6} {:.6}", solved.raw_start.0, solved.raw_end.0);
         let _ = writeln!(report, "{name}_kd_raw = {:.6} {:.6}", solved.raw_start.1, solved.raw_end.1);
         let _ = writeln!(report, "{name}_reproduction_pct = {:.6}", solved.reproduction_error * 100.0);
         let _ = writeln!(report, "{name}_ill_conditioned = {}", solved.ill_conditioned);
     }
-    crate::playback::write_default(&written, &folder.join(format!("{}.sp", buffer.name)), extraction.duration)?;
+    crate::playback::write_default(&written, rising, falling, &folder.join(format!("{}.sp", buffer.name)), extraction.duration)?;
     std::fs::write(folder.join(format!("{}.report.txt", buffer.name)), report)?;
     Ok(ibs)
 }

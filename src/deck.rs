@@ -5,7 +5,11 @@ use crate::fail;
 use crate::model::{Error, Result};
 
 /// fills {{key}} placeholders; an unknown, unused or unfilled placeholder is an error
-pub fn fill(template: &str, values: &BTreeMap<&str, String>, what: &str) -> Result<String> {
+pub fn fill<K: std::borrow::Borrow<str> + Ord + std::fmt::Display>(
+    template: &str,
+    values: &BTreeMap<K, String>,
+    what: &str,
+) -> Result<String> {
     let mut out = String::with_capacity(template.len() + 1024);
     let mut used = std::collections::BTreeSet::new();
     let mut rest = template;
@@ -24,7 +28,7 @@ pub fn fill(template: &str, values: &BTreeMap<&str, String>, what: &str) -> Resu
     }
     out.push_str(rest);
     for key in values.keys() {
-        if !used.contains(key) {
+        if !used.contains(key.borrow()) {
             fail!("{what}: value {key} is not used by the template");
         }
     }

@@ -88,6 +88,12 @@ pub fn write(model: &Model, budgets: &Budgets) -> Result<String> {
 }
 
 /// reads an IBIS file, as `write` produces it, back into a model
+/// reads an .ibs file; every error names the file
+pub fn read_file(path: &std::path::Path) -> Result<Model> {
+    let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    read(&text).map_err(|e| Error(format!("{}: {e}", path.display())))
+}
+
 pub fn read(text: &str) -> Result<Model> {
     let parsed = lex(text)?;
     let mut header = header_comments(&parsed.comments)?;

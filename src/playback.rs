@@ -37,6 +37,20 @@ pub fn build(
     plain: bool,
     name: &str,
 ) -> Result<Playback> {
+    let rising = solve_edge(model, Direction::Rising)?;
+    let falling = solve_edge(model, Direction::Falling)?;
+    build_solved(model, rising, falling, edges, plain, name)
+}
+
+/// the same as `build`, for a caller that has solved both edges of this model already
+pub fn build_solved(
+    model: &Model,
+    rising: Solved,
+    falling: Solved,
+    edges: &[(f64, Direction)],
+    plain: bool,
+    name: &str,
+) -> Result<Playback> {
     check_name(name)?;
     let Some(&(first, _)) = edges.first() else {
         fail!("playback {name} asked for with no input edges");
@@ -46,8 +60,6 @@ pub fn build(
     }
 
     // coefficients and composite-current term
-    let rising = solve_edge(model, Direction::Rising)?;
-    let falling = solve_edge(model, Direction::Falling)?;
     let (ku, kd) = superposed_coefficients(&rising, &falling, edges)?;
     let term = composite_term(model, &rising, &falling, edges, plain)?;
 
@@ -817,9 +829,9 @@ mod tests {
 }
 
 /// the playback of one rise then one fall a duration D apart, written beside the model
-pub fn write_default(model: &Model, path: &std::path::Path, duration: f64) -> Result<()> {
+pub fn write_default(model: &Model, rising: Solved, falling: Solved, path: &std::path::Path, duration: f64) -> Result<()> {
     let edges = [(crate::extract::DELAY, Direction::Rising), (crate::extract::DELAY + duration, Direction::Falling)];
-    let built = build(model, &edges, false, &model.header.buffer)?;
+    let built = build_solved(model, rising, falling, &edges, false, &model.header.buffer)?;
     std::fs::write(path, built.text)?;
     Ok(())
 }
@@ -851,8 +863,7 @@ pub fn main(args: &mut Vec<String>) -> std::result::Result<(), String> {
             fail!("playback needs exactly one MODEL.ibs");
         }
         let ibs = args.remove(0);
-        let text = std::fs::read_to_string(&ibs).map_err(|e| Error(format!("{ibs}: {e}")))?;
-        let model = crate::ibis::read(&text).map_err(|e| Error(format!("{ibs}: {e}")))?;
+        let model = crate::ibis::read_file(std::path::Path::new(&ibs))?;
         let built = build(&model, &parse_edges(&edges)?, plain, &model.header.buffer)?;
         std::fs::write(&out, built.text)?;
         Ok(())
