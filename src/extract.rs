@@ -99,13 +99,12 @@ fn joined_sweep(plots: &[Plot], names: &[&str]) -> Result<Vec<Vec<f64>>> {
 }
 
 fn table_between(x: &[f64], y: &[f64], from: f64, to: f64, what: &str) -> Result<Table> {
-    let pairs: Vec<(f64, f64)> = x
+    let mut pairs: Vec<(f64, f64)> = x
         .iter()
         .zip(y)
         .filter(|(a, _)| **a >= from - 1e-9 && **a <= to + 1e-9)
         .map(|(a, b)| (*a, *b))
         .collect();
-    let mut pairs = pairs;
     pairs.sort_by(|a, b| a.0.total_cmp(&b.0));
     let (xs, ys): (Vec<f64>, Vec<f64>) = pairs.into_iter().unzip();
     let (xs, ys) = strictly_increasing(&xs, &ys);
