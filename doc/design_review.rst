@@ -23,15 +23,18 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - ku and kd are rescaled per edge to run exactly between 0 and 1, and the raw end values are reported
        (BUFFER.report.txt, ``rising_ku_raw`` and the bench's ``*_rescale_*_pct``).
      - ``solve::milliamp_tables_show_as_dc_level``: with the tables scaled by 1000 the high level into 50 ohm to 0 V
-       solves to 1.8 V (45/25.02 V) against 1.0 V (1.8 x 50 / 90). The planted fault is open (issue 3).
+       solves to 1.8 V (45/25.02 V) against 1.0 V (1.8 x 50 / 90). The planted fault
+       (tests/faults/iv_in_ma.patch) fails vpad_vfix0_0p5d_pct at 61.5 % in the signoff run of
+       signoff/buf_svt.toml.
    * - R2
      - Dropping the I(0) shift changed nothing, because the shift acted on a residual whose I(0) is leakage.
      - high
      - The [Composite Current] tables and the fixture draw Ifix are superposed by one routine
        (``superpose::superpose``); ``--plain`` drops the shift on the composite tables only.
      - ``superpose::rise_then_fall_refined_and_plain`` against a hand sum (the plain sum keeps 20 mA in the low
-       state). At tt_025C the bench gives ivddq_plain_vfix0_pct of 183 against ivddq_vfix0_pct of 4.7 (README).
-       The planted fault is open (issue 3).
+       state). At tt_025C the bench gives ivddq_plain_vfix0_pct of 182 against ivddq_vfix0_pct of 4.1 (README).
+       The planted fault (tests/faults/shift_dropped.patch) fails ivddq_vfix0_0p5d_pct at 381 % in the signoff
+       run of signoff/buf_svt.toml.
    * - R3
      - The pullup B-source ran from VDDQ to PAD carrying a negative current, so it pulled PAD below ground.
      - high
@@ -49,7 +52,9 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - Crossings matched by time only score an inverted playback under 5 % on a symmetric driver.
      - medium
      - Crossings are matched by direction, and a missing or wrong-direction crossing scores one half period.
-     - ``measure::vpad_inverted_playback_scores_half_period``. The planted fault is open (issue 3).
+     - ``measure::vpad_inverted_playback_scores_half_period``. The planted fault
+       (tests/faults/vt_tables_exchanged.patch) fails vpad_vfix0_0p5d_pct at 29.9 % in the signoff run of
+       signoff/buf_svt.toml.
    * - R6
      - CI ran 117 CPU minutes with faults in every configuration.
      - high
