@@ -1,6 +1,7 @@
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
+use crate::cache::{self, Cache};
 use crate::corner::{Buffer, Corner};
 use crate::extract::{self, Extraction};
 use crate::ibis::{self, Budgets};
@@ -15,6 +16,7 @@ pub struct Options {
     pub buffers: PathBuf,
     pub jobs: usize,
     pub launcher: Option<String>,
+    pub cache: PathBuf,
 }
 
 pub fn model_folder(root: &Path, corner: &str) -> PathBuf {
@@ -31,16 +33,20 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         );
     }
     let ngspice = pool::ngspice_version()?;
+    let cache = Cache::open(&options.cache)?;
 
     let mut jobs = Vec::new();
     for buffer in &buffers {
+        let folder = pool::run_folder(&options.root, &[&corner.name, &buffer.name, "characterise"]);
+        std::fs::create_dir_all(&folder)?;
         jobs.push(Job {
             name: format!("{}/{}/characterise", corner.name, buffer.name),
-            folder: pool::run_folder(&options.root, &[&corner.name, &buffer.name, "characterise"]),
-            deck: extract::characterise_deck(&options.root, buffer, &corner)?,
+            deck: extract::characterise_deck(&options.root, buffer, &corner, &folder)?,
+            folder,
         });
     }
-    let finished = pool::run(jobs, options.jobs, options.launcher.as_deref());
+    let launcher = options.launcher.as_deref();
+    let finished = pool::run_with(jobs, options.jobs, |index, job| cache.run(job, &buffers[index], &corner, &ngspice, launcher));
 
     let mut written = Vec::new();
     let mut failures = Vec::new();
@@ -57,8 +63,10 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     Ok(written)
 }
 
-fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, run: &Path) -> Result<PathBuf> {
-    let plots = raw::read_raw_file(&run.join("characterise.raw"))?;
+/// builds the model from a cache entry, which must be of this buffer and corner
+fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, entry: &Path) -> Result<PathBuf> {
+    cache::check_entry(entry, buffer, corner)?;
+    let plots = raw::read_raw_file(&entry.join("characterise.raw"))?;
     let extraction = extract::extract(&plots, buffer, corner, ngspice)?;
     let text = ibis::write(&extraction.model, &Budgets::DEFAULT)?;
 
@@ -113,4 +121,39 @@ fn summary(extraction: &Extraction) -> String {
     let _ = writeln!(out, "ramp_rise = {:.6} V / {:.3} ps", ramp.dv_rise, ramp.dt_rise * 1e12);
     let _ = writeln!(out, "ramp_fall = {:.6} V / {:.3} ps", ramp.dv_fall, ramp.dt_fall * 1e12);
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cache::Stamp;
+
+    fn corner(name: &str, process: &str, temp: f64, vddq: f64) -> Corner {
+        let supply = [("vddq_1v8".to_string(), vddq), ("vddq_3v3".to_string(), 3.3)].into_iter().collect();
+        Corner { name: name.into(), process: process.into(), temp, supply }
+    }
+
+    #[test]
+    fn writer_refuses_an_entry_of_another_corner() {
+        let folder = std::env::temp_dir().join(format!("padtab-writer-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let buffer = Buffer { name: "buf_svt".into(), netlist: "tests/cases/buf_svt.spice".into(), class: "vddq_1v8".into() };
+        let tt = corner("tt_025C", "tt", 25.0, 1.8);
+
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder).unwrap_err().0;
+        assert!(err.contains("stamp"), "{err}");
+
+        let key = extract::sha256_hex(b"deck");
+        let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("ss_100C", "ss", 100.0, 1.62)).unwrap();
+        std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder).unwrap_err().0;
+        assert!(err.contains("ss_100C") && err.contains("tt_025C") && err.contains("refused"), "{err}");
+
+        // accepted, so the writer goes on to the raw file, which this entry lacks
+        let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("typical", "tt", 25.0, 1.8)).unwrap();
+        std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder).unwrap_err().0;
+        assert!(err.contains("characterise.raw"), "{err}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
 }

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::corner::{Buffer, Corner};
 use crate::deck;
@@ -43,16 +43,25 @@ pub fn kit_library() -> Result<String> {
     Ok(path.display().to_string())
 }
 
-pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner) -> Result<String> {
+/// The deck names the netlist from the run folder `run`, which must exist, so that the deck
+/// and its cache key stay the same in a copy of the project. A netlist or run folder outside
+/// the project is named by its absolute path.
+pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path) -> Result<String> {
     let vddq = corner.supply_of(&buffer.class)?;
-    let netlist = std::fs::canonicalize(&buffer.netlist)
-        .map_err(|e| Error(format!("{}: {e}", buffer.netlist.display())))?;
+    let canonical = |path: &Path| std::fs::canonicalize(path).map_err(|e| Error(format!("{}: {e}", path.display())));
+    let netlist = canonical(&buffer.netlist)?;
+    let project = canonical(root)?;
+    let folder = canonical(run)?;
+    let named = if netlist.starts_with(&project) && folder.starts_with(&project) {
+        relative_path(&folder, &netlist)
+    } else {
+        netlist
+    };
     let values: BTreeMap<&str, String> = [
         ("buffer", buffer.name.clone()),
-        ("corner", corner.name.clone()),
         ("lib", kit_library()?),
         ("process", corner.process.clone()),
-        ("netlist", netlist.display().to_string()),
+        ("netlist", named.display().to_string()),
         ("temp", format!("{}", corner.temp)),
         ("vddq", deck::num(vddq)),
         ("vddq_half", deck::num(vddq / 2.0)),
@@ -69,6 +78,21 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner) -> Resul
     .into_iter()
     .collect();
     deck::fill(&deck::load_template(root, "characterise.sp")?, &values, "templates/characterise.sp")
+}
+
+/// the path of `to` seen from the folder `from`, both absolute and free of links
+fn relative_path(from: &Path, to: &Path) -> PathBuf {
+    let from: Vec<_> = from.components().collect();
+    let to: Vec<_> = to.components().collect();
+    let common = from.iter().zip(&to).take_while(|(a, b)| a == b).count();
+    let mut path = PathBuf::new();
+    for _ in common..from.len() {
+        path.push("..");
+    }
+    for part in &to[common..] {
+        path.push(part);
+    }
+    path
 }
 
 fn strictly_increasing(x: &[f64], y: &[f64]) -> (Vec<f64>, Vec<f64>) {
@@ -377,6 +401,37 @@ mod tests {
             f[1].0 = 2e8;
         }
         assert!(c_comp(&plots).is_err());
+    }
+
+    #[test]
+    fn relative_paths() {
+        let path = |text: &str| PathBuf::from(text);
+        assert_eq!(relative_path(&path("/p/build/runs/c/b/characterise"), &path("/p/tests/cases/n.spice")), path("../../../../../tests/cases/n.spice"));
+        assert_eq!(relative_path(&path("/p/run"), &path("/p/run/n.spice")), path("n.spice"));
+        assert_eq!(relative_path(&path("/p/run"), &path("/q/n.spice")), path("../../q/n.spice"));
+    }
+
+    #[test]
+    fn netlist_outside_the_project_is_named_whole() {
+        let base = std::env::temp_dir().join(format!("padtab-deck-{}", std::process::id()));
+        let source = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let root = base.join("project");
+        let run = root.join("build/runs/tt_025C/buf_svt/characterise");
+        std::fs::create_dir_all(root.join("templates")).unwrap();
+        std::fs::create_dir_all(&run).unwrap();
+        std::fs::copy(source.join("templates/characterise.sp"), root.join("templates/characterise.sp")).unwrap();
+        std::fs::copy(source.join("tests/cases/buf_svt.spice"), base.join("buf_svt.spice")).unwrap();
+        let corner = Corner::load(&source.join("tests/cases/corners/tt_025C.toml")).unwrap();
+        let buffer = Buffer { name: "buf_svt".into(), netlist: base.join("buf_svt.spice"), class: "vddq_1v8".into() };
+
+        let deck = characterise_deck(&root, &buffer, &corner, &run).unwrap();
+        let whole = std::fs::canonicalize(base.join("buf_svt.spice")).unwrap();
+        assert!(deck.contains(&format!(".include {}\n", whole.display())), "{deck}");
+        assert!(!deck.contains("tt_025C"), "{deck}");
+        assert!(characterise_deck(&root, &buffer, &corner, &root.join("build/runs/absent")).is_err());
+        let missing = Buffer { netlist: base.join("absent.spice"), ..buffer };
+        assert!(characterise_deck(&root, &missing, &corner, &run).is_err());
+        std::fs::remove_dir_all(&base).unwrap();
     }
 
     #[test]

@@ -1,4 +1,5 @@
 pub mod bench;
+pub mod cache;
 pub mod characterise;
 pub mod cli;
 pub mod corner;

@@ -5,7 +5,7 @@ use padtab::characterise;
 use padtab::cli;
 
 const USAGE: &str = "usage:
-  padtab characterise [--corner FILE] [--buffers FILE] [--jobs N] [--launcher CMD]
+  padtab characterise [--corner FILE] [--buffers FILE] [--jobs N] [--launcher CMD] [--cache DIR]
   padtab bench --load vfix0 [--buffer NAME] [--corner FILE] [--buffers FILE] [--jobs N]
   padtab playback MODEL.ibs --edges T:r,T:f,... [--plain] --out FILE";
 
@@ -42,6 +42,7 @@ fn run_characterise(args: &mut Vec<String>) -> padtab::model::Result<()> {
         buffers: PathBuf::from(cli::take(args, "--buffers")?.unwrap_or("tests/cases/buffers.toml".into())),
         jobs: cli::count(args, "--jobs", 2)?,
         launcher: cli::take(args, "--launcher")?,
+        cache: PathBuf::from(cli::take(args, "--cache")?.unwrap_or("build/cache".into())),
     };
     cli::finish(args)?;
     for path in characterise::run(&options)? {

@@ -16,8 +16,10 @@ pub struct Job {
 #[derive(Debug, Clone)]
 pub struct Finished {
     pub name: String,
+    /// the folder that holds the output files: the run folder, or a cache entry
     pub folder: PathBuf,
     pub log: String,
+    pub cached: bool,
 }
 
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
@@ -46,13 +48,23 @@ pub fn ngspice_version() -> Result<String> {
 
 /// one ngspice run in batch mode in its own folder; the deck is deck.sp and its log run.log
 pub fn run_one(job: &Job, launcher: Option<&str>) -> Result<Finished> {
+    prepare(job)?;
+    execute(job, launcher)
+}
+
+/// empty run folder with deck and .spiceinit
+pub fn prepare(job: &Job) -> Result<()> {
     if job.folder.exists() {
         std::fs::remove_dir_all(&job.folder)?;
     }
     std::fs::create_dir_all(&job.folder)?;
     std::fs::write(job.folder.join("deck.sp"), &job.deck)?;
     std::fs::write(job.folder.join(".spiceinit"), SPICEINIT)?;
+    Ok(())
+}
 
+/// ngspice on a prepared folder, exit status and log checked
+pub fn execute(job: &Job, launcher: Option<&str>) -> Result<Finished> {
     let mut words: Vec<String> = launcher
         .map(|l| l.split_whitespace().map(String::from).collect())
         .unwrap_or_default();
@@ -78,11 +90,19 @@ pub fn run_one(job: &Job, launcher: Option<&str>) -> Result<Finished> {
             fail!("{}: ngspice reported '{}' (log {})", job.name, line.trim(), log_path.display());
         }
     }
-    Ok(Finished { name: job.name.clone(), folder: job.folder.clone(), log })
+    Ok(Finished { name: job.name.clone(), folder: job.folder.clone(), log, cached: false })
 }
 
 /// runs the jobs `workers` at a time; results come back in the jobs' order
 pub fn run(jobs: Vec<Job>, workers: usize, launcher: Option<&str>) -> Vec<Result<Finished>> {
+    run_with(jobs, workers, |_, job| run_one(job, launcher))
+}
+
+/// as run, with `work(index, job)` in place of a plain ngspice run
+pub fn run_with<F>(jobs: Vec<Job>, workers: usize, work: F) -> Vec<Result<Finished>>
+where
+    F: Fn(usize, &Job) -> Result<Finished> + Sync,
+{
     let total = jobs.len();
     let queue = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect::<Vec<_>>()));
     let results: Arc<Mutex<Vec<Option<Result<Finished>>>>> = Arc::new(Mutex::new(vec![None; total]));
@@ -94,10 +114,11 @@ pub fn run(jobs: Vec<Job>, workers: usize, launcher: Option<&str>) -> Vec<Result
             let queue = Arc::clone(&queue);
             let results = Arc::clone(&results);
             let done = Arc::clone(&done);
+            let work = &work;
             scope.spawn(move || loop {
                 let next = queue.lock().unwrap().pop();
                 let Some((index, job)) = next else { break };
-                let result = run_one(&job, launcher);
+                let result = work(index, &job);
                 let mut count = done.lock().unwrap();
                 *count += 1;
                 report(&job.name, &result, *count, total, terminal);
@@ -118,7 +139,11 @@ pub fn run(jobs: Vec<Job>, workers: usize, launcher: Option<&str>) -> Vec<Result
 }
 
 fn report(name: &str, result: &Result<Finished>, count: usize, total: usize, terminal: bool) {
-    let state = if result.is_ok() { "done" } else { "FAILED" };
+    let state = match result {
+        Ok(finished) if finished.cached => "cached",
+        Ok(_) => "done",
+        Err(_) => "FAILED",
+    };
     let mut err = std::io::stderr();
     if terminal {
         let width = 30;
@@ -133,6 +158,13 @@ pub fn run_folder(root: &Path, parts: &[&str]) -> PathBuf {
     parts.iter().fold(root.join("build").join("runs"), |p, part| p.join(part))
 }
 
+/// ngspice runs of the unit tests take this lock, so that at most two run at once
+#[cfg(test)]
+pub(crate) fn ngspice_test_lock() -> std::sync::MutexGuard<'static, ()> {
+    static LOCK: Mutex<()> = Mutex::new(());
+    LOCK.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -143,6 +175,7 @@ mod tests {
 
     #[test]
     fn runs_in_order_and_reports_failures() {
+        let _lock = ngspice_test_lock();
         let base = std::env::temp_dir().join(format!("padtab-pool-{}", std::process::id()));
         let good = "* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n";
         let bad = "* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nonode)\n.endc\n.end\n";
@@ -158,6 +191,7 @@ mod tests {
 
     #[test]
     fn missing_launcher_fails() {
+        let _lock = ngspice_test_lock();
         let base = std::env::temp_dir().join(format!("padtab-pool-l-{}", std::process::id()));
         let result = run_one(&job(&base, "x", "* x\n.end\n"), Some("no-such-launcher-padtab"));
         assert!(result.is_err());

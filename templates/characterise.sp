@@ -1,4 +1,4 @@
-* padtab characterise {{buffer}} at {{corner}}
+* padtab characterise {{buffer}} at {{process}}, {{temp}} C, VDDQ {{vddq}} V
 .lib {{lib}} {{process}}
 .include {{netlist}}
 .temp {{temp}}
