@@ -183,29 +183,41 @@ fn written_model_matches_second_simulation() {
     let netlist = root.join("tests/cases/buf_svt.spice");
     let second = root.join("second");
 
-    // second simulations run beside characterise, each in its own folder
-    let (characterise, c_comp, dc, ramp) = std::thread::scope(|scope| {
-        let c_comp = scope.spawn(|| {
-            run_deck(&second.join("c_comp"), &c_comp_deck(&netlist), &["vdd_up", "vss_up", "vdd_down", "vss_down"])
-        });
-        let dc = scope.spawn(|| run_deck(&second.join("dc"), &dc_deck(&netlist), &["v(pad_high)", "v(pad_low)"]));
-        let ramp = scope.spawn(|| {
-            let names = ["rise_start", "rise_end", "rise_t20", "rise_t80", "fall_start", "fall_end", "fall_t20", "fall_t80"];
-            run_deck(&second.join("ramp"), &ramp_deck(&netlist), &names)
-        });
-        let characterise = Command::new(env!("CARGO_BIN_EXE_padtab"))
+    // second simulations run one after another beside characterise, so that two ngspice runs at most
+    let characterise = || {
+        Command::new(env!("CARGO_BIN_EXE_padtab"))
             .args(["characterise", "--jobs", "1"])
             .current_dir(&root)
             .output()
-            .expect("cannot start padtab");
-        (characterise, c_comp.join().unwrap(), dc.join().unwrap(), ramp.join().unwrap())
+            .expect("cannot start padtab")
+    };
+    let (first, (c_comp, dc, ramp)) = std::thread::scope(|scope| {
+        let simulations = scope.spawn(|| {
+            let c_comp =
+                run_deck(&second.join("c_comp"), &c_comp_deck(&netlist), &["vdd_up", "vss_up", "vdd_down", "vss_down"]);
+            let dc = run_deck(&second.join("dc"), &dc_deck(&netlist), &["v(pad_high)", "v(pad_low)"]);
+            let names = ["rise_start", "rise_end", "rise_t20", "rise_t80", "fall_start", "fall_end", "fall_t20", "fall_t80"];
+            (c_comp, dc, run_deck(&second.join("ramp"), &ramp_deck(&netlist), &names))
+        });
+        (characterise(), simulations.join().unwrap())
     });
     assert!(
-        characterise.status.success(),
+        first.status.success(),
         "padtab characterise failed in {}:\n{}",
         root.display(),
-        String::from_utf8_lossy(&characterise.stderr)
+        String::from_utf8_lossy(&first.stderr)
     );
+
+    // a second characterise takes the run from the cache and writes the same files
+    let models = root.join("build/models/tt_025C");
+    let names = ["buf_svt.ibs", "buf_svt.sp", "buf_svt.report.txt"];
+    let written: Vec<Vec<u8>> = names.iter().map(|name| std::fs::read(models.join(name)).unwrap()).collect();
+    let again = characterise();
+    let stderr = String::from_utf8_lossy(&again.stderr);
+    assert!(again.status.success() && stderr.contains("buf_svt/characterise cached"), "{stderr}");
+    for (name, before) in names.iter().zip(&written) {
+        assert!(&std::fs::read(models.join(name)).unwrap() == before, "{name} differs after a cache hit");
+    }
 
     let ibs = root.join("build/models/tt_025C/buf_svt.ibs");
     let text = std::fs::read_to_string(&ibs).unwrap();
