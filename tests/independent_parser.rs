@@ -3,22 +3,11 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use std::time::Instant;
 
+mod common;
+
 const ECDTOOLS: &str = "tests/ibis_parsers.ecdtools.txt";
 const PYIBIS_AMI: &str = "tests/ibis_parsers.pyibis-ami.txt";
 const SCRIPT: &str = "tests/ibis_parsers.py";
-
-fn copy_tree(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for entry in std::fs::read_dir(from).unwrap() {
-        let entry = entry.unwrap();
-        let target = to.join(entry.file_name());
-        if entry.file_type().unwrap().is_dir() {
-            copy_tree(&entry.path(), &target);
-        } else {
-            std::fs::copy(entry.path(), &target).unwrap();
-        }
-    }
-}
 
 fn find_models(folder: &Path, found: &mut Vec<PathBuf>) {
     for entry in std::fs::read_dir(folder).unwrap() {
@@ -46,10 +35,10 @@ fn run(command: &mut Command, what: &str) -> Output {
     command.output().unwrap_or_else(|error| panic!("cannot start {what}: {error}"))
 }
 
-/// `padtab characterise` as this test runs it, in the root copy
-fn characterise(root: &Path) -> Command {
+/// `padtab characterise` in the root copy, with the project's own cache, which the models of CI then hit
+fn characterise(root: &Path, source: &Path) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_padtab"));
-    command.args(["characterise", "--jobs", "1"]).current_dir(root);
+    command.args(["characterise", "--jobs", "1", "--cache"]).arg(source.join("build/cache")).current_dir(root);
     command
 }
 
@@ -116,18 +105,13 @@ fn parser_venv(source: &Path) -> PathBuf {
 #[test]
 fn every_written_model_reads_in_independent_parsers() {
     let source = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let root = std::env::temp_dir().join(format!("padtab-parsers-{}", std::process::id()));
-    if root.exists() {
-        std::fs::remove_dir_all(&root).unwrap();
-    }
-    copy_tree(&source.join("templates"), &root.join("templates"));
-    copy_tree(&source.join("tests/cases"), &root.join("tests/cases"));
+    let root = common::project_copy("parsers");
 
     // the venv is made while characterise runs
     let (python, characterised) = std::thread::scope(|scope| {
         let venv = scope.spawn(|| parser_venv(&source));
         let start = Instant::now();
-        let output = run(&mut characterise(&root), "padtab");
+        let output = run(&mut characterise(&root, &source), "padtab");
         println!("padtab characterise: {:.1} s", start.elapsed().as_secs_f64());
         let python = venv.join().unwrap_or_else(|panic| std::panic::resume_unwind(panic));
         (python, output)

@@ -1,5 +1,7 @@
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
+
+mod common;
 
 use padtab::ibis;
 use padtab::solve;
@@ -12,19 +14,6 @@ const PAD_HIGH: f64 = 1.0;
 const PAD_RAMP: f64 = 2e-9;
 
 const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
-
-fn copy_tree(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for entry in std::fs::read_dir(from).unwrap() {
-        let entry = entry.unwrap();
-        let target = to.join(entry.file_name());
-        if entry.file_type().unwrap().is_dir() {
-            copy_tree(&entry.path(), &target);
-        } else {
-            std::fs::copy(entry.path(), &target).unwrap();
-        }
-    }
-}
 
 fn preamble(title: &str, netlist: &Path) -> String {
     let kit = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
@@ -173,13 +162,7 @@ fn compare(what: &str, measured: f64, model: f64, bound: f64, relative: bool) ->
 
 #[test]
 fn written_model_matches_second_simulation() {
-    let source = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let root = std::env::temp_dir().join(format!("padtab-second-{}", std::process::id()));
-    if root.exists() {
-        std::fs::remove_dir_all(&root).unwrap();
-    }
-    copy_tree(&source.join("templates"), &root.join("templates"));
-    copy_tree(&source.join("tests/cases"), &root.join("tests/cases"));
+    let root = common::project_copy("second");
     let netlist = root.join("tests/cases/buf_svt.spice");
     let second = root.join("second");
 
