@@ -14,11 +14,21 @@ use crate::model::{Direction, Error, Model, Result};
 use crate::playback;
 use crate::pool::{self, Job};
 use crate::raw;
+use crate::report::{self, BenchData, EdgeRecord};
 use crate::solve;
 
 /// name, period as a share of D, and the label of its figures
 pub const TRAIN_FACTORS: [(&str, f64, &str); 2] = [("slow", 0.8, "0p8d"), ("fast", 0.5, "0p5d")];
 pub const EDGES: usize = 8;
+
+/// bound of the vpad and ivddq figures
+pub const BOUND_PCT: f64 = 5.0;
+
+/// bound on how far the rescaling moves ku or kd at an edge's start or end
+pub const RESCALE_BOUND_PCT: f64 = 1.0;
+
+/// the C_comp splits printed beside the written one: (PAD bias, frequency)
+pub const C_COMP_TERMS: [(&str, &str); 4] = [("mid", "10mhz"), ("mid", "1ghz"), ("0v", "100mhz"), ("vddq", "100mhz")];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Load {
@@ -26,6 +36,9 @@ pub enum Load {
 }
 
 impl Load {
+    /// the loads that are built
+    pub const ALL: [Load; 1] = [Load::Vfix0];
+
     pub fn parse(name: &str) -> Result<Load> {
         match name {
             "vfix0" => Ok(Load::Vfix0),
@@ -101,8 +114,17 @@ impl Train {
 }
 
 pub struct Figures {
-    pub lines: Vec<(String, f64)>,
+    pub figures: Vec<(String, f64)>,
+    pub levels: Vec<(String, f64)>,
+    pub terms: Vec<(String, f64)>,
+    pub edges: Vec<EdgeRecord>,
     pub notes: Vec<String>,
+}
+
+impl Figures {
+    pub fn lines(&self) -> impl Iterator<Item = &(String, f64)> {
+        self.figures.iter().chain(&self.levels).chain(&self.terms)
+    }
 }
 
 struct Context {
@@ -200,14 +222,25 @@ fn run(args: &mut Vec<String>) -> Result<()> {
     same_corner(&model, &context.process, context.temp, context.vddq)?;
 
     let figures = bench(&model, &context, load, workers)?;
+    let data = BenchData {
+        buffer: context.buffer.clone(),
+        corner: context.corner.clone(),
+        load: load.name().to_string(),
+        figures: figures.figures.iter().cloned().collect(),
+        levels: figures.levels.iter().cloned().collect(),
+        terms: figures.terms.iter().cloned().collect(),
+        edges: figures.edges.clone(),
+    };
+    let written = report::write_data(Path::new("."), &data)?;
     let mut out = String::new();
-    for (name, value) in &figures.lines {
+    for (name, value) in figures.lines() {
         let _ = writeln!(out, "{name} = {value:.6}");
     }
     for note in &figures.notes {
         eprintln!("padtab: {note}");
     }
     print!("{out}");
+    eprintln!("padtab: figures written to {}", written.display());
     Ok(())
 }
 
@@ -294,6 +327,7 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     let mut lines = Vec::new();
     let mut worst = [0.0f64; 3];
     let mut notes = Vec::new();
+    let mut edges = Vec::new();
     for train in &trains {
         let tag = train.name;
         let into_pin = |plot: &raw::Plot, name: &str| -> Result<Vec<f64>> { Ok(plot.real(name)?.iter().map(|i| -i).collect()) };
@@ -309,9 +343,12 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
         .map_err(|e| label(&format!("train {tag}"), e))?;
         let (ivddq, ivddq_edges) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_play, &train.edges, t_end)
             .map_err(|e| label(&format!("train {tag}"), e))?;
-        let (plain, _) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_plain, &train.edges, t_end)
+        let (plain, plain_edges) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_plain, &train.edges, t_end)
             .map_err(|e| label(&format!("train {tag} plain"), e))?;
         let factor = train.label;
+        for (figure, scores) in [("vpad", &vpad_edges), ("ivddq", &ivddq_edges), ("ivddq_plain", &plain_edges)] {
+            edges.extend(scores.iter().map(|score| EdgeRecord::new(figure, factor, score)));
+        }
         lines.push((format!("vpad_{load_name}_{factor}_pct"), vpad));
         lines.push((format!("ivddq_{load_name}_{factor}_pct"), ivddq));
         lines.push((format!("ivddq_plain_{load_name}_{factor}_pct"), plain));
@@ -325,37 +362,54 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     lines.insert(0, (format!("ivddq_{load_name}_pct"), worst[1]));
     lines.insert(0, (format!("vpad_{load_name}_pct"), worst[0]));
 
-    lines.push(("duration_ps".into(), duration * 1e12));
-    lines.push((format!("low_{load_name}_v"), low));
-    lines.push((format!("high_{load_name}_v"), high));
-    lines.push((format!("threshold_{load_name}_v"), threshold));
-    if let Some(difference) = fixture_difference {
-        lines.push(("composite_fixture_difference_pct".into(), difference * 100.0));
-    }
+    let levels = vec![
+        ("duration_ps".into(), duration * 1e12),
+        (format!("low_{load_name}_v"), low),
+        (format!("high_{load_name}_v"), high),
+        (format!("threshold_{load_name}_v"), threshold),
+    ];
+
+    // budget terms
+    let Some(difference) = fixture_difference else {
+        fail!("no playback gave the difference of the fixtures' composite-current terms");
+    };
+    let mut terms = vec![("composite_fixture_difference_pct".to_string(), difference * 100.0)];
     let moved = |raw: (f64, f64), target: (f64, f64)| 100.0 * (raw.0 - target.0).abs().max((raw.1 - target.1).abs());
-    lines.push(("rising_rescale_start_pct".into(), moved(rising.raw_start, (0.0, 1.0))));
-    lines.push(("rising_rescale_end_pct".into(), moved(rising.raw_end, (1.0, 0.0))));
-    lines.push(("falling_rescale_start_pct".into(), moved(falling.raw_start, (1.0, 0.0))));
-    lines.push(("falling_rescale_end_pct".into(), moved(falling.raw_end, (0.0, 1.0))));
-    for (name, value) in written_budget_terms(&context.ibs)? {
-        lines.push((name, value));
-    }
-    lines.push(("c_comp_pullup_ff".into(), model.c_comp_pullup * 1e15));
-    lines.push(("c_comp_pulldown_ff".into(), model.c_comp_pulldown * 1e15));
-    Ok(Figures { lines, notes })
+    let rescaled = [
+        moved(rising.raw_start, (0.0, 1.0)),
+        moved(rising.raw_end, (1.0, 0.0)),
+        moved(falling.raw_start, (1.0, 0.0)),
+        moved(falling.raw_end, (0.0, 1.0)),
+    ];
+    terms.extend(report::RESCALE_TERMS.iter().map(|name| name.to_string()).zip(rescaled));
+    terms.extend(written_budget_terms(&context.ibs)?);
+    terms.push(("c_comp_pullup_ff".into(), model.c_comp_pullup * 1e15));
+    terms.push(("c_comp_pulldown_ff".into(), model.c_comp_pulldown * 1e15));
+    Ok(Figures { figures: lines, levels, terms, edges, notes })
 }
 
-/// the interpolation errors of the written tables, which only characterise can measure against its dense data
+/// the report's names of the terms that only characterise can measure: the interpolation
+/// errors of the written tables against its dense data, and C_comp beside the written split
+pub fn written_term_names() -> Vec<String> {
+    let mut names: Vec<String> = report::INTERPOLATION.iter().map(|term| term.name.to_string()).collect();
+    for (bias, frequency) in C_COMP_TERMS {
+        for part in ["pullup", "pulldown"] {
+            names.push(extract::c_comp_name(part, bias, frequency));
+        }
+    }
+    names
+}
+
 fn written_budget_terms(ibs: &Path) -> Result<Vec<(String, f64)>> {
     let path = ibs.with_extension("report.txt");
     let text = std::fs::read_to_string(&path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
     let mut terms = Vec::new();
-    for name in ["iv_interpolation_ma", "vt_interpolation_pct", "it_interpolation_pct"] {
+    for name in written_term_names() {
         let value = text
             .lines()
-            .find_map(|line| line.strip_prefix(name)?.trim().strip_prefix('=')?.trim().parse::<f64>().ok());
+            .find_map(|line| line.strip_prefix(name.as_str())?.trim().strip_prefix('=')?.trim().parse::<f64>().ok());
         match value {
-            Some(v) => terms.push((name.to_string(), v)),
+            Some(v) => terms.push((name.clone(), v)),
             None => fail!("{}: no figure {name}", path.display()),
         }
     }
@@ -486,11 +540,20 @@ mod report_tests {
         let folder = std::env::temp_dir().join(format!("padtab-terms-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let ibs = folder.join("buf_svt.ibs");
-        let full = "iv_interpolation_ma = 0.098\nvt_interpolation_pct = 0.0495\nit_interpolation_pct = 0.198\n";
-        std::fs::write(folder.join("buf_svt.report.txt"), full).unwrap();
+        let names = written_term_names();
+        assert_eq!(names.len(), 11);
+        assert!(names.contains(&"c_comp_pulldown_vddq_100mhz_ff".to_string()));
+        assert!(names.contains(&"c_comp_pullup_mid_1ghz_ff".to_string()));
+        let full: String = names.iter().enumerate().map(|(i, name)| format!("{name} = {}.5\n", i)).collect();
+        std::fs::write(folder.join("buf_svt.report.txt"), &full).unwrap();
         let terms = written_budget_terms(&ibs).unwrap();
-        assert_eq!(terms[1], ("vt_interpolation_pct".to_string(), 0.0495));
-        std::fs::write(folder.join("buf_svt.report.txt"), full.replace("0.198", "garbled")).unwrap();
+        assert_eq!(terms.len(), names.len());
+        assert_eq!(terms[1], ("vt_interpolation_pct".to_string(), 1.5));
+        assert_eq!(terms[10], (names[10].clone(), 10.5));
+        std::fs::write(folder.join("buf_svt.report.txt"), full.replace("2.5", "garbled")).unwrap();
+        assert!(written_budget_terms(&ibs).is_err());
+        let last = full.lines().take(names.len() - 1).collect::<Vec<_>>().join("\n");
+        std::fs::write(folder.join("buf_svt.report.txt"), last).unwrap();
         assert!(written_budget_terms(&ibs).is_err());
         std::fs::remove_file(folder.join("buf_svt.report.txt")).unwrap();
         assert!(written_budget_terms(&ibs).is_err());

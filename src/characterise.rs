@@ -69,10 +69,10 @@ fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, run
 
     let written = ibis::read_file(&ibs)?;
     let mut report = summary(&extraction);
-    let errors = ibis::interpolation_errors(&extraction.model, &written)?;
-    let _ = writeln!(report, "iv_interpolation_ma = {:.6}", errors.iv_amps * 1e3);
-    let _ = writeln!(report, "vt_interpolation_pct = {:.6}", errors.waveform_share * 100.0);
-    let _ = writeln!(report, "it_interpolation_pct = {:.6}", errors.composite_share * 100.0);
+    let points = ibis::interpolation_points(&extraction.model, &written)?;
+    report.push_str(&crate::report::worst_lines(&points));
+    let points_path = crate::report::points_file(root, &corner.name, &buffer.name);
+    std::fs::write(points_path, crate::report::points_text(&points))?;
     let rising = solve::solve_edge(&written, Direction::Rising)?;
     let falling = solve::solve_edge(&written, Direction::Falling)?;
     for solved in [&rising, &falling] {
@@ -101,13 +101,9 @@ fn summary(extraction: &Extraction) -> String {
         let _ = writeln!(out, "settle_{}_vfix{:.2}_ps = {:.3}", direction.name(), v_fixture, settle * 1e12);
     }
     for split in &extraction.c_comp {
-        let _ = writeln!(
-            out,
-            "c_comp_{:.0}mhz_ff = pullup {:.4} pulldown {:.4}",
-            split.frequency / 1e6,
-            split.pullup * 1e15,
-            split.pulldown * 1e15
-        );
+        for (name, value) in split.lines() {
+            let _ = writeln!(out, "{name} = {value:.4}");
+        }
     }
     let ramp = &model.ramp;
     let _ = writeln!(out, "ramp_rise = {:.6} V / {:.3} ps", ramp.dv_rise, ramp.dt_rise * 1e12);

@@ -15,14 +15,45 @@ pub const INPUT_RAMP: f64 = 50e-12;
 pub const STOP: f64 = 12e-9;
 pub const MAX_STEP: f64 = 1e-12;
 pub const SWEEP_STEP: f64 = 2e-3;
-pub const AC_FREQUENCIES: [f64; 3] = [10e6, 100e6, 1e9];
 
-/// one C_comp split at one frequency
+/// tag of each AC instance's nodes and report names, and its PAD bias as a share of VDDQ
+pub const AC_BIASES: [(&str, f64); 3] = [("0v", 0.0), ("mid", 0.5), ("vddq", 1.0)];
+
+// PAD is biased this far inside a rail, because the output devices' charge model swaps
+// source and drain at Vds = 0 and their capacitance jumps there: buf_svt's pullup share is
+// 47.3 fF 1 mV below VDDQ, but 30.6 fF or 33.7 fF at VDDQ itself, depending on the deck.
+pub const RAIL_INSET: f64 = 1e-3;
+
+/// PAD's DC bias for the AC analysis
+pub fn ac_bias(share: f64, vddq: f64) -> f64 {
+    (share * vddq).clamp(RAIL_INSET, vddq - RAIL_INSET)
+}
+pub const AC_FREQUENCIES: [(&str, f64); 3] = [("10mhz", 10e6), ("100mhz", 100e6), ("1ghz", 1e9)];
+
+/// bias and frequency of the split that the model carries
+pub const WRITTEN_C_COMP: (&str, &str) = ("mid", "100mhz");
+
+/// one C_comp split at one PAD bias and frequency
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct CompSplit {
-    pub frequency: f64,
+    pub bias: &'static str,
+    pub frequency: &'static str,
     pub pullup: f64,
     pub pulldown: f64,
+}
+
+impl CompSplit {
+    /// report names and values in fF
+    pub fn lines(&self) -> [(String, f64); 2] {
+        [
+            (c_comp_name("pullup", self.bias, self.frequency), self.pullup * 1e15),
+            (c_comp_name("pulldown", self.bias, self.frequency), self.pulldown * 1e15),
+        ]
+    }
+}
+
+pub fn c_comp_name(part: &str, bias: &str, frequency: &str) -> String {
+    format!("c_comp_{part}_{bias}_{frequency}_ff")
 }
 
 #[derive(Debug, Clone)]
@@ -47,7 +78,7 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner) -> Resul
     let vddq = corner.supply_of(&buffer.class)?;
     let netlist = std::fs::canonicalize(&buffer.netlist)
         .map_err(|e| Error(format!("{}: {e}", buffer.netlist.display())))?;
-    let values: BTreeMap<&str, String> = [
+    let mut values: BTreeMap<String, String> = [
         ("buffer", buffer.name.clone()),
         ("corner", corner.name.clone()),
         ("lib", kit_library()?),
@@ -55,7 +86,6 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner) -> Resul
         ("netlist", netlist.display().to_string()),
         ("temp", format!("{}", corner.temp)),
         ("vddq", deck::num(vddq)),
-        ("vddq_half", deck::num(vddq / 2.0)),
         ("vmax", deck::num(2.0 * vddq)),
         ("vmin", deck::num(-vddq)),
         ("vstep", deck::num(SWEEP_STEP)),
@@ -67,7 +97,11 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner) -> Resul
         ("tmax", deck::num(MAX_STEP)),
     ]
     .into_iter()
+    .map(|(key, value)| (key.to_string(), value))
     .collect();
+    for (tag, share) in AC_BIASES {
+        values.insert(format!("bias_{tag}"), deck::num(ac_bias(share, vddq)));
+    }
     deck::fill(&deck::load_template(root, "characterise.sp")?, &values, "templates/characterise.sp")
 }
 
@@ -147,24 +181,27 @@ pub fn iv_tables(plots: &[Plot], vddq: f64) -> Result<IvTables> {
 pub fn c_comp(plots: &[Plot]) -> Result<Vec<CompSplit>> {
     let ac = raw::find_plot(plots, "AC Analysis", 0)?;
     let frequency = ac.complex("frequency")?;
-    let pad = ac.complex("i(vac)")?;
-    let vdd = ac.complex("i(vdd_ac)")?;
-    let vss = ac.complex("i(vss_ac)")?;
     let mut out = Vec::new();
-    for target in AC_FREQUENCIES {
-        let Some(i) = frequency.iter().position(|f| (f.0 / target - 1.0).abs() < 1e-6) else {
-            fail!("AC analysis has no point at {target} Hz");
-        };
-        let omega = 2.0 * PI * target;
-        let split = CompSplit { frequency: target, pullup: vdd[i].1 / omega, pulldown: vss[i].1 / omega };
-        let total = -pad[i].1 / omega;
-        if !(split.pullup > 0.0 && split.pulldown > 0.0) {
-            fail!("C_comp at {target} Hz is not positive: pullup {} F, pulldown {} F", split.pullup, split.pulldown);
+    for (bias, _) in AC_BIASES {
+        let pad = ac.complex(&format!("i(vac_{bias})"))?;
+        let vdd = ac.complex(&format!("i(vdd_ac_{bias})"))?;
+        let vss = ac.complex(&format!("i(vss_ac_{bias})"))?;
+        for (tag, target) in AC_FREQUENCIES {
+            let Some(i) = frequency.iter().position(|f| (f.0 / target - 1.0).abs() < 1e-6) else {
+                fail!("AC analysis has no point at {target} Hz");
+            };
+            let omega = 2.0 * PI * target;
+            let split = CompSplit { bias, frequency: tag, pullup: vdd[i].1 / omega, pulldown: vss[i].1 / omega };
+            let total = -pad[i].1 / omega;
+            let at = format!("{target} Hz with PAD at {bias}");
+            if !(split.pullup > 0.0 && split.pulldown > 0.0) {
+                fail!("C_comp at {at} is not positive: pullup {} F, pulldown {} F", split.pullup, split.pulldown);
+            }
+            if (split.pullup + split.pulldown - total).abs() > 0.01 * total {
+                fail!("C_comp split at {at} does not add up to the pad's {total} F");
+            }
+            out.push(split);
         }
-        if (split.pullup + split.pulldown - total).abs() > 0.01 * total {
-            fail!("C_comp split at {target} Hz does not add up to the pad's {total} F");
-        }
-        out.push(split);
     }
     Ok(out)
 }
@@ -250,7 +287,9 @@ pub fn extract(plots: &[Plot], buffer: &Buffer, corner: &Corner, ngspice: &str) 
     };
     let iv = iv_tables(plots, vddq)?;
     let c_comp = c_comp(plots)?;
-    let at_100m = c_comp[1];
+    let Some(written) = c_comp.iter().find(|s| (s.bias, s.frequency) == WRITTEN_C_COMP) else {
+        fail!("no C_comp split at {WRITTEN_C_COMP:?}");
+    };
     let (rising, falling, settle) = edge_tables(plots, vddq)?;
     let ramp = ramp(&rising, &falling)?;
     let duration = settle.iter().map(|s| s.2).fold(0.0, f64::max);
@@ -260,8 +299,8 @@ pub fn extract(plots: &[Plot], buffer: &Buffer, corner: &Corner, ngspice: &str) 
         pullup: iv.pullup,
         gnd_clamp: iv.gnd_clamp,
         power_clamp: iv.power_clamp,
-        c_comp_pullup: at_100m.pullup,
-        c_comp_pulldown: at_100m.pulldown,
+        c_comp_pullup: written.pullup,
+        c_comp_pulldown: written.pulldown,
         ramp,
         rising,
         falling,
@@ -346,37 +385,58 @@ mod tests {
         assert!(iv_tables(&plots, 1.8).is_err());
     }
 
-    fn ac_plot(pullup: f64, pulldown: f64) -> Vec<Plot> {
-        let frequency: Vec<(f64, f64)> = AC_FREQUENCIES.iter().map(|f| (*f, 0.0)).collect();
-        let omega = |f: f64| 2.0 * PI * f;
-        vec![plot(
-            "AC Analysis",
-            true,
-            vec![
-                complex("frequency", frequency),
-                complex("i(vac)", AC_FREQUENCIES.iter().map(|f| (0.0, -omega(*f) * (pullup + pulldown))).collect()),
-                complex("i(vdd_ac)", AC_FREQUENCIES.iter().map(|f| (0.0, omega(*f) * pullup)).collect()),
-                complex("i(vss_ac)", AC_FREQUENCIES.iter().map(|f| (0.0, omega(*f) * pulldown)).collect()),
-            ],
-        )]
+    /// one (pullup, pulldown) split for each PAD bias of AC_BIASES
+    fn ac_plot(splits: [(f64, f64); 3]) -> Vec<Plot> {
+        let frequency: Vec<(f64, f64)> = AC_FREQUENCIES.iter().map(|f| (f.1, 0.0)).collect();
+        let current = |value: f64, sign: f64| -> Vec<(f64, f64)> {
+            AC_FREQUENCIES.iter().map(|f| (0.0, sign * 2.0 * PI * f.1 * value)).collect()
+        };
+        let mut vectors = vec![complex("frequency", frequency)];
+        for ((bias, _), (pullup, pulldown)) in AC_BIASES.iter().zip(splits) {
+            vectors.push(complex(&format!("i(vac_{bias})"), current(pullup + pulldown, -1.0)));
+            vectors.push(complex(&format!("i(vdd_ac_{bias})"), current(pullup, 1.0)));
+            vectors.push(complex(&format!("i(vss_ac_{bias})"), current(pulldown, 1.0)));
+        }
+        vec![plot("AC Analysis", true, vectors)]
     }
 
+    const SPLITS: [(f64, f64); 3] = [(25e-15, 3.7e-12), (30e-15, 3.6e-12), (45e-15, 3.5e-12)];
+
     #[test]
-    fn c_comp_split_by_hand() {
-        let split = c_comp(&ac_plot(30e-15, 3.6e-12)).unwrap();
-        assert_eq!(split.len(), 3);
-        assert!((split[1].pullup - 30e-15).abs() < 1e-20);
-        assert!((split[1].pulldown - 3.6e-12).abs() < 1e-18);
+    fn c_comp_split_at_each_bias() {
+        let splits = c_comp(&ac_plot(SPLITS)).unwrap();
+        assert_eq!(splits.len(), 9);
+        for ((bias, _), (pullup, pulldown)) in AC_BIASES.iter().zip(SPLITS) {
+            for (frequency, _) in AC_FREQUENCIES {
+                let split = splits.iter().find(|s| s.bias == *bias && s.frequency == frequency).unwrap();
+                assert!((split.pullup - pullup).abs() < 1e-20, "{bias} {frequency}");
+                assert!((split.pulldown - pulldown).abs() < 1e-18, "{bias} {frequency}");
+            }
+        }
+        let lines = splits[0].lines();
+        assert_eq!(lines[0].0, "c_comp_pullup_0v_10mhz_ff");
+        assert!((lines[1].1 - 3700.0).abs() < 1e-9);
     }
 
     #[test]
     fn c_comp_wrong_sense_or_missing_frequency_fails() {
-        assert!(c_comp(&ac_plot(-30e-15, 3.6e-12)).is_err());
-        let mut plots = ac_plot(30e-15, 3.6e-12);
+        let mut negative = SPLITS;
+        negative[2].0 = -45e-15;
+        assert!(c_comp(&ac_plot(negative)).is_err());
+        let mut plots = ac_plot(SPLITS);
         if let Data::Complex(f) = &mut plots[0].vectors[0].data {
             f[1].0 = 2e8;
         }
         assert!(c_comp(&plots).is_err());
+        let mut plots = ac_plot(SPLITS);
+        plots[0].vectors.retain(|v| v.name != "i(vss_ac_vddq)");
+        assert!(c_comp(&plots).is_err());
+    }
+
+    #[test]
+    fn ac_bias_stays_inside_the_rails() {
+        let biases: Vec<f64> = AC_BIASES.iter().map(|(_, share)| ac_bias(*share, 1.8)).collect();
+        assert_eq!(biases, vec![RAIL_INSET, 0.9, 1.8 - RAIL_INSET]);
     }
 
     #[test]

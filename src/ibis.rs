@@ -2,7 +2,7 @@ use std::fmt::Write as _;
 
 use crate::fail;
 use crate::model::{Direction, EdgeTable, Error, Header, Model, Ramp, Result, Table};
-use crate::pick::{max_error, pick};
+use crate::pick::{pick, point_errors};
 
 /// interpolation error budgets and row limits of the written tables
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -179,10 +179,34 @@ pub fn read(text: &str) -> Result<Model> {
     read_model(header, &sections[start], &sections[start + 1..end])
 }
 
+/// errors of the written tables at every point of the dense tables, in the units of
+/// InterpolationErrors; the I-V list holds the points where V(PAD) lies between 0 and VDDQ
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct InterpolationPoints {
+    pub iv_amps: Vec<f64>,
+    pub waveform_share: Vec<f64>,
+    pub composite_share: Vec<f64>,
+}
+
+impl InterpolationPoints {
+    pub fn worst(&self) -> InterpolationErrors {
+        let worst = |values: &[f64]| values.iter().fold(0.0_f64, |m, v| m.max(*v));
+        InterpolationErrors {
+            iv_amps: worst(&self.iv_amps),
+            waveform_share: worst(&self.waveform_share),
+            composite_share: worst(&self.composite_share),
+        }
+    }
+}
+
 /// worst errors of the written tables at the dense tables' points
 pub fn interpolation_errors(dense: &Model, written: &Model) -> Result<InterpolationErrors> {
+    Ok(interpolation_points(dense, written)?.worst())
+}
+
+pub fn interpolation_points(dense: &Model, written: &Model) -> Result<InterpolationPoints> {
     let vddq = dense.header.vddq;
-    let mut iv_amps = 0.0_f64;
+    let mut points = InterpolationPoints::default();
     for (dense_table, written_table) in [
         (&dense.pulldown, &written.pulldown),
         (&dense.pullup, &written.pullup),
@@ -191,13 +215,11 @@ pub fn interpolation_errors(dense: &Model, written: &Model) -> Result<Interpolat
     ] {
         for (&x, &y) in dense_table.x.iter().zip(&dense_table.y) {
             if (0.0..=vddq).contains(&x) {
-                iv_amps = iv_amps.max((written_table.eval(x) - y).abs());
+                points.iv_amps.push((written_table.eval(x) - y).abs());
             }
         }
     }
 
-    let mut waveform_share = 0.0_f64;
-    let mut composite_share = 0.0_f64;
     for direction in [Direction::Rising, Direction::Falling] {
         let (dense_edges, written_edges) = (dense.edges(direction), written.edges(direction));
         if dense_edges.len() != written_edges.len() {
@@ -219,18 +241,13 @@ pub fn interpolation_errors(dense: &Model, written: &Model) -> Result<Interpolat
                     index + 1
                 );
             }
-            waveform_share =
-                waveform_share.max(max_error(&dense_edge.voltage, &written_edge.voltage) / swing);
-            composite_share =
-                composite_share.max(max_error(&dense_edge.current, &written_edge.current) / peak);
+            let voltage = point_errors(&dense_edge.voltage, &written_edge.voltage);
+            let current = point_errors(&dense_edge.current, &written_edge.current);
+            points.waveform_share.extend(voltage.iter().map(|e| e / swing));
+            points.composite_share.extend(current.iter().map(|e| e / peak));
         }
     }
-
-    Ok(InterpolationErrors {
-        iv_amps,
-        waveform_share,
-        composite_share,
-    })
+    Ok(points)
 }
 
 fn outside_range(temp: f64) -> bool {
@@ -1875,6 +1892,22 @@ mod tests {
         let mut missing = written.clone();
         missing.falling.pop();
         assert!(interpolation_errors(&dense, &missing).is_err());
+    }
+
+    #[test]
+    fn interpolation_points_cover_every_dense_point() {
+        let dense = model(25.0);
+        let written = reduce(&dense, &Budgets::DEFAULT).unwrap();
+        let points = interpolation_points(&dense, &written).unwrap();
+        let vddq = dense.header.vddq;
+        let iv_count: usize = [&dense.pulldown, &dense.pullup, &dense.gnd_clamp, &dense.power_clamp]
+            .iter()
+            .map(|t| t.x.iter().filter(|x| (0.0..=vddq).contains(*x)).count())
+            .sum();
+        let edge_count: usize = dense.rising.iter().chain(&dense.falling).map(|e| e.voltage.len()).sum();
+        assert_eq!(points.iv_amps.len(), iv_count);
+        assert_eq!(points.waveform_share.len(), edge_count);
+        assert_eq!(points.worst(), interpolation_errors(&dense, &written).unwrap());
     }
 
     #[test]

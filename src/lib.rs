@@ -11,5 +11,6 @@ pub mod pick;
 pub mod playback;
 pub mod pool;
 pub mod raw;
+pub mod report;
 pub mod solve;
 pub mod superpose;

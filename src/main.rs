@@ -7,7 +7,8 @@ use padtab::cli;
 const USAGE: &str = "usage:
   padtab characterise [--corner FILE] [--buffers FILE] [--jobs N] [--launcher CMD]
   padtab bench --load vfix0 [--buffer NAME] [--corner FILE] [--buffers FILE] [--jobs N]
-  padtab playback MODEL.ibs --edges T:r,T:f,... [--plain] --out FILE";
+  padtab playback MODEL.ibs --edges T:r,T:f,... [--plain] --out FILE
+  padtab report";
 
 fn main() -> ExitCode {
     let mut words: Vec<String> = std::env::args().skip(1).collect();
@@ -20,6 +21,7 @@ fn main() -> ExitCode {
         "characterise" => run_characterise(&mut words).map_err(|e| e.to_string()),
         "bench" => padtab::bench::main(&mut words),
         "playback" => padtab::playback::main(&mut words),
+        "report" => padtab::report::main(&words),
         "help" | "--help" | "-h" => {
             println!("{USAGE}");
             Ok(())

@@ -78,14 +78,14 @@ pub fn pick(
     Table::new(x, y)
 }
 
-/// largest abs difference between `reduced` and `dense` at the dense points
-pub fn max_error(dense: &Table, reduced: &Table) -> f64 {
+/// abs difference between `reduced` and `dense` at each dense point
+pub fn point_errors(dense: &Table, reduced: &Table) -> Vec<f64> {
     dense
         .x
         .iter()
         .zip(&dense.y)
         .map(|(&x, &y)| (reduced.eval(x) - y).abs())
-        .fold(0.0, f64::max)
+        .collect()
 }
 
 #[cfg(test)]
@@ -191,15 +191,16 @@ mod tests {
     }
 
     #[test]
-    fn max_error_takes_the_worst_in_either_order() {
+    fn point_errors_off_the_grid() {
         let reduced = Table::new(vec![0.0, 2.0, 3.0], vec![0.0, 2.0, 5.0]).unwrap();
+        let close = |a: Vec<f64>, b: [f64; 3]| a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-12);
 
-        // off the grid, with the larger miss in the last interval
+        // the larger miss in the last interval
         let dense = Table::new(vec![0.5, 1.5, 2.5], vec![0.6, 1.5, 3.0]).unwrap();
-        assert!((max_error(&dense, &reduced) - 0.5).abs() < 1e-12);
+        assert!(close(point_errors(&dense, &reduced), [0.1, 0.0, 0.5]));
 
         // the larger miss first
         let dense = Table::new(vec![0.5, 1.5, 2.5], vec![1.0, 1.5, 3.3]).unwrap();
-        assert!((max_error(&dense, &reduced) - 0.5).abs() < 1e-12);
+        assert!(close(point_errors(&dense, &reduced), [0.5, 0.0, 0.2]));
     }
 }

@@ -16,11 +16,19 @@ xpd 0 vddq_dc pad_pd vddq_dc 0 {{buffer}}
 xpu vddq_dc vddq_dc pad_pu vddq_dc 0 {{buffer}}
 xoff 0 0 pad_off vddq_off vssq_off {{buffer}}
 
-* ac at VDDQ/2, three-stated
-vac pad_ac 0 dc {{vddq_half}} ac 1
-vdd_ac vddq_ac 0 dc {{vddq}} ac 0
-vss_ac vssq_ac 0 dc 0 ac 0
-xac 0 0 pad_ac vddq_ac vssq_ac {{buffer}}
+* ac with PAD at 0 V, VDDQ/2 and VDDQ (1 mV inside the rails), three-stated
+vac_0v pad_ac_0v 0 dc {{bias_0v}} ac 1
+vdd_ac_0v vddq_ac_0v 0 dc {{vddq}} ac 0
+vss_ac_0v vssq_ac_0v 0 dc 0 ac 0
+xac_0v 0 0 pad_ac_0v vddq_ac_0v vssq_ac_0v {{buffer}}
+vac_mid pad_ac_mid 0 dc {{bias_mid}} ac 1
+vdd_ac_mid vddq_ac_mid 0 dc {{vddq}} ac 0
+vss_ac_mid vssq_ac_mid 0 dc 0 ac 0
+xac_mid 0 0 pad_ac_mid vddq_ac_mid vssq_ac_mid {{buffer}}
+vac_vddq pad_ac_vddq 0 dc {{bias_vddq}} ac 1
+vdd_ac_vddq vddq_ac_vddq 0 dc {{vddq}} ac 0
+vss_ac_vddq vssq_ac_vddq 0 dc 0 ac 0
+xac_vddq 0 0 pad_ac_vddq vddq_ac_vddq vssq_ac_vddq {{buffer}}
 
 * fixtures: R_fixture 50 ohm at V_fixture 0 and VDDQ, input ramp of {{ramp}} s at {{delay}} s
 va_rise a_rise 0 pwl(0 0 {{delay}} 0 {{ramp_end}} {{vddq}})
@@ -47,7 +55,7 @@ set appendwrite
 dc vsweep 0 {{vmin}} -{{vstep}}
 write characterise.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
 ac dec 1 10meg 1g
-write characterise.raw i(vac) i(vdd_ac) i(vss_ac)
+write characterise.raw i(vac_0v) i(vdd_ac_0v) i(vss_ac_0v) i(vac_mid) i(vdd_ac_mid) i(vss_ac_mid) i(vac_vddq) i(vdd_ac_vddq) i(vss_ac_vddq)
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 write characterise.raw v(pad_r0) v(pad_r1) v(pad_f0) v(pad_f1) i(vdd_r0) i(vdd_r1) i(vdd_f0) i(vdd_f1)
 quit

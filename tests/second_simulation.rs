@@ -7,9 +7,11 @@ use padtab::solve;
 const VDDQ: f64 = 1.8;
 const R_LOAD: f64 = 50.0;
 
-const PAD_LOW: f64 = 0.8;
-const PAD_HIGH: f64 = 1.0;
+// PAD ramps across each bias by its swing, up and then down, in PAD_RAMP each way. At the
+// rails the bias is 1 mV inside, as characterise takes it, and the ramp stays inside too,
+// because the output devices' capacitance jumps where PAD crosses a rail.
 const PAD_RAMP: f64 = 2e-9;
+const BIASES: [(&str, f64, f64); 3] = [("0v", 1e-3, 1e-3), ("mid", VDDQ / 2.0, 0.2), ("vddq", VDDQ - 1e-3, 1e-3)];
 
 const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 
@@ -81,29 +83,52 @@ fn run_deck(folder: &Path, deck: &str, names: &[&str]) -> Vec<f64> {
 // through the source, so i(vdd) and i(vss) are the currents leaving the buffer at VDDQ and
 // VSSQ. A rising PAD pushes displacement current in at PAD and out at both rails, so both
 // are positive on the up ramp, which is the sense of the model's positive C_comp split.
-// The down ramp passes the same VDDQ/2 and its difference from the up ramp cancels the
-// rails' static leakage (about 2 nA, near 0.06 % of the pullup share).
+// The down ramp passes the same bias and its difference from the up ramp cancels the
+// rails' static leakage (about 2 nA at VDDQ/2, near 0.06 % of the pullup share there).
 fn c_comp_deck(netlist: &Path) -> String {
-    let mut deck = preamble("C_comp split by a slow PAD ramp, three-stated", netlist);
+    let mut deck = preamble("C_comp split by slow PAD ramps at 0 V, VDDQ/2 and VDDQ, three-stated", netlist);
     let up_end = 1e-9 + PAD_RAMP;
     let down_end = up_end + PAD_RAMP;
-    deck.push_str(&format!(
-        "vpad pad 0 pwl(0 {PAD_LOW} 1n {PAD_LOW} {up_end:e} {PAD_HIGH} {down_end:e} {PAD_LOW})\n\
-         vdd vddq 0 dc {VDDQ}\n\
-         vss vssq 0 dc 0\n\
-         xbuf 0 0 pad vddq vssq buf_svt\n\
-         .tran 1p {down_end:e} 0 5p\n\
-         .meas tran vdd_up find i(vdd) at={:e}\n\
-         .meas tran vss_up find i(vss) at={:e}\n\
-         .meas tran vdd_down find i(vdd) at={:e}\n\
-         .meas tran vss_down find i(vss) at={:e}\n\
-         .end\n",
-        1e-9 + PAD_RAMP / 2.0,
-        1e-9 + PAD_RAMP / 2.0,
-        up_end + PAD_RAMP / 2.0,
-        up_end + PAD_RAMP / 2.0,
-    ));
+    for (tag, bias, swing) in BIASES {
+        let (low, high) = (bias - swing / 2.0, bias + swing / 2.0);
+        deck.push_str(&format!(
+            "vpad_{tag} pad_{tag} 0 pwl(0 {low} 1n {low} {up_end:e} {high} {down_end:e} {low})\n\
+             vdd_{tag} vddq_{tag} 0 dc {VDDQ}\n\
+             vss_{tag} vssq_{tag} 0 dc 0\n\
+             xbuf_{tag} 0 0 pad_{tag} vddq_{tag} vssq_{tag} buf_svt\n\
+             .meas tran vdd_up_{tag} find i(vdd_{tag}) at={:e}\n\
+             .meas tran vss_up_{tag} find i(vss_{tag}) at={:e}\n\
+             .meas tran vdd_down_{tag} find i(vdd_{tag}) at={:e}\n\
+             .meas tran vss_down_{tag} find i(vss_{tag}) at={:e}\n",
+            1e-9 + PAD_RAMP / 2.0,
+            1e-9 + PAD_RAMP / 2.0,
+            up_end + PAD_RAMP / 2.0,
+            up_end + PAD_RAMP / 2.0,
+        ));
+    }
+    deck.push_str(&format!(".tran 1p {down_end:e} 0 5p\n.end\n"));
     deck
+}
+
+fn c_comp_names() -> Vec<String> {
+    let mut names = Vec::new();
+    for (tag, _, _) in BIASES {
+        for name in ["vdd_up", "vss_up", "vdd_down", "vss_down"] {
+            names.push(format!("{name}_{tag}"));
+        }
+    }
+    names
+}
+
+/// a "name = value" line of the written report
+fn report_value(report: &str, name: &str) -> f64 {
+    report
+        .lines()
+        .find_map(|line| {
+            let (left, right) = line.split_once('=')?;
+            (left.trim() == name).then(|| right.trim().parse::<f64>().ok())?
+        })
+        .unwrap_or_else(|| panic!("the report holds no value of {name}"))
 }
 
 fn dc_deck(netlist: &Path) -> String {
@@ -183,22 +208,23 @@ fn written_model_matches_second_simulation() {
     let netlist = root.join("tests/cases/buf_svt.spice");
     let second = root.join("second");
 
-    // second simulations run beside characterise, each in its own folder
-    let (characterise, c_comp, dc, ramp) = std::thread::scope(|scope| {
-        let c_comp = scope.spawn(|| {
-            run_deck(&second.join("c_comp"), &c_comp_deck(&netlist), &["vdd_up", "vss_up", "vdd_down", "vss_down"])
-        });
-        let dc = scope.spawn(|| run_deck(&second.join("dc"), &dc_deck(&netlist), &["v(pad_high)", "v(pad_low)"]));
-        let ramp = scope.spawn(|| {
+    // second simulations run one after another beside characterise, so two ngspice runs at most
+    let (characterise, (c_comp, dc, ramp)) = std::thread::scope(|scope| {
+        let second_runs = scope.spawn(|| {
+            let names = c_comp_names();
+            let names: Vec<&str> = names.iter().map(String::as_str).collect();
+            let c_comp = run_deck(&second.join("c_comp"), &c_comp_deck(&netlist), &names);
+            let dc = run_deck(&second.join("dc"), &dc_deck(&netlist), &["v(pad_high)", "v(pad_low)"]);
             let names = ["rise_start", "rise_end", "rise_t20", "rise_t80", "fall_start", "fall_end", "fall_t20", "fall_t80"];
-            run_deck(&second.join("ramp"), &ramp_deck(&netlist), &names)
+            let ramp = run_deck(&second.join("ramp"), &ramp_deck(&netlist), &names);
+            (c_comp, dc, ramp)
         });
         let characterise = Command::new(env!("CARGO_BIN_EXE_padtab"))
             .args(["characterise", "--jobs", "1"])
             .current_dir(&root)
             .output()
             .expect("cannot start padtab");
-        (characterise, c_comp.join().unwrap(), dc.join().unwrap(), ramp.join().unwrap())
+        (characterise, second_runs.join().unwrap())
     });
     assert!(
         characterise.status.success(),
@@ -213,12 +239,33 @@ fn written_model_matches_second_simulation() {
 
     let mut failures = Vec::new();
 
-    // c_comp split
-    let slope = (PAD_HIGH - PAD_LOW) / PAD_RAMP;
-    let pullup = (c_comp[0] - c_comp[2]) / (2.0 * slope);
-    let pulldown = (c_comp[1] - c_comp[3]) / (2.0 * slope);
+    // c_comp split at each bias, (pullup, pulldown) in F
+    let measured: Vec<(f64, f64)> = c_comp
+        .chunks(4)
+        .zip(BIASES)
+        .map(|(m, (_, _, swing))| {
+            let slope = swing / PAD_RAMP;
+            ((m[0] - m[2]) / (2.0 * slope), (m[1] - m[3]) / (2.0 * slope))
+        })
+        .collect();
+    let (pullup, pulldown) = measured[1];
     failures.extend(compare("C_comp_pullup", pullup, model.c_comp_pullup, 0.02, true));
     failures.extend(compare("C_comp_pulldown", pulldown, model.c_comp_pulldown, 0.02, true));
+
+    // c_comp at the rails, and its move from VDDQ/2, which swapped rails reverse
+    let report_path = root.join("build/models/tt_025C/buf_svt.report.txt");
+    let report = std::fs::read_to_string(&report_path).unwrap();
+    let written = |part: &str, tag: &str| report_value(&report, &format!("c_comp_{part}_{tag}_100mhz_ff")) * 1e-15;
+    for (index, (tag, _, _)) in BIASES.iter().enumerate().filter(|(_, (tag, _, _))| *tag != "mid") {
+        for (part, second, middle) in
+            [("pullup", measured[index].0, measured[1].0), ("pulldown", measured[index].1, measured[1].1)]
+        {
+            let at_rail = written(part, tag);
+            let shift = at_rail - written(part, "mid");
+            failures.extend(compare(&format!("C_comp_{part} at {tag}"), second, at_rail, 0.02, true));
+            failures.extend(compare(&format!("C_comp_{part} from mid to {tag}"), second - middle, shift, 0.02, true));
+        }
+    }
 
     // dc levels
     let high = solve::dc_level(&model, 1.0, 0.0, R_LOAD, 0.0).unwrap();

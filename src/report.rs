@@ -1,0 +1,882 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use serde::{Deserialize, Serialize};
+
+use crate::bench::{self, BOUND_PCT, EDGES, Load, RESCALE_BOUND_PCT, TRAIN_FACTORS};
+use crate::characterise::model_folder;
+use crate::cli;
+use crate::extract::{RAIL_INSET, WRITTEN_C_COMP};
+use crate::fail;
+use crate::ibis::{Budgets, InterpolationPoints};
+use crate::measure::EdgeScore;
+use crate::model::{Error, Result};
+
+const BINS: usize = 20;
+
+/// an interpolation term: its name, the scale from the budget's unit to the printed one, and the budget
+pub struct Interpolation {
+    pub name: &'static str,
+    pub scale: f64,
+    pub budget: f64,
+}
+
+impl Interpolation {
+    pub fn bound(&self) -> f64 {
+        self.budget * self.scale
+    }
+}
+
+pub const INTERPOLATION: [Interpolation; 3] = [
+    Interpolation { name: "iv_interpolation_ma", scale: 1e3, budget: Budgets::DEFAULT.iv_amps },
+    Interpolation { name: "vt_interpolation_pct", scale: 100.0, budget: Budgets::DEFAULT.waveform_share },
+    Interpolation { name: "it_interpolation_pct", scale: 100.0, budget: Budgets::DEFAULT.composite_share },
+];
+
+/// how far the rescaling moves ku or kd: rising start and end, falling start and end
+pub const RESCALE_TERMS: [&str; 4] =
+    ["rising_rescale_start_pct", "rising_rescale_end_pct", "falling_rescale_start_pct", "falling_rescale_end_pct"];
+
+/// the bench's figures, each the worst per-edge score of both trains; the plain one has no bound
+pub const FIGURES: [(&str, Option<f64>); 3] =
+    [("vpad", Some(BOUND_PCT)), ("ivddq", Some(BOUND_PCT)), ("ivddq_plain", None)];
+
+fn point_lists(points: &InterpolationPoints) -> [&[f64]; 3] {
+    [&points.iv_amps, &points.waveform_share, &points.composite_share]
+}
+
+/// the worst of each interpolation term as a report line, in its printed unit
+pub fn worst_lines(points: &InterpolationPoints) -> String {
+    let mut out = String::new();
+    for (term, values) in INTERPOLATION.iter().zip(point_lists(points)) {
+        let worst = values.iter().fold(0.0_f64, |m, v| m.max(*v)) * term.scale;
+        let _ = writeln!(out, "{} = {worst:.6}", term.name);
+    }
+    out
+}
+
+/// every point's error of each interpolation term, one line a term, in its printed unit
+pub fn points_text(points: &InterpolationPoints) -> String {
+    let mut out = String::new();
+    for (term, values) in INTERPOLATION.iter().zip(point_lists(points)) {
+        let listed: Vec<String> = values.iter().map(|v| format!("{:.4e}", v * term.scale)).collect();
+        let _ = writeln!(out, "{} = {}", term.name, listed.join(" "));
+    }
+    out
+}
+
+pub fn points_file(root: &Path, corner: &str, buffer: &str) -> PathBuf {
+    model_folder(root, corner).join(format!("{buffer}.interpolation.txt"))
+}
+
+pub fn report_folder(root: &Path) -> PathBuf {
+    root.join("build").join("report")
+}
+
+pub fn data_folder(root: &Path) -> PathBuf {
+    report_folder(root).join("data")
+}
+
+pub fn data_name(buffer: &str, corner: &str, load: &str) -> String {
+    format!("{buffer}.{corner}.{load}.toml")
+}
+
+/// one bench's figures, per-edge scores and budget terms
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct BenchData {
+    pub buffer: String,
+    pub corner: String,
+    pub load: String,
+    pub figures: BTreeMap<String, f64>,
+    pub levels: BTreeMap<String, f64>,
+    pub terms: BTreeMap<String, f64>,
+    pub edges: Vec<EdgeRecord>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct EdgeRecord {
+    pub figure: String,
+    pub train: String,
+    pub index: usize,
+    pub direction: String,
+    pub pct: f64,
+    /// vpad: reference delay from the input's 50 % point; ivddq: time of the largest difference
+    pub delay_ps: f64,
+}
+
+impl EdgeRecord {
+    pub fn new(figure: &str, train: &str, score: &EdgeScore) -> EdgeRecord {
+        EdgeRecord {
+            figure: figure.to_string(),
+            train: train.to_string(),
+            index: score.index,
+            direction: if score.rising { "rising" } else { "falling" }.to_string(),
+            pct: score.pct,
+            delay_ps: score.delay * 1e12,
+        }
+    }
+}
+
+/// writes the data file of one bench through a temporary file, so a reader never sees half of it
+pub fn write_data(root: &Path, data: &BenchData) -> Result<PathBuf> {
+    let folder = data_folder(root);
+    std::fs::create_dir_all(&folder).map_err(|e| Error(format!("{}: {e}", folder.display())))?;
+    let path = folder.join(data_name(&data.buffer, &data.corner, &data.load));
+    let text = toml::to_string(data).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    let partial = path.with_extension("toml.partial");
+    std::fs::write(&partial, text).map_err(|e| Error(format!("{}: {e}", partial.display())))?;
+    std::fs::rename(&partial, &path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    Ok(path)
+}
+
+/// every budget term that a data file must hold
+pub fn required_terms() -> Vec<String> {
+    let mut names: Vec<String> = RESCALE_TERMS.iter().map(|name| name.to_string()).collect();
+    names.push("composite_fixture_difference_pct".into());
+    names.push("c_comp_pullup_ff".into());
+    names.push("c_comp_pulldown_ff".into());
+    names.extend(bench::written_term_names());
+    names
+}
+
+/// bound of a budget term in its printed unit, where it has one
+pub fn term_bound(name: &str) -> Option<f64> {
+    if let Some(term) = INTERPOLATION.iter().find(|term| term.name == name) {
+        return Some(term.bound());
+    }
+    RESCALE_TERMS.contains(&name).then_some(RESCALE_BOUND_PCT)
+}
+
+pub fn figure_name(figure: &str, load: &str) -> String {
+    format!("{figure}_{load}_pct")
+}
+
+pub fn train_figure_name(figure: &str, load: &str, train: &str) -> String {
+    format!("{figure}_{load}_{train}_pct")
+}
+
+fn check_value(name: &str, value: f64) -> Result<()> {
+    if !value.is_finite() || value < 0.0 {
+        fail!("{name} is {value}, not a finite value of 0 or more");
+    }
+    Ok(())
+}
+
+fn worst(values: impl Iterator<Item = f64>) -> f64 {
+    values.fold(f64::NEG_INFINITY, f64::max)
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-12 * a.abs().max(b.abs())
+}
+
+fn check_data(data: &BenchData, file_name: &str) -> Result<()> {
+    for (what, text) in [("buffer", &data.buffer), ("corner", &data.corner), ("load", &data.load)] {
+        if text.is_empty() || text.contains(['.', '/', '\\']) {
+            fail!("{what} '{text}' is empty or holds '.' or a slash");
+        }
+    }
+    let load = Load::parse(&data.load)?;
+    let expected = data_name(&data.buffer, &data.corner, load.name());
+    if file_name != expected {
+        fail!("it holds {} at {} on load {} and should be named {expected}", data.buffer, data.corner, data.load);
+    }
+
+    // figures against their edges
+    for (figure, _) in FIGURES {
+        let name = figure_name(figure, &data.load);
+        let Some(&overall) = data.figures.get(&name) else {
+            fail!("no figure {name}");
+        };
+        check_value(&name, overall)?;
+        let mut all = Vec::new();
+        for (_, _, train) in TRAIN_FACTORS {
+            let train_name = train_figure_name(figure, &data.load, train);
+            let Some(&value) = data.figures.get(&train_name) else {
+                fail!("no figure {train_name}");
+            };
+            let edges: Vec<&EdgeRecord> =
+                data.edges.iter().filter(|e| e.figure == figure && e.train == train).collect();
+            let indices: Vec<usize> = edges.iter().map(|e| e.index).collect();
+            if indices != (0..EDGES).collect::<Vec<_>>() {
+                fail!("{figure} on train {train} has edges {indices:?}, not 0 to {}", EDGES - 1);
+            }
+            for edge in &edges {
+                check_value(&format!("{figure} edge {} of train {train}", edge.index), edge.pct)?;
+                if !edge.delay_ps.is_finite() {
+                    fail!("{figure} edge {} of train {train} has a delay of {}", edge.index, edge.delay_ps);
+                }
+                let expected = if edge.index % 2 == 0 { "rising" } else { "falling" };
+                if edge.direction != expected {
+                    fail!("{figure} edge {} of train {train} is '{}', not {expected}", edge.index, edge.direction);
+                }
+            }
+            let train_worst = worst(edges.iter().map(|e| e.pct));
+            if !same(value, train_worst) {
+                fail!("{train_name} is {value} but its worst edge is {train_worst}");
+            }
+            all.extend(edges.iter().map(|e| e.pct));
+        }
+        if !same(overall, worst(all.iter().copied())) {
+            fail!("{name} is {overall} but the worst edge of both trains is {}", worst(all.iter().copied()));
+        }
+    }
+    let known = |e: &EdgeRecord| {
+        FIGURES.iter().any(|(figure, _)| *figure == e.figure) && TRAIN_FACTORS.iter().any(|t| t.2 == e.train)
+    };
+    if let Some(stray) = data.edges.iter().find(|e| !known(e)) {
+        fail!("an edge of unknown figure '{}' or train '{}'", stray.figure, stray.train);
+    }
+
+    for name in required_terms() {
+        let Some(&value) = data.terms.get(&name) else {
+            fail!("no budget term {name}");
+        };
+        check_value(&name, value)?;
+    }
+    Ok(())
+}
+
+pub fn read_data(path: &Path) -> Result<BenchData> {
+    let place = path.display();
+    let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{place}: {e}")))?;
+    let data: BenchData = toml::from_str(&text).map_err(|e| Error(format!("{place}: {e}")))?;
+    let file_name = path.file_name().and_then(|n| n.to_str()).unwrap_or_default();
+    check_data(&data, file_name).map_err(|e| Error(format!("{place}: {e}")))?;
+    Ok(data)
+}
+
+/// the per-point interpolation errors that characterise wrote beside the model
+pub fn read_points(path: &Path) -> Result<BTreeMap<String, Vec<f64>>> {
+    let place = path.display();
+    let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{place}: {e}")))?;
+    let mut lists = BTreeMap::new();
+    for line in text.lines() {
+        let Some((name, values)) = line.split_once('=') else {
+            fail!("{place}: line '{}' is not 'name = values'", line.chars().take(40).collect::<String>());
+        };
+        let name = name.trim();
+        let mut list = Vec::new();
+        for word in values.split_whitespace() {
+            let value = word.parse::<f64>().map_err(|_| Error(format!("{place}: {name} holds '{word}'")))?;
+            check_value(&format!("{place}: a point of {name}"), value)?;
+            list.push(value);
+        }
+        if list.is_empty() {
+            fail!("{place}: {name} has no points");
+        }
+        lists.insert(name.to_string(), list);
+    }
+    for term in &INTERPOLATION {
+        if !lists.contains_key(term.name) {
+            fail!("{place}: no points of {}", term.name);
+        }
+    }
+    Ok(lists)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Histogram {
+    /// bin edges from 0; the last bin includes its upper edge
+    pub edges: Vec<f64>,
+    pub counts: Vec<usize>,
+}
+
+impl Histogram {
+    /// spans 0 to the larger of the worst value and the bound
+    pub fn new(values: &[f64], bound: Option<f64>, bins: usize) -> Result<Histogram> {
+        if values.is_empty() || bins == 0 {
+            fail!("a histogram needs values and bins");
+        }
+        for value in values {
+            check_value("a histogram value", *value)?;
+        }
+        let mut top = worst(values.iter().copied()).max(bound.unwrap_or(0.0));
+        if top == 0.0 {
+            top = 1.0;
+        }
+        let mut edges: Vec<f64> = (0..bins).map(|k| top * k as f64 / bins as f64).collect();
+        edges.push(top);
+        let mut counts = vec![0; bins];
+        for &value in values {
+            counts[Histogram::bin(&edges, value)] += 1;
+        }
+        Ok(Histogram { edges, counts })
+    }
+
+    fn bin(edges: &[f64], value: f64) -> usize {
+        let bins = edges.len() - 1;
+        if value >= edges[bins] { bins - 1 } else { edges.partition_point(|e| *e <= value) - 1 }
+    }
+
+    pub fn bin_of(&self, value: f64) -> usize {
+        Histogram::bin(&self.edges, value)
+    }
+
+    pub fn last_occupied(&self) -> Option<usize> {
+        self.counts.iter().rposition(|c| *c > 0)
+    }
+}
+
+/// a tick label with at most four decimals and no trailing zeros
+fn short(value: f64) -> String {
+    let text = format!("{value:.4}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+fn escape(text: &str) -> String {
+    text.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;")
+}
+
+const WIDTH: f64 = 520.0;
+const HEIGHT: f64 = 260.0;
+const LEFT: f64 = 50.0;
+const RIGHT: f64 = 20.0;
+const TOP: f64 = 40.0;
+const BOTTOM: f64 = 40.0;
+const BAR: &str = "#4a78a8";
+const BOUND: &str = "#c03030";
+
+/// plain SVG bar chart; only the bars are rect elements
+pub fn svg(title: &str, unit: &str, histogram: &Histogram, bound: Option<f64>) -> String {
+    let plot_width = WIDTH - LEFT - RIGHT;
+    let plot_height = HEIGHT - TOP - BOTTOM;
+    let base = TOP + plot_height;
+    let last = histogram.edges[histogram.edges.len() - 1];
+    // room past the last edge, so a bound there stays clear of the bars
+    let x_of = |value: f64| LEFT + plot_width * value / (1.04 * last);
+    let most = histogram.counts.iter().copied().max().unwrap_or(0).max(1) as f64;
+
+    let mut out = String::new();
+    let _ = writeln!(
+        out,
+        r#"<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" viewBox="0 0 {WIDTH} {HEIGHT}" font-family="sans-serif" font-size="11">"#
+    );
+    let _ = writeln!(out, r#"<text x="{LEFT}" y="20" font-size="13">{}</text>"#, escape(title));
+
+    // bars
+    for (k, &count) in histogram.counts.iter().enumerate() {
+        if count == 0 {
+            continue;
+        }
+        let (x0, x1) = (x_of(histogram.edges[k]), x_of(histogram.edges[k + 1]));
+        // a bin of few values among many still shows
+        let bar = (plot_height * count as f64 / most).max(2.0);
+        let (y, width, middle) = (base - bar, (x1 - x0 - 1.0).max(1.0), 0.5 * (x0 + x1));
+        let _ = writeln!(out, r#"<rect x="{x0:.2}" y="{y:.2}" width="{width:.2}" height="{bar:.2}" fill="{BAR}"/>"#);
+        let _ = writeln!(out, r#"<text x="{middle:.2}" y="{:.2}" text-anchor="middle" font-size="9">{count}</text>"#, y - 3.0);
+    }
+
+    // axes
+    let right = LEFT + plot_width;
+    let _ = writeln!(out, r#"<line x1="{LEFT}" y1="{base}" x2="{right}" y2="{base}" stroke="black"/>"#);
+    let _ = writeln!(out, r#"<line x1="{LEFT}" y1="{TOP}" x2="{LEFT}" y2="{base}" stroke="black"/>"#);
+    for value in [0.0, 0.5 * last, last] {
+        let (x, label) = (x_of(value), short(value));
+        let _ = writeln!(out, r#"<text x="{x:.2}" y="{}" text-anchor="middle">{label}</text>"#, base + 15.0);
+    }
+    let (middle, y) = (LEFT + plot_width / 2.0, base + 32.0);
+    let _ = writeln!(out, r#"<text x="{middle:.2}" y="{y}" text-anchor="middle">{}</text>"#, escape(unit));
+    let y = TOP + plot_height / 2.0;
+    let _ = writeln!(out, r#"<text x="12" y="{y:.2}" transform="rotate(-90 12 {y:.2})" text-anchor="middle">count</text>"#);
+
+    if let Some(bound) = bound {
+        let x = x_of(bound);
+        let _ = writeln!(
+            out,
+            r#"<line x1="{x:.2}" y1="{TOP}" x2="{x:.2}" y2="{base}" stroke="{BOUND}" stroke-dasharray="4 3"/>"#
+        );
+        let (label, y) = (short(bound), TOP + 10.0);
+        let _ = writeln!(out, r#"<text x="{:.2}" y="{y}" text-anchor="end" fill="{BOUND}">bound {label}</text>"#, x - 3.0);
+    }
+    out.push_str("</svg>\n");
+    out
+}
+
+/// one line for each figure or bounded term over its bound, by buffer, corner and term
+pub fn misses(data: &[BenchData]) -> Vec<String> {
+    let mut lines = Vec::new();
+    for item in data {
+        for (figure, bound) in FIGURES {
+            let Some(bound) = bound else { continue };
+            let name = figure_name(figure, &item.load);
+            let value = item.figures[&name];
+            if value > bound {
+                let edge = item
+                    .edges
+                    .iter()
+                    .filter(|e| e.figure == figure)
+                    .max_by(|a, b| a.pct.total_cmp(&b.pct))
+                    .map(|e| format!(", worst at edge {} ({}) of train {}", e.index, e.direction, e.train))
+                    .unwrap_or_default();
+                let text = format!("{value:.4} over {bound}{edge}");
+                lines.push((item.buffer.clone(), item.corner.clone(), name, text));
+            }
+        }
+    }
+
+    // terms are of the model, the same in each load's file
+    let mut seen = std::collections::BTreeSet::new();
+    for item in data {
+        if !seen.insert((item.buffer.clone(), item.corner.clone())) {
+            continue;
+        }
+        for (name, value) in &item.terms {
+            if let Some(bound) = term_bound(name).filter(|bound| value > bound) {
+                let text = format!("{value:.6} over {bound}");
+                lines.push((item.buffer.clone(), item.corner.clone(), name.clone(), text));
+            }
+        }
+    }
+    lines.sort();
+    lines
+        .into_iter()
+        .map(|(buffer, corner, name, text)| format!("miss: {buffer} {corner} {name} = {text}"))
+        .collect()
+}
+
+/// every data file, checked against the models that characterise wrote
+fn read_all(root: &Path) -> Result<Vec<BenchData>> {
+    let folder = data_folder(root);
+    let mut paths = Vec::new();
+    if folder.is_dir() {
+        for entry in std::fs::read_dir(&folder).map_err(|e| Error(format!("{}: {e}", folder.display())))? {
+            let path = entry?.path();
+            if path.extension().is_some_and(|e| e == "toml") {
+                paths.push(path);
+            }
+        }
+    }
+    if paths.is_empty() {
+        fail!("no data files in {} (run padtab bench first)", folder.display());
+    }
+    paths.sort();
+    let data = paths.iter().map(|p| read_data(p)).collect::<Result<Vec<_>>>()?;
+
+    // every model needs a data file of every built load
+    let models = root.join("build").join("models");
+    let mut missing = Vec::new();
+    if models.is_dir() {
+        for corner in std::fs::read_dir(&models)? {
+            let corner = corner?.path();
+            if !corner.is_dir() {
+                continue;
+            }
+            for file in std::fs::read_dir(&corner)? {
+                let file = file?.path();
+                if file.extension().is_none_or(|e| e != "ibs") {
+                    continue;
+                }
+                let (Some(buffer), Some(corner_name)) =
+                    (file.file_stem().and_then(|s| s.to_str()), corner.file_name().and_then(|s| s.to_str()))
+                else {
+                    continue;
+                };
+                for load in Load::ALL {
+                    let name = data_name(buffer, corner_name, load.name());
+                    if !folder.join(&name).exists() {
+                        missing.push(name);
+                    }
+                }
+            }
+        }
+    }
+    if !missing.is_empty() {
+        missing.sort();
+        fail!(
+            "{}: no data file {} (run padtab bench for that buffer, corner and load)",
+            folder.display(),
+            missing.join(", ")
+        );
+    }
+
+    // a model's terms agree between its loads
+    for (i, a) in data.iter().enumerate() {
+        for b in &data[i + 1..] {
+            if (&a.buffer, &a.corner) == (&b.buffer, &b.corner) && a.terms != b.terms {
+                fail!(
+                    "{} at {}: the budget terms of loads {} and {} differ, so the model changed between benches",
+                    a.buffer,
+                    a.corner,
+                    a.load,
+                    b.load
+                );
+            }
+        }
+    }
+    Ok(data)
+}
+
+fn link(name: &str) -> String {
+    format!("[histogram]({name})")
+}
+
+/// writes report.md and the histograms under build/report and returns the miss lines
+pub fn write_report(root: &Path) -> Result<(PathBuf, Vec<String>)> {
+    // earlier output goes first, so a failed run leaves no stale report
+    let folder = report_folder(root);
+    if folder.is_dir() {
+        for entry in std::fs::read_dir(&folder)? {
+            let path = entry?.path();
+            if path.extension().is_some_and(|e| e == "svg" || e == "md") {
+                std::fs::remove_file(&path)?;
+            }
+        }
+    }
+
+    let data = read_all(root)?;
+    let mut pictures: Vec<(String, String)> = Vec::new();
+
+    // figures
+    let mut figures = String::new();
+    let _ = writeln!(figures, "| buffer | corner | load | figure | value (%) | bound (%) | histogram |");
+    let _ = writeln!(figures, "|---|---|---|---|---|---|---|");
+    for item in &data {
+        for (figure, bound) in FIGURES {
+            let name = figure_name(figure, &item.load);
+            let values: Vec<f64> = item.edges.iter().filter(|e| e.figure == figure).map(|e| e.pct).collect();
+            let histogram = Histogram::new(&values, bound, BINS)?;
+            let picture = format!("{}.{}.{name}.svg", item.buffer, item.corner);
+            let title = format!("{} {} {name}: {} edges of both trains", item.buffer, item.corner, values.len());
+            pictures.push((picture.clone(), svg(&title, "error (%)", &histogram, bound)));
+            let bound_text = bound.map_or("comparison only".to_string(), |b| format!("{b}"));
+            let _ = writeln!(
+                figures,
+                "| {} | {} | {} | {name} | {:.3} | {bound_text} | {} |",
+                item.buffer,
+                item.corner,
+                item.load,
+                item.figures[&name],
+                link(&picture)
+            );
+            for (_, _, train) in TRAIN_FACTORS {
+                let train_name = train_figure_name(figure, &item.load, train);
+                let _ = writeln!(
+                    figures,
+                    "| {} | {} | {} | {train_name} | {:.3} | {bound_text} | |",
+                    item.buffer, item.corner, item.load, item.figures[&train_name]
+                );
+            }
+        }
+    }
+
+    // budget terms, once for each model
+    let mut terms = String::new();
+    let _ = writeln!(terms, "| buffer | corner | term | value | bound | histogram |");
+    let _ = writeln!(terms, "|---|---|---|---|---|---|");
+    let mut done = std::collections::BTreeSet::new();
+    for item in &data {
+        if !done.insert((item.buffer.clone(), item.corner.clone())) {
+            continue;
+        }
+        let points_path = points_file(root, &item.corner, &item.buffer);
+        let points = read_points(&points_path)?;
+        for name in required_terms() {
+            let value = item.terms[&name];
+            let bound = term_bound(&name);
+            let mut picture_link = String::new();
+            if let Some(term) = INTERPOLATION.iter().find(|t| t.name == name) {
+                let values = &points[term.name];
+                let listed = worst(values.iter().copied());
+                if (listed - value).abs() > 1e-6 + 1e-4 * value {
+                    fail!(
+                        "{}: worst {} is {listed} but the bench read {value}; rerun padtab bench after characterise",
+                        points_path.display(),
+                        term.name
+                    );
+                }
+                let histogram = Histogram::new(values, bound, BINS)?;
+                let picture = format!("{}.{}.{name}.svg", item.buffer, item.corner);
+                let unit = if name.ends_with("_ma") { "error (mA)" } else { "error (%)" };
+                let count = values.len();
+                let title = format!("{} {} {name}: {count} points of the dense tables", item.buffer, item.corner);
+                pictures.push((picture.clone(), svg(&title, unit, &histogram, bound)));
+                picture_link = link(&picture);
+            }
+            let bound_text = bound.map_or(String::new(), |b| format!("{b}"));
+            let (buffer, corner) = (&item.buffer, &item.corner);
+            let _ = writeln!(terms, "| {buffer} | {corner} | {name} | {value:.6} | {bound_text} | {picture_link} |");
+        }
+    }
+
+    let misses = misses(&data);
+    let mut text = String::new();
+    let _ = writeln!(text, "# padtab results\n");
+    let periods: Vec<String> = TRAIN_FACTORS.iter().map(|t| format!("{} D", t.1)).collect();
+    let _ = writeln!(
+        text,
+        "The correlation bench runs the playback of each written model and the transistor netlist on each load, \
+         with trains of {EDGES} edges at periods of {}. A figure is the worst per-edge score of both trains, and \
+         its histogram holds every edge of both trains, with the bound as a dashed line. The ivddq_plain figures \
+         use plain superposition and are for comparison only.\n",
+        periods.join(" and ")
+    );
+    let _ = writeln!(text, "## Figures\n\n{figures}");
+    let (bias, frequency) = WRITTEN_C_COMP;
+    let _ = writeln!(
+        text,
+        "## Budget terms\n\nThe budget terms belong to the written model and are the same for every load. The \
+         interpolation histograms hold the error of the written tables at every point of the dense tables. \
+         C_comp is in fF, named by the PAD bias (0v, mid for VDDQ/2, vddq) and the frequency. The written \
+         c_comp_pullup_ff and c_comp_pulldown_ff are the split at {bias} and {frequency}. PAD is biased {} mV \
+         inside a rail, because the output devices' capacitance jumps where their drain crosses the rail.\n\n{terms}",
+        RAIL_INSET * 1e3
+    );
+    let _ = writeln!(text, "## Misses\n");
+    if misses.is_empty() {
+        let _ = writeln!(text, "No figure or budget term is over its bound.");
+    } else {
+        for line in &misses {
+            let _ = writeln!(text, "- {}", line.trim_start_matches("miss: "));
+        }
+    }
+
+    for (name, picture) in &pictures {
+        std::fs::write(folder.join(name), picture)?;
+    }
+    let path = folder.join("report.md");
+    std::fs::write(&path, text)?;
+    Ok((path, misses))
+}
+
+pub fn main(args: &[String]) -> std::result::Result<(), String> {
+    let run = || -> Result<()> {
+        cli::finish(args)?;
+        let (path, misses) = write_report(Path::new("."))?;
+        println!("{}", path.display());
+        if misses.is_empty() {
+            println!("no misses: every figure and budget term is within its bound");
+        }
+        for line in misses {
+            println!("{line}");
+        }
+        Ok(())
+    };
+    run().map_err(|e| e.to_string())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn folder(name: &str) -> PathBuf {
+        let path = std::env::temp_dir().join(format!("padtab-report-{}-{name}", std::process::id()));
+        if path.exists() {
+            std::fs::remove_dir_all(&path).unwrap();
+        }
+        std::fs::create_dir_all(&path).unwrap();
+        path
+    }
+
+    fn points() -> InterpolationPoints {
+        InterpolationPoints {
+            iv_amps: vec![2e-6, 5e-6, 1e-6],
+            waveform_share: vec![1e-6, 2e-6],
+            composite_share: vec![3e-5, 1e-5],
+        }
+    }
+
+    /// a bench of buf_svt at tt_025C on vfix0 whose figures are the worst of its edges
+    fn sample() -> BenchData {
+        let mut figures = BTreeMap::new();
+        let mut edges = Vec::new();
+        for (figure, _) in FIGURES {
+            let mut all: Vec<f64> = Vec::new();
+            for (t, (_, _, train)) in TRAIN_FACTORS.iter().enumerate() {
+                let scores: Vec<f64> = (0..EDGES).map(|k| 0.5 + 0.25 * ((k * 3 + t) % 7) as f64).collect();
+                for (index, pct) in scores.iter().enumerate() {
+                    let score = EdgeScore { index, rising: index % 2 == 0, delay: 1e-10, error: 0.0, pct: *pct };
+                    edges.push(EdgeRecord::new(figure, train, &score));
+                }
+                figures.insert(train_figure_name(figure, "vfix0", train), worst(scores.iter().copied()));
+                all.extend(scores);
+            }
+            figures.insert(figure_name(figure, "vfix0"), worst(all.into_iter()));
+        }
+        let lists = points();
+        let mut terms: BTreeMap<String, f64> = required_terms().into_iter().map(|name| (name, 0.1)).collect();
+        for (term, values) in INTERPOLATION.iter().zip(point_lists(&lists)) {
+            terms.insert(term.name.to_string(), worst(values.iter().copied()) * term.scale);
+        }
+        BenchData {
+            buffer: "buf_svt".into(),
+            corner: "tt_025C".into(),
+            load: "vfix0".into(),
+            figures,
+            levels: BTreeMap::from([("duration_ps".to_string(), 1172.0)]),
+            terms,
+            edges,
+        }
+    }
+
+    #[test]
+    fn histogram_counts_match_their_values() {
+        let values = [0.3, 1.7, 4.9, 0.0, 2.25, 3.104];
+        for bound in [Some(5.0), None, Some(1.0)] {
+            let histogram = Histogram::new(&values, bound, 20).unwrap();
+            assert_eq!(histogram.counts.iter().sum::<usize>(), values.len());
+            assert_eq!(histogram.counts.len(), 20);
+            assert_eq!(histogram.bin_of(4.9), histogram.last_occupied().unwrap(), "{bound:?}");
+            assert_eq!(histogram.counts[histogram.bin_of(4.9)], 1);
+        }
+
+        // a value on an edge counts once, in the bin above it, also where edge / width rounds below 3
+        let edges = Histogram::new(&[0.1], Some(1.1), 10).unwrap().edges;
+        assert!(edges[3] / (1.1 / 10.0) < 3.0);
+        let on_edge = Histogram::new(&[edges[3], 1.1], Some(1.1), 10).unwrap();
+        assert_eq!(on_edge.counts.iter().sum::<usize>(), 2);
+        assert_eq!(on_edge.counts[3], 1);
+        assert_eq!(on_edge.counts[2], 0);
+        assert_eq!(on_edge.counts[9], 1);
+
+        assert!(Histogram::new(&[], Some(5.0), 10).is_err());
+        assert!(Histogram::new(&[1.0, -0.1], Some(5.0), 10).is_err());
+        assert!(Histogram::new(&[1.0, f64::NAN], None, 10).is_err());
+        assert_eq!(Histogram::new(&[0.0, 0.0], None, 4).unwrap().counts, vec![2, 0, 0, 0]);
+    }
+
+    #[test]
+    fn worst_is_picked_in_either_order() {
+        assert_eq!(worst([1.5, 3.25].into_iter()), 3.25);
+        assert_eq!(worst([3.25, 1.5].into_iter()), 3.25);
+        let forward = points();
+        let mut backward = points();
+        backward.iv_amps.reverse();
+        backward.waveform_share.reverse();
+        backward.composite_share.reverse();
+        assert_eq!(forward.worst(), backward.worst());
+        assert_eq!(forward.worst().iv_amps, 5e-6);
+        assert_eq!(worst_lines(&forward), worst_lines(&backward));
+        assert!(worst_lines(&forward).contains("iv_interpolation_ma = 0.005000"));
+
+        // the figures of a data file must be the worst of its edges
+        let mut data = sample();
+        let vpad = data.edges.iter().position(|e| e.figure == "vpad").unwrap();
+        data.edges[vpad].pct = 9.0;
+        assert!(check_data(&data, "buf_svt.tt_025C.vfix0.toml").is_err());
+        *data.figures.get_mut("vpad_vfix0_pct").unwrap() = 9.0;
+        *data.figures.get_mut("vpad_vfix0_0p8d_pct").unwrap() = 9.0;
+        assert!(check_data(&data, "buf_svt.tt_025C.vfix0.toml").is_ok());
+    }
+
+    #[test]
+    fn misses_just_past_and_just_inside_each_bound() {
+        let clean = sample();
+        assert!(misses(std::slice::from_ref(&clean)).is_empty());
+
+        let mut bounded: Vec<(String, f64, bool)> =
+            FIGURES.iter().filter_map(|(f, b)| b.map(|b| (figure_name(f, "vfix0"), b, true))).collect();
+        bounded.extend(INTERPOLATION.iter().map(|t| (t.name.to_string(), t.bound(), false)));
+        bounded.extend(RESCALE_TERMS.iter().map(|t| (t.to_string(), RESCALE_BOUND_PCT, false)));
+        assert_eq!(bounded.len(), 9);
+        assert_eq!(bounded[0].1, 5.0);
+        assert_eq!(term_bound("iv_interpolation_ma"), Some(0.1));
+        assert!((term_bound("vt_interpolation_pct").unwrap() - 0.05).abs() < 1e-15);
+        assert!((term_bound("it_interpolation_pct").unwrap() - 0.2).abs() < 1e-15);
+
+        for (name, bound, figure) in bounded {
+            for (value, missed) in [(bound.next_up(), true), (bound, false), (bound.next_down(), false)] {
+                let mut data = clean.clone();
+                let table = if figure { &mut data.figures } else { &mut data.terms };
+                *table.get_mut(&name).unwrap() = value;
+                let lines = misses(&[data]);
+                assert_eq!(lines.len(), usize::from(missed), "{name} at {value}: {lines:?}");
+                if missed {
+                    assert!(lines[0].starts_with(&format!("miss: buf_svt tt_025C {name} = ")), "{}", lines[0]);
+                }
+            }
+        }
+
+        // the plain figure and unbounded terms never miss
+        let mut data = clean.clone();
+        *data.figures.get_mut("ivddq_plain_vfix0_pct").unwrap() = 300.0;
+        *data.terms.get_mut("composite_fixture_difference_pct").unwrap() = 80.0;
+        *data.terms.get_mut("c_comp_pullup_vddq_100mhz_ff").unwrap() = 1e6;
+        assert!(misses(&[data]).is_empty());
+    }
+
+    #[test]
+    fn missing_and_garbled_data_fail() {
+        let root = folder("read");
+        let path = write_data(&root, &sample()).unwrap();
+        assert_eq!(path, data_folder(&root).join("buf_svt.tt_025C.vfix0.toml"));
+        assert_eq!(read_data(&path).unwrap(), sample());
+
+        let text = std::fs::read_to_string(&path).unwrap();
+        let cases = [
+            ("truncated", text[..text.len() / 2].to_string()),
+            ("not toml", "vpad_vfix0_pct 3.1\n".to_string()),
+            ("stray key", format!("extra = 1\n{text}")),
+            ("no term", text.replace("rising_rescale_end_pct = 0.1\n", "")),
+            ("no figure", text.replace("vpad_vfix0_pct = ", "vpad_vfix9_pct = ")),
+            ("text for a number", text.replacen("pct = 0.5\n", "pct = \"0.5\"\n", 1)),
+            ("unknown load", text.replace("load = \"vfix0\"", "load = \"vfix7\"")),
+        ];
+        for (what, garbled) in cases {
+            assert_ne!(garbled, text, "{what}");
+            std::fs::write(&path, garbled).unwrap();
+            assert!(read_data(&path).is_err(), "{what}");
+        }
+
+        // misnamed, or not there at all
+        let renamed = path.with_file_name("buf_svt.ss_100C.vfix0.toml");
+        std::fs::write(&renamed, &text).unwrap();
+        assert!(read_data(&renamed).is_err());
+        std::fs::remove_file(&renamed).unwrap();
+        std::fs::remove_file(&path).unwrap();
+        assert!(read_data(&path).is_err());
+        assert!(read_points(&root.join("none.interpolation.txt")).is_err());
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn report_needs_data_for_every_model() {
+        let root = folder("write");
+        assert!(write_report(&root).unwrap_err().0.contains("no data files"));
+
+        let models = model_folder(&root, "tt_025C");
+        std::fs::create_dir_all(&models).unwrap();
+        std::fs::write(models.join("buf_svt.ibs"), "").unwrap();
+        std::fs::write(points_file(&root, "tt_025C", "buf_svt"), points_text(&points())).unwrap();
+        write_data(&root, &sample()).unwrap();
+        let (report, lines) = write_report(&root).unwrap();
+        assert!(lines.is_empty());
+        let text = std::fs::read_to_string(&report).unwrap();
+        assert!(text.contains("| buf_svt | tt_025C | vfix0 | vpad_vfix0_pct |"));
+        assert!(text.contains("(buf_svt.tt_025C.it_interpolation_pct.svg)"));
+        let pictures = std::fs::read_dir(report_folder(&root))
+            .unwrap()
+            .filter(|e| e.as_ref().unwrap().path().extension().is_some_and(|x| x == "svg"))
+            .count();
+        assert_eq!(pictures, FIGURES.len() + INTERPOLATION.len());
+
+        // a model without its bench, a points file that is missing or stale
+        std::fs::write(models.join("buf_hvt.ibs"), "").unwrap();
+        assert!(write_report(&root).unwrap_err().0.contains("buf_hvt.tt_025C.vfix0.toml"));
+        std::fs::remove_file(models.join("buf_hvt.ibs")).unwrap();
+        let mut stale = points();
+        stale.iv_amps.push(9e-6);
+        std::fs::write(points_file(&root, "tt_025C", "buf_svt"), points_text(&stale)).unwrap();
+        assert!(write_report(&root).unwrap_err().0.contains("rerun padtab bench"));
+        std::fs::remove_file(points_file(&root, "tt_025C", "buf_svt")).unwrap();
+        assert!(write_report(&root).is_err());
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn svg_is_well_formed() {
+        let values = [0.07, 0.98, 0.06, 1.18, 3.1, 3.04, 0.81];
+        let histogram = Histogram::new(&values, Some(5.0), 20).unwrap();
+        let text = svg("buf_svt tt_025C vpad_vfix0_pct <&>", "error (%)", &histogram, Some(5.0));
+        assert!(text.starts_with("<svg"));
+        assert!(text.trim_end().ends_with("</svg>"));
+        assert_eq!(text.matches("<svg").count(), 1);
+        let nonempty = histogram.counts.iter().filter(|c| **c > 0).count();
+        assert_eq!(text.matches("<rect").count(), nonempty);
+        assert!(text.contains("&lt;&amp;&gt;"));
+        assert!(!text.contains("<&>"));
+    }
+}
