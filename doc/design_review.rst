@@ -59,7 +59,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - CI ran 117 CPU minutes with faults in every configuration.
      - high
      - Faults only in signoff/buf_svt.toml, one [[bench]] per load, one ngspice process per load.
-     - Open: the faults and the timed CI stages come with issue 3. .ci/run prints each stage's time.
+     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 291 s, of which the
+       signoff run with the four faults took 129 s (README).
    * - R7
      - Settling within 0.5 % of the final value never happens on a fall to 0 V.
      - high
@@ -74,12 +75,16 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - The budgets are met by the writer (``ibis::written_model_meets_the_budgets``, and the figures in
        BUFFER.report.txt: 0.006 mA, 0.0008 % and 0.003 % for buf_svt at tt_025C, because rows left under the limit
        buy a tighter fit). ``tests/second_simulation.rs`` holds the written tables' DC levels to a transistor
-       operating point within 2 mV. The worst case, buf_hvt at ss_100C on vfix1v5, is open (issues 4 and 5).
+       operating point within 2 mV, and C_comp at VDDQ/2 and 1 mV inside each rail to a second simulation within
+       2 %. The bench prints every budget term, C_comp at 10 MHz, 1 GHz and both rails among them, and
+       ``padtab report`` draws the interpolation errors of every point as histograms in build/report/. The worst
+       case, buf_hvt at ss_100C on vfix1v5, is open (issues 10 and 11).
    * - R9
      - Raw files of every node and a committed sample model with 8,000 rows.
      - medium
      - Decks save only the vectors read (about 1 MB for buf_svt); models are built in CI and never committed.
-     - The cache and its size in CI are open (issue 3).
+     - .ci/run prints the size of build/cache after the models: 1.1 MB for buf_svt at tt_025C in the run above.
+       ``cache::outputs_are_checked_against_the_write_lines`` holds each entry to the vectors that its deck writes.
    * - R10
      - A fixed VDDQ/2 threshold is never crossed into 50 ohm to 0 V at ss_100C.
      - high
@@ -87,14 +92,15 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        edge that misses it is an error naming buffer, corner, load and edge.
      - ``measure::midpoint_threshold_crossed_where_half_supply_is_not`` (a waveform peaking at 0.47 VDDQ) and
        ``measure::vpad_missing_reference_crossing_names_edge``. The benches of buf_hvt and buf_g5v0d10v5 at
-       ss_100C are open (issue 5).
+       ss_100C are open (issue 11).
    * - R11
      - Left-out models did not fit sign-off, and pending accuracy rows would let CI pass with a miss.
      - high
      - One configuration per buffer; a missed corner is dropped and listed by buffer and corner with its error;
        accuracy rows never stand in pending.
      - .ci/run fails when a vpad or ivddq row stands in signoff/pending, and when the signoff run of buf_svt does
-       not end SIGNOFF PASS. The planted faults are open (issue 3).
+       not end SIGNOFF PASS. The four planted faults of signoff/buf_svt.toml each fail a vfix0 row of the 0.5 D
+       train in that run (README).
    * - S1
      - The I-V budget covered only 0 to VDDQ, so a two-row [POWER Clamp] table would pass, and no bench load drives
        PAD past the rails.
@@ -106,13 +112,14 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - Sign-off could pass on a playback that carries more than the shipped .ibs file.
      - high
      - The bench builds every playback from the .ibs file that it reads back, and the sign-off rows judge only that
-       playback. A remedy that IBIS 5.0 cannot carry must be reported beside the rows, never in them (issue 4).
+       playback. A remedy that IBIS 5.0 cannot carry must be reported beside the rows, never in them (issue 10).
      - ``bench`` reads build/models/CORNER/BUFFER.ibs with ``ibis::read`` and passes nothing else to
        ``playback::build``.
    * - S3
      - Two corners that differ only in name and an unused supply share cache keys, and a writer that refuses
        another corner's entry would refuse a correct one.
      - medium
-     - Each cache entry must record the process, the temperature and the buffer's own supply, and the writer must
-       compare those, not the corner's name. The cache is not built.
-     - Open (issue 3); the rule stands in signoff/pending as padtab:cache.
+     - Each cache entry records the process, the temperature and the buffer's own supply, and the writer compares
+       those, not the corner's name. The characterise deck does not name the corner.
+     - ``cache::entry_of_another_corner_is_refused`` (one that differs only in name and an unused supply is
+       taken) and ``characterise::writer_refuses_an_entry_of_another_corner``.

@@ -17,8 +17,8 @@ The tests:
 
     cargo test --release
 
-CI runs `bash .ci/run`, which installs what is missing, runs the tests, builds the models, signs off buf_svt and
-prints signoff/pending.
+CI runs `bash .ci/run`, which installs what is missing, runs the tests, builds the models, signs off buf_svt with
+its planted faults, writes the report and prints signoff/pending.
 
 ## Tools
 
@@ -27,6 +27,7 @@ prints signoff/pending.
 | ngspice 45 | every simulation, one thread a run |
 | sky130A kit in $PDK_ROOT (default /opt/pdk) | libs.tech/combined/sky130.lib.spice |
 | Rust (cargo) | padtab itself |
+| Python 3 with venv | the test tests/independent_parser.rs, which makes build/venv with ecdtools and pyibis-ami (versions in tests/ibis_parsers.*.txt) and reads every written .ibs with both |
 | signoff | the project's sign-off: `signoff run signoff/buf_svt.toml` |
 
 Only a last line of `SIGNOFF PASS` from signoff is signed off. Parts of the mission not built yet and figures not
@@ -36,15 +37,24 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 
 | command | does |
 |---|---|
-| `padtab characterise [--corner F] [--buffers F] [--jobs N] [--launcher CMD]` | runs templates/characterise.sp for each buffer and writes BUFFER.ibs, BUFFER.sp and BUFFER.report.txt |
-| `padtab bench --load vfix0 [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
+| `padtab characterise [--corner F] [--buffers F] [--jobs N] [--launcher CMD] [--cache DIR]` | runs templates/characterise.sp for each buffer and writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt |
+| `padtab bench --load vfix0 [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
+| `padtab report` | writes build/report/report.md and an SVG histogram for each figure and interpolation term, and prints the misses by buffer, corner and term |
 | `padtab playback MODEL.ibs --edges 1e-9:r,2e-9:f [--plain] --out F` | playback subcircuit for any edge list |
+
+characterise keeps the saved vectors of each ngspice run in build/cache, under the SHA-256 of the deck, the
+.spiceinit, the ngspice version and every model file that the deck reaches. The deck names the netlist relative to
+its run folder, so a copy of the project hits the same entries. A second run on a full cache takes 0.3 s. An entry
+records the process, temperature and buffer supply of its run, and the writer refuses one that differs from the
+corner being written. A damaged entry is removed and run again. The bench never uses the cache, because it is the
+sign-off's own simulation.
 
 ## Results
 
 Figures of buf_svt at tt_025C, from the signoff run of signoff/buf_svt.toml in .ci/run (its bench runs
 `padtab bench --load vfix0` on the models that `padtab characterise` wrote in the same run; ngspice-45). The same
-numbers come from running the two commands on this revision.
+numbers come from running the two commands on this revision, and `padtab report` gathers them in
+build/report/report.md.
 
 | figure | 0.8 D train | 0.5 D train | bound |
 |---|---|---|---|
@@ -55,3 +65,16 @@ numbers come from running the two commands on this revision.
 The edge duration D of buf_svt is 1.17 ns, set by the falling edge into 50 ohm to VDDQ. The written tables are
 within 0.006 mA (I-V), 0.0008 % of swing (V-t) and 0.003 % of peak (composite current) of the simulated data,
 because the writer spends the rows left under each table's limit on a tighter fit than the budget.
+
+The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/. signoff plants
+each in a copy of the project and runs the 0.5 D row that it must fail. In the same signoff run:
+
+| fault | rebuilt | failed row | value (%) |
+|---|---|---|---|
+| rising and falling V-t tables exchanged in the writer | padtab and models | vpad_vfix0_0p5d_pct | 29.9 |
+| I-V currents in mA under an A header | padtab and models | vpad_vfix0_0p5d_pct | 61.5 |
+| I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct | 381 |
+| pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct | 6.50 |
+
+A clean clone ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 291 s: tests 160 s with the build, the
+models 1 s (the tests had filled the cache), signoff with the four faults 129 s.
