@@ -59,8 +59,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - CI ran 117 CPU minutes with faults in every configuration.
      - high
      - Faults only in signoff/buf_svt.toml, one [[bench]] per load, one ngspice process per load.
-     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 291 s, of which the
-       signoff run with the four faults took 129 s (README).
+     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 287 s, of which the
+       signoff run with the four faults took 116 s (README).
    * - R7
      - Settling within 0.5 % of the final value never happens on a fall to 0 V.
      - high

@@ -76,5 +76,5 @@ each in a copy of the project and runs the 0.5 D row that it must fail. In the s
 | I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct | 381 |
 | pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct | 6.50 |
 
-A clean clone ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 291 s: tests 160 s with the build, the
-models 1 s (the tests had filled the cache), signoff with the four faults 129 s.
+A clean clone ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 287 s: tests 170 s with the build, the
+models 1 s (the tests had filled the cache), signoff with the four faults 116 s.
