@@ -48,10 +48,10 @@ fn point_lists(points: &InterpolationPoints) -> [&[f64]; 3] {
 
 /// the worst of each interpolation term as a report line, in its printed unit
 pub fn worst_lines(points: &InterpolationPoints) -> String {
+    let worst = points.worst();
     let mut out = String::new();
-    for (term, values) in INTERPOLATION.iter().zip(point_lists(points)) {
-        let worst = values.iter().fold(0.0_f64, |m, v| m.max(*v)) * term.scale;
-        let _ = writeln!(out, "{} = {worst:.6}", term.name);
+    for (term, value) in INTERPOLATION.iter().zip([worst.iv_amps, worst.waveform_share, worst.composite_share]) {
+        let _ = writeln!(out, "{} = {:.6}", term.name, value * term.scale);
     }
     out
 }
