@@ -3,7 +3,7 @@ use std::fmt::Write;
 use crate::fail;
 use crate::model::{Direction, Error, Model, Result, Table};
 use crate::solve::{Solved, solve_edge};
-use crate::superpose::{Term, composite_term, superposed_coefficients};
+use crate::superpose::{HOLD_GAP, Term, composite_term, superposed_coefficients};
 
 const UNITS: &str = "V, A, s, F, ohm";
 const EXTRAPOLATION_NOTE: &str =
@@ -18,8 +18,14 @@ const EXACT_DIGITS: usize = 17;
 // flat segment out to this far beyond each end, which makes the table hold its end values.
 const HOLD_MARGIN: f64 = 100.0;
 
-/// keeps the ku and kd nodes defined for every analysis
+/// keeps the ku, kd and held-weight nodes defined for every analysis
 const WEIGHT_RESISTANCE: f64 = 1e9;
+
+// A fixture pair's weight follows its hold node through 1 ohm into 1 pF, so the hold node
+// lags the weight by 1 ps and keeps the last value while the pair's trajectories are too
+// close to divide by.
+const HOLD_RESISTANCE: f64 = 1.0;
+const HOLD_CAPACITANCE: f64 = 1e-12;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Playback {
@@ -63,7 +69,7 @@ pub fn build_solved(
     let (ku, kd) = superposed_coefficients(&rising, &falling, edges)?;
     let term = composite_term(model, &rising, &falling, edges, plain)?;
 
-    let text = render(model, edges, plain, name, &ku, &kd, &term.table)?;
+    let text = render(model, edges, plain, name, &ku, &kd, &term)?;
     Ok(Playback {
         text,
         rising,
@@ -190,7 +196,7 @@ fn render(
     name: &str,
     ku: &Table,
     kd: &Table,
-    term: &Table,
+    term: &Term,
 ) -> Result<String> {
     let header = &model.header;
     let mut out = String::new();
@@ -267,12 +273,9 @@ fn render(
         number(model.c_comp_pulldown, DIGITS)
     );
 
-    // time sources
-    card(
-        text,
-        "Icomposite VDDQ VSSQ PWL(",
-        &time_items(term, "the composite-current term")?,
-    );
+    render_composite(text, term)?;
+
+    // coefficients
     for (weight, node, table) in [("ku", "ku_weight", ku), ("kd", "kd_weight", kd)] {
         card(
             text,
@@ -303,11 +306,48 @@ fn render(
     Ok(out)
 }
 
+/// the composite-current source: each fixture's term interpolated by where V(PAD) lies
+/// between the fixtures' superposed pad trajectories
+fn render_composite(text: &mut String, term: &Term) -> Result<()> {
+    if term.fixtures.len() < 2 {
+        fail!("the composite-current term has {} fixtures, at least 2 are needed", term.fixtures.len());
+    }
+    // composite-current term of each fixture with its superposed pad trajectory
+    for (k, fixture) in term.fixtures.iter().enumerate() {
+        let _ = writeln!(text, "* fixture at V_fixture = {} V", number(fixture.v_fixture, DIGITS));
+        card(text, &format!("Vtrack{k} track{k} VSSQ PWL("), &time_items(&fixture.trajectory, "a pad trajectory")?);
+        card(text, &format!("Vterm{k} term{k} VSSQ PWL("), &time_items(&fixture.term, "a composite-current term")?);
+    }
+
+    // weight of each pair of neighbouring fixtures by where V(PAD) lies between them
+    let gap = number(HOLD_GAP, DIGITS);
+    for k in 0..term.fixtures.len() - 1 {
+        let (low, high) = (format!("track{k}"), format!("track{}", k + 1));
+        card(
+            text,
+            &format!("Bweight{k} weight{k} VSSQ V ="),
+            &[
+                format!("abs(v({high},{low})) < {gap}"),
+                format!("? v(hold{k},VSSQ)"),
+                format!(": min(max(v(PAD,{low}) / v({high},{low}), 0), 1)"),
+            ],
+        );
+        let _ = writeln!(text, "Rhold{k} weight{k} hold{k} {}", number(HOLD_RESISTANCE, DIGITS));
+        let _ = writeln!(text, "Chold{k} hold{k} VSSQ {}", number(HOLD_CAPACITANCE, DIGITS));
+        let _ = writeln!(text, "Rleak{k} hold{k} VSSQ {}", number(WEIGHT_RESISTANCE, DIGITS));
+    }
+    let mut sum = vec!["v(term0,VSSQ)".to_string()];
+    sum.extend((0..term.fixtures.len() - 1).map(|k| format!("+ v(weight{k},VSSQ) * v(term{},term{k})", k + 1)));
+    card(text, "Bcomposite VDDQ VSSQ I =", &sum);
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::model::{EdgeTable, Header, Ramp};
     use crate::solve::dc_level;
+    use crate::superpose::FixtureTerm;
     use std::collections::HashMap;
     use std::path::PathBuf;
     use std::process::Command;
@@ -529,7 +569,7 @@ mod tests {
         assert!((settled - high).abs() < 1e-3, "settled at {settled} V");
 
         // the pullup sources the load, so current flows into the VDDQ pin
-        assert!(playback.term.table.last().abs() < 1e-9);
+        assert!(playback.term.fixtures.iter().all(|f| f.term.last().abs() < 1e-9));
         let supply = value(&values, "i_vddq");
         assert!(supply > 0.0);
         assert!(
@@ -604,8 +644,12 @@ mod tests {
                 "{}",
                 run.include(&format!("{name}.sp"), &playback.text)
             );
-            let term = playback.term.table.first();
+            let [low, high] = [0, 1].map(|k| &playback.term.fixtures[k]);
             for (k, pad) in [-10.0, -0.8, 2.7, 10.0].into_iter().enumerate() {
+                let (v_low, v_high) = (low.trajectory.first(), high.trajectory.first());
+                let weight = ((pad - v_low) / (v_high - v_low)).clamp(0.0, 1.0);
+                assert!(weight == 0.0 || weight == 1.0);
+                let term = low.term.first() + weight * (high.term.first() - low.term.first());
                 let instance = format!("{name}{k}");
                 let _ = writeln!(
                     deck,
@@ -634,6 +678,105 @@ mod tests {
                 (read - current).abs() < 1e-9 + 1e-6 * current.abs(),
                 "{vector} = {read} A, expected {current} A"
             );
+        }
+    }
+
+    fn fixture_term(v_fixture: f64, trajectory: Table, term: Table) -> FixtureTerm {
+        FixtureTerm { v_fixture, trajectory, term }
+    }
+
+    /// the composite-current source alone in a subcircuit, with PAD forced by `pad` and
+    /// I(VDDQ) into the pin sampled at `times`
+    fn composite_deck(run: &Run, term: &Term, pads: &[String], times: &[f64]) -> String {
+        let mut subcircuit = String::from(".subckt composite PAD VDDQ VSSQ\n");
+        render_composite(&mut subcircuit, term).unwrap();
+        subcircuit.push_str(".ends composite\n");
+        let mut deck = format!("composite-current source\n{}\n", run.include("composite.sp", &subcircuit));
+        for (k, pad) in pads.iter().enumerate() {
+            let _ = writeln!(
+                deck,
+                "Vpad{k} pad{k} 0 {pad}\nVsense{k} supply vddq{k} 0\nX{k} pad{k} vddq{k} 0 composite"
+            );
+        }
+        let _ = writeln!(deck, "Vsupply supply 0 {VDDQ}\n.control\ntran 1p 5n 0 1p");
+        for k in 0..pads.len() {
+            for (j, t) in times.iter().enumerate() {
+                let _ = writeln!(deck, "meas tran i{k}_{j} find i(vsense{k}) at={t:e}");
+            }
+        }
+        deck.push_str(".endc\n.end\n");
+        deck
+    }
+
+    /// Three fixtures whose tables have their own breakpoints and all-different corners. The
+    /// pad sits below, between and above the trajectories, at times inside the first and the
+    /// last interval and beyond the tables' end.
+    #[test]
+    fn composite_source_interpolates_between_bracketing_fixtures() {
+        const MA: f64 = 1e-3;
+        let term = Term {
+            fixtures: vec![
+                fixture_term(0.0, table(&[0.0, 1.5 * NS, 4.0 * NS], &[0.1, 0.3, 0.2]), table(&[0.0, 2.5 * NS, 4.0 * NS], &[1.0 * MA, 3.0 * MA, 2.0 * MA])),
+                fixture_term(0.9, table(&[0.0, 2.0 * NS, 4.0 * NS], &[0.6, 0.9, 0.7]), table(&[0.0, 0.5 * NS, 4.0 * NS], &[5.0 * MA, 4.0 * MA, 6.0 * MA])),
+                fixture_term(1.8, table(&[0.0, 1.0 * NS, 3.5 * NS], &[1.1, 1.5, 1.3]), table(&[0.0, 3.0 * NS, 4.0 * NS], &[8.0 * MA, 11.0 * MA, 7.0 * MA])),
+            ],
+            fixture_difference: 0.0,
+        };
+        let pads = [0.05, 0.45, 1.0, 1.6];
+        let times = [0.7 * NS, 3.8 * NS, 4.6 * NS];
+        let run = Run::new("interpolate");
+        let values = run.ngspice(&composite_deck(&run, &term, &pads.map(|p| p.to_string()), &times));
+
+        // at 0.7 ns the trajectories are 0.19333, 0.705 and 1.38 V and the terms 1.56, 4.11429
+        // and 8.7 mA; at 3.8 ns 0.208, 0.72 and 1.3 V and 2.13333, 5.88571 and 7.8 mA; beyond
+        // 4 ns 0.2, 0.7 and 1.3 V and 2, 6 and 7 mA
+        let (t1, t2) = (4.0 + 0.4 / 3.5, 4.0 + 6.6 / 3.5);
+        let hand = [
+            [1.56, 2.0 + 2.0 / 15.0, 2.0],
+            [
+                1.56 + (0.45 - 0.58 / 3.0) / (0.705 - 0.58 / 3.0) * (t1 - 1.56),
+                2.0 + 2.0 / 15.0 + (0.45 - 0.208) / (0.72 - 0.208) * (t2 - 2.0 - 2.0 / 15.0),
+                2.0 + (0.45 - 0.2) / 0.5 * 4.0,
+            ],
+            [
+                t1 + (1.0 - 0.705) / (1.38 - 0.705) * (8.7 - t1),
+                t2 + (1.0 - 0.72) / (1.3 - 0.72) * (7.8 - t2),
+                6.0 + (1.0 - 0.7) / 0.6 * 1.0,
+            ],
+            [8.7, 7.8, 7.0],
+        ];
+        for (k, row) in hand.iter().enumerate() {
+            for (j, expected) in row.iter().enumerate() {
+                let read = value(&values, &format!("i{k}_{j}"));
+                assert!((read - expected * MA).abs() < 2e-3 * MA, "pad {} V at {:e} s: {read} A, expected {expected} mA", pads[k], times[j]);
+            }
+        }
+    }
+
+    /// The pair's trajectories meet within 1 mV from about 2.1 to 3.0 ns while the pad, which
+    /// sat at 0.4 of the way between them, moves away. The weight keeps 0.4 there and follows
+    /// the pad again once the trajectories part.
+    #[test]
+    fn composite_weight_holds_where_trajectories_meet() {
+        const MA: f64 = 1e-3;
+        let low = table(&[0.0, 2.0 * NS, 2.1 * NS, 3.0 * NS, 3.1 * NS, 5.0 * NS], &[0.2, 0.2, 0.7995, 0.7995, 0.2, 0.2]);
+        let term = Term {
+            fixtures: vec![
+                fixture_term(0.0, low, table(&[0.0, 5.0 * NS], &[0.0, 0.0])),
+                fixture_term(1.8, table(&[0.0, 5.0 * NS], &[0.8, 0.8]), table(&[0.0, 5.0 * NS], &[10.0 * MA, 10.0 * MA])),
+            ],
+            fixture_difference: 0.0,
+        };
+        let pad = "pwl(0 0.44 2n 0.44 2.1n 0.7997 2.5n 0.7997 2.6n 0.3 5n 0.3)".to_string();
+        let times = [1.0 * NS, 2.05 * NS, 2.8 * NS, 3.5 * NS];
+        let run = Run::new("weight_hold");
+        let values = run.ngspice(&composite_deck(&run, &term, &[pad], &times));
+
+        // 0.4 of the way until the trajectories meet, held there although the pad drops to
+        // 0.3 V below both, then (0.3 - 0.2) / 0.6 of the way
+        for (j, expected) in [4.0, 4.0, 4.0, 10.0 / 6.0].into_iter().enumerate() {
+            let read = value(&values, &format!("i0_{j}"));
+            assert!((read - expected * MA).abs() < 2e-3 * MA, "at {:e} s: {read} A, expected {expected} mA", times[j]);
         }
     }
 
@@ -668,7 +811,15 @@ mod tests {
                     "Bgnd_clamp",
                     "Cpullup",
                     "Cpulldown",
-                    "Icomposite",
+                    "Vtrack0",
+                    "Vterm0",
+                    "Vtrack1",
+                    "Vterm1",
+                    "Bweight0",
+                    "Rhold0",
+                    "Chold0",
+                    "Rleak0",
+                    "Bcomposite",
                     "Vku",
                     "Rku",
                     "Vkd",
@@ -722,12 +873,14 @@ mod tests {
 
         // an edge at 0 s gives no second point at 0 s
         let at_zero = build(&model, &[(0.0, Direction::Rising)], false, "buf_test").unwrap();
-        let items = time_items(&playback.term.table, "term").unwrap();
-        assert_eq!(items.len(), playback.term.table.len() + 1);
-        let zero_items = time_items(&at_zero.term.table, "term").unwrap();
-        assert_eq!(zero_items.len(), at_zero.term.table.len());
+        let term = &playback.term.fixtures[0].term;
+        let items = time_items(term, "term").unwrap();
+        assert_eq!(items.len(), term.len() + 1);
+        let zero_term = &at_zero.term.fixtures[0].term;
+        let zero_items = time_items(zero_term, "term").unwrap();
+        assert_eq!(zero_items.len(), zero_term.len());
         assert!(zero_items[0].starts_with("0.000000e+00 "));
-        let end = playback.term.table.x.last().unwrap();
+        let end = term.x.last().unwrap();
         assert!(items.last().unwrap().starts_with(&number(*end, DIGITS)));
         assert!(items.last().unwrap().ends_with(')'));
 

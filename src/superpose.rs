@@ -1,17 +1,29 @@
 use crate::fail;
 use crate::model::{Direction, EdgeTable, Model, Result, Table};
-use crate::solve::{Solved, fixture_pair, supply};
+use crate::solve::{Solved, supply};
 
 /// width given to the step of a plain sum at a later edge's time
 const STEP: f64 = 1e-15;
 /// sample times closer than this are taken as one
 const MERGE: f64 = 1e-18;
 
+/// one fixture's superposed pad trajectory and composite-current term
+#[derive(Debug, Clone, PartialEq)]
+pub struct FixtureTerm {
+    pub v_fixture: f64,
+    pub trajectory: Table,
+    pub term: Table,
+}
+
+/// the fixtures' terms, lowest V_fixture first
 #[derive(Debug, Clone, PartialEq)]
 pub struct Term {
-    pub table: Table,
+    pub fixtures: Vec<FixtureTerm>,
     pub fixture_difference: f64,
 }
+
+/// where two fixtures' trajectories come closer than this, their weight holds its last value
+pub const HOLD_GAP: f64 = 1e-3;
 
 fn merge_times(mut times: Vec<f64>) -> Vec<f64> {
     times.sort_by(f64::total_cmp);
@@ -137,22 +149,41 @@ fn pick<'a>(tables: &'a [Table; 2], edges: &[(f64, Direction)]) -> Vec<(f64, &'a
         .collect()
 }
 
-/// the playback's own draw from VDDQ at one fixture, on the solved grid
+/// the playback's own draw from VDDQ at one fixture, on the solved grid and the fixture's own times
 fn fixture_draw(model: &Model, vddq: f64, solved: &Solved, fixture: &EdgeTable) -> Result<Table> {
-    let values = solved
-        .t
+    let ku = solved.ku_table();
+    let times = merge_times(solved.t.iter().chain(&fixture.voltage.x).copied().collect());
+    let values = times
         .iter()
-        .zip(&solved.ku)
-        .map(|(&t, &ku)| {
+        .map(|&t| {
             let v = fixture.voltage.eval(t);
-            -ku * model.pullup.eval(vddq - v)
+            -ku.eval(t) * model.pullup.eval(vddq - v)
                 - model.power_clamp.eval(vddq - v)
                 - model.c_comp_pullup * fixture.voltage.slope(t)
         })
         .collect();
-    Table::new(solved.t.clone(), values)
+    Table::new(times, values)
 }
 
+/// the fixture tables of an edge, lowest V_fixture first
+fn fixtures_by_voltage(model: &Model, direction: Direction) -> Result<Vec<&EdgeTable>> {
+    let mut tables: Vec<&EdgeTable> = model.edges(direction).iter().collect();
+    if tables.len() < 2 {
+        fail!("{} edge has {} fixture tables, at least 2 are needed", direction.name(), tables.len());
+    }
+    if let Some(table) = tables.iter().find(|t| !t.v_fixture.is_finite()) {
+        fail!("{} edge has a fixture table at V_fixture = {}", direction.name(), table.v_fixture);
+    }
+    tables.sort_by(|a, b| a.v_fixture.total_cmp(&b.v_fixture));
+    if let Some(pair) = tables.windows(2).find(|pair| pair[0].v_fixture == pair[1].v_fixture) {
+        fail!("{} edge has two fixture tables at V_fixture = {} V", direction.name(), pair[0].v_fixture);
+    }
+    Ok(tables)
+}
+
+/// Each fixture's composite-current term, the superposed [Composite Current] table less the
+/// superposed draw of the playback's pullup, power clamp and C_comp_pullup at that fixture,
+/// with the fixture's superposed pad trajectory that the playback interpolates it by.
 pub fn composite_term(
     model: &Model,
     rising: &Solved,
@@ -169,19 +200,23 @@ pub fn composite_term(
             model.c_comp_pullup
         );
     }
-    let rising_fixtures = fixture_pair(model, Direction::Rising)?;
-    let falling_fixtures = fixture_pair(model, Direction::Falling)?;
+    let rising_fixtures = fixtures_by_voltage(model, Direction::Rising)?;
+    let falling_fixtures = fixtures_by_voltage(model, Direction::Falling)?;
+    if rising_fixtures.len() != falling_fixtures.len() {
+        fail!(
+            "the rising edge has {} fixture tables and the falling edge {}",
+            rising_fixtures.len(),
+            falling_fixtures.len()
+        );
+    }
 
-    // per fixture, composite and draw superposed
-    let mut composites = Vec::with_capacity(2);
-    let mut draws = Vec::with_capacity(2);
+    // per fixture, composite, draw and pad superposed
+    let mut fixtures = Vec::with_capacity(rising_fixtures.len());
     let mut largest = 0.0_f64;
-    for i in 0..2 {
-        let (rising_fixture, falling_fixture) = (rising_fixtures[i], falling_fixtures[i]);
+    for (rising_fixture, falling_fixture) in rising_fixtures.into_iter().zip(falling_fixtures) {
         if rising_fixture.v_fixture != falling_fixture.v_fixture {
             fail!(
-                "fixture {} is at V_fixture = {} V rising and {} V falling",
-                i + 1,
+                "the rising edge has a fixture at V_fixture = {} V where the falling edge has one at {} V",
                 rising_fixture.v_fixture,
                 falling_fixture.v_fixture
             );
@@ -191,6 +226,7 @@ pub fn composite_term(
 
         let mut composite_edges = Vec::with_capacity(edges.len());
         let mut draw_edges = Vec::with_capacity(edges.len());
+        let mut pad_edges = Vec::with_capacity(edges.len());
         for &(time, direction) in edges {
             let (fixture, draw) = match direction {
                 Direction::Rising => (rising_fixture, &rising_draw),
@@ -199,33 +235,31 @@ pub fn composite_term(
             largest = largest.max(fixture.current.max_abs());
             composite_edges.push((time, &fixture.current));
             draw_edges.push((time, draw));
+            pad_edges.push((time, &fixture.voltage));
         }
-        composites.push(superpose(&composite_edges, !plain)?);
-        draws.push(superpose(&draw_edges, true)?);
+        let composite = superpose(&composite_edges, !plain)?;
+        let draw = superpose(&draw_edges, true)?;
+        let times = merge_times(composite.x.iter().chain(&draw.x).copied().collect());
+        let values = times.iter().map(|&t| composite.eval(t) - draw.eval(t)).collect();
+        fixtures.push(FixtureTerm {
+            v_fixture: rising_fixture.v_fixture,
+            trajectory: superpose(&pad_edges, true)?,
+            term: Table::new(times, values)?,
+        });
     }
     if largest == 0.0 {
         fail!("the composite-current tables of the edge list are zero");
     }
 
-    // average of the two fixtures' terms
-    let times = merge_times(
-        composites
-            .iter()
-            .chain(&draws)
-            .flat_map(|table| table.x.iter().copied())
-            .collect(),
-    );
-    let mut values = Vec::with_capacity(times.len());
+    // largest difference of neighbouring fixtures' terms
     let mut difference = 0.0_f64;
-    for &t in &times {
-        let low = composites[0].eval(t) - draws[0].eval(t);
-        let high = composites[1].eval(t) - draws[1].eval(t);
-        values.push(0.5 * (low + high));
-        difference = difference.max((low - high).abs());
+    for pair in fixtures.windows(2) {
+        for &t in pair[0].term.x.iter().chain(&pair[1].term.x) {
+            difference = difference.max((pair[1].term.eval(t) - pair[0].term.eval(t)).abs());
+        }
     }
-
     Ok(Term {
-        table: Table::new(times, values)?,
+        fixtures,
         fixture_difference: difference / largest,
     })
 }
@@ -521,10 +555,16 @@ mod tests {
         let edges = [(1.0 * NS, Direction::Rising)];
         let term = composite_term(&model, &rising, &falling, &edges, false).unwrap();
 
+        // lowest V_fixture first, each with its own pad table as trajectory
+        assert_eq!(term.fixtures.len(), 2);
+        assert_eq!((term.fixtures[0].v_fixture, term.fixtures[1].v_fixture), (0.0, 1.8));
+        close(&term.fixtures[0].trajectory, 1.7 * NS, 0.6 + 0.4 * 0.2 / 0.5);
+        close(&term.fixtures[1].trajectory, 1.7 * NS, 1.5 + 0.3 * 0.2 / 0.5);
+        close(&term.fixtures[1].trajectory, 0.5 * NS, 0.8);
+
         // at 0.7 ns into the edge: low 24.2857 - 20.72 mA, high 6.25 - 2.49 mA
-        let low = 30.0 - 10.0 * 0.4 / 0.7 - 20.72;
-        let high = 6.25 - 2.49;
-        close(&term.table, 1.7 * NS, 0.5 * (low + high) * MA);
+        close(&term.fixtures[0].term, 1.7 * NS, (30.0 - 10.0 * 0.4 / 0.7 - 20.72) * MA);
+        close(&term.fixtures[1].term, 1.7 * NS, (6.25 - 2.49) * MA);
 
         // largest difference at 0.3 ns into the edge: 17.04 - 6.68 mA, against 30 mA
         assert!((term.fixture_difference - 10.36 / 30.0).abs() < 1e-9);
@@ -579,17 +619,23 @@ mod tests {
             (0.5 + high_fall_composite - 0.2) - (-0.6 + high_fall_draw - high_fall_start);
         let high_plain = (0.5 + high_fall_composite) - (-0.6 + high_fall_draw - high_fall_start);
 
-        close(
-            &refined.table,
-            2.05 * NS,
-            0.5 * (low_refined + high_refined) * MA,
-        );
-        close(&plain.table, 2.05 * NS, 0.5 * (low_plain + high_plain) * MA);
+        close(&refined.fixtures[0].term, 2.05 * NS, low_refined * MA);
+        close(&refined.fixtures[1].term, 2.05 * NS, high_refined * MA);
+        close(&plain.fixtures[0].term, 2.05 * NS, low_plain * MA);
+        close(&plain.fixtures[1].term, 2.05 * NS, high_plain * MA);
 
-        // long after: refined at the falling term's end, plain higher by the two I(0)
-        let refined_end = refined.table.last();
-        let plain_end = plain.table.last();
-        assert!((plain_end - refined_end - 0.5 * (20.0 + 0.2) * MA).abs() < 1e-12);
+        // pad trajectories are shifted in both: rise at 1.05 ns held at its end, fall at 0.25 ns
+        for term in [&refined, &plain] {
+            close(&term.fixtures[0].trajectory, 2.05 * NS, 1.0 + (1.0 - 0.5 * 0.25 / 0.3) - 1.0);
+            close(&term.fixtures[1].trajectory, 2.05 * NS, 1.8 + (1.8 - 0.4 * 0.25 / 0.3) - 1.8);
+        }
+
+        // long after: refined at the falling term's end, plain higher by each fixture's I(0)
+        for (k, start) in [(0, 20.0 * MA), (1, 0.2 * MA)] {
+            let refined_end = refined.fixtures[k].term.last();
+            let plain_end = plain.fixtures[k].term.last();
+            assert!((plain_end - refined_end - start).abs() < 1e-12, "fixture {k}");
+        }
     }
 
     #[test]
@@ -625,6 +671,29 @@ mod tests {
         ];
         let largest = hand.iter().fold(0.0_f64, |m: f64, d: &f64| m.max(d.abs()));
         assert!((term.fixture_difference - largest / 36.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn three_fixtures_in_order_of_voltage() {
+        let mut model = composite_model();
+        let rising = solved(Direction::Rising, &[0.0, 1.0 * NS], &[0.0, 1.0], &[1.0, 0.0]);
+        let falling = solved(Direction::Falling, &[0.0, 1.0 * NS], &[1.0, 0.0], &[0.0, 1.0]);
+        for edges in [&mut model.rising, &mut model.falling] {
+            let mut middle = edges[0].clone();
+            middle.v_fixture = 0.9;
+            middle.voltage = table(&[0.0, 0.25 * NS, 1.0 * NS], &[0.4, 0.65, 1.4]);
+            middle.current = table(&[0.0, 1.0 * NS], &[3.0 * MA, 5.0 * MA]);
+            edges.insert(1, middle);
+        }
+        let term = composite_term(&model, &rising, &falling, &[(0.0, Direction::Rising)], false).unwrap();
+        let order: Vec<f64> = term.fixtures.iter().map(|f| f.v_fixture).collect();
+        assert_eq!(order, [0.0, 0.9, 1.8]);
+
+        // middle fixture at its own 0.25 ns point, which the solved grid lacks:
+        // 3.5 mA less -0.25 Ipu(1.8 - 0.65) - Ipc(1.15) - 1 pF 1 V/ns
+        let draw = -0.25 * -1.15 / 40.0 * 1000.0 + 1.15 - 1.0;
+        close(&term.fixtures[1].term, 0.25 * NS, (3.5 - draw) * MA);
+        close(&term.fixtures[1].trajectory, 0.25 * NS, 0.65);
     }
 
     #[test]
@@ -665,8 +734,18 @@ mod tests {
         }
         assert!(composite_term(&silent, &rising, &falling, &edges, false).is_err());
 
-        let mut one = model;
+        let mut one = model.clone();
         one.falling.pop();
         assert!(composite_term(&one, &rising, &falling, &edges, false).is_err());
+
+        let mut both_at_zero = model.clone();
+        both_at_zero.rising[0].v_fixture = 0.0;
+        both_at_zero.falling[1].v_fixture = 0.0;
+        assert!(composite_term(&both_at_zero, &rising, &falling, &edges, false).is_err());
+
+        let mut unmatched = model;
+        let extra = unmatched.rising[0].clone();
+        unmatched.rising.push(EdgeTable { v_fixture: 0.9, ..extra });
+        assert!(composite_term(&unmatched, &rising, &falling, &edges, false).is_err());
     }
 }
