@@ -30,33 +30,58 @@ pub const RESCALE_BOUND_PCT: f64 = 1.0;
 /// the C_comp splits printed beside the written one: (PAD bias, frequency)
 pub const C_COMP_TERMS: [(&str, &str); 4] = [("mid", "10mhz"), ("mid", "1ghz"), ("0v", "100mhz"), ("vddq", "100mhz")];
 
+/// load elements (ohm, V, H, F, s)
+pub const R_LOAD: f64 = 50.0;
+pub const V_TERMINATION: f64 = 1.5;
+pub const R_PACKAGE: f64 = 0.25;
+pub const L_PACKAGE: f64 = 2e-9;
+pub const C_PACKAGE: f64 = 0.5e-12;
+pub const Z_LINE: f64 = 50.0;
+pub const LINE_DELAY: f64 = 0.5e-9;
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Load {
     Vfix0,
+    Vfix1v5,
+    Pkg,
 }
 
 impl Load {
     /// the loads that are built
-    pub const ALL: [Load; 1] = [Load::Vfix0];
+    pub const ALL: [Load; 3] = [Load::Vfix0, Load::Vfix1v5, Load::Pkg];
 
     pub fn parse(name: &str) -> Result<Load> {
-        match name {
-            "vfix0" => Ok(Load::Vfix0),
-            "vfix1v5" | "pkg" => fail!("load {name} is not built yet (signoff/pending)"),
-            _ => fail!("unknown load {name} (known: vfix0)"),
+        match Load::ALL.iter().find(|load| load.name() == name) {
+            Some(load) => Ok(*load),
+            None => {
+                let known: Vec<&str> = Load::ALL.iter().map(|load| load.name()).collect();
+                fail!("unknown load {name} (known: {})", known.join(", "))
+            }
         }
     }
 
     pub fn name(self) -> &'static str {
         match self {
             Load::Vfix0 => "vfix0",
+            Load::Vfix1v5 => "vfix1v5",
+            Load::Pkg => "pkg",
         }
     }
 
-    /// SPICE lines of the load on `pad`, with element names made unique by `tag`
+    /// SPICE lines of the load on `pad`, with element and node names made unique by `tag`
     pub fn lines(self, pad: &str, tag: &str) -> String {
         match self {
-            Load::Vfix0 => format!("rload_{tag} {pad} 0 50"),
+            Load::Vfix0 => format!("rload_{tag} {pad} 0 {R_LOAD}"),
+            Load::Vfix1v5 => format!("rload_{tag} {pad} term_{tag} {R_LOAD}\nvterm_{tag} term_{tag} 0 dc {V_TERMINATION}"),
+            // C_pkg sits at the package pin, after R_pkg and L_pkg, as IBIS [Package] places it
+            Load::Pkg => [
+                format!("rpkg_{tag} {pad} pkg_{tag} {R_PACKAGE}"),
+                format!("lpkg_{tag} pkg_{tag} pin_{tag} {L_PACKAGE}"),
+                format!("cpkg_{tag} pin_{tag} 0 {C_PACKAGE}"),
+                format!("tline_{tag} pin_{tag} 0 far_{tag} 0 z0={Z_LINE} td={LINE_DELAY}"),
+                format!("rload_{tag} far_{tag} 0 {R_LOAD}"),
+            ]
+            .join("\n"),
         }
     }
 }
@@ -455,10 +480,86 @@ mod tests {
     }
 
     #[test]
-    fn unknown_and_unbuilt_loads_fail() {
-        assert!(Load::parse("vfix0").is_ok());
-        assert!(Load::parse("vfix1v5").unwrap_err().0.contains("not built"));
-        assert!(Load::parse("nokit").is_err());
+    fn known_loads_parse_and_an_unknown_one_fails() {
+        for load in Load::ALL {
+            assert_eq!(Load::parse(load.name()).unwrap(), load);
+        }
+        assert_eq!(Load::parse("vfix1v5").unwrap(), Load::Vfix1v5);
+        assert_eq!(Load::parse("pkg").unwrap(), Load::Pkg);
+        let error = Load::parse("nokit").unwrap_err().0;
+        assert!(error.contains("unknown load nokit") && error.contains("vfix0, vfix1v5, pkg"), "{error}");
+        for name in ["", "PKG", "vfix1v5 ", "vfix"] {
+            assert!(Load::parse(name).is_err(), "{name:?}");
+        }
+    }
+
+    /// (element, nodes, value and parameters) of each line
+    fn elements(text: &str) -> Vec<(String, Vec<String>, Vec<String>)> {
+        text.lines()
+            .map(|line| {
+                let words: Vec<String> = line.split_whitespace().map(String::from).collect();
+                let count = if words[0].starts_with('t') { 4 } else { 2 };
+                (words[0].clone(), words[1..=count].to_vec(), words[count + 1..].to_vec())
+            })
+            .collect()
+    }
+
+    #[test]
+    fn load_names_are_unique_per_tag() {
+        for load in Load::ALL {
+            let mut seen_elements = std::collections::BTreeSet::new();
+            let mut seen_nodes = std::collections::BTreeSet::new();
+            for tag in ["lo", "hi", "slow", "fast", "slow_plain", "fast_plain"] {
+                let pad = format!("pad_{tag}");
+                let lines = elements(&load.lines(&pad, tag));
+                for (element, nodes, _) in &lines {
+                    assert!(seen_elements.insert(element.clone()), "{}: {element} again", load.name());
+                    for node in nodes {
+                        if node != "0" && lines.iter().filter(|l| l.1.contains(node)).count() == 1 {
+                            assert_eq!(node, &pad, "{}: {node} hangs", load.name());
+                        }
+                    }
+                }
+                let own: std::collections::BTreeSet<String> =
+                    lines.iter().flat_map(|l| l.1.clone()).filter(|node| node != "0").collect();
+                assert!(own.contains(&pad), "{}: {pad} is not used", load.name());
+                for node in own {
+                    assert!(seen_nodes.insert(node.clone()), "{}: node {node} again", load.name());
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn loads_hold_their_elements() {
+        let value = |words: &[String]| words.last().unwrap().rsplit('=').next().unwrap().parse::<f64>().unwrap();
+
+        let vfix0 = elements(&Load::Vfix0.lines("pad_lo", "lo"));
+        assert_eq!(vfix0.len(), 1);
+        assert_eq!(vfix0[0].1, ["pad_lo", "0"]);
+        assert_eq!(value(&vfix0[0].2), 50.0);
+
+        let vfix1v5 = elements(&Load::Vfix1v5.lines("pad_lo", "lo"));
+        assert_eq!(vfix1v5.len(), 2);
+        assert_eq!(vfix1v5[0].1, ["pad_lo", "term_lo"]);
+        assert_eq!(value(&vfix1v5[0].2), 50.0);
+        assert_eq!(vfix1v5[1].1, ["term_lo", "0"]);
+        assert_eq!(vfix1v5[1].2, ["dc", "1.5"]);
+
+        // pad, R_pkg, L_pkg, the pin with C_pkg to ground, the line and its 50 ohm end
+        let pkg = elements(&Load::Pkg.lines("pad_lo", "lo"));
+        let kinds: String = pkg.iter().map(|e| e.0.chars().next().unwrap()).collect();
+        assert_eq!(kinds, "rlctr");
+        assert_eq!(pkg[0].1, ["pad_lo", "pkg_lo"]);
+        assert_eq!(value(&pkg[0].2), 0.25);
+        assert_eq!(pkg[1].1, ["pkg_lo", "pin_lo"]);
+        assert_eq!(value(&pkg[1].2), 2e-9);
+        assert_eq!(pkg[2].1, ["pin_lo", "0"]);
+        assert_eq!(value(&pkg[2].2), 0.5e-12);
+        assert_eq!(pkg[3].1, ["pin_lo", "0", "far_lo", "0"]);
+        assert_eq!(pkg[3].2, ["z0=50", "td=0.0000000005"]);
+        assert_eq!(pkg[4].1, ["far_lo", "0"]);
+        assert_eq!(value(&pkg[4].2), 50.0);
     }
 }
 

@@ -681,6 +681,10 @@ mod tests {
 
     /// a bench of buf_svt at tt_025C on vfix0 whose figures are the worst of its edges
     fn sample() -> BenchData {
+        sample_on(Load::Vfix0)
+    }
+
+    fn sample_on(load: Load) -> BenchData {
         let mut figures = BTreeMap::new();
         let mut edges = Vec::new();
         for (figure, _) in FIGURES {
@@ -691,10 +695,10 @@ mod tests {
                     let score = EdgeScore { index, rising: index % 2 == 0, delay: 1e-10, error: 0.0, pct: *pct };
                     edges.push(EdgeRecord::new(figure, train, &score));
                 }
-                figures.insert(train_figure_name(figure, "vfix0", train), worst(scores.iter().copied()));
+                figures.insert(train_figure_name(figure, load.name(), train), worst(scores.iter().copied()));
                 all.extend(scores);
             }
-            figures.insert(figure_name(figure, "vfix0"), worst(all.into_iter()));
+            figures.insert(figure_name(figure, load.name()), worst(all.into_iter()));
         }
         let lists = points();
         let mut terms: BTreeMap<String, f64> = required_terms().into_iter().map(|name| (name, 0.1)).collect();
@@ -704,7 +708,7 @@ mod tests {
         BenchData {
             buffer: "buf_svt".into(),
             corner: "tt_025C".into(),
-            load: "vfix0".into(),
+            load: load.name().into(),
             figures,
             levels: BTreeMap::from([("duration_ps".to_string(), 1172.0)]),
             terms,
@@ -841,22 +845,32 @@ mod tests {
         std::fs::create_dir_all(&models).unwrap();
         std::fs::write(models.join("buf_svt.ibs"), "").unwrap();
         std::fs::write(points_file(&root, "tt_025C", "buf_svt"), points_text(&points())).unwrap();
-        write_data(&root, &sample()).unwrap();
+        for load in Load::ALL {
+            write_data(&root, &sample_on(load)).unwrap();
+        }
         let (report, lines) = write_report(&root).unwrap();
         assert!(lines.is_empty());
         let text = std::fs::read_to_string(&report).unwrap();
         assert!(text.contains("| buf_svt | tt_025C | vfix0 | vpad_vfix0_pct |"));
+        assert!(text.contains("| buf_svt | tt_025C | vfix1v5 | ivddq_vfix1v5_0p5d_pct |"));
+        assert!(text.contains("| buf_svt | tt_025C | pkg | vpad_pkg_pct |"));
         assert!(text.contains("(buf_svt.tt_025C.it_interpolation_pct.svg)"));
         let pictures = std::fs::read_dir(report_folder(&root))
             .unwrap()
             .filter(|e| e.as_ref().unwrap().path().extension().is_some_and(|x| x == "svg"))
             .count();
-        assert_eq!(pictures, FIGURES.len() + INTERPOLATION.len());
+        assert_eq!(pictures, Load::ALL.len() * FIGURES.len() + INTERPOLATION.len());
 
-        // a model without its bench, a points file that is missing or stale
+        // a model without its bench or without one load, a points file that is missing or stale
         std::fs::write(models.join("buf_hvt.ibs"), "").unwrap();
         assert!(write_report(&root).unwrap_err().0.contains("buf_hvt.tt_025C.vfix0.toml"));
         std::fs::remove_file(models.join("buf_hvt.ibs")).unwrap();
+        let pkg = data_folder(&root).join(data_name("buf_svt", "tt_025C", "pkg"));
+        std::fs::remove_file(&pkg).unwrap();
+        let error = write_report(&root).unwrap_err().0;
+        assert!(error.contains("buf_svt.tt_025C.pkg.toml") && !error.contains("vfix1v5.toml"), "{error}");
+        write_data(&root, &sample_on(Load::Pkg)).unwrap();
+        write_report(&root).unwrap();
         let mut stale = points();
         stale.iv_amps.push(9e-6);
         std::fs::write(points_file(&root, "tt_025C", "buf_svt"), points_text(&stale)).unwrap();
