@@ -328,6 +328,7 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     let mut worst = [0.0f64; 3];
     let mut notes = Vec::new();
     let mut edges = Vec::new();
+    let mut runts = Vec::new();
     for train in &trains {
         let tag = train.name;
         let into_pin = |plot: &raw::Plot, name: &str| -> Result<Vec<f64>> { Ok(plot.real(name)?.iter().map(|i| -i).collect()) };
@@ -338,9 +339,10 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
         let i_plain = into_pin(play, &format!("i(vdd_{tag}_plain)"))?;
 
         let (vpad, vpad_edges) = measure::vpad_pct(
-            t_ref, v_ref, t_play, v_play, &train.edges, INPUT_RAMP / 2.0, train.half_period(), threshold, t_end,
+            t_ref, v_ref, t_play, v_play, &train.edges, INPUT_RAMP / 2.0, threshold, low, high, t_end,
         )
         .map_err(|e| label(&format!("train {tag}"), e))?;
+        runts.push((format!("runts_{load_name}_{}", train.label), measure::runts(&vpad_edges) as f64));
         let (ivddq, ivddq_edges) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_play, &train.edges, t_end)
             .map_err(|e| label(&format!("train {tag}"), e))?;
         let (plain, plain_edges) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_plain, &train.edges, t_end)
@@ -362,12 +364,13 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     lines.insert(0, (format!("ivddq_{load_name}_pct"), worst[1]));
     lines.insert(0, (format!("vpad_{load_name}_pct"), worst[0]));
 
-    let levels = vec![
+    let mut levels = vec![
         ("duration_ps".into(), duration * 1e12),
         (format!("low_{load_name}_v"), low),
         (format!("high_{load_name}_v"), high),
         (format!("threshold_{load_name}_v"), threshold),
     ];
+    levels.extend(runts);
 
     // budget terms
     let Some(difference) = fixture_difference else {

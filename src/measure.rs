@@ -19,8 +19,10 @@ pub struct Crossing {
     pub rising: bool,
 }
 
-/// score of one edge window. For I(VDDQ) the delay is the time from the
-/// edge's start to its largest difference.
+/// score of one edge window. For V(PAD) the delay runs from the input's 50 % point to the
+/// reference crossing, or to the reference turning point of a runt, and the error is a time
+/// (s) or, for a runt, a difference of turning points (V). For I(VDDQ) the delay is the time
+/// from the edge's start to its largest difference.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct EdgeScore {
     pub index: usize,
@@ -28,6 +30,11 @@ pub struct EdgeScore {
     pub delay: f64,
     pub error: f64,
     pub pct: f64,
+    pub runt: bool,
+}
+
+pub fn runts(scores: &[EdgeScore]) -> usize {
+    scores.iter().filter(|s| s.runt).count()
 }
 
 fn check_wave(t: &[f64], v: &[f64], what: &str) -> Result<()> {
@@ -213,7 +220,7 @@ impl Window {
     }
 }
 
-fn edge_windows(edges: &[(f64, bool)], t_end: f64) -> Result<Vec<Window>> {
+fn check_edges(edges: &[(f64, bool)], t_end: f64) -> Result<()> {
     if edges.is_empty() {
         fail!("no input edges");
     }
@@ -227,7 +234,12 @@ fn edge_windows(edges: &[(f64, bool)], t_end: f64) -> Result<Vec<Window>> {
     if t_end <= last {
         fail!("end time {t_end:.4e} s is not after the last input edge at {last:.4e} s");
     }
+    Ok(())
+}
 
+/// windows from each input edge to the next one of either direction
+fn edge_windows(edges: &[(f64, bool)], t_end: f64) -> Result<Vec<Window>> {
+    check_edges(edges, t_end)?;
     let windows = edges
         .iter()
         .enumerate()
@@ -239,6 +251,25 @@ fn edge_windows(edges: &[(f64, bool)], t_end: f64) -> Result<Vec<Window>> {
                 stop,
                 rising,
                 closed,
+            }
+        })
+        .collect();
+    Ok(windows)
+}
+
+/// windows from each input edge to the next one of the same direction, or to the end time
+fn period_windows(edges: &[(f64, bool)], t_end: f64) -> Result<Vec<Window>> {
+    check_edges(edges, t_end)?;
+    let windows = edges
+        .iter()
+        .enumerate()
+        .map(|(k, &(start, rising))| {
+            let next = edges[k + 1..].iter().find(|e| e.1 == rising);
+            Window {
+                start,
+                stop: next.map_or(t_end, |e| e.0),
+                rising,
+                closed: next.is_none(),
             }
         })
         .collect();
@@ -264,6 +295,37 @@ fn worst_pct(scores: &[EdgeScore]) -> f64 {
     scores.iter().fold(f64::NEG_INFINITY, |m, s| m.max(s.pct))
 }
 
+/// the edge's turning point in its window: the end of the largest move in the edge's
+/// direction, so a window that opens while the pad still moves the other way does not
+/// count that motion
+fn turning_point(t: &[f64], v: &[f64], window: &Window) -> (f64, f64) {
+    let sense = if window.rising { 1.0 } else { -1.0 };
+    let opening = std::iter::once((window.start, interpolate(t, v, window.start)));
+    let inside = t
+        .iter()
+        .zip(v)
+        .filter(|(time, _)| **time > window.start && window.contains(**time))
+        .map(|(&time, &value)| (time, value));
+
+    let mut lowest = f64::INFINITY;
+    let mut best = (window.start, f64::NEG_INFINITY, f64::NAN);
+    for (time, value) in opening.chain(inside) {
+        let level = sense * value;
+        lowest = lowest.min(level);
+        if level - lowest > best.1 {
+            best = (time, level - lowest, value);
+        }
+    }
+    (best.0, best.2)
+}
+
+/// first crossing in the window's direction from `after` on
+fn crossing_in(list: &[Crossing], window: &Window, after: f64) -> Option<f64> {
+    list.iter()
+        .find(|c| c.rising == window.rising && c.time >= after && window.contains(c.time))
+        .map(|c| c.time)
+}
+
 #[allow(clippy::too_many_arguments)]
 pub fn vpad_pct(
     t_ref: &[f64],
@@ -272,56 +334,76 @@ pub fn vpad_pct(
     v_play: &[f64],
     edges: &[(f64, bool)],
     input_mid_offset: f64,
-    half_period: f64,
     threshold: f64,
+    low: f64,
+    high: f64,
     t_end: f64,
 ) -> Result<(f64, Vec<EdgeScore>)> {
     check_wave(t_ref, v_ref, "reference V(PAD)")?;
     check_wave(t_play, v_play, "playback V(PAD)")?;
-    let windows = edge_windows(edges, t_end)?;
+    let windows = period_windows(edges, t_end)?;
     check_cover(t_ref, edges, t_end, "reference V(PAD)")?;
     check_cover(t_play, edges, t_end, "playback V(PAD)")?;
-    if !(half_period.is_finite() && half_period > 0.0) {
-        fail!("half period {half_period:.4e} s is not positive");
-    }
     if !(input_mid_offset.is_finite() && input_mid_offset >= 0.0) {
         fail!("input 50 % offset {input_mid_offset:.4e} s is negative or not finite");
     }
-    if !threshold.is_finite() {
-        fail!("crossing threshold is not finite");
+    let swing = (high - low).abs();
+    if !(low.is_finite() && high.is_finite() && swing > 0.0) {
+        fail!("DC levels {low} V and {high} V give no swing");
+    }
+    if !(threshold > low.min(high) && threshold < low.max(high)) {
+        fail!("crossing threshold {threshold} V lies outside the DC levels {low} V and {high} V");
     }
 
+    // a crossing claimed by one edge is never claimed by a later one
     let reference = crossings(t_ref, v_ref, threshold);
     let playback = crossings(t_play, v_play, threshold);
-    let first_in = |list: &[Crossing], window: &Window| {
-        list.iter()
-            .find(|c| c.rising == window.rising && window.contains(c.time))
-            .map(|c| c.time)
-    };
+    let mut last_ref = f64::NEG_INFINITY;
+    let mut last_play = f64::NEG_INFINITY;
 
     let mut scores = Vec::with_capacity(windows.len());
     for (index, window) in windows.iter().enumerate() {
-        let Some(t_cross) = first_in(&reference, window) else {
-            fail!(
-                "edge {index} ({} input at {:.4e} s): the reference does not cross {threshold} V \
-                 in the edge's direction",
-                direction(window.rising),
-                window.start
-            );
-        };
-        let delay = t_cross - (window.start + input_mid_offset);
+        let input_mid = window.start + input_mid_offset;
+        let ref_cross = crossing_in(&reference, window, last_ref);
+        let play_cross = crossing_in(&playback, window, last_play);
+        last_ref = ref_cross.unwrap_or(last_ref);
+        last_play = play_cross.unwrap_or(last_play);
 
-        // a missing or wrong-direction playback crossing scores one half period
-        let error = first_in(&playback, window)
-            .map_or(half_period, |t_play_cross| (t_play_cross - t_cross).abs());
-        let pct = 100.0 * error / delay.max(DELAY_FLOOR);
-        scores.push(EdgeScore {
-            index,
-            rising: window.rising,
-            delay,
-            error,
-            pct,
-        });
+        let score = match (ref_cross, play_cross) {
+            (Some(t_ref_cross), Some(t_play_cross)) => {
+                let delay = t_ref_cross - input_mid;
+                let error = (t_play_cross - t_ref_cross).abs();
+                EdgeScore {
+                    index,
+                    rising: window.rising,
+                    delay,
+                    error,
+                    pct: 100.0 * error / delay.max(DELAY_FLOOR),
+                    runt: false,
+                }
+            }
+            _ => {
+                let (t_turn, v_turn_ref) = turning_point(t_ref, v_ref, window);
+                let (_, v_turn_play) = turning_point(t_play, v_play, window);
+                let error = (v_turn_play - v_turn_ref).abs();
+                EdgeScore {
+                    index,
+                    rising: window.rising,
+                    delay: ref_cross.unwrap_or(t_turn) - input_mid,
+                    error,
+                    pct: 100.0 * error / swing,
+                    runt: true,
+                }
+            }
+        };
+        scores.push(score);
+    }
+
+    if last_ref == f64::NEG_INFINITY {
+        fail!(
+            "the reference does not cross {threshold:.4} V in the edge's direction at any of the {} edges",
+            windows.len()
+        );
     }
     Ok((worst_pct(&scores), scores))
 }
@@ -379,6 +461,7 @@ pub fn ivddq_pct(
             delay: worst_at - window.start,
             error: worst,
             pct: 100.0 * worst / peak,
+            runt: false,
         });
     }
     Ok((worst_pct(&scores), scores))
@@ -725,26 +808,27 @@ mod tests {
                 &v,
                 &edges,
                 25.0 * PS,
-                500.0 * PS,
                 level,
+                low,
+                high,
                 1.0 * NS
             )
             .is_ok()
         );
-        assert!(
-            vpad_pct(
-                &t,
-                &v,
-                &t,
-                &v,
-                &edges,
-                25.0 * PS,
-                500.0 * PS,
-                vddq / 2.0,
-                1.0 * NS
-            )
-            .is_err()
-        );
+        let error = vpad_pct(
+            &t,
+            &v,
+            &t,
+            &v,
+            &edges,
+            25.0 * PS,
+            vddq / 2.0,
+            0.0,
+            vddq,
+            1.0 * NS,
+        )
+        .unwrap_err();
+        assert!(error.0.contains("does not cross 0.9000 V"), "{}", error.0);
     }
 
     // vpad
@@ -772,14 +856,16 @@ mod tests {
             &v_play,
             &edges,
             mid,
-            250.0 * PS,
             0.5,
+            0.0,
+            1.0,
             1.0 * NS,
         )
         .unwrap();
         assert!(close(worst, 2.5, 1e-6), "worst {worst}");
         assert!(close(scores[0].delay, 20.0 * PS, 1e-18));
         assert!(close(scores[0].error, 1.0 * PS, 1e-18));
+        assert!(!scores[0].runt);
 
         let (t_ref, v_ref) = one_edge(125.0 * PS);
         let (t_play, v_play) = one_edge(126.0 * PS);
@@ -790,8 +876,9 @@ mod tests {
             &v_play,
             &edges,
             mid,
-            250.0 * PS,
             0.5,
+            0.0,
+            1.0,
             1.0 * NS,
         )
         .unwrap();
@@ -824,8 +911,9 @@ mod tests {
                 &v_play,
                 &edges,
                 25.0 * PS,
-                500.0 * PS,
                 0.5,
+                0.0,
+                1.0,
                 2.0 * NS,
             )
             .unwrap();
@@ -835,7 +923,65 @@ mod tests {
             );
             assert!(scores[0].rising && !scores[1].rising);
             assert_eq!((scores[0].index, scores[1].index), (0, 1));
+            assert_eq!(runts(&scores), 0);
         }
+    }
+
+    #[test]
+    fn vpad_falling_crossing_after_next_rising_input() {
+        let duration = 700.0 * PS;
+        let edges = train(duration, 0.5, 8, 1.0 * NS);
+        let half_period = 0.25 * duration;
+        let mid = 25.0 * PS;
+        let t_end = edges[7].0 + 1.0 * NS;
+        let (low, high) = (0.0, 0.9);
+
+        // pad switches 180 ps after each input edge and crosses about 40 ps after the next one
+        let (t_ref, v_ref) = lag_wave(&edges, 180.0 * PS, 50.0 * PS, low, high, t_end);
+        let t_play: Vec<f64> = t_ref.iter().map(|time| time + 3.0 * PS).collect();
+
+        let (worst, scores) = vpad_pct(
+            &t_ref,
+            &v_ref,
+            &t_play,
+            &v_ref,
+            &edges,
+            mid,
+            threshold(low, high),
+            low,
+            high,
+            t_end,
+        )
+        .unwrap();
+        assert_eq!(scores.len(), 8);
+        assert_eq!(runts(&scores), 0);
+        for score in &scores {
+            let (start, rising) = edges[score.index];
+            assert_eq!(score.rising, rising);
+            let after_next_input = start + mid + score.delay - (start + half_period);
+            assert!(
+                after_next_input > 35.0 * PS && after_next_input < 45.0 * PS,
+                "edge {} crosses {after_next_input:e} s after the next input",
+                score.index
+            );
+            assert!(close(score.error, 3.0 * PS, 1e-18), "error {}", score.error);
+            assert!(close(score.pct, 300.0 * PS / score.delay, 1e-9));
+        }
+        let largest = scores.iter().map(|s| s.pct).fold(0.0, f64::max);
+        assert_eq!(worst, largest);
+    }
+
+    #[test]
+    fn vpad_last_edges_look_to_end_time() {
+        // the rise crosses after the falling input, the fall at the end time itself
+        let edges = [(0.0, true), (1.0 * NS, false)];
+        let t = [0.0, 1.4 * NS, 1.6 * NS, 1.8 * NS, 2.0 * NS];
+        let v = [0.0, 0.0, 1.0, 1.0, 0.5 - 1e-9];
+        let (_, scores) =
+            vpad_pct(&t, &v, &t, &v, &edges, 25.0 * PS, 0.5, 0.0, 1.0, 2.0 * NS).unwrap();
+        assert_eq!(runts(&scores), 0);
+        assert!(close(scores[0].delay, 1.475 * NS, 1e-18));
+        assert!(close(scores[1].delay, 0.975 * NS, 1e-15));
     }
 
     #[test]
@@ -856,42 +1002,54 @@ mod tests {
             &v_play,
             &edges,
             25.0 * PS,
-            half_period,
             level,
+            low,
+            high,
             t_end,
         )
         .unwrap();
         assert_eq!(scores.len(), 8);
-        for score in &scores {
-            let floor = 100.0 * half_period / score.delay.max(DELAY_FLOOR);
+
+        // the inverted crossing half a period later is taken, except after the last input edge
+        for score in &scores[..7] {
+            assert!(!score.runt, "edge {}", score.index);
             assert!(
-                score.pct >= floor * (1.0 - 1e-9),
+                close(score.error, half_period, 0.02 * half_period),
+                "edge {} misses by {:e} s",
+                score.index,
+                score.error
+            );
+            assert!(
+                score.pct > 100.0,
                 "edge {} scores {}",
                 score.index,
                 score.pct
             );
-            assert!(score.pct > 100.0);
         }
-        assert!(worst >= scores.iter().map(|s| s.pct).fold(0.0, f64::max));
+        assert!(scores[7].runt);
+        assert_eq!(runts(&scores), 1);
+        assert!(worst > 100.0, "worst {worst}");
 
         // the same playback, not inverted, scores zero
-        let (worst, _) = vpad_pct(
+        let (worst, scores) = vpad_pct(
             &t,
             &v_ref,
             &t,
             &v_ref,
             &edges,
             25.0 * PS,
-            half_period,
             level,
+            low,
+            high,
             t_end,
         )
         .unwrap();
         assert_eq!(worst, 0.0);
+        assert_eq!(runts(&scores), 0);
     }
 
     #[test]
-    fn vpad_missing_playback_crossing_scores_half_period() {
+    fn vpad_missing_playback_crossing_scores_turning_points() {
         let edges = [(0.0, true)];
         let (t_ref, v_ref) = one_edge(125.0 * PS);
         let t_play = [0.0, 1.0 * NS];
@@ -902,19 +1060,24 @@ mod tests {
             &[0.0, 0.0],
             &edges,
             25.0 * PS,
-            250.0 * PS,
             0.5,
+            0.0,
+            1.0,
             1.0 * NS,
         )
         .unwrap();
-        assert!(close(scores[0].error, 250.0 * PS, 1e-18));
-        assert!(close(worst, 250.0, 1e-6));
+        assert!(scores[0].runt);
+        assert!(close(scores[0].error, 1.0, 1e-12));
+        assert!(close(scores[0].delay, 100.0 * PS, 1e-18));
+        assert!(close(worst, 100.0, 1e-9));
     }
 
     #[test]
-    fn vpad_missing_reference_crossing_names_edge() {
+    fn vpad_missing_reference_crossing() {
         let edges = [(0.0, true), (1.0 * NS, false)];
         let t = [0.0, 100.0 * PS, 200.0 * PS, 2.0 * NS];
+
+        // no edge crosses
         let low = [0.0, 0.0, 0.4, 0.4];
         let error = vpad_pct(
             &t,
@@ -923,50 +1086,278 @@ mod tests {
             &low,
             &edges,
             25.0 * PS,
-            500.0 * PS,
             0.5,
+            0.0,
+            1.0,
             2.0 * NS,
         )
         .unwrap_err();
-        assert!(error.0.contains("edge 0"), "{}", error.0);
+        assert!(
+            error.0.contains("does not cross 0.5000 V") && error.0.contains("any of the 2 edges"),
+            "{}",
+            error.0
+        );
 
+        // the fall does not come, so it is a runt that an equal playback matches
         let stays_high = [0.0, 0.0, 1.0, 1.0];
-        let error = vpad_pct(
+        let (worst, scores) = vpad_pct(
             &t,
             &stays_high,
             &t,
             &stays_high,
             &edges,
             25.0 * PS,
-            500.0 * PS,
             0.5,
+            0.0,
+            1.0,
             2.0 * NS,
         )
-        .unwrap_err();
-        assert!(
-            error.0.contains("edge 1") && error.0.contains("falling"),
-            "{}",
-            error.0
-        );
+        .unwrap();
+        assert!(!scores[0].runt && scores[1].runt);
+        assert_eq!(runts(&scores), 1);
+        assert_eq!(worst, 0.0);
+    }
+
+    // runts between 0.36 V and 1.5 V, a swing of 1.14 V and a threshold of 0.93 V
+
+    const LOW: f64 = 0.36;
+    const HIGH: f64 = 1.5;
+    const SWING: f64 = HIGH - LOW;
+
+    fn runt_edges() -> [(f64, bool); 4] {
+        [
+            (0.0, true),
+            (1.0 * NS, false),
+            (2.0 * NS, true),
+            (3.0 * NS, false),
+        ]
+    }
+
+    fn runt_score(
+        reference: &(Vec<f64>, Vec<f64>),
+        playback: &(Vec<f64>, Vec<f64>),
+    ) -> Result<(f64, Vec<EdgeScore>)> {
+        vpad_pct(
+            &reference.0,
+            &reference.1,
+            &playback.0,
+            &playback.1,
+            &runt_edges(),
+            25.0 * PS,
+            threshold(LOW, HIGH),
+            LOW,
+            HIGH,
+            4.0 * NS,
+        )
+    }
+
+    /// rise from 100 ps (plus `shift`) to 200 ps, fall from 1.1 ns to `trough` at 1.3 ns,
+    /// rise from 2.1 ns, fall from 3.1 ns
+    fn dip_wave(trough: f64, shift: f64) -> (Vec<f64>, Vec<f64>) {
+        let t = [
+            0.0,
+            100.0 + shift,
+            200.0 + shift,
+            1100.0,
+            1300.0,
+            2100.0,
+            2200.0,
+            3100.0,
+            3200.0,
+            4000.0,
+        ];
+        let v = vec![LOW, LOW, HIGH, HIGH, trough, trough, HIGH, HIGH, LOW, LOW];
+        (t.iter().map(|time| time * PS).collect(), v)
+    }
+
+    #[test]
+    fn vpad_runt_scores_turning_points_on_swing() {
+        let reference = dip_wave(1.0, 0.0);
+        for (trough, expected) in [(1.001, 0.1 / 1.14), (1.25, 25.0 / 1.14)] {
+            let (worst, scores) = runt_score(&reference, &dip_wave(trough, 0.0)).unwrap();
+            assert!(close(worst, expected, 1e-9), "worst {worst}");
+            assert!(scores[1].runt && close(scores[1].pct, expected, 1e-9));
+            assert!(close(scores[1].error, trough - 1.0, 1e-12));
+            assert!(close(scores[1].delay, 275.0 * PS, 1e-18));
+
+            // the rise out of a runt does not cross either, and both reach the high level
+            assert!(scores[2].runt && scores[2].pct == 0.0);
+            assert!(!scores[0].runt && !scores[3].runt);
+            assert_eq!(runts(&scores), 2);
+        }
+        assert!(close(0.1 / 1.14, 0.0877, 1e-4) && close(25.0 / 1.14, 21.93, 1e-2));
+    }
+
+    #[test]
+    fn vpad_just_crossing_against_just_missing() {
+        let level = threshold(LOW, HIGH);
+        let misses = dip_wave(level + 1e-3, 0.0);
+        let crosses = dip_wave(level - 1e-3, 0.0);
+        for (reference, playback) in [(&misses, &crosses), (&crosses, &misses)] {
+            let (worst, scores) = runt_score(reference, playback).unwrap();
+            assert!(scores[1].runt && scores[2].runt);
+            assert!(close(scores[1].pct, 0.2 / 1.14, 1e-9), "{}", scores[1].pct);
+            assert!(worst < 1.0);
+        }
+    }
+
+    #[test]
+    fn vpad_runt_and_crossing_worst_in_both_orders() {
+        // edge 0 scores shift over its 125 ps delay, edge 1 the trough difference over the swing
+        let reference = dip_wave(1.0, 0.0);
+        for (shift, trough, expected) in [
+            (2.5, 1.0 + 0.01 * SWING, [2.0, 1.0]),
+            (1.25, 1.0 + 0.02 * SWING, [1.0, 2.0]),
+        ] {
+            let (worst, scores) = runt_score(&reference, &dip_wave(trough, shift)).unwrap();
+            assert!(close(worst, 2.0, 1e-6), "worst {worst}");
+            assert!(!scores[0].runt && close(scores[0].pct, expected[0], 1e-6));
+            assert!(scores[1].runt && close(scores[1].pct, expected[1], 1e-6));
+        }
+    }
+
+    #[test]
+    fn vpad_runt_deeper_dip_in_both_orders() {
+        // two dips in the falling window, the deeper one first or last
+        let wave = |first: f64, second: f64| {
+            let t = [
+                0.0, 100.0, 200.0, 1100.0, 1300.0, 1500.0, 1700.0, 2100.0, 2200.0, 3100.0, 3200.0,
+                4000.0,
+            ];
+            let v = vec![
+                LOW, LOW, HIGH, HIGH, first, 1.2, second, second, HIGH, HIGH, LOW, LOW,
+            ];
+            (t.iter().map(|time| time * PS).collect::<Vec<f64>>(), v)
+        };
+        let playback = dip_wave(1.05, 0.0);
+        for (first, second) in [(1.0, 1.1), (1.1, 1.0)] {
+            let (_, scores) = runt_score(&wave(first, second), &playback).unwrap();
+            assert!(scores[1].runt);
+            assert!(close(scores[1].error, 0.05, 1e-12), "{}", scores[1].error);
+        }
+    }
+
+    #[test]
+    fn vpad_runt_turning_point_ignores_rise_at_window_opening() {
+        // the rise still under way at the falling input stands 0.645 V, below both troughs
+        let wave = |trough: f64| {
+            let t = [
+                0.0, 900.0, 1300.0, 1600.0, 2000.0, 2400.0, 3000.0, 3400.0, 4000.0,
+            ];
+            let v = vec![LOW, LOW, HIGH, trough, trough, HIGH, HIGH, LOW, LOW];
+            (t.iter().map(|time| time * PS).collect::<Vec<f64>>(), v)
+        };
+        let (_, scores) = runt_score(&wave(1.0), &wave(1.1)).unwrap();
+        assert!(!scores[0].runt && close(scores[0].delay, 1075.0 * PS, 1e-18));
+        assert!(scores[1].runt);
+        assert!(close(scores[1].error, 0.1, 1e-12), "{}", scores[1].error);
+        assert!(close(scores[1].pct, 10.0 / 1.14, 1e-9));
+    }
+
+    #[test]
+    fn vpad_turning_point_at_threshold() {
+        let level = threshold(LOW, HIGH);
+
+        // a fall to the threshold stays at or above it, 1 uV further crosses
+        let at = dip_wave(level, 0.0);
+        let (_, scores) = runt_score(&at, &at).unwrap();
+        assert!(scores[1].runt);
+        let beyond = dip_wave(level - 1e-6, 0.0);
+        let (_, scores) = runt_score(&beyond, &beyond).unwrap();
+        assert_eq!(runts(&scores), 0);
+
+        // a rise to the threshold reaches it, 1 uV short does not
+        let peak = |top: f64| {
+            let t = [
+                0.0, 100.0, 200.0, 1100.0, 1200.0, 2100.0, 2200.0, 3100.0, 3200.0, 4000.0,
+            ];
+            let v = vec![LOW, LOW, top, top, LOW, LOW, HIGH, HIGH, LOW, LOW];
+            (t.iter().map(|time| time * PS).collect::<Vec<f64>>(), v)
+        };
+        let at = peak(level);
+        let (_, scores) = runt_score(&at, &at).unwrap();
+        assert_eq!(runts(&scores), 0);
+        let short = peak(level - 1e-6);
+        let (_, scores) = runt_score(&short, &short).unwrap();
+        assert!(scores[0].runt && scores[1].runt);
+        assert_eq!(runts(&scores), 2);
+    }
+
+    #[test]
+    fn vpad_one_reference_crossing_is_enough() {
+        let edges = runt_edges();
+        let t = [0.0, 100.0 * PS, 200.0 * PS, 4.0 * NS];
+        let once = [LOW, LOW, HIGH, HIGH];
+        let run = |v: &[f64]| {
+            vpad_pct(
+                &t,
+                v,
+                &t,
+                v,
+                &edges,
+                25.0 * PS,
+                threshold(LOW, HIGH),
+                LOW,
+                HIGH,
+                4.0 * NS,
+            )
+        };
+        let (_, scores) = run(&once).unwrap();
+        assert_eq!(runts(&scores), 3);
+        let error = run(&[LOW, LOW, 0.93 - 1e-6, 0.93 - 1e-6]).unwrap_err();
+        assert!(error.0.contains("does not cross 0.9300 V"), "{}", error.0);
+    }
+
+    #[test]
+    fn vpad_crossing_claimed_in_order() {
+        // the fall of edge 1 comes only after the input of edge 3, so edge 3 takes the next one
+        let edges = runt_edges();
+        let t: Vec<f64> = [
+            0.0, 400.0, 600.0, 3100.0, 3300.0, 3500.0, 3700.0, 4400.0, 4600.0, 5000.0,
+        ]
+        .iter()
+        .map(|time| time * PS)
+        .collect();
+        let v = [LOW, LOW, HIGH, HIGH, LOW, LOW, HIGH, HIGH, LOW, LOW];
+        let (_, scores) = vpad_pct(
+            &t,
+            &v,
+            &t,
+            &v,
+            &edges,
+            25.0 * PS,
+            threshold(LOW, HIGH),
+            LOW,
+            HIGH,
+            5.0 * NS,
+        )
+        .unwrap();
+        assert!(scores[1].runt);
+        assert!(!scores[2].runt && close(scores[2].delay, 1575.0 * PS, 1e-15));
+        assert!(!scores[3].runt && close(scores[3].delay, 1475.0 * PS, 1e-15));
     }
 
     #[test]
     fn vpad_rejects_garbled_input() {
         let edges = [(0.0, true)];
         let (t_ref, v_ref) = one_edge(125.0 * PS);
-        let run = |t_play: &[f64], v_play: &[f64], edges: &[(f64, bool)], half_period: f64| {
-            vpad_pct(
-                &t_ref,
-                &v_ref,
-                t_play,
-                v_play,
-                edges,
-                25.0 * PS,
-                half_period,
-                0.5,
-                1.0 * NS,
-            )
-        };
+        let run =
+            |t_play: &[f64], v_play: &[f64], edges: &[(f64, bool)], levels: (f64, f64, f64)| {
+                vpad_pct(
+                    &t_ref,
+                    &v_ref,
+                    t_play,
+                    v_play,
+                    edges,
+                    25.0 * PS,
+                    levels.0,
+                    levels.1,
+                    levels.2,
+                    1.0 * NS,
+                )
+            };
+        let good = (0.5, 0.0, 1.0);
+        assert!(run(&t_ref, &v_ref, &edges, good).is_ok());
 
         // playback ends before the end time
         assert!(
@@ -974,15 +1365,24 @@ mod tests {
                 &[0.0, 100.0 * PS, 150.0 * PS, 0.9 * NS],
                 &v_ref,
                 &edges,
-                250.0 * PS
+                good
             )
             .is_err()
         );
-        assert!(run(&t_ref, &v_ref[..3], &edges, 250.0 * PS).is_err());
-        assert!(run(&t_ref, &v_ref, &[], 250.0 * PS).is_err());
-        assert!(run(&t_ref, &v_ref, &[(0.0, true), (0.0, false)], 250.0 * PS).is_err());
-        assert!(run(&t_ref, &v_ref, &[(2.0 * NS, true)], 250.0 * PS).is_err());
-        assert!(run(&t_ref, &v_ref, &edges, 0.0).is_err());
+        assert!(run(&t_ref, &v_ref[..3], &edges, good).is_err());
+        assert!(run(&t_ref, &[0.0, f64::NAN, 1.0, 1.0], &edges, good).is_err());
+        assert!(run(&t_ref, &v_ref, &[], good).is_err());
+        assert!(run(&t_ref, &v_ref, &[(0.0, true), (0.0, false)], good).is_err());
+        assert!(run(&t_ref, &v_ref, &[(2.0 * NS, true)], good).is_err());
+
+        // levels without a swing, not finite, or not around the threshold
+        assert!(run(&t_ref, &v_ref, &edges, (0.5, 1.0, 1.0)).is_err());
+        assert!(run(&t_ref, &v_ref, &edges, (0.5, f64::NAN, 1.0)).is_err());
+        assert!(run(&t_ref, &v_ref, &edges, (0.5, 0.0, f64::INFINITY)).is_err());
+        assert!(run(&t_ref, &v_ref, &edges, (f64::NAN, 0.0, 1.0)).is_err());
+        assert!(run(&t_ref, &v_ref, &edges, (1.0, 0.0, 1.0)).is_err());
+        assert!(run(&t_ref, &v_ref, &edges, (0.5, 0.6, 1.0)).is_err());
+        assert!(run(&t_ref, &v_ref, &edges, (0.5, 1.0, 0.0)).is_ok());
     }
 
     // ivddq

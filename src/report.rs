@@ -688,7 +688,7 @@ mod tests {
             for (t, (_, _, train)) in TRAIN_FACTORS.iter().enumerate() {
                 let scores: Vec<f64> = (0..EDGES).map(|k| 0.5 + 0.25 * ((k * 3 + t) % 7) as f64).collect();
                 for (index, pct) in scores.iter().enumerate() {
-                    let score = EdgeScore { index, rising: index % 2 == 0, delay: 1e-10, error: 0.0, pct: *pct };
+                    let score = EdgeScore { index, rising: index % 2 == 0, delay: 1e-10, error: 0.0, pct: *pct, runt: false };
                     edges.push(EdgeRecord::new(figure, train, &score));
                 }
                 figures.insert(train_figure_name(figure, "vfix0", train), worst(scores.iter().copied()));
