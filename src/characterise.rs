@@ -4,7 +4,9 @@ use std::path::{Path, PathBuf};
 use crate::cache::{self, Cache};
 use crate::corner::{Buffer, Corner};
 use crate::extract::{self, Extraction};
+use crate::fixture_check;
 use crate::ibis::{self, Budgets};
+use crate::fail;
 use crate::model::{Direction, Error, Result};
 use crate::pool::{self, Job};
 use crate::raw;
@@ -51,10 +53,16 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
     let mut failures = Vec::new();
     for (buffer, result) in buffers.iter().zip(finished) {
-        let outcome = result.and_then(|job| write_model(&options.root, buffer, &corner, &ngspice, &job.folder));
+        let outcome = result.and_then(|job| write_model(&options.root, buffer, &corner, &ngspice, &job.folder, launcher));
         match outcome {
             Ok(path) => written.push(path),
-            Err(e) => failures.push(format!("{}: {e}", buffer.name)),
+            Err(e) => {
+                let mut failure = format!("{}: {e}", buffer.name);
+                if let Err(removal) = remove_model(&options.root, &corner.name, &buffer.name) {
+                    failure.push_str(&format!("\n{}: {removal}", buffer.name));
+                }
+                failures.push(failure);
+            }
         }
     }
     if !failures.is_empty() {
@@ -63,8 +71,30 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     Ok(written)
 }
 
-/// builds the model from a cache entry, which must be of this buffer and corner
-fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, entry: &Path) -> Result<PathBuf> {
+/// the files written for one buffer at one corner
+pub fn model_files(root: &Path, corner: &str, buffer: &str) -> Vec<PathBuf> {
+    let folder = model_folder(root, corner);
+    let mut files: Vec<PathBuf> =
+        ["ibs", "sp", "report.txt"].iter().map(|extension| folder.join(format!("{buffer}.{extension}"))).collect();
+    files.push(crate::report::points_file(root, corner, buffer));
+    files
+}
+
+/// A buffer that fails leaves no model behind, not even one of an earlier run.
+fn remove_model(root: &Path, corner: &str, buffer: &str) -> Result<()> {
+    for file in model_files(root, corner, buffer) {
+        match std::fs::remove_file(&file) {
+            Ok(()) => {}
+            Err(e) if e.kind() == std::io::ErrorKind::NotFound => {}
+            Err(e) => return Err(Error(format!("cannot remove {}: {e}", file.display()))),
+        }
+    }
+    Ok(())
+}
+
+/// Builds the model from a cache entry, which must be of this buffer and corner, and runs the
+/// fixture check on the written files. A miss there is an error.
+fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, entry: &Path, launcher: Option<&str>) -> Result<PathBuf> {
     cache::check_entry(entry, buffer, corner)?;
     let plots = raw::read_raw_file(&entry.join("characterise.raw"))?;
     let extraction = extract::extract(&plots, buffer, corner, ngspice)?;
@@ -90,8 +120,22 @@ fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, ent
         let _ = writeln!(report, "{name}_reproduction_pct = {:.6}", solved.reproduction_error * 100.0);
         let _ = writeln!(report, "{name}_ill_conditioned = {}", solved.ill_conditioned);
     }
-    crate::playback::write_default(&written, rising, falling, &folder.join(format!("{}.sp", buffer.name)), extraction.duration)?;
+    crate::playback::write_default(
+        &written,
+        rising.clone(),
+        falling.clone(),
+        &folder.join(format!("{}.sp", buffer.name)),
+        extraction.duration,
+    )?;
+
+    // fixture check
+    let figures = fixture_check::check(root, &written, &rising, &falling, &extraction.model, launcher)?;
+    report.push_str(&fixture_check::lines(&figures));
     std::fs::write(folder.join(format!("{}.report.txt", buffer.name)), report)?;
+    let misses = fixture_check::misses(&figures);
+    if !misses.is_empty() {
+        fail!("the playback misses its fixtures' composite current:\n  {}", misses.join("\n  "));
+    }
     Ok(ibs)
 }
 
@@ -136,20 +180,38 @@ mod tests {
         let buffer = Buffer { name: "buf_svt".into(), netlist: "tests/cases/buf_svt.spice".into(), class: "vddq_1v8".into() };
         let tt = corner("tt_025C", "tt", 25.0, 1.8);
 
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, None).unwrap_err().0;
         assert!(err.contains("stamp"), "{err}");
 
         let key = extract::sha256_hex(b"deck");
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("ss_100C", "ss", 100.0, 1.62)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, None).unwrap_err().0;
         assert!(err.contains("ss_100C") && err.contains("tt_025C") && err.contains("refused"), "{err}");
 
         // accepted, so the writer goes on to the raw file, which this entry lacks
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("typical", "tt", 25.0, 1.8)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, None).unwrap_err().0;
         assert!(err.contains("characterise.raw"), "{err}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_failed_buffer_leaves_no_model() {
+        let root = std::env::temp_dir().join(format!("padtab-remove-{}", std::process::id()));
+        let folder = model_folder(&root, "tt_025C");
+        std::fs::create_dir_all(&folder).unwrap();
+        let files = model_files(&root, "tt_025C", "buf_svt");
+        assert_eq!(files.len(), 4);
+        for file in &files[..3] {
+            std::fs::write(file, "x").unwrap();
+        }
+        std::fs::write(folder.join("buf_lvt.ibs"), "x").unwrap();
+        remove_model(&root, "tt_025C", "buf_svt").unwrap();
+        assert!(files.iter().all(|file| !file.exists()));
+        assert!(folder.join("buf_lvt.ibs").exists());
+        remove_model(&root, "tt_025C", "buf_svt").unwrap();
+        std::fs::remove_dir_all(&root).unwrap();
     }
 }

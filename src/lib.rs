@@ -5,6 +5,7 @@ pub mod cli;
 pub mod corner;
 pub mod deck;
 pub mod extract;
+pub mod fixture_check;
 pub mod ibis;
 pub mod measure;
 pub mod model;

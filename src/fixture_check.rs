@@ -1,0 +1,605 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::deck;
+use crate::extract::{DELAY, MAX_STEP};
+use crate::fail;
+use crate::model::{Direction, EdgeTable, Error, Model, Result, Table};
+use crate::playback;
+use crate::pool::{self, Job};
+use crate::raw::{self, Plot};
+use crate::solve::Solved;
+
+pub const FORCED_BOUND_PCT: f64 = 0.5;
+pub const LOADED_BOUND_PCT: f64 = 5.0;
+pub const RAW: &str = "fixture_check.raw";
+const TEMPLATE: &str = "fixture_check.sp";
+
+/// a written fixture and a dense one are the same fixture when their V_fixture differ by less
+const SAME_FIXTURE: f64 = 1e-6;
+
+const MAX_LINE: usize = 80;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Drive {
+    /// PAD driven by a source that plays the fixture's written V-t table
+    Forced,
+    /// the playback drives R_fixture to V_fixture itself
+    Loaded,
+}
+
+impl Drive {
+    pub const ALL: [Drive; 2] = [Drive::Forced, Drive::Loaded];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Drive::Forced => "forced",
+            Drive::Loaded => "loaded",
+        }
+    }
+
+    pub fn bound(self) -> f64 {
+        match self {
+            Drive::Forced => FORCED_BOUND_PCT,
+            Drive::Loaded => LOADED_BOUND_PCT,
+        }
+    }
+}
+
+/// one playback of the deck: an edge, one fixture of that edge and how PAD is driven
+#[derive(Debug, Clone, PartialEq)]
+pub struct Instance {
+    pub direction: Direction,
+    pub drive: Drive,
+    pub v_fixture: f64,
+    pub tag: String,
+}
+
+impl Instance {
+    pub fn name(&self) -> String {
+        format!("composite_{}_{}_vfix{:.2}", self.drive.name(), self.direction.name(), self.v_fixture)
+    }
+
+    pub fn supply(&self) -> String {
+        format!("vdd_{}", self.tag)
+    }
+}
+
+/// the largest difference, as a percentage of the dense table's largest abs value, and when
+/// it falls after the edge
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Worst {
+    pub pct: f64,
+    pub at: f64,
+    pub difference: f64,
+    pub peak: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Figure {
+    pub name: String,
+    pub worst: Worst,
+    pub bound: f64,
+}
+
+impl Figure {
+    pub fn missed(&self) -> bool {
+        self.worst.pct.is_nan() || self.worst.pct > self.bound
+    }
+}
+
+/// The playback's current into the VDDQ pin against the dense composite-current table, on the
+/// simulation's points from the edge to the table's end. The simulation must reach that end.
+pub fn worst_difference(time: &[f64], into_pin: &[f64], dense: &Table, edge: f64) -> Result<Worst> {
+    if dense.is_empty() || dense.x.len() != dense.y.len() {
+        fail!("the dense composite-current table is empty");
+    }
+    let peak = dense.max_abs();
+    if !(peak.is_finite() && peak > 0.0) {
+        fail!("the dense composite-current table is zero");
+    }
+    if time.len() != into_pin.len() {
+        fail!("the simulation holds {} times and {} currents", time.len(), into_pin.len());
+    }
+    if time.is_empty() {
+        fail!("the simulation holds no points");
+    }
+    if let Some(at) = time.iter().chain(into_pin).position(|v| !v.is_finite()) {
+        fail!("the simulation holds a value that is not finite (entry {at})");
+    }
+    if time.windows(2).any(|pair| pair[1] < pair[0]) {
+        fail!("the simulation's times run backwards");
+    }
+    let end = edge + dense.x[dense.x.len() - 1];
+    let last = time[time.len() - 1];
+    if last < end * (1.0 - 1e-12) {
+        fail!("the simulation stops at {last:e} s, before the table's end at {end:e} s");
+    }
+
+    let mut worst: Option<Worst> = None;
+    let mut counted = 0;
+    for (&t, &current) in time.iter().zip(into_pin) {
+        if t < edge || t > end {
+            continue;
+        }
+        counted += 1;
+        let difference = (current - dense.eval(t - edge)).abs();
+        if worst.is_none_or(|w| difference > w.difference) {
+            worst = Some(Worst { pct: 100.0 * difference / peak, at: t - edge, difference, peak });
+        }
+    }
+    match worst {
+        Some(worst) if counted >= 2 => Ok(worst),
+        _ => fail!("the simulation has {counted} points between the edge at {edge:e} s and {end:e} s"),
+    }
+}
+
+/// the dense table of the fixture that a written one stands for
+pub fn dense_fixture(dense: &Model, direction: Direction, v_fixture: f64) -> Result<&EdgeTable> {
+    let mut matching = dense.edges(direction).iter().filter(|edge| (edge.v_fixture - v_fixture).abs() < SAME_FIXTURE);
+    let Some(edge) = matching.next() else {
+        fail!("the dense model has no {} fixture at V_fixture {v_fixture} V", direction.name());
+    };
+    if matching.next().is_some() {
+        fail!("the dense model has two {} fixtures at V_fixture {v_fixture} V", direction.name());
+    }
+    Ok(edge)
+}
+
+/// `head` and the items over `+` continuation lines
+fn card(out: &mut String, head: &str, items: &[String], close: &str) {
+    let mut line = head.to_string();
+    for item in items {
+        if line.len() + 1 + item.len() > MAX_LINE {
+            out.push_str(&line);
+            out.push('\n');
+            line = "+".to_string();
+        }
+        if !line.ends_with('(') {
+            line.push(' ');
+        }
+        line.push_str(item);
+    }
+    line.push_str(close);
+    out.push_str(&line);
+    out.push('\n');
+}
+
+/// PWL pairs of a V-t table moved to the edge, holding its first value from 0 s
+fn forced_items(voltage: &Table, edge: f64) -> Result<Vec<String>> {
+    let mut pairs = Vec::with_capacity(voltage.len() + 1);
+    if edge + voltage.x[0] > 0.0 {
+        pairs.push((0.0, voltage.first()));
+    }
+    pairs.extend(voltage.x.iter().zip(&voltage.y).map(|(&t, &v)| (edge + t, v)));
+    let times: Vec<f64> = pairs.iter().map(|(t, _)| deck::num(*t).parse::<f64>().unwrap_or(f64::NAN)).collect();
+    if times.iter().any(|t| t.is_nan()) || times.first().is_none_or(|&t| t < 0.0) || times.windows(2).any(|pair| pair[1] <= pair[0]) {
+        fail!("the V-t table moved to {edge:e} s does not give increasing PWL times");
+    }
+    Ok(pairs.iter().map(|(t, v)| format!("{} {}", deck::num(*t), deck::num(*v))).collect())
+}
+
+/// the deck of every fixture of both edges, forced and loaded, and its instances
+pub fn deck(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge: f64) -> Result<(String, Vec<Instance>)> {
+    let vddq = model.header.vddq;
+    let mut subcircuits = String::new();
+    let mut lines = String::new();
+    let mut instances = Vec::new();
+    let mut stop: f64 = 0.0;
+    for direction in [Direction::Rising, Direction::Falling] {
+        let name = format!("playback_{}", direction.name());
+        let built = playback::build_solved(model, rising.clone(), falling.clone(), &[(edge, direction)], false, &name)?;
+        subcircuits.push_str(&built.text);
+        subcircuits.push('\n');
+
+        let fixtures = model.edges(direction);
+        if fixtures.is_empty() {
+            fail!("the {} edge has no fixture table", direction.name());
+        }
+        for (index, fixture) in fixtures.iter().enumerate() {
+            stop = stop.max(edge + fixture.voltage.x[fixture.voltage.len() - 1]);
+            stop = stop.max(edge + fixture.current.x[fixture.current.len() - 1]);
+            for drive in Drive::ALL {
+                let instance = Instance {
+                    direction,
+                    drive,
+                    v_fixture: fixture.v_fixture,
+                    tag: format!("{}_{}_{index}", drive.name(), direction.name()),
+                };
+                let tag = &instance.tag;
+                let _ = writeln!(lines, "* {}", instance.name());
+                let _ = writeln!(lines, "{} vddq_{tag} 0 dc {}", instance.supply(), deck::num(vddq));
+                let _ = writeln!(lines, "x{tag} pad_{tag} vddq_{tag} 0 {name}");
+                match drive {
+                    Drive::Forced => card(&mut lines, &format!("vpad_{tag} pad_{tag} 0 pwl("), &forced_items(&fixture.voltage, edge)?, ")"),
+                    Drive::Loaded => {
+                        let _ = writeln!(lines, "rfix_{tag} pad_{tag} fix_{tag} {}", deck::num(fixture.r_fixture));
+                        let _ = writeln!(lines, "vfix_{tag} fix_{tag} 0 dc {}", deck::num(fixture.v_fixture));
+                    }
+                }
+                instances.push(instance);
+            }
+        }
+    }
+    let names: Vec<String> = instances.iter().map(Instance::name).collect();
+    for (index, name) in names.iter().enumerate() {
+        if names[..index].contains(name) {
+            fail!("two fixtures of the model give the figure name {name}");
+        }
+    }
+
+    let vectors: Vec<String> = instances.iter().map(|i| format!("v(pad_{}) i({})", i.tag, i.supply())).collect();
+    let values: BTreeMap<&str, String> = [
+        ("buffer", model.header.buffer.clone()),
+        ("corner", model.header.corner.clone()),
+        ("subcircuits", subcircuits),
+        ("instances", lines.trim_end().to_string()),
+        ("tstep", deck::num(MAX_STEP)),
+        ("tstop", deck::num(stop)),
+        ("tmax", deck::num(MAX_STEP)),
+        ("vectors", vectors.join(" ")),
+    ]
+    .into_iter()
+    .collect();
+    let text = deck::fill(&deck::load_template(root, TEMPLATE)?, &values, "templates/fixture_check.sp")?;
+    Ok((text, instances))
+}
+
+/// each instance's figure from the deck's transient
+pub fn judge(plots: &[Plot], instances: &[Instance], dense: &Model, edge: f64) -> Result<Vec<Figure>> {
+    if instances.is_empty() {
+        fail!("the fixture check has no instances");
+    }
+    let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
+    let time = tran.real("time")?;
+    let mut figures = Vec::with_capacity(instances.len());
+    for instance in instances {
+        let name = instance.name();
+        let into_pin: Vec<f64> = tran.real(&format!("i({})", instance.supply()))?.iter().map(|i| -i).collect();
+        let table = &dense_fixture(dense, instance.direction, instance.v_fixture)?.current;
+        let worst = worst_difference(time, &into_pin, table, edge).map_err(|e| Error(format!("{name}: {e}")))?;
+        figures.push(Figure { name, worst, bound: instance.drive.bound() });
+    }
+    Ok(figures)
+}
+
+pub fn run_folder(root: &Path, corner: &str, buffer: &str) -> PathBuf {
+    pool::run_folder(root, &[corner, buffer, "fixture_check"])
+}
+
+/// the check of a written model in its own run folder under build/runs
+pub fn check(root: &Path, written: &Model, rising: &Solved, falling: &Solved, dense: &Model, launcher: Option<&str>) -> Result<Vec<Figure>> {
+    let folder = run_folder(root, &written.header.corner, &written.header.buffer);
+    check_in(&folder, root, written, rising, falling, dense, launcher)
+}
+
+/// Runs the deck of the written model in `folder` and judges it against the dense one. The run
+/// is never cached, and its figures are kept beside it in figures.txt.
+pub fn check_in(
+    folder: &Path,
+    root: &Path,
+    written: &Model,
+    rising: &Solved,
+    falling: &Solved,
+    dense: &Model,
+    launcher: Option<&str>,
+) -> Result<Vec<Figure>> {
+    let header = &written.header;
+    let (text, instances) = deck(root, written, rising, falling, DELAY)?;
+    let folder = folder.to_path_buf();
+    let job = Job { name: format!("{}/{}/fixture_check", header.corner, header.buffer), folder, deck: text };
+    let Some(finished) = pool::run(vec![job], 1, launcher).pop() else {
+        fail!("the fixture check of {} was not run", header.buffer);
+    };
+    let finished = finished?;
+    let plots = raw::read_raw_file(&finished.folder.join(RAW))?;
+    let figures = judge(&plots, &instances, dense, DELAY)?;
+    std::fs::write(finished.folder.join("figures.txt"), lines(&figures))?;
+    Ok(figures)
+}
+
+/// report lines: each figure, and the time after the edge where it was taken
+pub fn lines(figures: &[Figure]) -> String {
+    let mut out = String::new();
+    for figure in figures {
+        let _ = writeln!(out, "{}_pct = {:.6}", figure.name, figure.worst.pct);
+        let _ = writeln!(out, "{}_at_ps = {:.3}", figure.name, figure.worst.at * 1e12);
+    }
+    out
+}
+
+/// one line for each figure past its bound
+pub fn misses(figures: &[Figure]) -> Vec<String> {
+    figures
+        .iter()
+        .filter(|figure| figure.missed())
+        .map(|figure| {
+            let worst = &figure.worst;
+            format!(
+                "{} = {:.4} % (bound {} %): {:.4e} A off the {:.4e} A peak, {:.1} ps after the edge",
+                figure.name,
+                worst.pct,
+                figure.bound,
+                worst.difference,
+                worst.peak,
+                worst.at * 1e12
+            )
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::model::{Header, Ramp};
+
+    const PS: f64 = 1e-12;
+    const NS: f64 = 1e-9;
+
+    fn table(x: &[f64], y: &[f64]) -> Table {
+        Table::new(x.to_vec(), y.to_vec()).unwrap()
+    }
+
+    /// 2 mA peak over 1 ns, sampled every 10 ps after an edge at 1 ns
+    fn dense() -> Table {
+        table(&[0.0, 0.5 * NS, 1.0 * NS], &[0.0, 2e-3, 1e-3])
+    }
+
+    fn samples(offset: f64) -> (Vec<f64>, Vec<f64>) {
+        let time: Vec<f64> = (0..=200).map(|k| k as f64 * 10.0 * PS).collect();
+        let current = time.iter().map(|&t| dense().eval(t - 1.0 * NS) + offset).collect();
+        (time, current)
+    }
+
+    fn figure(drive: Drive, pct: f64) -> Figure {
+        Figure { name: drive.name().into(), worst: Worst { pct, at: 0.0, difference: 0.0, peak: 1.0 }, bound: drive.bound() }
+    }
+
+    #[test]
+    fn a_case_just_past_each_bound_misses() {
+        for drive in Drive::ALL {
+            let bound = drive.bound();
+            assert!(!figure(drive, bound * 0.999).missed(), "{}", drive.name());
+            assert!(!figure(drive, bound).missed(), "{}", drive.name());
+            assert!(figure(drive, bound * 1.001).missed(), "{}", drive.name());
+            assert!(figure(drive, f64::NAN).missed(), "{}", drive.name());
+        }
+
+        // 0.502 % and 5.02 % of the 2 mA peak, off by a constant
+        for (offset, forced, loaded) in [(0.01004e-3, true, false), (0.00996e-3, false, false), (0.1004e-3, true, true), (0.0996e-3, true, false)] {
+            let (time, current) = samples(offset);
+            let worst = worst_difference(&time, &current, &dense(), 1.0 * NS).unwrap();
+            assert!((worst.pct - 100.0 * offset / 2e-3).abs() < 1e-9, "{}", worst.pct);
+            let judged = |drive: Drive| Figure { name: String::new(), worst, bound: drive.bound() }.missed();
+            assert_eq!(judged(Drive::Forced), forced, "{offset}");
+            assert_eq!(judged(Drive::Loaded), loaded, "{offset}");
+        }
+    }
+
+    #[test]
+    fn the_worst_is_picked_in_both_orders() {
+        let (time, exact) = samples(0.0);
+        let (early, late) = (130, 170);
+        for (first, second) in [(3e-5, 5e-5), (5e-5, 3e-5)] {
+            let mut current = exact.clone();
+            current[early] += first;
+            current[late] -= second;
+            let worst = worst_difference(&time, &current, &dense(), 1.0 * NS).unwrap();
+            let (index, size) = if first > second { (early, first) } else { (late, second) };
+            assert!((worst.difference - size).abs() < 1e-12);
+            assert!((worst.at - (time[index] - 1.0 * NS)).abs() < 1e-18);
+            assert!((worst.pct - 100.0 * size / 2e-3).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn points_before_the_edge_are_not_counted() {
+        let (time, mut current) = samples(0.0);
+        current[10] += 1.0;
+        let worst = worst_difference(&time, &current, &dense(), 1.0 * NS).unwrap();
+        assert!(worst.pct < 1e-9);
+    }
+
+    #[test]
+    fn an_empty_or_zero_table_fails() {
+        let (time, current) = samples(0.0);
+        let zero = table(&[0.0, 1.0 * NS], &[0.0, 0.0]);
+        assert!(worst_difference(&time, &current, &zero, 1.0 * NS).unwrap_err().0.contains("zero"));
+        let empty = Table { x: vec![], y: vec![] };
+        assert!(worst_difference(&time, &current, &empty, 1.0 * NS).unwrap_err().0.contains("empty"));
+    }
+
+    #[test]
+    fn a_short_or_broken_simulation_fails() {
+        let (time, current) = samples(0.0);
+        let cut = time.len() - 5;
+        let err = worst_difference(&time[..cut], &current[..cut], &dense(), 1.0 * NS).unwrap_err().0;
+        assert!(err.contains("stops"), "{err}");
+        assert!(worst_difference(&time, &current[1..], &dense(), 1.0 * NS).is_err());
+        assert!(worst_difference(&[], &[], &dense(), 1.0 * NS).is_err());
+        let mut garbled = current.clone();
+        garbled[150] = f64::NAN;
+        assert!(worst_difference(&time, &garbled, &dense(), 1.0 * NS).is_err());
+        let mut backwards = time.clone();
+        backwards.swap(120, 121);
+        assert!(worst_difference(&backwards, &current, &dense(), 1.0 * NS).is_err());
+        // one point inside the window
+        assert!(worst_difference(&[0.0, 2.0 * NS], &[0.0, 1e-3], &dense(), 2.0 * NS).is_err());
+    }
+
+    fn header() -> Header {
+        Header {
+            buffer: "buf_test".into(),
+            corner: "tt_025C".into(),
+            process: "tt".into(),
+            temp: 25.0,
+            vddq: 1.8,
+            netlist_sha256: "0".repeat(64),
+            ngspice_version: "ngspice-45".into(),
+            extrapolated: false,
+        }
+    }
+
+    fn edge(v_fixture: f64, current: Table) -> EdgeTable {
+        EdgeTable { r_fixture: 50.0, v_fixture, voltage: table(&[0.0, 1.0 * NS], &[0.0, 1.0]), current }
+    }
+
+    fn dense_model() -> Model {
+        let flat = table(&[-1.8, 3.6], &[0.0, 0.0]);
+        Model {
+            header: header(),
+            pulldown: flat.clone(),
+            pullup: flat.clone(),
+            gnd_clamp: flat.clone(),
+            power_clamp: flat,
+            c_comp_pullup: 1e-15,
+            c_comp_pulldown: 1e-15,
+            ramp: Ramp { dv_rise: 0.6, dt_rise: 1e-10, dv_fall: 0.6, dt_fall: 1e-10, r_load: 50.0 },
+            rising: vec![edge(0.0, dense()), edge(1.8, dense())],
+            falling: vec![edge(0.0, dense()), edge(1.8, dense())],
+        }
+    }
+
+    fn instances() -> Vec<Instance> {
+        let mut out = Vec::new();
+        for direction in [Direction::Rising, Direction::Falling] {
+            for (index, v_fixture) in [0.0, 1.8].into_iter().enumerate() {
+                for drive in Drive::ALL {
+                    out.push(Instance { direction, drive, v_fixture, tag: format!("{}_{}_{index}", drive.name(), direction.name()) });
+                }
+            }
+        }
+        out
+    }
+
+    /// an ngspice binary raw file of one real transient plot
+    fn raw_bytes(vectors: &[(String, Vec<f64>)]) -> Vec<u8> {
+        let points = vectors[0].1.len();
+        let mut text = format!(
+            "Title: check\nDate: now\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {}\nNo. Points: {points}\nVariables:\n",
+            vectors.len()
+        );
+        for (index, (name, _)) in vectors.iter().enumerate() {
+            let kind = if index == 0 { "time" } else if name.starts_with("i(") { "current" } else { "voltage" };
+            text.push_str(&format!("\t{index}\t{name}\t{kind}\n"));
+        }
+        text.push_str("Binary:\n");
+        let mut bytes = text.into_bytes();
+        for point in 0..points {
+            for (_, values) in vectors {
+                bytes.extend(values[point].to_le_bytes());
+            }
+        }
+        bytes
+    }
+
+    /// every instance on the dense table, the one named off by `offset` A
+    fn vectors(offset_of: &str, offset: f64) -> Vec<(String, Vec<f64>)> {
+        let (time, exact) = samples(0.0);
+        let mut vectors = vec![("time".to_string(), time)];
+        for instance in instances() {
+            let shift = if instance.tag == offset_of { offset } else { 0.0 };
+            vectors.push((format!("v(pad_{})", instance.tag), vec![0.0; exact.len()]));
+            vectors.push((format!("i({})", instance.supply()), exact.iter().map(|i| -(i + shift)).collect()));
+        }
+        vectors
+    }
+
+    #[test]
+    fn a_raw_file_is_judged_by_instance() {
+        let plots = raw::read_raw(&raw_bytes(&vectors("forced_falling_1", 0.2e-3))).unwrap();
+        let figures = judge(&plots, &instances(), &dense_model(), 1.0 * NS).unwrap();
+        assert_eq!(figures.len(), 8);
+        let missed: Vec<&str> = figures.iter().filter(|f| f.missed()).map(|f| f.name.as_str()).collect();
+        assert_eq!(missed, ["composite_forced_falling_vfix1.80"]);
+        assert!((figures[6].worst.pct - 10.0).abs() < 1e-9);
+        let text = lines(&figures);
+        assert!(text.contains("composite_forced_falling_vfix1.80_pct = 10.000000\n"), "{text}");
+        assert!(text.contains("composite_loaded_rising_vfix0.00_pct = 0.000000\n"), "{text}");
+        assert_eq!(misses(&figures).len(), 1);
+        assert!(misses(&figures)[0].contains("bound 0.5 %"));
+    }
+
+    #[test]
+    fn a_missing_vector_or_a_garbled_or_short_raw_file_fails() {
+        let mut missing = vectors("", 0.0);
+        missing.retain(|(name, _)| name != "i(vdd_loaded_rising_1)");
+        let plots = raw::read_raw(&raw_bytes(&missing)).unwrap();
+        let err = judge(&plots, &instances(), &dense_model(), 1.0 * NS).unwrap_err().0;
+        assert!(err.contains("vdd_loaded_rising_1"), "{err}");
+
+        let bytes = raw_bytes(&vectors("", 0.0));
+        assert!(raw::read_raw(&bytes[..bytes.len() - 4]).is_err());
+        let header_end = bytes.windows(7).position(|w| w == b"Binary:").unwrap();
+        let garbled = String::from_utf8_lossy(&bytes[..header_end]).replace("Flags: real", "Flags: rael");
+        let mut changed = garbled.into_bytes();
+        changed.extend(&bytes[header_end..]);
+        assert!(raw::read_raw(&changed).is_err());
+
+        // a run that stopped early is whole as a file but short of the table's end
+        let short: Vec<(String, Vec<f64>)> = vectors("", 0.0).into_iter().map(|(n, v)| (n, v[..150].to_vec())).collect();
+        let plots = raw::read_raw(&raw_bytes(&short)).unwrap();
+        assert!(judge(&plots, &instances(), &dense_model(), 1.0 * NS).unwrap_err().0.contains("stops"));
+        assert!(judge(&plots, &[], &dense_model(), 1.0 * NS).is_err());
+    }
+
+    #[test]
+    fn a_fixture_without_its_dense_table_fails() {
+        let plots = raw::read_raw(&raw_bytes(&vectors("", 0.0))).unwrap();
+        let mut dense = dense_model();
+        dense.falling[1].v_fixture = 1.7;
+        let err = judge(&plots, &instances(), &dense, 1.0 * NS).unwrap_err().0;
+        assert!(err.contains("no falling fixture"), "{err}");
+        dense.falling[1].v_fixture = 0.0;
+        assert!(judge(&plots, &instances(), &dense, 1.0 * NS).unwrap_err().0.contains("two falling"));
+    }
+
+    #[test]
+    fn forced_source_holds_then_plays_the_table() {
+        let voltage = table(&[0.0, 0.25 * NS, 11.0 * NS], &[1.8, 0.9, 0.8]);
+        let items = forced_items(&voltage, 1.0 * NS).unwrap();
+        assert_eq!(items.len(), 4);
+        assert_eq!(items[0], format!("{} {}", deck::num(0.0), deck::num(1.8)));
+        assert_eq!(items[2], format!("{} {}", deck::num(1.25 * NS), deck::num(0.9)));
+        let crowded = table(&[0.0, 1e-22], &[0.0, 1.0]);
+        assert!(forced_items(&crowded, 1.0 * NS).is_err());
+    }
+
+    #[test]
+    fn deck_forces_and_loads_each_fixture() {
+        let model = crate::solve::tests::sound_model(1.0);
+        let rising = crate::solve::solve_edge(&model, Direction::Rising).unwrap();
+        let falling = crate::solve::solve_edge(&model, Direction::Falling).unwrap();
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (text, instances) = deck(root, &model, &rising, &falling, 1.0 * NS).unwrap();
+        assert_eq!(instances.len(), 8);
+        assert!(text.lines().all(|line| line.len() <= MAX_LINE || line.starts_with("write ")));
+
+        let _lock = pool::ngspice_test_lock();
+        let folder = std::env::temp_dir().join(format!("padtab-fixture-check-{}", std::process::id()));
+        let job = Job { name: "fixture_check".into(), folder: folder.clone(), deck: text };
+        pool::run_one(&job, None).unwrap();
+        let plots = raw::read_raw_file(&folder.join(RAW)).unwrap();
+        let tran = raw::find_plot(&plots, "Transient Analysis", 0).unwrap();
+        let time = tran.real("time").unwrap();
+        for instance in &instances {
+            let fixture = model.edges(instance.direction).iter().find(|e| e.v_fixture == instance.v_fixture).unwrap();
+            let pad = tran.real(&format!("v(pad_{})", instance.tag)).unwrap();
+            let settled = match instance.direction {
+                Direction::Rising => crate::solve::dc_level(&model, 1.0, 0.0, 50.0, instance.v_fixture),
+                Direction::Falling => crate::solve::dc_level(&model, 0.0, 1.0, 50.0, instance.v_fixture),
+            }
+            .unwrap();
+            assert!((pad[pad.len() - 1] - settled).abs() < 1e-3, "{}", instance.tag);
+            if instance.drive == Drive::Forced {
+                for (&t, &v) in time.iter().zip(pad) {
+                    assert!((v - fixture.voltage.eval(t - 1.0 * NS)).abs() < 1e-6, "{} at {t:e} s", instance.tag);
+                }
+            }
+        }
+        let figures = judge(&plots, &instances, &model, 1.0 * NS).unwrap();
+        assert!(figures.iter().all(|f| f.worst.pct.is_finite()));
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}

@@ -1,0 +1,15 @@
+* padtab fixture check {{buffer}} at {{corner}}
+{{subcircuits}}
+.option reltol=1e-4 abstol=1e-9 itl1=500 itl4=100
+
+* one-edge playbacks on their own supplies, PAD forced to a fixture's V-t table
+* or driving the fixture load
+{{instances}}
+
+.control
+set filetype=binary
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+write fixture_check.raw {{vectors}}
+quit
+.endc
+.end
