@@ -53,7 +53,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
     let mut failures = Vec::new();
     for (buffer, result) in buffers.iter().zip(finished) {
-        let outcome = result.and_then(|job| write_model(&options.root, buffer, &corner, &ngspice, &job.folder, launcher));
+        let outcome = result.and_then(|job| write_model(&options.root, buffer, &corner, &ngspice, &job.folder, &cache, launcher));
         match outcome {
             Ok(path) => written.push(path),
             Err(e) => {
@@ -94,7 +94,15 @@ fn remove_model(root: &Path, corner: &str, buffer: &str) -> Result<()> {
 
 /// Builds the model from a cache entry, which must be of this buffer and corner, and runs the
 /// fixture check on the written files. A miss there is an error.
-fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, entry: &Path, launcher: Option<&str>) -> Result<PathBuf> {
+fn write_model(
+    root: &Path,
+    buffer: &Buffer,
+    corner: &Corner,
+    ngspice: &str,
+    entry: &Path,
+    cache: &Cache,
+    launcher: Option<&str>,
+) -> Result<PathBuf> {
     cache::check_entry(entry, buffer, corner)?;
     let plots = raw::read_raw_file(&entry.join("characterise.raw"))?;
     let extraction = extract::extract(&plots, buffer, corner, ngspice)?;
@@ -129,7 +137,9 @@ fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, ent
     )?;
 
     // fixture check
-    let figures = fixture_check::check(root, &written, &rising, &falling, &extraction.model, launcher)?;
+    let folder = fixture_check::run_folder(root, &corner.name, &buffer.name);
+    let run = |job: &Job| cache.run(job, buffer, corner, ngspice, launcher);
+    let figures = fixture_check::check_in(&folder, root, &written, &rising, &falling, &extraction.model, run)?;
     report.push_str(&fixture_check::lines(&figures));
     std::fs::write(folder.join(format!("{}.report.txt", buffer.name)), report)?;
     let misses = fixture_check::misses(&figures);
@@ -179,20 +189,21 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         let buffer = Buffer { name: "buf_svt".into(), netlist: "tests/cases/buf_svt.spice".into(), class: "vddq_1v8".into() };
         let tt = corner("tt_025C", "tt", 25.0, 1.8);
+        let cache = Cache::open(&folder.join("cache")).unwrap();
 
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, None).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, &cache, None).unwrap_err().0;
         assert!(err.contains("stamp"), "{err}");
 
         let key = extract::sha256_hex(b"deck");
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("ss_100C", "ss", 100.0, 1.62)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, None).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, &cache, None).unwrap_err().0;
         assert!(err.contains("ss_100C") && err.contains("tt_025C") && err.contains("refused"), "{err}");
 
         // accepted, so the writer goes on to the raw file, which this entry lacks
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("typical", "tt", 25.0, 1.8)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, None).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, &cache, None).unwrap_err().0;
         assert!(err.contains("characterise.raw"), "{err}");
         std::fs::remove_dir_all(&folder).unwrap();
     }

@@ -7,7 +7,7 @@ use crate::extract::{DELAY, MAX_STEP};
 use crate::fail;
 use crate::model::{Direction, EdgeTable, Error, Model, Result, Table};
 use crate::playback;
-use crate::pool::{self, Job};
+use crate::pool::{self, Finished, Job};
 use crate::raw::{self, Plot};
 use crate::solve::Solved;
 
@@ -268,34 +268,21 @@ pub fn run_folder(root: &Path, corner: &str, buffer: &str) -> PathBuf {
     pool::run_folder(root, &[corner, buffer, "fixture_check"])
 }
 
-/// the check of a written model in its own run folder under build/runs
-pub fn check(root: &Path, written: &Model, rising: &Solved, falling: &Solved, dense: &Model, launcher: Option<&str>) -> Result<Vec<Figure>> {
-    let folder = run_folder(root, &written.header.corner, &written.header.buffer);
-    check_in(&folder, root, written, rising, falling, dense, launcher)
-}
-
-/// Runs the deck of the written model in `folder` and judges it against the dense one. The run
-/// is never cached, and its figures are kept beside it in figures.txt.
-pub fn check_in(
-    folder: &Path,
-    root: &Path,
-    written: &Model,
-    rising: &Solved,
-    falling: &Solved,
-    dense: &Model,
-    launcher: Option<&str>,
-) -> Result<Vec<Figure>> {
+/// Runs the deck of the written model in `folder` through `run`, a plain ngspice run or the
+/// cache, and judges it against the dense one. The figures are kept in the run folder as
+/// figures.txt.
+pub fn check_in<F>(folder: &Path, root: &Path, written: &Model, rising: &Solved, falling: &Solved, dense: &Model, run: F) -> Result<Vec<Figure>>
+where
+    F: Fn(&Job) -> Result<Finished>,
+{
     let header = &written.header;
     let (text, instances) = deck(root, written, rising, falling, DELAY)?;
-    let folder = folder.to_path_buf();
-    let job = Job { name: format!("{}/{}/fixture_check", header.corner, header.buffer), folder, deck: text };
-    let Some(finished) = pool::run(vec![job], 1, launcher).pop() else {
-        fail!("the fixture check of {} was not run", header.buffer);
-    };
-    let finished = finished?;
+    let job = Job { name: format!("{}/{}/fixture_check", header.corner, header.buffer), folder: folder.to_path_buf(), deck: text };
+    let finished = run(&job)?;
     let plots = raw::read_raw_file(&finished.folder.join(RAW))?;
     let figures = judge(&plots, &instances, dense, DELAY)?;
-    std::fs::write(finished.folder.join("figures.txt"), lines(&figures))?;
+    std::fs::create_dir_all(folder)?;
+    std::fs::write(folder.join("figures.txt"), lines(&figures))?;
     Ok(figures)
 }
 
