@@ -2,7 +2,8 @@ Design review
 =============
 
 The review of the first architecture found eleven faults (R1 to R11), and a second reading of the plan added three
-cases (S1 to S3). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+cases (S1 to S3). Measuring the written models of the first bench on loads that it did not run yet found R12 to R14,
+and a reading of the changed plan found R15 and R16. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -24,15 +25,16 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        (BUFFER.report.txt, ``rising_ku_raw`` and the bench's ``*_rescale_*_pct``).
      - ``solve::milliamp_tables_show_as_dc_level``: with the tables scaled by 1000 the high level into 50 ohm to 0 V
        solves to 1.8 V (45/25.02 V) against 1.0 V (1.8 x 50 / 90). The planted fault
-       (tests/faults/iv_in_ma.patch) fails vpad_vfix0_0p5d_pct at 61.5 % in the signoff run of
-       signoff/buf_svt.toml.
+       (tests/faults/iv_in_ma.patch) is refused by characterise in the signoff run of signoff/buf_svt.toml: the
+       fixture check of R14 finds the rescaled pullup 1000 times too strong (composite_loaded_falling_vfix1.80 at
+       56347 % in the run of ``signoff run signoff/buf_svt.toml --only faults`` on this revision).
    * - R2
      - Dropping the I(0) shift changed nothing, because the shift acted on a residual whose I(0) is leakage.
      - high
      - The [Composite Current] tables and the fixture draw Ifix are superposed by one routine
        (``superpose::superpose``); ``--plain`` drops the shift on the composite tables only.
      - ``superpose::rise_then_fall_refined_and_plain`` against a hand sum (the plain sum keeps 20 mA in the low
-       state). At tt_025C the bench gives ivddq_plain_vfix0_pct of 182 against ivddq_vfix0_pct of 4.1 (README).
+       state). At tt_025C the bench gives ivddq_plain_vfix0_pct of 356 against ivddq_vfix0_pct of 1.25 (README).
        The planted fault (tests/faults/shift_dropped.patch) fails ivddq_vfix0_0p5d_pct at 381 % in the signoff
        run of signoff/buf_svt.toml.
    * - R3
@@ -51,10 +53,12 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
    * - R5
      - Crossings matched by time only score an inverted playback under 5 % on a symmetric driver.
      - medium
-     - Crossings are matched by direction, and a missing or wrong-direction crossing scores one half period.
+     - Crossings are matched by direction. A wrong-direction crossing is not counted, so an inverted playback
+       crosses about one half period late.
      - ``measure::vpad_inverted_playback_scores_half_period``. The planted fault
-       (tests/faults/vt_tables_exchanged.patch) fails vpad_vfix0_0p5d_pct at 29.9 % in the signoff run of
-       signoff/buf_svt.toml.
+       (tests/faults/vt_tables_exchanged.patch) is refused by characterise in the signoff run of
+       signoff/buf_svt.toml, because the fixture check of R14 misses (composite_loaded_falling_vfix1.80 at 1149 %
+       in the run of ``signoff run signoff/buf_svt.toml --only faults`` on this revision).
    * - R6
      - CI ran 117 CPU minutes with faults in every configuration.
      - high
@@ -88,10 +92,11 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
    * - R10
      - A fixed VDDQ/2 threshold is never crossed into 50 ohm to 0 V at ss_100C.
      - high
-     - The threshold is the midpoint of the load's DC low and high levels from the transistor netlist; a reference
-       edge that misses it is an error naming buffer, corner, load and edge.
+     - The threshold is the midpoint of the load's DC low and high levels from the transistor netlist. A train on
+       which the reference crosses it at no edge is an error naming buffer, corner, load and train, and a single
+       edge that misses it is a runt (R12).
      - ``measure::midpoint_threshold_crossed_where_half_supply_is_not`` (a waveform peaking at 0.47 VDDQ) and
-       ``measure::vpad_missing_reference_crossing_names_edge``. The benches of buf_hvt and buf_g5v0d10v5 at
+       ``measure::vpad_missing_reference_crossing``. The benches of buf_hvt and buf_g5v0d10v5 at
        ss_100C are open (issue 11).
    * - R11
      - Left-out models did not fit sign-off, and pending accuracy rows would let CI pass with a miss.
@@ -99,8 +104,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - One configuration per buffer; a missed corner is dropped and listed by buffer and corner with its error;
        accuracy rows never stand in pending.
      - .ci/run fails when a vpad or ivddq row stands in signoff/pending, and when the signoff run of buf_svt does
-       not end SIGNOFF PASS. The four planted faults of signoff/buf_svt.toml each fail a vfix0 row of the 0.5 D
-       train in that run (README).
+       not end SIGNOFF PASS. Of the four planted faults of signoff/buf_svt.toml, two fail a vfix0 row of the 0.5 D
+       train in that run and the two writer faults are refused by characterise (README).
    * - S1
      - The I-V budget covered only 0 to VDDQ, so a two-row [POWER Clamp] table would pass, and no bench load drives
        PAD past the rails.
@@ -123,3 +128,55 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        those, not the corner's name. The characterise deck does not name the corner.
      - ``cache::entry_of_another_corner_is_refused`` (one that differs only in name and an unused supply is
        taken) and ``characterise::writer_refuses_an_entry_of_another_corner``.
+
+   * - R12
+     - Over-clocked delays pass the next input edge. Into 50 ohm to 1.5 V on the 0.5 D train the falling pad of
+       buf_svt crosses its midpoint after the next rising input edge, so a crossing looked for only until the next
+       input edge stopped the bench with an error.
+     - high
+     - A crossing is looked for until the next input edge of the same direction. Where the reference or the
+       playback does not cross there (a runt), the edge scores the difference of the two turning points as a
+       percentage of the load's DC swing, in the same vpad figure, and the bench prints the runt count of each
+       train. The turning point is the end of the largest move in the edge's direction within its period, so a
+       period that opens while the pad still moves the other way does not count that motion.
+     - ``measure::vpad_falling_crossing_after_next_rising_input``, ``measure::vpad_runt_scores_turning_points_on_swing``
+       (1 mV apart 0.088 %, 250 mV apart 21.9 % on a 1.14 V swing), ``measure::vpad_just_crossing_against_just_missing``
+       (0.18 % in both orders), ``measure::vpad_missing_reference_crossing`` and
+       ``measure::vpad_turning_point_at_threshold``. The vfix1v5 stage of .ci/run finds every falling crossing of
+       the 0.5 D train (runts_vfix1v5_0p5d = 0, README).
+   * - R13
+     - A design intent was read as a figure: an edge of 200 to 600 ps, which buf_svt with the pad capacitance that
+       the method needs does not have (191 ps rising).
+     - low
+     - No edge rate is gated.
+     - The row padtab:budget:edge_rate is gone from signoff/pending.
+   * - R14
+     - The playback missed its own fixture. With the two fixtures' composite-current terms averaged, a single
+       falling edge of buf_svt with PAD forced to the 50 ohm to VDDQ fixture's V-t table missed that fixture's
+       composite current by 0.905 mA, 46.3 % of its 1.954 mA peak (the fixture check of src/fixture_check.rs run
+       on the averaging playback of commit 58f4709).
+     - high
+     - Each fixture's term is interpolated by where V(PAD) lies between the fixtures' superposed pad trajectories,
+       in a B-source at run time, for any number of edges and fixtures. The weight is held to 0..1 and keeps its
+       last value where two trajectories come within 1 mV.
+     - ``playback::composite_source_interpolates_between_bracketing_fixtures`` (three fixtures, off the grid in
+       time and pad voltage and in the last interval), ``playback::composite_weight_holds_where_trajectories_meet``
+       and ``superpose::three_fixtures_in_order_of_voltage``. Every model written passes the fixture check of
+       src/fixture_check.rs, two second simulations with PAD forced to each fixture's V-t table (bound 0.5 % of
+       that fixture's peak) and into the fixture load (bound 5 %); for buf_svt at tt_025C the worst are 0.070 % and
+       2.97 % (BUFFER.report.txt). tests/fixture_check.rs raises one composite table by 2 % of its peak and the
+       forced check misses at 2.03 %.
+   * - R15
+     - The planted faults lose their rows when their corner is dropped.
+     - high
+     - The faults live in the configuration of a buffer and corner whose vfix0 rows pass, and move when it is
+       dropped.
+     - The faults are in signoff/buf_svt.toml, whose vfix0 rows pass in the signoff run of .ci/run. Moving them
+       comes with the corners of issue 11.
+   * - R16
+     - A fixture grid can land on an unseen load, so vfix1v5 would read a fitted point.
+     - high
+     - The bench refuses a load whose V_fixture lies within a quarter of the local grid step of a fixture.
+     - Not built: it comes with the grid of fixtures (issue 10). With today's fixtures at 0 and VDDQ the rule as
+       written would refuse vfix1v5, because 1.5 V lies 0.3 V from the 1.8 V fixture, within a quarter of the
+       1.8 V step.

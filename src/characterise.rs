@@ -137,9 +137,9 @@ fn write_model(
     )?;
 
     // fixture check
-    let folder = fixture_check::run_folder(root, &corner.name, &buffer.name);
+    let run_folder = fixture_check::run_folder(root, &corner.name, &buffer.name);
     let run = |job: &Job| cache.run(job, buffer, corner, ngspice, launcher);
-    let figures = fixture_check::check_in(&folder, root, &written, &rising, &falling, &extraction.model, run)?;
+    let figures = fixture_check::check_in(&run_folder, root, &written, &rising, &falling, &extraction.model, run)?;
     report.push_str(&fixture_check::lines(&figures));
     std::fs::write(folder.join(format!("{}.report.txt", buffer.name)), report)?;
     let misses = fixture_check::misses(&figures);

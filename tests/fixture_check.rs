@@ -4,6 +4,7 @@ use std::process::Command;
 mod common;
 
 use padtab::cache;
+use padtab::characterise;
 use padtab::corner::{self, Corner};
 use padtab::extract;
 use padtab::fixture_check::{self, Drive, Figure};
@@ -77,7 +78,12 @@ fn a_composite_table_moved_by_two_percent_of_its_peak_fails_the_forced_check() {
         String::from_utf8_lossy(&output.stderr)
     );
 
-    // written model
+    // written model, with its report holding the check's figures
+    for file in characterise::model_files(&root, "tt_025C", "buf_svt") {
+        assert!(file.is_file(), "characterise wrote no {}", file.display());
+    }
+    let report = std::fs::read_to_string(root.join("build/models/tt_025C/buf_svt.report.txt")).unwrap();
+    assert!(report.contains("composite_forced_falling_vfix1.80_pct = "), "{report}");
     let ibs = root.join("build/models/tt_025C/buf_svt.ibs");
     let text = std::fs::read_to_string(&ibs).unwrap();
     let written = ibis::read(&text).unwrap();

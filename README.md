@@ -37,8 +37,8 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 
 | command | does |
 |---|---|
-| `padtab characterise [--corner F] [--buffers F] [--jobs N] [--launcher CMD] [--cache DIR]` | runs templates/characterise.sp for each buffer and writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt |
-| `padtab bench --load vfix0 [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
+| `padtab characterise [--corner F] [--buffers F] [--jobs N] [--launcher CMD] [--cache DIR]` | runs templates/characterise.sp for each buffer, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
+| `padtab bench --load vfix0\|vfix1v5\|pkg [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
 | `padtab report` | writes build/report/report.md and an SVG histogram for each figure and interpolation term, and prints the misses by buffer, corner and term |
 | `padtab playback MODEL.ibs --edges 1e-9:r,2e-9:f [--plain] --out F` | playback subcircuit for any edge list |
 
@@ -48,6 +48,23 @@ its run folder, so a copy of the project hits the same entries. A second run on 
 records the process, temperature and buffer supply of its run, and the writer refuses one that differs from the
 corner being written. A damaged entry is removed and run again. The bench never uses the cache, because it is the
 sign-off's own simulation.
+
+The playback carries each fixture's composite-current term and interpolates it at run time by where V(PAD) lies
+between the fixtures' superposed pad trajectories. The fixture check (templates/fixture_check.sp) holds every model
+written to that: a one-edge playback with PAD forced to each fixture's V-t table must draw that fixture's simulated
+composite current within 0.5 % of its peak, and driving the fixture load itself within 5 %. A miss is an error of
+characterise, which then leaves no model of that buffer in build/models. The figures stand in BUFFER.report.txt as
+`composite_forced_*` and `composite_loaded_*`.
+
+| load | bench | signed off |
+|---|---|---|
+| vfix0 | 50 ohm to 0 V | yes |
+| pkg | R_pkg 0.25 ohm, L_pkg 2 nH, C_pkg 0.5 pF at the pin, a 50 ohm line of 0.5 ns, 50 ohm to 0 V; V(PAD) at the die pad | yes |
+| vfix1v5 | 50 ohm to 1.5 V | no, report only (signoff/pending) |
+
+An edge's crossing of the load's midpoint is looked for until the next input edge of the same direction. An edge on
+which the reference or the playback does not cross (a runt) is scored by the difference of their turning points as
+a share of the load's DC swing, and the bench prints the runt count of each train.
 
 ## Results
 
