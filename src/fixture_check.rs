@@ -19,8 +19,6 @@ const TEMPLATE: &str = "fixture_check.sp";
 /// a written fixture and a dense one are the same fixture when their V_fixture differ by less
 const SAME_FIXTURE: f64 = 1e-6;
 
-const MAX_LINE: usize = 80;
-
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Drive {
     /// PAD driven by a source that plays the fixture's written V-t table
@@ -147,25 +145,6 @@ pub fn dense_fixture(dense: &Model, direction: Direction, v_fixture: f64) -> Res
     Ok(edge)
 }
 
-/// `head` and the items over `+` continuation lines
-fn card(out: &mut String, head: &str, items: &[String], close: &str) {
-    let mut line = head.to_string();
-    for item in items {
-        if line.len() + 1 + item.len() > MAX_LINE {
-            out.push_str(&line);
-            out.push('\n');
-            line = "+".to_string();
-        }
-        if !line.ends_with('(') {
-            line.push(' ');
-        }
-        line.push_str(item);
-    }
-    line.push_str(close);
-    out.push_str(&line);
-    out.push('\n');
-}
-
 /// PWL pairs of a V-t table moved to the edge, holding its first value from 0 s
 fn forced_items(voltage: &Table, edge: f64) -> Result<Vec<String>> {
     let mut pairs = Vec::with_capacity(voltage.len() + 1);
@@ -212,7 +191,13 @@ pub fn deck(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge:
                 let _ = writeln!(lines, "{} vddq_{tag} 0 dc {}", instance.supply(), deck::num(vddq));
                 let _ = writeln!(lines, "x{tag} pad_{tag} vddq_{tag} 0 {name}");
                 match drive {
-                    Drive::Forced => card(&mut lines, &format!("vpad_{tag} pad_{tag} 0 pwl("), &forced_items(&fixture.voltage, edge)?, ")"),
+                    Drive::Forced => {
+                        let mut items = forced_items(&fixture.voltage, edge)?;
+                        if let Some(last) = items.last_mut() {
+                            last.push(')');
+                        }
+                        playback::card(&mut lines, &format!("vpad_{tag} pad_{tag} 0 pwl("), &items);
+                    }
                     Drive::Loaded => {
                         let _ = writeln!(lines, "rfix_{tag} pad_{tag} fix_{tag} {}", deck::num(fixture.r_fixture));
                         let _ = writeln!(lines, "vfix_{tag} fix_{tag} 0 dc {}", deck::num(fixture.v_fixture));
@@ -561,7 +546,7 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let (text, instances) = deck(root, &model, &rising, &falling, 1.0 * NS).unwrap();
         assert_eq!(instances.len(), 8);
-        assert!(text.lines().all(|line| line.len() <= MAX_LINE || line.starts_with("write ")));
+        assert!(text.lines().all(|line| line.len() <= playback::MAX_LINE || line.starts_with("write ")));
 
         let _lock = pool::ngspice_test_lock();
         let folder = std::env::temp_dir().join(format!("padtab-fixture-check-{}", std::process::id()));

@@ -8,7 +8,7 @@ use crate::superpose::{HOLD_GAP, Term, composite_term, superposed_coefficients};
 const UNITS: &str = "V, A, s, F, ohm";
 const EXTRAPOLATION_NOTE: &str =
     "* The temperature lies outside -40 to 125 C, so the model is an extrapolation.";
-const MAX_LINE: usize = 80;
+pub(crate) const MAX_LINE: usize = 80;
 const MAX_NAME: usize = 40;
 const DIGITS: usize = 7;
 /// an f64 written with this many significant digits reads back exactly
@@ -122,7 +122,7 @@ fn abscissa_digits(x: &[f64]) -> usize {
 }
 
 /// one element over `+` continuation lines; an item is never split
-fn card(text: &mut String, head: &str, items: &[String]) {
+pub(crate) fn card(text: &mut String, head: &str, items: &[String]) {
     let mut line = head.to_string();
     for item in items {
         if line.len() + 1 + item.len() > MAX_LINE {
