@@ -304,7 +304,7 @@ pub fn misses(figures: &[Figure]) -> Vec<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::{Header, Ramp};
+    use crate::model::Ramp;
 
     const PS: f64 = 1e-12;
     const NS: f64 = 1e-9;
@@ -400,19 +400,6 @@ mod tests {
         assert!(worst_difference(&[0.0, 2.0 * NS], &[0.0, 1e-3], &dense(), 2.0 * NS).is_err());
     }
 
-    fn header() -> Header {
-        Header {
-            buffer: "buf_test".into(),
-            corner: "tt_025C".into(),
-            process: "tt".into(),
-            temp: 25.0,
-            vddq: 1.8,
-            netlist_sha256: "0".repeat(64),
-            ngspice_version: "ngspice-45".into(),
-            extrapolated: false,
-        }
-    }
-
     fn edge(v_fixture: f64, current: Table) -> EdgeTable {
         EdgeTable { r_fixture: 50.0, v_fixture, voltage: table(&[0.0, 1.0 * NS], &[0.0, 1.0]), current }
     }
@@ -420,7 +407,7 @@ mod tests {
     fn dense_model() -> Model {
         let flat = table(&[-1.8, 3.6], &[0.0, 0.0]);
         Model {
-            header: header(),
+            header: crate::solve::tests::header(1.8),
             pulldown: flat.clone(),
             pullup: flat.clone(),
             gnd_clamp: flat.clone(),

@@ -237,34 +237,15 @@ fn check_edges(edges: &[(f64, bool)], t_end: f64) -> Result<()> {
     Ok(())
 }
 
-/// windows from each input edge to the next one of either direction
-fn edge_windows(edges: &[(f64, bool)], t_end: f64) -> Result<Vec<Window>> {
+/// Windows from each input edge to the next one of either direction, or with `same` to the
+/// next one of the same direction; the last ones run to the end time.
+fn windows(edges: &[(f64, bool)], t_end: f64, same: bool) -> Result<Vec<Window>> {
     check_edges(edges, t_end)?;
     let windows = edges
         .iter()
         .enumerate()
         .map(|(k, &(start, rising))| {
-            let closed = k + 1 == edges.len();
-            let stop = if closed { t_end } else { edges[k + 1].0 };
-            Window {
-                start,
-                stop,
-                rising,
-                closed,
-            }
-        })
-        .collect();
-    Ok(windows)
-}
-
-/// windows from each input edge to the next one of the same direction, or to the end time
-fn period_windows(edges: &[(f64, bool)], t_end: f64) -> Result<Vec<Window>> {
-    check_edges(edges, t_end)?;
-    let windows = edges
-        .iter()
-        .enumerate()
-        .map(|(k, &(start, rising))| {
-            let next = edges[k + 1..].iter().find(|e| e.1 == rising);
+            let next = edges[k + 1..].iter().find(|e| !same || e.1 == rising);
             Window {
                 start,
                 stop: next.map_or(t_end, |e| e.0),
@@ -341,7 +322,7 @@ pub fn vpad_pct(
 ) -> Result<(f64, Vec<EdgeScore>)> {
     check_wave(t_ref, v_ref, "reference V(PAD)")?;
     check_wave(t_play, v_play, "playback V(PAD)")?;
-    let windows = period_windows(edges, t_end)?;
+    let windows = windows(edges, t_end, true)?;
     check_cover(t_ref, edges, t_end, "reference V(PAD)")?;
     check_cover(t_play, edges, t_end, "playback V(PAD)")?;
     if !(input_mid_offset.is_finite() && input_mid_offset >= 0.0) {
@@ -418,7 +399,7 @@ pub fn ivddq_pct(
 ) -> Result<(f64, Vec<EdgeScore>)> {
     check_wave(t_ref, i_ref, "reference I(VDDQ)")?;
     check_wave(t_play, i_play, "playback I(VDDQ)")?;
-    let windows = edge_windows(edges, t_end)?;
+    let windows = windows(edges, t_end, false)?;
     check_cover(t_ref, edges, t_end, "reference I(VDDQ)")?;
     check_cover(t_play, edges, t_end, "playback I(VDDQ)")?;
 
