@@ -26,8 +26,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - ``solve::milliamp_tables_show_as_dc_level``: with the tables scaled by 1000 the high level into 50 ohm to 0 V
        solves to 1.8 V (45/25.02 V) against 1.0 V (1.8 x 50 / 90). The planted fault
        (tests/faults/iv_in_ma.patch) is refused by characterise in the signoff run of signoff/buf_svt.toml: the
-       fixture check of R14 finds the rescaled pullup 1000 times too strong (composite_loaded_falling_vfix1.80 at
-       56347 % in the run of ``signoff run signoff/buf_svt.toml --only faults`` on this revision).
+       fixture check of R14 finds the rescaled pullup 1000 times too strong (composite_loaded_rising_vfix1.80 at
+       89742 % in the signoff run of .ci/run, build/signoff/buf_svt/faults/iv_in_ma/command.log).
    * - R2
      - Dropping the I(0) shift changed nothing, because the shift acted on a residual whose I(0) is leakage.
      - high
@@ -58,13 +58,14 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - ``measure::vpad_inverted_playback_scores_half_period``. The planted fault
        (tests/faults/vt_tables_exchanged.patch) is refused by characterise in the signoff run of
        signoff/buf_svt.toml, because the fixture check of R14 misses (composite_loaded_falling_vfix1.80 at 1149 %
-       in the run of ``signoff run signoff/buf_svt.toml --only faults`` on this revision).
+       in the signoff run of .ci/run). Its forced figures pass, since a playback built from any V-t table draws
+       that table's own composite current when PAD follows the table.
    * - R6
      - CI ran 117 CPU minutes with faults in every configuration.
      - high
      - Faults only in signoff/buf_svt.toml, one [[bench]] per load, one ngspice process per load.
-     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 287 s, of which the
-       signoff run with the four faults took 116 s (README).
+     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 405 s, of which the
+       signoff run of the vfix0 and pkg benches with the four faults took 119 s (README).
    * - R7
      - Settling within 0.5 % of the final value never happens on a fall to 0 V.
      - high
