@@ -161,8 +161,11 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        in a B-source at run time, for any number of edges and fixtures. The weight is held to 0..1 and keeps its
        last value where two trajectories come within 1 mV.
      - ``playback::composite_source_interpolates_between_bracketing_fixtures`` (three fixtures, off the grid in
-       time and pad voltage and in the last interval), ``playback::composite_weight_holds_where_trajectories_meet``
-       and ``superpose::three_fixtures_in_order_of_voltage``. Every model written passes the fixture check of
+       time and pad voltage and in the last interval), ``playback::composite_weight_holds_where_trajectories_meet``,
+       ``playback::composite_weight_hold_starts_at_one_millivolt`` (gaps of 0.95 and 1.05 mV) and
+       ``superpose::three_fixtures_in_order_of_voltage``. Where two trajectories close on 1 mV within about a
+       picosecond, the hold keeps the weight of about 1 ps earlier, which the ignored test
+       ``playback::composite_weight_hold_on_a_fast_approach`` shows and signoff/pending lists. Every model written passes the fixture check of
        src/fixture_check.rs, two second simulations with PAD forced to each fixture's V-t table (bound 0.5 % of
        that fixture's peak) and into the fixture load (bound 5 %); for buf_svt at tt_025C the worst are 0.070 % and
        2.97 % (BUFFER.report.txt). tests/fixture_check.rs raises one composite table by 2 % of its peak and the

@@ -780,6 +780,53 @@ mod tests {
         }
     }
 
+    /// The upper trajectory comes down slowly from 2 mV above the lower one to settle 0.95 mV
+    /// or 1.05 mV above it, with the pad halfway between the settled pair. Inside 1 mV the
+    /// weight keeps the 0.475 that it had where the gap passed 1 mV; outside it follows the
+    /// pad at 0.5. The hold lags by about 1 ps, so the weight is held within 1e-3 of 0.475.
+    #[test]
+    fn composite_weight_hold_starts_at_one_millivolt() {
+        const MA: f64 = 1e-3;
+        for (gap, expected) in [(0.95e-3, 4.75), (1.05e-3, 5.0)] {
+            let high = table(&[0.0, 1.0 * NS, 2.0 * NS, 3.0 * NS], &[0.202, 0.202, 0.2 + gap, 0.2 + gap]);
+            let term = Term {
+                fixtures: vec![
+                    fixture_term(0.0, table(&[0.0, 3.0 * NS], &[0.2, 0.2]), table(&[0.0, 3.0 * NS], &[0.0, 0.0])),
+                    fixture_term(1.8, high, table(&[0.0, 3.0 * NS], &[10.0 * MA, 10.0 * MA])),
+                ],
+                fixture_difference: 0.0,
+            };
+            let pad = format!("{}", 0.2 + gap / 2.0);
+            let run = Run::new(&format!("weight_gap{}", (gap * 1e5).round()));
+            let values = run.ngspice(&composite_deck(&run, &term, &[pad], &[2.5 * NS]));
+            let read = value(&values, "i0_0");
+            assert!((read - expected * MA).abs() < 1e-2 * MA, "gap {gap} V: {read} A, expected {expected} mA");
+        }
+    }
+
+    /// A listed miss (signoff/pending, padtab:playback:weight_hold_lag): the upper trajectory
+    /// closes on the lower one at 6 V/ns, so the weight climbs from 0.07 to 0.475 within the
+    /// last picosecond before the gap passes 1 mV. The hold node, which lags the weight by
+    /// about 1 ps, keeps about 0.08 where the design asks for 0.475.
+    #[test]
+    #[ignore]
+    fn composite_weight_hold_on_a_fast_approach() {
+        const MA: f64 = 1e-3;
+        let gap = 0.95e-3;
+        let high = table(&[0.0, 1.0 * NS, 1.1 * NS, 3.0 * NS], &[0.8, 0.8, 0.2 + gap, 0.2 + gap]);
+        let term = Term {
+            fixtures: vec![
+                fixture_term(0.0, table(&[0.0, 3.0 * NS], &[0.2, 0.2]), table(&[0.0, 3.0 * NS], &[0.0, 0.0])),
+                fixture_term(1.8, high, table(&[0.0, 3.0 * NS], &[10.0 * MA, 10.0 * MA])),
+            ],
+            fixture_difference: 0.0,
+        };
+        let run = Run::new("weight_fast");
+        let values = run.ngspice(&composite_deck(&run, &term, &[format!("{}", 0.2 + gap / 2.0)], &[2.0 * NS]));
+        let read = value(&values, "i0_0");
+        assert!((read - 4.75 * MA).abs() < 1e-2 * MA, "{read} A, expected 4.75 mA");
+    }
+
     #[test]
     fn two_edges_plain_fit_lines_and_parse() {
         let model = model();
