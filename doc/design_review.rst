@@ -64,8 +64,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - CI ran 117 CPU minutes with faults in every configuration.
      - high
      - Faults only in signoff/buf_svt.toml, one [[bench]] per load, one ngspice process per load.
-     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 405 s, of which the
-       signoff run of the vfix0 and pkg benches with the four faults took 119 s (README).
+     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 367 s, of which the
+       signoff run of the vfix0 and pkg benches with the four faults took 102 s (README).
    * - R7
      - Settling within 0.5 % of the final value never happens on a fall to 0 V.
      - high
@@ -88,7 +88,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - Raw files of every node and a committed sample model with 8,000 rows.
      - medium
      - Decks save only the vectors read (about 1 MB for buf_svt); models are built in CI and never committed.
-     - .ci/run prints the size of build/cache after the models: 1.1 MB for buf_svt at tt_025C in the run above.
+     - .ci/run prints the size of build/cache after the models: 2.9 MB for buf_svt at tt_025C in the run above,
+       the characterise run and the fixture check's run.
        ``cache::outputs_are_checked_against_the_write_lines`` holds each entry to the vectors that its deck writes.
    * - R10
      - A fixed VDDQ/2 threshold is never crossed into 50 ohm to 0 V at ss_100C.

@@ -116,6 +116,6 @@ them, and the other two fail a row of the 0.5 D train of vfix0. In the same sign
 | I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct | 381 |
 | pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct | 6.50 |
 
-The clean clone ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 405 s: tests 271 s with the build, the
-models 1 s (the tests had filled the cache), signoff with the vfix0 and pkg benches and the four faults 119 s, the
-vfix1v5 bench 14 s.
+The clean clone ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 367 s: tests 250 s with the build, the
+models 1 s (the tests had filled the cache), signoff with the vfix0 and pkg benches and the four faults 102 s, the
+vfix1v5 bench 14 s. build/cache held 2.9 MB after the models: the characterise run and the fixture check's run.
