@@ -510,15 +510,18 @@ mod tests {
         model
     }
 
+    fn composite_rising() -> Solved {
+        solved(Direction::Rising, &[0.0, 0.5 * NS, 1.0 * NS], &[0.0, 0.7, 1.0], &[1.0, 0.3, 0.0])
+    }
+
+    fn composite_falling() -> Solved {
+        solved(Direction::Falling, &[0.0, 0.3 * NS, 0.9 * NS], &[1.0, 0.4, 0.0], &[0.0, 0.6, 1.0])
+    }
+
     #[test]
     fn fixture_draw_by_hand() {
         let model = composite_model();
-        let rising = solved(
-            Direction::Rising,
-            &[0.0, 0.5 * NS, 1.0 * NS],
-            &[0.0, 0.7, 1.0],
-            &[1.0, 0.3, 0.0],
-        );
+        let rising = composite_rising();
         // -ku Ipu(1.8 - V) - Ipc(1.8 - V) - 1 pF dV/dt with slopes 1.2, 1.0, 0.8 V/ns
         let low = fixture_draw(&model, 1.8, &rising, &model.rising[1]).unwrap();
         let expected = [
@@ -540,18 +543,8 @@ mod tests {
     #[test]
     fn composite_term_of_one_edge() {
         let model = composite_model();
-        let rising = solved(
-            Direction::Rising,
-            &[0.0, 0.5 * NS, 1.0 * NS],
-            &[0.0, 0.7, 1.0],
-            &[1.0, 0.3, 0.0],
-        );
-        let falling = solved(
-            Direction::Falling,
-            &[0.0, 0.3 * NS, 0.9 * NS],
-            &[1.0, 0.4, 0.0],
-            &[0.0, 0.6, 1.0],
-        );
+        let rising = composite_rising();
+        let falling = composite_falling();
         let edges = [(1.0 * NS, Direction::Rising)];
         let term = composite_term(&model, &rising, &falling, &edges, false).unwrap();
 
@@ -577,18 +570,8 @@ mod tests {
     #[test]
     fn composite_term_of_rise_then_fall() {
         let model = composite_model();
-        let rising = solved(
-            Direction::Rising,
-            &[0.0, 0.5 * NS, 1.0 * NS],
-            &[0.0, 0.7, 1.0],
-            &[1.0, 0.3, 0.0],
-        );
-        let falling = solved(
-            Direction::Falling,
-            &[0.0, 0.3 * NS, 0.9 * NS],
-            &[1.0, 0.4, 0.0],
-            &[0.0, 0.6, 1.0],
-        );
+        let rising = composite_rising();
+        let falling = composite_falling();
         let edges = [
             (1.0 * NS, Direction::Rising),
             (1.8 * NS, Direction::Falling),
@@ -641,18 +624,8 @@ mod tests {
     #[test]
     fn fixture_difference_takes_largest_composite() {
         let mut model = composite_model();
-        let rising = solved(
-            Direction::Rising,
-            &[0.0, 0.5 * NS, 1.0 * NS],
-            &[0.0, 0.7, 1.0],
-            &[1.0, 0.3, 0.0],
-        );
-        let falling = solved(
-            Direction::Falling,
-            &[0.0, 0.3 * NS, 0.9 * NS],
-            &[1.0, 0.4, 0.0],
-            &[0.0, 0.6, 1.0],
-        );
+        let rising = composite_rising();
+        let falling = composite_falling();
         let edges = [(1.0 * NS, Direction::Rising)];
 
         // high fixture's composite three times over: 36 mA is now the largest
@@ -699,18 +672,8 @@ mod tests {
     #[test]
     fn composite_term_rejects_bad_input() {
         let model = composite_model();
-        let rising = solved(
-            Direction::Rising,
-            &[0.0, 0.5 * NS, 1.0 * NS],
-            &[0.0, 0.7, 1.0],
-            &[1.0, 0.3, 0.0],
-        );
-        let falling = solved(
-            Direction::Falling,
-            &[0.0, 0.3 * NS, 0.9 * NS],
-            &[1.0, 0.4, 0.0],
-            &[0.0, 0.6, 1.0],
-        );
+        let rising = composite_rising();
+        let falling = composite_falling();
         let edges = [
             (1.0 * NS, Direction::Rising),
             (2.0 * NS, Direction::Falling),
