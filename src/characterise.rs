@@ -6,6 +6,7 @@ use crate::corner::{Buffer, Corner};
 use crate::extract::{self, Extraction};
 use crate::fail;
 use crate::fixture_check;
+use crate::grid;
 use crate::ibis::{self, Budgets};
 use crate::model::{Direction, Error, Result};
 use crate::pool::{self, Job};
@@ -19,6 +20,8 @@ pub struct Options {
     pub jobs: usize,
     pub launcher: Option<String>,
     pub cache: PathBuf,
+    /// spacing of the fixture grid (V)
+    pub grid_step: f64,
 }
 
 pub fn model_folder(root: &Path, corner: &str) -> PathBuf {
@@ -37,23 +40,42 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     let ngspice = pool::ngspice_version()?;
     let cache = Cache::open(&options.cache)?;
 
+    // two jobs a buffer: the sweeps, then the fixture transients on the grid
     let mut jobs = Vec::new();
+    let mut grids = Vec::new();
     for buffer in &buffers {
-        let folder = pool::run_folder(&options.root, &[&corner.name, &buffer.name, "characterise"]);
-        std::fs::create_dir_all(&folder)?;
+        let grid = grid::fixtures(corner.supply_of(&buffer.class)?, options.grid_step)?;
+        let sweeps = pool::run_folder(&options.root, &[&corner.name, &buffer.name, "characterise"]);
+        let transients = pool::run_folder(&options.root, &[&corner.name, &buffer.name, "fixtures"]);
+        std::fs::create_dir_all(&sweeps)?;
+        std::fs::create_dir_all(&transients)?;
         jobs.push(Job {
             name: format!("{}/{}/characterise", corner.name, buffer.name),
-            deck: extract::characterise_deck(&options.root, buffer, &corner, &folder)?,
-            folder,
+            deck: extract::characterise_deck(&options.root, buffer, &corner, &sweeps)?,
+            folder: sweeps,
         });
+        jobs.push(Job {
+            name: format!("{}/{}/fixtures", corner.name, buffer.name),
+            deck: extract::fixtures_deck(&options.root, buffer, &corner, &transients, &grid)?,
+            folder: transients,
+        });
+        grids.push(grid);
     }
     let launcher = options.launcher.as_deref();
-    let finished = pool::run_with(jobs, options.jobs, |index, job| cache.run(job, &buffers[index], &corner, &ngspice, launcher));
+    let mut finished =
+        pool::run_with(jobs, options.jobs, |index, job| cache.run(job, &buffers[index / 2], &corner, &ngspice, launcher)).into_iter();
 
     let mut written = Vec::new();
     let mut failures = Vec::new();
-    for (buffer, result) in buffers.iter().zip(finished) {
-        let outcome = result.and_then(|job| write_model(&options.root, buffer, &corner, &ngspice, &job.folder, &cache, launcher));
+    for (buffer, grid) in buffers.iter().zip(&grids) {
+        let (Some(sweeps), Some(transients)) = (finished.next(), finished.next()) else {
+            fail!("the job pool returned fewer results than jobs");
+        };
+        let outcome = sweeps.and_then(|sweeps| {
+            let transients = transients?;
+            let entries = Entries { sweeps: &sweeps.folder, transients: &transients.folder, grid };
+            write_model(&options.root, buffer, &corner, &ngspice, &entries, &cache, launcher)
+        });
         match outcome {
             Ok(path) => written.push(path),
             Err(e) => {
@@ -92,20 +114,46 @@ fn remove_model(root: &Path, corner: &str, buffer: &str) -> Result<()> {
     Ok(())
 }
 
-/// Builds the model from a cache entry, which must be of this buffer and corner, and runs the
+/// the cache entries of one buffer's two runs and the grid that the fixtures ran on
+pub struct Entries<'a> {
+    pub sweeps: &'a Path,
+    pub transients: &'a Path,
+    pub grid: &'a [f64],
+}
+
+/// the extraction of one buffer from its cached runs, found by the keys of the decks that
+/// characterise writes for it
+pub fn cached_extraction(root: &Path, cache: &Cache, buffer: &Buffer, corner: &Corner, ngspice: &str, grid_step: f64) -> Result<Extraction> {
+    let grid = grid::fixtures(corner.supply_of(&buffer.class)?, grid_step)?;
+    let sweeps = pool::run_folder(root, &[&corner.name, &buffer.name, "characterise"]);
+    let transients = pool::run_folder(root, &[&corner.name, &buffer.name, "fixtures"]);
+    let sweeps_entry = cache.entry(&cache::key(&extract::characterise_deck(root, buffer, corner, &sweeps)?, &sweeps, ngspice)?);
+    let transients_deck = extract::fixtures_deck(root, buffer, corner, &transients, &grid)?;
+    let transients_entry = cache.entry(&cache::key(&transients_deck, &transients, ngspice)?);
+    let entries = Entries { sweeps: &sweeps_entry, transients: &transients_entry, grid: &grid };
+    extraction(buffer, corner, ngspice, &entries)
+}
+
+fn extraction(buffer: &Buffer, corner: &Corner, ngspice: &str, entries: &Entries) -> Result<Extraction> {
+    cache::check_entry(entries.sweeps, buffer, corner)?;
+    cache::check_entry(entries.transients, buffer, corner)?;
+    let sweeps = raw::read_raw_file(&entries.sweeps.join("characterise.raw"))?;
+    let transients = raw::read_raw_file(&entries.transients.join("fixtures.raw"))?;
+    extract::extract(&sweeps, &transients, entries.grid, buffer, corner, ngspice)
+}
+
+/// Builds the model from cache entries, which must be of this buffer and corner, and runs the
 /// fixture check on the written files. A miss there is an error.
 fn write_model(
     root: &Path,
     buffer: &Buffer,
     corner: &Corner,
     ngspice: &str,
-    entry: &Path,
+    entries: &Entries,
     cache: &Cache,
     launcher: Option<&str>,
 ) -> Result<PathBuf> {
-    cache::check_entry(entry, buffer, corner)?;
-    let plots = raw::read_raw_file(&entry.join("characterise.raw"))?;
-    let extraction = extract::extract(&plots, buffer, corner, ngspice)?;
+    let extraction = extraction(buffer, corner, ngspice, entries)?;
     let text = ibis::write(&extraction.model, &Budgets::DEFAULT)?;
 
     let folder = model_folder(root, &corner.name);
@@ -190,20 +238,21 @@ mod tests {
         let buffer = Buffer { name: "buf_svt".into(), netlist: "tests/cases/buf_svt.spice".into(), class: "vddq_1v8".into() };
         let tt = corner("tt_025C", "tt", 25.0, 1.8);
         let cache = Cache::open(&folder.join("cache")).unwrap();
+        let entries = Entries { sweeps: &folder, transients: &folder, grid: &[0.0, 1.8] };
 
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, &cache, None).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &cache, None).unwrap_err().0;
         assert!(err.contains("stamp"), "{err}");
 
         let key = extract::sha256_hex(b"deck");
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("ss_100C", "ss", 100.0, 1.62)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, &cache, None).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &cache, None).unwrap_err().0;
         assert!(err.contains("ss_100C") && err.contains("tt_025C") && err.contains("refused"), "{err}");
 
         // accepted, so the writer goes on to the raw file, which this entry lacks
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("typical", "tt", 25.0, 1.8)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &folder, &cache, None).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &cache, None).unwrap_err().0;
         assert!(err.contains("characterise.raw"), "{err}");
         std::fs::remove_dir_all(&folder).unwrap();
     }

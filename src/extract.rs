@@ -1,4 +1,5 @@
 use std::collections::BTreeMap;
+use std::fmt::Write as _;
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 
@@ -59,7 +60,8 @@ pub fn c_comp_name(part: &str, bias: &str, frequency: &str) -> String {
 #[derive(Debug, Clone)]
 pub struct Extraction {
     pub model: Model,
-    /// longest settling time of the four fixture waveforms, from the start of the input ramp
+    /// longest settling time of the four waveforms at V_fixture 0 and VDDQ, from the start of
+    /// the input ramp; the grid's inner fixtures do not move it
     pub duration: f64,
     pub settle: Vec<(Direction, f64, f64)>,
     pub c_comp: Vec<CompSplit>,
@@ -77,7 +79,7 @@ pub fn kit_library() -> Result<String> {
 /// The deck names the netlist from the run folder `run`, which must exist, so that the deck
 /// and its cache key stay the same in a copy of the project. A netlist or run folder outside
 /// the project is named by its absolute path.
-pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path) -> Result<String> {
+fn common_values(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path) -> Result<BTreeMap<String, String>> {
     let vddq = corner.supply_of(&buffer.class)?;
     let canonical = |path: &Path| std::fs::canonicalize(path).map_err(|e| Error(format!("{}: {e}", path.display())));
     let netlist = canonical(&buffer.netlist)?;
@@ -88,30 +90,64 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
     } else {
         netlist
     };
-    let mut values: BTreeMap<String, String> = [
+    Ok([
         ("buffer", buffer.name.clone()),
         ("lib", kit_library()?),
         ("process", corner.process.clone()),
         ("netlist", named.display().to_string()),
         ("temp", format!("{}", corner.temp)),
         ("vddq", deck::num(vddq)),
-        ("vmax", deck::num(2.0 * vddq)),
-        ("vmin", deck::num(-vddq)),
-        ("vstep", deck::num(SWEEP_STEP)),
-        ("ramp", deck::num(INPUT_RAMP)),
-        ("delay", deck::num(DELAY)),
-        ("ramp_end", deck::num(DELAY + INPUT_RAMP)),
-        ("tstep", deck::num(MAX_STEP)),
-        ("tstop", deck::num(STOP)),
-        ("tmax", deck::num(MAX_STEP)),
     ]
     .into_iter()
     .map(|(key, value)| (key.to_string(), value))
-    .collect();
+    .collect())
+}
+
+/// DC sweeps and AC analysis
+pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path) -> Result<String> {
+    let vddq = corner.supply_of(&buffer.class)?;
+    let mut values = common_values(root, buffer, corner, run)?;
+    for (key, value) in [("vmax", 2.0 * vddq), ("vmin", -vddq), ("vstep", SWEEP_STEP)] {
+        values.insert(key.into(), deck::num(value));
+    }
     for (tag, share) in AC_BIASES {
         values.insert(format!("bias_{tag}"), deck::num(ac_bias(share, vddq)));
     }
     deck::fill(&deck::load_template(root, "characterise.sp")?, &values, "templates/characterise.sp")
+}
+
+/// The fixture transients, a rising and a falling instance at every V_fixture of `grid`,
+/// side by side in one transient. Instance k is at grid[k].
+pub fn fixtures_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path, grid: &[f64]) -> Result<String> {
+    let mut values = common_values(root, buffer, corner, run)?;
+    for (key, value) in [
+        ("ramp", INPUT_RAMP),
+        ("delay", DELAY),
+        ("ramp_end", DELAY + INPUT_RAMP),
+        ("tstep", MAX_STEP),
+        ("tstop", STOP),
+        ("tmax", MAX_STEP),
+        ("r_fixture", R_FIXTURE),
+    ] {
+        values.insert(key.into(), deck::num(value));
+    }
+    let vddq = deck::num(corner.supply_of(&buffer.class)?);
+    let mut block = String::new();
+    let mut vectors = Vec::new();
+    for (k, v_fixture) in grid.iter().enumerate() {
+        let _ = writeln!(block, "vfix{k} fixture{k} 0 dc {}", deck::num(*v_fixture));
+        for (edge, input) in [("r", "a_rise"), ("f", "a_fall")] {
+            let tag = format!("{edge}{k}");
+            let _ = writeln!(block, "vdd_{tag} vddq_{tag} 0 dc {vddq}");
+            let _ = writeln!(block, "x{tag} {input} vddq_dc pad_{tag} vddq_{tag} 0 {}", buffer.name);
+            let _ = writeln!(block, "r{tag} pad_{tag} fixture{k} {}", deck::num(R_FIXTURE));
+            vectors.push(format!("v(pad_{tag})"));
+            vectors.push(format!("i(vdd_{tag})"));
+        }
+    }
+    values.insert("fixtures".into(), block);
+    values.insert("vectors".into(), vectors.join(" "));
+    deck::fill(&deck::load_template(root, "fixtures.sp")?, &values, "templates/fixtures.sp")
 }
 
 /// the path of `to` seen from the folder `from`, both absolute and free of links
@@ -246,33 +282,32 @@ fn from_ramp(time: &[f64], value: &[f64], what: &str) -> Result<Table> {
     Table::new(t, v).map_err(|e| Error(format!("{what}: {e}")))
 }
 
-pub fn edge_tables(plots: &[Plot], vddq: f64) -> Result<(Vec<EdgeTable>, Vec<EdgeTable>, Vec<(Direction, f64, f64)>)> {
+/// the fixture tables of both edges from the fixtures deck's raw file, instance k at grid[k]
+pub fn edge_tables(plots: &[Plot], grid: &[f64]) -> Result<(Vec<EdgeTable>, Vec<EdgeTable>, Vec<(Direction, f64, f64)>)> {
     let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
     let time = tran.real("time")?;
     let mut rising = Vec::new();
     let mut falling = Vec::new();
     let mut settle = Vec::new();
-    for (tag, direction, v_fixture) in [
-        ("r0", Direction::Rising, 0.0),
-        ("r1", Direction::Rising, vddq),
-        ("f0", Direction::Falling, 0.0),
-        ("f1", Direction::Falling, vddq),
-    ] {
-        let what = format!("{} edge, V_fixture {v_fixture} V", direction.name());
-        let pad = tran.real(&format!("v(pad_{tag})"))?;
-        let supply = tran.real(&format!("i(vdd_{tag})"))?;
-        let into_pin: Vec<f64> = supply.iter().map(|i| -i).collect();
-        let duration = measure::settle_time(time, pad, DELAY).map_err(|e| Error(format!("{what}: {e}")))?;
-        settle.push((direction, v_fixture, duration));
-        let edge = EdgeTable {
-            r_fixture: R_FIXTURE,
-            v_fixture,
-            voltage: from_ramp(time, pad, &what)?,
-            current: from_ramp(time, &into_pin, &what)?,
-        };
-        match direction {
-            Direction::Rising => rising.push(edge),
-            Direction::Falling => falling.push(edge),
+    for direction in [Direction::Rising, Direction::Falling] {
+        for (k, &v_fixture) in grid.iter().enumerate() {
+            let tag = format!("{}{k}", &direction.name()[..1]);
+            let what = format!("{} edge, V_fixture {v_fixture} V", direction.name());
+            let pad = tran.real(&format!("v(pad_{tag})"))?;
+            let supply = tran.real(&format!("i(vdd_{tag})"))?;
+            let into_pin: Vec<f64> = supply.iter().map(|i| -i).collect();
+            let duration = measure::settle_time(time, pad, DELAY).map_err(|e| Error(format!("{what}: {e}")))?;
+            settle.push((direction, v_fixture, duration));
+            let edge = EdgeTable {
+                r_fixture: R_FIXTURE,
+                v_fixture,
+                voltage: from_ramp(time, pad, &what)?,
+                current: from_ramp(time, &into_pin, &what)?,
+            };
+            match direction {
+                Direction::Rising => rising.push(edge),
+                Direction::Falling => falling.push(edge),
+            }
         }
     }
     Ok((rising, falling, settle))
@@ -296,7 +331,16 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
     Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
 }
 
-pub fn extract(plots: &[Plot], buffer: &Buffer, corner: &Corner, ngspice: &str) -> Result<Extraction> {
+/// `sweeps` are the plots of the characterise deck, `transients` those of the fixtures deck
+/// run on `grid`
+pub fn extract(
+    sweeps: &[Plot],
+    transients: &[Plot],
+    grid: &[f64],
+    buffer: &Buffer,
+    corner: &Corner,
+    ngspice: &str,
+) -> Result<Extraction> {
     let vddq = corner.supply_of(&buffer.class)?;
     let netlist = std::fs::read(&buffer.netlist).map_err(|e| Error(format!("{}: {e}", buffer.netlist.display())))?;
     let header = Header {
@@ -309,14 +353,17 @@ pub fn extract(plots: &[Plot], buffer: &Buffer, corner: &Corner, ngspice: &str) 
         ngspice_version: ngspice.to_string(),
         extrapolated: corner.extrapolated(),
     };
-    let iv = iv_tables(plots, vddq)?;
-    let c_comp = c_comp(plots)?;
+    let iv = iv_tables(sweeps, vddq)?;
+    let c_comp = c_comp(sweeps)?;
     let Some(written) = c_comp.iter().find(|s| (s.bias, s.frequency) == WRITTEN_C_COMP) else {
         fail!("no C_comp split at {WRITTEN_C_COMP:?}");
     };
-    let (rising, falling, settle) = edge_tables(plots, vddq)?;
+    if grid.first() != Some(&0.0) || grid.last() != Some(&vddq) {
+        fail!("the fixture grid {grid:?} V must run from 0 V to VDDQ, {vddq} V");
+    }
+    let (rising, falling, settle) = edge_tables(transients, grid)?;
     let ramp = ramp(&rising, &falling)?;
-    let duration = settle.iter().map(|s| s.2).fold(0.0, f64::max);
+    let duration = settle.iter().filter(|s| s.1 == 0.0 || s.1 == vddq).map(|s| s.2).fold(0.0, f64::max);
     let model = Model {
         header,
         pulldown: iv.pulldown,

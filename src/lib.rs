@@ -6,6 +6,7 @@ pub mod corner;
 pub mod deck;
 pub mod extract;
 pub mod fixture_check;
+pub mod grid;
 pub mod ibis;
 pub mod measure;
 pub mod model;

@@ -6,6 +6,7 @@ use padtab::cli;
 
 const USAGE: &str = "usage:
   padtab characterise [--corner FILE] [--buffers FILE] [--jobs N] [--launcher CMD] [--cache DIR]
+                        [--grid-step V]
   padtab bench --load vfix0 [--buffer NAME] [--corner FILE] [--buffers FILE] [--jobs N]
   padtab playback MODEL.ibs --edges T:r,T:f,... [--plain] --out FILE
   padtab report";
@@ -45,6 +46,10 @@ fn run_characterise(args: &mut Vec<String>) -> padtab::model::Result<()> {
         jobs: cli::count(args, "--jobs", 2)?,
         launcher: cli::take(args, "--launcher")?,
         cache: PathBuf::from(cli::take(args, "--cache")?.unwrap_or("build/cache".into())),
+        grid_step: match cli::take(args, "--grid-step")? {
+            Some(text) => text.parse().map_err(|_| padtab::model::Error(format!("--grid-step takes a voltage, not {text}")))?,
+            None => padtab::grid::STEP,
+        },
     };
     cli::finish(args)?;
     for path in characterise::run(&options)? {

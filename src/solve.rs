@@ -55,22 +55,17 @@ pub(crate) fn supply(model: &Model) -> Result<f64> {
     Ok(vddq)
 }
 
-/// the two fixture tables of an edge, lower V_fixture first
+/// the fixture tables of an edge at the lowest and the highest V_fixture, lower first; the
+/// grid's inner fixtures do not enter the solve
 pub(crate) fn fixture_pair(model: &Model, direction: Direction) -> Result<[&EdgeTable; 2]> {
     let edge = direction.name();
     let tables = model.edges(direction);
-    if tables.len() != 2 {
-        fail!(
-            "{edge} edge has {} fixture tables, expected 2",
-            tables.len()
-        );
+    if tables.len() < 2 {
+        fail!("{edge} edge has {} fixture tables, at least 2 are needed", tables.len());
     }
     for table in tables {
         if !table.v_fixture.is_finite() {
-            fail!(
-                "{edge} edge has a fixture table with V_fixture = {}",
-                table.v_fixture
-            );
+            fail!("{edge} edge has a fixture table with V_fixture = {}", table.v_fixture);
         }
         if !(table.r_fixture.is_finite() && table.r_fixture > 0.0) {
             fail!(
@@ -80,19 +75,12 @@ pub(crate) fn fixture_pair(model: &Model, direction: Direction) -> Result<[&Edge
             );
         }
     }
-
-    let (low, high) = if tables[0].v_fixture <= tables[1].v_fixture {
-        (&tables[0], &tables[1])
-    } else {
-        (&tables[1], &tables[0])
-    };
-    if low.v_fixture == high.v_fixture {
-        fail!(
-            "{edge} edge: both fixture tables are at V_fixture = {} V",
-            low.v_fixture
-        );
+    let mut sorted: Vec<&EdgeTable> = tables.iter().collect();
+    sorted.sort_by(|a, b| a.v_fixture.total_cmp(&b.v_fixture));
+    if let Some(pair) = sorted.windows(2).find(|w| w[0].v_fixture == w[1].v_fixture) {
+        fail!("{edge} edge: two fixture tables are at V_fixture = {} V", pair[0].v_fixture);
     }
-    Ok([low, high])
+    Ok([sorted[0], sorted[sorted.len() - 1]])
 }
 
 fn union_times(tables: &[&Table]) -> Vec<f64> {
@@ -531,6 +519,20 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn an_inner_fixture_leaves_the_solve_to_the_end_pair() {
+        let model = sound_model(1.0);
+        let mut graded = model.clone();
+        // a table of another load shape, in the middle of the list, that would change ku and kd
+        let mut inner = fixture_from_coefficients(0.9, Direction::Rising);
+        inner.voltage.y.iter_mut().for_each(|v| *v *= 0.7);
+        graded.rising.insert(1, inner);
+        let ends = solve_edge(&model, Direction::Rising).unwrap();
+        let with_inner = solve_edge(&graded, Direction::Rising).unwrap();
+        assert_eq!(ends.ku, with_inner.ku);
+        assert_eq!(ends.kd, with_inner.kd);
+    }
+
+    #[test]
     fn fixture_tables_are_checked() {
         let model = sound_model(1.0);
 
@@ -540,16 +542,16 @@ pub(crate) mod tests {
             solve_edge(&same, Direction::Rising)
                 .unwrap_err()
                 .0
-                .contains("both fixture")
+                .contains("two fixture tables")
         );
 
         let mut one = model.clone();
         one.falling.pop();
         assert!(solve_edge(&one, Direction::Falling).is_err());
 
-        let mut three = model.clone();
-        three.rising.push(model.rising[0].clone());
-        assert!(solve_edge(&three, Direction::Rising).is_err());
+        let mut repeated = model.clone();
+        repeated.rising.push(model.rising[0].clone());
+        assert!(solve_edge(&repeated, Direction::Rising).is_err());
 
         let mut open = model.clone();
         open.rising[0].r_fixture = 0.0;

@@ -30,23 +30,6 @@ vdd_ac_vddq vddq_ac_vddq 0 dc {{vddq}} ac 0
 vss_ac_vddq vssq_ac_vddq 0 dc 0 ac 0
 xac_vddq 0 0 pad_ac_vddq vddq_ac_vddq vssq_ac_vddq {{buffer}}
 
-* fixtures: R_fixture 50 ohm at V_fixture 0 and VDDQ, input ramp of {{ramp}} s at {{delay}} s
-va_rise a_rise 0 pwl(0 0 {{delay}} 0 {{ramp_end}} {{vddq}})
-va_fall a_fall 0 pwl(0 {{vddq}} {{delay}} {{vddq}} {{ramp_end}} 0)
-vfix fixture 0 dc {{vddq}}
-vdd_r0 vddq_r0 0 dc {{vddq}}
-vdd_r1 vddq_r1 0 dc {{vddq}}
-vdd_f0 vddq_f0 0 dc {{vddq}}
-vdd_f1 vddq_f1 0 dc {{vddq}}
-xr0 a_rise vddq_dc pad_r0 vddq_r0 0 {{buffer}}
-xr1 a_rise vddq_dc pad_r1 vddq_r1 0 {{buffer}}
-xf0 a_fall vddq_dc pad_f0 vddq_f0 0 {{buffer}}
-xf1 a_fall vddq_dc pad_f1 vddq_f1 0 {{buffer}}
-rr0 pad_r0 0 50
-rr1 pad_r1 fixture 50
-rf0 pad_f0 0 50
-rf1 pad_f1 fixture 50
-
 .control
 set filetype=binary
 dc vsweep 0 {{vmax}} {{vstep}}
@@ -56,8 +39,6 @@ dc vsweep 0 {{vmin}} -{{vstep}}
 write characterise.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
 ac dec 1 10meg 1g
 write characterise.raw i(vac_0v) i(vdd_ac_0v) i(vss_ac_0v) i(vac_mid) i(vdd_ac_mid) i(vss_ac_mid) i(vac_vddq) i(vdd_ac_vddq) i(vss_ac_vddq)
-tran {{tstep}} {{tstop}} 0 {{tmax}}
-write characterise.raw v(pad_r0) v(pad_r1) v(pad_f0) v(pad_f1) i(vdd_r0) i(vdd_r1) i(vdd_f0) i(vdd_f1)
 quit
 .endc
 .end

@@ -3,15 +3,14 @@ use std::process::Command;
 
 mod common;
 
-use padtab::cache;
+use padtab::cache::Cache;
 use padtab::characterise;
 use padtab::corner::{self, Corner};
-use padtab::extract;
+use padtab::grid;
 use padtab::fixture_check::{self, Drive, Figure};
 use padtab::ibis;
 use padtab::model::{Direction, Model};
 use padtab::pool;
-use padtab::raw;
 use padtab::solve;
 
 /// the .ibs text with every row of the [Composite Current] table after the waveform of
@@ -59,7 +58,7 @@ fn check(root: &Path, name: &str, written: &Model, dense: &Model) -> Vec<Figure>
 }
 
 // The test reads the .ibs that characterise wrote and, for the dense model, the raw file of
-// the cache entry that characterise used, extracted as characterise extracts it.
+// the cache entries that characterise used, extracted as characterise extracts them.
 #[test]
 fn a_composite_table_moved_by_two_percent_of_its_peak_fails_the_forced_check() {
     let source = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
@@ -93,12 +92,8 @@ fn a_composite_table_moved_by_two_percent_of_its_peak_fails_the_forced_check() {
     let buffers = corner::load_buffers(&root.join("tests/cases/buffers.toml")).unwrap();
     let buffer = buffers.iter().find(|b| b.name == "buf_svt").unwrap();
     let ngspice = pool::ngspice_version().unwrap();
-    let run = pool::run_folder(&root, &["tt_025C", "buf_svt", "characterise"]);
-    let deck = extract::characterise_deck(&root, buffer, &corner, &run).unwrap();
-    let entry = cache_folder.join(cache::key(&deck, &run, &ngspice).unwrap());
-    cache::check_entry(&entry, buffer, &corner).unwrap();
-    let plots = raw::read_raw_file(&entry.join("characterise.raw")).unwrap();
-    let dense = extract::extract(&plots, buffer, &corner, &ngspice).unwrap().model;
+    let cache = Cache::open(&cache_folder).unwrap();
+    let dense = characterise::cached_extraction(&root, &cache, buffer, &corner, &ngspice, grid::STEP).unwrap().model;
     assert_eq!(dense.header, written.header);
 
     // the falling table at V_fixture = VDDQ, moved by 2 % of its written peak
@@ -114,7 +109,9 @@ fn a_composite_table_moved_by_two_percent_of_its_peak_fails_the_forced_check() {
         assert!((got - want).abs() < 1e-6 * peak);
     }
     assert_eq!(changed.rising, written.rising);
-    assert_eq!(changed.falling[1 - index], written.falling[1 - index]);
+    for (other, table) in changed.falling.iter().enumerate().filter(|(other, _)| *other != index) {
+        assert_eq!(table, &written.falling[other]);
+    }
 
     let unchanged = check(&root, "unchanged", &written, &dense);
     let moved_figures = check(&root, "changed", &changed, &dense);

@@ -8,16 +8,16 @@ XMI1 OEB OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
 XMI2 OEB OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 
 * nand2 (A, OE) to the pullup gate
-XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=2
-XMA2 GP OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=2
+XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=4
+XMA2 GP OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=4
 XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
 
 * nor2 (A, OEB) to the pulldown gate
-XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 m=1
-XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 m=1
-XMB3 GN A VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=1
-XMB4 GN OEB VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=1
+XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 m=2
+XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 m=2
+XMB3 GN A VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=2
+XMB4 GN OEB VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=2
 
 * output stage
 XMP PAD GP VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=28

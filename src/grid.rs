@@ -1,0 +1,119 @@
+use crate::fail;
+use crate::model::Result;
+
+/// spacing of the fixture grid (V)
+pub const STEP: f64 = 0.2;
+
+/// V_fixture of every fixture at supply `vddq`: every `step` volts from 0, then VDDQ itself.
+/// A point less than half a step below VDDQ is left out, so that no interval is shorter
+/// than half a step.
+pub fn fixtures(vddq: f64, step: f64) -> Result<Vec<f64>> {
+    if !(vddq.is_finite() && vddq > 0.0) {
+        fail!("fixture grid: VDDQ of {vddq} V");
+    }
+    if !(step.is_finite() && step > 0.0) {
+        fail!("fixture grid: step of {step} V");
+    }
+    let mut points = Vec::new();
+    let mut k = 0u32;
+    loop {
+        // rounded to the microvolt, so that 3 x 0.2 is written as 0.6
+        let v = (f64::from(k) * step * 1e6).round() / 1e6;
+        if v > vddq - 0.5 * step - 1e-9 {
+            break;
+        }
+        points.push(v);
+        k += 1;
+    }
+    points.push(vddq);
+    Ok(points)
+}
+
+/// The load's V_fixture must lie inside the grid and at least a quarter of its interval away
+/// from both fixtures that bracket it, so that an unseen load is never read off a fitted one.
+pub fn check_load(fixtures: &[f64], v_load: f64) -> Result<()> {
+    if fixtures.len() < 2 || fixtures.windows(2).any(|w| !(w[1] > w[0])) {
+        fail!("fixture grid {fixtures:?} V is not an increasing list of two or more fixtures");
+    }
+    if !v_load.is_finite() {
+        fail!("load V_fixture of {v_load} V");
+    }
+    let Some(pair) = fixtures.windows(2).find(|w| v_load >= w[0] && v_load <= w[1]) else {
+        fail!(
+            "the load's V_fixture of {v_load} V lies outside the fixture grid, {} to {} V",
+            fixtures[0],
+            fixtures[fixtures.len() - 1]
+        );
+    };
+    let (low, high) = (pair[0], pair[1]);
+    let quarter = 0.25 * (high - low);
+    let nearest = (v_load - low).min(high - v_load);
+    if nearest < quarter {
+        fail!(
+            "the load's V_fixture of {v_load} V lies {:.1} mV from a fixture, within a quarter of \
+             the grid step from {low} to {high} V ({:.1} mV), so the load would read a fitted fixture",
+            nearest * 1e3,
+            quarter * 1e3
+        );
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn grid_of_each_supply() {
+        assert_eq!(fixtures(1.8, STEP).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8]);
+        assert_eq!(fixtures(1.62, STEP).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.62]);
+        assert_eq!(fixtures(1.98, STEP).unwrap().last(), Some(&1.98));
+        assert_eq!(fixtures(1.98, STEP).unwrap().len(), 11);
+        assert_eq!(fixtures(1.8, 0.9).unwrap(), [0.0, 0.9, 1.8]);
+        assert_eq!(fixtures(1.8, 1.8).unwrap(), [0.0, 1.8]);
+        assert_eq!(fixtures(1.8, 5.0).unwrap(), [0.0, 1.8]);
+    }
+
+    #[test]
+    fn a_point_just_inside_half_a_step_of_vddq_is_left_out() {
+        assert_eq!(fixtures(1.69, STEP).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.69]);
+        assert_eq!(fixtures(1.71, STEP).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.71]);
+    }
+
+    #[test]
+    fn bad_supply_or_step_fails() {
+        for (vddq, step) in [(0.0, 0.2), (f64::NAN, 0.2), (1.8, 0.0), (1.8, -0.2), (1.8, f64::INFINITY)] {
+            assert!(fixtures(vddq, step).is_err(), "{vddq} {step}");
+        }
+    }
+
+    #[test]
+    fn a_load_within_a_quarter_step_is_refused() {
+        let grid = [0.0, 0.6, 1.4, 1.8];
+        // quarter of 1.4 to 1.8 is 100 mV
+        assert!(check_load(&grid, 1.5005).is_ok());
+        assert!(check_load(&grid, 1.4995).is_err());
+        assert!(check_load(&grid, 1.6995).is_ok());
+        assert!(check_load(&grid, 1.7005).is_err());
+        // 10 mV from a fixture
+        let error = check_load(&[0.0, 0.75, 1.49, 2.25, 3.0], 1.5).unwrap_err().0;
+        assert!(error.contains("10.0 mV") && error.contains("1.49"), "{error}");
+    }
+
+    #[test]
+    fn a_load_outside_the_grid_or_a_bad_grid_fails() {
+        assert!(check_load(&[0.0, 1.2], 1.5).is_err());
+        assert!(check_load(&[0.0, 1.8], f64::NAN).is_err());
+        assert!(check_load(&[1.8], 1.5).is_err());
+        assert!(check_load(&[0.0, 1.8, 1.2], 1.5).is_err());
+        assert!(check_load(&[0.0, 1.8, 1.8], 1.5).is_err());
+    }
+
+    #[test]
+    fn the_grid_keeps_every_corner_of_the_mission_clear_of_the_bench_load() {
+        for vddq in [1.62, 1.8, 1.98, 3.0, 3.3, 3.6] {
+            let grid = fixtures(vddq, STEP).unwrap();
+            assert!(check_load(&grid, 1.5).is_ok(), "{vddq} V: {grid:?}");
+        }
+    }
+}
