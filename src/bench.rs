@@ -8,6 +8,7 @@ use crate::corner::{self, Corner};
 use crate::deck;
 use crate::extract::{self, DELAY, INPUT_RAMP, MAX_STEP};
 use crate::fail;
+use crate::grid;
 use crate::ibis;
 use crate::measure::{self, EdgeScore};
 use crate::model::{Direction, Error, Model, Result};
@@ -68,6 +69,30 @@ impl Load {
         }
     }
 
+    /// The termination voltage behind 50 ohm, and whether the fit sees it: vfix0 is the
+    /// fixture at 0 V itself, and pkg ends in it behind the package and line.
+    pub fn termination(self) -> (f64, bool) {
+        match self {
+            Load::Vfix0 | Load::Pkg => (0.0, true),
+            Load::Vfix1v5 => (V_TERMINATION, false),
+        }
+    }
+
+    /// A load on a fitted fixture must find that fixture in the grid, and an unseen one must lie
+    /// at least a quarter of the local step from every fixture (grid::check_load).
+    pub fn check_grid(self, fixtures: &[f64]) -> Result<()> {
+        let (v_load, seen) = self.termination();
+        let what = |e: Error| Error(format!("load {}: {e}", self.name()));
+        if seen {
+            if !fixtures.contains(&v_load) {
+                fail!("load {} ends in the fixture at {v_load} V, which the grid {fixtures:?} V lacks", self.name());
+            }
+            Ok(())
+        } else {
+            grid::check_load(fixtures, v_load).map_err(what)
+        }
+    }
+
     /// SPICE lines of the load on `pad`, with element and node names made unique by `tag`
     pub fn lines(self, pad: &str, tag: &str) -> String {
         match self {
@@ -86,11 +111,30 @@ impl Load {
     }
 }
 
-/// the written waveforms' longest settling time: the edge duration D
+/// the model's fixture grid, the same for both edges
+pub fn fixture_grid(model: &Model) -> Result<Vec<f64>> {
+    let grid = |direction: Direction| {
+        let mut v: Vec<f64> = model.edges(direction).iter().map(|e| e.v_fixture).collect();
+        v.sort_by(f64::total_cmp);
+        v
+    };
+    let (rising, falling) = (grid(Direction::Rising), grid(Direction::Falling));
+    if rising != falling {
+        fail!("the rising edge has fixtures at {rising:?} V but the falling edge at {falling:?} V");
+    }
+    Ok(rising)
+}
+
+/// The edge duration D: the longest settling time of the written waveforms at the grid's two
+/// ends, 0 V and VDDQ, as characterise takes it.
 pub fn duration(model: &Model) -> Result<f64> {
+    let grid = fixture_grid(model)?;
+    let (Some(&low), Some(&high)) = (grid.first(), grid.last()) else {
+        fail!("the model has no fixture tables");
+    };
     let mut longest: f64 = 0.0;
     for direction in [Direction::Rising, Direction::Falling] {
-        for edge in model.edges(direction) {
+        for edge in model.edges(direction).iter().filter(|e| e.v_fixture == low || e.v_fixture == high) {
             let settle = measure::settle_time(&edge.voltage.x, &edge.voltage.y, 0.0)
                 .map_err(|e| Error(format!("{} edge at V_fixture {} V: {e}", direction.name(), edge.v_fixture)))?;
             longest = longest.max(settle);
@@ -270,6 +314,7 @@ fn run(args: &mut Vec<String>) -> Result<()> {
 }
 
 fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result<Figures> {
+    load.check_grid(&fixture_grid(model)?)?;
     let duration = duration(model)?;
     let vddq = context.vddq;
     let trains: Vec<Train> =
@@ -623,6 +668,48 @@ mod model_tests {
             let d = duration(&model(taus)).unwrap();
             assert!((d / expected - 1.0).abs() < 0.02, "{slow}: {d}");
         }
+    }
+
+    #[test]
+    fn an_inner_fixture_leaves_the_duration_to_the_ends() {
+        let tau = 100e-12;
+        let mut graded = model([tau; 4]);
+        graded.rising.insert(1, edge(0.9, 3.0 * tau, true));
+        graded.falling.insert(1, edge(0.9, 3.0 * tau, false));
+        assert_eq!(duration(&graded).unwrap(), duration(&model([tau; 4])).unwrap());
+        graded.falling.remove(1);
+        assert!(duration(&graded).unwrap_err().0.contains("falling edge at"));
+    }
+
+    #[test]
+    fn every_load_is_checked_against_the_grid() {
+        let grid = [0.0, 0.6, 1.2, 1.8];
+        for load in Load::ALL {
+            assert!(load.check_grid(&grid).is_ok(), "{}", load.name());
+        }
+        // the unseen load 10 mV from a fixture, and the fitted one missing from the grid
+        let error = Load::Vfix1v5.check_grid(&[0.0, 0.75, 1.49, 2.25, 3.0]).unwrap_err().0;
+        assert!(error.contains("vfix1v5") && error.contains("10.0 mV"), "{error}");
+        assert!(Load::Vfix0.check_grid(&[0.2, 1.8]).is_err());
+        assert!(Load::Pkg.check_grid(&[0.2, 1.8]).is_err());
+    }
+
+    #[test]
+    fn the_grid_clears_every_load_at_every_corner_file() {
+        let root = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
+        let buffers = corner::load_buffers(&root.join("buffers.toml")).unwrap();
+        let mut corners = 0;
+        for entry in std::fs::read_dir(root.join("corners")).unwrap() {
+            let corner = Corner::load(&entry.unwrap().path()).unwrap();
+            corners += 1;
+            for buffer in &buffers {
+                let fixtures = grid::fixtures(corner.supply_of(&buffer.class).unwrap(), grid::STEP).unwrap();
+                for load in Load::ALL {
+                    load.check_grid(&fixtures).unwrap_or_else(|e| panic!("{} at {}: {e}", buffer.name, corner.name));
+                }
+            }
+        }
+        assert!(corners > 0);
     }
 
     #[test]

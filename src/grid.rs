@@ -4,9 +4,9 @@ use crate::model::Result;
 /// spacing of the fixture grid (V)
 pub const STEP: f64 = 0.2;
 
-/// V_fixture of every fixture at supply `vddq`: every `step` volts from 0, then VDDQ itself.
-/// A point less than half a step below VDDQ is left out, so that no interval is shorter
-/// than half a step.
+/// V_fixture of every fixture at supply `vddq`: 0 V, every `step` volts above it, then VDDQ
+/// itself. A point less than half a step below VDDQ is left out, so that no interval is
+/// shorter than half a step.
 pub fn fixtures(vddq: f64, step: f64) -> Result<Vec<f64>> {
     if !(vddq.is_finite() && vddq > 0.0) {
         fail!("fixture grid: VDDQ of {vddq} V");
@@ -14,8 +14,8 @@ pub fn fixtures(vddq: f64, step: f64) -> Result<Vec<f64>> {
     if !(step.is_finite() && step > 0.0) {
         fail!("fixture grid: step of {step} V");
     }
-    let mut points = Vec::new();
-    let mut k = 0u32;
+    let mut points = vec![0.0];
+    let mut k = 1u32;
     loop {
         // rounded to the microvolt, so that 3 x 0.2 is written as 0.6
         let v = (f64::from(k) * step * 1e6).round() / 1e6;

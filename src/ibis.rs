@@ -83,6 +83,18 @@ const UNSUPPORTED: [&str; 10] = [
 ];
 
 /// picks breakpoints of the dense tables under `budgets` and returns the .ibs text
+/// how padtab's playback uses the waveform tables beyond the two-waveform algorithm
+const GRID_NOTE: [&str; 8] = [
+    "Each edge has waveform tables on a grid of V_fixture values from 0 V to",
+    "VDDQ into 50 ohm, each followed by its [Composite Current] table. The",
+    "playback written beside this file solves ku and kd from the tables at 0 V",
+    "and VDDQ alone, as the two-waveform algorithm does. Its VDDQ current uses",
+    "every table: at each instant it interpolates, linearly in V(PAD), between",
+    "the two fixtures whose superposed pad waveforms bracket V(PAD), each",
+    "fixture's composite current less the playback's own pullup, POWER Clamp",
+    "and C_comp_pullup current at that fixture.",
+];
+
 pub fn write(model: &Model, budgets: &Budgets) -> Result<String> {
     render(&reduce(model, budgets)?)
 }
@@ -546,6 +558,9 @@ fn render(model: &Model) -> Result<String> {
         text,
         "The package is not modelled, so R_pkg, L_pkg and C_pkg are 0."
     );
+    for line in GRID_NOTE {
+        let _ = writeln!(text, "{line}");
+    }
     if header.extrapolated {
         let _ = writeln!(text, "{EXTRAPOLATION_NOTE}");
     }
@@ -1760,6 +1775,21 @@ mod tests {
                 .0
                 .contains("[Composite Current]")
         );
+    }
+
+    #[test]
+    fn a_grid_of_three_fixtures_round_trips_with_its_note() {
+        let mut dense = model(25.0);
+        dense.rising.insert(1, edge(0.9, 0.4, 1.3, 1.45e-10, 0.012));
+        dense.falling.insert(1, edge(0.9, 1.3, 0.4, 1.25e-10, -0.009));
+        let text = write(&dense, &Budgets::DEFAULT).unwrap();
+        assert!(text.contains("as the two-waveform algorithm does"));
+        let back = read(&text).unwrap();
+        for direction in [Direction::Rising, Direction::Falling] {
+            let v: Vec<f64> = back.edges(direction).iter().map(|e| e.v_fixture).collect();
+            assert_eq!(v, [0.0, 0.9, 1.8], "{}", direction.name());
+        }
+        assert!((back.rising[1].current.eval(1e-9) - dense.rising[1].current.eval(1e-9)).abs() < 1e-5);
     }
 
     #[test]
