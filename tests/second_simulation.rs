@@ -191,10 +191,13 @@ fn written_model_matches_second_simulation() {
     let netlist = root.join("tests/cases/buf_svt.spice");
     let second = root.join("second");
 
-    // second simulations run one after another beside characterise, so that two ngspice runs at most
+    // second simulations run one after another beside characterise, so that two ngspice runs at most;
+    // characterise uses the project's own cache, which the other tests and CI's models share
+    let cache = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/cache");
     let characterise = || {
         Command::new(env!("CARGO_BIN_EXE_padtab"))
-            .args(["characterise", "--jobs", "1"])
+            .args(["characterise", "--jobs", "1", "--cache"])
+            .arg(&cache)
             .current_dir(&root)
             .output()
             .expect("cannot start padtab")
@@ -217,13 +220,16 @@ fn written_model_matches_second_simulation() {
         String::from_utf8_lossy(&first.stderr)
     );
 
-    // a second characterise takes the run from the cache and writes the same files
+    // a second characterise takes the runs from the cache and writes the same files
     let models = root.join("build/models/tt_025C");
     let names = ["buf_svt.ibs", "buf_svt.sp", "buf_svt.report.txt"];
     let written: Vec<Vec<u8>> = names.iter().map(|name| std::fs::read(models.join(name)).unwrap()).collect();
     let again = characterise();
     let stderr = String::from_utf8_lossy(&again.stderr);
-    assert!(again.status.success() && stderr.contains("buf_svt/characterise cached"), "{stderr}");
+    assert!(
+        again.status.success() && stderr.contains("buf_svt/characterise cached") && stderr.contains("buf_svt/fixtures cached"),
+        "{stderr}"
+    );
     for (name, before) in names.iter().zip(&written) {
         assert!(&std::fs::read(models.join(name)).unwrap() == before, "{name} differs after a cache hit");
     }
