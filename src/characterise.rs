@@ -65,6 +65,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     let mut finished =
         pool::run_with(jobs, options.jobs, |index, job| cache.run(job, &buffers[index / 2], &corner, &ngspice, launcher)).into_iter();
 
+    let runs = Runs { cache: &cache, launcher, jobs: options.jobs };
     let mut written = Vec::new();
     let mut failures = Vec::new();
     for (buffer, grid) in buffers.iter().zip(&grids) {
@@ -74,7 +75,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         let outcome = sweeps.and_then(|sweeps| {
             let transients = transients?;
             let entries = Entries { sweeps: &sweeps.folder, transients: &transients.folder, grid };
-            write_model(&options.root, buffer, &corner, &ngspice, &entries, &cache, launcher)
+            write_model(&options.root, buffer, &corner, &ngspice, &entries, &runs)
         });
         match outcome {
             Ok(path) => written.push(path),
@@ -142,17 +143,16 @@ fn extraction(buffer: &Buffer, corner: &Corner, ngspice: &str, entries: &Entries
     extract::extract(&sweeps, &transients, entries.grid, buffer, corner, ngspice)
 }
 
+/// where the fixture check's decks run, and how many at a time
+pub struct Runs<'a> {
+    pub cache: &'a Cache,
+    pub launcher: Option<&'a str>,
+    pub jobs: usize,
+}
+
 /// Builds the model from cache entries, which must be of this buffer and corner, and runs the
 /// fixture check on the written files. A miss there is an error.
-fn write_model(
-    root: &Path,
-    buffer: &Buffer,
-    corner: &Corner,
-    ngspice: &str,
-    entries: &Entries,
-    cache: &Cache,
-    launcher: Option<&str>,
-) -> Result<PathBuf> {
+fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, entries: &Entries, runs: &Runs) -> Result<PathBuf> {
     let extraction = extraction(buffer, corner, ngspice, entries)?;
     let text = ibis::write(&extraction.model, &Budgets::DEFAULT)?;
 
@@ -186,8 +186,8 @@ fn write_model(
 
     // fixture check
     let run_folder = fixture_check::run_folder(root, &corner.name, &buffer.name);
-    let run = |job: &Job| cache.run(job, buffer, corner, ngspice, launcher);
-    let figures = fixture_check::check_in(&run_folder, root, &written, &rising, &falling, &extraction.model, run)?;
+    let run = |job: &Job| runs.cache.run(job, buffer, corner, ngspice, runs.launcher);
+    let figures = fixture_check::check_in(&run_folder, root, &written, &rising, &falling, &extraction.model, runs.jobs, run)?;
     report.push_str(&fixture_check::lines(&figures));
     std::fs::write(folder.join(format!("{}.report.txt", buffer.name)), report)?;
     let misses = fixture_check::misses(&figures);
@@ -239,20 +239,21 @@ mod tests {
         let tt = corner("tt_025C", "tt", 25.0, 1.8);
         let cache = Cache::open(&folder.join("cache")).unwrap();
         let entries = Entries { sweeps: &folder, transients: &folder, grid: &[0.0, 1.8] };
+        let runs = Runs { cache: &cache, launcher: None, jobs: 2 };
 
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &cache, None).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &runs).unwrap_err().0;
         assert!(err.contains("stamp"), "{err}");
 
         let key = extract::sha256_hex(b"deck");
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("ss_100C", "ss", 100.0, 1.62)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &cache, None).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &runs).unwrap_err().0;
         assert!(err.contains("ss_100C") && err.contains("tt_025C") && err.contains("refused"), "{err}");
 
         // accepted, so the writer goes on to the raw file, which this entry lacks
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("typical", "tt", 25.0, 1.8)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &cache, None).unwrap_err().0;
+        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &runs).unwrap_err().0;
         assert!(err.contains("characterise.raw"), "{err}");
         std::fs::remove_dir_all(&folder).unwrap();
     }

@@ -159,26 +159,40 @@ fn forced_items(voltage: &Table, edge: f64) -> Result<Vec<String>> {
     Ok(pairs.iter().map(|(t, v)| format!("{} {}", deck::num(*t), deck::num(*v))).collect())
 }
 
-/// the deck of every fixture of both edges, forced and loaded, and its instances
-pub fn deck(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge: f64) -> Result<(String, Vec<Instance>)> {
-    let vddq = model.header.vddq;
-    let mut subcircuits = String::new();
-    let mut lines = String::new();
-    let mut instances = Vec::new();
-    let mut stop: f64 = 0.0;
-    for direction in [Direction::Rising, Direction::Falling] {
-        let name = format!("playback_{}", direction.name());
-        let built = playback::build_solved(model, rising.clone(), falling.clone(), &[(edge, direction)], false, &name)?;
-        subcircuits.push_str(&built.text);
-        subcircuits.push('\n');
+/// one deck of the check: the forced and the loaded playback of one fixture of one edge
+#[derive(Debug, Clone, PartialEq)]
+pub struct Part {
+    /// its run folder, as rising_3
+    pub name: String,
+    pub deck: String,
+    pub instances: Vec<Instance>,
+}
 
+/// A deck for every fixture of both edges. The decks of one edge share its playback
+/// subcircuit text, and every deck runs to the end of the longest table of either edge.
+pub fn decks(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge: f64) -> Result<Vec<Part>> {
+    let directions = [Direction::Rising, Direction::Falling];
+    let mut stop: f64 = 0.0;
+    for direction in directions {
         let fixtures = model.edges(direction);
         if fixtures.is_empty() {
             fail!("the {} edge has no fixture table", direction.name());
         }
-        for (index, fixture) in fixtures.iter().enumerate() {
+        for fixture in fixtures {
             stop = stop.max(edge + fixture.voltage.x[fixture.voltage.len() - 1]);
             stop = stop.max(edge + fixture.current.x[fixture.current.len() - 1]);
+        }
+    }
+
+    let template = deck::load_template(root, TEMPLATE)?;
+    let vddq = model.header.vddq;
+    let mut parts = Vec::new();
+    for direction in directions {
+        let name = format!("playback_{}", direction.name());
+        let built = playback::build_solved(model, rising.clone(), falling.clone(), &[(edge, direction)], false, &name)?;
+        for (index, fixture) in model.edges(direction).iter().enumerate() {
+            let mut lines = String::new();
+            let mut instances = Vec::new();
             for drive in Drive::ALL {
                 let instance = Instance {
                     direction,
@@ -205,30 +219,33 @@ pub fn deck(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge:
                 }
                 instances.push(instance);
             }
+
+            let vectors: Vec<String> = instances.iter().map(|i| format!("v(pad_{}) i({})", i.tag, i.supply())).collect();
+            let values: BTreeMap<&str, String> = [
+                ("buffer", model.header.buffer.clone()),
+                ("corner", model.header.corner.clone()),
+                ("fixture", format!("{} edge, V_fixture {:.3} V", direction.name(), fixture.v_fixture)),
+                ("subcircuit", built.text.clone()),
+                ("instances", lines.trim_end().to_string()),
+                ("tstep", deck::num(MAX_STEP)),
+                ("tstop", deck::num(stop)),
+                ("tmax", deck::num(MAX_STEP)),
+                ("vectors", vectors.join(" ")),
+            ]
+            .into_iter()
+            .collect();
+            let text = deck::fill(&template, &values, "templates/fixture_check.sp")?;
+            parts.push(Part { name: format!("{}_{index}", direction.name()), deck: text, instances });
         }
     }
-    let names: Vec<String> = instances.iter().map(Instance::name).collect();
+
+    let names: Vec<String> = parts.iter().flat_map(|part| &part.instances).map(Instance::name).collect();
     for (index, name) in names.iter().enumerate() {
         if names[..index].contains(name) {
             fail!("two fixtures of the model give the figure name {name}");
         }
     }
-
-    let vectors: Vec<String> = instances.iter().map(|i| format!("v(pad_{}) i({})", i.tag, i.supply())).collect();
-    let values: BTreeMap<&str, String> = [
-        ("buffer", model.header.buffer.clone()),
-        ("corner", model.header.corner.clone()),
-        ("subcircuits", subcircuits),
-        ("instances", lines.trim_end().to_string()),
-        ("tstep", deck::num(MAX_STEP)),
-        ("tstop", deck::num(stop)),
-        ("tmax", deck::num(MAX_STEP)),
-        ("vectors", vectors.join(" ")),
-    ]
-    .into_iter()
-    .collect();
-    let text = deck::fill(&deck::load_template(root, TEMPLATE)?, &values, "templates/fixture_check.sp")?;
-    Ok((text, instances))
+    Ok(parts)
 }
 
 /// each instance's figure from the deck's transient
@@ -249,23 +266,75 @@ pub fn judge(plots: &[Plot], instances: &[Instance], dense: &Model, edge: f64) -
     Ok(figures)
 }
 
+/// The figures of every deck, in the decks' order, from the results of their runs. A deck that
+/// failed or has no result fails the check.
+pub fn judge_runs(parts: &[Part], results: &[Result<Finished>], dense: &Model, edge: f64) -> Result<Vec<Figure>> {
+    if parts.is_empty() {
+        fail!("the fixture check has no decks");
+    }
+    if results.len() != parts.len() {
+        fail!("the fixture check has {} results for its {} decks", results.len(), parts.len());
+    }
+    let mut figures = Vec::new();
+    let mut failures = Vec::new();
+    for (part, result) in parts.iter().zip(results) {
+        let finished = match result {
+            Ok(finished) => finished,
+            Err(e) => {
+                failures.push(e.0.clone());
+                continue;
+            }
+        };
+        let judged = raw::read_raw_file(&finished.folder.join(RAW)).and_then(|plots| judge(&plots, &part.instances, dense, edge));
+        match judged {
+            Ok(part_figures) => figures.extend(part_figures),
+            Err(e) => failures.push(format!("{}: {e}", part.name)),
+        }
+    }
+    if !failures.is_empty() {
+        fail!("{}", failures.join("\n"));
+    }
+    Ok(figures)
+}
+
 pub fn run_folder(root: &Path, corner: &str, buffer: &str) -> PathBuf {
     pool::run_folder(root, &[corner, buffer, "fixture_check"])
 }
 
-/// Runs the deck of the written model in `folder` through `run`, a plain ngspice run or the
-/// cache, and judges it against the dense one. The figures are kept in the run folder as
-/// figures.txt.
-pub fn check_in<F>(folder: &Path, root: &Path, written: &Model, rising: &Solved, falling: &Solved, dense: &Model, run: F) -> Result<Vec<Figure>>
+/// Runs the decks of the written model in subfolders of `folder`, `workers` at a time, through
+/// `run`, a plain ngspice run or the cache, and judges them against the dense model. The
+/// figures are kept in `folder` as figures.txt.
+#[allow(clippy::too_many_arguments)]
+pub fn check_in<F>(
+    folder: &Path,
+    root: &Path,
+    written: &Model,
+    rising: &Solved,
+    falling: &Solved,
+    dense: &Model,
+    workers: usize,
+    run: F,
+) -> Result<Vec<Figure>>
 where
-    F: Fn(&Job) -> Result<Finished>,
+    F: Fn(&Job) -> Result<Finished> + Sync,
 {
     let header = &written.header;
-    let (text, instances) = deck(root, written, rising, falling, DELAY)?;
-    let job = Job { name: format!("{}/{}/fixture_check", header.corner, header.buffer), folder: folder.to_path_buf(), deck: text };
-    let finished = run(&job)?;
-    let plots = raw::read_raw_file(&finished.folder.join(RAW))?;
-    let figures = judge(&plots, &instances, dense, DELAY)?;
+    let parts = decks(root, written, rising, falling, DELAY)?;
+
+    // a grid of another step leaves other fixtures' folders behind
+    if folder.exists() {
+        std::fs::remove_dir_all(folder)?;
+    }
+    let jobs: Vec<Job> = parts
+        .iter()
+        .map(|part| Job {
+            name: format!("{}/{}/fixture_check/{}", header.corner, header.buffer, part.name),
+            folder: folder.join(&part.name),
+            deck: part.deck.clone(),
+        })
+        .collect();
+    let results = pool::run_with(jobs, workers, |_, job| run(job));
+    let figures = judge_runs(&parts, &results, dense, DELAY)?;
     std::fs::create_dir_all(folder)?;
     std::fs::write(folder.join("figures.txt"), lines(&figures))?;
     Ok(figures)
@@ -455,9 +524,13 @@ mod tests {
 
     /// every instance on the dense table, the one named off by `offset` A
     fn vectors(offset_of: &str, offset: f64) -> Vec<(String, Vec<f64>)> {
+        vectors_of(&instances(), offset_of, offset)
+    }
+
+    fn vectors_of(instances: &[Instance], offset_of: &str, offset: f64) -> Vec<(String, Vec<f64>)> {
         let (time, exact) = samples(0.0);
         let mut vectors = vec![("time".to_string(), time)];
-        for instance in instances() {
+        for instance in instances {
             let shift = if instance.tag == offset_of { offset } else { 0.0 };
             vectors.push((format!("v(pad_{})", instance.tag), vec![0.0; exact.len()]));
             vectors.push((format!("i({})", instance.supply()), exact.iter().map(|i| -(i + shift)).collect()));
@@ -525,39 +598,164 @@ mod tests {
         assert!(forced_items(&crowded, 1.0 * NS).is_err());
     }
 
+    /// the instances as the decks hold them, forced then loaded of one fixture
+    fn parts() -> Vec<Part> {
+        instances()
+            .chunks(2)
+            .map(|pair| Part {
+                name: pair[0].tag.strip_prefix("forced_").unwrap().to_string(),
+                deck: String::new(),
+                instances: pair.to_vec(),
+            })
+            .collect()
+    }
+
+    /// each part's raw file in its own folder under `base`, the instance `offset_of` off by `offset` A
+    fn part_runs(base: &Path, parts: &[Part], offset_of: &str, offset: f64) -> Vec<Result<Finished>> {
+        parts
+            .iter()
+            .map(|part| {
+                let folder = base.join(&part.name);
+                std::fs::create_dir_all(&folder).unwrap();
+                std::fs::write(folder.join(RAW), raw_bytes(&vectors_of(&part.instances, offset_of, offset))).unwrap();
+                Ok(Finished { name: part.name.clone(), folder, log: String::new(), cached: false })
+            })
+            .collect()
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("padtab-fixture-check-{name}-{}", std::process::id()));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).unwrap();
+        }
+        folder
+    }
+
     #[test]
-    fn deck_forces_and_loads_each_fixture() {
+    fn every_instance_of_every_deck_is_judged() {
+        let base = scratch("judged");
+        let parts = parts();
+        assert_eq!(parts.len(), 4);
+        let results = part_runs(&base, &parts, "loaded_falling_0", 0.12e-3);
+        let figures = judge_runs(&parts, &results, &dense_model(), 1.0 * NS).unwrap();
+        let names: Vec<String> = figures.iter().map(|f| f.name.clone()).collect();
+        let expected: Vec<String> = instances().iter().map(Instance::name).collect();
+        assert_eq!(names, expected);
+        let missed: Vec<&str> = figures.iter().filter(|f| f.missed()).map(|f| f.name.as_str()).collect();
+        assert_eq!(missed, ["composite_loaded_falling_vfix0.00"]);
+        assert!((figures[5].worst.pct - 6.0).abs() < 1e-9);
+        assert!(figures.iter().enumerate().all(|(index, f)| index == 5 || f.worst.pct < 1e-9));
+
+        // the same offset in the other deck of that edge
+        let results = part_runs(&base, &parts, "forced_falling_1", 0.12e-3);
+        let figures = judge_runs(&parts, &results, &dense_model(), 1.0 * NS).unwrap();
+        let missed: Vec<&str> = figures.iter().filter(|f| f.missed()).map(|f| f.name.as_str()).collect();
+        assert_eq!(missed, ["composite_forced_falling_vfix1.80"]);
+        std::fs::remove_dir_all(&base).unwrap();
+    }
+
+    #[test]
+    fn a_missing_deck_result_or_vector_fails() {
+        let base = scratch("missing");
+        let parts = parts();
+        let dense = dense_model();
+        let results = part_runs(&base, &parts, "", 0.0);
+        judge_runs(&parts, &results, &dense, 1.0 * NS).unwrap();
+
+        let err = judge_runs(&parts, &results[..3], &dense, 1.0 * NS).unwrap_err().0;
+        assert!(err.contains("3 results for its 4 decks"), "{err}");
+        assert!(judge_runs(&parts[..3], &results, &dense, 1.0 * NS).is_err());
+        assert!(judge_runs(&[], &[], &dense, 1.0 * NS).is_err());
+
+        // failed runs, each one named
+        let mut failed = part_runs(&base, &parts, "", 0.0);
+        failed[1] = Err(Error("tt_025C/buf_svt/fixture_check/rising_1: ngspice exited with 1".into()));
+        failed[3] = Err(Error("tt_025C/buf_svt/fixture_check/falling_1: ngspice exited with 1".into()));
+        let err = judge_runs(&parts, &failed, &dense, 1.0 * NS).unwrap_err().0;
+        assert!(err.contains("rising_1: ngspice") && err.contains("falling_1: ngspice"), "{err}");
+
+        // a deck's raw file gone
+        let results = part_runs(&base, &parts, "", 0.0);
+        std::fs::remove_file(base.join("falling_0").join(RAW)).unwrap();
+        let err = judge_runs(&parts, &results, &dense, 1.0 * NS).unwrap_err().0;
+        assert!(err.starts_with("falling_0: "), "{err}");
+
+        // a deck's raw file without one vector, and one holding another deck's vectors
+        let results = part_runs(&base, &parts, "", 0.0);
+        let mut missing = vectors_of(&parts[1].instances, "", 0.0);
+        missing.retain(|(name, _)| name != "i(vdd_loaded_rising_1)");
+        std::fs::write(base.join("rising_1").join(RAW), raw_bytes(&missing)).unwrap();
+        let err = judge_runs(&parts, &results, &dense, 1.0 * NS).unwrap_err().0;
+        assert!(err.contains("rising_1") && err.contains("vdd_loaded_rising_1"), "{err}");
+        std::fs::write(base.join("rising_1").join(RAW), raw_bytes(&vectors_of(&parts[0].instances, "", 0.0))).unwrap();
+        assert!(judge_runs(&parts, &results, &dense, 1.0 * NS).is_err());
+
+        // a garbled raw file
+        let results = part_runs(&base, &parts, "", 0.0);
+        let bytes = raw_bytes(&vectors_of(&parts[2].instances, "", 0.0));
+        std::fs::write(base.join("falling_0").join(RAW), &bytes[..bytes.len() - 4]).unwrap();
+        assert!(judge_runs(&parts, &results, &dense, 1.0 * NS).unwrap_err().0.contains("falling_0"));
+        std::fs::remove_dir_all(&base).unwrap();
+    }
+
+    #[test]
+    fn decks_force_and_load_each_fixture() {
         let model = crate::solve::tests::sound_model(1.0);
         let rising = crate::solve::solve_edge(&model, Direction::Rising).unwrap();
         let falling = crate::solve::solve_edge(&model, Direction::Falling).unwrap();
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let (text, instances) = deck(root, &model, &rising, &falling, 1.0 * NS).unwrap();
-        assert_eq!(instances.len(), 8);
-        assert!(text.lines().all(|line| line.len() <= playback::MAX_LINE || line.starts_with("write ")));
+        let parts = decks(root, &model, &rising, &falling, 1.0 * NS).unwrap();
+        let names: Vec<&str> = parts.iter().map(|part| part.name.as_str()).collect();
+        assert_eq!(names, ["rising_0", "rising_1", "falling_0", "falling_1"]);
+
+        // one subcircuit text an edge, the same in each of its decks
+        let subcircuit = |text: &str, direction: Direction| -> Option<String> {
+            let head = format!(".subckt playback_{} ", direction.name());
+            let start = text.find(&head)?;
+            let end = start + text[start..].find(".ends")?;
+            Some(text[start..end].to_string())
+        };
+        for part in &parts {
+            let direction = part.instances[0].direction;
+            let other = if direction == Direction::Rising { Direction::Falling } else { Direction::Rising };
+            assert_eq!(part.instances.iter().map(|i| i.drive).collect::<Vec<_>>(), Drive::ALL);
+            assert!(part.instances.iter().all(|i| i.direction == direction && i.v_fixture == part.instances[0].v_fixture));
+            assert_eq!(subcircuit(&part.deck, direction), subcircuit(&parts[if direction == Direction::Rising { 0 } else { 2 }].deck, direction));
+            assert!(subcircuit(&part.deck, direction).is_some() && subcircuit(&part.deck, other).is_none(), "{}", part.name);
+            assert_eq!(part.deck.matches(".subckt").count(), 1);
+            assert!(part.deck.lines().all(|line| line.len() <= playback::MAX_LINE || line.starts_with("write ")));
+            let tran = |text: &str| text.lines().find(|line| line.starts_with("tran ")).unwrap().to_string();
+            assert_eq!(tran(&part.deck), tran(&parts[0].deck));
+        }
 
         let _lock = pool::ngspice_test_lock();
-        let folder = std::env::temp_dir().join(format!("padtab-fixture-check-{}", std::process::id()));
-        let job = Job { name: "fixture_check".into(), folder: folder.clone(), deck: text };
-        pool::run_one(&job, None).unwrap();
-        let plots = raw::read_raw_file(&folder.join(RAW)).unwrap();
-        let tran = raw::find_plot(&plots, "Transient Analysis", 0).unwrap();
-        let time = tran.real("time").unwrap();
-        for instance in &instances {
-            let fixture = model.edges(instance.direction).iter().find(|e| e.v_fixture == instance.v_fixture).unwrap();
-            let pad = tran.real(&format!("v(pad_{})", instance.tag)).unwrap();
-            let settled = match instance.direction {
-                Direction::Rising => crate::solve::dc_level(&model, 1.0, 0.0, 50.0, instance.v_fixture),
-                Direction::Falling => crate::solve::dc_level(&model, 0.0, 1.0, 50.0, instance.v_fixture),
-            }
-            .unwrap();
-            assert!((pad[pad.len() - 1] - settled).abs() < 1e-3, "{}", instance.tag);
-            if instance.drive == Drive::Forced {
-                for (&t, &v) in time.iter().zip(pad) {
-                    assert!((v - fixture.voltage.eval(t - 1.0 * NS)).abs() < 1e-6, "{} at {t:e} s", instance.tag);
+        let folder = scratch("decks");
+        let jobs: Vec<Job> =
+            parts.iter().map(|part| Job { name: part.name.clone(), folder: folder.join(&part.name), deck: part.deck.clone() }).collect();
+        let results = pool::run_with(jobs, 2, |_, job| pool::run_one(job, None));
+        for (part, result) in parts.iter().zip(&results) {
+            let finished = result.as_ref().unwrap();
+            let plots = raw::read_raw_file(&finished.folder.join(RAW)).unwrap();
+            let tran = raw::find_plot(&plots, "Transient Analysis", 0).unwrap();
+            let time = tran.real("time").unwrap();
+            for instance in &part.instances {
+                let fixture = model.edges(instance.direction).iter().find(|e| e.v_fixture == instance.v_fixture).unwrap();
+                let pad = tran.real(&format!("v(pad_{})", instance.tag)).unwrap();
+                let settled = match instance.direction {
+                    Direction::Rising => crate::solve::dc_level(&model, 1.0, 0.0, 50.0, instance.v_fixture),
+                    Direction::Falling => crate::solve::dc_level(&model, 0.0, 1.0, 50.0, instance.v_fixture),
+                }
+                .unwrap();
+                assert!((pad[pad.len() - 1] - settled).abs() < 1e-3, "{}", instance.tag);
+                if instance.drive == Drive::Forced {
+                    for (&t, &v) in time.iter().zip(pad) {
+                        assert!((v - fixture.voltage.eval(t - 1.0 * NS)).abs() < 1e-6, "{} at {t:e} s", instance.tag);
+                    }
                 }
             }
         }
-        let figures = judge(&plots, &instances, &model, 1.0 * NS).unwrap();
+        let figures = judge_runs(&parts, &results, &model, 1.0 * NS).unwrap();
+        assert_eq!(figures.len(), 8);
         assert!(figures.iter().all(|f| f.worst.pct.is_finite()));
         std::fs::remove_dir_all(&folder).unwrap();
     }

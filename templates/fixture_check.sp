@@ -1,5 +1,5 @@
-* padtab fixture check {{buffer}} at {{corner}}
-{{subcircuits}}
+* padtab fixture check {{buffer}} at {{corner}}, {{fixture}}
+{{subcircuit}}
 .option reltol=1e-4 abstol=1e-9 itl1=500 itl4=100
 
 * one-edge playbacks on their own supplies, PAD forced to a fixture's V-t table

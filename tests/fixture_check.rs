@@ -51,7 +51,7 @@ fn shift_composite(text: &str, direction: Direction, v_fixture: f64, shift: f64)
 fn check(root: &Path, name: &str, written: &Model, dense: &Model) -> Vec<Figure> {
     let rising = solve::solve_edge(written, Direction::Rising).unwrap();
     let falling = solve::solve_edge(written, Direction::Falling).unwrap();
-    let figures = fixture_check::check_in(&root.join(name), root, written, &rising, &falling, dense, |job| pool::run_one(job, None))
+    let figures = fixture_check::check_in(&root.join(name), root, written, &rising, &falling, dense, 2, |job| pool::run_one(job, None))
         .unwrap_or_else(|e| panic!("{name}: {e}"));
     println!("{name}:\n{}", fixture_check::lines(&figures));
     figures
