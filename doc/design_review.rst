@@ -3,7 +3,7 @@ Design review
 
 The review of the first architecture found eleven faults (R1 to R11), and a second reading of the plan added three
 cases (S1 to S3). Measuring the written models of the first bench on loads that it did not run yet found R12 to R14,
-and a reading of the changed plan found R15 and R16. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -82,8 +82,12 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        buy a tighter fit). ``tests/second_simulation.rs`` holds the written tables' DC levels to a transistor
        operating point within 2 mV, and C_comp at VDDQ/2 and 1 mV inside each rail to a second simulation within
        2 %. The bench prints every budget term, C_comp at 10 MHz, 1 GHz and both rails among them, and
-       ``padtab report`` draws the interpolation errors of every point as histograms in build/report/. The worst
-       case, buf_hvt at ss_100C on vfix1v5, is open (issues 10 and 11).
+       ``padtab report`` draws the interpolation errors of every point as histograms in build/report/. With the
+       grid of fixtures (doc/method.md) the vfix1v5 rows are signed off: for buf_svt at tt_025C the signoff run of
+       .ci/run gave VFIX1V5_FIGURES. The reference document's comparison, plain beside refined superposition of the
+       [Composite Current] tables (An Effective Solution to Simulate Composite Current When Over-clocking, section
+       "Test Result 2"), in the same run: PLAIN_FIGURES. The worst case that this row names, buf_hvt at ss_100C on
+       vfix1v5, needs buf_hvt and the ss_100C corner (issue 11).
    * - R9
      - Raw files of every node and a committed sample model with 8,000 rows.
      - medium
@@ -182,6 +186,21 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - A fixture grid can land on an unseen load, so vfix1v5 would read a fitted point.
      - high
      - The bench refuses a load whose V_fixture lies within a quarter of the local grid step of a fixture.
-     - Not built: it comes with the grid of fixtures (issue 10). With today's fixtures at 0 and VDDQ the rule as
-       written would refuse vfix1v5, because 1.5 V lies 0.3 V from the 1.8 V fixture, within a quarter of the
-       1.8 V step.
+     - ``grid::tests::a_load_within_a_quarter_step_is_refused`` (0.5 mV inside and outside a quarter step, and a
+       fixture 10 mV from the load), ``bench::model_tests::every_load_is_checked_against_the_grid`` and
+       ``bench::model_tests::the_grid_clears_every_load_at_every_corner_file``; the bench runs the check before it
+       simulates. The grid of 0.2 V puts 1.5 V in the middle of the interval from 1.4 to 1.6 V at every supply of
+       the corner table. The two-fixture grid is refused, because 1.5 V lies 0.3 V from the 1.8 V fixture, and so
+       would a grid of 0.45 V at 1.98 V (doc/method.md).
+   * - R17
+     - The predriver of buf_svt, at an input-capacitance fan-out of 7 (NAND2) and 6 (NOR2), let the pulldown gate
+       settle only after the pad had crossed its midpoint (218 ps against 173 ps after a rising input, into 50 ohm
+       to 1.5 V). On the 0.5 D train the next edge then found that gate still moving, and vfix1v5 missed on V(PAD)
+       by 9.29 % even with the grid of fixtures, and by 9.60 % and 10.47 % with the termination moved onto the
+       fitted fixtures at 1.6 and 1.8 V.
+     - high
+     - Both stacks of the predriver doubled, so that both output gates settle before the pad's midpoint in both
+       directions; the fan-out is now 4.7 (NAND2) and 3.0 (NOR2).
+     - ``ngspice -b doc/study/gates.sp`` times the gates against the pad (doc/method.md, The predriver), and the
+       vfix1v5 rows of signoff/buf_svt.toml judge the 0.5 D train. No check judges the gate nodes of a netlist on
+       their own.

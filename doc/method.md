@@ -1,0 +1,127 @@
+# Method: composite current on a grid of fixtures
+
+padtab writes each edge's V-t table and [Composite Current] table at a grid of fixtures, 50 ohm to V_fixture, and
+its playback interpolates the composite current between them in V(PAD). The two-fixture 2EQ/2UK model alone held
+V(PAD) at every load but not I(VDDQ) at loads between its fixtures, as the architecture's Accuracy risks describe.
+This document gives the method as built and the study on buf_svt at tt_025C that chose it.
+
+## The method as built
+
+| part | choice |
+|---|---|
+| grid | V_fixture = 0 V, every 0.2 V above it, and VDDQ; a point less than 0.1 V below VDDQ is left out |
+| fixture transients | one deck of their own (templates/fixtures.sp), a rising and a falling instance at each V_fixture |
+| ku and kd | 2EQ/2UK on the tables at 0 V and VDDQ, as in the two-waveform algorithm |
+| composite current | at each instant, the term of the two fixtures whose superposed pad waveforms bracket V(PAD), interpolated linearly in V(PAD) |
+| term of a fixture | its superposed [Composite Current] table less the playback's own pullup, POWER Clamp and C_comp_pullup current at that fixture |
+| C_comp | three-stated, PAD at VDDQ/2, 100 MHz, split by the rail that returns it |
+| edge duration D | longest settling time of the four tables at 0 V and VDDQ |
+
+At tt_025C the grid of a 1.8 V buffer has ten fixtures. Every table is IBIS 5.0: a [Rising Waveform] and a
+[Falling Waveform] at each V_fixture, each followed by its [Composite Current]. The .ibs [Notes] say that the
+playback solves ku and kd from the 0 V and VDDQ tables and interpolates the composite current over all of them. A
+reader that knows only the two-waveform algorithm can use the 0 V and VDDQ tables and leave the rest.
+
+The fixture check of characterise runs at every fixture of the grid, both with PAD forced to the fixture's V-t table
+(bound 0.5 % of the table's peak) and driving the fixture load (bound 5 %). The bench checks the grid against each
+load before it runs (R16). A load whose far end is a fitted fixture, vfix0 and pkg, must find that fixture in the
+grid. An unseen load, vfix1v5, must lie at least a quarter of its grid interval from both fixtures that bracket it.
+With a step of 0.2 V, 1.5 V lies in the middle of the interval from 1.4 to 1.6 V at every supply of the corner
+table, 1.62 to 3.6 V, so the unseen load is as far from the fitted points as the grid allows. The test
+``bench::model_tests::the_grid_clears_every_load_at_every_corner_file`` runs the check on every corner file.
+
+## Study
+
+Every figure below is from buf_svt at tt_025C with ngspice-45, built from the revision that adds this document
+unless a row says otherwise. The grid runs are `doc/study/grid.sh OUT 0.2 1.8 0.6` and `doc/study/grid.sh OUT 0.9
+0.45`, which run `padtab characterise --grid-step STEP` and the three benches in a copy of the project, and
+`doc/study/table.py` prints their figures. Each cell gives the 0.8 D and 0.5 D trains. The characterise CPU time
+includes the fixture transients and the fixture check, with the sweeps taken from the cache except for the first
+run of each script (0.2 V and 0.9 V), which ran the sweeps too (about 25 s). The fixture check then ran as one
+deck.
+
+| grid step (fixtures) | vfix0 vpad / ivddq (%) | vfix1v5 vpad / ivddq (%) | pkg vpad / ivddq (%) | characterise CPU (s) | .ibs (kB) |
+|---|---|---|---|---|---|
+| 1.8 V (2) | 1.31, 2.54 / 0.92, 0.94 | refused (R16) | 1.19, 2.30 / 0.94, 1.11 | 12 | 127 |
+| 0.9 V (3) | 1.31, 2.54 / 0.92, 0.96 | 0.53, 1.25 / 10.21, 8.17 | 1.19, 2.30 / 0.94, 1.22 | 49 | 180 |
+| 0.6 V (4) | 1.31, 2.54 / 0.92, 0.99 | 0.53, 1.25 / 5.47, 3.59 | 1.19, 2.30 / 0.94, 1.30 | 29 | 232 |
+| 0.45 V (5) | 1.31, 2.54 / 0.92, 0.99 | 0.53, 1.25 / 2.37, 3.53 | 1.19, 2.30 / 0.94, 1.28 | 42 | 286 |
+| 0.2 V (10) | 1.31, 2.54 / 0.92, 0.97 | 0.53, 1.25 / 2.13, 3.81 | 1.19, 2.30 / 0.94, 1.19 | 220 | 550 |
+
+V(PAD) does not depend on the grid, because ku and kd come from the 0 V and VDDQ tables in every row. The bench
+refuses vfix1v5 on the two-fixture grid, because 1.5 V lies 0.3 V from the 1.8 V fixture, within a quarter of the
+1.8 V interval. On the unseen load the grid needs at least quarters of VDDQ: at 0.6 V the 0.8 D train misses by
+5.47 %. Between 0.45 V and 0.2 V the vfix1v5 figures no longer fall, because the rest of the error is on the
+over-clocked edges (see Limits). The grid of 0.2 V was chosen over 0.45 V for two reasons. The feasibility estimate
+of the architecture's Accuracy risks gives up to 4.9 % for quarters of VDDQ on single edges into 33 ohm to 1.1 V and
+100 ohm to 0.4 V, loads that the bench does not run, and 1.3 % for eighths. And a 0.45 V grid would put 1.5 V within
+a quarter step of a fixture at 1.98 V (ff_n40C), which the bench refuses. The cost is the characterise time: the
+fixture check holds twice as many playbacks, each with twice as many fixtures.
+
+The reference document's comparison, An Effective Solution to Simulate Composite Current When Over-clocking
+(section "Test Result 2"), reproduced on the 0.2 V grid: the plain superposition of the [Composite Current] tables
+misses by 340 % and 319 % into 50 ohm to 0 V and by 232 % and 242 % into 50 ohm to 1.5 V, where the refined one
+gives 0.92 % and 0.97 %, and 2.13 % and 3.81 %.
+
+### ku and kd from the pair that brackets the pad
+
+`doc/study/variant.sh doc/study/bracketing_pair.patch OUT vfix1v5` builds a copy whose model carries only the
+fixtures at 1.4 and 1.6 V, which bracket the 1.5 V load, so that ku and kd come from that pair. It gives the upper
+bound of what per-pair coefficients can do on that load.
+
+Against the 0.2 V grid's 0.53 and 1.25 % (vpad) and 2.13 and 3.81 % (ivddq), it gave vpad 0.98 and 1.71 % and ivddq
+2.86 and 4.79 %. Its D of 983 ps is taken from the pair's own tables, against 1027 ps from the 0 V and VDDQ tables,
+so its trains are 4 % shorter. Per-pair coefficients did not better V(PAD), and the composite current of a single
+pair is worse than that of the grid, so ku and kd stay with the 0 V and VDDQ tables.
+
+### C_comp in the driven states
+
+`ngspice -b doc/study/c_comp_driven.sp` gives the split at VDDQ/2 and 100 MHz in each state:
+
+| state | C_comp (fF) | pullup share (fF) | pulldown share (fF) |
+|---|---|---|---|
+| three-stated (written) | 3686.3 | 31.7 | 3654.6 |
+| pulldown on | 3813.1 | 43.3 | 3769.9 |
+| pullup on | 3697.1 | 39.0 | 3658.1 |
+
+`doc/study/variant.sh doc/study/c_comp_driven.patch OUT vfix0 vfix1v5 pkg` writes the split averaged over the two
+driven states (41.1 and 3714.0 fF) instead. It moved no figure by more than 0.2 percentage points: vfix0 vpad 1.29 and
+2.36 %, ivddq 0.93 and 0.96 %; vfix1v5 vpad 0.51 and 1.24 %, ivddq 2.13 and 3.85 %; pkg vpad 1.27 and 2.23 %, ivddq
+0.94 and 1.18 %. The written C_comp stays the three-stated one, which IBIS defines.
+
+### The predriver
+
+The first grid runs used the predriver of the earlier netlist (NAND2 pull-ups of 10 um, NOR2 of two 6 um PMOS in
+series and two 1.5 um NMOS, an input-capacitance fan-out of 7 and 6). With the 0.2 V grid it held I(VDDQ) into
+50 ohm to 1.5 V on the 0.8 D train (vpad 1.84 %, ivddq 2.56 %) but not on the 0.5 D train (vpad 9.29 %, ivddq 5.85 %),
+on the rising edges that start while the pad still falls. The same bench with the termination moved onto a fitted
+fixture, 1.6 V and 1.8 V (a copy of the bench with V_TERMINATION changed), missed as far: vpad 9.60 % and 10.47 %,
+so the miss was not the load's place between fixtures. A copy whose model carried only the fixtures at 1.4 and
+1.6 V, as the patch above does, moved the 1.5 V figure only to 8.58 % on the earlier netlist.
+
+`ngspice -b doc/study/gates.sp` shows why. It times each output gate to within 10 % of VDDQ of its final value and the
+pad's crossing of the load's 1.13 V midpoint, from the start of the input ramp, into 50 ohm to 1.5 V:
+
+| netlist | rising input: GP, GN, PAD (ps) | falling input: GP, GN, PAD (ps) |
+|---|---|---|
+| earlier predriver | 133, 218, 173 | 232, 316, 331 |
+| doubled stacks (tests/cases/buf_svt.spice) | 138, 137, 163 | 139, 196, 258 |
+
+The earlier NOR2 let GN reach its final value only after the pad had crossed its midpoint, so at the next input edge
+of the 0.5 D train the pulldown gate was still moving. That is state inside the buffer that no superposition of pad
+tables can carry, as the architecture's design intent for the predriver warns. Doubling both stacks (NAND2 pull-ups
+to 20 um, both NOR2 branches to twice their width) lets both gates settle before the pad's midpoint in both
+directions. The input-capacitance fan-out is now 4.7 for the NAND2 and 3.0 for the NOR2, below the architecture's
+figure of about 7, which did not give gates that settle within the pad's own edge for these stacks.
+
+## Limits
+
+The rest of the vfix1v5 error is on the over-clocked edges of the 0.5 D train: ivddq 3.81 % against 2.13 % on the
+0.8 D train, worst on the falling edges after a rising edge that had not finished. Each edge's ku, kd and
+composite-current term are superposed in time with the I(T) = I(T) - I(0) shift, so an edge that starts while the
+pad is still moving sees the output devices in states that no fixture table holds. The grid does not reach that
+error, and neither did per-pair ku and kd. A buffer whose output gates are still moving at the next edge misses on
+V(PAD) as well, and the bench is the only check of that: the netlist's gates are not judged on their own.
+
+The grid's cost grows as the square of its fixtures in the fixture check. At ten fixtures that check was most of
+characterise's CPU time before it was split into parallel decks.
