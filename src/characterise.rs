@@ -40,25 +40,11 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     let ngspice = pool::ngspice_version()?;
     let cache = Cache::open(&options.cache)?;
 
-    // two jobs a buffer: the sweeps, then the fixture transients on the grid
     let mut jobs = Vec::new();
     let mut grids = Vec::new();
     for buffer in &buffers {
         let grid = grid::fixtures(corner.supply_of(&buffer.class)?, options.grid_step)?;
-        let sweeps = pool::run_folder(&options.root, &[&corner.name, &buffer.name, "characterise"]);
-        let transients = pool::run_folder(&options.root, &[&corner.name, &buffer.name, "fixtures"]);
-        std::fs::create_dir_all(&sweeps)?;
-        std::fs::create_dir_all(&transients)?;
-        jobs.push(Job {
-            name: format!("{}/{}/characterise", corner.name, buffer.name),
-            deck: extract::characterise_deck(&options.root, buffer, &corner, &sweeps)?,
-            folder: sweeps,
-        });
-        jobs.push(Job {
-            name: format!("{}/{}/fixtures", corner.name, buffer.name),
-            deck: extract::fixtures_deck(&options.root, buffer, &corner, &transients, &grid)?,
-            folder: transients,
-        });
+        jobs.extend(buffer_jobs(&options.root, buffer, &corner, &grid)?);
         grids.push(grid);
     }
     let launcher = options.launcher.as_deref();
@@ -115,6 +101,26 @@ fn remove_model(root: &Path, corner: &str, buffer: &str) -> Result<()> {
     Ok(())
 }
 
+/// one buffer's two runs: the sweeps, then the fixture transients on the grid
+fn buffer_jobs(root: &Path, buffer: &Buffer, corner: &Corner, grid: &[f64]) -> Result<[Job; 2]> {
+    let sweeps = pool::run_folder(root, &[&corner.name, &buffer.name, "characterise"]);
+    let transients = pool::run_folder(root, &[&corner.name, &buffer.name, "fixtures"]);
+    std::fs::create_dir_all(&sweeps)?;
+    std::fs::create_dir_all(&transients)?;
+    Ok([
+        Job {
+            name: format!("{}/{}/characterise", corner.name, buffer.name),
+            deck: extract::characterise_deck(root, buffer, corner, &sweeps)?,
+            folder: sweeps,
+        },
+        Job {
+            name: format!("{}/{}/fixtures", corner.name, buffer.name),
+            deck: extract::fixtures_deck(root, buffer, corner, &transients, grid)?,
+            folder: transients,
+        },
+    ])
+}
+
 /// the cache entries of one buffer's two runs and the grid that the fixtures ran on
 pub struct Entries<'a> {
     pub sweeps: &'a Path,
@@ -126,12 +132,9 @@ pub struct Entries<'a> {
 /// characterise writes for it
 pub fn cached_extraction(root: &Path, cache: &Cache, buffer: &Buffer, corner: &Corner, ngspice: &str, grid_step: f64) -> Result<Extraction> {
     let grid = grid::fixtures(corner.supply_of(&buffer.class)?, grid_step)?;
-    let sweeps = pool::run_folder(root, &[&corner.name, &buffer.name, "characterise"]);
-    let transients = pool::run_folder(root, &[&corner.name, &buffer.name, "fixtures"]);
-    let sweeps_entry = cache.entry(&cache::key(&extract::characterise_deck(root, buffer, corner, &sweeps)?, &sweeps, ngspice)?);
-    let transients_deck = extract::fixtures_deck(root, buffer, corner, &transients, &grid)?;
-    let transients_entry = cache.entry(&cache::key(&transients_deck, &transients, ngspice)?);
-    let entries = Entries { sweeps: &sweeps_entry, transients: &transients_entry, grid: &grid };
+    let [sweeps, transients] = buffer_jobs(root, buffer, corner, &grid)?
+        .map(|job| cache::key(&job.deck, &job.folder, ngspice).map(|key| cache.entry(&key)));
+    let entries = Entries { sweeps: &sweeps?, transients: &transients?, grid: &grid };
     extraction(buffer, corner, ngspice, &entries)
 }
 

@@ -37,22 +37,26 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 
 | command | does |
 |---|---|
-| `padtab characterise [--corner F] [--buffers F] [--jobs N] [--launcher CMD] [--cache DIR]` | runs templates/characterise.sp for each buffer, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
+| `padtab characterise [--corner F] [--buffers F] [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V]` | runs templates/characterise.sp (sweeps) and templates/fixtures.sp (fixture transients on the grid, step 0.2 V by default) for each buffer, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
 | `padtab bench --load vfix0\|vfix1v5\|pkg [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
 | `padtab report` | writes build/report/report.md and an SVG histogram for each figure and interpolation term, and prints the misses by buffer, corner and term |
 | `padtab playback MODEL.ibs --edges 1e-9:r,2e-9:f [--plain] --out F` | playback subcircuit for any edge list |
 
 characterise keeps the saved vectors of each ngspice run in build/cache, under the SHA-256 of the deck, the
 .spiceinit, the ngspice version and every model file that the deck reaches. The deck names the netlist relative to
-its run folder, so a copy of the project hits the same entries. A second run on a full cache takes 0.3 s. An entry
+its run folder, so a copy of the project hits the same entries. A second run on a full cache takes under a second. An entry
 records the process, temperature and buffer supply of its run, and the writer refuses one that differs from the
 corner being written. A damaged entry is removed and run again. The bench never uses the cache, because it is the
 sign-off's own simulation.
 
-The playback carries each fixture's composite-current term and interpolates it at run time by where V(PAD) lies
-between the fixtures' superposed pad trajectories. The fixture check (templates/fixture_check.sp) holds every model
-written to that: a one-edge playback with PAD forced to each fixture's V-t table must draw that fixture's simulated
-composite current within 0.5 % of its peak, and driving the fixture load itself within 5 %. A miss is an error of
+Each edge is written at a grid of fixtures, 50 ohm to V_fixture at 0 V, every 0.2 V and VDDQ (ten at 1.8 V), each
+with its [Composite Current] table. The playback solves ku and kd from the 0 V and VDDQ tables, carries each
+fixture's composite-current term and interpolates it at run time by where V(PAD) lies between the fixtures'
+superposed pad trajectories. doc/method.md gives the method and the study that chose it. The bench refuses a grid
+that lacks a load's fitted fixture or that puts an unseen load within a quarter of a grid interval of a fixture.
+The fixture check (templates/fixture_check.sp, one deck for each edge and fixture) holds every model written to
+that: a one-edge playback with PAD forced to each fixture's V-t table must draw that fixture's simulated composite
+current within 0.5 % of its peak, and driving the fixture load itself within 5 %. A miss is an error of
 characterise, which then leaves no model of that buffer in build/models. The figures stand in BUFFER.report.txt as
 `composite_forced_*` and `composite_loaded_*`.
 
@@ -60,7 +64,7 @@ characterise, which then leaves no model of that buffer in build/models. The fig
 |---|---|---|
 | vfix0 | 50 ohm to 0 V | yes |
 | pkg | R_pkg 0.25 ohm, L_pkg 2 nH, C_pkg 0.5 pF at the pin, a 50 ohm line of 0.5 ns, 50 ohm to 0 V; V(PAD) at the die pad | yes |
-| vfix1v5 | 50 ohm to 1.5 V | no, report only (signoff/pending) |
+| vfix1v5 | 50 ohm to 1.5 V, between the fixtures at 1.4 and 1.6 V | yes |
 
 An edge's crossing of the load's midpoint is looked for until the next input edge of the same direction. An edge on
 which the reference or the playback does not cross (a runt) is scored by the difference of their turning points as
