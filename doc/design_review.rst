@@ -27,15 +27,15 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        solves to 1.8 V (45/25.02 V) against 1.0 V (1.8 x 50 / 90). The planted fault
        (tests/faults/iv_in_ma.patch) is refused by characterise in the signoff run of signoff/buf_svt.toml: the
        fixture check of R14 finds the rescaled pullup 1000 times too strong (composite_loaded_rising_vfix1.80 at
-       89742 % in the signoff run of .ci/run, build/signoff/buf_svt/faults/iv_in_ma/command.log).
+       95055 % in the signoff run of .ci/run, build/signoff/buf_svt/faults/iv_in_ma/command.log).
    * - R2
      - Dropping the I(0) shift changed nothing, because the shift acted on a residual whose I(0) is leakage.
      - high
      - The [Composite Current] tables and the fixture draw Ifix are superposed by one routine
        (``superpose::superpose``); ``--plain`` drops the shift on the composite tables only.
      - ``superpose::rise_then_fall_refined_and_plain`` against a hand sum (the plain sum keeps 20 mA in the low
-       state). At tt_025C the bench gives ivddq_plain_vfix0_pct of 356 against ivddq_vfix0_pct of 1.25 (README).
-       The planted fault (tests/faults/shift_dropped.patch) fails ivddq_vfix0_0p5d_pct at 381 % in the signoff
+       state). At tt_025C the bench gives ivddq_plain_vfix0_pct of 340 against ivddq_vfix0_pct of 0.92 (README).
+       The planted fault (tests/faults/shift_dropped.patch) fails ivddq_vfix0_0p5d_pct at 361 % in the signoff
        run of signoff/buf_svt.toml.
    * - R3
      - The pullup B-source ran from VDDQ to PAD carrying a negative current, so it pulled PAD below ground.
@@ -57,15 +57,15 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        crosses about one half period late.
      - ``measure::vpad_inverted_playback_scores_half_period``. The planted fault
        (tests/faults/vt_tables_exchanged.patch) is refused by characterise in the signoff run of
-       signoff/buf_svt.toml, because the fixture check of R14 misses (composite_loaded_falling_vfix1.80 at 1149 %
+       signoff/buf_svt.toml, because the fixture check of R14 misses (composite_loaded_falling_vfix1.80 at 611 %
        in the signoff run of .ci/run). Its forced figures pass, since a playback built from any V-t table draws
        that table's own composite current when PAD follows the table.
    * - R6
      - CI ran 117 CPU minutes with faults in every configuration.
      - high
      - Faults only in signoff/buf_svt.toml, one [[bench]] per load, one ngspice process per load.
-     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 367 s, of which the
-       signoff run of the vfix0 and pkg benches with the four faults took 102 s (README).
+     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 776 s, of which the
+       signoff run of the three benches with the four faults took 364 s (README).
    * - R7
      - Settling within 0.5 % of the final value never happens on a fall to 0 V.
      - high
@@ -81,19 +81,24 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        BUFFER.report.txt: 0.006 mA, 0.0008 % and 0.003 % for buf_svt at tt_025C, because rows left under the limit
        buy a tighter fit). ``tests/second_simulation.rs`` holds the written tables' DC levels to a transistor
        operating point within 2 mV, and C_comp at VDDQ/2 and 1 mV inside each rail to a second simulation within
-       2 %. The bench prints every budget term, C_comp at 10 MHz, 1 GHz and both rails among them, and
-       ``padtab report`` draws the interpolation errors of every point as histograms in build/report/. With the
-       grid of fixtures (doc/method.md) the vfix1v5 rows are signed off: for buf_svt at tt_025C the signoff run of
-       .ci/run gave VFIX1V5_FIGURES. The reference document's comparison, plain beside refined superposition of the
-       [Composite Current] tables (An Effective Solution to Simulate Composite Current When Over-clocking, section
-       "Test Result 2"), in the same run: PLAIN_FIGURES. The worst case that this row names, buf_hvt at ss_100C on
-       vfix1v5, needs buf_hvt and the ss_100C corner (issue 11).
+       2 %. The bench prints every budget term, C_comp at 10 MHz, 1 GHz and both rails among them, and ``padtab report``
+       draws the interpolation errors of every point as histograms in build/report/. With the grid of fixtures
+       (doc/method.md) the vfix1v5 rows are signed off: for buf_svt at tt_025C the signoff run of .ci/run gave
+       vpad_vfix1v5_pct of 0.53 and 1.25 % and ivddq_vfix1v5_pct of 2.13 and 3.81 % (0.8 D and 0.5 D trains), against
+       1.84 and 9.29 % and 18.5 and 17.0 % with two fixtures and the earlier predriver (commit 4c868bd). Its budget
+       terms: I-V 0.006 mA, V-t 0.0008 %, composite current 0.003 %, rescaling of ku and kd at most 0.79 %, largest
+       difference between neighbouring fixtures' terms 3.41 % of the largest composite current. The reference document's
+       comparison, plain beside refined superposition of the [Composite Current] tables (An Effective Solution to
+       Simulate Composite Current When Over-clocking, section "Test Result 2"), in the same run: plain 340.3 and 318.5 %
+       against refined 0.92 and 0.97 % into 50 ohm to 0 V, and plain 231.5 and 242.2 % against refined 2.13 and 3.81 %
+       into 50 ohm to 1.5 V. The worst case that this row names, buf_hvt at ss_100C on vfix1v5, needs buf_hvt and the
+       ss_100C corner (issue 11).
    * - R9
      - Raw files of every node and a committed sample model with 8,000 rows.
      - medium
      - Decks save only the vectors read (about 1 MB for buf_svt); models are built in CI and never committed.
-     - .ci/run prints the size of build/cache after the models: 2.9 MB for buf_svt at tt_025C in the run above,
-       the characterise run and the fixture check's run.
+     - .ci/run prints the size of build/cache after the models: 16 MB for buf_svt at tt_025C in the run above:
+       the sweeps, the transients of the ten fixtures and the twenty decks of the fixture check.
        ``cache::outputs_are_checked_against_the_write_lines`` holds each entry to the vectors that its deck writes.
    * - R10
      - A fixed VDDQ/2 threshold is never crossed into 50 ohm to 0 V at ss_100C.
@@ -172,8 +177,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        picosecond, the hold keeps the weight of about 1 ps earlier, which the ignored test
        ``playback::composite_weight_hold_on_a_fast_approach`` shows and signoff/pending lists. Every model written passes the fixture check of
        src/fixture_check.rs, two second simulations with PAD forced to each fixture's V-t table (bound 0.5 % of
-       that fixture's peak) and into the fixture load (bound 5 %); for buf_svt at tt_025C the worst are 0.070 % and
-       2.97 % (BUFFER.report.txt). tests/fixture_check.rs raises one composite table by 2 % of its peak and the
+       that fixture's peak) and into the fixture load (bound 5 %); for buf_svt at tt_025C the worst over the ten fixtures are
+       0.043 % and 1.66 % (BUFFER.report.txt). tests/fixture_check.rs raises one composite table by 2 % of its peak and the
        forced check misses at 2.03 %.
    * - R15
      - The planted faults lose their rows when their corner is dropped.

@@ -119,6 +119,7 @@ fn a_composite_table_moved_by_two_percent_of_its_peak_fails_the_forced_check() {
     assert!(missed.is_empty(), "the written model misses {missed:?}");
     let name = format!("composite_{}_{}_vfix{v_fixture:.2}", Drive::Forced.name(), direction.name());
     let figure = moved_figures.iter().find(|f| f.name == name).unwrap();
+    println!("{name} = {:.2} % with the table moved", figure.worst.pct);
     assert!(figure.missed(), "{name} = {} % passes with the table moved", figure.worst.pct);
     std::fs::remove_dir_all(&root).unwrap();
 }

@@ -72,42 +72,32 @@ a share of the load's DC swing, and the bench prints the runt count of each trai
 
 ## Results
 
-Figures of buf_svt at tt_025C (ngspice-45) from one clean-clone run of .ci/run on this revision: vfix0 and pkg from
-its signoff run of signoff/buf_svt.toml, whose benches run `padtab bench --load vfix0` and `--load pkg` on the
-models that `padtab characterise` wrote in the same run, and vfix1v5 from its vfix1v5 stage. `padtab report`
-gathers them in build/report/report.md.
+Figures of buf_svt at tt_025C (ngspice-45) from one clean-clone run of .ci/run (commit c4039e9), all from its
+signoff run of signoff/buf_svt.toml, whose benches run `padtab bench --load vfix0`, `--load vfix1v5` and
+`--load pkg` on the models that `padtab characterise` wrote in the same run. `padtab report` gathers them in
+build/report/report.md.
 
 | figure | 0.8 D train | 0.5 D train | bound |
 |---|---|---|---|
-| vpad_vfix0_pct | 1.18 | 3.10 | 5 |
-| ivddq_vfix0_pct | 0.52 | 1.25 | 5 |
-| ivddq_plain_vfix0_pct | 356.1 | 335.9 | comparison only |
-| vpad_pkg_pct | 1.01 | 2.82 | 5 |
-| ivddq_pkg_pct | 0.78 | 1.26 | 5 |
-| ivddq_plain_pkg_pct | 358.4 | 339.3 | comparison only |
+| vpad_vfix0_pct | 1.31 | 2.54 | 5 |
+| ivddq_vfix0_pct | 0.92 | 0.97 | 5 |
+| ivddq_plain_vfix0_pct | 340.3 | 318.5 | comparison only |
+| vpad_vfix1v5_pct | 0.53 | 1.25 | 5 |
+| ivddq_vfix1v5_pct | 2.13 | 3.81 | 5 |
+| ivddq_plain_vfix1v5_pct | 231.5 | 242.2 | comparison only |
+| vpad_pkg_pct | 1.19 | 2.30 | 5 |
+| ivddq_pkg_pct | 0.94 | 1.19 | 5 |
+| ivddq_plain_pkg_pct | 342.8 | 321.9 | comparison only |
 
-No train had a runt. Before the composite-current term was interpolated in V(PAD), the same benches gave ivddq of
-4.12 and 4.04 on vfix0 and 4.19 and 4.10 on pkg: the average of the two fixtures' terms missed each fixture by half
-their difference. The plain figures rose from about 180 to about 350, because the weight now takes the plain sum
-of the 0 V fixture, which keeps the high state's I(0) in full, where the average kept half of it.
+No train had a runt. Into 50 ohm to 1.5 V the worst ivddq is on the over-clocked falling edges, after a rising edge
+that has not finished. doc/method.md gives the same benches for grids of 2 to 10 fixtures and for the other
+candidates of the method. Before the grid, with fixtures at 0 V and VDDQ only and the earlier predriver, the
+clean-clone run of commit 4c868bd gave vfix1v5 vpad 1.84 and 9.29 % and ivddq 18.5 and 17.0 %.
 
-vfix1v5 is a report only and stands in signoff/pending:
-
-| figure | 0.8 D train | 0.5 D train | bound |
-|---|---|---|---|
-| vpad_vfix1v5_pct | 1.84 | 9.29 | 5 |
-| ivddq_vfix1v5_pct | 18.5 | 17.0 | 5 |
-| ivddq_plain_vfix1v5_pct | 402.3 | 358.0 | comparison only |
-
-Every falling edge of the 0.5 D train crosses the 1.13 V midpoint after the next rising input edge and is found
-there. The worst vpad are the rising edges that start while the pad still falls (9.0 to 9.3 % of an 87 ps delay),
-and the worst ivddq the falling edges, where the pullup turns off in its linear region between the two fixtures.
-
-The edge duration D of buf_svt is 1.17 ns, set by the falling edge into 50 ohm to VDDQ. The written tables are
-within 0.006 mA (I-V), 0.0008 % of swing (V-t) and 0.003 % of peak (composite current) of the simulated data,
-because the writer spends the rows left under each table's limit on a tighter fit than the budget. The fixture
-check's worst figures are 0.070 % forced (falling edge, V_fixture 1.8 V) and 2.97 % loaded (the same edge, 50 ps
-after the input).
+The edge duration D of buf_svt is 1.03 ns, set by the falling edge into 50 ohm to VDDQ. The written tables are within
+0.006 mA (I-V), 0.0008 % of swing (V-t) and 0.003 % of peak (composite current) of the simulated data, because the
+writer spends the rows left under each table's limit on a tighter fit than the budget. The fixture check's worst
+figures over the ten fixtures are 0.043 % forced and 1.66 % loaded, both on the falling edge at V_fixture 1.8 V.
 
 The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/. signoff plants
 each in a copy of the project. The two writer faults are refused by characterise, whose fixture check misses on
@@ -115,11 +105,12 @@ them, and the other two fail a row of the 0.5 D train of vfix0. In the same sign
 
 | fault | rebuilt | caught by | value (%) |
 |---|---|---|---|
-| rising and falling V-t tables exchanged in the writer | padtab | characterise: composite_loaded_falling_vfix1.80 | 1149 |
-| I-V currents in mA under an A header | padtab | characterise: composite_loaded_rising_vfix1.80 | 89742 |
-| I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct | 381 |
-| pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct | 6.50 |
+| rising and falling V-t tables exchanged in the writer | padtab | characterise: composite_loaded_falling_vfix1.80 | 611 |
+| I-V currents in mA under an A header | padtab | characterise: composite_loaded_rising_vfix1.80 | 95055 |
+| I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct | 361 |
+| pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct | 8.47 |
 
-The clean clone ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 367 s: tests 250 s with the build, the
-models 1 s (the tests had filled the cache), signoff with the vfix0 and pkg benches and the four faults 102 s, the
-vfix1v5 bench 14 s. build/cache held 2.9 MB after the models: the characterise run and the fixture check's run.
+A clean clone of commit c4039e9 ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 776 s: tests 410 s with
+the build, the models 1 s (the tests had filled the cache), and signoff 364 s, of which the three benches took 137 s
+and the four faults 226 s. build/cache held 16 MB after the models: the sweeps, the fixture transients and the twenty decks of the fixture
+check. A cold characterise of buf_svt with an empty cache takes 114 s of CPU, 66 s on two cores (signoff/pending).

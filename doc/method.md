@@ -66,13 +66,21 @@ gives 0.92 % and 0.97 %, and 2.13 % and 3.81 %.
 ### ku and kd from the pair that brackets the pad
 
 `doc/study/variant.sh doc/study/bracketing_pair.patch OUT vfix1v5` builds a copy whose model carries only the
-fixtures at 1.4 and 1.6 V, which bracket the 1.5 V load, so that ku and kd come from that pair. It gives the upper
-bound of what per-pair coefficients can do on that load.
+fixtures at 1.4 and 1.6 V, which bracket the 1.5 V load, so that ku and kd come from that pair. With
+`STUDY_PAIR=0,0.2` and the loads vfix0 and pkg it carries the pair at 0 and 0.2 V instead. Each run gives the upper
+bound of what per-pair coefficients can do on its loads, because the load's pad stays between that pair's
+trajectories. D comes from the pair's own tables, so the trains differ from those of the grid.
 
-Against the 0.2 V grid's 0.53 and 1.25 % (vpad) and 2.13 and 3.81 % (ivddq), it gave vpad 0.98 and 1.71 % and ivddq
-2.86 and 4.79 %. Its D of 983 ps is taken from the pair's own tables, against 1027 ps from the 0 V and VDDQ tables,
-so its trains are 4 % shorter. Per-pair coefficients did not better V(PAD), and the composite current of a single
-pair is worse than that of the grid, so ku and kd stay with the 0 V and VDDQ tables.
+| pair (V) | D (ps) | load | vpad (%) | ivddq (%) | characterise CPU (s) | .ibs (kB) |
+|---|---|---|---|---|---|---|
+| 1.4, 1.6 | 983 | vfix1v5 | 0.98, 1.71 | 2.86, 4.79 | 30 | 127 |
+| 0, 0.2 | 800 | vfix0 | 1.32, 2.36 | 0.62, 1.48 | 46 | 119 |
+| 0, 0.2 | 800 | pkg | 1.17, 2.26 | 0.63, 1.40 | 46 | 119 |
+
+Against the grid's figures above, per-pair coefficients did not better V(PAD) on the unseen load, and the composite
+current of a single pair is worse there than that of the grid. On vfix0 and pkg the pair's D of 800 ps, the
+settling of its slowest table, gives trains 22 % shorter, so those rows are not comparable figure for figure. ku
+and kd stay with the 0 V and VDDQ tables, as the two-waveform algorithm takes them.
 
 ### C_comp in the driven states
 
@@ -87,7 +95,8 @@ pair is worse than that of the grid, so ku and kd stay with the 0 V and VDDQ tab
 `doc/study/variant.sh doc/study/c_comp_driven.patch OUT vfix0 vfix1v5 pkg` writes the split averaged over the two
 driven states (41.1 and 3714.0 fF) instead. It moved no figure by more than 0.2 percentage points: vfix0 vpad 1.29 and
 2.36 %, ivddq 0.93 and 0.96 %; vfix1v5 vpad 0.51 and 1.24 %, ivddq 2.13 and 3.85 %; pkg vpad 1.27 and 2.23 %, ivddq
-0.94 and 1.18 %. The written C_comp stays the three-stated one, which IBIS defines.
+0.94 and 1.18 %. Its characterise took 241 s of CPU with the sweeps and wrote a .ibs of 550 kB, as the grid's.
+The written C_comp stays the three-stated one, which IBIS defines.
 
 ### The predriver
 
@@ -123,5 +132,9 @@ pad is still moving sees the output devices in states that no fixture table hold
 error, and neither did per-pair ku and kd. A buffer whose output gates are still moving at the next edge misses on
 V(PAD) as well, and the bench is the only check of that: the netlist's gates are not judged on their own.
 
-The grid's cost grows as the square of its fixtures in the fixture check. At ten fixtures that check was most of
-characterise's CPU time before it was split into parallel decks.
+The grid's cost grows as the square of its fixtures in the fixture check, which runs a playback of every fixture
+with the terms of all of them. At ten fixtures, with an empty cache and `--jobs 2`, the check as one deck took 171 s
+of the 252 s of CPU of `padtab characterise`; as twenty decks, one for each edge and fixture, it took 59 s of 130 s.
+A cold characterise of this revision took 114 s of CPU and 66 s on two cores, against the budget of 20 s
+(signoff/pending). Each deck runs the full 12 ns of the tables at a 1 ps step, though the edges settle within
+about 1 ns.
