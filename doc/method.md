@@ -32,13 +32,14 @@ table, 1.62 to 3.6 V, so the unseen load is as far from the fitted points as the
 
 ## Study
 
-Every figure below is from buf_svt at tt_025C with ngspice-45, built from the revision that adds this document
-unless a row says otherwise. The grid runs are `doc/study/grid.sh OUT 0.2 1.8 0.6` and `doc/study/grid.sh OUT 0.9
-0.45`, which run `padtab characterise --grid-step STEP` and the three benches in a copy of the project, and
-`doc/study/table.py` prints their figures. Each cell gives the 0.8 D and 0.5 D trains. The characterise CPU time
-includes the fixture transients and the fixture check, with the sweeps taken from the cache except for the first
-run of each script (0.2 V and 0.9 V), which ran the sweeps too (about 25 s). The fixture check then ran as one
-deck.
+Every figure below is from buf_svt at tt_025C with ngspice-45, unless a row says otherwise. The grid runs are
+`doc/study/grid.sh OUT 0.2 1.8 0.6` and `doc/study/grid.sh OUT 0.9 0.45` on commit 86f5333, which run `padtab
+characterise --grid-step STEP` and the three benches in a copy of the project, and `doc/study/table.py` prints
+their figures. Each cell gives the 0.8 D and 0.5 D trains. The characterise CPU time includes the fixture
+transients and the fixture check, with the sweeps taken from the cache except for the first run of each script
+(0.2 V and 0.9 V), which ran the sweeps too (about 25 s). The fixture check then ran as one deck. Splitting it
+into parallel decks later (commit be2ae7d) moved no bench figure, and the signoff run of .ci/run on commit c4039e9
+gave the 0.2 V row's figures to every digit.
 
 | grid step (fixtures) | vfix0 vpad / ivddq (%) | vfix1v5 vpad / ivddq (%) | pkg vpad / ivddq (%) | characterise CPU (s) | .ibs (kB) |
 |---|---|---|---|---|---|
@@ -68,8 +69,9 @@ gives 0.92 % and 0.97 %, and 2.13 % and 3.81 %.
 `doc/study/variant.sh doc/study/bracketing_pair.patch OUT vfix1v5` builds a copy whose model carries only the
 fixtures at 1.4 and 1.6 V, which bracket the 1.5 V load, so that ku and kd come from that pair. With
 `STUDY_PAIR=0,0.2` and the loads vfix0 and pkg it carries the pair at 0 and 0.2 V instead. Each run gives the upper
-bound of what per-pair coefficients can do on its loads, because the load's pad stays between that pair's
-trajectories. D comes from the pair's own tables, so the trains differ from those of the grid.
+bound of what per-pair coefficients can do on its loads, because each load lies within its pair's
+trajectories. D comes from the pair's own tables, so the trains differ from those of the grid. The 1.4 and 1.6 V run
+is of commit 8464140 and the 0 and 0.2 V runs of commit 2cdce92.
 
 | pair (V) | D (ps) | load | vpad (%) | ivddq (%) | characterise CPU (s) | .ibs (kB) |
 |---|---|---|---|---|---|---|
@@ -93,7 +95,7 @@ and kd stay with the 0 V and VDDQ tables, as the two-waveform algorithm takes th
 | pullup on | 3697.1 | 39.0 | 3658.1 |
 
 `doc/study/variant.sh doc/study/c_comp_driven.patch OUT vfix0 vfix1v5 pkg` writes the split averaged over the two
-driven states (41.1 and 3714.0 fF) instead. It moved no figure by more than 0.2 percentage points: vfix0 vpad 1.29 and
+driven states (41.1 and 3714.0 fF) instead, run on commit 31ebc9a. It moved no figure by more than 0.2 percentage points: vfix0 vpad 1.29 and
 2.36 %, ivddq 0.93 and 0.96 %; vfix1v5 vpad 0.51 and 1.24 %, ivddq 2.13 and 3.85 %; pkg vpad 1.27 and 2.23 %, ivddq
 0.94 and 1.18 %. Its characterise took 241 s of CPU with the sweeps and wrote a .ibs of 550 kB, as the grid's.
 The written C_comp stays the three-stated one, which IBIS defines.
