@@ -116,6 +116,11 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
     deck::fill(&deck::load_template(root, "characterise.sp")?, &values, "templates/characterise.sp")
 }
 
+/// node and source tag of the instance of one edge at grid[k], as r3 or f3
+fn fixture_tag(direction: Direction, k: usize) -> String {
+    format!("{}{k}", &direction.name()[..1])
+}
+
 /// The fixture transients, a rising and a falling instance at every V_fixture of `grid`,
 /// side by side in one transient. Instance k is at grid[k].
 pub fn fixtures_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path, grid: &[f64]) -> Result<String> {
@@ -136,8 +141,8 @@ pub fn fixtures_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path, 
     let mut vectors = Vec::new();
     for (k, v_fixture) in grid.iter().enumerate() {
         let _ = writeln!(block, "vfix{k} fixture{k} 0 dc {}", deck::num(*v_fixture));
-        for (edge, input) in [("r", "a_rise"), ("f", "a_fall")] {
-            let tag = format!("{edge}{k}");
+        for (direction, input) in [(Direction::Rising, "a_rise"), (Direction::Falling, "a_fall")] {
+            let tag = fixture_tag(direction, k);
             let _ = writeln!(block, "vdd_{tag} vddq_{tag} 0 dc {vddq}");
             let _ = writeln!(block, "x{tag} {input} vddq_dc pad_{tag} vddq_{tag} 0 {}", buffer.name);
             let _ = writeln!(block, "r{tag} pad_{tag} fixture{k} {}", deck::num(R_FIXTURE));
@@ -291,7 +296,7 @@ pub fn edge_tables(plots: &[Plot], grid: &[f64]) -> Result<(Vec<EdgeTable>, Vec<
     let mut settle = Vec::new();
     for direction in [Direction::Rising, Direction::Falling] {
         for (k, &v_fixture) in grid.iter().enumerate() {
-            let tag = format!("{}{k}", &direction.name()[..1]);
+            let tag = fixture_tag(direction, k);
             let what = format!("{} edge, V_fixture {v_fixture} V", direction.name());
             let pad = tran.real(&format!("v(pad_{tag})"))?;
             let supply = tran.real(&format!("i(vdd_{tag})"))?;
