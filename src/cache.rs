@@ -428,7 +428,7 @@ impl Cache {
         let written = written_files(&job.deck).map_err(|e| Error(format!("{}: {e}", job.name)))?;
         if let Some(entry) = self.lookup(&key, ngspice, &written)? {
             let log = std::fs::read_to_string(entry.join(LOG))?;
-            return Ok(Finished { name: job.name.clone(), folder: entry, log, cached: true });
+            return Ok(Finished { name: job.name.clone(), folder: entry, log, cached: true, cpu: None });
         }
 
         let finished = pool::execute(job, launcher)?;

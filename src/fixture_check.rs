@@ -618,7 +618,7 @@ mod tests {
                 let folder = base.join(&part.name);
                 std::fs::create_dir_all(&folder).unwrap();
                 std::fs::write(folder.join(RAW), raw_bytes(&vectors_of(&part.instances, offset_of, offset))).unwrap();
-                Ok(Finished { name: part.name.clone(), folder, log: String::new(), cached: false })
+                Ok(Finished { name: part.name.clone(), folder, log: String::new(), cached: false, cpu: None })
             })
             .collect()
     }

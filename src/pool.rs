@@ -1,6 +1,7 @@
 use std::io::{IsTerminal, Write};
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::os::unix::process::ExitStatusExt;
+use std::process::{Child, Command, ExitStatus, Stdio};
 use std::sync::{Arc, Mutex};
 
 use crate::fail;
@@ -20,6 +21,8 @@ pub struct Finished {
     pub folder: PathBuf,
     pub log: String,
     pub cached: bool,
+    /// user and system CPU of the process that ran the deck (s); none for a cache hit
+    pub cpu: Option<f64>,
 }
 
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
@@ -69,20 +72,22 @@ pub fn execute(job: &Job, launcher: Option<&str>) -> Result<Finished> {
         .map(|l| l.split_whitespace().map(String::from).collect())
         .unwrap_or_default();
     words.extend(["ngspice", "-b", "deck.sp"].map(String::from));
-    let output = Command::new(&words[0])
+    let log_path = job.folder.join("run.log");
+    let log_file = std::fs::File::create(&log_path)?;
+    let child = Command::new(&words[0])
         .args(&words[1..])
         .current_dir(&job.folder)
         .env("OMP_NUM_THREADS", "1")
-        .output()
+        .stdin(Stdio::null())
+        .stdout(log_file.try_clone()?)
+        .stderr(log_file)
+        .spawn()
         .map_err(|e| Error(format!("{}: cannot start {}: {e}", job.name, words[0])))?;
+    let (status, cpu) = wait_with_cpu(child).map_err(|e| Error(format!("{}: {e}", job.name)))?;
+    let log = String::from_utf8_lossy(&std::fs::read(&log_path)?).into_owned();
 
-    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
-    log.push_str(&String::from_utf8_lossy(&output.stderr));
-    std::fs::write(job.folder.join("run.log"), &log)?;
-
-    let log_path = job.folder.join("run.log");
-    if !output.status.success() {
-        fail!("{}: ngspice exited with {} (log {})", job.name, output.status, log_path.display());
+    if !status.success() {
+        fail!("{}: ngspice exited with {} (log {})", job.name, status, log_path.display());
     }
     let lower = log.to_lowercase();
     for fault in LOG_FAULTS {
@@ -90,7 +95,30 @@ pub fn execute(job: &Job, launcher: Option<&str>) -> Result<Finished> {
             fail!("{}: ngspice reported '{}' (log {})", job.name, line.trim(), log_path.display());
         }
     }
-    Ok(Finished { name: job.name.clone(), folder: job.folder.clone(), log, cached: false })
+    Ok(Finished { name: job.name.clone(), folder: job.folder.clone(), log, cached: false, cpu: Some(cpu) })
+}
+
+/// Reaps the child with wait4, which gives the CPU of that process alone; getrusage of all
+/// children would mix the jobs that run side by side.
+fn wait_with_cpu(child: Child) -> Result<(ExitStatus, f64)> {
+    let pid = child.id() as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data that wait4 fills in
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        // SAFETY: pid is this process's own unreaped child, and both pointers are valid
+        let reaped = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+        if reaped == pid {
+            break;
+        }
+        let error = std::io::Error::last_os_error();
+        if error.kind() != std::io::ErrorKind::Interrupted {
+            fail!("waiting for process {pid}: {error}");
+        }
+    }
+    drop(child);
+    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    Ok((ExitStatus::from_raw(status), seconds(usage.ru_utime) + seconds(usage.ru_stime)))
 }
 
 /// runs the jobs `workers` at a time; results come back in the jobs' order
@@ -182,10 +210,29 @@ mod tests {
         let jobs = vec![job(&base, "one", good), job(&base, "two", bad), job(&base, "three", good)];
         let results = run(jobs, 2, None);
         assert!(results[0].is_ok() && results[2].is_ok());
+        assert!(results[0].as_ref().unwrap().cpu.is_some_and(|cpu| cpu > 0.0));
         assert_eq!(results[0].as_ref().unwrap().name, "one");
         let err = results[1].as_ref().unwrap_err().0.clone();
         assert!(err.contains("two"), "{err}");
         assert!(base.join("one/run.log").exists() && base.join("one/.spiceinit").exists());
+        std::fs::remove_dir_all(&base).unwrap();
+    }
+
+    #[test]
+    fn cpu_of_a_run_matches_a_second_measurement() {
+        let _lock = ngspice_test_lock();
+        let base = std::env::temp_dir().join(format!("padtab-pool-cpu-{}", std::process::id()));
+        let deck = "* busy\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 200n 0 1p\n.endc\n.end\n";
+        let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cputime.py");
+        let launcher = format!("python3 {}", script.display());
+        let finished = run_one(&job(&base, "busy", deck), Some(&launcher)).unwrap();
+        let cpu = finished.cpu.unwrap();
+        let second: f64 = std::fs::read_to_string(finished.folder.join("cpu.txt")).unwrap().trim().parse().unwrap();
+
+        // the launcher's own start-up is in the first figure only
+        assert!(second > 0.3, "the deck ran only {second} s");
+        assert!(cpu >= second && cpu < second + 0.1, "{cpu} s against {second} s");
+        println!("pool {cpu:.3} s, wrapper {second:.3} s");
         std::fs::remove_dir_all(&base).unwrap();
     }
 
