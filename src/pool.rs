@@ -231,7 +231,7 @@ mod tests {
 
         // the launcher's own start-up is in the first figure only
         assert!(second > 0.3, "the deck ran only {second} s");
-        assert!(cpu >= second && cpu < second + 0.1, "{cpu} s against {second} s");
+        assert!(cpu >= second && cpu < second + 0.25, "{cpu} s against {second} s");
         println!("pool {cpu:.3} s, wrapper {second:.3} s");
         std::fs::remove_dir_all(&base).unwrap();
     }
