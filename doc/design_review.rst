@@ -209,3 +209,15 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - ``ngspice -b doc/study/gates.sp`` times the gates against the pad (doc/method.md, The predriver), and the
        vfix1v5 rows of signoff/buf_svt.toml judge the 0.5 D train. No check judges the gate nodes of a netlist on
        their own.
+   * - R19
+     - The report imported the bench and characterise, which imported the report for the figures' data and the
+       interpolation terms, so bench, characterise and report stood in import circles and none of the three could
+       change alone.
+     - medium
+     - The figures' data and their files are in ``figures`` (the trains and bounds, the budget terms, BenchData and
+       EdgeRecord with write_data and read_data, the interpolation terms and their points file, the model and data
+       folders), and the loads in ``load``. Bench, characterise and report take them from there, and the report
+       imports neither bench nor characterise.
+     - ``tests/import_graph.rs`` reads every src/*.rs, takes each module's ``crate::NAME`` and ``use crate::{...}``
+       references, prints the graph and fails on a circle, naming it. Its own tests give it a made-up circle, a
+       graph without one, and a missing or garbled source folder, which must fail.

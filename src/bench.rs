@@ -2,114 +2,20 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
-use crate::characterise::model_folder;
 use crate::cli::{self, take};
 use crate::corner::{self, Corner};
 use crate::deck;
 use crate::extract::{self, DELAY, INPUT_RAMP, MAX_STEP};
 use crate::fail;
-use crate::grid;
+use crate::figures::{self, BenchData, EDGES, EdgeRecord, TRAIN_FACTORS, model_folder, written_term_names};
 use crate::ibis;
+use crate::load::Load;
 use crate::measure::{self, EdgeScore};
 use crate::model::{Direction, Error, Model, Result};
 use crate::playback;
 use crate::pool::{self, Job};
 use crate::raw;
-use crate::report::{self, BenchData, EdgeRecord};
 use crate::solve;
-
-/// name, period as a share of D, and the label of its figures
-pub const TRAIN_FACTORS: [(&str, f64, &str); 2] = [("slow", 0.8, "0p8d"), ("fast", 0.5, "0p5d")];
-pub const EDGES: usize = 8;
-
-/// bound of the vpad and ivddq figures
-pub const BOUND_PCT: f64 = 5.0;
-
-/// bound on how far the rescaling moves ku or kd at an edge's start or end
-pub const RESCALE_BOUND_PCT: f64 = 1.0;
-
-/// the C_comp splits printed beside the written one: (PAD bias, frequency)
-pub const C_COMP_TERMS: [(&str, &str); 4] = [("mid", "10mhz"), ("mid", "1ghz"), ("0v", "100mhz"), ("vddq", "100mhz")];
-
-/// load elements (ohm, V, H, F, s)
-pub const R_LOAD: f64 = 50.0;
-pub const V_TERMINATION: f64 = 1.5;
-pub const R_PACKAGE: f64 = 0.25;
-pub const L_PACKAGE: f64 = 2e-9;
-pub const C_PACKAGE: f64 = 0.5e-12;
-pub const Z_LINE: f64 = 50.0;
-pub const LINE_DELAY: f64 = 0.5e-9;
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Load {
-    Vfix0,
-    Vfix1v5,
-    Pkg,
-}
-
-impl Load {
-    /// the loads that are built
-    pub const ALL: [Load; 3] = [Load::Vfix0, Load::Vfix1v5, Load::Pkg];
-
-    pub fn parse(name: &str) -> Result<Load> {
-        match Load::ALL.iter().find(|load| load.name() == name) {
-            Some(load) => Ok(*load),
-            None => {
-                let known: Vec<&str> = Load::ALL.iter().map(|load| load.name()).collect();
-                fail!("unknown load {name} (known: {})", known.join(", "))
-            }
-        }
-    }
-
-    pub fn name(self) -> &'static str {
-        match self {
-            Load::Vfix0 => "vfix0",
-            Load::Vfix1v5 => "vfix1v5",
-            Load::Pkg => "pkg",
-        }
-    }
-
-    /// The termination voltage behind 50 ohm, and whether the fit sees it: vfix0 is the
-    /// fixture at 0 V itself, and pkg ends in it behind the package and line.
-    pub fn termination(self) -> (f64, bool) {
-        match self {
-            Load::Vfix0 | Load::Pkg => (0.0, true),
-            Load::Vfix1v5 => (V_TERMINATION, false),
-        }
-    }
-
-    /// A load on a fitted fixture must find that fixture in the grid, and an unseen one must lie
-    /// at least a quarter of the local step from every fixture (grid::check_load).
-    pub fn check_grid(self, fixtures: &[f64]) -> Result<()> {
-        let (v_load, seen) = self.termination();
-        let what = |e: Error| Error(format!("load {}: {e}", self.name()));
-        if seen {
-            if !fixtures.contains(&v_load) {
-                fail!("load {} ends in the fixture at {v_load} V, which the grid {fixtures:?} V lacks", self.name());
-            }
-            Ok(())
-        } else {
-            grid::check_load(fixtures, v_load).map_err(what)
-        }
-    }
-
-    /// SPICE lines of the load on `pad`, with element and node names made unique by `tag`
-    pub fn lines(self, pad: &str, tag: &str) -> String {
-        match self {
-            Load::Vfix0 => format!("rload_{tag} {pad} 0 {R_LOAD}"),
-            Load::Vfix1v5 => format!("rload_{tag} {pad} term_{tag} {R_LOAD}\nvterm_{tag} term_{tag} 0 dc {V_TERMINATION}"),
-            // C_pkg sits at the package pin, after R_pkg and L_pkg, as IBIS [Package] places it
-            Load::Pkg => [
-                format!("rpkg_{tag} {pad} pkg_{tag} {R_PACKAGE}"),
-                format!("lpkg_{tag} pkg_{tag} pin_{tag} {L_PACKAGE}"),
-                format!("cpkg_{tag} pin_{tag} 0 {C_PACKAGE}"),
-                format!("tline_{tag} pin_{tag} 0 far_{tag} 0 z0={Z_LINE} td={LINE_DELAY}"),
-                format!("rload_{tag} far_{tag} 0 {R_LOAD}"),
-            ]
-            .join("\n"),
-        }
-    }
-}
 
 /// the model's fixture grid, the same for both edges
 pub fn fixture_grid(model: &Model) -> Result<Vec<f64>> {
@@ -300,7 +206,7 @@ fn run(args: &mut Vec<String>) -> Result<()> {
         terms: figures.terms.iter().cloned().collect(),
         edges: figures.edges.clone(),
     };
-    let written = report::write_data(Path::new("."), &data)?;
+    let written = figures::write_data(Path::new("."), &data)?;
     let mut out = String::new();
     for (name, value) in figures.lines() {
         let _ = writeln!(out, "{name} = {value:.6}");
@@ -454,23 +360,11 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
         moved(falling.raw_start, (1.0, 0.0)),
         moved(falling.raw_end, (0.0, 1.0)),
     ];
-    terms.extend(report::RESCALE_TERMS.iter().map(|name| name.to_string()).zip(rescaled));
+    terms.extend(figures::RESCALE_TERMS.iter().map(|name| name.to_string()).zip(rescaled));
     terms.extend(written_budget_terms(&context.ibs)?);
     terms.push(("c_comp_pullup_ff".into(), model.c_comp_pullup * 1e15));
     terms.push(("c_comp_pulldown_ff".into(), model.c_comp_pulldown * 1e15));
     Ok(Figures { figures: lines, levels, terms, edges, notes })
-}
-
-/// the report's names of the terms that only characterise can measure: the interpolation
-/// errors of the written tables against its dense data, and C_comp beside the written split
-pub fn written_term_names() -> Vec<String> {
-    let mut names: Vec<String> = report::INTERPOLATION.iter().map(|term| term.name.to_string()).collect();
-    for (bias, frequency) in C_COMP_TERMS {
-        for part in ["pullup", "pulldown"] {
-            names.push(extract::c_comp_name(part, bias, frequency));
-        }
-    }
-    names
 }
 
 fn written_budget_terms(ibs: &Path) -> Result<Vec<(String, f64)>> {
@@ -614,6 +508,7 @@ mod tests {
 #[cfg(test)]
 mod model_tests {
     use super::*;
+    use crate::grid;
     use crate::model::{EdgeTable, Header, Ramp, Table};
 
     fn edge(v_fixture: f64, tau: f64, rising: bool) -> EdgeTable {

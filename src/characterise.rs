@@ -5,6 +5,7 @@ use crate::cache::{self, Cache};
 use crate::corner::{Buffer, Corner};
 use crate::extract::{self, Extraction};
 use crate::fail;
+use crate::figures::{model_files, model_folder};
 use crate::fixture_check;
 use crate::grid;
 use crate::ibis::{self, Budgets};
@@ -22,10 +23,6 @@ pub struct Options {
     pub cache: PathBuf,
     /// spacing of the fixture grid (V)
     pub grid_step: f64,
-}
-
-pub fn model_folder(root: &Path, corner: &str) -> PathBuf {
-    root.join("build").join("models").join(corner)
 }
 
 pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
@@ -78,15 +75,6 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         return Err(Error(failures.join("\n")));
     }
     Ok(written)
-}
-
-/// the files written for one buffer at one corner
-pub fn model_files(root: &Path, corner: &str, buffer: &str) -> Vec<PathBuf> {
-    let folder = model_folder(root, corner);
-    let mut files: Vec<PathBuf> =
-        ["ibs", "sp", "report.txt"].iter().map(|extension| folder.join(format!("{buffer}.{extension}"))).collect();
-    files.push(crate::report::points_file(root, corner, buffer));
-    files
 }
 
 /// A buffer that fails leaves no model behind, not even one of an earlier run.
@@ -167,9 +155,9 @@ fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, ent
     let written = ibis::read_file(&ibs)?;
     let mut report = summary(&extraction);
     let points = ibis::interpolation_points(&extraction.model, &written)?;
-    report.push_str(&crate::report::worst_lines(&points));
-    let points_path = crate::report::points_file(root, &corner.name, &buffer.name);
-    std::fs::write(points_path, crate::report::points_text(&points))?;
+    report.push_str(&crate::figures::worst_lines(&points));
+    let points_path = crate::figures::points_file(root, &corner.name, &buffer.name);
+    std::fs::write(points_path, crate::figures::points_text(&points))?;
     let rising = solve::solve_edge(&written, Direction::Rising)?;
     let falling = solve::solve_edge(&written, Direction::Falling)?;
     for solved in [&rising, &falling] {

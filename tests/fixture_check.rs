@@ -6,6 +6,7 @@ mod common;
 use padtab::cache::Cache;
 use padtab::characterise;
 use padtab::corner::{self, Corner};
+use padtab::figures;
 use padtab::grid;
 use padtab::fixture_check::{self, Drive, Figure};
 use padtab::ibis;
@@ -78,7 +79,7 @@ fn a_composite_table_moved_by_two_percent_of_its_peak_fails_the_forced_check() {
     );
 
     // written model, with its report holding the check's figures
-    for file in characterise::model_files(&root, "tt_025C", "buf_svt") {
+    for file in figures::model_files(&root, "tt_025C", "buf_svt") {
         assert!(file.is_file(), "characterise wrote no {}", file.display());
     }
     let report = std::fs::read_to_string(root.join("build/models/tt_025C/buf_svt.report.txt")).unwrap();

@@ -1,0 +1,434 @@
+//! The bench's figures and where they are kept: the trains, the figures' bounds, the budget terms,
+//! the data file of each bench and the interpolation points beside each model. The bench and
+//! characterise write them and the report reads them; this module imports none of the three.
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use serde::{Deserialize, Serialize};
+
+use crate::extract;
+use crate::fail;
+use crate::ibis::{Budgets, InterpolationPoints};
+use crate::load::Load;
+use crate::measure::EdgeScore;
+use crate::model::{Error, Result};
+
+/// name, period as a share of D, and the label of its figures
+pub const TRAIN_FACTORS: [(&str, f64, &str); 2] = [("slow", 0.8, "0p8d"), ("fast", 0.5, "0p5d")];
+pub const EDGES: usize = 8;
+
+/// bound of the vpad and ivddq figures
+pub const BOUND_PCT: f64 = 5.0;
+
+/// bound on how far the rescaling moves ku or kd at an edge's start or end
+pub const RESCALE_BOUND_PCT: f64 = 1.0;
+
+/// the C_comp splits printed beside the written one: (PAD bias, frequency)
+pub const C_COMP_TERMS: [(&str, &str); 4] = [("mid", "10mhz"), ("mid", "1ghz"), ("0v", "100mhz"), ("vddq", "100mhz")];
+
+/// an interpolation term: its name, the scale from the budget's unit to the printed one, and the budget
+pub struct Interpolation {
+    pub name: &'static str,
+    pub scale: f64,
+    pub budget: f64,
+}
+
+impl Interpolation {
+    pub fn bound(&self) -> f64 {
+        self.budget * self.scale
+    }
+}
+
+pub const INTERPOLATION: [Interpolation; 3] = [
+    Interpolation { name: "iv_interpolation_ma", scale: 1e3, budget: Budgets::DEFAULT.iv_amps },
+    Interpolation { name: "vt_interpolation_pct", scale: 100.0, budget: Budgets::DEFAULT.waveform_share },
+    Interpolation { name: "it_interpolation_pct", scale: 100.0, budget: Budgets::DEFAULT.composite_share },
+];
+
+/// how far the rescaling moves ku or kd: rising start and end, falling start and end
+pub const RESCALE_TERMS: [&str; 4] =
+    ["rising_rescale_start_pct", "rising_rescale_end_pct", "falling_rescale_start_pct", "falling_rescale_end_pct"];
+
+/// the bench's figures, each the worst per-edge score of both trains; the plain one has no bound
+pub const FIGURES: [(&str, Option<f64>); 3] =
+    [("vpad", Some(BOUND_PCT)), ("ivddq", Some(BOUND_PCT)), ("ivddq_plain", None)];
+
+fn point_lists(points: &InterpolationPoints) -> [&[f64]; 3] {
+    [&points.iv_amps, &points.waveform_share, &points.composite_share]
+}
+
+/// the worst of each interpolation term as a report line, in its printed unit
+pub fn worst_lines(points: &InterpolationPoints) -> String {
+    let worst = points.worst();
+    let mut out = String::new();
+    for (term, value) in INTERPOLATION.iter().zip([worst.iv_amps, worst.waveform_share, worst.composite_share]) {
+        let _ = writeln!(out, "{} = {:.6}", term.name, value * term.scale);
+    }
+    out
+}
+
+/// every point's error of each interpolation term, one line a term, in its printed unit
+pub fn points_text(points: &InterpolationPoints) -> String {
+    let mut out = String::new();
+    for (term, values) in INTERPOLATION.iter().zip(point_lists(points)) {
+        let listed: Vec<String> = values.iter().map(|v| format!("{:.4e}", v * term.scale)).collect();
+        let _ = writeln!(out, "{} = {}", term.name, listed.join(" "));
+    }
+    out
+}
+
+pub fn model_folder(root: &Path, corner: &str) -> PathBuf {
+    root.join("build").join("models").join(corner)
+}
+
+/// the files written for one buffer at one corner
+pub fn model_files(root: &Path, corner: &str, buffer: &str) -> Vec<PathBuf> {
+    let folder = model_folder(root, corner);
+    let mut files: Vec<PathBuf> =
+        ["ibs", "sp", "report.txt"].iter().map(|extension| folder.join(format!("{buffer}.{extension}"))).collect();
+    files.push(points_file(root, corner, buffer));
+    files
+}
+
+pub fn points_file(root: &Path, corner: &str, buffer: &str) -> PathBuf {
+    model_folder(root, corner).join(format!("{buffer}.interpolation.txt"))
+}
+
+pub fn report_folder(root: &Path) -> PathBuf {
+    root.join("build").join("report")
+}
+
+pub fn data_folder(root: &Path) -> PathBuf {
+    report_folder(root).join("data")
+}
+
+pub fn data_name(buffer: &str, corner: &str, load: &str) -> String {
+    format!("{buffer}.{corner}.{load}.toml")
+}
+
+/// one bench's figures, per-edge scores and budget terms
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct BenchData {
+    pub buffer: String,
+    pub corner: String,
+    pub load: String,
+    pub figures: BTreeMap<String, f64>,
+    pub levels: BTreeMap<String, f64>,
+    pub terms: BTreeMap<String, f64>,
+    pub edges: Vec<EdgeRecord>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct EdgeRecord {
+    pub figure: String,
+    pub train: String,
+    pub index: usize,
+    pub direction: String,
+    pub pct: f64,
+    /// vpad: reference delay from the input's 50 % point; ivddq: time of the largest difference
+    pub delay_ps: f64,
+}
+
+impl EdgeRecord {
+    pub fn new(figure: &str, train: &str, score: &EdgeScore) -> EdgeRecord {
+        EdgeRecord {
+            figure: figure.to_string(),
+            train: train.to_string(),
+            index: score.index,
+            direction: if score.rising { "rising" } else { "falling" }.to_string(),
+            pct: score.pct,
+            delay_ps: score.delay * 1e12,
+        }
+    }
+}
+
+/// writes the data file of one bench through a temporary file, so a reader never sees half of it
+pub fn write_data(root: &Path, data: &BenchData) -> Result<PathBuf> {
+    let folder = data_folder(root);
+    std::fs::create_dir_all(&folder).map_err(|e| Error(format!("{}: {e}", folder.display())))?;
+    let path = folder.join(data_name(&data.buffer, &data.corner, &data.load));
+    let text = toml::to_string(data).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    let partial = path.with_extension("toml.partial");
+    std::fs::write(&partial, text).map_err(|e| Error(format!("{}: {e}", partial.display())))?;
+    std::fs::rename(&partial, &path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    Ok(path)
+}
+
+/// every budget term that a data file must hold
+pub fn required_terms() -> Vec<String> {
+    let mut names: Vec<String> = RESCALE_TERMS.iter().map(|name| name.to_string()).collect();
+    names.push("composite_fixture_difference_pct".into());
+    names.push("c_comp_pullup_ff".into());
+    names.push("c_comp_pulldown_ff".into());
+    names.extend(written_term_names());
+    names
+}
+
+/// the report's names of the terms that only characterise can measure: the interpolation
+/// errors of the written tables against its dense data, and C_comp beside the written split
+pub fn written_term_names() -> Vec<String> {
+    let mut names: Vec<String> = INTERPOLATION.iter().map(|term| term.name.to_string()).collect();
+    for (bias, frequency) in C_COMP_TERMS {
+        for part in ["pullup", "pulldown"] {
+            names.push(extract::c_comp_name(part, bias, frequency));
+        }
+    }
+    names
+}
+
+/// bound of a budget term in its printed unit, where it has one
+pub fn term_bound(name: &str) -> Option<f64> {
+    if let Some(term) = INTERPOLATION.iter().find(|term| term.name == name) {
+        return Some(term.bound());
+    }
+    RESCALE_TERMS.contains(&name).then_some(RESCALE_BOUND_PCT)
+}
+
+pub fn figure_name(figure: &str, load: &str) -> String {
+    format!("{figure}_{load}_pct")
+}
+
+pub fn train_figure_name(figure: &str, load: &str, train: &str) -> String {
+    format!("{figure}_{load}_{train}_pct")
+}
+
+pub fn check_value(name: &str, value: f64) -> Result<()> {
+    if !value.is_finite() || value < 0.0 {
+        fail!("{name} is {value}, not a finite value of 0 or more");
+    }
+    Ok(())
+}
+
+pub fn worst(values: impl Iterator<Item = f64>) -> f64 {
+    values.fold(f64::NEG_INFINITY, f64::max)
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-12 * a.abs().max(b.abs())
+}
+
+fn check_data(data: &BenchData, file_name: &str) -> Result<()> {
+    for (what, text) in [("buffer", &data.buffer), ("corner", &data.corner), ("load", &data.load)] {
+        if text.is_empty() || text.contains(['.', '/', '\\']) {
+            fail!("{what} '{text}' is empty or holds '.' or a slash");
+        }
+    }
+    let load = Load::parse(&data.load)?;
+    let expected = data_name(&data.buffer, &data.corner, load.name());
+    if file_name != expected {
+        fail!("it holds {} at {} on load {} and should be named {expected}", data.buffer, data.corner, data.load);
+    }
+
+    // figures against their edges
+    for (figure, _) in FIGURES {
+        let name = figure_name(figure, &data.load);
+        let Some(&overall) = data.figures.get(&name) else {
+            fail!("no figure {name}");
+        };
+        check_value(&name, overall)?;
+        let mut all = Vec::new();
+        for (_, _, train) in TRAIN_FACTORS {
+            let train_name = train_figure_name(figure, &data.load, train);
+            let Some(&value) = data.figures.get(&train_name) else {
+                fail!("no figure {train_name}");
+            };
+            let edges: Vec<&EdgeRecord> =
+                data.edges.iter().filter(|e| e.figure == figure && e.train == train).collect();
+            let indices: Vec<usize> = edges.iter().map(|e| e.index).collect();
+            if indices != (0..EDGES).collect::<Vec<_>>() {
+                fail!("{figure} on train {train} has edges {indices:?}, not 0 to {}", EDGES - 1);
+            }
+            for edge in &edges {
+                check_value(&format!("{figure} edge {} of train {train}", edge.index), edge.pct)?;
+                if !edge.delay_ps.is_finite() {
+                    fail!("{figure} edge {} of train {train} has a delay of {}", edge.index, edge.delay_ps);
+                }
+                let expected = if edge.index % 2 == 0 { "rising" } else { "falling" };
+                if edge.direction != expected {
+                    fail!("{figure} edge {} of train {train} is '{}', not {expected}", edge.index, edge.direction);
+                }
+            }
+            let train_worst = worst(edges.iter().map(|e| e.pct));
+            if !same(value, train_worst) {
+                fail!("{train_name} is {value} but its worst edge is {train_worst}");
+            }
+            all.extend(edges.iter().map(|e| e.pct));
+        }
+        if !same(overall, worst(all.iter().copied())) {
+            fail!("{name} is {overall} but the worst edge of both trains is {}", worst(all.iter().copied()));
+        }
+    }
+    let known = |e: &EdgeRecord| {
+        FIGURES.iter().any(|(figure, _)| *figure == e.figure) && TRAIN_FACTORS.iter().any(|t| t.2 == e.train)
+    };
+    if let Some(stray) = data.edges.iter().find(|e| !known(e)) {
+        fail!("an edge of unknown figure '{}' or train '{}'", stray.figure, stray.train);
+    }
+
+    for name in required_terms() {
+        let Some(&value) = data.terms.get(&name) else {
+            fail!("no budget term {name}");
+        };
+        check_value(&name, value)?;
+    }
+    Ok(())
+}
+
+pub fn read_data(path: &Path) -> Result<BenchData> {
+    let place = path.display();
+    let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{place}: {e}")))?;
+    let data: BenchData = toml::from_str(&text).map_err(|e| Error(format!("{place}: {e}")))?;
+    let file_name = path.file_name().and_then(|n| n.to_str()).unwrap_or_default();
+    check_data(&data, file_name).map_err(|e| Error(format!("{place}: {e}")))?;
+    Ok(data)
+}
+
+/// the per-point interpolation errors that characterise wrote beside the model
+pub fn read_points(path: &Path) -> Result<BTreeMap<String, Vec<f64>>> {
+    let place = path.display();
+    let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{place}: {e}")))?;
+    let mut lists = BTreeMap::new();
+    for line in text.lines() {
+        let Some((name, values)) = line.split_once('=') else {
+            fail!("{place}: line '{}' is not 'name = values'", line.chars().take(40).collect::<String>());
+        };
+        let name = name.trim();
+        let mut list = Vec::new();
+        for word in values.split_whitespace() {
+            let value = word.parse::<f64>().map_err(|_| Error(format!("{place}: {name} holds '{word}'")))?;
+            check_value(&format!("{place}: a point of {name}"), value)?;
+            list.push(value);
+        }
+        if list.is_empty() {
+            fail!("{place}: {name} has no points");
+        }
+        lists.insert(name.to_string(), list);
+    }
+    for term in &INTERPOLATION {
+        if !lists.contains_key(term.name) {
+            fail!("{place}: no points of {}", term.name);
+        }
+    }
+    Ok(lists)
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::*;
+
+    pub(crate) fn folder(name: &str) -> PathBuf {
+        let path = std::env::temp_dir().join(format!("padtab-report-{}-{name}", std::process::id()));
+        if path.exists() {
+            std::fs::remove_dir_all(&path).unwrap();
+        }
+        std::fs::create_dir_all(&path).unwrap();
+        path
+    }
+
+    pub(crate) fn points() -> InterpolationPoints {
+        InterpolationPoints {
+            iv_amps: vec![2e-6, 5e-6, 1e-6],
+            waveform_share: vec![1e-6, 2e-6],
+            composite_share: vec![3e-5, 1e-5],
+        }
+    }
+
+    /// a bench of buf_svt at tt_025C on vfix0 whose figures are the worst of its edges
+    pub(crate) fn sample() -> BenchData {
+        sample_on(Load::Vfix0)
+    }
+
+    pub(crate) fn sample_on(load: Load) -> BenchData {
+        let mut figures = BTreeMap::new();
+        let mut edges = Vec::new();
+        for (figure, _) in FIGURES {
+            let mut all: Vec<f64> = Vec::new();
+            for (t, (_, _, train)) in TRAIN_FACTORS.iter().enumerate() {
+                let scores: Vec<f64> = (0..EDGES).map(|k| 0.5 + 0.25 * ((k * 3 + t) % 7) as f64).collect();
+                for (index, pct) in scores.iter().enumerate() {
+                    let score = EdgeScore { index, rising: index % 2 == 0, delay: 1e-10, error: 0.0, pct: *pct, runt: false };
+                    edges.push(EdgeRecord::new(figure, train, &score));
+                }
+                figures.insert(train_figure_name(figure, load.name(), train), worst(scores.iter().copied()));
+                all.extend(scores);
+            }
+            figures.insert(figure_name(figure, load.name()), worst(all.into_iter()));
+        }
+        let lists = points();
+        let mut terms: BTreeMap<String, f64> = required_terms().into_iter().map(|name| (name, 0.1)).collect();
+        for (term, values) in INTERPOLATION.iter().zip(point_lists(&lists)) {
+            terms.insert(term.name.to_string(), worst(values.iter().copied()) * term.scale);
+        }
+        BenchData {
+            buffer: "buf_svt".into(),
+            corner: "tt_025C".into(),
+            load: load.name().into(),
+            figures,
+            levels: BTreeMap::from([("duration_ps".to_string(), 1172.0)]),
+            terms,
+            edges,
+        }
+    }
+
+    #[test]
+    fn worst_is_picked_in_either_order() {
+        assert_eq!(worst([1.5, 3.25].into_iter()), 3.25);
+        assert_eq!(worst([3.25, 1.5].into_iter()), 3.25);
+        let forward = points();
+        let mut backward = points();
+        backward.iv_amps.reverse();
+        backward.waveform_share.reverse();
+        backward.composite_share.reverse();
+        assert_eq!(forward.worst(), backward.worst());
+        assert_eq!(forward.worst().iv_amps, 5e-6);
+        assert_eq!(worst_lines(&forward), worst_lines(&backward));
+        assert!(worst_lines(&forward).contains("iv_interpolation_ma = 0.005000"));
+
+        // the figures of a data file must be the worst of its edges
+        let mut data = sample();
+        let vpad = data.edges.iter().position(|e| e.figure == "vpad").unwrap();
+        data.edges[vpad].pct = 9.0;
+        assert!(check_data(&data, "buf_svt.tt_025C.vfix0.toml").is_err());
+        *data.figures.get_mut("vpad_vfix0_pct").unwrap() = 9.0;
+        *data.figures.get_mut("vpad_vfix0_0p8d_pct").unwrap() = 9.0;
+        assert!(check_data(&data, "buf_svt.tt_025C.vfix0.toml").is_ok());
+    }
+
+    #[test]
+    fn missing_and_garbled_data_fail() {
+        let root = folder("read");
+        let path = write_data(&root, &sample()).unwrap();
+        assert_eq!(path, data_folder(&root).join("buf_svt.tt_025C.vfix0.toml"));
+        assert_eq!(read_data(&path).unwrap(), sample());
+
+        let text = std::fs::read_to_string(&path).unwrap();
+        let cases = [
+            ("truncated", text[..text.len() / 2].to_string()),
+            ("not toml", "vpad_vfix0_pct 3.1\n".to_string()),
+            ("stray key", format!("extra = 1\n{text}")),
+            ("no term", text.replace("rising_rescale_end_pct = 0.1\n", "")),
+            ("no figure", text.replace("vpad_vfix0_pct = ", "vpad_vfix9_pct = ")),
+            ("text for a number", text.replacen("pct = 0.5\n", "pct = \"0.5\"\n", 1)),
+            ("unknown load", text.replace("load = \"vfix0\"", "load = \"vfix7\"")),
+        ];
+        for (what, garbled) in cases {
+            assert_ne!(garbled, text, "{what}");
+            std::fs::write(&path, garbled).unwrap();
+            assert!(read_data(&path).is_err(), "{what}");
+        }
+
+        // misnamed, or not there at all
+        let renamed = path.with_file_name("buf_svt.ss_100C.vfix0.toml");
+        std::fs::write(&renamed, &text).unwrap();
+        assert!(read_data(&renamed).is_err());
+        std::fs::remove_file(&renamed).unwrap();
+        std::fs::remove_file(&path).unwrap();
+        assert!(read_data(&path).is_err());
+        assert!(read_points(&root.join("none.interpolation.txt")).is_err());
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+}
