@@ -1,5 +1,4 @@
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 mod common;
 
@@ -58,25 +57,14 @@ fn check(root: &Path, name: &str, written: &Model, dense: &Model) -> Vec<Figure>
     figures
 }
 
-// The test reads the .ibs that characterise wrote and, for the dense model, the raw file of
-// the cache entries that characterise used, extracted as characterise extracts them.
+// The test reads the .ibs that characterise wrote (common::characterised, copied into its own root,
+// where the check's runs go) and, for the dense model, the raw file of the cache entries that
+// characterise used, extracted as characterise extracts them.
 #[test]
 fn a_composite_table_moved_by_two_percent_of_its_peak_fails_the_forced_check() {
     let source = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let root = common::project_copy("fixture_check");
+    let root = common::models_copy("fixture_check");
     let cache_folder = source.join("build/cache");
-    let output = Command::new(env!("CARGO_BIN_EXE_padtab"))
-        .args(["characterise", "--jobs", "1", "--cache"])
-        .arg(&cache_folder)
-        .current_dir(&root)
-        .output()
-        .expect("cannot start padtab");
-    assert!(
-        output.status.success(),
-        "padtab characterise failed in {}:\n{}",
-        root.display(),
-        String::from_utf8_lossy(&output.stderr)
-    );
 
     // written model, with its report holding the check's figures
     for file in figures::model_files(&root, "tt_025C", "buf_svt") {

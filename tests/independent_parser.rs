@@ -35,13 +35,6 @@ fn run(command: &mut Command, what: &str) -> Output {
     command.output().unwrap_or_else(|error| panic!("cannot start {what}: {error}"))
 }
 
-/// `padtab characterise` in the root copy, with the project's own cache, which the models of CI then hit
-fn characterise(root: &Path, source: &Path) -> Command {
-    let mut command = Command::new(env!("CARGO_BIN_EXE_padtab"));
-    command.args(["characterise", "--jobs", "1", "--cache"]).arg(source.join("build/cache")).current_dir(root);
-    command
-}
-
 fn pip_install(python: &Path, requirements: &Path) -> Output {
     let start = Instant::now();
     let output = run(
@@ -105,23 +98,16 @@ fn parser_venv(source: &Path) -> PathBuf {
 #[test]
 fn every_written_model_reads_in_independent_parsers() {
     let source = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let root = common::project_copy("parsers");
 
     // the venv is made while characterise runs
-    let (python, characterised) = std::thread::scope(|scope| {
+    let (python, root) = std::thread::scope(|scope| {
         let venv = scope.spawn(|| parser_venv(&source));
         let start = Instant::now();
-        let output = run(&mut characterise(&root, &source), "padtab");
+        let root = common::characterised();
         println!("padtab characterise: {:.1} s", start.elapsed().as_secs_f64());
         let python = venv.join().unwrap_or_else(|panic| std::panic::resume_unwind(panic));
-        (python, output)
+        (python, root)
     });
-    assert!(
-        characterised.status.success(),
-        "padtab characterise failed in {}:\n{}",
-        root.display(),
-        log(&characterised)
-    );
 
     let mut models = Vec::new();
     find_models(&root.join("build/models"), &mut models);
@@ -133,5 +119,4 @@ fn every_written_model_reads_in_independent_parsers() {
     println!("ibis_parsers.py: {:.1} s", start.elapsed().as_secs_f64());
     show(&log(&output));
     assert!(output.status.success(), "{SCRIPT} failed in {}:\n{}", root.display(), log(&output));
-    std::fs::remove_dir_all(&root).unwrap();
 }

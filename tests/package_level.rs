@@ -1,4 +1,4 @@
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::{Command, Output};
 
 mod common;
@@ -39,10 +39,7 @@ fn value(text: &str, name: &str) -> f64 {
 
 #[test]
 fn bench_pkg_levels_match_the_tables_through_the_package() {
-    let source = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let root = common::project_copy("package");
-    let cache = source.join("build/cache");
-    padtab(&root, &["characterise", "--jobs", "1", "--cache", cache.to_str().unwrap()]);
+    let root = common::models_copy("package");
     let bench = padtab(&root, &["bench", "--load", "pkg", "--jobs", "2"]);
     let printed = String::from_utf8_lossy(&bench.stdout).into_owned();
     let high = value(&printed, "high_pkg_v");
