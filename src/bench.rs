@@ -345,53 +345,45 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
 
     let rising = solve::solve_edge(model, Direction::Rising)?;
     let falling = solve::solve_edge(model, Direction::Falling)?;
-    let mut subcircuits = String::new();
-    let mut fixture_difference = None;
-    let mut play_values = BTreeMap::new();
-    common(&mut play_values);
-    for train in &trains {
-        for plain in [false, true] {
-            let tag = if plain { format!("{}_plain", train.name) } else { train.name.to_string() };
-            let built = playback::build_solved(
-                model,
-                rising.clone(),
-                falling.clone(),
-                &train.directions(),
-                plain,
-                &format!("playback_{tag}"),
-            )?;
-            if !plain && fixture_difference.is_none() {
-                fixture_difference = Some(built.term.fixture_difference);
-            }
-            subcircuits.push_str(&built.text);
-            subcircuits.push('\n');
-            play_values.insert(format!("load_{tag}"), load.lines(&format!("pad_{tag}"), &tag));
-        }
-    }
-    play_values.insert("subcircuits".into(), subcircuits);
-    let playback_deck =
-        deck::fill(&deck::load_template(Path::new("."), "playback.sp")?, &play_values, "templates/playback.sp")?;
-
+    // one playback deck a train, so that each deck steps only at its own train's vertices
     let base = context.work.join(format!("bench_{load_name}"));
-    let jobs = vec![
-        Job { name: format!("{}/{}/{load_name}/transistor", context.corner, context.buffer), folder: base.join("transistor"), deck: reference_deck },
-        Job { name: format!("{}/{}/{load_name}/playback", context.corner, context.buffer), folder: base.join("playback"), deck: playback_deck },
-    ];
-    let mut finished = pool::run(jobs, workers, None).into_iter();
-    let reference = finished.next().unwrap()?;
-    let play = finished.next().unwrap()?;
+    let job_name = |deck: &str| format!("{}/{}/{load_name}/{deck}", context.corner, context.buffer);
+    let mut jobs = vec![Job { name: job_name("transistor"), folder: base.join("transistor"), deck: reference_deck }];
+    let mut fixture_difference = None;
+    let mut resampled: Vec<playback::Resampled> = Vec::new();
+    for train in &trains {
+        let built = playback::build_both(model, rising.clone(), falling.clone(), &train.directions(), "playback")?;
+        fixture_difference.get_or_insert(built.term.fixture_difference);
+        resampled.push(built.resampled);
+        let mut play_values = BTreeMap::new();
+        common(&mut play_values);
+        play_values.insert("tmax".into(), deck::num(playback::MAX_STEP));
+        play_values.insert("train".into(), train.name.to_string());
+        play_values.insert("subcircuit".into(), built.text);
+        play_values.insert("load_lines".into(), load.lines("pad", "play"));
+        let text = deck::fill(&deck::load_template(Path::new("."), "playback.sp")?, &play_values, "templates/playback.sp")?;
+        let deck_name = format!("playback_{}", train.name);
+        jobs.push(Job { name: job_name(&deck_name), folder: base.join(&deck_name), deck: text });
+    }
 
-    let reference = raw::read_raw_file(&reference.folder.join("train.raw"))?;
-    let play = raw::read_raw_file(&play.folder.join("playback.raw"))?;
+    let finished: Vec<pool::Finished> = pool::run(jobs, workers, None).into_iter().collect::<Result<_>>()?;
+    let cpu: Vec<f64> = finished.iter().filter_map(|run| run.cpu).collect();
+    if cpu.len() != finished.len() {
+        fail!("a deck of the bench ran without a CPU figure");
+    }
+    let (cpu_reference, cpu_play) = (cpu[0], cpu[1..].iter().sum::<f64>());
+
+    let reference = raw::read_raw_file(&finished[0].folder.join("train.raw"))?;
     let op = raw::find_plot(&reference, "Operating Point", 0)?;
     let low = op.real("v(pad_lo)")?[0];
     let high = op.real("v(pad_hi)")?[0];
     let threshold = measure::threshold(low, high);
     let reference = raw::find_plot(&reference, "Transient Analysis", 0)?;
-    let play = raw::find_plot(&play, "Transient Analysis", 0)?;
     let t_ref = reference.real("time")?;
-    let t_play = play.real("time")?;
-    let t_end = t_ref[t_ref.len() - 1].min(t_play[t_play.len() - 1]);
+    let played = finished[1..]
+        .iter()
+        .map(|run| raw::read_raw_file(&run.folder.join("playback.raw")))
+        .collect::<Result<Vec<_>>>()?;
 
     let label = |edge: &str, e: Error| Error(format!("{} at {}, load {load_name}, {edge}: {e}", context.buffer, context.corner));
     let mut lines = Vec::new();
@@ -399,14 +391,18 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     let mut notes = Vec::new();
     let mut edges = Vec::new();
     let mut runts = Vec::new();
-    for train in &trains {
+    for (train, played) in trains.iter().zip(&played) {
         let tag = train.name;
         let into_pin = |plot: &raw::Plot, name: &str| -> Result<Vec<f64>> { Ok(plot.real(name)?.iter().map(|i| -i).collect()) };
+        let play = raw::find_plot(played, "Transient Analysis", 0)?;
+        let t_play = play.real("time")?;
+        let t_end = t_ref[t_ref.len() - 1].min(t_play[t_play.len() - 1]);
         let v_ref = reference.real(&format!("v(pad_{tag})"))?;
-        let v_play = play.real(&format!("v(pad_{tag})"))?;
+        let v_play = play.real("v(pad)")?;
         let i_ref = into_pin(reference, &format!("i(vdd_{tag})"))?;
-        let i_play = into_pin(play, &format!("i(vdd_{tag})"))?;
-        let i_plain = into_pin(play, &format!("i(vdd_{tag}_plain)"))?;
+        let i_play = into_pin(play, "i(vdd)")?;
+        let i_difference = into_pin(play, "i(vdd_plain)")?;
+        let i_plain: Vec<f64> = i_play.iter().zip(&i_difference).map(|(refined, difference)| refined + difference).collect();
 
         let (vpad, vpad_edges) = measure::vpad_pct(
             t_ref, v_ref, t_play, v_play, &train.edges, INPUT_RAMP / 2.0, threshold, low, high, t_end,
@@ -455,8 +451,21 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
         moved(falling.raw_end, (0.0, 1.0)),
     ];
     terms.extend(report::RESCALE_TERMS.iter().map(|name| name.to_string()).zip(rescaled));
-    terms.extend(written_budget_terms(&context.ibs)?);
+    let written = written_budget_terms(&context.ibs)?;
+    let misses = resample_misses(&written, &resampled);
+    if !misses.is_empty() {
+        fail!("the playback of {} leaves a table budget: {}", context.buffer, misses.join("; "));
+    }
+    terms.extend(written);
     terms.push(("c_comp_pullup_ff".into(), model.c_comp_pullup * 1e15));
+    let worst = |pick: fn(&playback::Resampled) -> f64| resampled.iter().map(pick).fold(0.0, f64::max);
+    terms.push(("resample_iv_ma".into(), worst(|r| r.iv_ma)));
+    terms.push(("resample_vt_pct".into(), worst(|r| r.vt_pct)));
+    terms.push(("resample_it_pct".into(), worst(|r| r.it_pct)));
+    terms.push(("playback_vertices".into(), resampled.iter().map(|r| r.vertices).max().unwrap_or(0) as f64));
+    terms.push(("cpu_transistor_s".into(), cpu_reference));
+    terms.push(("cpu_playback_s".into(), cpu_play));
+    terms.push(("cpu_playback_ratio".into(), cpu_play / cpu_reference));
     terms.push(("c_comp_pulldown_ff".into(), model.c_comp_pulldown * 1e15));
     Ok(Figures { figures: lines, levels, terms, edges, notes })
 }
@@ -471,6 +480,31 @@ pub fn written_term_names() -> Vec<String> {
         }
     }
     names
+}
+
+/// the played tables' error against their budgets: each written table's own interpolation
+/// error plus the worst that the shared vertex times add, which together must stay within
+/// the table budget
+pub fn resample_misses(written: &[(String, f64)], resampled: &[playback::Resampled]) -> Vec<String> {
+    let added: [(&str, fn(&playback::Resampled) -> f64); 3] =
+        [("iv_interpolation_ma", |r| r.iv_ma), ("vt_interpolation_pct", |r| r.vt_pct), ("it_interpolation_pct", |r| r.it_pct)];
+    let mut misses = Vec::new();
+    for (name, pick) in added {
+        let Some(term) = report::INTERPOLATION.iter().find(|term| term.name == name) else {
+            misses.push(format!("no budget for {name}"));
+            continue;
+        };
+        let Some(&(_, own)) = written.iter().find(|(written_name, _)| written_name == name) else {
+            misses.push(format!("no written figure {name}"));
+            continue;
+        };
+        let worst = resampled.iter().map(pick).fold(f64::NAN, f64::max);
+        let total = own + worst;
+        if !(total <= term.bound()) {
+            misses.push(format!("{name} {own:.6} and {worst:.6} from the shared vertex times exceed {}", term.bound()));
+        }
+    }
+    misses
 }
 
 fn written_budget_terms(ibs: &Path) -> Result<Vec<(String, f64)>> {
@@ -500,6 +534,43 @@ fn edge_note(train: &str, figure: &str, scores: &[EdgeScore]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn resampled(iv_ma: f64, vt_pct: f64, it_pct: f64) -> playback::Resampled {
+        playback::Resampled { iv_ma, vt_pct, it_pct, vertices: 100 }
+    }
+
+    fn written(iv: f64, vt: f64, it: f64) -> Vec<(String, f64)> {
+        [("iv_interpolation_ma", iv), ("vt_interpolation_pct", vt), ("it_interpolation_pct", it)]
+            .map(|(name, value)| (name.to_string(), value))
+            .to_vec()
+    }
+
+    #[test]
+    fn played_tables_just_past_their_budget_miss() {
+        // budgets 0.1 mA, 0.05 % and 0.2 %
+        assert!(resample_misses(&written(0.05, 0.025, 0.1), &[resampled(0.0499, 0.0249, 0.0999)]).is_empty());
+        for (iv, vt, it) in [(0.0501, 0.0, 0.0), (0.0, 0.0251, 0.0), (0.0, 0.0, 0.1001)] {
+            let misses = resample_misses(&written(0.05, 0.025, 0.1), &[resampled(iv, vt, it)]);
+            assert_eq!(misses.len(), 1, "{misses:?}");
+        }
+
+        // the worst of several playbacks, in both orders
+        let (small, large) = (resampled(0.01, 0.01, 0.01), resampled(0.01, 0.01, 0.15));
+        for pair in [[small, large], [large, small]] {
+            let misses = resample_misses(&written(0.0, 0.0, 0.06), &pair);
+            assert!(misses.len() == 1 && misses[0].starts_with("it_interpolation_pct"), "{misses:?}");
+        }
+    }
+
+    #[test]
+    fn a_missing_or_garbled_figure_misses() {
+        let mut short = written(0.0, 0.0, 0.0);
+        short.remove(1);
+        assert_eq!(resample_misses(&short, &[resampled(0.0, 0.0, 0.0)]).len(), 1);
+        assert_eq!(resample_misses(&written(f64::NAN, 0.0, 0.0), &[resampled(0.0, 0.0, 0.0)]).len(), 1);
+        assert_eq!(resample_misses(&written(0.0, 0.0, 0.0), &[resampled(0.0, f64::NAN, 0.0)]).len(), 1);
+        assert_eq!(resample_misses(&written(0.0, 0.0, 0.0), &[]).len(), 3);
+    }
 
     #[test]
     fn trains_are_over_clocked() {

@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::deck;
-use crate::extract::{DELAY, MAX_STEP};
+use crate::extract::DELAY;
 use crate::fail;
 use crate::model::{Direction, EdgeTable, Error, Model, Result, Table};
 use crate::playback;
@@ -115,13 +115,14 @@ pub fn worst_difference(time: &[f64], into_pin: &[f64], dense: &Table, edge: f64
         fail!("the simulation stops at {last:e} s, before the table's end at {end:e} s");
     }
 
+    // The simulation's own points and the dense table's: the playback steps at its vertices
+    // only, so between them the simulation is read linearly at the table's points.
+    let simulated = Table { x: time.to_vec(), y: into_pin.to_vec() };
+    let at_own: Vec<(f64, f64)> = time.iter().zip(into_pin).filter(|&(&t, _)| t >= edge && t <= end).map(|(&t, &i)| (t, i)).collect();
+    let counted = at_own.len();
+    let at_table = dense.x.iter().map(|&x| edge + x).filter(|&t| t >= time[0]).map(|t| (t, simulated.eval(t)));
     let mut worst: Option<Worst> = None;
-    let mut counted = 0;
-    for (&t, &current) in time.iter().zip(into_pin) {
-        if t < edge || t > end {
-            continue;
-        }
-        counted += 1;
+    for (t, current) in at_own.into_iter().chain(at_table) {
         let difference = (current - dense.eval(t - edge)).abs();
         if worst.is_none_or(|w| difference > w.difference) {
             worst = Some(Worst { pct: 100.0 * difference / peak, at: t - edge, difference, peak });
@@ -227,9 +228,9 @@ pub fn decks(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge
                 ("fixture", format!("{} edge, V_fixture {:.3} V", direction.name(), fixture.v_fixture)),
                 ("subcircuit", built.text.clone()),
                 ("instances", lines.trim_end().to_string()),
-                ("tstep", deck::num(MAX_STEP)),
+                ("tstep", deck::num(playback::MAX_STEP)),
                 ("tstop", deck::num(stop)),
-                ("tmax", deck::num(MAX_STEP)),
+                ("tmax", deck::num(playback::MAX_STEP)),
                 ("vectors", vectors.join(" ")),
             ]
             .into_iter()
@@ -432,6 +433,18 @@ mod tests {
             assert!((worst.at - (time[index] - 1.0 * NS)).abs() < 1e-18);
             assert!((worst.pct - 100.0 * size / 2e-3).abs() < 1e-9);
         }
+    }
+
+    #[test]
+    fn the_table_is_read_between_sparse_simulation_points() {
+        // the simulation has points every 200 ps only, 0.2 mA low at 0.6 ns
+        let time: Vec<f64> = (0..=15).map(|k| k as f64 * 200.0 * PS).collect();
+        let current: Vec<f64> =
+            time.iter().map(|&t| dense().eval(t - 1.0 * NS) - if (t - 1.6 * NS).abs() < 1.0 * PS { 0.2e-3 } else { 0.0 }).collect();
+        let worst = worst_difference(&time, &current, &dense(), 1.0 * NS).unwrap();
+        // the table's 2 mA peak at 0.5 ns lies between 1.6 and 1.6 mA at 0.4 and 0.6 ns
+        assert!((worst.at - 0.5 * NS).abs() < 1e-18, "{}", worst.at);
+        assert!((worst.difference - 0.4e-3).abs() < 1e-12, "{}", worst.difference);
     }
 
     #[test]

@@ -17,3 +17,4 @@ pub mod raw;
 pub mod report;
 pub mod solve;
 pub mod superpose;
+pub mod vertices;

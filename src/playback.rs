@@ -3,7 +3,10 @@ use std::fmt::Write;
 use crate::fail;
 use crate::model::{Direction, Error, Model, Result, Table};
 use crate::solve::{Solved, solve_edge};
-use crate::superpose::{HOLD_GAP, Term, composite_term, superposed_coefficients};
+use crate::ibis::Budgets;
+use crate::model::EdgeTable;
+use crate::superpose::{FixtureTerm, HOLD_GAP, Term, composite_term, superposed_coefficients};
+use crate::vertices::{self, Signal};
 
 const UNITS: &str = "V, A, s, F, ohm";
 const EXTRAPOLATION_NOTE: &str =
@@ -27,12 +30,43 @@ const WEIGHT_RESISTANCE: f64 = 1e9;
 const HOLD_RESISTANCE: f64 = 1.0;
 const HOLD_CAPACITANCE: f64 = 1e-12;
 
+/// Maximum step of a playback transient. Every vertex of every source is a breakpoint, so no
+/// step spans a bend of a source, and this only bounds the steps in an edge's settled tail.
+pub const MAX_STEP: f64 = 20e-12;
+
+/// Share of each table budget that the shared vertex times may spend, so that a written
+/// table's own error and the playback's resampling of it stay within the budget together.
+pub const RESAMPLE_SHARE: f64 = 0.5;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Playback {
     pub text: String,
     pub rising: Solved,
     pub falling: Solved,
+    /// the composite-current term as played, on the shared vertex times
     pub term: Term,
+    pub resampled: Resampled,
+}
+
+/// How the composite current is superposed. `Both` carries the refined sum on VDDQ and, on a
+/// fourth pin VDDQ_PLAIN, the plain sum less the refined one, so that one instance gives both
+/// supply currents: the plain one is I(VDDQ) + I(VDDQ_PLAIN).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Superposition {
+    Refined,
+    Plain,
+    Both,
+}
+
+/// the worst error that the shared vertex times put on each kind of table, in the units of
+/// its budget: I-V current (mA, as ku or kd times the largest table current), V-t (% of the
+/// edge's swing) and composite current (% of the edge's table peak)
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Resampled {
+    pub iv_ma: f64,
+    pub vt_pct: f64,
+    pub it_pct: f64,
+    pub vertices: usize,
 }
 
 /// Writes the ngspice playback subcircuit of a model read back from its IBIS file, for the
@@ -57,6 +91,23 @@ pub fn build_solved(
     plain: bool,
     name: &str,
 ) -> Result<Playback> {
+    let superposition = if plain { Superposition::Plain } else { Superposition::Refined };
+    assemble(model, rising, falling, edges, superposition, name)
+}
+
+/// the refined playback with the plain sum's difference on a fourth pin
+pub fn build_both(model: &Model, rising: Solved, falling: Solved, edges: &[(f64, Direction)], name: &str) -> Result<Playback> {
+    assemble(model, rising, falling, edges, Superposition::Both, name)
+}
+
+fn assemble(
+    model: &Model,
+    rising: Solved,
+    falling: Solved,
+    edges: &[(f64, Direction)],
+    superposition: Superposition,
+    name: &str,
+) -> Result<Playback> {
     check_name(name)?;
     let Some(&(first, _)) = edges.first() else {
         fail!("playback {name} asked for with no input edges");
@@ -67,15 +118,171 @@ pub fn build_solved(
 
     // coefficients and composite-current term
     let (ku, kd) = superposed_coefficients(&rising, &falling, edges)?;
-    let term = composite_term(model, &rising, &falling, edges, plain)?;
+    let plain = superposition == Superposition::Plain;
+    let exact = composite_term(model, &rising, &falling, edges, plain)?;
+    let difference = match superposition {
+        Superposition::Both => Some(plain_difference(model, &rising, &falling, edges, &exact)?),
+        _ => None,
+    };
+    let (ku, kd, term, resampled) = share_vertices(model, edges, &ku, &kd, &exact)?;
 
-    let text = render(model, edges, plain, name, &ku, &kd, &term)?;
+    let text = render(model, edges, superposition, name, &ku, &kd, &term, difference.as_ref())?;
     Ok(Playback {
         text,
         rising,
         falling,
         term,
+        resampled,
     })
+}
+
+/// the edge whose window holds time t: the last edge at or before it, else the first
+fn edge_at(edges: &[(f64, Direction)], t: f64) -> Direction {
+    let index = edges.partition_point(|&(time, _)| time <= t);
+    edges[index.saturating_sub(1)].1
+}
+
+/// largest abs(I) of an I-V table where its voltage lies between 0 and VDDQ
+fn largest_current(table: &Table, vddq: f64) -> f64 {
+    let ends = [table.eval(0.0).abs(), table.eval(vddq).abs()];
+    table
+        .x
+        .iter()
+        .zip(&table.y)
+        .filter(|&(&v, _)| (0.0..=vddq).contains(&v))
+        .map(|(_, i)| i.abs())
+        .chain(ends)
+        .fold(0.0, f64::max)
+}
+
+/// the written table of one edge at one fixture
+fn edge_table(model: &Model, direction: Direction, v_fixture: f64) -> Result<&EdgeTable> {
+    match model.edges(direction).iter().find(|edge| edge.v_fixture == v_fixture) {
+        Some(edge) => Ok(edge),
+        None => fail!("the {} edge has no table at V_fixture {v_fixture} V", direction.name()),
+    }
+}
+
+/// Puts ku, kd and every fixture's pad trajectory and term on one set of vertex times, so
+/// that the sources of an instance share their breakpoints. Each table may move by
+/// RESAMPLE_SHARE of its budget: ku and kd by that of the I-V current at the largest table
+/// current, a trajectory by that of the V-t error at the swing of the edge in force, and a
+/// term by that of the composite-current error at the peak of that edge's table.
+fn share_vertices(model: &Model, edges: &[(f64, Direction)], ku: &Table, kd: &Table, term: &Term) -> Result<(Table, Table, Term, Resampled)> {
+    let budgets = Budgets::DEFAULT;
+    let vddq = model.header.vddq;
+    let coefficient_tolerance = |table: &Table, what: &str| -> Result<f64> {
+        let largest = largest_current(table, vddq);
+        if !(largest.is_finite() && largest > 0.0) {
+            fail!("the {what} table carries no current between 0 and VDDQ");
+        }
+        Ok(RESAMPLE_SHARE * budgets.iv_amps / largest)
+    };
+    let ku_band = coefficient_tolerance(&model.pullup, "[Pullup]")?;
+    let kd_band = coefficient_tolerance(&model.pulldown, "[Pulldown]")?;
+
+    // swing and peak of each fixture's tables, rising then falling
+    let mut swings = Vec::with_capacity(term.fixtures.len());
+    let mut peaks = Vec::with_capacity(term.fixtures.len());
+    for fixture in &term.fixtures {
+        let mut swing = [0.0; 2];
+        let mut peak = [0.0; 2];
+        for (k, direction) in [Direction::Rising, Direction::Falling].into_iter().enumerate() {
+            let table = edge_table(model, direction, fixture.v_fixture)?;
+            swing[k] = (table.voltage.last() - table.voltage.first()).abs();
+            peak[k] = table.current.max_abs();
+        }
+        swings.push(swing);
+        peaks.push(peak);
+    }
+    let in_force = |t: f64| match edge_at(edges, t) {
+        Direction::Rising => 0,
+        Direction::Falling => 1,
+    };
+
+    let ku_tolerance = move |_: f64| ku_band;
+    let kd_tolerance = move |_: f64| kd_band;
+    let trajectory_tolerances: Vec<Box<dyn Fn(f64) -> f64>> = swings
+        .iter()
+        .map(|&swing| Box::new(move |t: f64| RESAMPLE_SHARE * budgets.waveform_share * swing[in_force(t)]) as Box<dyn Fn(f64) -> f64>)
+        .collect();
+    let term_tolerances: Vec<Box<dyn Fn(f64) -> f64>> = peaks
+        .iter()
+        .map(|&peak| Box::new(move |t: f64| RESAMPLE_SHARE * budgets.composite_share * peak[in_force(t)]) as Box<dyn Fn(f64) -> f64>)
+        .collect();
+    let mut signals = vec![
+        Signal { name: "ku", table: ku, tolerance: &ku_tolerance },
+        Signal { name: "kd", table: kd, tolerance: &kd_tolerance },
+    ];
+    for (k, fixture) in term.fixtures.iter().enumerate() {
+        signals.push(Signal { name: "a pad trajectory", table: &fixture.trajectory, tolerance: &*trajectory_tolerances[k] });
+        signals.push(Signal { name: "a composite-current term", table: &fixture.term, tolerance: &*term_tolerances[k] });
+    }
+    let times: Vec<f64> = edges.iter().map(|&(time, _)| time).collect();
+    let shared = vertices::shared(&signals, &times)?;
+
+    let worst = |range: &mut dyn Iterator<Item = usize>| range.map(|s| shared.worst[s]).fold(0.0, f64::max);
+    let scale = RESAMPLE_SHARE * 100.0;
+    let resampled = Resampled {
+        iv_ma: worst(&mut (0..2)) * RESAMPLE_SHARE * budgets.iv_amps * 1e3,
+        vt_pct: worst(&mut (2..signals.len()).step_by(2)) * scale * budgets.waveform_share,
+        it_pct: worst(&mut (3..signals.len()).step_by(2)) * scale * budgets.composite_share,
+        vertices: shared.times.len(),
+    };
+    let on_shared = |table: &Table| vertices::resample(table, &shared.times);
+    let fixtures = term
+        .fixtures
+        .iter()
+        .map(|fixture| {
+            Ok(FixtureTerm { v_fixture: fixture.v_fixture, trajectory: on_shared(&fixture.trajectory)?, term: on_shared(&fixture.term)? })
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let term = Term { fixtures, fixture_difference: term.fixture_difference };
+    Ok((on_shared(ku)?, on_shared(kd)?, term, resampled))
+}
+
+/// Each fixture's plain term less its refined one: the steps s_j(0) that the refined sum
+/// takes away at every later edge, on their own few vertex times, within the same share of
+/// the composite-current budget.
+fn plain_difference(model: &Model, rising: &Solved, falling: &Solved, edges: &[(f64, Direction)], refined: &Term) -> Result<Term> {
+    let plain = composite_term(model, rising, falling, edges, true)?;
+    let mut differences = Vec::with_capacity(plain.fixtures.len());
+    for (plain_fixture, refined_fixture) in plain.fixtures.iter().zip(&refined.fixtures) {
+        let table = &plain_fixture.term;
+        let mut times = table.x.clone();
+        times.extend(&refined_fixture.term.x);
+        times.sort_by(f64::total_cmp);
+        times.dedup();
+        let values = times.iter().map(|&t| table.eval(t) - refined_fixture.term.eval(t)).collect();
+        differences.push(Table::new(times, values)?);
+    }
+    let budgets = Budgets::DEFAULT;
+    let mut tolerances: Vec<Box<dyn Fn(f64) -> f64>> = Vec::new();
+    for fixture in &plain.fixtures {
+        let peaks = [Direction::Rising, Direction::Falling].map(|d| edge_table(model, d, fixture.v_fixture).map(|e| e.current.max_abs()));
+        let peak = [peaks[0].clone()?, peaks[1].clone()?];
+        let edges = edges.to_vec();
+        tolerances.push(Box::new(move |t: f64| {
+            let k = if edge_at(&edges, t) == Direction::Rising { 0 } else { 1 };
+            RESAMPLE_SHARE * budgets.composite_share * peak[k]
+        }));
+    }
+    let signals: Vec<Signal> = differences
+        .iter()
+        .zip(&tolerances)
+        .map(|(difference, tolerance)| Signal { name: "a plain difference", table: difference, tolerance: &**tolerance })
+        .collect();
+    let times: Vec<f64> = edges.iter().map(|&(time, _)| time).collect();
+    let shared = vertices::shared(&signals, &times)?;
+    let mut fixtures = Vec::with_capacity(differences.len());
+    for (difference, fixture) in differences.iter().zip(&refined.fixtures) {
+        fixtures.push(FixtureTerm {
+            v_fixture: fixture.v_fixture,
+            trajectory: fixture.trajectory.clone(),
+            term: vertices::resample(difference, &shared.times)?,
+        });
+    }
+    Ok(Term { fixtures, fixture_difference: plain.fixture_difference })
 }
 
 fn check_name(name: &str) -> Result<()> {
@@ -189,14 +396,16 @@ fn time_items(table: &Table, what: &str) -> Result<Vec<String>> {
         .collect())
 }
 
+#[allow(clippy::too_many_arguments)]
 fn render(
     model: &Model,
     edges: &[(f64, Direction)],
-    plain: bool,
+    superposition: Superposition,
     name: &str,
     ku: &Table,
     kd: &Table,
     term: &Term,
+    difference: Option<&Term>,
 ) -> Result<String> {
     let header = &model.header;
     let mut out = String::new();
@@ -212,12 +421,15 @@ fn render(
     let _ = writeln!(text, "* netlist sha256:");
     let _ = writeln!(text, "*   {}", header.netlist_sha256);
     let _ = writeln!(text, "* ngspice: {}", header.ngspice_version);
-    let superposition = if plain {
-        "plain, without the I(0) shift"
-    } else {
-        "with the I(0) shift"
+    let _ = match superposition {
+        Superposition::Refined => writeln!(text, "* composite current superposed with the I(0) shift"),
+        Superposition::Plain => writeln!(text, "* composite current superposed plain, without the I(0) shift"),
+        Superposition::Both => writeln!(
+            text,
+            "* composite current superposed with the I(0) shift on VDDQ; the plain sum\n\
+             * less that on VDDQ_PLAIN"
+        ),
     };
-    let _ = writeln!(text, "* composite current superposed {superposition}");
     let _ = writeln!(text, "* input edges:");
     let times: Vec<f64> = edges.iter().map(|&(time, _)| time).collect();
     let digits = abscissa_digits(&times);
@@ -230,7 +442,11 @@ fn render(
         );
     }
 
-    let _ = writeln!(text, ".subckt {name} PAD VDDQ VSSQ");
+    match superposition {
+        Superposition::Both => writeln!(text, ".subckt {name} PAD VDDQ VSSQ VDDQ_PLAIN"),
+        _ => writeln!(text, ".subckt {name} PAD VDDQ VSSQ"),
+    }
+    .ok();
     let _ = writeln!(
         text,
         "* buffer {}, corner {}, {} C, VDDQ {} V",
@@ -274,6 +490,9 @@ fn render(
     );
 
     render_composite(text, term)?;
+    if let Some(difference) = difference {
+        render_difference(text, difference)?;
+    }
 
     // coefficients
     for (weight, node, table) in [("ku", "ku_weight", ku), ("kd", "kd_weight", kd)] {
@@ -319,27 +538,57 @@ fn render_composite(text: &mut String, term: &Term) -> Result<()> {
         card(text, &format!("Vterm{k} term{k} VSSQ PWL("), &time_items(&fixture.term, "a composite-current term")?);
     }
 
-    // weight of each pair of neighbouring fixtures by where V(PAD) lies between them
+    // Weight of each pair of neighbouring fixtures by where V(PAD) lies between them. A pair
+    // whose trajectories never come within twice the hold gap never takes the hold branch,
+    // so it is written without it: the branch and its RC cost a third of the instance's CPU.
     let gap = number(HOLD_GAP, DIGITS);
     for k in 0..term.fixtures.len() - 1 {
         let (low, high) = (format!("track{k}"), format!("track{}", k + 1));
+        let ratio = format!("min(max(v(PAD,{low}) / v({high},{low}), 0), 1)");
+        if closest_approach(&term.fixtures[k].trajectory, &term.fixtures[k + 1].trajectory) >= 2.0 * HOLD_GAP {
+            card(text, &format!("Bweight{k} weight{k} VSSQ V ="), &[ratio]);
+            continue;
+        }
         card(
             text,
             &format!("Bweight{k} weight{k} VSSQ V ="),
-            &[
-                format!("abs(v({high},{low})) < {gap}"),
-                format!("? v(hold{k},VSSQ)"),
-                format!(": min(max(v(PAD,{low}) / v({high},{low}), 0), 1)"),
-            ],
+            &[format!("abs(v({high},{low})) < {gap}"), format!("? v(hold{k},VSSQ)"), format!(": {ratio}")],
         );
         let _ = writeln!(text, "Rhold{k} weight{k} hold{k} {}", number(HOLD_RESISTANCE, DIGITS));
         let _ = writeln!(text, "Chold{k} hold{k} VSSQ {}", number(HOLD_CAPACITANCE, DIGITS));
         let _ = writeln!(text, "Rleak{k} hold{k} VSSQ {}", number(WEIGHT_RESISTANCE, DIGITS));
     }
-    let mut sum = vec!["v(term0,VSSQ)".to_string()];
-    sum.extend((0..term.fixtures.len() - 1).map(|k| format!("+ v(weight{k},VSSQ) * v(term{},term{k})", k + 1)));
-    card(text, "Bcomposite VDDQ VSSQ I =", &sum);
+    card(text, "Bcomposite VDDQ VSSQ I =", &interpolated_sum("term", term.fixtures.len()));
     Ok(())
+}
+
+/// term0 plus each pair's weighted difference, over the nodes NAME0, NAME1, ...
+fn interpolated_sum(node: &str, fixtures: usize) -> Vec<String> {
+    let mut sum = vec![format!("v({node}0,VSSQ)")];
+    sum.extend((0..fixtures - 1).map(|k| format!("+ v(weight{k},VSSQ) * v({node}{},{node}{k})", k + 1)));
+    sum
+}
+
+/// the plain sum less the refined one, on VDDQ_PLAIN, interpolated by the refined weights
+fn render_difference(text: &mut String, difference: &Term) -> Result<()> {
+    let _ = writeln!(text, "* plain superposition less the refined one");
+    for (k, fixture) in difference.fixtures.iter().enumerate() {
+        card(text, &format!("Vplain{k} plain{k} VSSQ PWL("), &time_items(&fixture.term, "a plain difference")?);
+    }
+    card(text, "Bplain VDDQ_PLAIN VSSQ I =", &interpolated_sum("plain", difference.fixtures.len()));
+    Ok(())
+}
+
+/// The smallest abs(b - a) of two PWL trajectories over both their times, 0 where they cross;
+/// both hold their end values beyond their tables.
+fn closest_approach(a: &Table, b: &Table) -> f64 {
+    let mut times: Vec<f64> = a.x.iter().chain(&b.x).copied().collect();
+    times.sort_by(f64::total_cmp);
+    let gaps: Vec<f64> = times.iter().map(|&t| b.eval(t) - a.eval(t)).collect();
+    if gaps.windows(2).any(|pair| pair[0].signum() != pair[1].signum()) {
+        return 0.0;
+    }
+    gaps.iter().map(|g| g.abs()).fold(f64::INFINITY, f64::min)
 }
 
 #[cfg(test)]
@@ -828,6 +1077,36 @@ mod tests {
     }
 
     #[test]
+    fn closest_approach_of_two_trajectories() {
+        let low = table(&[0.0, 1.0 * NS, 2.0 * NS], &[0.2, 0.5, 0.2]);
+        let high = table(&[0.0, 1.5 * NS, 3.0 * NS], &[0.9, 0.6, 0.9]);
+        // 0.9 - 0.2, then 0.7 - 0.5 at 1 ns, 0.6 - 0.35 at 1.5 ns, 0.7 - 0.2 at 2 ns
+        for (a, b) in [(&low, &high), (&high, &low)] {
+            assert!((closest_approach(a, b) - 0.2).abs() < 1e-12);
+        }
+        let crossing = table(&[0.0, 3.0 * NS], &[0.0, 1.0]);
+        assert_eq!(closest_approach(&low, &crossing), 0.0);
+    }
+
+    #[test]
+    fn the_hold_is_written_only_where_trajectories_come_close() {
+        for (gap, held) in [(2.01e-3, false), (1.99e-3, true)] {
+            let low = table(&[0.0, 1.0 * NS, 2.0 * NS], &[0.2, 0.2, 0.2]);
+            let high = table(&[0.0, 1.0 * NS, 2.0 * NS], &[0.8, 0.2 + gap, 0.8]);
+            let term = Term {
+                fixtures: vec![
+                    fixture_term(0.0, low, table(&[0.0, 2.0 * NS], &[0.0, 0.0])),
+                    fixture_term(1.8, high, table(&[0.0, 2.0 * NS], &[1e-3, 1e-3])),
+                ],
+                fixture_difference: 0.0,
+            };
+            let mut text = String::new();
+            render_composite(&mut text, &term).unwrap();
+            assert_eq!(text.contains("Chold0") && text.contains("? v(hold0,VSSQ)"), held, "gap {gap} V:\n{text}");
+        }
+    }
+
+    #[test]
     fn two_edges_plain_fit_lines_and_parse() {
         let model = model();
         let edges = [
@@ -863,9 +1142,6 @@ mod tests {
                     "Vtrack1",
                     "Vterm1",
                     "Bweight0",
-                    "Rhold0",
-                    "Chold0",
-                    "Rleak0",
                     "Bcomposite",
                     "Vku",
                     "Rku",
@@ -888,6 +1164,85 @@ mod tests {
             let values = run.ngspice(&deck);
             let low = dc_level(&model, 0.0, 1.0, 50.0, 0.0).unwrap();
             assert!((value(&values, "v_end") - low).abs() < 1e-3);
+        }
+    }
+
+    /// three overlapping edges, the last before the first two have settled
+    const OVERLAPPING: [(f64, Direction); 3] = [(0.5 * NS, Direction::Rising), (0.65 * NS, Direction::Falling), (0.8 * NS, Direction::Rising)];
+
+    #[test]
+    fn one_instance_with_both_sums_plays_the_refined_and_the_plain_playback() {
+        let model = model();
+        let name = |tag: &str| format!("buf_{tag}");
+        let refined = build(&model, &OVERLAPPING, false, &name("refined")).unwrap();
+        let plain = build(&model, &OVERLAPPING, true, &name("plain")).unwrap();
+        let solved = |direction| solve_edge(&model, direction).unwrap();
+        let both = build_both(&model, solved(Direction::Rising), solved(Direction::Falling), &OVERLAPPING, &name("both")).unwrap();
+        assert!(both.text.contains(".subckt buf_both PAD VDDQ VSSQ VDDQ_PLAIN"));
+
+        let run = Run::new("both");
+        let mut deck = String::from("refined, plain and both sums\n");
+        for playback in [&refined, &plain, &both] {
+            let _ = writeln!(deck, "{}", run.include(&format!("{}.sp", playback.text.len()), &playback.text));
+        }
+        let _ = writeln!(
+            deck,
+            "Vsupply supply 0 {VDDQ}\n\
+             Vrefined supply vddq_refined 0\nXrefined pad_refined vddq_refined 0 buf_refined\nRrefined pad_refined 0 50\n\
+             Vplain supply vddq_plain 0\nXplain pad_plain vddq_plain 0 buf_plain\nRplain pad_plain 0 50\n\
+             Vboth supply vddq_both 0\nVdifference supply difference_both 0\n\
+             Xboth pad_both vddq_both 0 difference_both buf_both\nRboth pad_both 0 50\n\
+             .control\ntran 1p 3n 0 1p"
+        );
+        let times = [0.55, 0.7, 0.9, 1.2, 2.9].map(|t| t * NS);
+        for (j, t) in times.iter().enumerate() {
+            for ammeter in ["vrefined", "vplain", "vboth", "vdifference"] {
+                let _ = writeln!(deck, "meas tran {ammeter}_{j} find i({ammeter}) at={t:e}");
+            }
+        }
+        deck.push_str(".endc\n.end\n");
+        let values = run.ngspice(&deck);
+
+        for j in 0..times.len() {
+            let read = |ammeter: &str| value(&values, &format!("{ammeter}_{j}"));
+            let (refined, plain, both, difference) = (read("vrefined"), read("vplain"), read("vboth"), read("vdifference"));
+            assert!((both - refined).abs() < 1e-9, "at {:e} s: {both} A against {refined} A", times[j]);
+            assert!((both + difference - plain).abs() < 5e-5, "at {:e} s: {} A against {plain} A", times[j], both + difference);
+        }
+        // after the edges the plain sum keeps the falling table's I(0) less the rising one's
+        let late = value(&values, "vdifference_4");
+        assert!(late.abs() > 1e-3, "{late} A");
+    }
+
+    #[test]
+    fn the_shared_vertices_keep_every_table_within_its_share() {
+        let model = model();
+        let playback = build(&model, &OVERLAPPING, false, "buf_test").unwrap();
+        let exact = composite_term(&model, &playback.rising, &playback.falling, &OVERLAPPING, false).unwrap();
+        let budgets = Budgets::DEFAULT;
+        let mut worst_vt: f64 = 0.0;
+        let mut worst_it: f64 = 0.0;
+        for (played, exact) in playback.term.fixtures.iter().zip(&exact.fixtures) {
+            for &t in exact.trajectory.x.iter().chain(&exact.term.x) {
+                let table = edge_table(&model, edge_at(&OVERLAPPING, t), exact.v_fixture).unwrap();
+                let swing = (table.voltage.last() - table.voltage.first()).abs();
+                let peak = table.current.max_abs();
+                worst_vt = worst_vt.max((played.trajectory.eval(t) - exact.trajectory.eval(t)).abs() / swing);
+                worst_it = worst_it.max((played.term.eval(t) - exact.term.eval(t)).abs() / peak);
+            }
+        }
+        assert!(worst_vt <= RESAMPLE_SHARE * budgets.waveform_share * (1.0 + 1e-9), "{worst_vt}");
+        assert!(worst_it <= RESAMPLE_SHARE * budgets.composite_share * (1.0 + 1e-9), "{worst_it}");
+        assert!((playback.resampled.vt_pct - 100.0 * worst_vt).abs() < 1e-9, "{:?} against {worst_vt}", playback.resampled);
+        assert!((playback.resampled.it_pct - 100.0 * worst_it).abs() < 1e-9, "{:?} against {worst_it}", playback.resampled);
+        assert!(playback.resampled.vertices < exact.fixtures[0].term.len());
+        assert!(worst_it > 0.0, "the terms were played exactly");
+    }
+
+    #[test]
+    fn the_edge_in_force_is_the_last_one_started() {
+        for (t, direction) in [(0.0, Direction::Rising), (0.649 * NS, Direction::Rising), (0.65 * NS, Direction::Falling), (0.7 * NS, Direction::Falling), (5.0 * NS, Direction::Rising)] {
+            assert_eq!(edge_at(&OVERLAPPING, t), direction, "{t:e}");
         }
     }
 
