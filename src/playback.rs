@@ -38,6 +38,9 @@ pub const MAX_STEP: f64 = 20e-12;
 /// table's own error and the playback's resampling of it stay within the budget together.
 pub const RESAMPLE_SHARE: f64 = 0.5;
 
+/// share of the composite-current budget that ku's resampling may spend in the pullup's draw
+pub const DRAW_SHARE: f64 = 0.25;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Playback {
     pub text: String,
@@ -60,7 +63,8 @@ pub enum Superposition {
 
 /// the worst error that the shared vertex times put on each kind of table, in the units of
 /// its budget: I-V current (mA, as ku or kd times the largest table current), V-t (% of the
-/// edge's swing) and composite current (% of the edge's table peak)
+/// edge's swing) and composite current (% of the edge's table peak, the term's error and
+/// ku's in the pullup's draw added)
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Resampled {
     pub iv_ma: f64,
@@ -164,72 +168,78 @@ fn edge_table(model: &Model, direction: Direction, v_fixture: f64) -> Result<&Ed
 }
 
 /// Puts ku, kd and every fixture's pad trajectory and term on one set of vertex times, so
-/// that the sources of an instance share their breakpoints. Each table may move by
-/// RESAMPLE_SHARE of its budget: ku and kd by that of the I-V current at the largest table
-/// current, a trajectory by that of the V-t error at the swing of the edge in force, and a
-/// term by that of the composite-current error at the peak of that edge's table.
+/// that the sources of an instance share their breakpoints. A trajectory may move by
+/// RESAMPLE_SHARE of the V-t budget at the swing of the edge in force, a term by that of the
+/// composite-current budget at the peak of that edge's table, and ku and kd by that of the I-V
+/// budget at the largest table current. ku also enters I(VDDQ) through the pullup's draw, so
+/// its error times the pullup's current at each fixture's pad is held to DRAW_SHARE of the
+/// composite-current budget at that fixture's peak.
 fn share_vertices(model: &Model, edges: &[(f64, Direction)], ku: &Table, kd: &Table, term: &Term) -> Result<(Table, Table, Term, Resampled)> {
     let budgets = Budgets::DEFAULT;
     let vddq = model.header.vddq;
-    let coefficient_tolerance = |table: &Table, what: &str| -> Result<f64> {
+    let largest = |table: &Table, what: &str| -> Result<f64> {
         let largest = largest_current(table, vddq);
         if !(largest.is_finite() && largest > 0.0) {
             fail!("the {what} table carries no current between 0 and VDDQ");
         }
-        Ok(RESAMPLE_SHARE * budgets.iv_amps / largest)
+        Ok(largest)
     };
-    let ku_band = coefficient_tolerance(&model.pullup, "[Pullup]")?;
-    let kd_band = coefficient_tolerance(&model.pulldown, "[Pulldown]")?;
+    let (pullup, pulldown) = (largest(&model.pullup, "[Pullup]")?, largest(&model.pulldown, "[Pulldown]")?);
 
     // swing and peak of each fixture's tables, rising then falling
     let mut swings = Vec::with_capacity(term.fixtures.len());
     let mut peaks = Vec::with_capacity(term.fixtures.len());
     for fixture in &term.fixtures {
-        let mut swing = [0.0; 2];
-        let mut peak = [0.0; 2];
-        for (k, direction) in [Direction::Rising, Direction::Falling].into_iter().enumerate() {
-            let table = edge_table(model, direction, fixture.v_fixture)?;
-            swing[k] = (table.voltage.last() - table.voltage.first()).abs();
-            peak[k] = table.current.max_abs();
-        }
-        swings.push(swing);
-        peaks.push(peak);
+        let tables = [Direction::Rising, Direction::Falling].map(|direction| edge_table(model, direction, fixture.v_fixture));
+        let [rising, falling] = [tables[0].clone()?, tables[1].clone()?];
+        swings.push([rising, falling].map(|table| (table.voltage.last() - table.voltage.first()).abs()));
+        peaks.push([rising, falling].map(|table| table.current.max_abs()));
     }
-    let in_force = |t: f64| match edge_at(edges, t) {
-        Direction::Rising => 0,
-        Direction::Falling => 1,
-    };
+    let in_force = |t: f64| usize::from(edge_at(edges, t) == Direction::Falling);
 
-    let ku_tolerance = move |_: f64| ku_band;
-    let kd_tolerance = move |_: f64| kd_band;
-    let trajectory_tolerances: Vec<Box<dyn Fn(f64) -> f64>> = swings
+    // ku's error times the pullup's current at each fixture's pad, as a share of that
+    // fixture's peak
+    let draw_share = |t: f64, error: f64| {
+        term.fixtures
+            .iter()
+            .zip(&peaks)
+            .map(|(fixture, peak)| error * model.pullup.eval(vddq - fixture.trajectory.eval(t)).abs() / peak[in_force(t)])
+            .fold(0.0, f64::max)
+    };
+    let ku_iv = RESAMPLE_SHARE * budgets.iv_amps / pullup;
+    let ku_tolerance = |t: f64| ku_iv.min(DRAW_SHARE * budgets.composite_share / draw_share(t, 1.0));
+    let kd_tolerance = |_: f64| RESAMPLE_SHARE * budgets.iv_amps / pulldown;
+    let trajectory_tolerances: Vec<_> = swings
         .iter()
-        .map(|&swing| Box::new(move |t: f64| RESAMPLE_SHARE * budgets.waveform_share * swing[in_force(t)]) as Box<dyn Fn(f64) -> f64>)
+        .map(|&swing| move |t: f64| RESAMPLE_SHARE * budgets.waveform_share * swing[in_force(t)])
         .collect();
-    let term_tolerances: Vec<Box<dyn Fn(f64) -> f64>> = peaks
-        .iter()
-        .map(|&peak| Box::new(move |t: f64| RESAMPLE_SHARE * budgets.composite_share * peak[in_force(t)]) as Box<dyn Fn(f64) -> f64>)
-        .collect();
+    let term_tolerances: Vec<_> =
+        peaks.iter().map(|&peak| move |t: f64| RESAMPLE_SHARE * budgets.composite_share * peak[in_force(t)]).collect();
     let mut signals = vec![
         Signal { name: "ku", table: ku, tolerance: &ku_tolerance },
         Signal { name: "kd", table: kd, tolerance: &kd_tolerance },
     ];
     for (k, fixture) in term.fixtures.iter().enumerate() {
-        signals.push(Signal { name: "a pad trajectory", table: &fixture.trajectory, tolerance: &*trajectory_tolerances[k] });
-        signals.push(Signal { name: "a composite-current term", table: &fixture.term, tolerance: &*term_tolerances[k] });
+        signals.push(Signal { name: "a pad trajectory", table: &fixture.trajectory, tolerance: &trajectory_tolerances[k] });
+        signals.push(Signal { name: "a composite-current term", table: &fixture.term, tolerance: &term_tolerances[k] });
     }
     let times: Vec<f64> = edges.iter().map(|&(time, _)| time).collect();
     let shared = vertices::shared(&signals, &times)?;
+    let on_shared = |table: &Table| vertices::resample(table, &shared.times);
+    let (played_ku, played_kd) = (on_shared(ku)?, on_shared(kd)?);
 
-    let worst = |range: &mut dyn Iterator<Item = usize>| range.map(|s| shared.worst[s]).fold(0.0, f64::max);
-    let scale = RESAMPLE_SHARE * 100.0;
+    // worst error of each kind in its budget's unit, ku's draw added to the terms' share
+    let union: Vec<f64> = ku.x.iter().chain(&kd.x).copied().collect();
+    let error = |played: &Table, exact: &Table| union.iter().map(|&t| (played.eval(t) - exact.eval(t)).abs()).collect::<Vec<f64>>();
+    let (ku_error, kd_error) = (error(&played_ku, ku), error(&played_kd, kd));
+    let ku_draw_pct = union.iter().zip(&ku_error).map(|(&t, &e)| 100.0 * draw_share(t, e)).fold(0.0, f64::max);
+    let worst = |range: std::iter::StepBy<std::ops::Range<usize>>| range.map(|s| shared.worst[s]).fold(0.0, f64::max);
     let resampled = Resampled {
-        iv_ma: worst(&mut (0..2)) * RESAMPLE_SHARE * budgets.iv_amps * 1e3,
-        vt_pct: worst(&mut (2..signals.len()).step_by(2)) * scale * budgets.waveform_share,
-        it_pct: worst(&mut (3..signals.len()).step_by(2)) * scale * budgets.composite_share,
+        iv_ma: 1e3 * ku_error.iter().map(|e| e * pullup).chain(kd_error.iter().map(|e| e * pulldown)).fold(0.0, f64::max),
+        vt_pct: worst((2..signals.len()).step_by(2)) * RESAMPLE_SHARE * budgets.waveform_share * 100.0,
+        it_pct: worst((3..signals.len()).step_by(2)) * RESAMPLE_SHARE * budgets.composite_share * 100.0 + ku_draw_pct,
         vertices: shared.times.len(),
     };
-    let on_shared = |table: &Table| vertices::resample(table, &shared.times);
     let fixtures = term
         .fixtures
         .iter()
@@ -238,7 +248,7 @@ fn share_vertices(model: &Model, edges: &[(f64, Direction)], ku: &Table, kd: &Ta
         })
         .collect::<Result<Vec<_>>>()?;
     let term = Term { fixtures, fixture_difference: term.fixture_difference };
-    Ok((on_shared(ku)?, on_shared(kd)?, term, resampled))
+    Ok((played_ku, played_kd, term, resampled))
 }
 
 /// Each fixture's plain term less its refined one: the steps s_j(0) that the refined sum
@@ -1233,10 +1243,51 @@ mod tests {
         }
         assert!(worst_vt <= RESAMPLE_SHARE * budgets.waveform_share * (1.0 + 1e-9), "{worst_vt}");
         assert!(worst_it <= RESAMPLE_SHARE * budgets.composite_share * (1.0 + 1e-9), "{worst_it}");
-        assert!((playback.resampled.vt_pct - 100.0 * worst_vt).abs() < 1e-9, "{:?} against {worst_vt}", playback.resampled);
-        assert!((playback.resampled.it_pct - 100.0 * worst_it).abs() < 1e-9, "{:?} against {worst_it}", playback.resampled);
-        assert!(playback.resampled.vertices < exact.fixtures[0].term.len());
         assert!(worst_it > 0.0, "the terms were played exactly");
+
+        // ku from the played netlist's own PWL source against the exact sum: its draw at each
+        // fixture's pad, against that fixture's peak, and at the 40 ohm pullup's 45 mA
+        let (ku, _) = superposed_coefficients(&playback.rising, &playback.falling, &OVERLAPPING).unwrap();
+        let played_ku = pwl_of(&playback.text, "Vku");
+        let mut worst_draw: f64 = 0.0;
+        let mut worst_ku: f64 = 0.0;
+        for &t in &ku.x {
+            let error = (played_ku.eval(t) - ku.eval(t)).abs();
+            worst_ku = worst_ku.max(error * 0.045);
+            for fixture in &exact.fixtures {
+                let table = edge_table(&model, edge_at(&OVERLAPPING, t), fixture.v_fixture).unwrap();
+                let draw = model.pullup.eval(VDDQ - fixture.trajectory.eval(t)).abs();
+                worst_draw = worst_draw.max(error * draw / table.current.max_abs());
+            }
+        }
+        assert!(worst_ku <= RESAMPLE_SHARE * budgets.iv_amps * (1.0 + 1e-6), "{worst_ku}");
+        assert!(worst_draw <= DRAW_SHARE * budgets.composite_share * (1.0 + 1e-6), "{worst_draw}");
+
+        let resampled = playback.resampled;
+        assert!((resampled.vt_pct - 100.0 * worst_vt).abs() < 1e-9, "{resampled:?} against {worst_vt}");
+        // the netlist's seven digits put up to 5e-7 on ku
+        assert!((resampled.it_pct - 100.0 * (worst_it + worst_draw)).abs() < 1e-3, "{resampled:?} against {worst_it} and {worst_draw}");
+        assert!((resampled.iv_ma - 1e3 * worst_ku).abs() < 1e-4, "{resampled:?} against {worst_ku}");
+        assert!(resampled.vertices < exact.fixtures[0].term.len());
+    }
+
+    /// a PWL source of a written playback, read back from its text
+    fn pwl_of(text: &str, name: &str) -> Table {
+        let mut numbers = Vec::new();
+        let mut inside = false;
+        for line in text.lines() {
+            if line.starts_with(&format!("{name} ")) {
+                inside = true;
+                numbers.extend(line.split_once("PWL(").unwrap().1.split_whitespace().map(String::from));
+            } else if inside && line.starts_with('+') {
+                numbers.extend(line[1..].split_whitespace().map(String::from));
+            } else if inside {
+                break;
+            }
+        }
+        let values: Vec<f64> = numbers.iter().map(|w| w.trim_end_matches(')').parse().unwrap()).collect();
+        let (x, y): (Vec<f64>, Vec<f64>) = values.chunks(2).map(|pair| (pair[0], pair[1])).unzip();
+        Table::new(x, y).unwrap()
     }
 
     #[test]
