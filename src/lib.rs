@@ -19,3 +19,4 @@ pub mod raw;
 pub mod report;
 pub mod solve;
 pub mod superpose;
+pub mod vertices;
