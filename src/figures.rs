@@ -1,7 +1,3 @@
-//! The bench's figures and where they are kept: the trains, the figures' bounds, the budget terms,
-//! the data file of each bench and the interpolation points beside each model. The bench and
-//! characterise write them and the report reads them; this module imports none of the three.
-
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};

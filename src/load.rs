@@ -1,5 +1,3 @@
-//! The loads of the correlation bench, which the bench simulates and its data files name.
-
 use crate::fail;
 use crate::grid;
 use crate::model::{Error, Result};

@@ -1,7 +1,3 @@
-//! The project's import graph has no circle (design review R19). A module of src/ imports each
-//! module that it names as `crate::NAME`, alone or in a `use crate::{...}` group, anywhere in
-//! its file.
-
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
