@@ -25,7 +25,8 @@ pub struct Finished {
     pub cpu: Option<f64>,
 }
 
-pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+// wnflag=1 gives the kit's nf-versus-W convention, all that its hsa is set for, without hsa's full operating point at every DC sweep point
+pub const SPICEINIT: &str = "set wnflag=1\nset ng_nomodcheck\nset num_threads=1\n";
 
 const LOG_FAULTS: [&str; 7] = [
     "is not available",
