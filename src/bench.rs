@@ -126,7 +126,8 @@ pub fn fixture_grid(model: &Model) -> Result<Vec<f64>> {
 }
 
 /// The edge duration D: the longest settling time of the written waveforms at the grid's two
-/// ends, 0 V and VDDQ, as characterise takes it.
+/// ends, 0 V and VDDQ, as characterise takes it. Each waveform settles to the first value of the
+/// opposite edge's waveform at its fixture.
 pub fn duration(model: &Model) -> Result<f64> {
     let grid = fixture_grid(model)?;
     let (Some(&low), Some(&high)) = (grid.first(), grid.last()) else {
@@ -135,9 +136,7 @@ pub fn duration(model: &Model) -> Result<f64> {
     let mut longest: f64 = 0.0;
     for direction in [Direction::Rising, Direction::Falling] {
         for edge in model.edges(direction).iter().filter(|e| e.v_fixture == low || e.v_fixture == high) {
-            let settle = measure::settle_time(&edge.voltage.x, &edge.voltage.y, 0.0)
-                .map_err(|e| Error(format!("{} edge at V_fixture {} V: {e}", direction.name(), edge.v_fixture)))?;
-            longest = longest.max(settle);
+            longest = longest.max(model.settle_time(direction, edge)?);
         }
     }
     Ok(longest)
@@ -668,6 +667,26 @@ mod model_tests {
             let d = duration(&model(taus)).unwrap();
             assert!((d / expected - 1.0).abs() < 0.02, "{slow}: {d}");
         }
+    }
+
+    #[test]
+    fn duration_settles_toward_the_opposite_edge() {
+        let tau = 100e-12;
+        let mut m = model([tau; 4]);
+
+        // the falling table at 0 V starts 0.2 % of the swing above where the rising one ends
+        m.falling[0].voltage.y[0] = 1.002;
+        let expected = tau * (1.0_f64 / (0.005 * 1.002 - 0.002)).ln();
+        let d = duration(&m).unwrap();
+        assert!((d / expected - 1.0).abs() < 0.02, "{d:e} against {expected:e}");
+
+        // a rising table that stops at 3 tau, 5 % of its swing short
+        let mut short = model([tau; 4]);
+        let keep = short.rising[0].voltage.x.iter().filter(|&&t| t <= 3.0 * tau + 1e-15).count();
+        short.rising[0].voltage.x.truncate(keep);
+        short.rising[0].voltage.y.truncate(keep);
+        let err = duration(&short).unwrap_err().0;
+        assert!(err.contains("rising edge at V_fixture 0 V") && err.contains("has not settled"), "{err}");
     }
 
     #[test]

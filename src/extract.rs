@@ -287,6 +287,17 @@ fn from_ramp(time: &[f64], value: &[f64], what: &str) -> Result<Table> {
     Table::new(t, v).map_err(|e| Error(format!("{what}: {e}")))
 }
 
+/// V(PAD) of the instance of one edge at grid[k], and its final value: the first sample of the
+/// opposite instance at that fixture, whose operating point is the level the edge settles to
+fn pad_and_final(tran: &Plot, direction: Direction, k: usize) -> Result<(&[f64], f64)> {
+    let pad = tran.real(&format!("v(pad_{})", fixture_tag(direction, k)))?;
+    let opposite = tran.real(&format!("v(pad_{})", fixture_tag(direction.opposite(), k)))?;
+    match opposite.first() {
+        Some(&level) => Ok((pad, level)),
+        None => fail!("the transient holds no sample of the {} edge at fixture {k}", direction.opposite().name()),
+    }
+}
+
 /// the fixture tables of both edges from the fixtures deck's raw file, instance k at grid[k]
 pub fn edge_tables(plots: &[Plot], grid: &[f64]) -> Result<(Vec<EdgeTable>, Vec<EdgeTable>, Vec<(Direction, f64, f64)>)> {
     let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
@@ -298,10 +309,10 @@ pub fn edge_tables(plots: &[Plot], grid: &[f64]) -> Result<(Vec<EdgeTable>, Vec<
         for (k, &v_fixture) in grid.iter().enumerate() {
             let tag = fixture_tag(direction, k);
             let what = format!("{} edge, V_fixture {v_fixture} V", direction.name());
-            let pad = tran.real(&format!("v(pad_{tag})"))?;
+            let (pad, level) = pad_and_final(tran, direction, k)?;
             let supply = tran.real(&format!("i(vdd_{tag})"))?;
             let into_pin: Vec<f64> = supply.iter().map(|i| -i).collect();
-            let duration = measure::settle_time(time, pad, DELAY).map_err(|e| Error(format!("{what}: {e}")))?;
+            let duration = measure::settle_time(time, pad, DELAY, level).map_err(|e| Error(format!("{what}: {e}")))?;
             settle.push((direction, v_fixture, duration));
             let edge = EdgeTable {
                 r_fixture: R_FIXTURE,
@@ -318,16 +329,19 @@ pub fn edge_tables(plots: &[Plot], grid: &[f64]) -> Result<(Vec<EdgeTable>, Vec<
     Ok((rising, falling, settle))
 }
 
+/// [Ramp] from the rising waveform at 0 V and the falling one at VDDQ, each on its swing to the
+/// first value of the opposite waveform at its fixture
 pub fn ramp(rising: &[EdgeTable], falling: &[EdgeTable]) -> Result<Ramp> {
-    let pick = |edges: &[EdgeTable], v_fixture: f64| -> Result<(f64, f64)> {
-        let Some(edge) = edges.iter().find(|e| e.v_fixture == v_fixture) else {
-            fail!("no waveform at V_fixture {v_fixture} V for [Ramp]");
+    let pick = |edges: &[EdgeTable], opposite: &[EdgeTable], v_fixture: f64| -> Result<(f64, f64)> {
+        let at_fixture = |e: &&EdgeTable| e.v_fixture == v_fixture;
+        let (Some(edge), Some(other)) = (edges.iter().find(at_fixture), opposite.iter().find(at_fixture)) else {
+            fail!("no pair of waveforms at V_fixture {v_fixture} V for [Ramp]");
         };
-        measure::ramp_20_80(&edge.voltage.x, &edge.voltage.y)
+        measure::ramp_20_80(&edge.voltage.x, &edge.voltage.y, other.voltage.first())
     };
     let vddq = falling.iter().map(|e| e.v_fixture).fold(0.0, f64::max);
-    let (dv_rise, dt_rise) = pick(rising, 0.0)?;
-    let (dv_fall, dt_fall) = pick(falling, vddq)?;
+    let (dv_rise, dt_rise) = pick(rising, falling, 0.0)?;
+    let (dv_fall, dt_fall) = pick(falling, rising, vddq)?;
     Ok(Ramp { dv_rise, dt_rise, dv_fall, dt_fall, r_load: R_FIXTURE })
 }
 

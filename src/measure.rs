@@ -2,7 +2,7 @@ use crate::fail;
 use crate::model::Result;
 
 /// settling band as a share of the edge's swing
-const SETTLE_BAND: f64 = 0.005;
+pub const SETTLE_BAND: f64 = 0.005;
 
 /// share of the record at its end in which an edge must no longer move
 const SETTLE_TAIL: f64 = 0.01;
@@ -66,8 +66,26 @@ fn interpolate(t: &[f64], v: &[f64], x: f64) -> f64 {
     v0 + (v1 - v0) * (x - t0) / (t1 - t0)
 }
 
-pub fn settle_time(t: &[f64], v: &[f64], t_start: f64) -> Result<f64> {
+/// whether `value` lies within 0.5 % of the swing from `v_start` to `v_final` of `v_final`
+pub fn in_band(v_start: f64, v_final: f64, value: f64) -> bool {
+    v_final.is_finite() && (value - v_final).abs() <= SETTLE_BAND * (v_final - v_start).abs()
+}
+
+/// whether the record's last sample lies in the settling band of the edge from `t_start` to `v_final`
+pub fn ends_in_band(t: &[f64], v: &[f64], t_start: f64, v_final: f64) -> Result<bool> {
     check_wave(t, v, "edge")?;
+    Ok(in_band(interpolate(t, v, t_start), v_final, v[v.len() - 1]))
+}
+
+/// The time from `t_start` at which V enters 0.5 % of the edge's swing of `v_final` for good.
+/// The final value comes from outside the record, because the last sample of a record that
+/// stops early is not the level the edge settles to. A record that ends outside the band has
+/// not settled.
+pub fn settle_time(t: &[f64], v: &[f64], t_start: f64, v_final: f64) -> Result<f64> {
+    check_wave(t, v, "edge")?;
+    if !v_final.is_finite() {
+        fail!("edge starting at {t_start:.4e} s has a final value of {v_final} V");
+    }
     let n = t.len();
     let t_last = t[n - 1];
     if !(t_start >= t[0] && t_start < t_last) {
@@ -77,17 +95,23 @@ pub fn settle_time(t: &[f64], v: &[f64], t_start: f64) -> Result<f64> {
         );
     }
 
-    // band around the last sample
+    // band around the final value
     let v_start = interpolate(t, v, t_start);
-    let v_end = v[n - 1];
-    let swing = (v_end - v_start).abs();
+    let swing = (v_final - v_start).abs();
     if swing == 0.0 {
         fail!("edge starting at {t_start:.4e} s has no swing");
     }
     let band = SETTLE_BAND * swing;
+    if !in_band(v_start, v_final, v[n - 1]) {
+        fail!(
+            "edge starting at {t_start:.4e} s has not settled: the record ends at {t_last:.4e} s \
+             {:.3} % of its swing from its final value {v_final} V",
+            100.0 * (v[n - 1] - v_final).abs() / swing
+        );
+    }
 
     // last sample outside the band
-    let Some(last) = v.iter().rposition(|&x| (x - v_end).abs() > band) else {
+    let Some(last) = v.iter().rposition(|&x| (x - v_final).abs() > band) else {
         fail!("edge starting at {t_start:.4e} s never leaves its settling band");
     };
     if last == n - 2 {
@@ -95,10 +119,10 @@ pub fn settle_time(t: &[f64], v: &[f64], t_start: f64) -> Result<f64> {
     }
 
     // entry into the band
-    let target = if v[last] > v_end {
-        v_end + band
+    let target = if v[last] > v_final {
+        v_final + band
     } else {
-        v_end - band
+        v_final - band
     };
     let fraction = (v[last] - target) / (v[last] - v[last + 1]);
     let settled = t[last] + fraction * (t[last + 1] - t[last]);
@@ -112,10 +136,15 @@ pub fn settle_time(t: &[f64], v: &[f64], t_start: f64) -> Result<f64> {
     Ok(settled - t_start)
 }
 
-pub fn ramp_20_80(t: &[f64], v: &[f64]) -> Result<(f64, f64)> {
+/// dV and dt of the edge's 20 to 80 % levels on its swing from the first sample to `v_final`,
+/// which comes from outside the record, as in settle_time
+pub fn ramp_20_80(t: &[f64], v: &[f64], v_final: f64) -> Result<(f64, f64)> {
     check_wave(t, v, "waveform")?;
+    if !v_final.is_finite() {
+        fail!("waveform has a final value of {v_final} V");
+    }
     let first = v[0];
-    let swing = v[v.len() - 1] - first;
+    let swing = v_final - first;
     if swing == 0.0 {
         fail!("waveform has no swing");
     }
@@ -510,29 +539,42 @@ mod tests {
 
     // settling
 
+    /// a fall of 1.8 V to 0 V with time constant tau from t_start, on a 1 ps grid to t_end
+    fn single_pole(tau: f64, t_start: f64, t_end: f64) -> (Vec<f64>, Vec<f64>) {
+        let t = grid(t_end, PS);
+        let v = t.iter().map(|&time| if time < t_start { 1.8 } else { 1.8 * (-(time - t_start) / tau).exp() }).collect();
+        (t, v)
+    }
+
     #[test]
     fn settle_of_noisy_fall_to_zero_is_physical() {
         let tau = 100.0 * PS;
         let t_start = 1.0 * NS;
-        let t = grid(12.0 * NS, PS);
-        let jitter = noise(t.len(), 1e-6);
-        let v: Vec<f64> = t
-            .iter()
-            .zip(&jitter)
-            .map(|(&time, &n)| {
-                if time < t_start {
-                    1.8 + n
-                } else {
-                    1.8 * (-(time - t_start) / tau).exp() + n
-                }
-            })
-            .collect();
-        let settled = settle_time(&t, &v, t_start).unwrap();
+        let (t, clean) = single_pole(tau, t_start, 12.0 * NS);
+        let v: Vec<f64> = clean.iter().zip(noise(t.len(), 1e-6)).map(|(v, n)| v + n).collect();
+        let settled = settle_time(&t, &v, t_start, 0.0).unwrap();
         let expected = tau * 200.0_f64.ln();
         assert!(
             close(settled, expected, 0.02 * expected),
             "settled {settled:e}, expected {expected:e}"
         );
+    }
+
+    #[test]
+    fn settle_of_a_tail_stopped_early_fails() {
+        // stopped at 3 tau, 5 % of the swing is still to come
+        let tau = 100.0 * PS;
+        let t_start = 1.0 * NS;
+        let (t, v) = single_pole(tau, t_start, t_start + 3.0 * tau);
+        let err = settle_time(&t, &v, t_start, 0.0).unwrap_err().0;
+        assert!(err.contains("4.979 % of its swing"), "{err}");
+        assert!(!ends_in_band(&t, &v, t_start, 0.0).unwrap());
+
+        // stopped at 6 tau, it settles at ln(200) tau
+        let (t, v) = single_pole(tau, t_start, t_start + 6.0 * tau);
+        let settled = settle_time(&t, &v, t_start, 0.0).unwrap();
+        assert!(close(settled, tau * 200.0_f64.ln(), 1e-3 * tau), "settled {settled:e}");
+        assert!(ends_in_band(&t, &v, t_start, 0.0).unwrap());
     }
 
     #[test]
@@ -543,20 +585,27 @@ mod tests {
             .iter()
             .map(|&time| if time < t_start { 0.0 } else { time - t_start })
             .collect();
-        assert!(settle_time(&t, &linear, t_start).is_err());
+        assert!(settle_time(&t, &linear, t_start, 11.0 * NS).is_err());
 
-        let tau = 20.0 * NS;
-        let slow: Vec<f64> = t
-            .iter()
-            .map(|&time| {
-                if time < t_start {
-                    1.8
-                } else {
-                    1.8 * (-(time - t_start) / tau).exp()
-                }
-            })
-            .collect();
-        assert!(settle_time(&t, &slow, t_start).is_err());
+        let (t, slow) = single_pole(20.0 * NS, t_start, 12.0 * NS);
+        assert!(settle_time(&t, &slow, t_start, 0.0).is_err());
+    }
+
+    #[test]
+    fn settle_end_just_inside_and_just_outside_the_band() {
+        // 0 V to 1 V, the record ending 4.99 mV or 5.01 mV short of its final value
+        let t: Vec<f64> = (0..=200).map(f64::from).collect();
+        let wave = |short: f64| -> Vec<f64> { t.iter().map(|&time| if time <= 1.0 { 0.0 } else { 1.0 - short }).collect() };
+        let inside = settle_time(&t, &wave(0.00499), 1.0, 1.0).unwrap();
+        assert!(close(inside, 0.995 / (1.0 - 0.00499), 1e-9), "inside {inside}");
+        assert!(ends_in_band(&t, &wave(0.00499), 1.0, 1.0).unwrap());
+        assert!(settle_time(&t, &wave(0.00501), 1.0, 1.0).is_err());
+        assert!(!ends_in_band(&t, &wave(0.00501), 1.0, 1.0).unwrap());
+
+        // the same from above, falling to 0 V
+        let above = |over: f64| -> Vec<f64> { t.iter().map(|&time| if time <= 1.0 { 1.0 } else { over }).collect() };
+        assert!(settle_time(&t, &above(0.00499), 1.0, 0.0).is_ok());
+        assert!(settle_time(&t, &above(0.00501), 1.0, 0.0).is_err());
     }
 
     #[test]
@@ -576,15 +625,27 @@ mod tests {
                 })
                 .collect()
         };
-        let inside = settle_time(&t, &wave(0.00499), 1.0).unwrap();
+        let inside = settle_time(&t, &wave(0.00499), 1.0, 11.0).unwrap();
         assert!(close(inside, 0.995, 1e-9), "inside {inside}");
 
-        let outside = settle_time(&t, &wave(0.00501), 1.0).unwrap();
+        let outside = settle_time(&t, &wave(0.00501), 1.0, 11.0).unwrap();
         let expected = 2.0 + (0.00501 - 0.005) / 0.00501;
         assert!(
             close(outside, expected, 1e-6),
             "outside {outside}, expected {expected}"
         );
+    }
+
+    #[test]
+    fn settle_band_is_around_the_given_final_value() {
+        // the record ends at 1.0 V, but the edge settles to 1.004 V, so its band of 5.02 mV is
+        // entered at 0.99898 V, not where the record's own end would put it
+        let t: Vec<f64> = (0..=100).map(f64::from).collect();
+        let v: Vec<f64> = t.iter().map(|&time| if time <= 1.0 { 0.0 } else { (time - 1.0).min(10.0) / 10.0 }).collect();
+        let settled = settle_time(&t, &v, 1.0, 1.004).unwrap();
+        assert!(close(settled, 10.0 * 1.004 * 0.995, 1e-9), "settled {settled}");
+        let own_end = settle_time(&t, &v, 1.0, 1.0).unwrap();
+        assert!(close(own_end, 9.95, 1e-9), "own end {own_end}");
     }
 
     #[test]
@@ -604,28 +665,40 @@ mod tests {
                 })
                 .collect()
         };
-        let settled = settle_time(&t, &glitch_at(989.0), 10.0).unwrap();
+        let settled = settle_time(&t, &glitch_at(989.0), 10.0, 1.0).unwrap();
         assert!(close(settled, 989.95 - 10.0, 1e-9), "settled {settled}");
-        assert!(settle_time(&t, &glitch_at(990.0), 10.0).is_err());
+        assert!(settle_time(&t, &glitch_at(990.0), 10.0, 1.0).is_err());
     }
 
     #[test]
     fn settle_fails_when_band_entered_at_last_sample() {
         let t = [0.0, 1.0, 2.0, 3.0];
         let v = [0.0, 0.0, 0.5, 1.0];
-        assert!(settle_time(&t, &v, 1.0).is_err());
+        assert!(settle_time(&t, &v, 1.0, 1.0).is_err());
     }
 
     #[test]
     fn settle_rejects_garbled_input() {
         let t = [0.0, 1.0, 2.0, 3.0];
-        assert!(settle_time(&t, &[1.0, 1.0, 1.0, 1.0], 1.0).is_err());
-        assert!(settle_time(&t, &[0.0, 1.0, 1.0], 1.0).is_err());
-        assert!(settle_time(&t, &[0.0, f64::NAN, 1.0, 1.0], 1.0).is_err());
-        assert!(settle_time(&[0.0, 1.0, 1.0, 3.0], &[0.0, 1.0, 1.0, 1.0], 1.0).is_err());
-        assert!(settle_time(&t, &[0.0, 1.0, 1.0, 1.0], 3.0).is_err());
-        assert!(settle_time(&t, &[0.0, 1.0, 1.0, 1.0], -1.0).is_err());
-        assert!(settle_time(&[], &[], 0.0).is_err());
+        assert!(settle_time(&t, &[1.0, 1.0, 1.0, 1.0], 1.0, 1.0).is_err());
+        assert!(settle_time(&t, &[0.0, 1.0, 1.0], 1.0, 1.0).is_err());
+        assert!(settle_time(&t, &[0.0, f64::NAN, 1.0, 1.0], 1.0, 1.0).is_err());
+        assert!(settle_time(&[0.0, 1.0, 1.0, 3.0], &[0.0, 1.0, 1.0, 1.0], 1.0, 1.0).is_err());
+        assert!(settle_time(&t, &[0.0, 1.0, 1.0, 1.0], 3.0, 1.0).is_err());
+        assert!(settle_time(&t, &[0.0, 1.0, 1.0, 1.0], -1.0, 1.0).is_err());
+        assert!(settle_time(&[], &[], 0.0, 1.0).is_err());
+        assert!(ends_in_band(&[], &[], 0.0, 1.0).is_err());
+    }
+
+    #[test]
+    fn settle_without_a_finite_final_value_fails() {
+        let t: Vec<f64> = (0..=100).map(f64::from).collect();
+        let v: Vec<f64> = t.iter().map(|&time| if time <= 1.0 { 0.0 } else { 1.0 }).collect();
+        assert!(settle_time(&t, &v, 1.0, 1.0).is_ok());
+        for missing in [f64::NAN, f64::INFINITY, f64::NEG_INFINITY] {
+            assert!(settle_time(&t, &v, 1.0, missing).is_err(), "{missing}");
+            assert!(!ends_in_band(&t, &v, 1.0, missing).unwrap(), "{missing}");
+        }
     }
 
     // interpolation and crossings
@@ -665,28 +738,41 @@ mod tests {
     #[test]
     fn ramp_of_linear_edges_by_hand() {
         let t = [0.0, 1.0 * NS, 2.0 * NS, 3.5 * NS];
-        let (dv, dt) = ramp_20_80(&t, &[0.2, 0.2, 1.0, 1.8]).unwrap();
+        let (dv, dt) = ramp_20_80(&t, &[0.2, 0.2, 1.0, 1.8], 1.8).unwrap();
         assert!(close(dv, 0.96, 1e-12));
         assert!(close(dt, 1.5 * NS, 1e-21));
 
-        let (dv, dt) = ramp_20_80(&t, &[1.8, 1.8, 1.0, 0.2]).unwrap();
+        let (dv, dt) = ramp_20_80(&t, &[1.8, 1.8, 1.0, 0.2], 0.2).unwrap();
         assert!(close(dv, 0.96, 1e-12));
         assert!(close(dt, 1.5 * NS, 1e-21));
     }
 
     #[test]
+    fn ramp_of_a_record_that_stops_short_takes_the_final_value() {
+        // the rising edge above, stopped at 3 ns, short of its 1.8 V
+        let t = [0.0, 1.0 * NS, 2.0 * NS, 3.0 * NS];
+        let v = [0.2, 0.2, 1.0, 1.0 + 0.8 / 1.5];
+        let (dv, dt) = ramp_20_80(&t, &v, 1.8).unwrap();
+        assert!(close(dv, 0.96, 1e-12) && close(dt, 1.5 * NS, 1e-21), "{dv} V in {dt:e} s");
+        let (own, _) = ramp_20_80(&t, &v, v[3]).unwrap();
+        assert!(own < 0.8, "{own}");
+        assert!(ramp_20_80(&t, &v, 2.0).is_err());
+        assert!(ramp_20_80(&t, &v, f64::NAN).is_err());
+    }
+
+    #[test]
     fn ramp_takes_first_crossing_through_ringing() {
         let t = [0.0, 1.0, 2.0, 3.0, 4.0];
-        let (dv, dt) = ramp_20_80(&t, &[0.0, 0.9, 0.7, 1.2, 1.0]).unwrap();
+        let (dv, dt) = ramp_20_80(&t, &[0.0, 0.9, 0.7, 1.2, 1.0], 1.0).unwrap();
         assert!(close(dv, 0.6, 1e-12));
         assert!(close(dt, 0.8 / 0.9 - 0.2 / 0.9, 1e-12));
     }
 
     #[test]
     fn ramp_rejects_garbled_input() {
-        assert!(ramp_20_80(&[0.0, 1.0, 2.0], &[1.0, 2.0, 1.0]).is_err());
-        assert!(ramp_20_80(&[0.0, 1.0, 2.0], &[1.0, 2.0]).is_err());
-        assert!(ramp_20_80(&[0.0, 1.0, 2.0], &[0.0, f64::INFINITY, 1.0]).is_err());
+        assert!(ramp_20_80(&[0.0, 1.0, 2.0], &[1.0, 2.0, 1.0], 1.0).is_err());
+        assert!(ramp_20_80(&[0.0, 1.0, 2.0], &[1.0, 2.0], 2.0).is_err());
+        assert!(ramp_20_80(&[0.0, 1.0, 2.0], &[0.0, f64::INFINITY, 1.0], 1.0).is_err());
     }
 
     // monotonic checks
