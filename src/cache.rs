@@ -15,6 +15,7 @@ use crate::raw;
 pub const STAMP: &str = "stamp";
 pub const CHECKSUMS: &str = "checksums";
 pub const LOG: &str = "run.log";
+pub const CPU: &str = "cpu";
 
 /// ngspice results by content hash
 pub struct Cache {
@@ -213,7 +214,7 @@ pub fn written_files(deck: &str) -> Result<Vec<Written>> {
                 let Some(file) = words.get(1) else {
                     fail!("line {} of the deck: write names no file", index + 1);
                 };
-                if file.contains('/') || file.contains('\\') || file == ".." || [STAMP, CHECKSUMS, LOG].contains(&file.as_str())
+                if file.contains('/') || file.contains('\\') || file == ".." || [STAMP, CHECKSUMS, LOG, CPU].contains(&file.as_str())
                 {
                     fail!("line {} of the deck: write must name a plain file of the run folder, not {file}", index + 1);
                 }
@@ -397,11 +398,11 @@ impl Cache {
         }
     }
 
-    /// The entry is built in a temporary folder and renamed into place. A writer that finds
-    /// the key already placed keeps that entry and drops its own.
-    pub fn store(&self, stamp: &Stamp, run: &Path, written: &[Written]) -> Result<PathBuf> {
+    /// The entry is built in a temporary folder and renamed into place, with the CPU of the run
+    /// that made it. A writer that finds the key already placed keeps that entry and drops its own.
+    pub fn store(&self, stamp: &Stamp, run: &Path, written: &[Written], cpu: f64) -> Result<PathBuf> {
         let temporary = self.temporary(&stamp.key);
-        let filled = fill(&temporary, stamp, run, written);
+        let filled = fill(&temporary, stamp, run, written, cpu);
         if let Err(e) = filled {
             let _ = std::fs::remove_dir_all(&temporary);
             return Err(e);
@@ -421,21 +422,26 @@ impl Cache {
         fail!("cannot place cache entry {}", entry.display())
     }
 
-    /// runs the job unless its key is cached
+    /// Runs the job unless its key is cached. A cache hit carries the CPU of the run that made
+    /// the entry.
     pub fn run(&self, job: &Job, buffer: &Buffer, corner: &Corner, ngspice: &str, launcher: Option<&str>) -> Result<Finished> {
         pool::prepare(job)?;
         let key = key(&job.deck, &job.folder, ngspice).map_err(|e| Error(format!("{}: {e}", job.name)))?;
         let written = written_files(&job.deck).map_err(|e| Error(format!("{}: {e}", job.name)))?;
         if let Some(entry) = self.lookup(&key, ngspice, &written)? {
             let log = std::fs::read_to_string(entry.join(LOG))?;
-            return Ok(Finished { name: job.name.clone(), folder: entry, log, cached: true, cpu: None });
+            let cpu = recorded_cpu(&entry)?;
+            return Ok(Finished { name: job.name.clone(), folder: entry, log, cached: true, cpu: Some(cpu) });
         }
 
         let finished = pool::execute(job, launcher)?;
         check_outputs(&job.deck, &job.folder, &finished.log)
             .map_err(|e| Error(format!("{}: {e} (log {})", job.name, job.folder.join(LOG).display())))?;
+        let Some(cpu) = finished.cpu else {
+            fail!("{}: the run has no CPU figure", job.name);
+        };
         let stamp = Stamp::new(&key, ngspice, buffer, corner)?;
-        let entry = self.store(&stamp, &job.folder, &written)?;
+        let entry = self.store(&stamp, &job.folder, &written, cpu)?;
         Ok(Finished { folder: entry, ..finished })
     }
 
@@ -459,7 +465,10 @@ impl Cache {
     }
 }
 
-fn fill(temporary: &Path, stamp: &Stamp, run: &Path, written: &[Written]) -> Result<()> {
+fn fill(temporary: &Path, stamp: &Stamp, run: &Path, written: &[Written], cpu: f64) -> Result<()> {
+    if !(cpu.is_finite() && cpu >= 0.0) {
+        fail!("a CPU figure of {cpu} s");
+    }
     std::fs::create_dir(temporary)?;
     let mut names: Vec<&str> = written.iter().map(|w| w.file.as_str()).collect();
     names.push(LOG);
@@ -468,7 +477,8 @@ fn fill(temporary: &Path, stamp: &Stamp, run: &Path, written: &[Written]) -> Res
             .map_err(|e| Error(format!("{}: {e}", run.join(name).display())))?;
     }
     std::fs::write(temporary.join(STAMP), stamp.text())?;
-    names.push(STAMP);
+    std::fs::write(temporary.join(CPU), format!("{cpu:.6}\n"))?;
+    names.extend([STAMP, CPU]);
     names.sort();
     let mut sums = String::new();
     for name in names {
@@ -476,6 +486,16 @@ fn fill(temporary: &Path, stamp: &Stamp, run: &Path, written: &[Written]) -> Res
     }
     std::fs::write(temporary.join(CHECKSUMS), sums)?;
     Ok(())
+}
+
+/// the CPU of the run that made the entry (s)
+pub fn recorded_cpu(entry: &Path) -> Result<f64> {
+    let path = entry.join(CPU);
+    let text = std::fs::read_to_string(&path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    match text.strip_suffix('\n').map(str::parse::<f64>) {
+        Some(Ok(cpu)) if cpu.is_finite() && cpu >= 0.0 && text == format!("{cpu:.6}\n") => Ok(cpu),
+        _ => fail!("{}: '{}' is not a CPU figure", path.display(), text.trim_end()),
+    }
 }
 
 /// why the entry is not whole
@@ -504,7 +524,7 @@ fn verify(entry: &Path, key: &str, ngspice: &str, written: &[Written]) -> std::r
             return Err(format!("holds {name}, which its checksum file does not list"));
         }
     }
-    let required = written.iter().map(|w| w.file.as_str()).chain([LOG, STAMP]);
+    let required = written.iter().map(|w| w.file.as_str()).chain([LOG, STAMP, CPU]);
     for name in required {
         if !sums.contains_key(name) {
             return Err(format!("has no {name} in its checksum file"));
@@ -517,6 +537,7 @@ fn verify(entry: &Path, key: &str, ngspice: &str, written: &[Written]) -> std::r
         }
     }
 
+    recorded_cpu(entry).map_err(|e| format!("has a bad CPU figure ({e})"))?;
     let stamp = Stamp::read(entry).map_err(|e| format!("has a bad stamp ({e})"))?;
     if stamp.key != key {
         return Err(format!("is stamped with key {}", stamp.key));
@@ -849,7 +870,7 @@ mod tests {
         std::fs::write(run.join(LOG), "log\n").unwrap();
         let written = written_files(DECK).unwrap();
         let stamp = Stamp::new(&some_key(), NGSPICE, &buffer("tiny"), &corner("tt_025C", "tt", 25.0, 1.8, 3.3)).unwrap();
-        (cache.store(&stamp, run, &written).unwrap(), written)
+        (cache.store(&stamp, run, &written, 1.25).unwrap(), written)
     }
 
     #[test]
@@ -861,8 +882,16 @@ mod tests {
 
         let (entry, written) = stored(&cache, &run, &raw);
         assert_eq!(cache.lookup(&some_key(), NGSPICE, &written).unwrap(), Some(entry.clone()));
+        assert_eq!(recorded_cpu(&entry).unwrap(), 1.25);
         assert_eq!(cache.lookup(&some_key(), "ngspice-44", &written).unwrap(), None);
         assert!(!entry.exists());
+
+        // a run without a CPU figure is not stored
+        let stamp = Stamp::new(&some_key(), NGSPICE, &buffer("tiny"), &corner("tt_025C", "tt", 25.0, 1.8, 3.3)).unwrap();
+        for cpu in [f64::NAN, -1.0, f64::INFINITY] {
+            assert!(cache.store(&stamp, &run, &written, cpu).is_err(), "{cpu}");
+        }
+        assert!(!entry.exists() && leftovers(&cache).is_empty());
 
         let damages = [
             "raw one byte short",
@@ -876,6 +905,8 @@ mod tests {
             "checksum line garbled",
             "unlisted file",
             "stamp garbled, checksum refreshed",
+            "cpu missing",
+            "cpu garbled, checksum refreshed",
         ];
         for what in damages {
             let (entry, written) = stored(&cache, &run, &raw);
@@ -908,15 +939,22 @@ mod tests {
             "unlisted file" => std::fs::write(entry.join("extra.raw"), "x").unwrap(),
             "stamp garbled, checksum refreshed" => {
                 let stamp = std::fs::read_to_string(entry.join(STAMP)).unwrap().replace("temp = 25", "temp = warm");
-                std::fs::write(entry.join(STAMP), &stamp).unwrap();
-                let fresh: String = checksums
-                    .lines()
-                    .map(|l| if l.ends_with(STAMP) { format!("{}  {STAMP}\n", sha256_hex(stamp.as_bytes())) } else { format!("{l}\n") })
-                    .collect();
-                std::fs::write(entry.join(CHECKSUMS), fresh).unwrap();
+                refreshed(entry, STAMP, &stamp, &checksums);
             }
+            "cpu missing" => std::fs::remove_file(entry.join(CPU)).unwrap(),
+            "cpu garbled, checksum refreshed" => refreshed(entry, CPU, "1.25 s\n", &checksums),
             _ => unreachable!("{what}"),
         }
+    }
+
+    /// `name` rewritten to `text`, with its checksum line to match
+    fn refreshed(entry: &Path, name: &str, text: &str, checksums: &str) {
+        std::fs::write(entry.join(name), text).unwrap();
+        let fresh: String = checksums
+            .lines()
+            .map(|l| if l.ends_with(&format!("  {name}")) { format!("{}  {name}\n", sha256_hex(text.as_bytes())) } else { format!("{l}\n") })
+            .collect();
+        std::fs::write(entry.join(CHECKSUMS), fresh).unwrap();
     }
 
     fn leftovers(cache: &Cache) -> Vec<String> {
@@ -945,7 +983,7 @@ mod tests {
                             let key = sha256_hex(format!("round {round}").as_bytes());
                             let stamp = Stamp { key, ..Stamp::new(&some_key(), NGSPICE, &buffer("tiny"), &corner("tt", "tt", 25.0, 1.8, 3.3)).unwrap() };
                             barrier.wait();
-                            cache.store(&stamp, &run, &written).unwrap()
+                            cache.store(&stamp, &run, &written, 1.25).unwrap()
                         })
                     })
                     .collect();
@@ -957,6 +995,13 @@ mod tests {
         }
         assert!(leftovers(&cache).is_empty(), "{:?}", leftovers(&cache));
         std::fs::remove_dir_all(&base).unwrap();
+    }
+
+    /// a raw file without its Date line, which a second run can change
+    fn undated(raw: &[u8]) -> Vec<u8> {
+        let start = raw.windows(6).position(|w| w == b"\nDate:").expect("raw file without a Date line") + 1;
+        let end = start + raw[start..].iter().position(|&b| b == b'\n').unwrap();
+        [&raw[..start], &raw[end..]].concat()
     }
 
     const TINY: &str = "* cached run\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nset filetype=binary\nop\nwrite out.raw v(b) i(v1)\n.endc\n.end\n";
@@ -977,6 +1022,7 @@ mod tests {
         assert!(first.folder.starts_with(cache.folder()));
         let second = cache.run(&job(&base, "two", TINY), &tiny, &tt, NGSPICE, None).unwrap();
         assert!(second.cached);
+        assert!((second.cpu.unwrap() - first.cpu.unwrap()).abs() <= 0.5e-6, "{:?} against {:?}", second.cpu, first.cpu);
         assert_eq!((second.folder.clone(), second.log.clone()), (first.folder.clone(), first.log.clone()));
         assert!(!base.join("two/out.raw").exists() && base.join("two/deck.sp").exists());
 
@@ -984,7 +1030,7 @@ mod tests {
         std::fs::write(first.folder.join("out.raw"), &raw[..raw.len() - 1]).unwrap();
         let third = cache.run(&job(&base, "three", TINY), &tiny, &tt, NGSPICE, None).unwrap();
         assert!(!third.cached);
-        assert_eq!(std::fs::read(third.folder.join("out.raw")).unwrap(), raw);
+        assert_eq!(undated(&std::fs::read(third.folder.join("out.raw")).unwrap()), undated(&raw));
         check_entry(&third.folder, &tiny, &tt).unwrap();
 
         // two runs of one key side by side

@@ -21,8 +21,20 @@ pub struct Finished {
     pub folder: PathBuf,
     pub log: String,
     pub cached: bool,
-    /// user and system CPU of the process that ran the deck (s); none for a cache hit
+    /// user and system CPU of the process that ran the deck (s); for a cache hit, that of the
+    /// run that made the entry
     pub cpu: Option<f64>,
+}
+
+impl Finished {
+    /// the job's CPU, or that it came from the cache
+    pub fn cpu_line(&self) -> String {
+        match (self.cached, self.cpu) {
+            (true, _) => format!("{} cached", self.name),
+            (false, Some(cpu)) => format!("{} {cpu:.2} s CPU", self.name),
+            (false, None) => format!("{} CPU not measured", self.name),
+        }
+    }
 }
 
 // wnflag=1 gives the kit's nf-versus-W convention, all that its hsa is set for, without hsa's full operating point at every DC sweep point
