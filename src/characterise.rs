@@ -3,19 +3,20 @@ use std::path::{Path, PathBuf};
 
 use crate::cache::{self, Cache};
 use crate::corner::{Buffer, Corner};
-use crate::extract::{self, Extraction};
+use crate::extract::{self, Extraction, Stop};
 use crate::fail;
-use crate::fixture_check;
+use crate::fixture_check::{self, Part};
 use crate::grid;
 use crate::ibis::{self, Budgets};
-use crate::model::{Direction, Error, Result};
-use crate::pool::{self, Job};
-use crate::raw;
+use crate::model::{Direction, Error, Model, Result};
+use crate::pool::{self, Finished, Job};
+use crate::raw::{self, Plot};
 use crate::solve;
 
 pub struct Options {
     pub root: PathBuf,
-    pub corner: PathBuf,
+    /// every buffer is built at each of these corners
+    pub corners: Vec<PathBuf>,
     pub buffers: PathBuf,
     pub jobs: usize,
     pub launcher: Option<String>,
@@ -28,10 +29,44 @@ pub fn model_folder(root: &Path, corner: &str) -> PathBuf {
     root.join("build").join("models").join(corner)
 }
 
+/// one buffer at one corner, with its fixture grid
+struct Pair<'a> {
+    buffer: &'a Buffer,
+    corner: &'a Corner,
+    grid: Vec<f64>,
+}
+
+/// the plots of a pair's kit deck and the CPU of its runs
+struct Kit {
+    plots: Vec<Plot>,
+    cpu: f64,
+}
+
+/// a written model before its fixture check
+struct Written {
+    ibs: PathBuf,
+    report: String,
+    dense: Model,
+    check_folder: PathBuf,
+    parts: Vec<Part>,
+    jobs: Vec<Job>,
+    cpu_kit: f64,
+}
+
+/// Builds every buffer at every corner in one pool: the kit decks of all pairs first, then the
+/// fixture checks of all of them. A pair that fails leaves no model, and the others are written.
 pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
-    let corner = Corner::load(&options.corner)?;
+    if options.corners.is_empty() {
+        fail!("no corner file is given");
+    }
+    let corners = options.corners.iter().map(|path| Corner::load(path)).collect::<Result<Vec<_>>>()?;
+    for (index, corner) in corners.iter().enumerate() {
+        if corners[..index].iter().any(|other| other.name == corner.name) {
+            fail!("two corner files name the corner {}", corner.name);
+        }
+    }
     let buffers = crate::corner::load_buffers(&options.buffers)?;
-    if corner.extrapolated() {
+    for corner in corners.iter().filter(|corner| corner.extrapolated()) {
         eprintln!(
             "padtab: corner {} at {} C lies outside -40 to 125 C; its models are an extrapolation",
             corner.name, corner.temp
@@ -39,45 +74,115 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     }
     let ngspice = pool::ngspice_version()?;
     let cache = Cache::open(&options.cache)?;
-
-    let mut jobs = Vec::new();
-    let mut grids = Vec::new();
-    for buffer in &buffers {
-        let grid = grid::fixtures(corner.supply_of(&buffer.class)?, options.grid_step)?;
-        jobs.extend(buffer_jobs(&options.root, buffer, &corner, &grid)?);
-        grids.push(grid);
-    }
     let launcher = options.launcher.as_deref();
-    let mut finished =
-        pool::run_with(jobs, options.jobs, |index, job| cache.run(job, &buffers[index / 2], &corner, &ngspice, launcher)).into_iter();
 
-    let runs = Runs { cache: &cache, launcher, jobs: options.jobs };
-    let mut written = Vec::new();
+    let mut pairs = Vec::new();
     let mut failures = Vec::new();
-    for (buffer, grid) in buffers.iter().zip(&grids) {
-        let (Some(sweeps), Some(transients)) = (finished.next(), finished.next()) else {
-            fail!("the job pool returned fewer results than jobs");
-        };
-        let outcome = sweeps.and_then(|sweeps| {
-            let transients = transients?;
-            let entries = Entries { sweeps: &sweeps.folder, transients: &transients.folder, grid };
-            write_model(&options.root, buffer, &corner, &ngspice, &entries, &runs)
-        });
-        match outcome {
-            Ok(path) => written.push(path),
-            Err(e) => {
-                let mut failure = format!("{}: {e}", buffer.name);
-                if let Err(removal) = remove_model(&options.root, &corner.name, &buffer.name) {
-                    failure.push_str(&format!("\n{}: {removal}", buffer.name));
-                }
-                failures.push(failure);
+    for corner in &corners {
+        for buffer in &buffers {
+            match corner.supply_of(&buffer.class).and_then(|vddq| grid::fixtures(vddq, options.grid_step)) {
+                Ok(grid) => pairs.push(Pair { buffer, corner, grid }),
+                Err(e) => failures.push(failed(&options.root, corner, buffer, e)),
             }
+        }
+    }
+    let run_jobs = |jobs: Vec<(usize, Job)>| -> Vec<(usize, Result<Finished>)> {
+        let (owners, jobs): (Vec<usize>, Vec<Job>) = jobs.into_iter().unzip();
+        let results = pool::run_with(jobs, options.jobs, |index, job| {
+            let pair = &pairs[owners[index]];
+            cache.run(job, pair.buffer, pair.corner, &ngspice, launcher)
+        });
+        for finished in results.iter().flatten() {
+            eprintln!("padtab: {}", finished.cpu_line());
+        }
+        owners.into_iter().zip(results).collect()
+    };
+
+    // kit decks, and a second run to the fixed stop of any whose edges end outside their band
+    let mut kits: Vec<Result<Kit>> = Vec::new();
+    let mut jobs = Vec::new();
+    for (index, pair) in pairs.iter().enumerate() {
+        match kit_job(&options.root, pair, Stop::Settled) {
+            Ok(job) => {
+                jobs.push((index, job));
+                kits.push(Err(Error("the kit deck was not run".into())));
+            }
+            Err(e) => kits.push(Err(e)),
+        }
+    }
+    let mut again = Vec::new();
+    for (index, result) in run_jobs(jobs) {
+        let pair = &pairs[index];
+        kits[index] = result.and_then(|finished| kit_of(&finished, pair));
+        if let Ok(kit) = &kits[index] {
+            let unsettled = extract::unsettled(&kit.plots, &pair.grid);
+            match unsettled {
+                Ok(edges) if edges.is_empty() => {}
+                Ok(edges) => {
+                    eprintln!(
+                        "padtab: {}/{}: the kit deck runs again to {} ns, because these edges end outside their settling band: {}",
+                        pair.corner.name,
+                        pair.buffer.name,
+                        extract::STOP * 1e9,
+                        edges.join(", ")
+                    );
+                    match kit_job(&options.root, pair, Stop::Fixed) {
+                        Ok(job) => again.push((index, job)),
+                        Err(e) => kits[index] = Err(e),
+                    }
+                }
+                Err(e) => kits[index] = Err(e),
+            }
+        }
+    }
+    for (index, result) in run_jobs(again) {
+        let pair = &pairs[index];
+        let first = kits[index].as_ref().map_or(0.0, |kit| kit.cpu);
+        kits[index] = result.and_then(|finished| kit_of(&finished, pair)).and_then(|kit| {
+            let edges = extract::unsettled(&kit.plots, &pair.grid)?;
+            if !edges.is_empty() {
+                fail!("these edges still end outside their settling band at {} ns: {}", extract::STOP * 1e9, edges.join(", "));
+            }
+            Ok(Kit { cpu: kit.cpu + first, ..kit })
+        });
+    }
+
+    // models, then the fixture checks of all of them
+    let mut models: Vec<Result<Written>> = Vec::new();
+    let mut jobs = Vec::new();
+    for (index, (pair, kit)) in pairs.iter().zip(kits).enumerate() {
+        let mut model = kit.and_then(|kit| write_model(&options.root, pair, &ngspice, &kit));
+        if let Ok(written) = &mut model {
+            jobs.extend(written.jobs.drain(..).map(|job| (index, job)));
+        }
+        models.push(model);
+    }
+    let mut checks: Vec<Vec<Result<Finished>>> = pairs.iter().map(|_| Vec::new()).collect();
+    for (index, result) in run_jobs(jobs) {
+        checks[index].push(result);
+    }
+
+    let mut written = Vec::new();
+    for ((pair, model), results) in pairs.iter().zip(models).zip(checks) {
+        match model.and_then(|model| finish_model(model, &results)) {
+            Ok(path) => written.push(path),
+            Err(e) => failures.push(failed(&options.root, pair.corner, pair.buffer, e)),
         }
     }
     if !failures.is_empty() {
         return Err(Error(failures.join("\n")));
     }
     Ok(written)
+}
+
+/// the failure of one pair, whose model files are removed
+fn failed(root: &Path, corner: &Corner, buffer: &Buffer, error: Error) -> String {
+    let name = format!("{}/{}", corner.name, buffer.name);
+    let mut failure = format!("{name}: {error}");
+    if let Err(removal) = remove_model(root, &corner.name, &buffer.name) {
+        failure.push_str(&format!("\n{name}: {removal}"));
+    }
+    failure
 }
 
 /// the files written for one buffer at one corner
@@ -101,62 +206,58 @@ fn remove_model(root: &Path, corner: &str, buffer: &str) -> Result<()> {
     Ok(())
 }
 
-/// one buffer's two runs: the sweeps, then the fixture transients on the grid
-fn buffer_jobs(root: &Path, buffer: &Buffer, corner: &Corner, grid: &[f64]) -> Result<[Job; 2]> {
-    let sweeps = pool::run_folder(root, &[&corner.name, &buffer.name, "characterise"]);
-    let transients = pool::run_folder(root, &[&corner.name, &buffer.name, "fixtures"]);
-    std::fs::create_dir_all(&sweeps)?;
-    std::fs::create_dir_all(&transients)?;
-    Ok([
-        Job {
-            name: format!("{}/{}/characterise", corner.name, buffer.name),
-            deck: extract::characterise_deck(root, buffer, corner, &sweeps)?,
-            folder: sweeps,
-        },
-        Job {
-            name: format!("{}/{}/fixtures", corner.name, buffer.name),
-            deck: extract::fixtures_deck(root, buffer, corner, &transients, grid)?,
-            folder: transients,
-        },
-    ])
+/// the kit deck of one pair, in the run folder characterise, or characterise_fixed_stop for
+/// the run to the fixed stop
+fn kit_job(root: &Path, pair: &Pair, stop: Stop) -> Result<Job> {
+    let (corner, buffer) = (pair.corner, pair.buffer);
+    let name = match stop {
+        Stop::Settled => "characterise",
+        Stop::Fixed => "characterise_fixed_stop",
+    };
+    let folder = pool::run_folder(root, &[&corner.name, &buffer.name, name]);
+    std::fs::create_dir_all(&folder)?;
+    Ok(Job {
+        name: format!("{}/{}/{name}", corner.name, buffer.name),
+        deck: extract::characterise_deck(root, buffer, corner, &folder, &pair.grid, stop)?,
+        folder,
+    })
 }
 
-/// the cache entries of one buffer's two runs and the grid that the fixtures ran on
-pub struct Entries<'a> {
-    pub sweeps: &'a Path,
-    pub transients: &'a Path,
-    pub grid: &'a [f64],
+/// the plots of a kit deck's cache entry, which must be of this buffer and corner
+fn kit_plots(entry: &Path, buffer: &Buffer, corner: &Corner) -> Result<Vec<Plot>> {
+    cache::check_entry(entry, buffer, corner)?;
+    raw::read_raw_file(&entry.join("characterise.raw"))
 }
 
-/// the extraction of one buffer from its cached runs, found by the keys of the decks that
-/// characterise writes for it
+fn kit_of(finished: &Finished, pair: &Pair) -> Result<Kit> {
+    let Some(cpu) = finished.cpu else {
+        fail!("{} has no CPU figure", finished.name);
+    };
+    Ok(Kit { plots: kit_plots(&finished.folder, pair.buffer, pair.corner)?, cpu })
+}
+
+/// The extraction of one buffer from its cached kit deck, found by the key of the deck that
+/// characterise writes for it, or of the deck with the fixed stop where that one's edges end
+/// unsettled.
 pub fn cached_extraction(root: &Path, cache: &Cache, buffer: &Buffer, corner: &Corner, ngspice: &str, grid_step: f64) -> Result<Extraction> {
     let grid = grid::fixtures(corner.supply_of(&buffer.class)?, grid_step)?;
-    let [sweeps, transients] = buffer_jobs(root, buffer, corner, &grid)?
-        .map(|job| cache::key(&job.deck, &job.folder, ngspice).map(|key| cache.entry(&key)));
-    let entries = Entries { sweeps: &sweeps?, transients: &transients?, grid: &grid };
-    extraction(buffer, corner, ngspice, &entries)
+    let pair = Pair { buffer, corner, grid };
+    let entry = |stop: Stop| -> Result<Vec<Plot>> {
+        let job = kit_job(root, &pair, stop)?;
+        kit_plots(&cache.entry(&cache::key(&job.deck, &job.folder, ngspice)?), buffer, corner)
+    };
+    let mut plots = entry(Stop::Settled)?;
+    if !extract::unsettled(&plots, &pair.grid)?.is_empty() {
+        plots = entry(Stop::Fixed)?;
+    }
+    extract::extract(&plots, &pair.grid, buffer, corner, ngspice)
 }
 
-fn extraction(buffer: &Buffer, corner: &Corner, ngspice: &str, entries: &Entries) -> Result<Extraction> {
-    cache::check_entry(entries.sweeps, buffer, corner)?;
-    cache::check_entry(entries.transients, buffer, corner)?;
-    let sweeps = raw::read_raw_file(&entries.sweeps.join("characterise.raw"))?;
-    let transients = raw::read_raw_file(&entries.transients.join("fixtures.raw"))?;
-    extract::extract(&sweeps, &transients, entries.grid, buffer, corner, ngspice)
-}
-
-/// where the fixture check's decks run, and how many at a time
-pub struct Runs<'a> {
-    pub cache: &'a Cache,
-    pub launcher: Option<&'a str>,
-    pub jobs: usize,
-}
-
-/// Builds the model from cache entries, which must be of this buffer and corner, and runs the
-/// fixture check on the written files. A miss there is an error.
-fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, entries: &Entries, runs: &Runs) -> Result<PathBuf> {
-    let extraction = extraction(buffer, corner, ngspice, entries)?;
+/// Writes the model, its playback and its interpolation points from the kit deck, and prepares
+/// its fixture check.
+fn write_model(root: &Path, pair: &Pair, ngspice: &str, kit: &Kit) -> Result<Written> {
+    let (buffer, corner) = (pair.buffer, pair.corner);
+    let extraction = extract::extract(&kit.plots, &pair.grid, buffer, corner, ngspice)?;
     let text = ibis::write(&extraction.model, &Budgets::DEFAULT)?;
 
     let folder = model_folder(root, &corner.name);
@@ -187,17 +288,31 @@ fn write_model(root: &Path, buffer: &Buffer, corner: &Corner, ngspice: &str, ent
         extraction.duration,
     )?;
 
-    // fixture check
-    let run_folder = fixture_check::run_folder(root, &corner.name, &buffer.name);
-    let run = |job: &Job| runs.cache.run(job, buffer, corner, ngspice, runs.launcher);
-    let figures = fixture_check::check_in(&run_folder, root, &written, &rising, &falling, &extraction.model, runs.jobs, run)?;
+    let check_folder = fixture_check::run_folder(root, &corner.name, &buffer.name);
+    let (parts, jobs) = fixture_check::prepare(&check_folder, root, &written, &rising, &falling)?;
+    Ok(Written { ibs, report, dense: extraction.model, check_folder, parts, jobs, cpu_kit: kit.cpu })
+}
+
+/// Judges the fixture check and writes the report. A miss is an error.
+fn finish_model(model: Written, results: &[Result<Finished>]) -> Result<PathBuf> {
+    let figures = fixture_check::finish(&model.check_folder, &model.parts, results, &model.dense)?;
+    let mut report = model.report;
     report.push_str(&fixture_check::lines(&figures));
-    std::fs::write(folder.join(format!("{}.report.txt", buffer.name)), report)?;
+    let mut cpu_check = 0.0;
+    for finished in results.iter().flatten() {
+        let Some(cpu) = finished.cpu else {
+            fail!("{} has no CPU figure", finished.name);
+        };
+        cpu_check += cpu;
+    }
+    let _ = writeln!(report, "cpu_kit_deck_s = {:.3}", model.cpu_kit);
+    let _ = writeln!(report, "cpu_fixture_check_s = {cpu_check:.3}");
+    std::fs::write(model.ibs.with_extension("report.txt"), report)?;
     let misses = fixture_check::misses(&figures);
     if !misses.is_empty() {
         fail!("the playback misses its fixtures' composite current:\n  {}", misses.join("\n  "));
     }
-    Ok(ibs)
+    Ok(model.ibs)
 }
 
 fn summary(extraction: &Extraction) -> String {
@@ -210,6 +325,7 @@ fn summary(extraction: &Extraction) -> String {
         let _ = writeln!(out, "note = temperature {} C lies outside -40 to 125 C; model is an extrapolation", header.temp);
     }
     let _ = writeln!(out, "duration_ps = {:.3}", extraction.duration * 1e12);
+    let _ = writeln!(out, "transient_stop_ps = {:.3}", extraction.stop * 1e12);
     for (direction, v_fixture, settle) in &extraction.settle {
         let _ = writeln!(out, "settle_{}_vfix{:.2}_ps = {:.3}", direction.name(), v_fixture, settle * 1e12);
     }
@@ -240,25 +356,44 @@ mod tests {
         std::fs::create_dir_all(&folder).unwrap();
         let buffer = Buffer { name: "buf_svt".into(), netlist: "tests/cases/buf_svt.spice".into(), class: "vddq_1v8".into() };
         let tt = corner("tt_025C", "tt", 25.0, 1.8);
-        let cache = Cache::open(&folder.join("cache")).unwrap();
-        let entries = Entries { sweeps: &folder, transients: &folder, grid: &[0.0, 1.8] };
-        let runs = Runs { cache: &cache, launcher: None, jobs: 2 };
 
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &runs).unwrap_err().0;
+        let err = kit_plots(&folder, &buffer, &tt).unwrap_err().0;
         assert!(err.contains("stamp"), "{err}");
 
         let key = extract::sha256_hex(b"deck");
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("ss_100C", "ss", 100.0, 1.62)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &runs).unwrap_err().0;
+        let err = kit_plots(&folder, &buffer, &tt).unwrap_err().0;
         assert!(err.contains("ss_100C") && err.contains("tt_025C") && err.contains("refused"), "{err}");
 
         // accepted, so the writer goes on to the raw file, which this entry lacks
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("typical", "tt", 25.0, 1.8)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = write_model(&folder, &buffer, &tt, "ngspice-45", &entries, &runs).unwrap_err().0;
+        let err = kit_plots(&folder, &buffer, &tt).unwrap_err().0;
         assert!(err.contains("characterise.raw"), "{err}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    fn options(corners: Vec<PathBuf>) -> Options {
+        let source = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        Options {
+            root: source.clone(),
+            corners,
+            buffers: source.join("tests/cases/buffers.toml"),
+            jobs: 1,
+            launcher: None,
+            cache: std::env::temp_dir().join(format!("padtab-corners-{}", std::process::id())),
+            grid_step: grid::STEP,
+        }
+    }
+
+    #[test]
+    fn no_corner_or_a_corner_given_twice_fails() {
+        let tt = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/corners/tt_025C.toml");
+        assert!(run(&options(vec![])).unwrap_err().0.contains("no corner"));
+        let err = run(&options(vec![tt.clone(), tt])).unwrap_err().0;
+        assert!(err.contains("two corner files name the corner tt_025C"), "{err}");
+        assert!(run(&options(vec![PathBuf::from("tests/cases/corners/absent.toml")])).is_err());
     }
 
     #[test]

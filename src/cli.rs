@@ -14,6 +14,15 @@ pub fn take(args: &mut Vec<String>, name: &str) -> Result<Option<String>> {
     }
 }
 
+/// removes every `name VALUE` from the arguments and returns the values in order
+pub fn take_all(args: &mut Vec<String>, name: &str) -> Result<Vec<String>> {
+    let mut values = Vec::new();
+    while let Some(value) = take(args, name)? {
+        values.push(value);
+    }
+    Ok(values)
+}
+
 /// removes a bare flag from the arguments
 pub fn flag(args: &mut Vec<String>, name: &str) -> bool {
     match args.iter().position(|w| w == name) {
@@ -58,6 +67,15 @@ mod tests {
         assert_eq!(count(&mut args, "--jobs", 2).unwrap(), 3);
         assert!(finish(&args).is_ok());
         assert_eq!(count(&mut args, "--jobs", 2).unwrap(), 2);
+    }
+
+    #[test]
+    fn repeated_values_in_order() {
+        let mut args = words("--corner a.toml --jobs 2 --corner b.toml");
+        assert_eq!(take_all(&mut args, "--corner").unwrap(), ["a.toml", "b.toml"]);
+        assert_eq!(args, words("--jobs 2"));
+        assert!(take_all(&mut args, "--corner").unwrap().is_empty());
+        assert!(take_all(&mut words("--corner a.toml --corner"), "--corner").is_err());
     }
 
     #[test]

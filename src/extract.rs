@@ -15,7 +15,20 @@ pub const DELAY: f64 = 1e-9;
 pub const INPUT_RAMP: f64 = 50e-12;
 pub const STOP: f64 = 12e-9;
 pub const MAX_STEP: f64 = 1e-12;
-pub const SWEEP_STEP: f64 = 2e-3;
+
+/// start of the input ramp in the kit deck's fixture transients, time zero of every waveform table
+pub const FIXTURE_DELAY: f64 = 100e-12;
+
+// Every instance of the kit deck is in the circuit at every sweep point, so the sweep step is
+// 5 mV, not 2 mV. Linear interpolation of the 2 mV sweep of buf_svt at tt_025C between points
+// 4 to 6 mV apart stays within 6 % of the I-V table budget.
+pub const SWEEP_STEP: f64 = 5e-3;
+
+/// how long every edge must have stayed in its settling band before the kit deck stops
+pub const SETTLE_MARGIN: f64 = 400e-12;
+
+/// spacing of the kit deck's settling checks
+pub const SETTLE_CHECK: f64 = 100e-12;
 
 /// tag of each AC instance's nodes and report names, and its PAD bias as a share of VDDQ
 pub const AC_BIASES: [(&str, f64); 3] = [("0v", 0.0), ("mid", 0.5), ("vddq", 1.0)];
@@ -65,6 +78,8 @@ pub struct Extraction {
     pub duration: f64,
     pub settle: Vec<(Direction, f64, f64)>,
     pub c_comp: Vec<CompSplit>,
+    /// the last time of the kit deck's transient
+    pub stop: f64,
 }
 
 pub fn kit_library() -> Result<String> {
@@ -103,32 +118,32 @@ fn common_values(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path) -> R
     .collect())
 }
 
-/// DC sweeps and AC analysis
-pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path) -> Result<String> {
-    let vddq = corner.supply_of(&buffer.class)?;
-    let mut values = common_values(root, buffer, corner, run)?;
-    for (key, value) in [("vmax", 2.0 * vddq), ("vmin", -vddq), ("vstep", SWEEP_STEP)] {
-        values.insert(key.into(), deck::num(value));
-    }
-    for (tag, share) in AC_BIASES {
-        values.insert(format!("bias_{tag}"), deck::num(ac_bias(share, vddq)));
-    }
-    deck::fill(&deck::load_template(root, "characterise.sp")?, &values, "templates/characterise.sp")
-}
-
 /// node and source tag of the instance of one edge at grid[k], as r3 or f3
 fn fixture_tag(direction: Direction, k: usize) -> String {
     format!("{}{k}", &direction.name()[..1])
 }
 
-/// The fixture transients, a rising and a falling instance at every V_fixture of `grid`,
-/// side by side in one transient. Instance k is at grid[k].
-pub fn fixtures_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path, grid: &[f64]) -> Result<String> {
+/// How the kit deck's transient ends.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Stop {
+    /// once every edge has stayed in its settling band for SETTLE_MARGIN, and at STOP at the latest
+    Settled,
+    /// at STOP
+    Fixed,
+}
+
+/// The kit deck: the DC sweeps, the AC analysis and the fixture transients on `grid` in one
+/// circuit, so that the kit's models load once. Fixture instance k is at grid[k].
+pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path, grid: &[f64], stop: Stop) -> Result<String> {
+    let vddq = corner.supply_of(&buffer.class)?;
     let mut values = common_values(root, buffer, corner, run)?;
     for (key, value) in [
+        ("vmax", 2.0 * vddq),
+        ("vmin", -vddq),
+        ("vstep", SWEEP_STEP),
         ("ramp", INPUT_RAMP),
-        ("delay", DELAY),
-        ("ramp_end", DELAY + INPUT_RAMP),
+        ("delay", FIXTURE_DELAY),
+        ("ramp_end", FIXTURE_DELAY + INPUT_RAMP),
         ("tstep", MAX_STEP),
         ("tstop", STOP),
         ("tmax", MAX_STEP),
@@ -136,23 +151,81 @@ pub fn fixtures_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path, 
     ] {
         values.insert(key.into(), deck::num(value));
     }
-    let vddq = deck::num(corner.supply_of(&buffer.class)?);
+    for (tag, share) in AC_BIASES {
+        values.insert(format!("bias_{tag}"), deck::num(ac_bias(share, vddq)));
+    }
+
     let mut block = String::new();
     let mut vectors = Vec::new();
     for (k, v_fixture) in grid.iter().enumerate() {
         let _ = writeln!(block, "vfix{k} fixture{k} 0 dc {}", deck::num(*v_fixture));
         for (direction, input) in [(Direction::Rising, "a_rise"), (Direction::Falling, "a_fall")] {
             let tag = fixture_tag(direction, k);
-            let _ = writeln!(block, "vdd_{tag} vddq_{tag} 0 dc {vddq}");
+            let _ = writeln!(block, "vdd_{tag} vddq_{tag} 0 dc {}", deck::num(vddq));
             let _ = writeln!(block, "x{tag} {input} vddq_dc pad_{tag} vddq_{tag} 0 {}", buffer.name);
             let _ = writeln!(block, "r{tag} pad_{tag} fixture{k} {}", deck::num(R_FIXTURE));
             vectors.push(format!("v(pad_{tag})"));
             vectors.push(format!("i(vdd_{tag})"));
         }
     }
-    values.insert("fixtures".into(), block);
+    values.insert("fixtures".into(), block.trim_end().to_string());
     values.insert("vectors".into(), vectors.join(" "));
-    deck::fill(&deck::load_template(root, "fixtures.sp")?, &values, "templates/fixtures.sp")
+    let (first_stop, settling) = match stop {
+        Stop::Settled => settling_checks(grid)?,
+        Stop::Fixed => (String::new(), String::new()),
+    };
+    values.insert("stop".into(), first_stop);
+    values.insert("settling".into(), settling);
+    deck::fill(&deck::load_template(root, "characterise.sp")?, &values, "templates/characterise.sp")
+}
+
+/// The first stop of the transient, and the loop that resumes it until every edge has stayed in
+/// its band for SETTLE_MARGIN. An edge's final value is the first sample of the opposite instance
+/// at its fixture, the operating point that the transient starts from. After the last check the
+/// transient runs to STOP. The words gt and lt stand for > and <, which ngspice would read as
+/// redirections.
+fn settling_checks(grid: &[f64]) -> Result<(String, String)> {
+    if grid.is_empty() {
+        fail!("the kit deck has no fixtures");
+    }
+    let first = FIXTURE_DELAY + INPUT_RAMP + SETTLE_MARGIN;
+    let checks = ((STOP - SETTLE_CHECK - first) / SETTLE_CHECK).floor() as usize + 1;
+    let band = deck::num(measure::SETTLE_BAND);
+    let margin = deck::num(SETTLE_MARGIN);
+
+    let mut text = String::new();
+    let _ = writeln!(text, "let check = {}", deck::num(first));
+    let _ = writeln!(text, "let left = {}", checks - 1);
+    let _ = writeln!(text, "repeat {checks}");
+    let _ = writeln!(text, "  let now = time[length(time) - 1]");
+    let _ = writeln!(text, "  let waiting = 0");
+    for k in 0..grid.len() {
+        for direction in [Direction::Rising, Direction::Falling] {
+            let pad = format!("v(pad_{})", fixture_tag(direction, k));
+            let target = format!("v(pad_{})[0]", fixture_tag(direction.opposite(), k));
+            let _ = writeln!(
+                text,
+                "  let waiting = waiting + ((now - vecmax((abs({pad} - {target}) gt {band} * abs({target} - {pad}[0])) * time)) lt {margin})"
+            );
+        }
+    }
+    let _ = writeln!(text, "  echo settling check at $&now s: $&waiting edges waiting");
+    for line in [
+        "  if waiting eq 0",
+        "    break",
+        "  end",
+        "  delete all",
+        "  if left gt 0",
+        &format!("    let check = check + {}", deck::num(SETTLE_CHECK)),
+        "    let left = left - 1",
+        "    stop when time gt $&check",
+        "  end",
+        "  resume",
+        "end",
+    ] {
+        let _ = writeln!(text, "{line}");
+    }
+    Ok((format!("stop when time gt {}", deck::num(first)), text.trim_end().to_string()))
 }
 
 /// the path of `to` seen from the folder `from`, both absolute and free of links
@@ -243,21 +316,23 @@ pub fn iv_tables(plots: &[Plot], vddq: f64) -> Result<IvTables> {
     Ok(tables)
 }
 
+/// The C_comp splits from the three AC plots of the three-stated instance, one for each PAD
+/// bias of AC_BIASES in order.
 pub fn c_comp(plots: &[Plot]) -> Result<Vec<CompSplit>> {
-    let ac = raw::find_plot(plots, "AC Analysis", 0)?;
-    let frequency = ac.complex("frequency")?;
     let mut out = Vec::new();
-    for (bias, _) in AC_BIASES {
-        let pad = ac.complex(&format!("i(vac_{bias})"))?;
-        let vdd = ac.complex(&format!("i(vdd_ac_{bias})"))?;
-        let vss = ac.complex(&format!("i(vss_ac_{bias})"))?;
+    for (index, (bias, _)) in AC_BIASES.iter().enumerate() {
+        let ac = raw::find_plot(plots, "AC Analysis", index)?;
+        let frequency = ac.complex("frequency")?;
+        let pad = ac.complex("i(voff)")?;
+        let vdd = ac.complex("i(vdd_off)")?;
+        let vss = ac.complex("i(vss_off)")?;
         for (tag, target) in AC_FREQUENCIES {
             let Some(i) = frequency.iter().position(|f| (f.0 / target - 1.0).abs() < 1e-6) else {
-                fail!("AC analysis has no point at {target} Hz");
+                fail!("AC analysis {} has no point at {target} Hz", index + 1);
             };
             let omega = 2.0 * PI * target;
             let split = CompSplit { bias, frequency: tag, pullup: vdd[i].1 / omega, pulldown: vss[i].1 / omega };
-            let total = -pad[i].1 / omega;
+            let total = pad[i].1 / omega;
             let at = format!("{target} Hz with PAD at {bias}");
             if !(split.pullup > 0.0 && split.pulldown > 0.0) {
                 fail!("C_comp at {at} is not positive: pullup {} F, pulldown {} F", split.pullup, split.pulldown);
@@ -273,15 +348,15 @@ pub fn c_comp(plots: &[Plot]) -> Result<Vec<CompSplit>> {
 
 /// the part of a transient record from the start of the input ramp, moved to time zero
 fn from_ramp(time: &[f64], value: &[f64], what: &str) -> Result<Table> {
-    let start = time.partition_point(|&t| t < DELAY);
+    let start = time.partition_point(|&t| t < FIXTURE_DELAY);
     if start == 0 || start >= time.len() {
         fail!("{what}: the transient does not span the input ramp");
     }
     let before = Table::new(time[start - 1..=start].to_vec(), value[start - 1..=start].to_vec())
         .map_err(|e| Error(format!("{what}: {e}")))?;
     let mut t = vec![0.0];
-    let mut v = vec![before.eval(DELAY)];
-    t.extend(time[start..].iter().map(|x| x - DELAY));
+    let mut v = vec![before.eval(FIXTURE_DELAY)];
+    t.extend(time[start..].iter().map(|x| x - FIXTURE_DELAY));
     v.extend_from_slice(&value[start..]);
     let (t, v) = strictly_increasing(&t, &v);
     Table::new(t, v).map_err(|e| Error(format!("{what}: {e}")))
@@ -298,7 +373,37 @@ fn pad_and_final(tran: &Plot, direction: Direction, k: usize) -> Result<(&[f64],
     }
 }
 
-/// the fixture tables of both edges from the fixtures deck's raw file, instance k at grid[k]
+fn edge_name(direction: Direction, v_fixture: f64) -> String {
+    format!("{} edge, V_fixture {v_fixture} V", direction.name())
+}
+
+/// the edges of the kit deck's transient whose record ends outside their settling band
+pub fn unsettled(plots: &[Plot], grid: &[f64]) -> Result<Vec<String>> {
+    let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
+    let time = tran.real("time")?;
+    let mut out = Vec::new();
+    for direction in [Direction::Rising, Direction::Falling] {
+        for (k, &v_fixture) in grid.iter().enumerate() {
+            let (pad, level) = pad_and_final(tran, direction, k)?;
+            let what = edge_name(direction, v_fixture);
+            if !measure::ends_in_band(time, pad, FIXTURE_DELAY, level).map_err(|e| Error(format!("{what}: {e}")))? {
+                out.push(what);
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// the last time of the kit deck's transient
+pub fn transient_stop(plots: &[Plot]) -> Result<f64> {
+    let time = raw::find_plot(plots, "Transient Analysis", 0)?.real("time")?;
+    match time.last() {
+        Some(&last) => Ok(last),
+        None => fail!("the transient holds no time points"),
+    }
+}
+
+/// the fixture tables of both edges from the kit deck's transient, instance k at grid[k]
 pub fn edge_tables(plots: &[Plot], grid: &[f64]) -> Result<(Vec<EdgeTable>, Vec<EdgeTable>, Vec<(Direction, f64, f64)>)> {
     let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
     let time = tran.real("time")?;
@@ -308,11 +413,11 @@ pub fn edge_tables(plots: &[Plot], grid: &[f64]) -> Result<(Vec<EdgeTable>, Vec<
     for direction in [Direction::Rising, Direction::Falling] {
         for (k, &v_fixture) in grid.iter().enumerate() {
             let tag = fixture_tag(direction, k);
-            let what = format!("{} edge, V_fixture {v_fixture} V", direction.name());
+            let what = edge_name(direction, v_fixture);
             let (pad, level) = pad_and_final(tran, direction, k)?;
             let supply = tran.real(&format!("i(vdd_{tag})"))?;
             let into_pin: Vec<f64> = supply.iter().map(|i| -i).collect();
-            let duration = measure::settle_time(time, pad, DELAY, level).map_err(|e| Error(format!("{what}: {e}")))?;
+            let duration = measure::settle_time(time, pad, FIXTURE_DELAY, level).map_err(|e| Error(format!("{what}: {e}")))?;
             settle.push((direction, v_fixture, duration));
             let edge = EdgeTable {
                 r_fixture: R_FIXTURE,
@@ -350,11 +455,9 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
     Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
 }
 
-/// `sweeps` are the plots of the characterise deck, `transients` those of the fixtures deck
-/// run on `grid`
+/// the model from the plots of the kit deck run on `grid`
 pub fn extract(
-    sweeps: &[Plot],
-    transients: &[Plot],
+    plots: &[Plot],
     grid: &[f64],
     buffer: &Buffer,
     corner: &Corner,
@@ -372,15 +475,15 @@ pub fn extract(
         ngspice_version: ngspice.to_string(),
         extrapolated: corner.extrapolated(),
     };
-    let iv = iv_tables(sweeps, vddq)?;
-    let c_comp = c_comp(sweeps)?;
+    let iv = iv_tables(plots, vddq)?;
+    let c_comp = c_comp(plots)?;
     let Some(written) = c_comp.iter().find(|s| (s.bias, s.frequency) == WRITTEN_C_COMP) else {
         fail!("no C_comp split at {WRITTEN_C_COMP:?}");
     };
     if grid.first() != Some(&0.0) || grid.last() != Some(&vddq) {
         fail!("the fixture grid {grid:?} V must run from 0 V to VDDQ, {vddq} V");
     }
-    let (rising, falling, settle) = edge_tables(transients, grid)?;
+    let (rising, falling, settle) = edge_tables(plots, grid)?;
     let ramp = ramp(&rising, &falling)?;
     let duration = settle.iter().filter(|s| s.1 == 0.0 || s.1 == vddq).map(|s| s.2).fold(0.0, f64::max);
     let model = Model {
@@ -395,7 +498,7 @@ pub fn extract(
         rising,
         falling,
     };
-    Ok(Extraction { model, duration, settle, c_comp })
+    Ok(Extraction { model, duration, settle, c_comp, stop: transient_stop(plots)? })
 }
 
 #[cfg(test)]
@@ -475,19 +578,23 @@ mod tests {
         assert!(iv_tables(&plots, 1.8).is_err());
     }
 
-    /// one (pullup, pulldown) split for each PAD bias of AC_BIASES
+    /// one AC plot of the three-stated instance for each PAD bias of AC_BIASES, with the given
+    /// (pullup, pulldown) splits
     fn ac_plot(splits: [(f64, f64); 3]) -> Vec<Plot> {
         let frequency: Vec<(f64, f64)> = AC_FREQUENCIES.iter().map(|f| (f.1, 0.0)).collect();
-        let current = |value: f64, sign: f64| -> Vec<(f64, f64)> {
-            AC_FREQUENCIES.iter().map(|f| (0.0, sign * 2.0 * PI * f.1 * value)).collect()
-        };
-        let mut vectors = vec![complex("frequency", frequency)];
-        for ((bias, _), (pullup, pulldown)) in AC_BIASES.iter().zip(splits) {
-            vectors.push(complex(&format!("i(vac_{bias})"), current(pullup + pulldown, -1.0)));
-            vectors.push(complex(&format!("i(vdd_ac_{bias})"), current(pullup, 1.0)));
-            vectors.push(complex(&format!("i(vss_ac_{bias})"), current(pulldown, 1.0)));
-        }
-        vec![plot("AC Analysis", true, vectors)]
+        let current = |value: f64| -> Vec<(f64, f64)> { AC_FREQUENCIES.iter().map(|f| (0.0, 2.0 * PI * f.1 * value)).collect() };
+        splits
+            .iter()
+            .map(|&(pullup, pulldown)| {
+                let vectors = vec![
+                    complex("frequency", frequency.clone()),
+                    complex("i(voff)", current(pullup + pulldown)),
+                    complex("i(vdd_off)", current(pullup)),
+                    complex("i(vss_off)", current(pulldown)),
+                ];
+                plot("AC Analysis", true, vectors)
+            })
+            .collect()
     }
 
     const SPLITS: [(f64, f64); 3] = [(25e-15, 3.7e-12), (30e-15, 3.6e-12), (45e-15, 3.5e-12)];
@@ -514,13 +621,23 @@ mod tests {
         negative[2].0 = -45e-15;
         assert!(c_comp(&ac_plot(negative)).is_err());
         let mut plots = ac_plot(SPLITS);
-        if let Data::Complex(f) = &mut plots[0].vectors[0].data {
+        if let Data::Complex(f) = &mut plots[1].vectors[0].data {
             f[1].0 = 2e8;
         }
         assert!(c_comp(&plots).is_err());
         let mut plots = ac_plot(SPLITS);
-        plots[0].vectors.retain(|v| v.name != "i(vss_ac_vddq)");
+        plots[2].vectors.retain(|v| v.name != "i(vss_off)");
         assert!(c_comp(&plots).is_err());
+        let mut plots = ac_plot(SPLITS);
+        plots.truncate(2);
+        assert!(c_comp(&plots).is_err());
+
+        // a pad current that is not the sum of the two rails
+        let mut plots = ac_plot(SPLITS);
+        if let Data::Complex(i) = &mut plots[0].vectors[1].data {
+            i.iter_mut().for_each(|value| value.1 *= -1.0);
+        }
+        assert!(c_comp(&plots).unwrap_err().0.contains("does not add up"));
     }
 
     #[test]
@@ -550,24 +667,130 @@ mod tests {
         let corner = Corner::load(&source.join("tests/cases/corners/tt_025C.toml")).unwrap();
         let buffer = Buffer { name: "buf_svt".into(), netlist: base.join("buf_svt.spice"), class: "vddq_1v8".into() };
 
-        let deck = characterise_deck(&root, &buffer, &corner, &run).unwrap();
+        let grid = [0.0, 1.8];
+        let deck = characterise_deck(&root, &buffer, &corner, &run, &grid, Stop::Settled).unwrap();
         let whole = std::fs::canonicalize(base.join("buf_svt.spice")).unwrap();
         assert!(deck.contains(&format!(".include {}\n", whole.display())), "{deck}");
         assert!(!deck.contains("tt_025C"), "{deck}");
-        assert!(characterise_deck(&root, &buffer, &corner, &root.join("build/runs/absent")).is_err());
+        assert!(characterise_deck(&root, &buffer, &corner, &root.join("build/runs/absent"), &grid, Stop::Settled).is_err());
         let missing = Buffer { netlist: base.join("absent.spice"), ..buffer };
-        assert!(characterise_deck(&root, &missing, &corner, &run).is_err());
+        assert!(characterise_deck(&root, &missing, &corner, &run, &grid, Stop::Settled).is_err());
         std::fs::remove_dir_all(&base).unwrap();
     }
 
     #[test]
     fn waveform_starts_at_the_input_ramp() {
-        let time = vec![0.0, 0.5e-9, 1.5e-9, 2e-9];
+        let time = vec![0.0, 0.05e-9, 0.15e-9, 0.2e-9];
         let value = vec![0.0, 0.0, 1.0, 1.0];
         let table = from_ramp(&time, &value, "t").unwrap();
         assert_eq!(table.x[0], 0.0);
         assert!((table.y[0] - 0.5).abs() < 1e-12);
-        assert!((table.x[1] - 0.5e-9).abs() < 1e-21);
-        assert!(from_ramp(&[0.0, 0.5e-9], &[0.0, 1.0], "t").is_err());
+        assert!((table.x[1] - 0.05e-9).abs() < 1e-21);
+        assert!(from_ramp(&[0.0, 0.05e-9], &[0.0, 1.0], "t").is_err());
+    }
+
+    const PS: f64 = 1e-12;
+
+    /// The transient of one fixture: a rising and a falling single-pole edge of 100 ps from the
+    /// ramp start, on a 1 ps grid to `t_end` after it. The falling edge starts from `high`.
+    fn transient(t_end: f64, high: f64) -> Vec<Plot> {
+        let tau = 100.0 * PS;
+        let time: Vec<f64> = (0..=((FIXTURE_DELAY + t_end) / PS).round() as usize).map(|k| k as f64 * PS).collect();
+        let share = |t: f64| if t < FIXTURE_DELAY { 0.0 } else { 1.0 - (-(t - FIXTURE_DELAY) / tau).exp() };
+        let rising: Vec<f64> = time.iter().map(|&t| share(t)).collect();
+        let falling: Vec<f64> = time.iter().map(|&t| high * (1.0 - share(t))).collect();
+        let current: Vec<f64> = time.iter().map(|_| -1e-3).collect();
+        let vectors = vec![
+            real("time", time),
+            real("v(pad_r0)", rising),
+            real("i(vdd_r0)", current.clone()),
+            real("v(pad_f0)", falling),
+            real("i(vdd_f0)", current),
+        ];
+        vec![plot("Transient Analysis", false, vectors)]
+    }
+
+    #[test]
+    fn edges_settle_toward_the_opposite_instance() {
+        let tau = 100.0 * PS;
+        let plots = transient(8.0 * tau, 1.0);
+        assert!(unsettled(&plots, &[0.0]).unwrap().is_empty());
+        let (rising, falling, settle) = edge_tables(&plots, &[0.0]).unwrap();
+        assert_eq!((rising.len(), falling.len()), (1, 1));
+        for (_, _, time) in &settle {
+            assert!((time - tau * 200f64.ln()).abs() < 0.01 * tau, "{time:e}");
+        }
+        assert_eq!(rising[0].voltage.x[0], 0.0);
+        assert!((transient_stop(&plots).unwrap() - (FIXTURE_DELAY + 8.0 * tau)).abs() < 1e-18);
+
+        // the falling instance starts 0.2 % of the swing above where the rising one ends, and
+        // the rising edge enters its band around that level 5.806 tau in, not at 5.3 tau
+        let plots = transient(8.0 * tau, 1.002);
+        let (rising, falling, settle) = edge_tables(&plots, &[0.0]).unwrap();
+        let expected = tau * (1.0_f64 / (0.005 * 1.002 - 0.002)).ln();
+        assert!((settle[0].2 - expected).abs() < 0.01 * tau, "{:e} against {expected:e}", settle[0].2);
+
+        // [Ramp] takes the same swing, to 1.002 V
+        let ramp = ramp(&rising, &falling).unwrap();
+        assert!((ramp.dv_rise - 0.6 * 1.002).abs() < 1e-12 && (ramp.dv_fall - 0.6 * 1.002).abs() < 1e-12, "{ramp:?}");
+        let t20 = tau * (1.0_f64 / (1.0 - 0.2 * 1.002)).ln();
+        let t80 = tau * (1.0_f64 / (1.0 - 0.8 * 1.002)).ln();
+        assert!((ramp.dt_rise - (t80 - t20)).abs() < 0.01 * tau, "{:e}", ramp.dt_rise);
+    }
+
+    #[test]
+    fn edges_that_end_outside_their_band_are_named() {
+        let tau = 100.0 * PS;
+        let plots = transient(3.0 * tau, 1.0);
+        let edges = unsettled(&plots, &[0.0]).unwrap();
+        assert_eq!(edges, ["rising edge, V_fixture 0 V", "falling edge, V_fixture 0 V"]);
+        let err = edge_tables(&plots, &[0.0]).unwrap_err().0;
+        assert!(err.contains("rising edge, V_fixture 0 V") && err.contains("has not settled"), "{err}");
+
+        // the opposite instance missing
+        let mut plots = transient(8.0 * tau, 1.0);
+        plots[0].vectors.retain(|v| v.name != "v(pad_f0)");
+        assert!(unsettled(&plots, &[0.0]).unwrap_err().0.contains("v(pad_f0)"));
+        assert!(edge_tables(&plots, &[0.0]).is_err());
+        assert!(unsettled(&[], &[0.0]).is_err());
+    }
+
+    fn deck_of(grid: &[f64], stop: Stop) -> String {
+        let source = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let corner = Corner::load(&source.join("tests/cases/corners/tt_025C.toml")).unwrap();
+        let buffer = Buffer { name: "buf_svt".into(), netlist: source.join("tests/cases/buf_svt.spice"), class: "vddq_1v8".into() };
+        characterise_deck(source, &buffer, &corner, &source.join("tests/cases"), grid, stop).unwrap()
+    }
+
+    #[test]
+    fn the_kit_deck_stops_once_every_edge_has_settled() {
+        let grid = [0.0, 0.9, 1.8];
+        let deck = deck_of(&grid, Stop::Settled);
+        let first = FIXTURE_DELAY + INPUT_RAMP + SETTLE_MARGIN;
+        let stop_line = format!("stop when time gt {}", deck::num(first));
+        let tran = deck.find("\ntran ").unwrap();
+        assert!(deck[..tran].ends_with(&format!("\n{stop_line}")), "{deck}");
+
+        // one check of every edge against the first sample of the opposite instance
+        let checks: Vec<&str> = deck.lines().filter(|line| line.starts_with("  let waiting = waiting + ")).collect();
+        assert_eq!(checks.len(), 6);
+        assert!(checks[0].contains("abs(v(pad_r0) - v(pad_f0)[0]) gt 5.000000000e-3 * abs(v(pad_f0)[0] - v(pad_r0)[0])"));
+        assert!(checks[5].contains("abs(v(pad_f2) - v(pad_r2)[0])"));
+        assert!(checks.iter().all(|line| line.ends_with(&format!("lt {})", deck::num(SETTLE_MARGIN)))));
+
+        // checks every 100 ps up to 100 ps before STOP, then the run to STOP
+        let count = ((STOP - SETTLE_CHECK - first) / SETTLE_CHECK).floor() as usize + 1;
+        assert!(first + (count - 1) as f64 * SETTLE_CHECK <= STOP - SETTLE_CHECK + 1e-18);
+        assert!(first + count as f64 * SETTLE_CHECK > STOP - SETTLE_CHECK);
+        assert!(deck.contains(&format!("\nrepeat {count}\n")) && deck.contains(&format!("\nlet left = {}\n", count - 1)));
+        assert!(!deck.lines().any(|line| line.contains('>') || line.contains('<')));
+
+        let fixed = deck_of(&grid, Stop::Fixed);
+        assert!(!fixed.contains("stop when") && !fixed.contains("resume") && !fixed.contains("repeat"));
+        assert!(fixed.contains(&format!("\ntran {} {} 0 {}\n", deck::num(MAX_STEP), deck::num(STOP), deck::num(MAX_STEP))));
+        for text in [&deck, &fixed] {
+            assert_eq!(text.matches("\nx").count(), 3 + 2 * grid.len());
+            assert_eq!(text.matches("\nac dec 1 10meg 1g\n").count(), 3);
+        }
     }
 }

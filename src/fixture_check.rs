@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::deck;
-use crate::extract::{DELAY, MAX_STEP};
+use crate::extract::{FIXTURE_DELAY, MAX_STEP, SETTLE_MARGIN, STOP};
 use crate::fail;
 use crate::model::{Direction, EdgeTable, Error, Model, Result, Table};
 use crate::playback;
@@ -88,8 +88,8 @@ impl Figure {
 }
 
 /// The playback's current into the VDDQ pin against the dense composite-current table, on the
-/// simulation's points from the edge to the table's end. The simulation must reach that end.
-pub fn worst_difference(time: &[f64], into_pin: &[f64], dense: &Table, edge: f64) -> Result<Worst> {
+/// simulation's points from the edge to `until`. Both the simulation and the table must reach it.
+pub fn worst_difference(time: &[f64], into_pin: &[f64], dense: &Table, edge: f64, until: f64) -> Result<Worst> {
     if dense.is_empty() || dense.x.len() != dense.y.len() {
         fail!("the dense composite-current table is empty");
     }
@@ -109,16 +109,22 @@ pub fn worst_difference(time: &[f64], into_pin: &[f64], dense: &Table, edge: f64
     if time.windows(2).any(|pair| pair[1] < pair[0]) {
         fail!("the simulation's times run backwards");
     }
-    let end = edge + dense.x[dense.x.len() - 1];
+    if !(until.is_finite() && until > edge) {
+        fail!("the check's window from {edge:e} s to {until:e} s is empty");
+    }
+    let table_end = edge + dense.x[dense.x.len() - 1];
+    if table_end < until * (1.0 - 1e-12) {
+        fail!("the dense table ends at {table_end:e} s, before the check's stop at {until:e} s");
+    }
     let last = time[time.len() - 1];
-    if last < end * (1.0 - 1e-12) {
-        fail!("the simulation stops at {last:e} s, before the table's end at {end:e} s");
+    if last < until * (1.0 - 1e-12) {
+        fail!("the simulation stops at {last:e} s, before the check's stop at {until:e} s");
     }
 
     let mut worst: Option<Worst> = None;
     let mut counted = 0;
     for (&t, &current) in time.iter().zip(into_pin) {
-        if t < edge || t > end {
+        if t < edge || t > until {
             continue;
         }
         counted += 1;
@@ -129,7 +135,7 @@ pub fn worst_difference(time: &[f64], into_pin: &[f64], dense: &Table, edge: f64
     }
     match worst {
         Some(worst) if counted >= 2 => Ok(worst),
-        _ => fail!("the simulation has {counted} points between the edge at {edge:e} s and {end:e} s"),
+        _ => fail!("the simulation has {counted} points between the edge at {edge:e} s and {until:e} s"),
     }
 }
 
@@ -166,21 +172,27 @@ pub struct Part {
     pub name: String,
     pub deck: String,
     pub instances: Vec<Instance>,
+    /// the end of its transient and of the window that is judged (s)
+    pub stop: f64,
+}
+
+/// The deck of one edge at one fixture stops once the edge has settled at that fixture and
+/// stayed settled for SETTLE_MARGIN, as the kit deck does, but never past the fixture's tables
+/// or STOP. The time is the one that the deck reads.
+pub fn deck_stop(model: &Model, direction: Direction, fixture: &EdgeTable, edge: f64) -> Result<f64> {
+    let settled = edge + model.settle_time(direction, fixture)? + SETTLE_MARGIN;
+    let tables = edge + fixture.voltage.x[fixture.voltage.len() - 1].min(fixture.current.x[fixture.current.len() - 1]);
+    let stop = settled.min(tables).min(STOP);
+    deck::num(stop).parse::<f64>().map_err(|e| Error(format!("stop time {stop:e} s: {e}")))
 }
 
 /// A deck for every fixture of both edges. The decks of one edge share its playback
-/// subcircuit text, and every deck runs to the end of the longest table of either edge.
+/// subcircuit text, and each deck runs until its own edge has settled (deck_stop).
 pub fn decks(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge: f64) -> Result<Vec<Part>> {
     let directions = [Direction::Rising, Direction::Falling];
-    let mut stop: f64 = 0.0;
     for direction in directions {
-        let fixtures = model.edges(direction);
-        if fixtures.is_empty() {
+        if model.edges(direction).is_empty() {
             fail!("the {} edge has no fixture table", direction.name());
-        }
-        for fixture in fixtures {
-            stop = stop.max(edge + fixture.voltage.x[fixture.voltage.len() - 1]);
-            stop = stop.max(edge + fixture.current.x[fixture.current.len() - 1]);
         }
     }
 
@@ -191,6 +203,7 @@ pub fn decks(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge
         let name = format!("playback_{}", direction.name());
         let built = playback::build_solved(model, rising.clone(), falling.clone(), &[(edge, direction)], false, &name)?;
         for (index, fixture) in model.edges(direction).iter().enumerate() {
+            let stop = deck_stop(model, direction, fixture, edge)?;
             let mut lines = String::new();
             let mut instances = Vec::new();
             for drive in Drive::ALL {
@@ -235,7 +248,7 @@ pub fn decks(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge
             .into_iter()
             .collect();
             let text = deck::fill(&template, &values, "templates/fixture_check.sp")?;
-            parts.push(Part { name: format!("{}_{index}", direction.name()), deck: text, instances });
+            parts.push(Part { name: format!("{}_{index}", direction.name()), deck: text, instances, stop });
         }
     }
 
@@ -248,8 +261,8 @@ pub fn decks(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge
     Ok(parts)
 }
 
-/// each instance's figure from the deck's transient
-pub fn judge(plots: &[Plot], instances: &[Instance], dense: &Model, edge: f64) -> Result<Vec<Figure>> {
+/// each instance's figure from the deck's transient, judged from the edge to `until`
+pub fn judge(plots: &[Plot], instances: &[Instance], dense: &Model, edge: f64, until: f64) -> Result<Vec<Figure>> {
     if instances.is_empty() {
         fail!("the fixture check has no instances");
     }
@@ -260,7 +273,7 @@ pub fn judge(plots: &[Plot], instances: &[Instance], dense: &Model, edge: f64) -
         let name = instance.name();
         let into_pin: Vec<f64> = tran.real(&format!("i({})", instance.supply()))?.iter().map(|i| -i).collect();
         let table = &dense_fixture(dense, instance.direction, instance.v_fixture)?.current;
-        let worst = worst_difference(time, &into_pin, table, edge).map_err(|e| Error(format!("{name}: {e}")))?;
+        let worst = worst_difference(time, &into_pin, table, edge, until).map_err(|e| Error(format!("{name}: {e}")))?;
         figures.push(Figure { name, worst, bound: instance.drive.bound() });
     }
     Ok(figures)
@@ -285,7 +298,7 @@ pub fn judge_runs(parts: &[Part], results: &[Result<Finished>], dense: &Model, e
                 continue;
             }
         };
-        let judged = raw::read_raw_file(&finished.folder.join(RAW)).and_then(|plots| judge(&plots, &part.instances, dense, edge));
+        let judged = raw::read_raw_file(&finished.folder.join(RAW)).and_then(|plots| judge(&plots, &part.instances, dense, edge, part.stop));
         match judged {
             Ok(part_figures) => figures.extend(part_figures),
             Err(e) => failures.push(format!("{}: {e}", part.name)),
@@ -299,6 +312,36 @@ pub fn judge_runs(parts: &[Part], results: &[Result<Finished>], dense: &Model, e
 
 pub fn run_folder(root: &Path, corner: &str, buffer: &str) -> PathBuf {
     pool::run_folder(root, &[corner, buffer, "fixture_check"])
+}
+
+/// The decks of the written model and their jobs, each in a subfolder of `folder`, which is
+/// emptied first.
+pub fn prepare(folder: &Path, root: &Path, written: &Model, rising: &Solved, falling: &Solved) -> Result<(Vec<Part>, Vec<Job>)> {
+    let header = &written.header;
+    let parts = decks(root, written, rising, falling, FIXTURE_DELAY)?;
+
+    // a grid of another step leaves other fixtures' folders behind
+    if folder.exists() {
+        std::fs::remove_dir_all(folder)?;
+    }
+    let jobs: Vec<Job> = parts
+        .iter()
+        .map(|part| Job {
+            name: format!("{}/{}/fixture_check/{}", header.corner, header.buffer, part.name),
+            folder: folder.join(&part.name),
+            deck: part.deck.clone(),
+        })
+        .collect();
+    Ok((parts, jobs))
+}
+
+/// Judges the decks' results against the dense model and keeps the figures in `folder` as
+/// figures.txt.
+pub fn finish(folder: &Path, parts: &[Part], results: &[Result<Finished>], dense: &Model) -> Result<Vec<Figure>> {
+    let figures = judge_runs(parts, results, dense, FIXTURE_DELAY)?;
+    std::fs::create_dir_all(folder)?;
+    std::fs::write(folder.join("figures.txt"), lines(&figures))?;
+    Ok(figures)
 }
 
 /// Runs the decks of the written model in subfolders of `folder`, `workers` at a time, through
@@ -318,26 +361,9 @@ pub fn check_in<F>(
 where
     F: Fn(&Job) -> Result<Finished> + Sync,
 {
-    let header = &written.header;
-    let parts = decks(root, written, rising, falling, DELAY)?;
-
-    // a grid of another step leaves other fixtures' folders behind
-    if folder.exists() {
-        std::fs::remove_dir_all(folder)?;
-    }
-    let jobs: Vec<Job> = parts
-        .iter()
-        .map(|part| Job {
-            name: format!("{}/{}/fixture_check/{}", header.corner, header.buffer, part.name),
-            folder: folder.join(&part.name),
-            deck: part.deck.clone(),
-        })
-        .collect();
+    let (parts, jobs) = prepare(folder, root, written, rising, falling)?;
     let results = pool::run_with(jobs, workers, |_, job| run(job));
-    let figures = judge_runs(&parts, &results, dense, DELAY)?;
-    std::fs::create_dir_all(folder)?;
-    std::fs::write(folder.join("figures.txt"), lines(&figures))?;
-    Ok(figures)
+    finish(folder, &parts, &results, dense)
 }
 
 /// report lines: each figure, and the time after the edge where it was taken
@@ -378,6 +404,9 @@ mod tests {
     const PS: f64 = 1e-12;
     const NS: f64 = 1e-9;
 
+    /// the end of the dense table after an edge at 1 ns
+    const UNTIL: f64 = 2.0 * NS;
+
     fn table(x: &[f64], y: &[f64]) -> Table {
         Table::new(x.to_vec(), y.to_vec()).unwrap()
     }
@@ -410,7 +439,7 @@ mod tests {
         // 0.502 % and 5.02 % of the 2 mA peak, off by a constant
         for (offset, forced, loaded) in [(0.01004e-3, true, false), (0.00996e-3, false, false), (0.1004e-3, true, true), (0.0996e-3, true, false)] {
             let (time, current) = samples(offset);
-            let worst = worst_difference(&time, &current, &dense(), 1.0 * NS).unwrap();
+            let worst = worst_difference(&time, &current, &dense(), 1.0 * NS, UNTIL).unwrap();
             assert!((worst.pct - 100.0 * offset / 2e-3).abs() < 1e-9, "{}", worst.pct);
             let judged = |drive: Drive| Figure { name: String::new(), worst, bound: drive.bound() }.missed();
             assert_eq!(judged(Drive::Forced), forced, "{offset}");
@@ -426,7 +455,7 @@ mod tests {
             let mut current = exact.clone();
             current[early] += first;
             current[late] -= second;
-            let worst = worst_difference(&time, &current, &dense(), 1.0 * NS).unwrap();
+            let worst = worst_difference(&time, &current, &dense(), 1.0 * NS, UNTIL).unwrap();
             let (index, size) = if first > second { (early, first) } else { (late, second) };
             assert!((worst.difference - size).abs() < 1e-12);
             assert!((worst.at - (time[index] - 1.0 * NS)).abs() < 1e-18);
@@ -435,10 +464,62 @@ mod tests {
     }
 
     #[test]
+    fn points_after_the_window_are_not_counted() {
+        let (time, exact) = samples(0.0);
+        let late = time.iter().position(|&t| t >= 1.8 * NS).unwrap();
+        let mut current = exact.clone();
+        current[late] += 1e-3;
+        assert!(worst_difference(&time, &current, &dense(), 1.0 * NS, 1.5 * NS).unwrap().pct < 1e-9);
+        assert!((worst_difference(&time, &current, &dense(), 1.0 * NS, UNTIL).unwrap().pct - 50.0).abs() < 1e-9);
+
+        // a window past the table's end or empty
+        let err = worst_difference(&time, &exact, &dense(), 1.0 * NS, UNTIL + PS).unwrap_err().0;
+        assert!(err.contains("dense table ends"), "{err}");
+        assert!(worst_difference(&time, &exact, &dense(), 1.0 * NS, 1.0 * NS).is_err());
+        assert!(worst_difference(&time, &exact, &dense(), 1.0 * NS, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn each_deck_stops_once_its_edge_has_settled() {
+        let model = crate::solve::tests::sound_model(1.0);
+        let edge = 1.0 * NS;
+        for direction in [Direction::Rising, Direction::Falling] {
+            for fixture in model.edges(direction) {
+                let settle = model.settle_time(direction, fixture).unwrap();
+                let stop = deck_stop(&model, direction, fixture, edge).unwrap();
+                assert!(settle > 0.3 * NS && settle < 0.6 * NS, "{settle:e}");
+                assert!((stop - (edge + settle + SETTLE_MARGIN)).abs() < 1e-18, "{stop:e}");
+                assert_eq!(deck::num(stop).parse::<f64>().unwrap(), stop);
+            }
+        }
+
+        // never past the fixture's tables or STOP
+        let fixture = &model.rising[0];
+        let settle = model.settle_time(Direction::Rising, fixture).unwrap();
+        let mut short = model.clone();
+        let keep = fixture.voltage.x.iter().filter(|&&t| t <= settle + 0.1 * NS).count();
+        let fixture_of_short = &mut short.rising[0];
+        for table in [&mut fixture_of_short.voltage, &mut fixture_of_short.current] {
+            table.x.truncate(keep);
+            table.y.truncate(keep);
+        }
+        let end = short.rising[0].voltage.x[keep - 1];
+        assert_eq!(deck_stop(&short, Direction::Rising, &short.rising[0], edge).unwrap(), edge + end);
+        assert_eq!(deck_stop(&model, Direction::Rising, fixture, STOP - 0.5 * NS).unwrap(), STOP);
+
+        // a table that ends before its edge has settled
+        let keep = fixture.voltage.x.iter().filter(|&&t| t <= 0.3 * NS).count();
+        short.rising[0].voltage.x.truncate(keep);
+        short.rising[0].voltage.y.truncate(keep);
+        let err = deck_stop(&short, Direction::Rising, &short.rising[0], edge).unwrap_err().0;
+        assert!(err.contains("rising edge at V_fixture 0") && err.contains("not settled"), "{err}");
+    }
+
+    #[test]
     fn points_before_the_edge_are_not_counted() {
         let (time, mut current) = samples(0.0);
         current[10] += 1.0;
-        let worst = worst_difference(&time, &current, &dense(), 1.0 * NS).unwrap();
+        let worst = worst_difference(&time, &current, &dense(), 1.0 * NS, UNTIL).unwrap();
         assert!(worst.pct < 1e-9);
     }
 
@@ -446,27 +527,28 @@ mod tests {
     fn an_empty_or_zero_table_fails() {
         let (time, current) = samples(0.0);
         let zero = table(&[0.0, 1.0 * NS], &[0.0, 0.0]);
-        assert!(worst_difference(&time, &current, &zero, 1.0 * NS).unwrap_err().0.contains("zero"));
+        assert!(worst_difference(&time, &current, &zero, 1.0 * NS, UNTIL).unwrap_err().0.contains("zero"));
         let empty = Table { x: vec![], y: vec![] };
-        assert!(worst_difference(&time, &current, &empty, 1.0 * NS).unwrap_err().0.contains("empty"));
+        assert!(worst_difference(&time, &current, &empty, 1.0 * NS, UNTIL).unwrap_err().0.contains("empty"));
     }
 
     #[test]
     fn a_short_or_broken_simulation_fails() {
         let (time, current) = samples(0.0);
         let cut = time.len() - 5;
-        let err = worst_difference(&time[..cut], &current[..cut], &dense(), 1.0 * NS).unwrap_err().0;
+        let err = worst_difference(&time[..cut], &current[..cut], &dense(), 1.0 * NS, UNTIL).unwrap_err().0;
         assert!(err.contains("stops"), "{err}");
-        assert!(worst_difference(&time, &current[1..], &dense(), 1.0 * NS).is_err());
-        assert!(worst_difference(&[], &[], &dense(), 1.0 * NS).is_err());
+        assert!(worst_difference(&time, &current[1..], &dense(), 1.0 * NS, UNTIL).is_err());
+        assert!(worst_difference(&[], &[], &dense(), 1.0 * NS, UNTIL).is_err());
         let mut garbled = current.clone();
         garbled[150] = f64::NAN;
-        assert!(worst_difference(&time, &garbled, &dense(), 1.0 * NS).is_err());
+        assert!(worst_difference(&time, &garbled, &dense(), 1.0 * NS, UNTIL).is_err());
         let mut backwards = time.clone();
         backwards.swap(120, 121);
-        assert!(worst_difference(&backwards, &current, &dense(), 1.0 * NS).is_err());
+        assert!(worst_difference(&backwards, &current, &dense(), 1.0 * NS, UNTIL).is_err());
         // one point inside the window
-        assert!(worst_difference(&[0.0, 2.0 * NS], &[0.0, 1e-3], &dense(), 2.0 * NS).is_err());
+        let err = worst_difference(&[0.0, 2.0 * NS, 2.5 * NS], &[0.0, 1e-3, 1e-3], &dense(), 2.2 * NS, 2.5 * NS).unwrap_err().0;
+        assert!(err.contains("1 points"), "{err}");
     }
 
     fn edge(v_fixture: f64, current: Table) -> EdgeTable {
@@ -541,7 +623,7 @@ mod tests {
     #[test]
     fn a_raw_file_is_judged_by_instance() {
         let plots = raw::read_raw(&raw_bytes(&vectors("forced_falling_1", 0.2e-3))).unwrap();
-        let figures = judge(&plots, &instances(), &dense_model(), 1.0 * NS).unwrap();
+        let figures = judge(&plots, &instances(), &dense_model(), 1.0 * NS, UNTIL).unwrap();
         assert_eq!(figures.len(), 8);
         let missed: Vec<&str> = figures.iter().filter(|f| f.missed()).map(|f| f.name.as_str()).collect();
         assert_eq!(missed, ["composite_forced_falling_vfix1.80"]);
@@ -558,7 +640,7 @@ mod tests {
         let mut missing = vectors("", 0.0);
         missing.retain(|(name, _)| name != "i(vdd_loaded_rising_1)");
         let plots = raw::read_raw(&raw_bytes(&missing)).unwrap();
-        let err = judge(&plots, &instances(), &dense_model(), 1.0 * NS).unwrap_err().0;
+        let err = judge(&plots, &instances(), &dense_model(), 1.0 * NS, UNTIL).unwrap_err().0;
         assert!(err.contains("vdd_loaded_rising_1"), "{err}");
 
         let bytes = raw_bytes(&vectors("", 0.0));
@@ -572,8 +654,8 @@ mod tests {
         // a run that stopped early is whole as a file but short of the table's end
         let short: Vec<(String, Vec<f64>)> = vectors("", 0.0).into_iter().map(|(n, v)| (n, v[..150].to_vec())).collect();
         let plots = raw::read_raw(&raw_bytes(&short)).unwrap();
-        assert!(judge(&plots, &instances(), &dense_model(), 1.0 * NS).unwrap_err().0.contains("stops"));
-        assert!(judge(&plots, &[], &dense_model(), 1.0 * NS).is_err());
+        assert!(judge(&plots, &instances(), &dense_model(), 1.0 * NS, UNTIL).unwrap_err().0.contains("stops"));
+        assert!(judge(&plots, &[], &dense_model(), 1.0 * NS, UNTIL).is_err());
     }
 
     #[test]
@@ -581,10 +663,10 @@ mod tests {
         let plots = raw::read_raw(&raw_bytes(&vectors("", 0.0))).unwrap();
         let mut dense = dense_model();
         dense.falling[1].v_fixture = 1.7;
-        let err = judge(&plots, &instances(), &dense, 1.0 * NS).unwrap_err().0;
+        let err = judge(&plots, &instances(), &dense, 1.0 * NS, UNTIL).unwrap_err().0;
         assert!(err.contains("no falling fixture"), "{err}");
         dense.falling[1].v_fixture = 0.0;
-        assert!(judge(&plots, &instances(), &dense, 1.0 * NS).unwrap_err().0.contains("two falling"));
+        assert!(judge(&plots, &instances(), &dense, 1.0 * NS, UNTIL).unwrap_err().0.contains("two falling"));
     }
 
     #[test]
@@ -606,6 +688,7 @@ mod tests {
                 name: pair[0].tag.strip_prefix("forced_").unwrap().to_string(),
                 deck: String::new(),
                 instances: pair.to_vec(),
+                stop: UNTIL,
             })
             .collect()
     }
@@ -724,8 +807,10 @@ mod tests {
             assert!(subcircuit(&part.deck, direction).is_some() && subcircuit(&part.deck, other).is_none(), "{}", part.name);
             assert_eq!(part.deck.matches(".subckt").count(), 1);
             assert!(part.deck.lines().all(|line| line.len() <= playback::MAX_LINE || line.starts_with("write ")));
-            let tran = |text: &str| text.lines().find(|line| line.starts_with("tran ")).unwrap().to_string();
-            assert_eq!(tran(&part.deck), tran(&parts[0].deck));
+            let fixture = model.edges(direction).iter().find(|e| e.v_fixture == part.instances[0].v_fixture).unwrap();
+            assert_eq!(part.stop, deck_stop(&model, direction, fixture, 1.0 * NS).unwrap());
+            let tran = part.deck.lines().find(|line| line.starts_with("tran ")).unwrap();
+            assert_eq!(tran.split_whitespace().nth(2), Some(deck::num(part.stop).as_str()), "{tran}");
         }
 
         let _lock = pool::ngspice_test_lock();

@@ -5,7 +5,7 @@ use padtab::characterise;
 use padtab::cli;
 
 const USAGE: &str = "usage:
-  padtab characterise [--corner FILE] [--buffers FILE] [--jobs N] [--launcher CMD] [--cache DIR]
+  padtab characterise [--corner FILE]... [--buffers FILE] [--jobs N] [--launcher CMD] [--cache DIR]
                         [--grid-step V]
   padtab bench --load vfix0 [--buffer NAME] [--corner FILE] [--buffers FILE] [--jobs N]
   padtab playback MODEL.ibs --edges T:r,T:f,... [--plain] --out FILE
@@ -41,7 +41,10 @@ fn main() -> ExitCode {
 fn run_characterise(args: &mut Vec<String>) -> padtab::model::Result<()> {
     let options = characterise::Options {
         root: PathBuf::from("."),
-        corner: PathBuf::from(cli::take(args, "--corner")?.unwrap_or("tests/cases/corners/tt_025C.toml".into())),
+        corners: match cli::take_all(args, "--corner")? {
+            corners if corners.is_empty() => vec![PathBuf::from("tests/cases/corners/tt_025C.toml")],
+            corners => corners.into_iter().map(PathBuf::from).collect(),
+        },
         buffers: PathBuf::from(cli::take(args, "--buffers")?.unwrap_or("tests/cases/buffers.toml".into())),
         jobs: cli::count(args, "--jobs", 2)?,
         launcher: cli::take(args, "--launcher")?,

@@ -1,11 +1,12 @@
-* padtab characterise {{buffer}} at {{process}}, {{temp}} C, VDDQ {{vddq}} V
+* padtab kit deck {{buffer}} at {{process}}, {{temp}} C, VDDQ {{vddq}} V
 .lib {{lib}} {{process}}
 .include {{netlist}}
 .temp {{temp}}
 .option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100
 
-* dc sweeps: pulldown on, pullup on, three-stated; 0 V ammeters give I(PAD) into the pin
-vsweep sweep 0 dc 0
+* dc sweeps: pulldown on, pullup on, three-stated; 0 V ammeters give I(PAD) into the pin;
+* the three-stated instance also gives the ac currents, with PAD at 0 V, VDDQ/2 and VDDQ
+vsweep sweep 0 dc 0 ac 1
 vdd_dc vddq_dc 0 dc {{vddq}}
 vpd sweep pad_pd dc 0
 vpu sweep pad_pu dc 0
@@ -16,19 +17,13 @@ xpd 0 vddq_dc pad_pd vddq_dc 0 {{buffer}}
 xpu vddq_dc vddq_dc pad_pu vddq_dc 0 {{buffer}}
 xoff 0 0 pad_off vddq_off vssq_off {{buffer}}
 
-* ac with PAD at 0 V, VDDQ/2 and VDDQ (1 mV inside the rails), three-stated
-vac_0v pad_ac_0v 0 dc {{bias_0v}} ac 1
-vdd_ac_0v vddq_ac_0v 0 dc {{vddq}} ac 0
-vss_ac_0v vssq_ac_0v 0 dc 0 ac 0
-xac_0v 0 0 pad_ac_0v vddq_ac_0v vssq_ac_0v {{buffer}}
-vac_mid pad_ac_mid 0 dc {{bias_mid}} ac 1
-vdd_ac_mid vddq_ac_mid 0 dc {{vddq}} ac 0
-vss_ac_mid vssq_ac_mid 0 dc 0 ac 0
-xac_mid 0 0 pad_ac_mid vddq_ac_mid vssq_ac_mid {{buffer}}
-vac_vddq pad_ac_vddq 0 dc {{bias_vddq}} ac 1
-vdd_ac_vddq vddq_ac_vddq 0 dc {{vddq}} ac 0
-vss_ac_vddq vssq_ac_vddq 0 dc 0 ac 0
-xac_vddq 0 0 pad_ac_vddq vddq_ac_vddq vssq_ac_vddq {{buffer}}
+* fixture transients: input ramp of {{ramp}} s at {{delay}} s, full VDDQ swing
+va_rise a_rise 0 pwl(0 0 {{delay}} 0 {{ramp_end}} {{vddq}})
+va_fall a_fall 0 pwl(0 {{vddq}} {{delay}} {{vddq}} {{ramp_end}} 0)
+
+* one rising and one falling instance at each fixture, R_fixture {{r_fixture}} ohm;
+* each has its own VDDQ source, whose current is its composite current
+{{fixtures}}
 
 .control
 set filetype=binary
@@ -37,8 +32,22 @@ write characterise.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
 set appendwrite
 dc vsweep 0 {{vmin}} -{{vstep}}
 write characterise.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
+
+alter vsweep dc = {{bias_0v}}
 ac dec 1 10meg 1g
-write characterise.raw i(vac_0v) i(vdd_ac_0v) i(vss_ac_0v) i(vac_mid) i(vdd_ac_mid) i(vss_ac_mid) i(vac_vddq) i(vdd_ac_vddq) i(vss_ac_vddq)
+write characterise.raw i(voff) i(vdd_off) i(vss_off)
+alter vsweep dc = {{bias_mid}}
+ac dec 1 10meg 1g
+write characterise.raw i(voff) i(vdd_off) i(vss_off)
+alter vsweep dc = {{bias_vddq}}
+ac dec 1 10meg 1g
+write characterise.raw i(voff) i(vdd_off) i(vss_off)
+alter vsweep dc = 0
+
+{{stop}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+{{settling}}
+write characterise.raw {{vectors}}
 quit
 .endc
 .end

@@ -227,7 +227,7 @@ fn written_model_matches_second_simulation() {
     let again = characterise();
     let stderr = String::from_utf8_lossy(&again.stderr);
     assert!(
-        again.status.success() && stderr.contains("buf_svt/characterise cached") && stderr.contains("buf_svt/fixtures cached"),
+        again.status.success() && stderr.contains("buf_svt/characterise cached") && !stderr.contains(" s CPU"),
         "{stderr}"
     );
     for (name, before) in names.iter().zip(&written) {
