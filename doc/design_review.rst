@@ -3,7 +3,8 @@ Design review
 
 The review of the first architecture found eleven faults (R1 to R11), and a second reading of the plan added three
 cases (S1 to S3). Measuring the written models of the first bench on loads that it did not run yet found R12 to R14,
-and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist, and
+stopping the fixture transients early found R23. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -69,7 +70,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
    * - R7
      - Settling within 0.5 % of the final value never happens on a fall to 0 V.
      - high
-     - Settling within 0.5 % of the edge's swing, fixed stop time, an unsettled edge is an error.
+     - Settling within 0.5 % of the edge's swing around its final value, which is given from outside the record
+       (R23); an unsettled edge is an error.
      - ``measure::settle_of_noisy_fall_to_zero_is_physical`` (exponential to 0 V with 1 uV noise) and
        ``measure::settle_of_edge_still_moving_fails``.
    * - R8
@@ -209,3 +211,22 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - ``ngspice -b doc/study/gates.sp`` times the gates against the pad (doc/method.md, The predriver), and the
        vfix1v5 rows of signoff/buf_svt.toml judge the 0.5 D train. No check judges the gate nodes of a netlist on
        their own.
+   * - R23
+     - The settling time took the record's last sample as the edge's final value. A record that stops early then
+       settles on its own end: a single-pole tail stopped at 3 tau was declared settled at 2.91 tau with 5 % of its
+       swing still to come, where it settles at 5.3 tau. [Ramp] took its swing from the last sample in the same way.
+     - high
+     - ``measure::settle_time`` and ``measure::ramp_20_80`` take the final value. characterise passes the operating
+       point of the opposite instance at the same fixture, the first sample of its transient, and
+       ``bench::duration``, [Ramp] and the fixture check pass the first value of the opposite edge's table at that
+       fixture. A record that ends more than 0.5 % of its swing from that value is run again to 12 ns without the
+       early stop, and characterise fails for that buffer and corner if it still does.
+     - ``measure::settle_of_a_tail_stopped_early_fails`` (3 tau fails, 6 tau gives 5.3 tau),
+       ``measure::settle_end_just_inside_and_just_outside_the_band``,
+       ``measure::settle_band_is_around_the_given_final_value``,
+       ``measure::settle_without_a_finite_final_value_fails``,
+       ``measure::ramp_of_a_record_that_stops_short_takes_the_final_value``,
+       ``extract::edges_settle_toward_the_opposite_instance``, ``extract::edges_that_end_outside_their_band_are_named``,
+       ``bench::model_tests::duration_settles_toward_the_opposite_edge`` and
+       ``fixture_check::each_deck_stops_once_its_edge_has_settled``. For buf_svt at tt_025C the kit deck stopped at
+       1.55 ns, and its run to 12 ns gave every settling time within 0.003 ps (doc/method.md).

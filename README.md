@@ -37,7 +37,7 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 
 | command | does |
 |---|---|
-| `padtab characterise [--corner F] [--buffers F] [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V]` | runs templates/characterise.sp (sweeps) and templates/fixtures.sp (fixture transients on the grid, step 0.2 V by default) for each buffer, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
+| `padtab characterise [--corner F]... [--buffers F] [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V]` | runs the kit deck templates/characterise.sp (DC sweeps, AC analysis and the fixture transients on the grid, step 0.2 V by default) for each buffer at each corner, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
 | `padtab bench --load vfix0\|vfix1v5\|pkg [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
 | `padtab report` | writes build/report/report.md and an SVG histogram for each figure and interpolation term, and prints the misses by buffer, corner and term |
 | `padtab playback MODEL.ibs --edges 1e-9:r,2e-9:f [--plain] --out F` | playback subcircuit for any edge list |
@@ -49,6 +49,13 @@ records the process, temperature and buffer supply of its run, and the writer re
 corner being written. A damaged entry is removed and run again. The bench never uses the cache, because it is the
 sign-off's own simulation.
 
+`--corner` can be given more than once. Every buffer is built at every corner in one pool of `--jobs` ngspice runs:
+the kit decks of all buffer-corner pairs first, then the fixture-check decks of all of them. A pair that fails
+leaves no model in build/models, and the other pairs are still written. characterise prints the CPU of each deck
+that it ran, or `cached`, and writes the kit deck's CPU and the summed CPU of the fixture check into
+BUFFER.report.txt as `cpu_kit_deck_s` and `cpu_fixture_check_s`. A cache entry keeps the CPU of the run that made
+it, which a cache hit reports. These are benchmark figures and no bound is placed on them.
+
 Each edge is written at a grid of fixtures, 50 ohm to V_fixture at 0 V, every 0.2 V and VDDQ (ten at 1.8 V), each
 with its [Composite Current] table. The playback solves ku and kd from the 0 V and VDDQ tables, carries each
 fixture's composite-current term and interpolates it at run time by where V(PAD) lies between the fixtures'
@@ -59,6 +66,14 @@ that: a one-edge playback with PAD forced to each fixture's V-t table must draw 
 current within 0.5 % of its peak, and driving the fixture load itself within 5 %. A miss is an error of
 characterise, which then leaves no model of that buffer in build/models. The figures stand in BUFFER.report.txt as
 `composite_forced_*` and `composite_loaded_*`.
+
+The kit deck holds the sweep instances and a rising and a falling instance at every fixture in one circuit, so the
+kit's models are loaded once. Its input ramp starts at 100 ps, time zero of every table. The transient stops once
+every edge has stayed within 0.5 % of its swing of its final value for 400 ps, checked every 100 ps, and at 12 ns at
+the latest. The final value of an edge is the operating point of the opposite instance at the same fixture, where
+the transient starts. A record that ends outside that band is run again to 12 ns without the early stop, and
+characterise fails for that buffer and corner if it still does. Each deck of the fixture check runs until its own
+edge has settled at its fixture, plus the same 400 ps.
 
 | load | bench | signed off |
 |---|---|---|
@@ -113,4 +128,6 @@ them, and the other two fail a row of the 0.5 D train of vfix0. In the same sign
 A clean clone of commit c4039e9 ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 776 s: tests 410 s with
 the build, the models 1 s (the tests had filled the cache), and signoff 364 s, of which the three benches took 137 s
 and the four faults 226 s. build/cache held 16 MB after the models: the sweeps, the fixture transients and the twenty decks of the fixture
-check. A cold characterise of buf_svt with an empty cache takes 114 s of CPU, 66 s on two cores (signoff/pending).
+check. A cold characterise of buf_svt with an empty cache took 114 s of CPU, 66 s on two cores, on that commit. The
+kit deck and the early stops of the transients brought it to 30 s of CPU and 24 s wall with `--jobs 2` on the
+development machine, where the revision before them took 104 s and 59 s (doc/method.md, signoff/pending).

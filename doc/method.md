@@ -10,12 +10,12 @@ This document gives the method as built and the study on buf_svt at tt_025C that
 | part | choice |
 |---|---|
 | grid | V_fixture = 0 V, every 0.2 V above it, and VDDQ; a point less than 0.1 V below VDDQ is left out |
-| fixture transients | one deck of their own (templates/fixtures.sp), a rising and a falling instance at each V_fixture |
+| fixture transients | a rising and a falling instance at each V_fixture in the kit deck (templates/characterise.sp), beside the DC sweeps and the AC analysis, stopped once every edge has settled |
 | ku and kd | 2EQ/2UK on the tables at 0 V and VDDQ, as in the two-waveform algorithm |
 | composite current | at each instant, the term of the two fixtures whose superposed pad waveforms bracket V(PAD), interpolated linearly in V(PAD) |
 | term of a fixture | its superposed [Composite Current] table less the playback's own pullup, POWER Clamp and C_comp_pullup current at that fixture |
 | C_comp | three-stated, PAD at VDDQ/2, 100 MHz, split by the rail that returns it |
-| edge duration D | longest settling time of the four tables at 0 V and VDDQ |
+| edge duration D | longest settling time of the four tables at 0 V and VDDQ, each toward the operating point of the opposite edge at its fixture |
 
 At tt_025C the grid of a 1.8 V buffer has ten fixtures. Every table is IBIS 5.0: a [Rising Waveform] and a
 [Falling Waveform] at each V_fixture, each followed by its [Composite Current]. The .ibs [Notes] say that the
@@ -137,6 +137,31 @@ V(PAD) as well, and the bench is the only check of that: the netlist's gates are
 The grid's cost grows as the square of its fixtures in the fixture check, which runs a playback of every fixture
 with the terms of all of them. At ten fixtures, with an empty cache and `--jobs 2`, the check as one deck took 171 s
 of the 252 s of CPU of `padtab characterise`; as twenty decks, one for each edge and fixture, it took 59 s of 130 s.
-A cold characterise of this revision took 114 s of CPU and 66 s on two cores, against the budget of 20 s
-(signoff/pending). Each deck runs the full 12 ns of the tables at a 1 ps step, though the edges settle within
-about 1 ns.
+A cold characterise of that revision took 114 s of CPU and 66 s on two cores, against the budget of 20 s
+(signoff/pending), because every deck ran the full 12 ns at a 1 ps step, though the edges settle within about 1 ns.
+
+The kit deck now holds the sweeps, the AC analysis and the fixture transients in one circuit, so the kit's models
+load once, and its transient stops 400 ps after the last edge has settled. Each deck of the fixture check stops
+400 ps after its own edge has settled. The margin of 400 ps was chosen from the 12 ns records of buf_svt at tt_025C, in
+which every edge was within 0.05 % of its swing of its final value (the V-t table budget) at most 372 ps after it
+entered its 0.5 % band, and its composite current within 0.04 % of its peak after 250 ps. The tables hold their
+last value beyond their end, so that is what the early stop leaves out. The same kit deck run to 12 ns without the
+early stop gave every settling time within 0.003 ps, the written V-t tables within 0.0008 % of their swing and the
+composite-current tables within 0.003 % of their peak. Every instance of the kit deck is in the circuit at every
+sweep point, so the sweep step is 5 mV instead of 2 mV. Linear interpolation of the 2 mV sweep between points 4 to
+6 mV apart stayed within 6 % of the local I-V table budget, and the written I-V tables moved by at most 0.041 mA,
+at a point of the [POWER Clamp] table beyond the rail.
+
+The two revisions ran four times each, taking turns, on the development machine with an empty cache and
+`--jobs 2`. The table gives the means, CPU in seconds. The total is the user and system time of `padtab
+characterise` with its ngspice runs, as /usr/bin/time gives it.
+
+| revision | sweeps | fixture transients | kit deck | fixture check | total | wall |
+|---|---|---|---|---|---|---|
+| before the kit deck (a09da92) | 21.5 | 33.7 | | 48.4 | 104.5 | 59.1 |
+| kit deck | | | 17.0 | 12.5 | 30.0 | 23.8 |
+
+The kit deck stopped at 1.55 ns. In a run of 15.9 s with `rusage` between its analyses, about 10 s went to loading
+the kit's models and expanding the 23 buffer instances, 2.1 s to the DC sweeps, 0.2 s to the AC analysis and 3.4 s
+to the transient (1,595 time points). The decks of the fixture check now spend most of their time where the
+playback's tables put time points closer than the 1 ps step, about 4,300 points in the 1.43 ns of the slowest edge.
