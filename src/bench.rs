@@ -72,11 +72,11 @@ impl Train {
         let mut points = vec![(0.0, 0.0)];
         let mut level = 0.0;
         for (start, rising) in &self.edges {
-            points.push((*start, level));
-            level = if *rising { vddq } else { 0.0 };
-            points.push((start + INPUT_RAMP, level));
+            let next = if *rising { vddq } else { 0.0 };
+            points.extend(extract::ramp_points(*start, level, next));
+            level = next;
         }
-        points.iter().map(|(t, v)| format!("{} {}", deck::num(*t), deck::num(*v))).collect::<Vec<_>>().join(" ")
+        extract::pwl_text(&points)
     }
 
     pub fn directions(&self) -> Vec<(f64, Direction)> {
@@ -483,12 +483,16 @@ mod tests {
         let train = Train::new("fast", 0.5, "0p5d", 400e-12);
         let pwl = train.input_pwl(1.8);
         let values: Vec<f64> = pwl.split_whitespace().map(|w| w.parse().unwrap()).collect();
-        let levels: Vec<f64> = values.chunks(2).map(|p| p[1]).collect();
-        assert_eq!(levels.len(), 1 + 2 * EDGES);
-        assert_eq!(levels[2], 1.8);
-        assert_eq!(levels[4], 0.0);
-        let times: Vec<f64> = values.chunks(2).map(|p| p[0]).collect();
+        let (times, levels): (Vec<f64>, Vec<f64>) = values.chunks(2).map(|p| (p[0], p[1])).unzip();
         assert!(times.windows(2).all(|w| w[1] > w[0]));
+        let input = crate::model::Table::new(times, levels).unwrap();
+        for (k, &(start, rising)) in train.edges.iter().enumerate() {
+            let (from, to) = if rising { (0.0, 1.8) } else { (1.8, 0.0) };
+            for (t, level) in [(start, from), (start + INPUT_RAMP / 2.0, 0.9), (start + INPUT_RAMP, to)] {
+                assert!((input.eval(t) - level).abs() < 1e-6, "edge {k} at {t:e} s: {}", input.eval(t));
+            }
+        }
+        assert_eq!(train.edges.len(), EDGES);
     }
 
     #[test]

@@ -82,6 +82,25 @@ pub struct Extraction {
     pub stop: f64,
 }
 
+/// Offsets after each corner of an input ramp at which its PWL gets a collinear vertex. Every
+/// vertex is a breakpoint, so the simulator resolves the step in the predriver's displacement
+/// current at a corner within a femtosecond, as it otherwise would only over its first step
+/// after the corner, which depends on the steps before it.
+pub const CORNER_VERTICES: [f64; 3] = [1e-15, 1e-14, 1e-13];
+
+/// PWL points of an input that leaves `from` at `start` and reaches `to` INPUT_RAMP later
+pub fn ramp_points(start: f64, from: f64, to: f64) -> Vec<(f64, f64)> {
+    let mut points = vec![(start, from)];
+    points.extend(CORNER_VERTICES.iter().map(|&offset| (start + offset, from + (to - from) * offset / INPUT_RAMP)));
+    points.push((start + INPUT_RAMP, to));
+    points.extend(CORNER_VERTICES.iter().map(|&offset| (start + INPUT_RAMP + offset, to)));
+    points
+}
+
+pub fn pwl_text(points: &[(f64, f64)]) -> String {
+    points.iter().map(|(t, v)| format!("{} {}", deck::num(*t), deck::num(*v))).collect::<Vec<_>>().join(" ")
+}
+
 pub fn kit_library() -> Result<String> {
     let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
     let path = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
@@ -143,7 +162,6 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
         ("vstep", SWEEP_STEP),
         ("ramp", INPUT_RAMP),
         ("delay", FIXTURE_DELAY),
-        ("ramp_end", FIXTURE_DELAY + INPUT_RAMP),
         ("tstep", MAX_STEP),
         ("tstop", STOP),
         ("tmax", MAX_STEP),
@@ -153,6 +171,11 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
     }
     for (tag, share) in AC_BIASES {
         values.insert(format!("bias_{tag}"), deck::num(ac_bias(share, vddq)));
+    }
+    for (tag, from, to) in [("rise", 0.0, vddq), ("fall", vddq, 0.0)] {
+        let mut points = vec![(0.0, from)];
+        points.extend(ramp_points(FIXTURE_DELAY, from, to));
+        values.insert(format!("pwl_{tag}"), pwl_text(&points));
     }
 
     let mut block = String::new();
@@ -504,6 +527,22 @@ pub fn extract(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn an_input_ramp_has_its_corners_resolved() {
+        let points = ramp_points(1e-10, 1.8, 0.0);
+        let times: Vec<f64> = points.iter().map(|p| p.0).collect();
+        assert!(times.windows(2).all(|pair| pair[1] > pair[0]));
+        assert_eq!((points[0], points[points.len() - 1].1), ((1e-10, 1.8), 0.0));
+        for offset in CORNER_VERTICES {
+            // on the ramp after the first corner, on the new level after the second
+            let after_start = points.iter().find(|p| p.0 == 1e-10 + offset).unwrap();
+            assert!((after_start.1 - 1.8 * (1.0 - offset / INPUT_RAMP)).abs() < 1e-12);
+            let after_end = points.iter().find(|p| p.0 == 1e-10 + INPUT_RAMP + offset).unwrap();
+            assert_eq!(after_end.1, 0.0);
+        }
+        assert!(points.iter().any(|p| p == &(1e-10 + INPUT_RAMP, 0.0)));
+    }
     use crate::raw::{Data, Vector};
 
     fn real(name: &str, values: Vec<f64>) -> Vector {

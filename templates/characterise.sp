@@ -18,8 +18,8 @@ xpu vddq_dc vddq_dc pad_pu vddq_dc 0 {{buffer}}
 xoff 0 0 pad_off vddq_off vssq_off {{buffer}}
 
 * fixture transients: input ramp of {{ramp}} s at {{delay}} s, full VDDQ swing
-va_rise a_rise 0 pwl(0 0 {{delay}} 0 {{ramp_end}} {{vddq}})
-va_fall a_fall 0 pwl(0 {{vddq}} {{delay}} {{vddq}} {{ramp_end}} 0)
+va_rise a_rise 0 pwl({{pwl_rise}})
+va_fall a_fall 0 pwl({{pwl_fall}})
 
 * one rising and one falling instance at each fixture, R_fixture {{r_fixture}} ohm;
 * each has its own VDDQ source, whose current is its composite current
