@@ -42,7 +42,7 @@ pub fn duration(model: &Model) -> Result<f64> {
     let mut longest: f64 = 0.0;
     for direction in [Direction::Rising, Direction::Falling] {
         for edge in model.edges(direction).iter().filter(|e| e.v_fixture == low || e.v_fixture == high) {
-            longest = longest.max(model.settle_time(direction, edge)?);
+            longest = longest.max(measure::table_settle_time(model, direction, edge)?);
         }
     }
     Ok(longest)

@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use crate::deck;
 use crate::extract::{FIXTURE_DELAY, SETTLE_MARGIN, STOP};
 use crate::fail;
+use crate::measure;
 use crate::model::{Direction, EdgeTable, Error, Model, Result, Table};
 use crate::playback;
 use crate::pool::{self, Finished, Job};
@@ -182,7 +183,7 @@ pub struct Part {
 /// stayed settled for SETTLE_MARGIN, as the kit deck does, but never past the fixture's tables
 /// or STOP. The time is the one that the deck reads.
 pub fn deck_stop(model: &Model, direction: Direction, fixture: &EdgeTable, edge: f64) -> Result<f64> {
-    let settled = edge + model.settle_time(direction, fixture)? + SETTLE_MARGIN;
+    let settled = edge + measure::table_settle_time(model, direction, fixture)? + SETTLE_MARGIN;
     let tables = edge + fixture.voltage.x[fixture.voltage.len() - 1].min(fixture.current.x[fixture.current.len() - 1]);
     let stop = settled.min(tables).min(STOP);
     deck::num(stop).parse::<f64>().map_err(|e| Error(format!("stop time {stop:e} s: {e}")))
@@ -499,7 +500,7 @@ mod tests {
         let edge = 1.0 * NS;
         for direction in [Direction::Rising, Direction::Falling] {
             for fixture in model.edges(direction) {
-                let settle = model.settle_time(direction, fixture).unwrap();
+                let settle = measure::table_settle_time(&model, direction, fixture).unwrap();
                 let stop = deck_stop(&model, direction, fixture, edge).unwrap();
                 assert!(settle > 0.3 * NS && settle < 0.6 * NS, "{settle:e}");
                 assert!((stop - (edge + settle + SETTLE_MARGIN)).abs() < 1e-18, "{stop:e}");
@@ -509,7 +510,7 @@ mod tests {
 
         // never past the fixture's tables or STOP
         let fixture = &model.rising[0];
-        let settle = model.settle_time(Direction::Rising, fixture).unwrap();
+        let settle = measure::table_settle_time(&model, Direction::Rising, fixture).unwrap();
         let mut short = model.clone();
         let keep = fixture.voltage.x.iter().filter(|&&t| t <= settle + 0.1 * NS).count();
         let fixture_of_short = &mut short.rising[0];

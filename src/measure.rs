@@ -1,5 +1,5 @@
 use crate::fail;
-use crate::model::Result;
+use crate::model::{Direction, EdgeTable, Error, Model, Result};
 
 /// settling band as a share of the edge's swing
 pub const SETTLE_BAND: f64 = 0.005;
@@ -134,6 +134,17 @@ pub fn settle_time(t: &[f64], v: &[f64], t_start: f64, v_final: f64) -> Result<f
         );
     }
     Ok(settled - t_start)
+}
+
+/// Settling time of a waveform table, toward the first value of the opposite edge's table at
+/// the same fixture, which starts from the level that this edge settles to.
+pub fn table_settle_time(model: &Model, direction: Direction, edge: &EdgeTable) -> Result<f64> {
+    let what = format!("{} edge at V_fixture {} V", direction.name(), edge.v_fixture);
+    let mut opposite = model.edges(direction.opposite()).iter().filter(|other| other.v_fixture == edge.v_fixture);
+    let (Some(other), None) = (opposite.next(), opposite.next()) else {
+        fail!("{what}: the {} edge has no single table at that fixture", direction.opposite().name());
+    };
+    settle_time(&edge.voltage.x, &edge.voltage.y, 0.0, other.voltage.first()).map_err(|e| Error(format!("{what}: {e}")))
 }
 
 /// dV and dt of the edge's 20 to 80 % levels on its swing from the first sample to `v_final`,

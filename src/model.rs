@@ -186,18 +186,6 @@ impl Model {
             Direction::Falling => &self.falling,
         }
     }
-
-    /// Settling time of a waveform table, toward the first value of the opposite edge's table at
-    /// the same fixture, which starts from the level that this edge settles to.
-    pub fn settle_time(&self, direction: Direction, edge: &EdgeTable) -> Result<f64> {
-        let what = format!("{} edge at V_fixture {} V", direction.name(), edge.v_fixture);
-        let mut opposite = self.edges(direction.opposite()).iter().filter(|other| other.v_fixture == edge.v_fixture);
-        let (Some(other), None) = (opposite.next(), opposite.next()) else {
-            fail!("{what}: the {} edge has no single table at that fixture", direction.opposite().name());
-        };
-        crate::measure::settle_time(&edge.voltage.x, &edge.voltage.y, 0.0, other.voltage.first())
-            .map_err(|e| Error(format!("{what}: {e}")))
-    }
 }
 
 #[cfg(test)]
