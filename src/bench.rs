@@ -91,13 +91,14 @@ pub struct Figures {
     pub figures: Vec<(String, f64)>,
     pub levels: Vec<(String, f64)>,
     pub terms: Vec<(String, f64)>,
+    pub cpu: Vec<(String, f64)>,
     pub edges: Vec<EdgeRecord>,
     pub notes: Vec<String>,
 }
 
 impl Figures {
     pub fn lines(&self) -> impl Iterator<Item = &(String, f64)> {
-        self.figures.iter().chain(&self.levels).chain(&self.terms)
+        self.figures.iter().chain(&self.levels).chain(&self.terms).chain(&self.cpu)
     }
 }
 
@@ -203,6 +204,7 @@ fn run(args: &mut Vec<String>) -> Result<()> {
         figures: figures.figures.iter().cloned().collect(),
         levels: figures.levels.iter().cloned().collect(),
         terms: figures.terms.iter().cloned().collect(),
+        cpu: figures.cpu.iter().cloned().collect(),
         edges: figures.edges.clone(),
     };
     let written = figures::write_data(Path::new("."), &data)?;
@@ -364,15 +366,12 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     terms.extend(written);
     terms.push(("c_comp_pullup_ff".into(), model.c_comp_pullup * 1e15));
     let worst = |pick: fn(&playback::Resampled) -> f64| resampled.iter().map(pick).fold(0.0, f64::max);
-    terms.push(("resample_iv_ma".into(), worst(|r| r.iv_ma)));
-    terms.push(("resample_vt_pct".into(), worst(|r| r.vt_pct)));
-    terms.push(("resample_it_pct".into(), worst(|r| r.it_pct)));
-    terms.push(("playback_vertices".into(), resampled.iter().map(|r| r.vertices).max().unwrap_or(0) as f64));
-    terms.push(("cpu_transistor_s".into(), cpu_reference));
-    terms.push(("cpu_playback_s".into(), cpu_play));
-    terms.push(("cpu_playback_ratio".into(), cpu_play / cpu_reference));
     terms.push(("c_comp_pulldown_ff".into(), model.c_comp_pulldown * 1e15));
-    Ok(Figures { figures: lines, levels, terms, edges, notes })
+    let vertices = resampled.iter().map(|r| r.vertices).max().unwrap_or(0) as f64;
+    let played = [worst(|r| r.iv_ma), worst(|r| r.vt_pct), worst(|r| r.it_pct), vertices];
+    terms.extend(figures::PLAYBACK_TERMS.iter().map(|name| name.to_string()).zip(played));
+    let cpu = figures::CPU_FIGURES.iter().map(|name| name.to_string()).zip([cpu_reference, cpu_play, cpu_play / cpu_reference]).collect();
+    Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
 }
 
 /// the played tables' error against their budgets: each written table's own interpolation

@@ -47,6 +47,15 @@ pub const INTERPOLATION: [Interpolation; 3] = [
 pub const RESCALE_TERMS: [&str; 4] =
     ["rising_rescale_start_pct", "rising_rescale_end_pct", "falling_rescale_start_pct", "falling_rescale_end_pct"];
 
+/// what the playback's shared vertex times add to each kind of table, and how many there are
+pub const PLAYBACK_TERMS: [&str; 4] = ["resample_iv_ma", "resample_vt_pct", "resample_it_pct", "playback_vertices"];
+
+/// CPU of the transistor deck and of the playback decks (s), and their ratio
+pub const CPU_FIGURES: [&str; 3] = ["cpu_transistor_s", "cpu_playback_s", "cpu_playback_ratio"];
+
+/// budget of the playback's CPU as a share of the transistor deck's
+pub const CPU_RATIO_BUDGET: f64 = 0.2;
+
 /// the bench's figures, each the worst per-edge score of both trains; the plain one has no bound
 pub const FIGURES: [(&str, Option<f64>); 3] =
     [("vpad", Some(BOUND_PCT)), ("ivddq", Some(BOUND_PCT)), ("ivddq_plain", None)];
@@ -114,6 +123,8 @@ pub struct BenchData {
     pub figures: BTreeMap<String, f64>,
     pub levels: BTreeMap<String, f64>,
     pub terms: BTreeMap<String, f64>,
+    /// CPU of the bench's decks, which differs from load to load
+    pub cpu: BTreeMap<String, f64>,
     pub edges: Vec<EdgeRecord>,
 }
 
@@ -156,7 +167,7 @@ pub fn write_data(root: &Path, data: &BenchData) -> Result<PathBuf> {
 
 /// every budget term that a data file must hold
 pub fn required_terms() -> Vec<String> {
-    let mut names: Vec<String> = RESCALE_TERMS.iter().map(|name| name.to_string()).collect();
+    let mut names: Vec<String> = RESCALE_TERMS.iter().chain(&PLAYBACK_TERMS).map(|name| name.to_string()).collect();
     names.push("composite_fixture_difference_pct".into());
     names.push("c_comp_pullup_ff".into());
     names.push("c_comp_pulldown_ff".into());
@@ -271,6 +282,22 @@ fn check_data(data: &BenchData, file_name: &str) -> Result<()> {
         };
         check_value(&name, value)?;
     }
+
+    // CPU of the decks, and a ratio that agrees with them
+    let mut cpu = [0.0; 3];
+    for (slot, name) in cpu.iter_mut().zip(CPU_FIGURES) {
+        let Some(&value) = data.cpu.get(name) else {
+            fail!("no CPU figure {name}");
+        };
+        check_value(name, value)?;
+        *slot = value;
+    }
+    if let Some(stray) = data.cpu.keys().find(|name| !CPU_FIGURES.contains(&name.as_str())) {
+        fail!("an unknown CPU figure {stray}");
+    }
+    if !(cpu[0] > 0.0 && (cpu[2] - cpu[1] / cpu[0]).abs() <= 1e-9 * cpu[2].max(1.0)) {
+        fail!("cpu_playback_ratio is {} but the decks took {} s and {} s", cpu[2], cpu[1], cpu[0]);
+    }
     Ok(())
 }
 
@@ -366,6 +393,7 @@ pub(crate) mod tests {
             figures,
             levels: BTreeMap::from([("duration_ps".to_string(), 1172.0)]),
             terms,
+            cpu: CPU_FIGURES.iter().map(|name| name.to_string()).zip([8.0, 1.0, 0.125]).collect(),
             edges,
         }
     }
@@ -410,6 +438,9 @@ pub(crate) mod tests {
             ("no figure", text.replace("vpad_vfix0_pct = ", "vpad_vfix9_pct = ")),
             ("text for a number", text.replacen("pct = 0.5\n", "pct = \"0.5\"\n", 1)),
             ("unknown load", text.replace("load = \"vfix0\"", "load = \"vfix7\"")),
+            ("no CPU figure", text.replace("cpu_playback_s = 1.0\n", "")),
+            ("a ratio that does not agree", text.replace("cpu_playback_ratio = 0.125", "cpu_playback_ratio = 0.25")),
+            ("a stray CPU figure", text.replace("cpu_playback_s = 1.0\n", "cpu_playback_s = 1.0\ncpu_total_s = 9.0\n")),
         ];
         for (what, garbled) in cases {
             assert_ne!(garbled, text, "{what}");

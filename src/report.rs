@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use crate::cli;
 use crate::extract::{RAIL_INSET, WRITTEN_C_COMP};
 use crate::fail;
-use crate::figures::{
+use crate::figures::{CPU_RATIO_BUDGET, 
     BenchData, EDGES, FIGURES, INTERPOLATION, TRAIN_FACTORS, check_value, data_folder, data_name, figure_name,
     points_file, read_data, read_points, report_folder, required_terms, term_bound, train_figure_name, worst,
 };
@@ -359,6 +359,28 @@ pub fn write_report(root: &Path) -> Result<(PathBuf, Vec<String>)> {
          c_comp_pullup_ff and c_comp_pulldown_ff are the split at {bias} and {frequency}. PAD is biased {} mV \
          inside a rail, because the output devices' capacitance jumps where their drain crosses the rail.\n\n{terms}",
         RAIL_INSET * 1e3
+    );
+    let mut cpu = String::new();
+    let _ = writeln!(cpu, "| buffer | corner | load | transistor deck (s) | playback decks (s) | ratio | budget |");
+    let _ = writeln!(cpu, "|---|---|---|---|---|---|---|");
+    for item in &data {
+        let figure = |name: &str| item.cpu[name];
+        let _ = writeln!(
+            cpu,
+            "| {} | {} | {} | {:.2} | {:.2} | {:.3} | {CPU_RATIO_BUDGET} |",
+            item.buffer,
+            item.corner,
+            item.load,
+            figure("cpu_transistor_s"),
+            figure("cpu_playback_s"),
+            figure("cpu_playback_ratio")
+        );
+    }
+    let _ = writeln!(
+        text,
+        "## CPU of the bench's decks\n\nCPU of the ngspice runs of each bench, as the kernel accounts it for each \
+         process. These are benchmark figures of the run that wrote the data files: they vary with the machine \
+         and its load, and no check is placed on them.\n\n{cpu}"
     );
     let _ = writeln!(text, "## Misses\n");
     if misses.is_empty() {

@@ -125,6 +125,62 @@ to 20 um, both NOR2 branches to twice their width) lets both gates settle before
 directions. The input-capacitance fan-out is now 4.7 for the NAND2 and 3.0 for the NOR2, below the architecture's
 figure of about 7, which did not give gates that settle within the pad's own edge for these stacks.
 
+## The playback's cost
+
+The playback is worth having only if it runs well below the transistor netlist that it stands for. Each instance
+carries ku, kd and, for every fixture, a pad trajectory and a composite-current term as PWL sources. ngspice makes
+every vertex of every PWL source a breakpoint and cuts its step to a tenth of the next interval there, so sources
+with vertices of their own multiply the time points. Before the change the vfix0 bench's playback deck took 64 s of
+CPU against 13 s for its transistor deck (clean clone of f549d13), with 63,255 time points against 7,028.
+
+| part | choice |
+|---|---|
+| vertex times | one set for every source of an instance, picked from the union of the tables' own times (src/vertices.rs) |
+| tolerance of a played table | half of its table budget: a trajectory 0.025 % of the swing of the edge in force, a term 0.1 % of that edge's table peak at its fixture, ku and kd 0.05 mA at the largest I-V current |
+| ku in I(VDDQ) | its error times the pullup's current at each fixture's pad held to a quarter of the composite-current budget at that fixture's peak |
+| held at every edge | the input edges' times are always vertices |
+| maximum step | 20 ps: no step spans a bend of a source, since every vertex is a breakpoint |
+| weight hold | written only for a pair of fixtures whose trajectories come within 2 mV of each other |
+| bench decks | one playback deck a train, since the trains' vertices differ |
+| plain superposition | on a fourth pin of the same instance, as the plain sum less the refined one, which the refined weights interpolate |
+
+Every played table stays within its budget together with the written table's own error: the bench adds the
+written interpolation error of BUFFER.report.txt to the worst that the shared times put on each kind of table and
+stops with an error if the sum leaves the budget. It prints both, as `resample_iv_ma`, `resample_vt_pct` and
+`resample_it_pct`, beside `playback_vertices`, the CPU of the transistor deck and of the two playback decks and
+their ratio (`cpu_transistor_s`, `cpu_playback_s`, `cpu_playback_ratio`). The fixture check reads the playback at
+the dense table's points as well as at its own, so a sparse simulation cannot step over a miss.
+
+A pair of fixtures whose trajectories never come within 2 mV never takes the hold branch, whose conditional and RC
+cost about a quarter of the deck's CPU in a trial on the vfix0 playback deck of four instances. A term's vertices were the most numerous, and the
+least peak of the falling edge at V_fixture VDDQ (1.95 mA) sets its tolerance there.
+
+`doc/study/variant.sh doc/study/playback_step.patch OUT vfix0 vfix1v5 pkg` with `STUDY_STEP` set, on commit
+442956a, gave the maximum step's effect. The benches ran beside other jobs on the development machine, so the CPU
+figures are indicative only.
+
+| maximum step | vfix0 ivddq (%) | vfix1v5 vpad / ivddq (%) | pkg ivddq (%) | playback CPU of the three benches (s) |
+|---|---|---|---|---|
+| 1 ps | 0.611, 0.983 | 0.541, 1.249 / 2.088, 3.651 | 0.691, 1.194 | 5.1 |
+| 5 ps | 0.611, 0.983 | 0.542, 1.248 / 2.087, 3.651 | 0.691, 1.194 | 3.5 |
+| 20 ps | 0.611, 0.983 | 0.542, 1.248 / 2.087, 3.651 | 0.691, 1.194 | 3.5 |
+| 100 ps | 0.611, 0.983 | 0.542, 1.248 / 2.087, 3.651 | 0.691, 1.194 | 3.3 |
+
+From 5 ps up the breakpoints alone set the steps. 20 ps was kept, below the 100 ps at which the figures were last
+equal.
+
+### Input ramp corners
+
+The input ramp's slope changes at once at both corners, so the predriver's displacement current steps there
+(about 1.2 mA out of VDDQ at the start of a rising input of buf_svt). Each simulation spreads the step over its first
+step after the corner, a tenth of the step before it: 0.1 ps in the fixture transients, and anything from 2 fs to
+0.1 ps in the bench's transistor deck, where the two trains' breakpoints fall near each other. The ivddq figures then
+caught that difference in resolution at a corner, and one edge of the pkg 0.5 D train went from 0.69 % to 1.80 %
+when D moved by 0.02 ps. Both decks now give each input three collinear vertices 1, 10 and 100 fs after each
+corner, so both resolve the step within a femtosecond. On the same models this moved ivddq_pkg on the 0.5 D train
+from 1.80 % to 1.19 %, vfix1v5 on the 0.5 D train from 3.80 % to 3.65 % and vfix0 on the 0.8 D train from 0.91 %
+to 0.61 %, and the edges of one train now give nearly equal figures.
+
 ## Limits
 
 The rest of the vfix1v5 error is on the over-clocked edges of the 0.5 D train: ivddq 3.81 % against 2.13 % on the
