@@ -149,9 +149,8 @@ fn context(args: &mut Vec<String>) -> Result<Context> {
             ibs: model_folder(Path::new("."), &corner.name).join(format!("{buffer}.ibs")),
             vddq: corner.supply_of(&entry.class)?,
             models: format!(
-                ".lib {} {}\n.include {}\n.temp {}",
-                extract::kit_library()?,
-                corner.process,
+                "{}.include {}\n.temp {}",
+                extract::kit_section(Path::new(&extract::kit_library()?), &corner.process)?,
                 netlist.display(),
                 corner.temp
             ),

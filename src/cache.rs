@@ -118,7 +118,7 @@ fn lines(text: &[u8]) -> impl Iterator<Item = (usize, usize, usize)> + '_ {
 }
 
 /// words, unquoted, up to a comment
-fn words(line: &str) -> Vec<String> {
+pub(crate) fn words(line: &str) -> Vec<String> {
     let mut out = Vec::new();
     let mut rest = line.trim();
     while !rest.is_empty() {
@@ -174,7 +174,7 @@ fn references(text: &[u8], what: &str) -> Result<Vec<(usize, Reference)>> {
 }
 
 /// whole section and its body
-fn find_section<'a>(text: &'a [u8], section: &str, what: &str) -> Result<(&'a [u8], &'a [u8])> {
+pub(crate) fn find_section<'a>(text: &'a [u8], section: &str, what: &str) -> Result<(&'a [u8], &'a [u8])> {
     let mut opened: Option<(usize, usize)> = None;
     for (_, start, end) in lines(text) {
         let line = String::from_utf8_lossy(&text[start..end]);

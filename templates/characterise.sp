@@ -1,5 +1,5 @@
 * padtab kit deck {{buffer}} at {{process}}, {{temp}} C, VDDQ {{vddq}} V
-.lib {{lib}} {{process}}
+{{kit}}
 .include {{netlist}}
 .temp {{temp}}
 .option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100

@@ -67,8 +67,20 @@ current within 0.5 % of its peak, and driving the fixture load itself within 5 %
 characterise, which then leaves no model of that buffer in build/models. The figures stand in BUFFER.report.txt as
 `composite_forced_*` and `composite_loaded_*`.
 
+The playback puts every PWL source of an instance (ku, kd, and each fixture's pad trajectory and composite-current
+term) on one set of vertex times, picked from the tables' own times so that each played table stays within half
+of its table budget. ngspice makes every vertex a breakpoint, so shared vertices keep the time points few, and the
+playback's maximum step is 20 ps. The bench runs the transistor deck and one playback deck for each train, whose
+instance also carries the plain superposition on a fourth pin. It stops with an error if a written table's own
+interpolation error and what the shared vertices add leave the table budget, and prints both. It prints the CPU of
+the transistor deck and of the playback decks and their ratio (`cpu_transistor_s`, `cpu_playback_s`,
+`cpu_playback_ratio`), which `padtab report` tables beside the figures. The budget of the ratio is 0.2. doc/method.md
+gives the design and the study of the step.
+
 The kit deck holds the sweep instances and a rising and a falling instance at every fixture in one circuit, so the
-kit's models are loaded once. Its input ramp starts at 100 ps, time zero of every table. The transient stops once
+kit's models are loaded once. Its input ramp starts at 100 ps, time zero of every table. The ramps of the kit deck
+and of the bench's trains carry collinear vertices 1, 10 and 100 fs after each corner, so that both simulations
+resolve the step of the predriver's displacement current at a corner alike. The transient stops once
 every edge has stayed within 0.5 % of its swing of its final value for 400 ps, checked every 100 ps, and at 12 ns at
 the latest. The final value of an edge is the operating point of the opposite instance at the same fixture, where
 the transient starts. A record that ends outside that band is run again to 12 ns without the early stop, and
