@@ -150,7 +150,7 @@ fn context(args: &mut Vec<String>) -> Result<Context> {
             vddq: corner.supply_of(&entry.class)?,
             models: format!(
                 "{}.include {}\n.temp {}",
-                extract::kit_section(Path::new(&extract::kit_library()?), &corner.process)?,
+                crate::spice::kit_section(Path::new(&crate::spice::kit_library()?), &corner.process)?,
                 netlist.display(),
                 corner.temp
             ),

@@ -7,6 +7,7 @@ use sha2::{Digest, Sha256};
 use crate::corner::{Buffer, Corner};
 use crate::deck;
 use crate::extract::sha256_hex;
+use crate::spice::{find_section, lines, words};
 use crate::fail;
 use crate::model::{Error, Result};
 use crate::pool::{self, Finished, Job, SPICEINIT};
@@ -101,47 +102,6 @@ fn follow(hasher: &mut Sha256, text: &[u8], base: &Path, what: &str, seen: &mut 
     Ok(())
 }
 
-/// numbered lines and their byte ranges
-fn lines(text: &[u8]) -> impl Iterator<Item = (usize, usize, usize)> + '_ {
-    let mut start = 0;
-    let mut number = 0;
-    std::iter::from_fn(move || {
-        if start >= text.len() {
-            return None;
-        }
-        let end = text[start..].iter().position(|&b| b == b'\n').map_or(text.len(), |i| start + i + 1);
-        number += 1;
-        let line = (number, start, end);
-        start = end;
-        Some(line)
-    })
-}
-
-/// words, unquoted, up to a comment
-pub(crate) fn words(line: &str) -> Vec<String> {
-    let mut out = Vec::new();
-    let mut rest = line.trim();
-    while !rest.is_empty() {
-        let quote = rest.chars().next().filter(|c| *c == '"' || *c == '\'');
-        let (word, tail) = match quote {
-            Some(q) => match rest[1..].find(q) {
-                Some(end) => (&rest[1..1 + end], &rest[2 + end..]),
-                None => (&rest[1..], ""),
-            },
-            None => {
-                if rest.starts_with(';') || rest.starts_with('$') || rest.starts_with("//") {
-                    break;
-                }
-                let end = rest.find(char::is_whitespace).unwrap_or(rest.len());
-                (&rest[..end], &rest[end..])
-            }
-        };
-        out.push(word.to_string());
-        rest = tail.trim_start();
-    }
-    out
-}
-
 /// calls outside section definitions
 fn references(text: &[u8], what: &str) -> Result<Vec<(usize, Reference)>> {
     let mut out = Vec::new();
@@ -171,28 +131,6 @@ fn references(text: &[u8], what: &str) -> Result<Vec<(usize, Reference)>> {
         fail!("the section opened on line {number} of {what} has no .endl");
     }
     Ok(out)
-}
-
-/// whole section and its body
-pub(crate) fn find_section<'a>(text: &'a [u8], section: &str, what: &str) -> Result<(&'a [u8], &'a [u8])> {
-    let mut opened: Option<(usize, usize)> = None;
-    for (_, start, end) in lines(text) {
-        let line = String::from_utf8_lossy(&text[start..end]);
-        let words = words(&line);
-        let Some(first) = words.first() else { continue };
-        let keyword = first.to_ascii_lowercase();
-        match opened {
-            None if keyword.starts_with(".lib") && words.len() == 2 && words[1].eq_ignore_ascii_case(section) => {
-                opened = Some((start, end));
-            }
-            Some((head, body)) if keyword.starts_with(".endl") => return Ok((&text[head..end], &text[body..start])),
-            _ => {}
-        }
-    }
-    match opened {
-        Some(_) => fail!("section {section} of {what} has no .endl"),
-        None => fail!("{what} has no section {section}"),
-    }
 }
 
 /// output files of the write lines

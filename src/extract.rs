@@ -9,6 +9,7 @@ use crate::fail;
 use crate::measure;
 use crate::model::{Direction, EdgeTable, Error, Header, Model, Ramp, Result, Table};
 use crate::raw::{self, Plot};
+use crate::spice;
 
 pub const R_FIXTURE: f64 = 50.0;
 pub const DELAY: f64 = 1e-9;
@@ -101,49 +102,6 @@ pub fn pwl_text(points: &[(f64, f64)]) -> String {
     points.iter().map(|(t, v)| format!("{} {}", deck::num(*t), deck::num(*v))).collect::<Vec<_>>().join(" ")
 }
 
-pub fn kit_library() -> Result<String> {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let path = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    if !path.exists() {
-        fail!("kit library {} is missing (set PDK_ROOT)", path.display());
-    }
-    Ok(path.display().to_string())
-}
-
-/// The lines of one section of the kit library, its includes named by absolute path. ngspice
-/// reads every section's includes for a `.lib` call, so the section's own lines load its
-/// models in a fraction of the time (0.2 s against 5.4 s for buf_svt at tt).
-pub fn kit_section(library: &Path, section: &str) -> Result<String> {
-    let place = library.display().to_string();
-    let text = std::fs::read(library).map_err(|e| Error(format!("{place}: {e}")))?;
-    let (_, inside) = crate::cache::find_section(&text, section, &place)?;
-    let folder = library.parent().unwrap_or(Path::new("."));
-    let mut out = format!("* section {section} of {place}\n");
-    for line in String::from_utf8_lossy(inside).lines() {
-        let words = crate::cache::words(line);
-        let Some(first) = words.first() else { continue };
-        let keyword = first.to_ascii_lowercase();
-        if keyword.starts_with('*') {
-            continue;
-        }
-        if keyword.starts_with(".inc") {
-            let Some(name) = words.get(1) else {
-                fail!("section {section} of {place}: an .include names no file");
-            };
-            let path = if Path::new(name).is_absolute() { PathBuf::from(name) } else { folder.join(name) };
-            if !path.is_file() {
-                fail!("section {section} of {place} includes {}, which is missing", path.display());
-            }
-            out.push_str(&format!(".include {}\n", path.display()));
-        } else if keyword.starts_with(".param") {
-            out.push_str(line.trim());
-            out.push('\n');
-        } else {
-            fail!("section {section} of {place} holds a line that the kit deck cannot take: {}", line.trim());
-        }
-    }
-    Ok(out)
-}
 
 /// The deck names the netlist from the run folder `run`, which must exist, so that the deck
 /// and its cache key stay the same in a copy of the project. A netlist or run folder outside
@@ -161,7 +119,7 @@ fn common_values(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path) -> R
     };
     Ok([
         ("buffer", buffer.name.clone()),
-        ("kit", kit_section(Path::new(&kit_library()?), &corner.process)?.trim_end().to_string()),
+        ("kit", spice::kit_section(Path::new(&spice::kit_library()?), &corner.process)?.trim_end().to_string()),
         ("process", corner.process.clone()),
         ("netlist", named.display().to_string()),
         ("temp", format!("{}", corner.temp)),
@@ -563,61 +521,6 @@ pub fn extract(
 mod tests {
     use super::*;
 
-    fn made_up_library(body: &str) -> (PathBuf, PathBuf) {
-        let folder = std::env::temp_dir().join(format!("padtab-kit-section-{}-{}", std::process::id(), body.len()));
-        std::fs::create_dir_all(folder.join("models")).unwrap();
-        std::fs::write(folder.join("models/fet.spice"), "* fet\n").unwrap();
-        let library = folder.join("nokit.lib.spice");
-        std::fs::write(&library, format!("* library\n.lib other\n.include models/none.spice\n.endl other\n\n.lib fast\n{body}.endl fast\n")).unwrap();
-        (folder, library)
-    }
-
-    #[test]
-    fn a_kit_section_is_given_by_its_own_lines() {
-        let (folder, library) = made_up_library("* the fast corner\n.param corner_factor=1\n.include models/fet.spice\n");
-        let text = kit_section(&library, "fast").unwrap();
-        let lines: Vec<&str> = text.lines().collect();
-        assert_eq!(lines[1..], [".param corner_factor=1".to_string(), format!(".include {}", folder.join("models/fet.spice").display())]);
-        assert!(kit_section(&library, "slow").is_err());
-        assert!(kit_section(&folder.join("missing.lib.spice"), "fast").is_err());
-        std::fs::remove_dir_all(&folder).unwrap();
-
-        for (body, what) in [(".include models/none.spice\n", "missing"), (".lib nokit.lib.spice other\n", "cannot take"), (".include\n", "names no file")] {
-            let (folder, library) = made_up_library(body);
-            let err = kit_section(&library, "fast").unwrap_err().0;
-            assert!(err.contains(what), "{err}");
-            std::fs::remove_dir_all(&folder).unwrap();
-        }
-    }
-
-    /// the expanded section against ngspice's own .lib call: the same operating point
-    #[test]
-    fn the_expanded_kit_section_gives_the_lib_call_s_operating_point() {
-        let _lock = crate::pool::ngspice_test_lock();
-        let library = kit_library().unwrap();
-        let netlist = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/buf_svt.spice");
-        let circuit = format!(
-            ".include {}\n.temp 100\nvdd vddq 0 1.62\nvpad pad 0 0.7\nx1 0 vddq pad vddq 0 buf_svt\n\
-             .control\nop\nprint i(vpad) i(vdd)\n.endc\n.end\n",
-            netlist.display()
-        );
-        let base = std::env::temp_dir().join(format!("padtab-kit-op-{}", std::process::id()));
-        let mut printed = Vec::new();
-        for (name, models) in [("lib", format!(".lib {library} ss\n")), ("section", kit_section(Path::new(&library), "ss").unwrap())] {
-            let job = crate::pool::Job { name: name.into(), folder: base.join(name), deck: format!("* kit {name}\n{models}{circuit}") };
-            let finished = crate::pool::run_one(&job, None).unwrap();
-            let values: Vec<f64> = finished
-                .log
-                .lines()
-                .filter_map(|line| line.split_once(" = ").and_then(|(_, value)| value.trim().parse().ok()))
-                .collect();
-            assert_eq!(values.len(), 2, "{}", finished.log);
-            printed.push(values);
-        }
-        assert!(printed[0][0].abs() > 1e-3, "{:?}", printed);
-        assert_eq!(printed[0], printed[1]);
-        std::fs::remove_dir_all(&base).unwrap();
-    }
 
     #[test]
     fn an_input_ramp_has_its_corners_resolved() {

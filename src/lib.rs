@@ -18,5 +18,6 @@ pub mod pool;
 pub mod raw;
 pub mod report;
 pub mod solve;
+pub mod spice;
 pub mod superpose;
 pub mod vertices;

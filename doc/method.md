@@ -208,16 +208,29 @@ sweep point, so the sweep step is 5 mV instead of 2 mV. Linear interpolation of 
 6 mV apart stayed within 6 % of the local I-V table budget, and the written I-V tables moved by at most 0.041 mA,
 at a point of the [POWER Clamp] table beyond the rail.
 
-The two revisions ran four times each, taking turns, on the development machine with an empty cache and
-`--jobs 2`. The table gives the means, CPU in seconds. The total is the user and system time of `padtab
-characterise` with its ngspice runs, as /usr/bin/time gives it.
+The kit deck's instances are all in the circuit at every analysis, so its load held most of its CPU: in a run of
+15.9 s with `rusage` between its analyses, about 10 s went to loading the kit's models and expanding the 23 buffer
+instances, 2.1 s to the DC sweeps, 0.2 s to the AC analysis and 3.4 s to the transient (1,595 time points). Most of
+that load was ngspice's `.lib` call, which reads the includes of every section of the kit library and keeps one:
+an operating point of buf_svt took 5.4 s with `.lib sky130.lib.spice tt` and 0.2 s with the lines of the tt section
+itself, at the same currents to every printed digit. The decks now hold the section's own lines, its includes named
+by absolute path (`spice::kit_section`), and `spice::tests::the_expanded_kit_section_gives_the_lib_call_s_operating_point`
+compares the two at ss_100C. The bench's transistor deck takes the same lines where signoff does not give its
+header.
+
+Each revision below ran `padtab characterise --jobs 2` of buf_svt at tt_025C with an empty cache on the
+development machine. The first two rows are the means of four runs each, taking turns, and the others single
+runs, pinned to two cores where other jobs ran on the machine. CPU is in seconds, the total being the user and
+system time of `padtab characterise` with its ngspice runs, as /usr/bin/time gives it.
 
 | revision | sweeps | fixture transients | kit deck | fixture check | total | wall |
 |---|---|---|---|---|---|---|
 | before the kit deck (a09da92) | 21.5 | 33.7 | | 48.4 | 104.5 | 59.1 |
-| kit deck | | | 17.0 | 12.5 | 30.0 | 23.8 |
+| kit deck (d47da2b) | | | 17.0 | 12.5 | 30.0 | 23.8 |
+| shared playback vertices (70a822c) | | | 12.7 | 3.9 | 16.8 | 14.9 |
+| resolved ramp corners (3a8d962) | | | 14.5 | 5.1 | | |
+| the kit section's own lines (71a7425) | | | 9.0 | 5.3 | 14.7 | 12.1 |
 
-The kit deck stopped at 1.55 ns. In a run of 15.9 s with `rusage` between its analyses, about 10 s went to loading
-the kit's models and expanding the 23 buffer instances, 2.1 s to the DC sweeps, 0.2 s to the AC analysis and 3.4 s
-to the transient (1,595 time points). The decks of the fixture check now spend most of their time where the
-playback's tables put time points closer than the 1 ps step, about 4,300 points in the 1.43 ns of the slowest edge.
+The fixture check's decks are playbacks, so the shared vertex times of the playback brought them from 12.5 s to
+3.9 s. The collinear vertices after each ramp corner added about 2 s to the kit deck and 1.2 s to the fixture check
+(see Input ramp corners).
