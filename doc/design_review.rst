@@ -3,8 +3,9 @@ Design review
 
 The review of the first architecture found eleven faults (R1 to R11), and a second reading of the plan added three
 cases (S1 to S3). Measuring the written models of the first bench on loads that it did not run yet found R12 to R14,
-and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist, and
-stopping the fixture transients early found R23. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist.
+Measuring a clean clone of commit f549d13 found R18 and R19, and a review of the plan as changed then found R20 to
+R24, of which R23 is built here and the rest come with the buffers, corners and loads that they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -28,14 +29,14 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        solves to 1.8 V (45/25.02 V) against 1.0 V (1.8 x 50 / 90). The planted fault
        (tests/faults/iv_in_ma.patch) is refused by characterise in the signoff run of signoff/buf_svt.toml: the
        fixture check of R14 finds the rescaled pullup 1000 times too strong (composite_loaded_rising_vfix1.80 at
-       95055 % in the signoff run of .ci/run, build/signoff/buf_svt/faults/iv_in_ma/command.log).
+       95806 % in the signoff run of .ci/run, build/signoff/buf_svt/faults/iv_in_ma/command.log).
    * - R2
      - Dropping the I(0) shift changed nothing, because the shift acted on a residual whose I(0) is leakage.
      - high
      - The [Composite Current] tables and the fixture draw Ifix are superposed by one routine
        (``superpose::superpose``); ``--plain`` drops the shift on the composite tables only.
      - ``superpose::rise_then_fall_refined_and_plain`` against a hand sum (the plain sum keeps 20 mA in the low
-       state). At tt_025C the bench gives ivddq_plain_vfix0_pct of 340 against ivddq_vfix0_pct of 0.92 (README).
+       state). At tt_025C the bench gives ivddq_plain_vfix0_pct of 340 against ivddq_vfix0_pct of 0.61 (README).
        The planted fault (tests/faults/shift_dropped.patch) fails ivddq_vfix0_0p5d_pct at 361 % in the signoff
        run of signoff/buf_svt.toml.
    * - R3
@@ -58,15 +59,15 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        crosses about one half period late.
      - ``measure::vpad_inverted_playback_scores_half_period``. The planted fault
        (tests/faults/vt_tables_exchanged.patch) is refused by characterise in the signoff run of
-       signoff/buf_svt.toml, because the fixture check of R14 misses (composite_loaded_falling_vfix1.80 at 611 %
+       signoff/buf_svt.toml, because the fixture check of R14 misses (composite_loaded_falling_vfix1.80 at 612 %
        in the signoff run of .ci/run). Its forced figures pass, since a playback built from any V-t table draws
        that table's own composite current when PAD follows the table.
    * - R6
      - CI ran 117 CPU minutes with faults in every configuration.
      - high
      - Faults only in signoff/buf_svt.toml, one [[bench]] per load, one ngspice process per load.
-     - .ci/run prints each stage's time. A clean clone ran it under ``taskset -c 0,1`` in 776 s, of which the
-       signoff run of the three benches with the four faults took 364 s (README).
+     - .ci/run prints each stage's time. A clean clone of commit e728c0b ran it under ``taskset -c 0,1`` in 200 s, of
+       which the signoff run of the three benches with the four faults took 74 s (README, Cost).
    * - R7
      - Settling within 0.5 % of the final value never happens on a fall to 0 V.
      - high
@@ -85,22 +86,23 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        operating point within 2 mV, and C_comp at VDDQ/2 and 1 mV inside each rail to a second simulation within
        2 %. The bench prints every budget term, C_comp at 10 MHz, 1 GHz and both rails among them, and ``padtab report``
        draws the interpolation errors of every point as histograms in build/report/. With the grid of fixtures
-       (doc/method.md) the vfix1v5 rows are signed off: for buf_svt at tt_025C the signoff run of .ci/run gave
-       vpad_vfix1v5_pct of 0.53 and 1.25 % and ivddq_vfix1v5_pct of 2.13 and 3.81 % (0.8 D and 0.5 D trains), against
-       1.84 and 9.29 % and 18.5 and 17.0 % with two fixtures and the earlier predriver (commit 4c868bd). Its budget
-       terms: I-V 0.006 mA, V-t 0.0008 %, composite current 0.003 %, rescaling of ku and kd at most 0.79 %, largest
-       difference between neighbouring fixtures' terms 3.41 % of the largest composite current. The reference document's
+       (doc/method.md) the vfix1v5 rows are signed off: for buf_svt at tt_025C the signoff run of .ci/run on
+       commit e728c0b gave vpad_vfix1v5_pct of 0.54 and 1.25 % and ivddq_vfix1v5_pct of 2.09 and 3.65 % (0.8 D and
+       0.5 D trains), against 1.84 and 9.29 % and 18.5 and 17.0 % with two fixtures and the earlier predriver (commit
+       4c868bd). Its budget terms: I-V 0.006 mA, V-t 0.0008 %, composite current 0.003 %, what the playback's shared
+       vertex times add 0.050 mA, 0.025 % and 0.150 %, rescaling of ku and kd at most 0.79 %, largest difference
+       between neighbouring fixtures' terms 3.40 % of the largest composite current. The reference document's
        comparison, plain beside refined superposition of the [Composite Current] tables (An Effective Solution to
-       Simulate Composite Current When Over-clocking, section "Test Result 2"), in the same run: plain 340.3 and 318.5 %
-       against refined 0.92 and 0.97 % into 50 ohm to 0 V, and plain 231.5 and 242.2 % against refined 2.13 and 3.81 %
-       into 50 ohm to 1.5 V. The worst case that this row names, buf_hvt at ss_100C on vfix1v5, needs buf_hvt and the
+       Simulate Composite Current When Over-clocking, section "Test Result 2"), in the same run: plain 340.3 and
+       318.5 % against refined 0.61 and 0.98 % into 50 ohm to 0 V, and plain 231.7 and 242.2 % against refined 2.09
+       and 3.65 % into 50 ohm to 1.5 V. The worst case that this row names, buf_hvt at ss_100C on vfix1v5, needs buf_hvt and the
        ss_100C corner (issue 11).
    * - R9
      - Raw files of every node and a committed sample model with 8,000 rows.
      - medium
      - Decks save only the vectors read (about 1 MB for buf_svt); models are built in CI and never committed.
-     - .ci/run prints the size of build/cache after the models: 16 MB for buf_svt at tt_025C in the run above:
-       the sweeps, the transients of the ten fixtures and the twenty decks of the fixture check.
+     - .ci/run prints the size of build/cache after the models: 3.2 MB for buf_svt at tt_025C in the run of R6, the
+       kit deck and the twenty decks of the fixture check.
        ``cache::outputs_are_checked_against_the_write_lines`` holds each entry to the vectors that its deck writes.
    * - R10
      - A fixed VDDQ/2 threshold is never crossed into 50 ohm to 0 V at ss_100C.
@@ -180,7 +182,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        ``playback::composite_weight_hold_on_a_fast_approach`` shows and signoff/pending lists. Every model written passes the fixture check of
        src/fixture_check.rs, two second simulations with PAD forced to each fixture's V-t table (bound 0.5 % of
        that fixture's peak) and into the fixture load (bound 5 %); for buf_svt at tt_025C the worst over the ten fixtures are
-       0.043 % and 1.66 % (BUFFER.report.txt). tests/fixture_check.rs raises one composite table by 2 % of its peak and the
+       0.13 % and 1.68 % (BUFFER.report.txt of the run of R6), where they were 0.043 % and 1.66 % before the
+       playback's shared vertex times (R18). tests/fixture_check.rs raises one composite table by 2 % of its peak and the
        forced check misses at 2.03 %.
    * - R15
      - The planted faults lose their rows when their corner is dropped.
@@ -211,6 +214,31 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - ``ngspice -b doc/study/gates.sp`` times the gates against the pad (doc/method.md, The predriver), and the
        vfix1v5 rows of signoff/buf_svt.toml judge the 0.5 D train. No check judges the gate nodes of a netlist on
        their own.
+   * - R18
+     - The playback was slower than the transistors that it stands for: the vfix0 bench's playback deck took 64 s
+       of CPU against 13 s for its transistor deck, with 63,255 time points against 7,028, because each of the
+       twenty PWL sources of an instance brought its own breakpoints. A cold characterise took 144 s of CPU against
+       its budget of 20 s.
+     - high
+     - Every source of a playback instance takes one set of vertex times, picked from the tables' own times so that
+       each played table stays within half of its budget, and ku's error in the pullup's draw within a quarter of
+       the composite-current budget (``vertices::shared``); the bench adds each written table's own error and stops
+       if the sum leaves the budget. The playback steps at most 20 ps, and writes the weight hold only where two
+       trajectories come within 2 mV. The bench runs one playback deck a train, with the plain sum's difference on a
+       fourth pin of the same instance. characterise runs one kit deck a buffer and corner, which loads the kit
+       section's own lines instead of a ``.lib`` call and stops once its edges have settled (R23), and each
+       fixture-check deck stops with its edge.
+     - ``vertices::tests`` (a bump just past its tolerance, a tolerance that varies in time, required times, a
+       garbled input), ``playback::the_shared_vertices_keep_every_table_within_its_share`` (against a second
+       computation of each error), ``playback::one_instance_with_both_sums_plays_the_refined_and_the_plain_playback``
+       (against the plain playback in ngspice), ``playback::the_hold_is_written_only_where_trajectories_come_close``,
+       ``bench::tests::played_tables_just_past_their_budget_miss``,
+       ``fixture_check::the_table_is_read_between_sparse_simulation_points``,
+       ``pool::tests::cpu_of_a_run_matches_a_second_measurement`` and
+       ``spice::tests::the_expanded_kit_section_gives_the_lib_call_s_operating_point``. In the run of R6 a cold
+       characterise took 12.0 s of CPU and the three benches 10.9 s. The playback decks took 0.9 to 1.2 s against
+       2.4 to 2.8 s for the transistor deck, whose kit load is now as fast, so the ratio of 0.34 to 0.42 stands in
+       signoff/pending against its budget of 0.2 (README, Cost; doc/method.md, The playback's cost).
    * - R19
      - The report imported the bench and characterise, which imported the report for the figures' data and the
        interpolation terms, so bench, characterise and report stood in import circles and none of the three could

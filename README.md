@@ -99,32 +99,34 @@ a share of the load's DC swing, and the bench prints the runt count of each trai
 
 ## Results
 
-Figures of buf_svt at tt_025C (ngspice-45) from one clean-clone run of .ci/run (commit c4039e9), all from its
+Figures of buf_svt at tt_025C (ngspice-45) from one clean-clone run of .ci/run (commit e728c0b), all from its
 signoff run of signoff/buf_svt.toml, whose benches run `padtab bench --load vfix0`, `--load vfix1v5` and
 `--load pkg` on the models that `padtab characterise` wrote in the same run. `padtab report` gathers them in
 build/report/report.md.
 
 | figure | 0.8 D train | 0.5 D train | bound |
 |---|---|---|---|
-| vpad_vfix0_pct | 1.31 | 2.54 | 5 |
-| ivddq_vfix0_pct | 0.92 | 0.97 | 5 |
+| vpad_vfix0_pct | 1.32 | 2.54 | 5 |
+| ivddq_vfix0_pct | 0.61 | 0.98 | 5 |
 | ivddq_plain_vfix0_pct | 340.3 | 318.5 | comparison only |
-| vpad_vfix1v5_pct | 0.53 | 1.25 | 5 |
-| ivddq_vfix1v5_pct | 2.13 | 3.81 | 5 |
-| ivddq_plain_vfix1v5_pct | 231.5 | 242.2 | comparison only |
-| vpad_pkg_pct | 1.19 | 2.30 | 5 |
-| ivddq_pkg_pct | 0.94 | 1.19 | 5 |
+| vpad_vfix1v5_pct | 0.54 | 1.25 | 5 |
+| ivddq_vfix1v5_pct | 2.09 | 3.65 | 5 |
+| ivddq_plain_vfix1v5_pct | 231.7 | 242.2 | comparison only |
+| vpad_pkg_pct | 1.21 | 2.30 | 5 |
+| ivddq_pkg_pct | 0.69 | 1.19 | 5 |
 | ivddq_plain_pkg_pct | 342.8 | 321.9 | comparison only |
 
 No train had a runt. Into 50 ohm to 1.5 V the worst ivddq is on the over-clocked falling edges, after a rising edge
 that has not finished. doc/method.md gives the same benches for grids of 2 to 10 fixtures and for the other
-candidates of the method. Before the grid, with fixtures at 0 V and VDDQ only and the earlier predriver, the
-clean-clone run of commit 4c868bd gave vfix1v5 vpad 1.84 and 9.29 % and ivddq 18.5 and 17.0 %.
+candidates of the method. The clean-clone run of commit c4039e9, before the shared vertex times and the resolved
+ramp corners, gave ivddq 0.92 and 0.97 % into vfix0, 2.13 and 3.81 % into vfix1v5 and 0.94 and 1.19 % into pkg,
+and every vpad figure within 0.02 points of the table.
 
 The edge duration D of buf_svt is 1.03 ns, set by the falling edge into 50 ohm to VDDQ. The written tables are within
 0.006 mA (I-V), 0.0008 % of swing (V-t) and 0.003 % of peak (composite current) of the simulated data, because the
-writer spends the rows left under each table's limit on a tighter fit than the budget. The fixture check's worst
-figures over the ten fixtures are 0.043 % forced and 1.66 % loaded, both on the falling edge at V_fixture 1.8 V.
+writer spends the rows left under each table's limit on a tighter fit than the budget. The playback's shared
+vertex times (1,263 on the 0.8 D train) add at most 0.050 mA, 0.025 % and 0.150 %. The fixture check's worst figures
+over the ten fixtures are 0.13 % forced and 1.68 % loaded, both on the falling edge at V_fixture 1.8 V.
 
 The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/. signoff plants
 each in a copy of the project. The two writer faults are refused by characterise, whose fixture check misses on
@@ -132,14 +134,27 @@ them, and the other two fail a row of the 0.5 D train of vfix0. In the same sign
 
 | fault | rebuilt | caught by | value (%) |
 |---|---|---|---|
-| rising and falling V-t tables exchanged in the writer | padtab | characterise: composite_loaded_falling_vfix1.80 | 611 |
-| I-V currents in mA under an A header | padtab | characterise: composite_loaded_rising_vfix1.80 | 95055 |
+| rising and falling V-t tables exchanged in the writer | padtab | characterise: composite_loaded_falling_vfix1.80 | 612 |
+| I-V currents in mA under an A header | padtab | characterise: composite_loaded_rising_vfix1.80 | 95806 |
 | I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct | 361 |
 | pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct | 8.47 |
 
-A clean clone of commit c4039e9 ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 776 s: tests 410 s with
-the build, the models 1 s (the tests had filled the cache), and signoff 364 s, of which the three benches took 137 s
-and the four faults 226 s. build/cache held 16 MB after the models: the sweeps, the fixture transients and the twenty decks of the fixture
-check. A cold characterise of buf_svt with an empty cache took 114 s of CPU, 66 s on two cores, on that commit. The
-kit deck and the early stops of the transients brought it to 30 s of CPU and 24 s wall with `--jobs 2` on the
-development machine, where the revision before them took 104 s and 59 s (doc/method.md, signoff/pending).
+## Cost
+
+The same clean clone of commit e728c0b ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 200 s: tests
+126 s with the build, the models under a second (the tests had filled the cache), and signoff 74 s, of which the
+three benches took 7 s and the four faults 65 s. The clean clone of commit c4039e9 took 776 s (tests 410 s, signoff
+364 s). build/cache held 3.2 MB after the models.
+
+| figure, buf_svt at tt_025C | before (f549d13 or c4039e9) | after (e728c0b, clean-clone CI run) | budget |
+|---|---|---|---|
+| cold characterise, CPU of its ngspice runs | 144 s | 12.0 s (kit deck 7.3 s, fixture check 4.7 s) | 20 s |
+| bench of vfix0, vfix1v5 and pkg, CPU | 68 + 69 + 83 s | 3.8 + 3.2 + 3.9 s | 60 s |
+| playback decks against the transistor deck, CPU | 64 s against 13 s | 0.96 s against 2.83 s on vfix0, ratio 0.34 to 0.42 over the loads | 0.2 |
+
+The figures before are those that issue 16 gives for commit f549d13, from a clean clone and its bench decks run
+one at a time on one core each, outside signoff. There the transistor deck loaded the kit with ngspice's `.lib`
+call, 8.6 s of its 13 s. Under signoff the transistor deck includes the header that signoff writes, which names
+the kit section's files itself, and characterise and the bench outside signoff now do the same (doc/method.md), so
+the transistor deck takes 2 to 3 s. Against that the playback decks' 0.9 to 1.2 s stay above the budget of a fifth,
+and the ratio stands in signoff/pending.

@@ -131,7 +131,8 @@ The playback is worth having only if it runs well below the transistor netlist t
 carries ku, kd and, for every fixture, a pad trajectory and a composite-current term as PWL sources. ngspice makes
 every vertex of every PWL source a breakpoint and cuts its step to a tenth of the next interval there, so sources
 with vertices of their own multiply the time points. Before the change the vfix0 bench's playback deck took 64 s of
-CPU against 13 s for its transistor deck (clean clone of f549d13), with 63,255 time points against 7,028.
+CPU against 13 s for its transistor deck, with 63,255 time points against 7,028, as issue 16 gives them for a clean
+clone of f549d13.
 
 | part | choice |
 |---|---|
@@ -167,7 +168,12 @@ figures are indicative only.
 | 100 ps | 0.611, 0.983 | 0.542, 1.248 / 2.087, 3.651 | 0.691, 1.194 | 3.3 |
 
 From 5 ps up the breakpoints alone set the steps. 20 ps was kept, below the 100 ps at which the figures were last
-equal.
+equal. In the signoff run of the clean-clone .ci/run of commit e728c0b the two playback decks of a bench took 0.9 to
+1.2 s against 2.4 to 2.8 s for its transistor deck, whose kit now loads in a fraction of a second (see Limits), so
+the ratio of 0.34 to 0.42 misses its budget of 0.2 and stands in signoff/pending. The playback steps about five
+times in each interval of its vertex times, because ngspice cuts its step to a tenth of the next interval at every
+breakpoint, and the terms' tolerance at the least peak, 1.95 mA on the falling edge at V_fixture VDDQ, sets most
+of the 1,263 vertices of the 0.8 D train.
 
 ### Input ramp corners
 
