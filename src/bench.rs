@@ -257,6 +257,7 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     let mut jobs = vec![Job { name: job_name("transistor"), folder: base.join("transistor"), deck: reference_deck }];
     let mut fixture_difference = None;
     let mut resampled: Vec<playback::Resampled> = Vec::new();
+    let template = deck::load_template(Path::new("."), "playback.sp")?;
     for train in &trains {
         let built = playback::build_both(model, rising.clone(), falling.clone(), &train.directions(), "playback")?;
         fixture_difference.get_or_insert(built.term.fixture_difference);
@@ -267,7 +268,7 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
         play_values.insert("train".into(), train.name.to_string());
         play_values.insert("subcircuit".into(), built.text);
         play_values.insert("load_lines".into(), load.lines("pad", "play"));
-        let text = deck::fill(&deck::load_template(Path::new("."), "playback.sp")?, &play_values, "templates/playback.sp")?;
+        let text = deck::fill(&template, &play_values, "templates/playback.sp")?;
         let deck_name = format!("playback_{}", train.name);
         jobs.push(Job { name: job_name(&deck_name), folder: base.join(&deck_name), deck: text });
     }

@@ -167,6 +167,25 @@ fn edge_table(model: &Model, direction: Direction, v_fixture: f64) -> Result<&Ed
     }
 }
 
+/// 0 for a rising edge in force at time t, 1 for a falling one, to index swings and peaks
+fn in_force(edges: &[(f64, Direction)], t: f64) -> usize {
+    usize::from(edge_at(edges, t) == Direction::Falling)
+}
+
+/// the swing and the peak current of each fixture's tables, rising then falling
+#[allow(clippy::type_complexity)]
+fn swings_and_peaks(model: &Model, term: &Term) -> Result<(Vec<[f64; 2]>, Vec<[f64; 2]>)> {
+    let mut swings = Vec::with_capacity(term.fixtures.len());
+    let mut peaks = Vec::with_capacity(term.fixtures.len());
+    for fixture in &term.fixtures {
+        let tables = [Direction::Rising, Direction::Falling].map(|direction| edge_table(model, direction, fixture.v_fixture));
+        let [rising, falling] = [tables[0].clone()?, tables[1].clone()?];
+        swings.push([rising, falling].map(|table| (table.voltage.last() - table.voltage.first()).abs()));
+        peaks.push([rising, falling].map(|table| table.current.max_abs()));
+    }
+    Ok((swings, peaks))
+}
+
 /// Puts ku, kd and every fixture's pad trajectory and term on one set of vertex times, so
 /// that the sources of an instance share their breakpoints. A trajectory may move by
 /// RESAMPLE_SHARE of the V-t budget at the swing of the edge in force, a term by that of the
@@ -186,16 +205,8 @@ fn share_vertices(model: &Model, edges: &[(f64, Direction)], ku: &Table, kd: &Ta
     };
     let (pullup, pulldown) = (largest(&model.pullup, "[Pullup]")?, largest(&model.pulldown, "[Pulldown]")?);
 
-    // swing and peak of each fixture's tables, rising then falling
-    let mut swings = Vec::with_capacity(term.fixtures.len());
-    let mut peaks = Vec::with_capacity(term.fixtures.len());
-    for fixture in &term.fixtures {
-        let tables = [Direction::Rising, Direction::Falling].map(|direction| edge_table(model, direction, fixture.v_fixture));
-        let [rising, falling] = [tables[0].clone()?, tables[1].clone()?];
-        swings.push([rising, falling].map(|table| (table.voltage.last() - table.voltage.first()).abs()));
-        peaks.push([rising, falling].map(|table| table.current.max_abs()));
-    }
-    let in_force = |t: f64| usize::from(edge_at(edges, t) == Direction::Falling);
+    let (swings, peaks) = swings_and_peaks(model, term)?;
+    let in_force = |t: f64| in_force(edges, t);
 
     // ku's error times the pullup's current at each fixture's pad, as a share of that
     // fixture's peak
@@ -267,20 +278,13 @@ fn plain_difference(model: &Model, rising: &Solved, falling: &Solved, edges: &[(
         differences.push(Table::new(times, values)?);
     }
     let budgets = Budgets::DEFAULT;
-    let mut tolerances: Vec<Box<dyn Fn(f64) -> f64>> = Vec::new();
-    for fixture in &plain.fixtures {
-        let peaks = [Direction::Rising, Direction::Falling].map(|d| edge_table(model, d, fixture.v_fixture).map(|e| e.current.max_abs()));
-        let peak = [peaks[0].clone()?, peaks[1].clone()?];
-        let edges = edges.to_vec();
-        tolerances.push(Box::new(move |t: f64| {
-            let k = if edge_at(&edges, t) == Direction::Rising { 0 } else { 1 };
-            RESAMPLE_SHARE * budgets.composite_share * peak[k]
-        }));
-    }
+    let (_, peaks) = swings_and_peaks(model, &plain)?;
+    let tolerances: Vec<_> =
+        peaks.iter().map(|&peak| move |t: f64| RESAMPLE_SHARE * budgets.composite_share * peak[in_force(edges, t)]).collect();
     let signals: Vec<Signal> = differences
         .iter()
         .zip(&tolerances)
-        .map(|(difference, tolerance)| Signal { name: "a plain difference", table: difference, tolerance: &**tolerance })
+        .map(|(difference, tolerance)| Signal { name: "a plain difference", table: difference, tolerance })
         .collect();
     let times: Vec<f64> = edges.iter().map(|&(time, _)| time).collect();
     let shared = vertices::shared(&signals, &times)?;
