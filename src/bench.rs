@@ -691,7 +691,7 @@ mod model_tests {
             let corner = Corner::load(&entry.unwrap().path()).unwrap();
             corners += 1;
             for buffer in &buffers {
-                let fixtures = grid::fixtures(corner.supply_of(&buffer.class).unwrap(), grid::STEP).unwrap();
+                let fixtures = grid::of_buffer(buffer, &corner, None).unwrap();
                 for load in Load::ALL {
                     load.check_grid(&fixtures).unwrap_or_else(|e| panic!("{} at {}: {e}", buffer.name, corner.name));
                 }

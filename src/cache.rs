@@ -677,7 +677,7 @@ mod tests {
             let buffers = crate::corner::load_buffers(&root.join("tests/cases/buffers.toml")).unwrap();
             let run = pool::run_folder(&root, &[&corner.name, &buffers[0].name, "characterise"]);
             std::fs::create_dir_all(&run).unwrap();
-            let grid = crate::grid::fixtures(1.8, crate::grid::STEP).unwrap();
+            let grid = crate::grid::fixtures(1.8, crate::grid::step("vddq_1v8").unwrap()).unwrap();
             let deck = crate::extract::characterise_deck(&root, &buffers[0], &corner, &run, &grid, crate::extract::Stop::Settled).unwrap();
             assert!(deck.contains(".include ../../../../../tests/cases/buf_svt.spice\n"), "{deck}");
             keys.push(key(&deck, &run, NGSPICE).unwrap());

@@ -7,9 +7,10 @@ use crate::extract::{self, Extraction, Stop};
 use crate::fail;
 use crate::figures::{model_files, model_folder};
 use crate::fixture_check::{self, Part};
+use crate::gates;
 use crate::grid;
 use crate::ibis::{self, Budgets};
-use crate::model::{Direction, Error, Model, Result};
+use crate::model::{Direction, Error, Header, Model, Result};
 use crate::pool::{self, Finished, Job};
 use crate::raw::{self, Plot};
 use crate::solve;
@@ -22,8 +23,8 @@ pub struct Options {
     pub jobs: usize,
     pub launcher: Option<String>,
     pub cache: PathBuf,
-    /// spacing of the fixture grid (V)
-    pub grid_step: f64,
+    /// spacing of the fixture grid (V) in place of each supply class's own
+    pub grid_step: Option<f64>,
 }
 
 /// one buffer at one corner, with its fixture grid
@@ -33,10 +34,16 @@ struct Pair<'a> {
     grid: Vec<f64>,
 }
 
-/// the plots of a pair's kit deck and the CPU of its runs
+/// the plots of one of a pair's decks and the CPU of its runs
 struct Kit {
     plots: Vec<Plot>,
     cpu: f64,
+}
+
+#[derive(Clone, Copy, PartialEq, Eq)]
+enum Deck {
+    Sweeps,
+    Transient,
 }
 
 /// a written model before its fixture check
@@ -47,7 +54,8 @@ struct Written {
     check_folder: PathBuf,
     parts: Vec<Part>,
     jobs: Vec<Job>,
-    cpu_kit: f64,
+    /// CPU of the sweep and transient decks (s)
+    cpu: (f64, f64),
 }
 
 /// Builds every buffer at every corner in one pool: the kit decks of all pairs first, then the
@@ -77,7 +85,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     let mut failures = Vec::new();
     for corner in &corners {
         for buffer in &buffers {
-            match corner.supply_of(&buffer.class).and_then(|vddq| grid::fixtures(vddq, options.grid_step)) {
+            match grid::of_buffer(buffer, corner, options.grid_step) {
                 Ok(grid) => pairs.push(Pair { buffer, corner, grid }),
                 Err(e) => failures.push(failed(&options.root, corner, buffer, e)),
             }
@@ -95,29 +103,45 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         owners.into_iter().zip(results).collect()
     };
 
-    // kit decks, and a second run to the fixed stop of any whose edges end outside their band
-    let mut kits: Vec<Result<Kit>> = Vec::new();
+    // sweep and transient decks, and a second run to the fixed stop of any transient whose
+    // edges end outside their band
+    let mut sweeps: Vec<Result<Kit>> = Vec::new();
+    let mut transients: Vec<Result<Kit>> = Vec::new();
     let mut jobs = Vec::new();
+    let mut kinds = Vec::new();
     for (index, pair) in pairs.iter().enumerate() {
-        match kit_job(&options.root, pair, Stop::Settled) {
-            Ok(job) => {
-                jobs.push((index, job));
-                kits.push(Err(Error("the kit deck was not run".into())));
+        let not_run = || Err(Error("the deck was not run".into()));
+        sweeps.push(not_run());
+        transients.push(not_run());
+        for (kind, job) in [(Deck::Sweeps, sweeps_job(&options.root, pair)), (Deck::Transient, kit_job(&options.root, pair, Stop::Settled))] {
+            match job {
+                Ok(job) => {
+                    jobs.push((index, job));
+                    kinds.push(kind);
+                }
+                Err(e) => transients[index] = Err(e),
             }
-            Err(e) => kits.push(Err(e)),
         }
     }
     let mut again = Vec::new();
-    for (index, result) in run_jobs(jobs) {
+    for ((index, result), kind) in run_jobs(jobs).into_iter().zip(kinds) {
         let pair = &pairs[index];
-        kits[index] = result.and_then(|finished| kit_of(&finished, pair));
-        if let Ok(kit) = &kits[index] {
-            let unsettled = extract::unsettled(&kit.plots, &pair.grid);
-            match unsettled {
+        let file = match kind {
+            Deck::Sweeps => "sweeps.raw",
+            Deck::Transient => "characterise.raw",
+        };
+        let run = result.and_then(|finished| kit_of(&finished, pair, file));
+        if kind == Deck::Sweeps {
+            sweeps[index] = run;
+            continue;
+        }
+        transients[index] = run;
+        if let Ok(kit) = &transients[index] {
+            match extract::unsettled(&kit.plots, &pair.grid) {
                 Ok(edges) if edges.is_empty() => {}
                 Ok(edges) => {
                     eprintln!(
-                        "padtab: {}/{}: the kit deck runs again to {} ns, because these edges end outside their settling band: {}",
+                        "padtab: {}/{}: the transient deck runs again to {} ns, because these edges end outside their settling band: {}",
                         pair.corner.name,
                         pair.buffer.name,
                         extract::STOP * 1e9,
@@ -125,17 +149,17 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
                     );
                     match kit_job(&options.root, pair, Stop::Fixed) {
                         Ok(job) => again.push((index, job)),
-                        Err(e) => kits[index] = Err(e),
+                        Err(e) => transients[index] = Err(e),
                     }
                 }
-                Err(e) => kits[index] = Err(e),
+                Err(e) => transients[index] = Err(e),
             }
         }
     }
     for (index, result) in run_jobs(again) {
         let pair = &pairs[index];
-        let first = kits[index].as_ref().map_or(0.0, |kit| kit.cpu);
-        kits[index] = result.and_then(|finished| kit_of(&finished, pair)).and_then(|kit| {
+        let first = transients[index].as_ref().map_or(0.0, |kit| kit.cpu);
+        transients[index] = result.and_then(|finished| kit_of(&finished, pair, "characterise.raw")).and_then(|kit| {
             let edges = extract::unsettled(&kit.plots, &pair.grid)?;
             if !edges.is_empty() {
                 fail!("these edges still end outside their settling band at {} ns: {}", extract::STOP * 1e9, edges.join(", "));
@@ -143,12 +167,13 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
             Ok(Kit { cpu: kit.cpu + first, ..kit })
         });
     }
+    let kits: Vec<Result<(Kit, Kit)>> = sweeps.into_iter().zip(transients).map(|(sweeps, transient)| Ok((sweeps?, transient?))).collect();
 
     // models, then the fixture checks of all of them
     let mut models: Vec<Result<Written>> = Vec::new();
     let mut jobs = Vec::new();
     for (index, (pair, kit)) in pairs.iter().zip(kits).enumerate() {
-        let mut model = kit.and_then(|kit| write_model(&options.root, pair, &ngspice, &kit));
+        let mut model = kit.and_then(|(sweeps, transient)| write_model(&options.root, pair, &ngspice, &sweeps, &transient));
         if let Ok(written) = &mut model {
             jobs.extend(written.jobs.drain(..).map(|job| (index, job)));
         }
@@ -161,7 +186,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
 
     let mut written = Vec::new();
     for ((pair, model), results) in pairs.iter().zip(models).zip(checks) {
-        match model.and_then(|model| finish_model(model, &results)) {
+        match model.and_then(|model| finish_model(model, pair, &results)) {
             Ok(path) => written.push(path),
             Err(e) => failures.push(failed(&options.root, pair.corner, pair.buffer, e)),
         }
@@ -194,8 +219,8 @@ fn remove_model(root: &Path, corner: &str, buffer: &str) -> Result<()> {
     Ok(())
 }
 
-/// the kit deck of one pair, in the run folder characterise, or characterise_fixed_stop for
-/// the run to the fixed stop
+/// the transient deck of one pair, in the run folder characterise, or characterise_fixed_stop
+/// for the run to the fixed stop
 fn kit_job(root: &Path, pair: &Pair, stop: Stop) -> Result<Job> {
     let (corner, buffer) = (pair.corner, pair.buffer);
     let name = match stop {
@@ -211,41 +236,61 @@ fn kit_job(root: &Path, pair: &Pair, stop: Stop) -> Result<Job> {
     })
 }
 
-/// the plots of a kit deck's cache entry, which must be of this buffer and corner
-fn kit_plots(entry: &Path, buffer: &Buffer, corner: &Corner) -> Result<Vec<Plot>> {
-    cache::check_entry(entry, buffer, corner)?;
-    raw::read_raw_file(&entry.join("characterise.raw"))
+/// the sweep deck of one pair, in the run folder sweeps
+fn sweeps_job(root: &Path, pair: &Pair) -> Result<Job> {
+    let (corner, buffer) = (pair.corner, pair.buffer);
+    let folder = pool::run_folder(root, &[&corner.name, &buffer.name, "sweeps"]);
+    std::fs::create_dir_all(&folder)?;
+    Ok(Job {
+        name: format!("{}/{}/sweeps", corner.name, buffer.name),
+        deck: extract::sweeps_deck(root, buffer, corner, &folder)?,
+        folder,
+    })
 }
 
-fn kit_of(finished: &Finished, pair: &Pair) -> Result<Kit> {
+/// the plots of a deck's cache entry, which must be of this buffer and corner
+fn kit_plots(entry: &Path, buffer: &Buffer, corner: &Corner, file: &str) -> Result<Vec<Plot>> {
+    cache::check_entry(entry, buffer, corner)?;
+    raw::read_raw_file(&entry.join(file))
+}
+
+fn kit_of(finished: &Finished, pair: &Pair, file: &str) -> Result<Kit> {
     let Some(cpu) = finished.cpu else {
         fail!("{} has no CPU figure", finished.name);
     };
-    Ok(Kit { plots: kit_plots(&finished.folder, pair.buffer, pair.corner)?, cpu })
+    Ok(Kit { plots: kit_plots(&finished.folder, pair.buffer, pair.corner, file)?, cpu })
 }
 
-/// The extraction of one buffer from its cached kit deck, found by the key of the deck that
-/// characterise writes for it, or of the deck with the fixed stop where that one's edges end
-/// unsettled.
-pub fn cached_extraction(root: &Path, cache: &Cache, buffer: &Buffer, corner: &Corner, ngspice: &str, grid_step: f64) -> Result<Extraction> {
-    let grid = grid::fixtures(corner.supply_of(&buffer.class)?, grid_step)?;
+/// The extraction of one buffer from its cached sweep and transient decks, found by the keys of
+/// the decks that characterise writes for it, with the transient of the fixed stop where the
+/// first one's edges end unsettled.
+pub fn cached_extraction(root: &Path, cache: &Cache, buffer: &Buffer, corner: &Corner, ngspice: &str) -> Result<Extraction> {
+    let grid = grid::of_buffer(buffer, corner, None)?;
     let pair = Pair { buffer, corner, grid };
-    let entry = |stop: Stop| -> Result<Vec<Plot>> {
-        let job = kit_job(root, &pair, stop)?;
-        kit_plots(&cache.entry(&cache::key(&job.deck, &job.folder, ngspice)?), buffer, corner)
+    let entry = |job: Job, file: &str| -> Result<Vec<Plot>> {
+        kit_plots(&cache.entry(&cache::key(&job.deck, &job.folder, ngspice)?), buffer, corner, file)
     };
-    let mut plots = entry(Stop::Settled)?;
+    let mut plots = entry(kit_job(root, &pair, Stop::Settled)?, "characterise.raw")?;
     if !extract::unsettled(&plots, &pair.grid)?.is_empty() {
-        plots = entry(Stop::Fixed)?;
+        plots = entry(kit_job(root, &pair, Stop::Fixed)?, "characterise.raw")?;
     }
-    extract::extract(&plots, &pair.grid, buffer, corner, ngspice)
+    let mut all = entry(sweeps_job(root, &pair)?, "sweeps.raw")?;
+    all.extend(plots);
+    extract::extract(&all, &pair.grid, buffer, corner, ngspice)
 }
 
 /// Writes the model, its playback and its interpolation points from the kit deck, and prepares
 /// its fixture check.
-fn write_model(root: &Path, pair: &Pair, ngspice: &str, kit: &Kit) -> Result<Written> {
+fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &Kit, transient: &Kit) -> Result<Written> {
     let (buffer, corner) = (pair.buffer, pair.corner);
-    let extraction = extract::extract(&kit.plots, &pair.grid, buffer, corner, ngspice)?;
+    let plots: Vec<Plot> = sweeps.plots.iter().chain(&transient.plots).cloned().collect();
+    let extraction = extract::extract(&plots, &pair.grid, buffer, corner, ngspice)?;
+    let timings = gates::timing(&transient.plots, extraction.model.header.vddq, extract::FIXTURE_DELAY, extract::zero_fixture_tag)?;
+    let gate_lines = gates::lines(&timings, extraction.duration);
+    let lagging = gates::misses(&timings, extraction.duration);
+    if !lagging.is_empty() {
+        fail!("a gate of the output stage lags its input edge:\n  {}", lagging.join("\n  "));
+    }
     let text = ibis::write(&extraction.model, &Budgets::DEFAULT)?;
 
     let folder = model_folder(root, &corner.name);
@@ -254,7 +299,9 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, kit: &Kit) -> Result<Wri
     std::fs::write(&ibs, &text)?;
 
     let written = ibis::read_file(&ibs)?;
+    of_pair(&written.header, buffer, corner)?;
     let mut report = summary(&extraction);
+    report.push_str(&gate_lines);
     let points = ibis::interpolation_points(&extraction.model, &written)?;
     report.push_str(&crate::figures::worst_lines(&points));
     let points_path = crate::figures::points_file(root, &corner.name, &buffer.name);
@@ -278,11 +325,14 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, kit: &Kit) -> Result<Wri
 
     let check_folder = fixture_check::run_folder(root, &corner.name, &buffer.name);
     let (parts, jobs) = fixture_check::prepare(&check_folder, root, &written, &rising, &falling)?;
-    Ok(Written { ibs, report, dense: extraction.model, check_folder, parts, jobs, cpu_kit: kit.cpu })
+    Ok(Written { ibs, report, dense: extraction.model, check_folder, parts, jobs, cpu: (sweeps.cpu, transient.cpu) })
 }
 
 /// Judges the fixture check and writes the report. A miss is an error.
-fn finish_model(model: Written, results: &[Result<Finished>]) -> Result<PathBuf> {
+fn finish_model(model: Written, pair: &Pair, results: &[Result<Finished>]) -> Result<PathBuf> {
+    for finished in results.iter().flatten() {
+        cache::check_entry(&finished.folder, pair.buffer, pair.corner)?;
+    }
     let figures = fixture_check::finish(&model.check_folder, &model.parts, results, &model.dense)?;
     let mut report = model.report;
     report.push_str(&fixture_check::lines(&figures));
@@ -293,7 +343,8 @@ fn finish_model(model: Written, results: &[Result<Finished>]) -> Result<PathBuf>
         };
         cpu_check += cpu;
     }
-    let _ = writeln!(report, "cpu_kit_deck_s = {:.3}", model.cpu_kit);
+    let _ = writeln!(report, "cpu_sweeps_s = {:.3}", model.cpu.0);
+    let _ = writeln!(report, "cpu_transients_s = {:.3}", model.cpu.1);
     let _ = writeln!(report, "cpu_fixture_check_s = {cpu_check:.3}");
     std::fs::write(model.ibs.with_extension("report.txt"), report)?;
     let misses = fixture_check::misses(&figures);
@@ -301,6 +352,32 @@ fn finish_model(model: Written, results: &[Result<Finished>]) -> Result<PathBuf>
         fail!("the playback misses its fixtures' composite current:\n  {}", misses.join("\n  "));
     }
     Ok(model.ibs)
+}
+
+/// the written model must name the buffer and corner whose runs built it
+fn of_pair(header: &Header, buffer: &Buffer, corner: &Corner) -> Result<()> {
+    let vddq = corner.supply_of(&buffer.class)?;
+    if header.buffer != buffer.name
+        || header.corner != corner.name
+        || header.process != corner.process
+        || header.temp != corner.temp
+        || header.vddq != vddq
+    {
+        fail!(
+            "the written model is of {} at {} ({}, {} C, {} V), not of {} at {} ({}, {} C, {} V)",
+            header.buffer,
+            header.corner,
+            header.process,
+            header.temp,
+            header.vddq,
+            buffer.name,
+            corner.name,
+            corner.process,
+            corner.temp,
+            vddq
+        );
+    }
+    Ok(())
 }
 
 fn summary(extraction: &Extraction) -> String {
@@ -345,21 +422,49 @@ mod tests {
         let buffer = Buffer { name: "buf_svt".into(), netlist: "tests/cases/buf_svt.spice".into(), class: "vddq_1v8".into() };
         let tt = corner("tt_025C", "tt", 25.0, 1.8);
 
-        let err = kit_plots(&folder, &buffer, &tt).unwrap_err().0;
+        let err = kit_plots(&folder, &buffer, &tt, "characterise.raw").unwrap_err().0;
         assert!(err.contains("stamp"), "{err}");
 
         let key = extract::sha256_hex(b"deck");
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("ss_100C", "ss", 100.0, 1.62)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = kit_plots(&folder, &buffer, &tt).unwrap_err().0;
+        let err = kit_plots(&folder, &buffer, &tt, "characterise.raw").unwrap_err().0;
         assert!(err.contains("ss_100C") && err.contains("tt_025C") && err.contains("refused"), "{err}");
 
         // accepted, so the writer goes on to the raw file, which this entry lacks
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("typical", "tt", 25.0, 1.8)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = kit_plots(&folder, &buffer, &tt).unwrap_err().0;
+        let err = kit_plots(&folder, &buffer, &tt, "characterise.raw").unwrap_err().0;
         assert!(err.contains("characterise.raw"), "{err}");
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_written_model_of_another_pair_is_refused() {
+        let buffer = Buffer { name: "buf_svt".into(), netlist: "tests/cases/buf_svt.spice".into(), class: "vddq_1v8".into() };
+        let tt = corner("tt_025C", "tt", 25.0, 1.8);
+        let header = Header {
+            buffer: "buf_svt".into(),
+            corner: "tt_025C".into(),
+            process: "tt".into(),
+            temp: 25.0,
+            vddq: 1.8,
+            netlist_sha256: "0".repeat(64),
+            ngspice_version: "ngspice-45".into(),
+            extrapolated: false,
+        };
+        of_pair(&header, &buffer, &tt).unwrap();
+        let others = [
+            Header { buffer: "buf_lvt".into(), ..header.clone() },
+            Header { corner: "ss_100C".into(), ..header.clone() },
+            Header { process: "ss".into(), ..header.clone() },
+            Header { temp: 100.0, ..header.clone() },
+            Header { vddq: 1.62, ..header.clone() },
+        ];
+        for other in &others {
+            let err = of_pair(other, &buffer, &tt).unwrap_err().0;
+            assert!(err.contains("not of buf_svt at tt_025C"), "{err}");
+        }
     }
 
     fn options(corners: Vec<PathBuf>) -> Options {
@@ -371,7 +476,7 @@ mod tests {
             jobs: 1,
             launcher: None,
             cache: std::env::temp_dir().join(format!("padtab-corners-{}", std::process::id())),
-            grid_step: grid::STEP,
+            grid_step: None,
         }
     }
 

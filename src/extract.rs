@@ -135,6 +135,26 @@ fn fixture_tag(direction: Direction, k: usize) -> String {
     format!("{}{k}", &direction.name()[..1])
 }
 
+/// The sweep deck: the DC sweeps of the pulldown, the pullup and the three-stated buffer, and the
+/// AC analysis of the last. It holds only those three instances, because a DC sweep solves every
+/// instance of its circuit at each point.
+pub fn sweeps_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path) -> Result<String> {
+    let vddq = corner.supply_of(&buffer.class)?;
+    let mut values = common_values(root, buffer, corner, run)?;
+    for (key, value) in [("vmax", 2.0 * vddq), ("vmin", -vddq), ("vstep", SWEEP_STEP)] {
+        values.insert(key.into(), deck::num(value));
+    }
+    for (tag, share) in AC_BIASES {
+        values.insert(format!("bias_{tag}"), deck::num(ac_bias(share, vddq)));
+    }
+    deck::fill(&deck::load_template(root, "sweeps.sp")?, &values, "templates/sweeps.sp")
+}
+
+/// tag of the instance at the 0 V fixture, grid[0]
+pub fn zero_fixture_tag(direction: Direction) -> String {
+    fixture_tag(direction, 0)
+}
+
 /// How the kit deck's transient ends.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Stop {
@@ -144,15 +164,12 @@ pub enum Stop {
     Fixed,
 }
 
-/// The kit deck: the DC sweeps, the AC analysis and the fixture transients on `grid` in one
-/// circuit, so that the kit's models load once. Fixture instance k is at grid[k].
+/// The transient deck: the fixture transients on `grid` in one circuit, and the instances of the
+/// gate timing. Fixture instance k is at grid[k].
 pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path, grid: &[f64], stop: Stop) -> Result<String> {
     let vddq = corner.supply_of(&buffer.class)?;
     let mut values = common_values(root, buffer, corner, run)?;
     for (key, value) in [
-        ("vmax", 2.0 * vddq),
-        ("vmin", -vddq),
-        ("vstep", SWEEP_STEP),
         ("ramp", INPUT_RAMP),
         ("delay", FIXTURE_DELAY),
         ("tstep", MAX_STEP),
@@ -161,9 +178,6 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
         ("r_fixture", R_FIXTURE),
     ] {
         values.insert(key.into(), deck::num(value));
-    }
-    for (tag, share) in AC_BIASES {
-        values.insert(format!("bias_{tag}"), deck::num(ac_bias(share, vddq)));
     }
     for (tag, from, to) in [("rise", 0.0, vddq), ("fall", vddq, 0.0)] {
         let mut points = vec![(0.0, from)];
@@ -184,7 +198,10 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
             vectors.push(format!("i(vdd_{tag})"));
         }
     }
+    let (gates, gate_vectors) = crate::gates::block(&buffer.name, ("a_rise", "a_fall"), "vddq_dc", zero_fixture_tag);
+    vectors.extend(gate_vectors);
     values.insert("fixtures".into(), block.trim_end().to_string());
+    values.insert("gates".into(), gates);
     values.insert("vectors".into(), vectors.join(" "));
     let (first_stop, settling) = match stop {
         Stop::Settled => settling_checks(grid)?,
@@ -821,9 +838,23 @@ mod tests {
         let fixed = deck_of(&grid, Stop::Fixed);
         assert!(!fixed.contains("stop when") && !fixed.contains("resume") && !fixed.contains("repeat"));
         assert!(fixed.contains(&format!("\ntran {} {} 0 {}\n", deck::num(MAX_STEP), deck::num(STOP), deck::num(MAX_STEP))));
+        // the fixtures and the gate-timing instances of vfix1v5 and pkg, and no sweep
         for text in [&deck, &fixed] {
-            assert_eq!(text.matches("\nx").count(), 3 + 2 * grid.len());
-            assert_eq!(text.matches("\nac dec 1 10meg 1g\n").count(), 3);
+            assert_eq!(text.matches("\nx").count(), 2 * grid.len() + 4);
+            assert!(!text.contains("\ndc ") && !text.contains("\nac "));
         }
+    }
+
+    #[test]
+    fn the_sweep_deck_holds_the_three_sweep_instances_alone() {
+        let source = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let corner = Corner::load(&source.join("tests/cases/corners/tt_025C.toml")).unwrap();
+        let buffer = Buffer { name: "buf_svt".into(), netlist: source.join("tests/cases/buf_svt.spice"), class: "vddq_1v8".into() };
+        let deck = sweeps_deck(source, &buffer, &corner, &source.join("tests/cases")).unwrap();
+        assert_eq!(deck.matches("\nx").count(), 3);
+        assert_eq!(deck.matches("\nac dec 1 10meg 1g\n").count(), 3);
+        assert!(deck.contains("\ndc vsweep 0 3.600000000e0 5.000000000e-3\n"), "{deck}");
+        assert!(deck.contains("\ndc vsweep 0 -1.800000000e0 -5.000000000e-3\n"), "{deck}");
+        assert!(!deck.contains("tran "));
     }
 }

@@ -1,8 +1,25 @@
+use crate::corner::{Buffer, Corner};
 use crate::fail;
 use crate::model::Result;
 
-/// spacing of the fixture grid (V)
-pub const STEP: f64 = 0.2;
+/// spacing of the fixture grid of each supply class (V)
+pub const STEPS: [(&str, f64); 2] = [("vddq_1v8", 0.2), ("vddq_3v3", 0.45)];
+
+pub fn step(class: &str) -> Result<f64> {
+    match STEPS.iter().find(|(name, _)| *name == class) {
+        Some((_, step)) => Ok(*step),
+        None => fail!("no fixture grid is set for the supply class {class}"),
+    }
+}
+
+/// the grid of a buffer at a corner, on its class's step or on `step` where one is given
+pub fn of_buffer(buffer: &Buffer, corner: &Corner, step: Option<f64>) -> Result<Vec<f64>> {
+    let vddq = corner.supply_of(&buffer.class)?;
+    fixtures(vddq, match step {
+        Some(step) => step,
+        None => self::step(&buffer.class)?,
+    })
+}
 
 /// V_fixture of every fixture at supply `vddq`: 0 V, every `step` volts above it, then VDDQ
 /// itself. A point less than half a step below VDDQ is left out, so that no interval is
@@ -63,12 +80,14 @@ pub fn check_load(fixtures: &[f64], v_load: f64) -> Result<()> {
 mod tests {
     use super::*;
 
+    const STEP_1V8: f64 = 0.2;
+
     #[test]
     fn grid_of_each_supply() {
-        assert_eq!(fixtures(1.8, STEP).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8]);
-        assert_eq!(fixtures(1.62, STEP).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.62]);
-        assert_eq!(fixtures(1.98, STEP).unwrap().last(), Some(&1.98));
-        assert_eq!(fixtures(1.98, STEP).unwrap().len(), 11);
+        assert_eq!(fixtures(1.8, STEP_1V8).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8]);
+        assert_eq!(fixtures(1.62, STEP_1V8).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.62]);
+        assert_eq!(fixtures(1.98, STEP_1V8).unwrap().last(), Some(&1.98));
+        assert_eq!(fixtures(1.98, STEP_1V8).unwrap().len(), 11);
         assert_eq!(fixtures(1.8, 0.9).unwrap(), [0.0, 0.9, 1.8]);
         assert_eq!(fixtures(1.8, 1.8).unwrap(), [0.0, 1.8]);
         assert_eq!(fixtures(1.8, 5.0).unwrap(), [0.0, 1.8]);
@@ -76,8 +95,8 @@ mod tests {
 
     #[test]
     fn a_point_just_inside_half_a_step_of_vddq_is_left_out() {
-        assert_eq!(fixtures(1.69, STEP).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.69]);
-        assert_eq!(fixtures(1.71, STEP).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.71]);
+        assert_eq!(fixtures(1.69, STEP_1V8).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.69]);
+        assert_eq!(fixtures(1.71, STEP_1V8).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.71]);
     }
 
     #[test]
@@ -110,10 +129,25 @@ mod tests {
     }
 
     #[test]
+    fn each_class_has_its_step_and_an_unknown_one_fails() {
+        assert_eq!(step("vddq_1v8").unwrap(), STEP_1V8);
+        assert_eq!(fixtures(3.3, step("vddq_3v3").unwrap()).unwrap(), [0.0, 0.45, 0.9, 1.35, 1.8, 2.25, 2.7, 3.3]);
+        assert!(step("vddq_5v0").unwrap_err().0.contains("vddq_5v0"));
+        let buffer = Buffer { name: "b".into(), netlist: "b.spice".into(), class: "vddq_3v3".into() };
+        let supply = [("vddq_3v3".to_string(), 3.0)].into_iter().collect();
+        let corner = Corner { name: "ss_100C".into(), process: "ss".into(), temp: 100.0, supply };
+        assert_eq!(of_buffer(&buffer, &corner, None).unwrap(), [0.0, 0.45, 0.9, 1.35, 1.8, 2.25, 2.7, 3.0]);
+        assert_eq!(of_buffer(&buffer, &corner, Some(1.0)).unwrap(), [0.0, 1.0, 2.0, 3.0]);
+        assert!(of_buffer(&Buffer { class: "vddq_1v8".into(), ..buffer }, &corner, None).is_err());
+    }
+
+    #[test]
     fn the_grid_keeps_every_corner_of_the_mission_clear_of_the_bench_load() {
-        for vddq in [1.62, 1.8, 1.98, 3.0, 3.3, 3.6] {
-            let grid = fixtures(vddq, STEP).unwrap();
-            assert!(check_load(&grid, 1.5).is_ok(), "{vddq} V: {grid:?}");
+        for (class, supplies) in [("vddq_1v8", [1.62, 1.8, 1.98]), ("vddq_3v3", [3.0, 3.3, 3.6])] {
+            for vddq in supplies {
+                let grid = fixtures(vddq, step(class).unwrap()).unwrap();
+                assert!(check_load(&grid, 1.5).is_ok(), "{vddq} V: {grid:?}");
+            }
         }
     }
 }

@@ -7,6 +7,7 @@ pub mod deck;
 pub mod extract;
 pub mod figures;
 pub mod fixture_check;
+pub mod gates;
 pub mod grid;
 pub mod ibis;
 pub mod load;

@@ -50,8 +50,8 @@ fn run_characterise(args: &mut Vec<String>) -> padtab::model::Result<()> {
         launcher: cli::take(args, "--launcher")?,
         cache: PathBuf::from(cli::take(args, "--cache")?.unwrap_or("build/cache".into())),
         grid_step: match cli::take(args, "--grid-step")? {
-            Some(text) => text.parse().map_err(|_| padtab::model::Error(format!("--grid-step takes a voltage, not {text}")))?,
-            None => padtab::grid::STEP,
+            Some(text) => Some(text.parse().map_err(|_| padtab::model::Error(format!("--grid-step takes a voltage, not {text}")))?),
+            None => None,
         },
     };
     cli::finish(args)?;

@@ -1,23 +1,11 @@
-* padtab kit deck {{buffer}} at {{process}}, {{temp}} C, VDDQ {{vddq}} V
+* padtab fixture transients {{buffer}} at {{process}}, {{temp}} C, VDDQ {{vddq}} V
 {{kit}}
 .include {{netlist}}
 .temp {{temp}}
 .option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100
 
-* dc sweeps: pulldown on, pullup on, three-stated; 0 V ammeters give I(PAD) into the pin;
-* the three-stated instance also gives the ac currents, with PAD at 0 V, VDDQ/2 and VDDQ
-vsweep sweep 0 dc 0 ac 1
+* input ramps of {{ramp}} s at {{delay}} s, full VDDQ swing
 vdd_dc vddq_dc 0 dc {{vddq}}
-vpd sweep pad_pd dc 0
-vpu sweep pad_pu dc 0
-voff sweep pad_off dc 0
-vdd_off vddq_off 0 dc {{vddq}}
-vss_off vssq_off 0 dc 0
-xpd 0 vddq_dc pad_pd vddq_dc 0 {{buffer}}
-xpu vddq_dc vddq_dc pad_pu vddq_dc 0 {{buffer}}
-xoff 0 0 pad_off vddq_off vssq_off {{buffer}}
-
-* fixture transients: input ramp of {{ramp}} s at {{delay}} s, full VDDQ swing
 va_rise a_rise 0 pwl({{pwl_rise}})
 va_fall a_fall 0 pwl({{pwl_fall}})
 
@@ -25,25 +13,12 @@ va_fall a_fall 0 pwl({{pwl_fall}})
 * each has its own VDDQ source, whose current is its composite current
 {{fixtures}}
 
+* gate timing: a rising and a falling instance on each bench load but vfix0, which the
+* fixture at 0 V serves
+{{gates}}
+
 .control
 set filetype=binary
-dc vsweep 0 {{vmax}} {{vstep}}
-write characterise.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
-set appendwrite
-dc vsweep 0 {{vmin}} -{{vstep}}
-write characterise.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
-
-alter vsweep dc = {{bias_0v}}
-ac dec 1 10meg 1g
-write characterise.raw i(voff) i(vdd_off) i(vss_off)
-alter vsweep dc = {{bias_mid}}
-ac dec 1 10meg 1g
-write characterise.raw i(voff) i(vdd_off) i(vss_off)
-alter vsweep dc = {{bias_vddq}}
-ac dec 1 10meg 1g
-write characterise.raw i(voff) i(vdd_off) i(vss_off)
-alter vsweep dc = 0
-
 {{stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{settling}}

@@ -6,7 +6,6 @@ use padtab::cache::Cache;
 use padtab::characterise;
 use padtab::corner::{self, Corner};
 use padtab::figures;
-use padtab::grid;
 use padtab::fixture_check::{self, Drive, Figure};
 use padtab::ibis;
 use padtab::model::{Direction, Model};
@@ -82,7 +81,7 @@ fn a_composite_table_moved_by_two_percent_of_its_peak_fails_the_forced_check() {
     let buffer = buffers.iter().find(|b| b.name == "buf_svt").unwrap();
     let ngspice = pool::ngspice_version().unwrap();
     let cache = Cache::open(&cache_folder).unwrap();
-    let dense = characterise::cached_extraction(&root, &cache, buffer, &corner, &ngspice, grid::STEP).unwrap().model;
+    let dense = characterise::cached_extraction(&root, &cache, buffer, &corner, &ngspice).unwrap().model;
     assert_eq!(dense.header, written.header);
 
     // the falling table at V_fixture = VDDQ, moved by 2 % of its written peak
