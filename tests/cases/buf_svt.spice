@@ -1,5 +1,5 @@
 * buf_svt: two-stage push-pull three-state output buffer, standard threshold 1.8 V devices
-* output stage about 40 ohm at tt; predriver input gate width about 1/7 of the output gate it drives
+* output stage about 40 ohm at tt; fan-out from the predriver inputs 3.5 at the nand2 and 3.0 at the nor2
 
 .subckt buf_svt A OE PAD VDDQ VSSQ
 
@@ -8,10 +8,10 @@ XMI1 OEB OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
 XMI2 OEB OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 
 * nand2 (A, OE) to the pullup gate
-XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=4
-XMA2 GP OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=4
-XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
-XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=2
+XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=5
+XMA2 GP OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=5
+XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=3
+XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=3
 
 * nor2 (A, OEB) to the pulldown gate
 XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 m=2
