@@ -2,3 +2,8 @@
 name = "buf_svt"
 netlist = "buf_svt.spice"
 class = "vddq_1v8"
+
+[[buffer]]
+name = "buf_hvt"
+netlist = "buf_hvt.spice"
+class = "vddq_1v8"
