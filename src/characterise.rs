@@ -20,6 +20,8 @@ pub struct Options {
     /// every buffer is built at each of these corners
     pub corners: Vec<PathBuf>,
     pub buffers: PathBuf,
+    /// the buffers of the list to build, or all of them where empty
+    pub only: Vec<String>,
     pub jobs: usize,
     pub launcher: Option<String>,
     pub cache: PathBuf,
@@ -70,7 +72,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
             fail!("two corner files name the corner {}", corner.name);
         }
     }
-    let buffers = crate::corner::load_buffers(&options.buffers)?;
+    let buffers = chosen(crate::corner::load_buffers(&options.buffers)?, &options.only)?;
     for corner in corners.iter().filter(|corner| corner.extrapolated()) {
         eprintln!(
             "padtab: corner {} at {} C lies outside -40 to 125 C; its models are an extrapolation",
@@ -195,6 +197,14 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         return Err(Error(failures.join("\n")));
     }
     Ok(written)
+}
+
+/// the buffers named in `only`, in the list's order, or every buffer where `only` is empty
+fn chosen(buffers: Vec<Buffer>, only: &[String]) -> Result<Vec<Buffer>> {
+    if let Some(name) = only.iter().find(|name| !buffers.iter().any(|buffer| &buffer.name == *name)) {
+        fail!("the buffer list names no buffer {name}");
+    }
+    Ok(buffers.into_iter().filter(|buffer| only.is_empty() || only.contains(&buffer.name)).collect())
 }
 
 /// the failure of one pair, whose model files are removed
@@ -473,6 +483,7 @@ mod tests {
             root: source.clone(),
             corners,
             buffers: source.join("tests/cases/buffers.toml"),
+            only: Vec::new(),
             jobs: 1,
             launcher: None,
             cache: std::env::temp_dir().join(format!("padtab-corners-{}", std::process::id())),
@@ -487,6 +498,21 @@ mod tests {
         let err = run(&options(vec![tt.clone(), tt])).unwrap_err().0;
         assert!(err.contains("two corner files name the corner tt_025C"), "{err}");
         assert!(run(&options(vec![PathBuf::from("tests/cases/corners/absent.toml")])).is_err());
+    }
+
+    #[test]
+    fn only_the_named_buffers_are_built_and_an_unknown_name_fails() {
+        let list: Vec<Buffer> = ["buf_svt", "buf_lvt", "buf_hvt"]
+            .iter()
+            .map(|name| Buffer { name: name.to_string(), netlist: format!("{name}.spice").into(), class: "vddq_1v8".into() })
+            .collect();
+        let names = |only: &[&str]| -> Vec<String> {
+            let only: Vec<String> = only.iter().map(|name| name.to_string()).collect();
+            chosen(list.clone(), &only).unwrap().into_iter().map(|buffer| buffer.name).collect()
+        };
+        assert_eq!(names(&[]), ["buf_svt", "buf_lvt", "buf_hvt"]);
+        assert_eq!(names(&["buf_hvt", "buf_svt"]), ["buf_svt", "buf_hvt"]);
+        assert!(chosen(list.clone(), &["buf_nokit".to_string()]).unwrap_err().0.contains("buf_nokit"));
     }
 
     #[test]

@@ -5,8 +5,8 @@ use padtab::characterise;
 use padtab::cli;
 
 const USAGE: &str = "usage:
-  padtab characterise [--corner FILE]... [--buffers FILE] [--jobs N] [--launcher CMD] [--cache DIR]
-                        [--grid-step V]
+  padtab characterise [--corner FILE]... [--buffers FILE] [--buffer NAME]... [--jobs N]
+                        [--launcher CMD] [--cache DIR] [--grid-step V]
   padtab bench --load vfix0 [--buffer NAME] [--corner FILE] [--buffers FILE] [--jobs N]
   padtab playback MODEL.ibs --edges T:r,T:f,... [--plain] --out FILE
   padtab report";
@@ -46,6 +46,7 @@ fn run_characterise(args: &mut Vec<String>) -> padtab::model::Result<()> {
             corners => corners.into_iter().map(PathBuf::from).collect(),
         },
         buffers: PathBuf::from(cli::take(args, "--buffers")?.unwrap_or("tests/cases/buffers.toml".into())),
+        only: cli::take_all(args, "--buffer")?,
         jobs: cli::count(args, "--jobs", 2)?,
         launcher: cli::take(args, "--launcher")?,
         cache: PathBuf::from(cli::take(args, "--cache")?.unwrap_or("build/cache".into())),

@@ -1,13 +1,16 @@
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use crate::cli;
 use crate::extract::{RAIL_INSET, WRITTEN_C_COMP};
 use crate::fail;
-use crate::figures::{CPU_RATIO_BUDGET, 
-    BenchData, EDGES, FIGURES, INTERPOLATION, TRAIN_FACTORS, check_value, data_folder, data_name, figure_name,
-    points_file, read_data, read_points, report_folder, required_terms, term_bound, train_figure_name, worst,
+use crate::figures::{
+    BOUND_PCT, CPU_RATIO_BUDGET, BenchData, EDGES, FIGURES, INTERPOLATION, TRAIN_FACTORS, check_value, data_folder, data_name, figure_name,
+    model_folder, points_file, read_data, read_points, report_folder, required_terms, term_bound, train_figure_name,
+    worst,
 };
+use crate::gates::{GATE_BAND, GATES};
 use crate::load::Load;
 use crate::model::{Error, Result};
 
@@ -399,10 +402,155 @@ pub fn write_report(root: &Path) -> Result<(PathBuf, Vec<String>)> {
     Ok((path, misses))
 }
 
+/// the "name = value" lines of a model's report.txt
+fn report_values(path: &Path) -> Result<BTreeMap<String, f64>> {
+    let text = std::fs::read_to_string(path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    let mut values = BTreeMap::new();
+    for line in text.lines() {
+        let Some((name, value)) = line.split_once(" = ") else {
+            fail!("{}: unreadable line {line:?}", path.display());
+        };
+        // the ramp and note lines carry words; only numbers are read
+        if let Ok(number) = value.trim().parse::<f64>() {
+            values.insert(name.trim().to_string(), number);
+        }
+    }
+    Ok(values)
+}
+
+/// the gate that settles last of a model, as (settling time, limit, the gate, load and direction)
+pub fn latest_gate(values: &BTreeMap<String, f64>, what: &str) -> Result<(f64, f64, String)> {
+    let Some(&limit) = values.get("gate_limit_ps") else {
+        fail!("{what} has no gate_limit_ps");
+    };
+    let mut latest: Option<(f64, String)> = None;
+    for load in Load::ALL {
+        for direction in ["rising", "falling"] {
+            for gate in GATES {
+                let name = format!("gate_{gate}_{}_{direction}_ps", load.name());
+                let Some(&settle) = values.get(&name) else {
+                    fail!("{what} has no {name}");
+                };
+                if !settle.is_finite() {
+                    fail!("{what}: {name} is {settle}");
+                }
+                if latest.as_ref().is_none_or(|(time, _)| settle > *time) {
+                    latest = Some((settle, format!("{gate}, {}, {direction} input", load.name())));
+                }
+            }
+        }
+    }
+    let (settle, place) = latest.expect("three loads, two directions and two gates");
+    Ok((settle, limit, place))
+}
+
+fn folder_bytes(folder: &Path) -> Result<u64> {
+    let mut total = 0;
+    for entry in std::fs::read_dir(folder).map_err(|e| Error(format!("{}: {e}", folder.display())))? {
+        let entry = entry?;
+        let kind = entry.file_type()?;
+        total += if kind.is_dir() { folder_bytes(&entry.path())? } else { entry.metadata()?.len() };
+    }
+    Ok(total)
+}
+
+/// The summary of one run: the worst figures of every buffer, corner and load, the gate timing
+/// of every model and the size of build/cache. `run` names the run for the reader.
+pub fn results(root: &Path, data: &[BenchData], run: &str) -> Result<String> {
+    let mut text = String::new();
+    let _ = writeln!(text, "# Results
+");
+    let _ = writeln!(
+        text,
+        "This file is written by `padtab report --run` from the bench data, the models' reports and build/cache \
+         of {run}. Figures are in %, the worst edge of each train, with the 0.8 D train first. The bound of vpad \
+         and ivddq is {BOUND_PCT} %, and the plain figures are for comparison only.\n"
+    );
+    let _ = writeln!(text, "## Figures\n");
+    let _ = writeln!(text, "| buffer | corner | load | vpad | ivddq | ivddq plain | runts |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    let mut rows: Vec<&BenchData> = data.iter().collect();
+    let order = |load: &str| Load::ALL.iter().position(|l| l.name() == load);
+    rows.sort_by_key(|item| (item.buffer.clone(), item.corner.clone(), order(&item.load)));
+    for item in &rows {
+        let pair = |figure: &str| -> Result<String> {
+            let mut values = Vec::new();
+            for (_, _, train) in TRAIN_FACTORS {
+                let name = train_figure_name(figure, &item.load, train);
+                match item.figures.get(&name) {
+                    Some(value) => values.push(format!("{value:.2}")),
+                    None => fail!("{} at {}: no figure {name}", item.buffer, item.corner),
+                }
+            }
+            Ok(values.join(" / "))
+        };
+        let mut runts = Vec::new();
+        for (_, _, train) in TRAIN_FACTORS {
+            let name = format!("runts_{}_{train}", item.load);
+            match item.levels.get(&name) {
+                Some(count) => runts.push(format!("{count}")),
+                None => fail!("{} at {}: no {name}", item.buffer, item.corner),
+            }
+        }
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {} | {} |",
+            item.buffer,
+            item.corner,
+            item.load,
+            pair("vpad")?,
+            pair("ivddq")?,
+            pair("ivddq_plain")?,
+            runts.join(" / ")
+        );
+    }
+
+    let _ = writeln!(text, "\n## Gate timing\n");
+    let _ = writeln!(
+        text,
+        "Both output gates must settle within {:.0} % of VDDQ of their final value before the next input edge of \
+         the 0.5 D train, a quarter of D after their own input edge. The table gives the gate that settles last \
+         of each model, from the start of its input ramp. Every gate, load and direction is in the model's \
+         report.txt.\n",
+        GATE_BAND * 100.0
+    );
+    let _ = writeln!(text, "| buffer | corner | D (ps) | limit (ps) | last gate (ps) | gate, load, input |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    let mut models: Vec<(String, String)> = rows.iter().map(|item| (item.buffer.clone(), item.corner.clone())).collect();
+    models.dedup();
+    for (buffer, corner) in &models {
+        let path = model_folder(root, corner).join(format!("{buffer}.report.txt"));
+        let values = report_values(&path)?;
+        let (settle, limit, place) = latest_gate(&values, &path.display().to_string())?;
+        let Some(duration) = values.get("duration_ps") else {
+            fail!("{} has no duration_ps", path.display());
+        };
+        let _ = writeln!(text, "| {buffer} | {corner} | {duration:.1} | {limit:.1} | {settle:.1} | {place} |");
+    }
+
+    let cache = root.join("build").join("cache");
+    let bytes = folder_bytes(&cache)?;
+    let _ = writeln!(
+        text,
+        "\n## Cache\n\nbuild/cache holds {:.1} MB for the {} models above and their fixture checks.",
+        bytes as f64 / 1e6,
+        models.len()
+    );
+    Ok(text)
+}
+
 pub fn main(args: &[String]) -> std::result::Result<(), String> {
-    let run = || -> Result<()> {
-        cli::finish(args)?;
+    let mut args = args.to_vec();
+    let mut run = || -> Result<()> {
+        let named = cli::take(&mut args, "--run")?;
+        cli::finish(&args)?;
         let (path, misses) = write_report(Path::new("."))?;
+        if let Some(run) = named {
+            let results = results(Path::new("."), &read_all(Path::new("."))?, &run)?;
+            let written = report_folder(Path::new(".")).join("results.md");
+            std::fs::write(&written, results)?;
+            println!("{}", written.display());
+        }
         println!("{}", path.display());
         if misses.is_empty() {
             println!("no misses: every figure and budget term is within its bound");
@@ -525,6 +673,52 @@ mod tests {
         std::fs::remove_file(points_file(&root, "tt_025C", "buf_svt")).unwrap();
         assert!(write_report(&root).is_err());
         std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    fn gate_values(later: &str) -> BTreeMap<String, f64> {
+        let mut values = BTreeMap::from([("gate_limit_ps".to_string(), 256.0)]);
+        for load in Load::ALL {
+            for direction in ["rising", "falling"] {
+                for gate in GATES {
+                    values.insert(format!("gate_{gate}_{}_{direction}_ps", load.name()), 100.0);
+                }
+            }
+        }
+        values.insert(later.to_string(), 200.0);
+        values
+    }
+
+    #[test]
+    fn the_latest_gate_is_found_wherever_it_stands() {
+        for (name, place) in [("gate_gp_vfix0_rising_ps", "gp, vfix0, rising input"), ("gate_gn_pkg_falling_ps", "gn, pkg, falling input")] {
+            let (settle, limit, found) = latest_gate(&gate_values(name), "t").unwrap();
+            assert_eq!((settle, limit, found.as_str()), (200.0, 256.0, place));
+        }
+        let mut missing = gate_values("gate_gp_vfix0_rising_ps");
+        missing.remove("gate_gn_vfix1v5_falling_ps");
+        assert!(latest_gate(&missing, "t").unwrap_err().0.contains("gate_gn_vfix1v5_falling_ps"));
+        let mut no_limit = gate_values("gate_gp_vfix0_rising_ps");
+        no_limit.remove("gate_limit_ps");
+        assert!(latest_gate(&no_limit, "t").is_err());
+        let mut garbled = gate_values("gate_gp_vfix0_rising_ps");
+        garbled.insert("gate_gp_pkg_rising_ps".into(), f64::NAN);
+        assert!(latest_gate(&garbled, "t").is_err());
+    }
+
+    #[test]
+    fn report_lines_are_read_and_an_unreadable_one_fails() {
+        let folder = std::env::temp_dir().join(format!("padtab-report-values-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("buf_svt.report.txt");
+        std::fs::write(&path, "buffer = buf_svt\nduration_ps = 1027.038\nramp_rise = 0.6 V / 191 ps\n").unwrap();
+        let values = report_values(&path).unwrap();
+        assert_eq!(values.get("duration_ps"), Some(&1027.038));
+        assert!(!values.contains_key("buffer") && !values.contains_key("ramp_rise"));
+        std::fs::write(&path, "duration_ps 1027.038\n").unwrap();
+        assert!(report_values(&path).is_err());
+        std::fs::remove_file(&path).unwrap();
+        assert!(report_values(&path).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
