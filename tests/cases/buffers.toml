@@ -7,3 +7,8 @@ class = "vddq_1v8"
 name = "buf_lvt"
 netlist = "buf_lvt.spice"
 class = "vddq_1v8"
+
+[[buffer]]
+name = "buf_hvt"
+netlist = "buf_hvt.spice"
+class = "vddq_1v8"
