@@ -7,7 +7,7 @@ const STEP: f64 = 1e-15;
 /// sample times closer than this are taken as one
 const MERGE: f64 = 1e-18;
 
-/// one fixture's superposed pad trajectory and composite-current term
+/// one fixture's pad trajectory, of the edge in force, and its superposed composite-current term
 #[derive(Debug, Clone, PartialEq)]
 pub struct FixtureTerm {
     pub v_fixture: f64,
@@ -89,6 +89,44 @@ pub fn superpose(edges: &[(f64, &Table)], shift: bool) -> Result<Table> {
     let times = merge_times(times);
     let values = times.iter().map(|&t| sum_at(edges, shift, t)).collect();
     Table::new(times, values)
+}
+
+/// The table of the edge in force at each time, each from its own edge time: before the
+/// second edge the first one's, and so on. The value steps between t_j and t_j + STEP.
+pub fn in_force(edges: &[(f64, &Table)]) -> Result<Table> {
+    superpose(edges, true)?;
+    let mut times = Vec::new();
+    for (index, &(time, table)) in edges.iter().enumerate() {
+        let end = edges.get(index + 1).map_or(f64::INFINITY, |next| next.0);
+        times.push(time);
+        times.extend(table.x.iter().map(|x| x + time).filter(|&t| t > time && t < end));
+        if end.is_finite() {
+            times.push(end);
+        }
+    }
+    let times = merge_times(times);
+    let at = |t: f64| -> f64 {
+        let index = edges.partition_point(|&(time, _)| time <= t).max(1) - 1;
+        let (time, table) = edges[index];
+        table.eval((t - time).max(0.0))
+    };
+    let mut x = Vec::with_capacity(times.len());
+    let mut y = Vec::with_capacity(times.len());
+    for (i, &t) in times.iter().enumerate() {
+        let starts_edge = i > 0 && edges[1..].iter().any(|&(time, _)| time == t);
+        if starts_edge {
+            let index = edges.partition_point(|&(time, _)| time < t) - 1;
+            let (time, table) = edges[index];
+            x.push(t);
+            y.push(table.eval(t - time));
+            x.push(t + STEP);
+            y.push(at(t + STEP));
+        } else {
+            x.push(t);
+            y.push(at(t));
+        }
+    }
+    Table::new(x, y)
 }
 
 fn check_edges(rising: &Solved, falling: &Solved, edges: &[(f64, Direction)]) -> Result<()> {
@@ -183,7 +221,10 @@ fn fixtures_by_voltage(model: &Model, direction: Direction) -> Result<Vec<&EdgeT
 
 /// Each fixture's composite-current term, the superposed [Composite Current] table less the
 /// superposed draw of the playback's pullup, power clamp and C_comp_pullup at that fixture,
-/// with the fixture's superposed pad trajectory that the playback interpolates it by.
+/// with the fixture's pad trajectory of the edge in force, which the playback interpolates it
+/// by. An over-clocked edge's term is read where the pad lies among that edge's own
+/// trajectories, because the pullup's part-drive current that the term carries depends on
+/// the gate drive since its own input edge and on the pad voltage.
 pub fn composite_term(
     model: &Model,
     rising: &Solved,
@@ -243,7 +284,7 @@ pub fn composite_term(
         let values = times.iter().map(|&t| composite.eval(t) - draw.eval(t)).collect();
         fixtures.push(FixtureTerm {
             v_fixture: rising_fixture.v_fixture,
-            trajectory: superpose(&pad_edges, true)?,
+            trajectory: in_force(&pad_edges)?,
             term: Table::new(times, values)?,
         });
     }
@@ -538,6 +579,27 @@ mod tests {
         for (value, hand) in high.y.iter().zip(expected) {
             assert!((value - hand).abs() < 1e-12, "{value} {hand}");
         }
+    }
+
+    #[test]
+    fn the_trajectory_is_that_of_the_edge_in_force() {
+        let rise = Table::new(vec![0.0, 1.0 * NS], vec![0.0, 1.0]).unwrap();
+        let fall = Table::new(vec![0.0, 0.4 * NS, 1.0 * NS], vec![1.0, 0.9, 0.0]).unwrap();
+        let table = in_force(&[(1.0 * NS, &rise), (1.5 * NS, &fall)]).unwrap();
+        // before the first edge, then the rise alone
+        close(&table, 0.5 * NS, 0.0);
+        close(&table, 1.25 * NS, 0.25);
+        close(&table, 1.5 * NS, 0.5);
+        // the falling table from its own start, where the superposed sum would be 0.975 + 0.9 - 1
+        assert!((table.eval(1.5 * NS + STEP) - 1.0).abs() < 1e-6, "{table:?}");
+        close(&table, 1.9 * NS, 0.9);
+        close(&table, 2.2 * NS, 0.9 - 0.9 * 0.3 / 0.6);
+        close(&table, 3.0 * NS, 0.0);
+        // a single edge is its own table
+        let single = in_force(&[(1.0 * NS, &fall)]).unwrap();
+        close(&single, 1.7 * NS, 0.9 - 0.9 * 0.3 / 0.6);
+        assert!(in_force(&[(1.5 * NS, &rise), (1.0 * NS, &fall)]).is_err());
+        assert!(in_force(&[]).is_err());
     }
 
     #[test]
