@@ -9,15 +9,17 @@ This document gives the method as built and the study on buf_svt at tt_025C that
 
 | part | choice |
 |---|---|
-| grid | V_fixture = 0 V, every 0.2 V above it, and VDDQ; a point less than 0.1 V below VDDQ is left out |
-| fixture transients | a rising and a falling instance at each V_fixture in the kit deck (templates/characterise.sp), beside the DC sweeps and the AC analysis, stopped once every edge has settled |
+| grid | V_fixture = 0 V, every grid step above it, and VDDQ; the step is 0.2 V in the class vddq_1v8 and 0.45 V in vddq_3v3, and a point less than half a step below VDDQ is left out |
+| fixture transients | a rising and a falling instance at each V_fixture in the transient deck (templates/characterise.sp), stopped once every edge has settled |
+| sweeps and C_comp | the DC sweeps and the AC analysis in the sweep deck (templates/sweeps.sp), which holds only its three instances |
+| gate timing | a rising and a falling instance on vfix1v5 and pkg in the transient deck, and the 0 V fixture's own for vfix0; both output gates must settle before 0.25 D |
 | ku and kd | 2EQ/2UK on the tables at 0 V and VDDQ, as in the two-waveform algorithm |
-| composite current | at each instant, the term of the two fixtures whose superposed pad waveforms bracket V(PAD), interpolated linearly in V(PAD) |
+| composite current | at each instant, the term of the two fixtures whose pad trajectories of the edge in force bracket V(PAD), interpolated linearly in V(PAD) |
 | term of a fixture | its superposed [Composite Current] table less the playback's own pullup, POWER Clamp and C_comp_pullup current at that fixture |
 | C_comp | three-stated, PAD at VDDQ/2, 100 MHz, split by the rail that returns it |
 | edge duration D | longest settling time of the four tables at 0 V and VDDQ, each toward the operating point of the opposite edge at its fixture |
 
-At tt_025C the grid of a 1.8 V buffer has ten fixtures. Every table is IBIS 5.0: a [Rising Waveform] and a
+At tt_025C the grid of a 1.8 V buffer has ten fixtures and that of a 3.3 V buffer eight. Every table is IBIS 5.0: a [Rising Waveform] and a
 [Falling Waveform] at each V_fixture, each followed by its [Composite Current]. The .ibs [Notes] say that the
 playback solves ku and kd from the 0 V and VDDQ tables and interpolates the composite current over all of them. A
 reader that knows only the two-waveform algorithm can use the 0 V and VDDQ tables and leave the rest.
@@ -122,8 +124,83 @@ The earlier NOR2 let GN reach its final value only after the pad had crossed its
 of the 0.5 D train the pulldown gate was still moving. That is state inside the buffer that no superposition of pad
 tables can carry, as the architecture's design intent for the predriver warns. Doubling both stacks (NAND2 pull-ups
 to 20 um, both NOR2 branches to twice their width) lets both gates settle before the pad's midpoint in both
-directions. The input-capacitance fan-out is now 4.7 for the NAND2 and 3.0 for the NOR2, below the architecture's
+directions. The input-capacitance fan-out became 4.7 for the NAND2 and 3.0 for the NOR2, below the architecture's
 figure of about 7, which did not give gates that settle within the pad's own edge for these stacks.
+
+characterise now times the gates of every netlist at every corner, on every bench load and in both directions, in
+its transient deck (src/gates.rs). A gate has settled when it stays within 10 % of VDDQ of its final value, which is
+the gate's operating point in the opposite instance on the same load. Both gates must settle before the next input
+edge of the 0.5 D train, a quarter of D after their own input edge, or characterise fails for that buffer and
+corner. The pad's midpoint crossing is written beside them in BUFFER.report.txt. Settling before the pad's midpoint
+is not required: into 50 ohm to 0 V the pulldown gate of buf_svt settles 51 ps after the pad crosses 0.5 V at
+tt_025C and 79 ps after it at ss_100C, and every figure holds.
+
+At the corners of the architecture's table buf_svt then missed ivddq_vfix1v5 on the 0.5 D train by 5.09 % at
+both ss_100C and ff_n40C, with the composite term interpolated among superposed trajectories (the method before
+The edge in force below). Its gates met the rule with 19 ps to spare at ss_100C. Stronger predriver stacks were
+characterised at all five corners and benched on all three loads in scratch copies of the netlist, with the code
+of the working tree that became commit 175db7a:
+
+| predriver change | worst vpad (%) | worst ivddq (%), where |
+|---|---|---|
+| none (NAND2 fan-out 4.7, NOR2 3.0) | 2.92 | 5.09, ss_100C and ff_n40C vfix1v5 |
+| both stacks x 1.5 | 2.91 | 4.73, ff_n40C vfix1v5 |
+| every width x 1.25 | 2.74 | 4.60, ff_n40C vfix1v5 |
+| NOR2 x 1.5 | 2.88 | 6.31, ff_n40C vfix1v5 |
+| NAND2 x 1.5 | 3.00 | 4.57, ff_n40C vfix1v5 |
+| NAND2 x 2 | 3.20 | 4.98, ff_n40C vfix1v5 |
+| NAND2 x 2.5 | 3.21 | 5.55, ff_n40C vfix1v5 |
+| NAND2 pull-ups x 1.25, series NMOS x 1.5 | 2.93 | 4.24, ff_n40C vfix1v5 |
+| NAND2 pull-ups x 1, series NMOS x 1.5 | 2.94 | 4.55, ff_n40C vfix1v5 |
+| NAND2 pull-ups x 1, series NMOS x 2 | 2.90 | 4.70, ss_100C vfix1v5 |
+| NAND2 pull-ups x 1.25, series NMOS x 2 | 2.96 | 4.89, ss_100C vfix1v5 |
+
+A stronger NAND2 pulls the pullup gate down faster on a rising edge, where the playback had lagged. A stronger NOR2
+made the falling edges worse, and so did NAND2 pull-ups beyond 1.25 times. buf_svt takes the row with the least
+worst figure: NAND2 pull-ups of 25 um and series NMOS of 15 um, a fan-out of 3.5, with the NOR2 unchanged at 3.0.
+buf_hvt and buf_lvt were sized in the same way for their own devices. buf_lvt's PMOS has a least length of 0.35 um,
+so its output gate carries about 2.5 times the capacitance of buf_svt's, and its predriver is larger (fan-out 1.7
+and 1.2). Six further sizings of buf_lvt's stacks moved its worst ivddq at ss_100C and ff_n40C between 4.9 and 7.4 %
+without bringing both under 5 %, so buf_lvt stands at those two corners in signoff/pending.
+
+### The edge in force
+
+Each fixture's term is interpolated in V(PAD) between the two fixtures whose trajectories bracket the pad. The
+trajectories were first superposed like the terms, with the I(T) = I(T) - I(0) shift. On an over-clocked edge the
+superposed trajectory of a fixture is the sum of a rise that has not finished and a fall that has just begun. It
+bears no relation to where that fixture's own pad would be, so the weights took the term from fixtures whose
+pullup sat at another VDDQ - V(PAD). On buf_hvt at ff_n40C into 50 ohm to 1.5 V the falling edges of the 0.5 D train
+missed by 7.63 %: 77 ps after the input the pad was at 1.50 V and still rising from the unfinished rise, matched
+within 1 mV by the playback, while the playback's I(VDDQ) was 0.89 mA high on a window peak of 11.65 mA.
+
+The term that the grid carries is the pullup's current at part gate drive less ku Ipu, and the gate drive follows
+the last input edge. The playback now takes each fixture's trajectory from the edge in force alone, the last one
+started, and steps to the next edge's own table at its start (`superpose::in_force`). The terms stay superposed.
+A single edge, and the fixture check with it, sees no change. The benches of the three loads at the five corners,
+run on the same models on commit 42fa33b, gave (worst vpad / worst ivddq over the three loads and both trains, %):
+
+| buffer | corner | superposed trajectories | trajectories of the edge in force |
+|---|---|---|---|
+| buf_svt | tt_025C | 2.54 / 3.05 | 2.54 / 3.25 |
+| buf_svt | ss_100C | 2.93 / 4.13 | 2.92 / 4.23 |
+| buf_svt | ff_n40C | 2.14 / 4.24 | 2.14 / 2.61 |
+| buf_svt | sf_025C | 2.90 / 3.38 | 2.90 / 3.37 |
+| buf_svt | fs_025C | 2.38 / 2.81 | 2.38 / 3.11 |
+| buf_lvt | tt_025C | 2.29 / 3.76 | 2.30 / 2.77 |
+| buf_lvt | ss_100C | 3.61 / 7.03 | 3.61 / 6.56 |
+| buf_lvt | ff_n40C | 2.31 / 5.81 | 2.31 / 5.37 |
+| buf_lvt | sf_025C | 2.37 / 4.41 | 2.37 / 4.08 |
+| buf_lvt | fs_025C | 2.76 / 4.52 | 2.76 / 4.24 |
+| buf_hvt | tt_025C | 3.12 / 4.26 | 3.12 / 4.11 |
+| buf_hvt | ss_100C | 3.47 / 4.63 | 3.47 / 4.20 |
+| buf_hvt | ff_n40C | 4.29 / 7.63 | 4.29 / 3.93 |
+| buf_hvt | sf_025C | 3.38 / 4.56 | 3.38 / 4.16 |
+| buf_hvt | fs_025C | 3.02 / 4.12 | 3.02 / 4.03 |
+
+V(PAD) does not depend on the term, because VDDQ is an ideal source. The same change made to ku and kd, which stay
+superposed, made V(PAD) worse (buf_lvt at ss_100C into 50 ohm to 1.5 V, 3.61 % to 9.80 %), because the output
+devices do carry the tail of the earlier edge. buf_lvt still misses at ss_100C and ff_n40C on the edges that follow
+an unfinished one, where its playback pad lags the transistor's by 2 to 4 ps on a steep current slope.
 
 ## The playback's cost
 
