@@ -5,7 +5,8 @@ The review of the first architecture found eleven faults (R1 to R11), and a seco
 cases (S1 to S3). Measuring the written models of the first bench on loads that it did not run yet found R12 to R14,
 and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist.
 Measuring a clean clone of commit f549d13 found R18 and R19, and a review of the plan as changed then found R20 to
-R24, of which R23 is built here and the rest come with the buffers, corners and loads that they concern. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+R24. R20 and R23 are built here, and R21, R22 and R24 come with the unterminated and overdrive loads (issue 18).
+Building every buffer at every corner found R25 and R26. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -95,8 +96,14 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        comparison, plain beside refined superposition of the [Composite Current] tables (An Effective Solution to
        Simulate Composite Current When Over-clocking, section "Test Result 2"), in the same run: plain 340.3 and
        318.5 % against refined 0.61 and 0.98 % into 50 ohm to 0 V, and plain 231.7 and 242.2 % against refined 2.09
-       and 3.65 % into 50 ohm to 1.5 V. The worst case that this row names, buf_hvt at ss_100C on vfix1v5, needs buf_hvt and the
-       ss_100C corner (issue 11).
+       and 3.65 % into 50 ohm to 1.5 V. The worst case that this row names, buf_hvt at ss_100C on vfix1v5, passes in
+       the signoff run of the clean-clone .ci/run of commit 64d0a9c: vpad 1.86 and 3.47 %, ivddq 3.00 and 4.20 %,
+       plain 158.5 and 284.4 %. Its budget terms: I-V 0.006 mA, V-t 0.0008 %, composite current 0.003 %, what the
+       shared vertex times add 0.039 mA, 0.025 % and 0.150 %, rescaling of ku and kd at most 1.12 % (the start of
+       the falling edge, which stands in signoff/pending), difference between neighbouring fixtures' terms 4.50 %.
+       It is not the worst case of the mission: ff_n40C was, where buf_hvt missed by 7.63 % until the term was
+       read among the trajectories of the edge in force (R25), and buf_lvt still misses at ss_100C and ff_n40C
+       (signoff/pending).
    * - R9
      - Raw files of every node and a committed sample model with 8,000 rows.
      - medium
@@ -111,15 +118,19 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        which the reference crosses it at no edge is an error naming buffer, corner, load and train, and a single
        edge that misses it is a runt (R12).
      - ``measure::midpoint_threshold_crossed_where_half_supply_is_not`` (a waveform peaking at 0.47 VDDQ) and
-       ``measure::vpad_missing_reference_crossing``. The benches of buf_hvt and buf_g5v0d10v5 at
-       ss_100C are open (issue 11).
+       ``measure::vpad_missing_reference_crossing``. In the signoff run of the clean-clone .ci/run of commit
+       64d0a9c buf_hvt at ss_100C gave finite figures on every load, with no runt: into 50 ohm to 0 V the high
+       level is 0.754 V, below the 0.81 V of VDDQ/2, and the crossings are taken at its midpoint of 0.377 V: vpad
+       2.44 and 3.20 %, ivddq 0.92 and 1.58 %. G5_PLACEHOLDER
    * - R11
      - Left-out models did not fit sign-off, and pending accuracy rows would let CI pass with a miss.
      - high
      - One configuration per buffer; a missed corner is dropped and listed by buffer and corner with its error;
        accuracy rows never stand in pending.
-     - .ci/run fails when a vpad or ivddq row stands in signoff/pending, and when the signoff run of buf_svt does
-       not end SIGNOFF PASS. Of the four planted faults of signoff/buf_svt.toml, two fail a vfix0 row of the 0.5 D
+     - .ci/run fails when a key of signoff/pending names a spec row or a vpad or ivddq figure, and when the signoff
+       run of any buffer does not end SIGNOFF PASS. It characterises each buffer at the corners of its own
+       configuration, so a buffer and corner left out writes no model in CI. buf_lvt at ss_100C and ff_n40C stand
+       in signoff/pending by buffer and corner with their measured errors and the commit that measured them. Of the four planted faults of signoff/buf_svt.toml, two fail a vfix0 row of the 0.5 D
        train in that run and the two writer faults are refused by characterise (README).
    * - S1
      - The I-V budget covered only 0 to VDDQ, so a two-row [POWER Clamp] table would pass, and no bench load drives
@@ -171,8 +182,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        composite current by 0.905 mA, 46.3 % of its 1.954 mA peak (the fixture check of src/fixture_check.rs run
        on the averaging playback of commit 58f4709).
      - high
-     - Each fixture's term is interpolated by where V(PAD) lies between the fixtures' superposed pad trajectories,
-       in a B-source at run time, for any number of edges and fixtures. The weight is held to 0..1 and keeps its
+     - Each fixture's term is interpolated by where V(PAD) lies between the fixtures' pad trajectories of the edge
+       in force (R25), in a B-source at run time, for any number of edges and fixtures. The weight is held to 0..1 and keeps its
        last value where two trajectories come within 1 mV.
      - ``playback::composite_source_interpolates_between_bracketing_fixtures`` (three fixtures, off the grid in
        time and pad voltage and in the last interval), ``playback::composite_weight_holds_where_trajectories_meet``,
@@ -190,8 +201,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - high
      - The faults live in the configuration of a buffer and corner whose vfix0 rows pass, and move when it is
        dropped.
-     - The faults are in signoff/buf_svt.toml, whose vfix0 rows pass in the signoff run of .ci/run. Moving them
-       comes with the corners of issue 11.
+     - The faults are in signoff/buf_svt.toml, whose vfix0 rows pass at all five corners in the signoff run of
+       .ci/run, and the two writer faults run characterise of buf_svt alone.
    * - R16
      - A fixture grid can land on an unseen load, so vfix1v5 would read a fitted point.
      - high
@@ -199,9 +210,12 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - ``grid::tests::a_load_within_a_quarter_step_is_refused`` (0.5 mV inside and outside a quarter step, and a
        fixture 10 mV from the load), ``bench::model_tests::every_load_is_checked_against_the_grid`` and
        ``bench::model_tests::the_grid_clears_every_load_at_every_corner_file``; the bench runs the check before it
-       simulates. The grid of 0.2 V puts 1.5 V in the middle of the interval from 1.4 to 1.6 V at every supply of
-       the corner table. The two-fixture grid is refused, because 1.5 V lies 0.3 V from the 1.8 V fixture, and so
-       would a grid of 0.45 V at 1.98 V (doc/method.md).
+       simulates. Each supply class has its own step (``grid::STEPS``). The step of 0.2 V of vddq_1v8 puts 1.5 V in
+       the middle of the interval from 1.4 to 1.6 V at 1.62, 1.8 and 1.98 V, and the step of 0.45 V of vddq_3v3
+       puts it 0.15 V above the fixture at 1.35 V, a third of its interval, at 3.0, 3.3 and 3.6 V
+       (``grid::tests::the_grid_keeps_every_corner_of_the_mission_clear_of_the_bench_load``). The two-fixture grid
+       is refused, because 1.5 V lies 0.3 V from the 1.8 V fixture, and so would a grid of 0.45 V at 1.98 V
+       (doc/method.md). Every configured corner is benched in .ci/run, so the check runs at each of them.
    * - R17
      - The predriver of buf_svt, at an input-capacitance fan-out of 7 (NAND2) and 6 (NOR2), let the pulldown gate
        settle only after the pad had crossed its midpoint (218 ps against 173 ps after a rising input, into 50 ohm
@@ -209,11 +223,26 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        by 9.29 % even with the grid of fixtures, and by 9.60 % and 10.47 % with the termination moved onto the
        fitted fixtures at 1.6 and 1.8 V.
      - high
-     - Both stacks of the predriver doubled, so that both output gates settle before the pad's midpoint in both
-       directions; the fan-out is now 4.7 (NAND2) and 3.0 (NOR2).
-     - ``ngspice -b doc/study/gates.sp`` times the gates against the pad (doc/method.md, The predriver), and the
-       vfix1v5 rows of signoff/buf_svt.toml judge the 0.5 D train. No check judges the gate nodes of a netlist on
-       their own.
+     - Both stacks of the predriver doubled (fan-out 4.7 and 3.0). At the five corners the NAND2 was strengthened
+       again, to a fan-out of 3.5, which brought ivddq_vfix1v5 at ss_100C and ff_n40C from 5.09 % under 5 %
+       (doc/method.md, The predriver). The rule that the gates must meet is R20's.
+     - The gate timing of R20, and the vfix1v5 rows of every configuration on the 0.5 D train.
+   * - R20
+     - The predriver rule as first written (gates settled before the pad's midpoint) fails on a sound buf_svt: into
+       50 ohm to 0 V its pulldown gate settles 51 ps after the pad's midpoint at tt_025C and 79 ps after it at
+       ss_100C, while every figure holds.
+     - high
+     - Both output gates must come within 10 % of VDDQ of their final value before the next input edge of the
+       0.5 D train, 0.25 D after their own input edge, on every bench load, in both directions, at every corner.
+       characterise times them in its transient deck, on vfix1v5 and pkg with instances of their own and on vfix0
+       with the 0 V fixture's, and fails for a buffer and corner whose gate misses (src/gates.rs). The gate
+       timing and the pad's midpoint crossing are in BUFFER.report.txt, and ``padtab report --run`` tables the
+       last gate of each model.
+     - ``gates::tests``: an exponential settles at its hand time (tau ln 10), a gate just inside and just past
+       0.25 D in either place, a record that ends outside its band or never leaves it, a garbled record, a gate
+       that moves before its input, the pad's crossing in its own direction. In the clean-clone .ci/run of commit
+       64d0a9c every configured model passed; the closest was buf_svt at ss_100C, whose pulldown gate settles
+       265.9 ps after a falling input into pkg against its limit of 284.7 ps (doc/results.md).
    * - R18
      - The playback was slower than the transistors that it stands for: the vfix0 bench's playback deck took 64 s
        of CPU against 13 s for its transistor deck, with 63,255 time points against 7,028, because each of the
@@ -248,7 +277,7 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        EdgeRecord with write_data and read_data, the interpolation terms and their points file, the model and data
        folders), and the loads in ``load``. Bench, characterise and report take them from there, and the report
        imports neither bench nor characterise.
-     - ``tests/import_graph.rs`` reads every src/*.rs, takes each module's ``crate::NAME`` and ``use crate::{...}``
+     - ``tests/import_graph.rs`` reads every ``src/*.rs``, takes each module's ``crate::NAME`` and ``use crate::{...}``
        references, prints the graph and fails on a circle, naming it. Its own tests give it a made-up circle, a
        graph without one, and a missing or garbled source folder, which must fail.
    * - R23
@@ -270,3 +299,29 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        ``bench::model_tests::duration_settles_toward_the_opposite_edge`` and
        ``fixture_check::each_deck_stops_once_its_edge_has_settled``. For buf_svt at tt_025C the kit deck stopped at
        1.55 ns, and its run to 12 ns gave every settling time within 0.003 ps (doc/method.md).
+   * - R25
+     - The composite-current term was interpolated among superposed pad trajectories. On an over-clocked edge a
+       fixture's superposed trajectory is an unfinished rise plus a beginning fall, nowhere near that fixture's own
+       pad, so the weights took the term of fixtures whose pullup saw another VDDQ - V(PAD). buf_hvt at ff_n40C
+       missed ivddq_vfix1v5 on the 0.5 D train by 7.63 %, with the playback's pad within 1 mV of the transistor's
+       and its I(VDDQ) 0.89 mA high on a window peak of 11.65 mA, 77 ps after a falling input.
+     - high
+     - Each fixture's trajectory is that of the edge in force, the last one started, which steps to the next edge's
+       own table at its start (``superpose::in_force``). The terms, ku and kd stay superposed with the shift.
+     - ``superpose::tests::the_trajectory_is_that_of_the_edge_in_force`` (a rise and an overlapping fall against
+       hand values, before, between and after the edges, and edges out of order). The benches of three buffers
+       at five corners on the same models, with superposed trajectories and with those of the edge in force,
+       are in doc/method.md (The edge in force): buf_hvt at ff_n40C went from 7.63 to 3.93 %, and the number of
+       buffers and corners that miss from four to two.
+   * - R26
+     - The kit deck held the DC sweeps, the AC analysis and the fixture transients in one circuit, so each DC sweep
+       point solved all 23 buffer instances. For buf_svt at ff_n40C the two sweeps took 7.3 s of the deck's CPU,
+       and 0.6 s in a deck of their three instances alone; with the gate-timing instances the pair's characterise
+       came to 24.5 s of CPU against its budget of 20 s (23.6 s in one run, 24.5 s in another, on a machine running other jobs).
+     - medium
+     - The sweeps and the AC analysis run in a deck of their own (templates/sweeps.sp) beside the transient deck,
+       with the kit section's own lines, which load in about 0.2 s.
+     - ``extract::tests::the_sweep_deck_holds_the_three_sweep_instances_alone`` and
+       ``extract::tests::the_kit_deck_stops_once_every_edge_has_settled`` (the transient deck holds no sweep). In
+       the clean-clone .ci/run of commit 64d0a9c the 13 configured pairs took 0.74 s (sweeps), 5.56 s
+       (transients) and 4.66 s (fixture check) of CPU on average, and 13.5 s in all at most (buf_svt at ff_n40C).
