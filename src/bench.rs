@@ -708,6 +708,16 @@ mod model_tests {
         assert!(same_corner(&m, "tt", 100.0, 1.8).is_err());
         assert!(same_corner(&m, "tt", 25.0, 1.62).is_err());
     }
+
+    #[test]
+    fn a_model_of_another_netlist_is_judged_by_its_figures() {
+        // the planted netlist fault must reach the bench's rows, so no hash of the netlist is compared
+        let mut m = model([100e-12; 4]);
+        for hash in ["0".repeat(64), "f".repeat(64)] {
+            m.header.netlist_sha256 = hash;
+            assert!(same_corner(&m, "tt", 25.0, 1.8).is_ok());
+        }
+    }
 }
 
 #[cfg(test)]
