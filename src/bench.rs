@@ -572,7 +572,7 @@ mod tests {
         assert_eq!(pkg[2].1, ["pin_lo", "0"]);
         assert_eq!(value(&pkg[2].2), 0.5e-12);
         assert_eq!(pkg[3].1, ["pin_lo", "0", "far_lo", "0"]);
-        assert_eq!(pkg[3].2, ["z0=50", "td=0.0000000005"]);
+        assert_eq!(pkg[3].2, ["z0=50", "td=0.0000000005", "rel=2"]);
         assert_eq!(pkg[4].1, ["far_lo", "0"]);
         assert_eq!(value(&pkg[4].2), 50.0);
     }

@@ -11,6 +11,12 @@ pub const C_PACKAGE: f64 = 0.5e-12;
 pub const Z_LINE: f64 = 50.0;
 pub const LINE_DELAY: f64 = 0.5e-9;
 
+/// The line's breakpoint threshold on the relative change of its input's slope, twice ngspice's
+/// default. At the default a breakpoint of the line can fall next to one of the input ramp's
+/// corner vertices, and the transient then stops with a step of 1.25e-24 s on a node of an
+/// instance that does not switch.
+pub const LINE_BREAKPOINT_REL: f64 = 2.0;
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Load {
     Vfix0,
@@ -74,7 +80,7 @@ impl Load {
                 format!("rpkg_{tag} {pad} pkg_{tag} {R_PACKAGE}"),
                 format!("lpkg_{tag} pkg_{tag} pin_{tag} {L_PACKAGE}"),
                 format!("cpkg_{tag} pin_{tag} 0 {C_PACKAGE}"),
-                format!("tline_{tag} pin_{tag} 0 far_{tag} 0 z0={Z_LINE} td={LINE_DELAY}"),
+                format!("tline_{tag} pin_{tag} 0 far_{tag} 0 z0={Z_LINE} td={LINE_DELAY} rel={LINE_BREAKPOINT_REL}"),
                 format!("rload_{tag} far_{tag} 0 {R_LOAD}"),
             ]
             .join("\n"),
