@@ -6,7 +6,7 @@ cases (S1 to S3). Measuring the written models of the first bench on loads that 
 and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist.
 Measuring a clean clone of commit f549d13 found R18 and R19, and a review of the plan as changed then found R20 to
 R24. R20 and R23 are built here, and R21, R22 and R24 come with the unterminated and overdrive loads (issue 18).
-Building every buffer at every corner found R25 and R26. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+Building every buffer at every corner found R25 to R27. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -325,3 +325,18 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        ``extract::tests::the_kit_deck_stops_once_every_edge_has_settled`` (the transient deck holds no sweep). In
        the clean-clone .ci/run of commit 64d0a9c the 13 configured pairs took 0.74 s (sweeps), 5.56 s
        (transients) and 4.66 s (fixture check) of CPU on average, and 13.5 s in all at most (buf_svt at ff_n40C).
+   * - R27
+     - The bench's pkg transistor deck could stop with "timestep too small" (a step of 1.25e-24 s) on a node of the
+       static xlo or xhi instance or of an output device, at times 0.5 ns apart in the quiet tail after the
+       trains. Copies of the pkg decks of buf_svt and buf_lvt with the input trains shifted by 1 to 3 % stopped in
+       18 of 88 runs on commit 21f0c3e, while every configured bench ran. rshunt, gmin and a tighter abstol did not
+       help.
+     - high
+     - The line sets breakpoints at twice ngspice's default threshold on the relative change of its input's slope
+       (``load::LINE_BREAKPOINT_REL``), in the transistor, playback and transient decks alike. Both bench decks
+       step at most 1 ps and 20 ps, so the breakpoints of the line do not set their accuracy.
+     - The same 88 decks with the threshold at 2 ran to their end, none stopping (a probe outside CI). On the
+       models of commit 3390d74 the 45 benches of three buffers at five corners moved by at most 0.05 points,
+       except three pkg ivddq figures of the 0.5 D train, which fell (buf_lvt at ss_100C 4.91 to 3.36 %, at
+       sf_025C 3.48 to 2.88 %, buf_svt at ss_100C 1.28 to 1.10 %). ``bench::tests::loads_hold_their_elements``
+       holds the line's elements.
