@@ -335,8 +335,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - The line sets breakpoints at twice ngspice's default threshold on the relative change of its input's slope
        (``load::LINE_BREAKPOINT_REL``), in the transistor, playback and transient decks alike. Both bench decks
        step at most 1 ps and 20 ps, so the breakpoints of the line do not set their accuracy.
-     - The same 88 decks with the threshold at 2 ran to their end, none stopping (a probe outside CI). On the
-       models of commit 3390d74 the 45 benches of three buffers at five corners moved by at most 0.05 points,
-       except three pkg ivddq figures of the 0.5 D train, which fell (buf_lvt at ss_100C 4.91 to 3.36 %, at
-       sf_025C 3.48 to 2.88 %, buf_svt at ss_100C 1.28 to 1.10 %). ``bench::tests::loads_hold_their_elements``
-       holds the line's elements.
+     - The same 88 decks with the threshold at 2 ran to their end, none stopping (a probe outside CI). The 45
+       benches of three buffers at five corners, characterised and benched on commit 3390d74 against the same on
+       f98cbe2, moved by at most 0.05 points, except five pkg ivddq figures, which fell (buf_lvt at ss_100C 4.91
+       to 3.36 % and 3.56 to 2.97 %, at sf_025C 3.48 to 2.88 %, buf_svt at sf_025C 1.19 to 1.01 % and at ss_100C
+       1.28 to 1.10 %). ``bench::tests::loads_hold_their_elements`` holds the line's elements.
