@@ -266,12 +266,14 @@ to 0.61 %, and the edges of one train now give nearly equal figures.
 
 ## Limits
 
-The rest of the vfix1v5 error is on the over-clocked edges of the 0.5 D train: ivddq 3.81 % against 2.13 % on the
-0.8 D train, worst on the falling edges after a rising edge that had not finished. Each edge's ku, kd and
-composite-current term are superposed in time with the I(T) = I(T) - I(0) shift, so an edge that starts while the
-pad is still moving sees the output devices in states that no fixture table holds. The grid does not reach that
-error, and neither did per-pair ku and kd. A buffer whose output gates are still moving at the next edge misses on
-V(PAD) as well, and the bench is the only check of that: the netlist's gates are not judged on their own.
+The rest of the error is on the over-clocked edges of the 0.5 D train, which start while the pad is still moving
+from the edge before. Each edge's ku, kd and composite-current term are superposed in time with the
+I(T) = I(T) - I(0) shift, so such an edge sees the output devices in states that no fixture table holds. The grid
+does not reach that error, and neither did per-pair ku and kd. Reading the term among the trajectories of the edge
+in force halved it where the superposed trajectories had misplaced the pad, but buf_lvt, whose 0.35 um PMOS and
+large predriver interact most with the edge before, still misses at ss_100C and ff_n40C by up to 6.6 %. A buffer
+whose output gates are still moving at the next edge misses on V(PAD) as well, which the gate timing of
+characterise now refuses before any bench runs.
 
 The grid's cost grows as the square of its fixtures in the fixture check, which runs a playback of every fixture
 with the terms of all of them. At ten fixtures, with an empty cache and `--jobs 2`, the check as one deck took 171 s
@@ -279,19 +281,18 @@ of the 252 s of CPU of `padtab characterise`; as twenty decks, one for each edge
 A cold characterise of that revision took 114 s of CPU and 66 s on two cores, against the budget of 20 s
 (signoff/pending), because every deck ran the full 12 ns at a 1 ps step, though the edges settle within about 1 ns.
 
-The kit deck now holds the sweeps, the AC analysis and the fixture transients in one circuit, so the kit's models
-load once, and its transient stops 400 ps after the last edge has settled. Each deck of the fixture check stops
+The transient deck stops 400 ps after the last edge has settled. Each deck of the fixture check stops
 400 ps after its own edge has settled. The margin of 400 ps was chosen from the 12 ns records of buf_svt at tt_025C, in
 which every edge was within 0.05 % of its swing of its final value (the V-t table budget) at most 372 ps after it
 entered its 0.5 % band, and its composite current within 0.04 % of its peak after 250 ps. The tables hold their
 last value beyond their end, so that is what the early stop leaves out. The same kit deck run to 12 ns without the
 early stop gave every settling time within 0.003 ps, the written V-t tables within 0.0008 % of their swing and the
-composite-current tables within 0.003 % of their peak. Every instance of the kit deck is in the circuit at every
-sweep point, so the sweep step is 5 mV instead of 2 mV. Linear interpolation of the 2 mV sweep between points 4 to
-6 mV apart stayed within 6 % of the local I-V table budget, and the written I-V tables moved by at most 0.041 mA,
-at a point of the [POWER Clamp] table beyond the rail.
+composite-current tables within 0.003 % of their peak. The sweep step is 5 mV. When the sweeps shared the kit deck
+with every fixture instance it was raised from 2 mV, and linear interpolation of the 2 mV sweep between points 4
+to 6 mV apart stayed within 6 % of the local I-V table budget, with the written I-V tables moved by at most
+0.041 mA, at a point of the [POWER Clamp] table beyond the rail.
 
-The kit deck's instances are all in the circuit at every analysis, so its load held most of its CPU: in a run of
+When one kit deck held every instance for every analysis, its load held most of its CPU: in a run of
 15.9 s with `rusage` between its analyses, about 10 s went to loading the kit's models and expanding the 23 buffer
 instances, 2.1 s to the DC sweeps, 0.2 s to the AC analysis and 3.4 s to the transient (1,595 time points). Most of
 that load was ngspice's `.lib` call, which reads the includes of every section of the kit library and keeps one:
@@ -317,3 +318,11 @@ system time of `padtab characterise` with its ngspice runs, as /usr/bin/time giv
 The fixture check's decks are playbacks, so the shared vertex times of the playback brought them from 12.5 s to
 3.9 s. The collinear vertices after each ramp corner added about 2 s to the kit deck and 1.2 s to the fixture check
 (see Input ramp corners).
+
+A DC sweep solves every instance of its circuit at each point, so the kit deck's sweeps grew with the fixtures and
+with the four gate-timing instances. For buf_svt at ff_n40C, where the sweeps converge slowest, they took 7.3 s of
+an 18.6 s kit deck, and 0.6 s in a deck of their three instances alone. The sweeps and the AC analysis now run in
+the sweep deck (templates/sweeps.sp) beside the transient deck, a second load of the kit section at about 0.2 s.
+In the clean-clone .ci/run of commit 64d0a9c, on two cores, the 13 configured buffers and corners took on average
+0.74 s (sweep deck), 5.56 s (transient deck) and 4.66 s (fixture check) of CPU, and buf_svt at ff_n40C 13.5 s in
+all, the most of any.
