@@ -103,7 +103,12 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        the falling edge, which stands in signoff/pending), difference between neighbouring fixtures' terms 4.50 %.
        It is not the worst case of the mission: ff_n40C was, where buf_hvt missed by 7.63 % until the term was
        read among the trajectories of the edge in force (R25), and buf_lvt still misses at ss_100C and ff_n40C
-       (signoff/pending).
+       (signoff/pending). buf_g5v0d10v5 at ss_100C on the same load, benched outside CI with the netlist of commit
+       6a42c80, misses: vpad 1.86 and 3.98 %, ivddq 4.26 and 5.17 %. Its budget terms: I-V 0.006 mA, V-t 0.0008 %,
+       composite current 0.004 %, what the shared vertex times add 0.049 mA, 0.025 % and 0.150 %, difference
+       between neighbouring fixtures' terms 2.22 %, and rescaling of ku and kd up to 4.44 % at the start of the
+       falling edge, where its large thick-oxide predriver moves the pad through its capacitance as the input
+       ramp starts. It stands in signoff/pending.
    * - R9
      - Raw files of every node and a committed sample model with 8,000 rows.
      - medium
@@ -121,7 +126,10 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        ``measure::vpad_missing_reference_crossing``. In the signoff run of the clean-clone .ci/run of commit
        64d0a9c buf_hvt at ss_100C gave finite figures on every load, with no runt: into 50 ohm to 0 V the high
        level is 0.754 V, below the 0.81 V of VDDQ/2, and the crossings are taken at its midpoint of 0.377 V: vpad
-       2.44 and 3.20 %, ivddq 0.92 and 1.58 %. G5_PLACEHOLDER
+       2.44 and 3.20 %, ivddq 0.92 and 1.58 %. buf_g5v0d10v5 at ss_100C, benched outside CI with
+       the netlist of commit 6a42c80, gave finite figures on every load with no runt: its high level into 50 ohm to
+       0 V is 1.338 V against the 1.50 V of VDDQ/2, and into 50 ohm to 1.5 V, below VDDQ/2 at 3.0 V, its levels are
+       0.607 and 2.315 V. It misses two bounds there and stands in signoff/pending.
    * - R11
      - Left-out models did not fit sign-off, and pending accuracy rows would let CI pass with a miss.
      - high

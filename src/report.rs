@@ -532,7 +532,8 @@ pub fn results(root: &Path, data: &[BenchData], run: &str) -> Result<String> {
     let bytes = folder_bytes(&cache)?;
     let _ = writeln!(
         text,
-        "\n## Cache\n\nbuild/cache holds {:.1} MB for the {} models above and their fixture checks.",
+        "\n## Cache\n\nbuild/cache holds {:.1} MB at the end of the run, with the {} models above and their fixture \
+         checks among its entries.",
         bytes as f64 / 1e6,
         models.len()
     );

@@ -8,7 +8,7 @@ each are in doc/design_review.rst.
 
 ## On a fresh machine
 
-The main job, on the embedded default (corner tests/cases/corners/tt_025C.toml and the buffer list
+The main job, on the embedded default (corner tests/cases/corners/tt_025C.toml and every buffer of the list
 tests/cases/buffers.toml), writes build/models/tt_025C/:
 
     cargo run --release -- characterise
@@ -17,8 +17,28 @@ The tests:
 
     cargo test --release
 
-CI runs `bash .ci/run`, which installs what is missing, runs the tests, builds the models, signs off buf_svt with
-its planted faults, writes the report and prints signoff/pending.
+CI runs `bash .ci/run`, which installs what is missing, runs the tests, builds each buffer's models at the corners
+of its signoff configuration, signs off every buffer (the planted faults are in buf_svt's configuration), writes the
+report and prints signoff/pending.
+
+## Buffers and corners
+
+Each buffer is a netlist of its own in tests/cases, listed with its supply class in tests/cases/buffers.toml. All
+four are two-stage push-pull drivers of about 40 ohm at tt_025C with about 3.6 pF at the pad and clamp diodes of
+their supply class behind a poly ballast. Their output gate nets are named GP and GN, which characterise times.
+The corners are tests/cases/corners/*.toml, as the architecture's table gives them.
+
+| buffer | devices | class | corners signed off | left out (signoff/pending) |
+|---|---|---|---|---|
+| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C | |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | tt_025C, sf_025C, fs_025C | ss_100C, ff_n40C |
+| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C | |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C, sf_025C, fs_025C | ss_100C |
+
+A buffer and corner whose model misses a bound is left out of its configuration, signoff/BUFFER.toml, and stands
+in signoff/pending with its measured error. .ci/run characterises each buffer only at the corners of its
+configuration, so no model of a left-out pair is written there. tests/cases/extrapolation/tt_150C.toml is a corner
+past 125 C that only the test tests/pairs.rs uses.
 
 ## Tools
 
@@ -28,7 +48,7 @@ its planted faults, writes the report and prints signoff/pending.
 | sky130A kit in $PDK_ROOT (default /opt/pdk) | libs.tech/combined/sky130.lib.spice |
 | Rust (cargo) | padtab itself |
 | Python 3 with venv | the test tests/independent_parser.rs, which makes build/venv with ecdtools and pyibis-ami (versions in tests/ibis_parsers.*.txt) and reads every written .ibs with both |
-| signoff | the project's sign-off: `signoff run signoff/buf_svt.toml` |
+| signoff | the project's sign-off: `signoff run signoff/BUFFER.toml`, one configuration a buffer on the shared loads and rows of signoff/loads.toml |
 
 Only a last line of `SIGNOFF PASS` from signoff is signed off. Parts of the mission not built yet and figures not
 yet met stand in signoff/pending, each with its reason, and no release is cut while it holds a row.
@@ -37,9 +57,9 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 
 | command | does |
 |---|---|
-| `padtab characterise [--corner F]... [--buffers F] [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V]` | runs the kit deck templates/characterise.sp (DC sweeps, AC analysis and the fixture transients on the grid, step 0.2 V by default) for each buffer at each corner, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
+| `padtab characterise [--corner F]... [--buffers F] [--buffer NAME]... [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V]` | runs the sweep deck templates/sweeps.sp (DC sweeps and AC analysis) and the transient deck templates/characterise.sp (fixture transients on the grid and the gate timing) for each buffer of the list, or each one named, at each corner, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
 | `padtab bench --load vfix0\|vfix1v5\|pkg [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
-| `padtab report` | writes build/report/report.md and an SVG histogram for each figure and interpolation term, and prints the misses by buffer, corner and term |
+| `padtab report [--run TEXT]` | writes build/report/report.md and an SVG histogram for each figure and interpolation term, and prints the misses by buffer, corner and term; with `--run` also build/report/results.md, the summary of doc/results.md, naming the run |
 | `padtab playback MODEL.ibs --edges 1e-9:r,2e-9:f [--plain] --out F` | playback subcircuit for any edge list |
 
 characterise keeps the saved vectors of each ngspice run in build/cache, under the SHA-256 of the deck, the
@@ -50,16 +70,18 @@ corner being written. A damaged entry is removed and run again. The bench never 
 sign-off's own simulation.
 
 `--corner` can be given more than once. Every buffer is built at every corner in one pool of `--jobs` ngspice runs:
-the kit decks of all buffer-corner pairs first, then the fixture-check decks of all of them. A pair that fails
-leaves no model in build/models, and the other pairs are still written. characterise prints the CPU of each deck
-that it ran, or `cached`, and writes the kit deck's CPU and the summed CPU of the fixture check into
-BUFFER.report.txt as `cpu_kit_deck_s` and `cpu_fixture_check_s`. A cache entry keeps the CPU of the run that made
+the sweep and transient decks of all buffer-corner pairs first, then the fixture-check decks of all of them. A pair
+that fails leaves no model in build/models, and the other pairs are still written. The written model must name its
+pair's buffer and corner, and every cache entry that built it must be of that pair. characterise prints the CPU of
+each deck that it ran, or `cached`, and writes the CPU of the sweep deck, of the transient deck and the summed CPU
+of the fixture check into BUFFER.report.txt as `cpu_sweeps_s`, `cpu_transients_s` and `cpu_fixture_check_s`. A cache entry keeps the CPU of the run that made
 it, which a cache hit reports. These are benchmark figures and no bound is placed on them.
 
-Each edge is written at a grid of fixtures, 50 ohm to V_fixture at 0 V, every 0.2 V and VDDQ (ten at 1.8 V), each
-with its [Composite Current] table. The playback solves ku and kd from the 0 V and VDDQ tables, carries each
-fixture's composite-current term and interpolates it at run time by where V(PAD) lies between the fixtures'
-superposed pad trajectories. doc/method.md gives the method and the study that chose it. The bench refuses a grid
+Each edge is written at a grid of fixtures, 50 ohm to V_fixture at 0 V, every grid step and VDDQ, each with its
+[Composite Current] table. The step is 0.2 V in the supply class vddq_1v8 (ten fixtures at 1.8 V) and 0.45 V in
+vddq_3v3 (eight at 3.3 V). The playback solves ku and kd from the 0 V and VDDQ tables, carries each fixture's
+composite-current term and interpolates it at run time by where V(PAD) lies between the fixtures' pad trajectories
+of the edge in force, the last one started. doc/method.md gives the method and the study that chose it. The bench refuses a grid
 that lacks a load's fitted fixture or that puts an unseen load within a quarter of a grid interval of a fixture.
 The fixture check (templates/fixture_check.sp, one deck for each edge and fixture) holds every model written to
 that: a one-edge playback with PAD forced to each fixture's V-t table must draw that fixture's simulated composite
@@ -77,21 +99,28 @@ the transistor deck and of the playback decks and their ratio (`cpu_transistor_s
 `cpu_playback_ratio`), which `padtab report` tables beside the figures. The budget of the ratio is 0.2. doc/method.md
 gives the design and the study of the step.
 
-The kit deck holds the sweep instances and a rising and a falling instance at every fixture in one circuit, so the
-kit's models are loaded once. Its input ramp starts at 100 ps, time zero of every table. The ramps of the kit deck
-and of the bench's trains carry collinear vertices 1, 10 and 100 fs after each corner, so that both simulations
-resolve the step of the predriver's displacement current at a corner alike. The transient stops once
+The sweep deck holds the three instances of the DC sweeps and the AC analysis alone, because a DC sweep solves
+every instance of its circuit at each point. The transient deck holds a rising and a falling instance at every
+fixture and, for the gate timing, at vfix1v5 and pkg (vfix0 is the 0 V fixture). Both decks take the kit section's
+own lines, which load in about 0.2 s. The input ramp starts at 100 ps, time zero of every table. The ramps of the
+transient deck and of the bench's trains carry collinear vertices 1, 10 and 100 fs after each corner, so that both
+simulations resolve the step of the predriver's displacement current at a corner alike. The transient stops once
 every edge has stayed within 0.5 % of its swing of its final value for 400 ps, checked every 100 ps, and at 12 ns at
 the latest. The final value of an edge is the operating point of the opposite instance at the same fixture, where
 the transient starts. A record that ends outside that band is run again to 12 ns without the early stop, and
 characterise fails for that buffer and corner if it still does. Each deck of the fixture check runs until its own
 edge has settled at its fixture, plus the same 400 ps.
 
+Both output gates must come within 10 % of VDDQ of their final value before the next input edge of the 0.5 D
+train, a quarter of D after their own input edge, on every bench load and in both directions, or characterise
+fails for that buffer and corner. BUFFER.report.txt gives each gate's settling time and the pad's midpoint crossing
+as `gate_GATE_LOAD_DIRECTION_ps` and `pad_midpoint_LOAD_DIRECTION_ps`, beside `gate_limit_ps`.
+
 | load | bench | signed off |
 |---|---|---|
 | vfix0 | 50 ohm to 0 V | yes |
 | pkg | R_pkg 0.25 ohm, L_pkg 2 nH, C_pkg 0.5 pF at the pin, a 50 ohm line of 0.5 ns, 50 ohm to 0 V; V(PAD) at the die pad | yes |
-| vfix1v5 | 50 ohm to 1.5 V, between the fixtures at 1.4 and 1.6 V | yes |
+| vfix1v5 | 50 ohm to 1.5 V, between the fixtures at 1.4 and 1.6 V (vddq_1v8) or 1.35 and 1.8 V (vddq_3v3) | yes |
 
 An edge's crossing of the load's midpoint is looked for until the next input edge of the same direction. An edge on
 which the reference or the playback does not cross (a runt) is scored by the difference of their turning points as
@@ -99,62 +128,59 @@ a share of the load's DC swing, and the bench prints the runt count of each trai
 
 ## Results
 
-Figures of buf_svt at tt_025C (ngspice-45) from one clean-clone run of .ci/run (commit e728c0b), all from its
-signoff run of signoff/buf_svt.toml, whose benches run `padtab bench --load vfix0`, `--load vfix1v5` and
-`--load pkg` on the models that `padtab characterise` wrote in the same run. `padtab report` gathers them in
-build/report/report.md.
+Every figure below is from one clean-clone run of .ci/run on two cores (commit 81aef88, ngspice-45), from the
+signoff runs of the four configurations, whose benches run `padtab bench --load vfix0`, `--load vfix1v5` and
+`--load pkg` at each configured corner on the models that `padtab characterise` wrote in the same run.
+doc/results.md, written by `padtab report --run` from that run, gives every buffer, corner and load, the runt
+counts and the gate timing. The worst figure of each buffer over its corners and loads (%):
 
-| figure | 0.8 D train | 0.5 D train | bound |
-|---|---|---|---|
-| vpad_vfix0_pct | 1.32 | 2.54 | 5 |
-| ivddq_vfix0_pct | 0.61 | 0.98 | 5 |
-| ivddq_plain_vfix0_pct | 340.3 | 318.5 | comparison only |
-| vpad_vfix1v5_pct | 0.54 | 1.25 | 5 |
-| ivddq_vfix1v5_pct | 2.09 | 3.65 | 5 |
-| ivddq_plain_vfix1v5_pct | 231.7 | 242.2 | comparison only |
-| vpad_pkg_pct | 1.21 | 2.30 | 5 |
-| ivddq_pkg_pct | 0.69 | 1.19 | 5 |
-| ivddq_plain_pkg_pct | 342.8 | 321.9 | comparison only |
+| buffer | figure | 0.8 D train | 0.5 D train | bound |
+|---|---|---|---|---|
+| buf_svt | vpad | 1.77 (ss_100C, vfix0) | 2.93 (ss_100C, vfix0) | 5 |
+| buf_svt | ivddq | 2.97 (ss_100C, vfix1v5) | 4.24 (ss_100C, vfix1v5) | 5 |
+| buf_lvt | vpad | 1.27 (sf_025C, vfix0) | 2.77 (fs_025C, vfix1v5) | 5 |
+| buf_lvt | ivddq | 2.77 (sf_025C, vfix1v5) | 4.23 (fs_025C, vfix0) | 5 |
+| buf_hvt | vpad | 2.44 (ss_100C, vfix0) | 4.30 (ff_n40C, vfix0) | 5 |
+| buf_hvt | ivddq | 3.01 (ss_100C, vfix1v5) | 4.20 (ss_100C, vfix1v5) | 5 |
+| buf_g5v0d10v5 | vpad | 2.38 (sf_025C, vfix0) | 3.69 (fs_025C, pkg) | 5 |
+| buf_g5v0d10v5 | ivddq | 3.16 (sf_025C, vfix1v5) | 4.35 (sf_025C, vfix1v5) | 5 |
 
-No train had a runt. Into 50 ohm to 1.5 V the worst ivddq is on the over-clocked falling edges, after a rising edge
-that has not finished. doc/method.md gives the same benches for grids of 2 to 10 fixtures and for the other
-candidates of the method. The clean-clone run of commit c4039e9, before the shared vertex times and the resolved
-ramp corners, gave ivddq 0.92 and 0.97 % into vfix0, 2.13 and 3.81 % into vfix1v5 and 0.94 and 1.19 % into pkg,
-and every vpad figure within 0.02 points of the table.
+No train had a runt. The plain superposition of the [Composite Current] tables, for comparison only, misses by
+103 % to 359 %. The worst figures lie on the over-clocked edges of the 0.5 D train, which start while the pad still
+moves from the edge before. Three buffers and corners are left out with their measured errors in signoff/pending:
+buf_lvt at ss_100C (6.60 %) and ff_n40C (5.35 %), and buf_g5v0d10v5 at ss_100C (5.17 % and 5.05 %).
+doc/method.md gives the method, the studies that chose it and its limits.
 
-The edge duration D of buf_svt is 1.03 ns, set by the falling edge into 50 ohm to VDDQ. The written tables are within
-0.006 mA (I-V), 0.0008 % of swing (V-t) and 0.003 % of peak (composite current) of the simulated data, because the
-writer spends the rows left under each table's limit on a tighter fit than the budget. The playback's shared
-vertex times (1,263 on the 0.8 D train) add at most 0.050 mA, 0.025 % and 0.150 %. The fixture check's worst figures
-over the ten fixtures are 0.13 % forced and 1.68 % loaded, both on the falling edge at V_fixture 1.8 V.
+The written tables stay within 0.012 mA (I-V), 0.001 % of swing (V-t) and 0.004 % of peak (composite current) of
+the simulated data, and the playback's shared vertex times add at most 0.050 mA, 0.025 % and 0.150 %
+(build/report/report.md). Every model passed the fixture check of characterise and the gate timing, whose closest
+case is buf_svt at ss_100C: its pulldown gate settles 265.9 ps after a falling input into pkg against its limit of
+284.7 ps.
 
 The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/. signoff plants
 each in a copy of the project. The two writer faults are refused by characterise, whose fixture check misses on
-them, and the other two fail a row of the 0.5 D train of vfix0. In the same signoff run:
+them, and the other two fail a row of the 0.5 D train of vfix0 at the corners of buf_svt. In the same signoff run:
 
 | fault | rebuilt | caught by | value (%) |
 |---|---|---|---|
-| rising and falling V-t tables exchanged in the writer | padtab | characterise: composite_loaded_falling_vfix1.80 | 612 |
-| I-V currents in mA under an A header | padtab | characterise: composite_loaded_rising_vfix1.80 | 95806 |
-| I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct | 361 |
-| pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct | 8.47 |
+| rising and falling V-t tables exchanged in the writer | padtab | characterise: composite_loaded_falling_vfix1.80 at tt_025C | 532 |
+| I-V currents in mA under an A header | padtab | characterise: composite_loaded_rising_vfix1.80 at tt_025C | 95153 |
+| I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct, at all five corners | 330 to 397 |
+| pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct, at four of the five corners | up to 14.4 |
 
 ## Cost
 
-The same clean clone of commit e728c0b ran .ci/run on two cores (`taskset -c 0,1`, empty HOME) in 200 s: tests
-126 s with the build, the models under a second (the tests had filled the cache), and signoff 74 s, of which the
-three benches took 7 s and the four faults 65 s. The clean clone of commit c4039e9 took 776 s (tests 410 s, signoff
-364 s). build/cache held 3.2 MB after the models.
+The same clean clone ran .ci/run in 501 s: tests 167 s with the build, the models of the 17 configured buffers and
+corners 114 s, and signoff 219 s, of which the faults took 111 s. build/cache held 56 MB at the end. Each bench
+took 3.6 s of CPU on average for its transistor and playback decks.
 
-| figure, buf_svt at tt_025C | before (f549d13 or c4039e9) | after (e728c0b, clean-clone CI run) | budget |
-|---|---|---|---|
-| cold characterise, CPU of its ngspice runs | 144 s | 12.0 s (kit deck 7.3 s, fixture check 4.7 s) | 20 s |
-| bench of vfix0, vfix1v5 and pkg, CPU | 68 + 69 + 83 s | 3.8 + 3.2 + 3.9 s | 60 s |
-| playback decks against the transistor deck, CPU | 64 s against 13 s | 0.96 s against 2.83 s on vfix0, ratio 0.34 to 0.42 over the loads | 0.2 |
+| figure | value in that run | budget |
+|---|---|---|
+| characterise of one buffer and corner, CPU of its ngspice runs | 15.3 s at most for the 1.8 V buffers, 18.5 s for buf_g5v0d10v5 at tt_025C and 51.8 s at fs_025C | 20 s |
+| mean of sweep deck, transient deck and fixture check | 3.9 s, 6.2 s and 4.4 s | |
+| bench of one load, CPU | 3.0 to 4.5 s | 20 s (60 s for three loads) |
+| playback decks against the transistor deck, CPU | 0.57 to 1.27 s against 2.21 to 3.51 s, ratio 0.20 to 0.43 | 0.2 |
+| CI on two cores | 501 s | 30 min |
 
-The figures before are those that issue 16 gives for commit f549d13, from a clean clone and its bench decks run
-one at a time on one core each, outside signoff. There the transistor deck loaded the kit with ngspice's `.lib`
-call, 8.6 s of its 13 s. Under signoff the transistor deck includes the header that signoff writes, which names
-the kit section's files itself, and characterise and the bench outside signoff now do the same (doc/method.md), so
-the transistor deck takes 2 to 3 s. Against that the playback decks' 0.9 to 1.2 s stay above the budget of a fifth,
-and the ratio stands in signoff/pending.
+The sweep deck of buf_g5v0d10v5 at fs_025C took 44.1 s, because ngspice needs its transient operating point at one
+point past VDDQ, and the playback ratio is above a fifth on every bench. Both stand in signoff/pending.

@@ -66,6 +66,43 @@ The reference document's comparison, An Effective Solution to Simulate Composite
 misses by 340 % and 319 % into 50 ohm to 0 V and by 232 % and 242 % into 50 ohm to 1.5 V, where the refined one
 gives 0.92 % and 0.97 %, and 2.13 % and 3.81 %.
 
+### The grid of the 3.3 V class
+
+At 3.3 V a step of 0.2 V would make 17 fixtures a direction, and the fixture check grows as the square of that
+number. A step of 0.4 V puts 1.5 V exactly a quarter of its interval from the fixture at 1.6 V, on the limit of the
+bench's check, and 0.3 V puts a fixture on it. buf_g5v0d10v5 was characterised and benched at both candidates on
+commit e1d4884, before its last resizing:
+
+| figure | tt_025C, 0.45 V | tt_025C, 1/3 V | ss_100C, 0.45 V | ss_100C, 1/3 V |
+|---|---|---|---|---|
+| fixtures a direction | 8 | 11 | 8 | 10 |
+| transient deck CPU (s) | 5.99 | 10.09 | 6.04 | 8.98 |
+| fixture check CPU (s) | 3.70 | 7.46 | 4.13 | 7.02 |
+| vfix1v5 vpad / ivddq, 0.5 D (%) | 3.00 / 4.42 | 3.00 / 4.43 | 4.26 / 5.85 | 4.26 / 5.75 |
+| pkg vpad / ivddq, 0.5 D (%) | 3.21 / 3.62 | 3.21 / 3.62 | 4.85 / 4.67 | 4.85 / 4.67 |
+
+The finer grid cost 1.7 to 2 times the CPU and moved no figure by more than 0.1 point, so the class vddq_3v3 takes
+0.45 V. It puts 1.5 V 0.15 V above the fixture at 1.35 V, a third of its interval, at 3.0, 3.3 and 3.6 V. At
+1.8 V the same step would put a fixture within a quarter step of 1.5 V at 1.98 V, so vddq_1v8 keeps 0.2 V.
+
+### Thick-oxide devices
+
+With the input ramps of the transient deck, whose corners carry vertices 1, 10 and 100 fs after them, ngspice-45
+crept on in steps of about 1e-18 s and never finished once a single sky130_fd_pr__nfet_g5v0d10v5 of 8 um or more
+had its gate or drain on the ramp. It ran with a plain ramp, with the 10 and 100 fs vertices alone, and with
+nfet_01v8, and reltol of 1e-3, abstol of 1e-12 and method=gear did not help. buf_g5v0d10v5 therefore gives every
+device the kit's single-finger diffusion areas and perimeters (0.29 um a side), with which every deck runs. That
+cure is not understood, and no count of time points bounds a transient (signoff/pending). The output drains'
+junctions also conduct past the rails beside the clamp diodes. At one point of the upward sweep past VDDQ Newton
+fails at every corner and ngspice steps gmin or the sources, and at tt_025C and fs_025C only its transient
+operating point converges (at a PAD of 4.2 V at fs_025C), so the sweep deck took 7 s and 54 s of CPU there
+(signoff/pending).
+
+The thick-oxide predriver is large for its gates to settle within 0.25 D (fan-out 1.6 at the NAND2 and 0.8 at the
+NOR2, with OEB at the rail end of the NOR2 stack, since next to GN its switching kicked the small enable inverter
+and left GN a tail of about 400 ps). It moves the pad through its capacitance as the input ramp starts, so ku and
+kd are rescaled by up to 4.4 % at the start of an edge (signoff/pending).
+
 ### ku and kd from the pair that brackets the pad
 
 `doc/study/variant.sh doc/study/bracketing_pair.patch OUT vfix1v5` builds a copy whose model carries only the
