@@ -67,8 +67,9 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - CI ran 117 CPU minutes with faults in every configuration.
      - high
      - Faults only in signoff/buf_svt.toml, one [[bench]] per load, one ngspice process per load.
-     - .ci/run prints each stage's time. A clean clone of commit e728c0b ran it under ``taskset -c 0,1`` in 200 s, of
-       which the signoff run of the three benches with the four faults took 74 s (README, Cost).
+     - .ci/run prints each stage's time. A clean clone of commit 81aef88 ran it under ``taskset -c 0,1`` in 501 s
+       with four buffers at 17 configured corners: tests 167 s, models 114 s, and signoff 219 s, of which the four
+       faults of signoff/buf_svt.toml took 111 s at its five corners (README, Cost).
    * - R7
      - Settling within 0.5 % of the final value never happens on a fall to 0 V.
      - high
@@ -113,8 +114,9 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - Raw files of every node and a committed sample model with 8,000 rows.
      - medium
      - Decks save only the vectors read (about 1 MB for buf_svt); models are built in CI and never committed.
-     - .ci/run prints the size of build/cache after the models: 3.2 MB for buf_svt at tt_025C in the run of R6, the
-       kit deck and the twenty decks of the fixture check.
+     - .ci/run prints the size of build/cache after the models, and ``padtab report --run`` gives it at the end of
+       the run: 56 MB in the run of R6, with the tests' entries and those of the 17 configured models (doc/results.md),
+       against the budget of 200 MB.
        ``cache::outputs_are_checked_against_the_write_lines`` holds each entry to the vectors that its deck writes.
    * - R10
      - A fixed VDDQ/2 threshold is never crossed into 50 ohm to 0 V at ss_100C.
