@@ -6,7 +6,7 @@ cases (S1 to S3). Measuring the written models of the first bench on loads that 
 and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist.
 Measuring a clean clone of commit f549d13 found R18 and R19, and a review of the plan as changed then found R20 to
 R24. R20 and R23 are built here, and R21, R22 and R24 come with the unterminated and overdrive loads (issue 18).
-Building every buffer at every corner found R25 to R27. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+Building every buffer at every corner found R25 to R28. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -350,3 +350,17 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        f98cbe2, moved by at most 0.05 points, except five pkg ivddq figures, which fell (buf_lvt at ss_100C 4.91
        to 3.36 % and 3.56 to 2.97 %, at sf_025C 3.48 to 2.88 %, buf_svt at sf_025C 1.19 to 1.01 % and at ss_100C
        1.28 to 1.10 %). ``bench::tests::loads_hold_their_elements`` holds the line's elements.
+   * - R28
+     - The architecture bounds each run by ngspice's own limits and a fixed count of time points in each template,
+       but no template had the count, and the pool has no time-out. With a thick-oxide device of 8 um or more on
+       the input ramp, the transient deck crept on at steps of about 1e-18 s after the ramp's 1 fs vertex and
+       never finished, so characterise, and CI with it, would have run until CI's own limit.
+     - high
+     - Every transient of the four templates stops at 100,000 time points (``stop after``, armed again at every
+       resume of the transient deck), and the run then ends without its raw file and with an error line, which
+       the pool turns into a failure. buf_g5v0d10v5 gives every device its diffusion areas and perimeters, with
+       which its decks run (doc/method.md, Thick-oxide devices).
+     - ``deck::tests::a_transient_past_its_point_limit_fails_and_one_within_it_runs`` (an RC deck of about 2,000
+       points under limits of 500 and 10,000), and ``extract::tests::the_kit_deck_stops_once_every_edge_has_settled``
+       (the count armed before the transient and at every resume). A creeping single thick-oxide NMOS deck stopped
+       at 3,000 points in 0.6 s of CPU under the same control lines (a probe outside CI).

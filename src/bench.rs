@@ -235,6 +235,8 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
         values.insert("tstep".into(), deck::num(MAX_STEP));
         values.insert("tstop".into(), deck::num(stop));
         values.insert("tmax".into(), deck::num(MAX_STEP));
+        values.insert("point_stop".into(), deck::point_stop(deck::MAX_POINTS));
+        values.insert("point_check".into(), deck::point_check(deck::MAX_POINTS));
     };
 
     let mut values = BTreeMap::new();

@@ -209,6 +209,8 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
     };
     values.insert("stop".into(), first_stop);
     values.insert("settling".into(), settling);
+    values.insert("point_stop".into(), deck::point_stop(deck::MAX_POINTS));
+    values.insert("point_check".into(), deck::point_check(deck::MAX_POINTS));
     deck::fill(&deck::load_template(root, "characterise.sp")?, &values, "templates/characterise.sp")
 }
 
@@ -230,6 +232,9 @@ fn settling_checks(grid: &[f64]) -> Result<(String, String)> {
     let _ = writeln!(text, "let check = {}", deck::num(first));
     let _ = writeln!(text, "let left = {}", checks - 1);
     let _ = writeln!(text, "repeat {checks}");
+    let _ = writeln!(text, "  if length(time) ge {}", deck::MAX_POINTS);
+    let _ = writeln!(text, "    break");
+    let _ = writeln!(text, "  end");
     let _ = writeln!(text, "  let now = time[length(time) - 1]");
     let _ = writeln!(text, "  let waiting = 0");
     for k in 0..grid.len() {
@@ -248,6 +253,7 @@ fn settling_checks(grid: &[f64]) -> Result<(String, String)> {
         "    break",
         "  end",
         "  delete all",
+        &format!("  {}", deck::point_stop(deck::MAX_POINTS)),
         "  if left gt 0",
         &format!("    let check = check + {}", deck::num(SETTLE_CHECK)),
         "    let left = left - 1",
@@ -835,8 +841,15 @@ mod tests {
         assert!(deck.contains(&format!("\nrepeat {count}\n")) && deck.contains(&format!("\nlet left = {}\n", count - 1)));
         assert!(!deck.lines().any(|line| line.contains('>') || line.contains('<')));
 
+        // the count of time points is armed before the transient and again at every resume
+        let limit = deck::point_stop(deck::MAX_POINTS);
+        assert_eq!(deck.lines().filter(|line| line.trim() == limit).count(), 2);
+        assert!(deck.contains(&deck::point_check(deck::MAX_POINTS)));
+
         let fixed = deck_of(&grid, Stop::Fixed);
         assert!(!fixed.contains("stop when") && !fixed.contains("resume") && !fixed.contains("repeat"));
+        assert_eq!(fixed.lines().filter(|line| line.trim() == limit).count(), 1);
+        assert!(fixed.contains(&deck::point_check(deck::MAX_POINTS)));
         assert!(fixed.contains(&format!("\ntran {} {} 0 {}\n", deck::num(MAX_STEP), deck::num(STOP), deck::num(MAX_STEP))));
         // the fixtures and the gate-timing instances of vfix1v5 and pkg, and no sweep
         for text in [&deck, &fixed] {

@@ -246,6 +246,8 @@ pub fn decks(root: &Path, model: &Model, rising: &Solved, falling: &Solved, edge
                 ("tstep", deck::num(playback::MAX_STEP)),
                 ("tstop", deck::num(stop)),
                 ("tmax", deck::num(playback::MAX_STEP)),
+                ("point_stop", deck::point_stop(deck::MAX_POINTS)),
+                ("point_check", deck::point_check(deck::MAX_POINTS)),
                 ("vectors", vectors.join(" ")),
             ]
             .into_iter()

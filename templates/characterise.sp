@@ -19,9 +19,11 @@ va_fall a_fall 0 pwl({{pwl_fall}})
 
 .control
 set filetype=binary
+{{point_stop}}
 {{stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{settling}}
+{{point_check}}
 write characterise.raw {{vectors}}
 quit
 .endc

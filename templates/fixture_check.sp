@@ -8,7 +8,9 @@
 
 .control
 set filetype=binary
+{{point_stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
+{{point_check}}
 write fixture_check.raw {{vectors}}
 quit
 .endc

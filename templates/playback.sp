@@ -10,7 +10,9 @@ xplay pad vddq 0 vddq_plain playback
 
 .control
 set filetype=binary
+{{point_stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
+{{point_check}}
 write playback.raw v(pad) i(vdd) i(vdd_plain)
 quit
 .endc

@@ -25,7 +25,9 @@ set filetype=binary
 op
 write train.raw v(pad_lo) v(pad_hi)
 set appendwrite
+{{point_stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
+{{point_check}}
 write train.raw v(pad_slow) v(pad_fast) i(vdd_slow) i(vdd_fast)
 quit
 .endc

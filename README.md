@@ -109,7 +109,8 @@ every edge has stayed within 0.5 % of its swing of its final value for 400 ps, c
 the latest. The final value of an edge is the operating point of the opposite instance at the same fixture, where
 the transient starts. A record that ends outside that band is run again to 12 ns without the early stop, and
 characterise fails for that buffer and corner if it still does. Each deck of the fixture check runs until its own
-edge has settled at its fixture, plus the same 400 ps.
+edge has settled at its fixture, plus the same 400 ps. Every transient of every template fails once it has taken
+100,000 time points, because the pool has no time-out and a transient can creep at femtosecond steps.
 
 Both output gates must come within 10 % of VDDQ of their final value before the next input edge of the 0.5 D
 train, a quarter of D after their own input edge, on every bench load and in both directions, or characterise

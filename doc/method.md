@@ -92,7 +92,9 @@ crept on in steps of about 1e-18 s and never finished once a single sky130_fd_pr
 had its gate or drain on the ramp. It ran with a plain ramp, with the 10 and 100 fs vertices alone, and with
 nfet_01v8, and reltol of 1e-3, abstol of 1e-12 and method=gear did not help. buf_g5v0d10v5 therefore gives every
 device the kit's single-finger diffusion areas and perimeters (0.29 um a side), with which every deck runs. That
-cure is not understood, and no count of time points bounds a transient (signoff/pending). The output drains'
+cure is not understood. Every transient of every template is therefore bounded by a count of 100,000 time points
+(`deck::MAX_POINTS`), past which the run fails with an error; the largest deck of the bench takes about 9,000, and
+a transient that creeps reaches the count within a minute of CPU. The output drains'
 junctions also conduct past the rails beside the clamp diodes. At one point of the upward sweep past VDDQ Newton
 fails at every corner and ngspice steps gmin or the sources, and at tt_025C and fs_025C only its transient
 operating point converges (at a PAD of 4.2 V at fs_025C), so the sweep deck took 7 s and 54 s of CPU there
