@@ -37,7 +37,7 @@ struct Pair<'a> {
 }
 
 /// the plots of one of a pair's decks and the CPU of its runs
-struct Kit {
+struct DeckRun {
     plots: Vec<Plot>,
     cpu: f64,
 }
@@ -60,8 +60,9 @@ struct Written {
     cpu: (f64, f64),
 }
 
-/// Builds every buffer at every corner in one pool: the kit decks of all pairs first, then the
-/// fixture checks of all of them. A pair that fails leaves no model, and the others are written.
+/// Builds every buffer at every corner in one pool: the sweep and transient decks of all pairs
+/// first, then the fixture checks of all of them. A pair that fails leaves no model, and the
+/// others are written.
 pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     if options.corners.is_empty() {
         fail!("no corner file is given");
@@ -107,15 +108,15 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
 
     // sweep and transient decks, and a second run to the fixed stop of any transient whose
     // edges end outside their band
-    let mut sweeps: Vec<Result<Kit>> = Vec::new();
-    let mut transients: Vec<Result<Kit>> = Vec::new();
+    let mut sweeps: Vec<Result<DeckRun>> = Vec::new();
+    let mut transients: Vec<Result<DeckRun>> = Vec::new();
     let mut jobs = Vec::new();
     let mut kinds = Vec::new();
     for (index, pair) in pairs.iter().enumerate() {
         let not_run = || Err(Error("the deck was not run".into()));
         sweeps.push(not_run());
         transients.push(not_run());
-        for (kind, job) in [(Deck::Sweeps, sweeps_job(&options.root, pair)), (Deck::Transient, kit_job(&options.root, pair, Stop::Settled))] {
+        for (kind, job) in [(Deck::Sweeps, sweeps_job(&options.root, pair)), (Deck::Transient, transient_job(&options.root, pair, Stop::Settled))] {
             match job {
                 Ok(job) => {
                     jobs.push((index, job));
@@ -132,14 +133,14 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
             Deck::Sweeps => "sweeps.raw",
             Deck::Transient => "characterise.raw",
         };
-        let run = result.and_then(|finished| kit_of(&finished, pair, file));
+        let run = result.and_then(|finished| run_of(&finished, pair, file));
         if kind == Deck::Sweeps {
             sweeps[index] = run;
             continue;
         }
         transients[index] = run;
-        if let Ok(kit) = &transients[index] {
-            match extract::unsettled(&kit.plots, &pair.grid) {
+        if let Ok(run) = &transients[index] {
+            match extract::unsettled(&run.plots, &pair.grid) {
                 Ok(edges) if edges.is_empty() => {}
                 Ok(edges) => {
                     eprintln!(
@@ -149,7 +150,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
                         extract::STOP * 1e9,
                         edges.join(", ")
                     );
-                    match kit_job(&options.root, pair, Stop::Fixed) {
+                    match transient_job(&options.root, pair, Stop::Fixed) {
                         Ok(job) => again.push((index, job)),
                         Err(e) => transients[index] = Err(e),
                     }
@@ -160,22 +161,22 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     }
     for (index, result) in run_jobs(again) {
         let pair = &pairs[index];
-        let first = transients[index].as_ref().map_or(0.0, |kit| kit.cpu);
-        transients[index] = result.and_then(|finished| kit_of(&finished, pair, "characterise.raw")).and_then(|kit| {
-            let edges = extract::unsettled(&kit.plots, &pair.grid)?;
+        let first = transients[index].as_ref().map_or(0.0, |run| run.cpu);
+        transients[index] = result.and_then(|finished| run_of(&finished, pair, "characterise.raw")).and_then(|run| {
+            let edges = extract::unsettled(&run.plots, &pair.grid)?;
             if !edges.is_empty() {
                 fail!("these edges still end outside their settling band at {} ns: {}", extract::STOP * 1e9, edges.join(", "));
             }
-            Ok(Kit { cpu: kit.cpu + first, ..kit })
+            Ok(DeckRun { cpu: run.cpu + first, ..run })
         });
     }
-    let kits: Vec<Result<(Kit, Kit)>> = sweeps.into_iter().zip(transients).map(|(sweeps, transient)| Ok((sweeps?, transient?))).collect();
+    let runs: Vec<Result<(DeckRun, DeckRun)>> = sweeps.into_iter().zip(transients).map(|(sweeps, transient)| Ok((sweeps?, transient?))).collect();
 
     // models, then the fixture checks of all of them
     let mut models: Vec<Result<Written>> = Vec::new();
     let mut jobs = Vec::new();
-    for (index, (pair, kit)) in pairs.iter().zip(kits).enumerate() {
-        let mut model = kit.and_then(|(sweeps, transient)| write_model(&options.root, pair, &ngspice, &sweeps, &transient));
+    for (index, (pair, run)) in pairs.iter().zip(runs).enumerate() {
+        let mut model = run.and_then(|(sweeps, transient)| write_model(&options.root, pair, &ngspice, &sweeps, &transient));
         if let Ok(written) = &mut model {
             jobs.extend(written.jobs.drain(..).map(|job| (index, job)));
         }
@@ -231,7 +232,7 @@ fn remove_model(root: &Path, corner: &str, buffer: &str) -> Result<()> {
 
 /// the transient deck of one pair, in the run folder characterise, or characterise_fixed_stop
 /// for the run to the fixed stop
-fn kit_job(root: &Path, pair: &Pair, stop: Stop) -> Result<Job> {
+fn transient_job(root: &Path, pair: &Pair, stop: Stop) -> Result<Job> {
     let (corner, buffer) = (pair.corner, pair.buffer);
     let name = match stop {
         Stop::Settled => "characterise",
@@ -259,16 +260,16 @@ fn sweeps_job(root: &Path, pair: &Pair) -> Result<Job> {
 }
 
 /// the plots of a deck's cache entry, which must be of this buffer and corner
-fn kit_plots(entry: &Path, buffer: &Buffer, corner: &Corner, file: &str) -> Result<Vec<Plot>> {
+fn entry_plots(entry: &Path, buffer: &Buffer, corner: &Corner, file: &str) -> Result<Vec<Plot>> {
     cache::check_entry(entry, buffer, corner)?;
     raw::read_raw_file(&entry.join(file))
 }
 
-fn kit_of(finished: &Finished, pair: &Pair, file: &str) -> Result<Kit> {
+fn run_of(finished: &Finished, pair: &Pair, file: &str) -> Result<DeckRun> {
     let Some(cpu) = finished.cpu else {
         fail!("{} has no CPU figure", finished.name);
     };
-    Ok(Kit { plots: kit_plots(&finished.folder, pair.buffer, pair.corner, file)?, cpu })
+    Ok(DeckRun { plots: entry_plots(&finished.folder, pair.buffer, pair.corner, file)?, cpu })
 }
 
 /// The extraction of one buffer from its cached sweep and transient decks, found by the keys of
@@ -278,20 +279,20 @@ pub fn cached_extraction(root: &Path, cache: &Cache, buffer: &Buffer, corner: &C
     let grid = grid::of_buffer(buffer, corner, None)?;
     let pair = Pair { buffer, corner, grid };
     let entry = |job: Job, file: &str| -> Result<Vec<Plot>> {
-        kit_plots(&cache.entry(&cache::key(&job.deck, &job.folder, ngspice)?), buffer, corner, file)
+        entry_plots(&cache.entry(&cache::key(&job.deck, &job.folder, ngspice)?), buffer, corner, file)
     };
-    let mut plots = entry(kit_job(root, &pair, Stop::Settled)?, "characterise.raw")?;
+    let mut plots = entry(transient_job(root, &pair, Stop::Settled)?, "characterise.raw")?;
     if !extract::unsettled(&plots, &pair.grid)?.is_empty() {
-        plots = entry(kit_job(root, &pair, Stop::Fixed)?, "characterise.raw")?;
+        plots = entry(transient_job(root, &pair, Stop::Fixed)?, "characterise.raw")?;
     }
     let mut all = entry(sweeps_job(root, &pair)?, "sweeps.raw")?;
     all.extend(plots);
     extract::extract(&all, &pair.grid, buffer, corner, ngspice)
 }
 
-/// Writes the model, its playback and its interpolation points from the kit deck, and prepares
-/// its fixture check.
-fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &Kit, transient: &Kit) -> Result<Written> {
+/// Writes the model, its playback and its interpolation points from the sweep and transient
+/// decks, and prepares its fixture check.
+fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transient: &DeckRun) -> Result<Written> {
     let (buffer, corner) = (pair.buffer, pair.corner);
     let plots: Vec<Plot> = sweeps.plots.iter().chain(&transient.plots).cloned().collect();
     let extraction = extract::extract(&plots, &pair.grid, buffer, corner, ngspice)?;
@@ -432,19 +433,19 @@ mod tests {
         let buffer = Buffer { name: "buf_svt".into(), netlist: "tests/cases/buf_svt.spice".into(), class: "vddq_1v8".into() };
         let tt = corner("tt_025C", "tt", 25.0, 1.8);
 
-        let err = kit_plots(&folder, &buffer, &tt, "characterise.raw").unwrap_err().0;
+        let err = entry_plots(&folder, &buffer, &tt, "characterise.raw").unwrap_err().0;
         assert!(err.contains("stamp"), "{err}");
 
         let key = extract::sha256_hex(b"deck");
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("ss_100C", "ss", 100.0, 1.62)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = kit_plots(&folder, &buffer, &tt, "characterise.raw").unwrap_err().0;
+        let err = entry_plots(&folder, &buffer, &tt, "characterise.raw").unwrap_err().0;
         assert!(err.contains("ss_100C") && err.contains("tt_025C") && err.contains("refused"), "{err}");
 
         // accepted, so the writer goes on to the raw file, which this entry lacks
         let stamp = Stamp::new(&key, "ngspice-45", &buffer, &corner("typical", "tt", 25.0, 1.8)).unwrap();
         std::fs::write(folder.join(cache::STAMP), stamp.text()).unwrap();
-        let err = kit_plots(&folder, &buffer, &tt, "characterise.raw").unwrap_err().0;
+        let err = entry_plots(&folder, &buffer, &tt, "characterise.raw").unwrap_err().0;
         assert!(err.contains("characterise.raw"), "{err}");
         std::fs::remove_dir_all(&folder).unwrap();
     }
