@@ -52,9 +52,8 @@ fn sum_at(edges: &[(f64, &Table)], shift: bool, t: f64) -> f64 {
     sum
 }
 
-/// Sums the tables of an edge list, each from its own edge time. A table's part before its own
-/// time zero is dropped. The plain sum steps by s_j(0) between t_j and t_j + STEP.
-pub fn superpose(edges: &[(f64, &Table)], shift: bool) -> Result<Table> {
+/// edge times that are finite and strictly increasing, and at least one edge
+fn check_times(edges: &[(f64, &Table)]) -> Result<()> {
     if edges.is_empty() {
         fail!("superposition of an empty edge list");
     }
@@ -77,6 +76,13 @@ pub fn superpose(edges: &[(f64, &Table)], shift: bool) -> Result<Table> {
             );
         }
     }
+    Ok(())
+}
+
+/// Sums the tables of an edge list, each from its own edge time. A table's part before its own
+/// time zero is dropped. The plain sum steps by s_j(0) between t_j and t_j + STEP.
+pub fn superpose(edges: &[(f64, &Table)], shift: bool) -> Result<Table> {
+    check_times(edges)?;
 
     let mut times = Vec::new();
     for (index, &(time, table)) in edges.iter().enumerate() {
@@ -94,7 +100,7 @@ pub fn superpose(edges: &[(f64, &Table)], shift: bool) -> Result<Table> {
 /// The table of the edge in force at each time, each from its own edge time: before the
 /// second edge the first one's, and so on. The value steps between t_j and t_j + STEP.
 pub fn in_force(edges: &[(f64, &Table)]) -> Result<Table> {
-    superpose(edges, true)?;
+    check_times(edges)?;
     let mut times = Vec::new();
     for (index, &(time, table)) in edges.iter().enumerate() {
         let end = edges.get(index + 1).map_or(f64::INFINITY, |next| next.0);
