@@ -17,18 +17,18 @@ pub const INPUT_RAMP: f64 = 50e-12;
 pub const STOP: f64 = 12e-9;
 pub const MAX_STEP: f64 = 1e-12;
 
-/// start of the input ramp in the kit deck's fixture transients, time zero of every waveform table
+/// start of the input ramp in the transient deck, time zero of every waveform table
 pub const FIXTURE_DELAY: f64 = 100e-12;
 
-// Every instance of the kit deck is in the circuit at every sweep point, so the sweep step is
-// 5 mV, not 2 mV. Linear interpolation of the 2 mV sweep of buf_svt at tt_025C between points
+// The sweep step was raised from 2 mV to 5 mV while the sweeps shared one deck with every
+// fixture instance. Linear interpolation of the 2 mV sweep of buf_svt at tt_025C between points
 // 4 to 6 mV apart stays within 6 % of the I-V table budget.
 pub const SWEEP_STEP: f64 = 5e-3;
 
-/// how long every edge must have stayed in its settling band before the kit deck stops
+/// how long every edge must have stayed in its settling band before the transient deck stops
 pub const SETTLE_MARGIN: f64 = 400e-12;
 
-/// spacing of the kit deck's settling checks
+/// spacing of the transient deck's settling checks
 pub const SETTLE_CHECK: f64 = 100e-12;
 
 /// tag of each AC instance's nodes and report names, and its PAD bias as a share of VDDQ
@@ -79,7 +79,7 @@ pub struct Extraction {
     pub duration: f64,
     pub settle: Vec<(Direction, f64, f64)>,
     pub c_comp: Vec<CompSplit>,
-    /// the last time of the kit deck's transient
+    /// the last time of the transient deck
     pub stop: f64,
 }
 
@@ -155,7 +155,7 @@ pub fn zero_fixture_tag(direction: Direction) -> String {
     fixture_tag(direction, 0)
 }
 
-/// How the kit deck's transient ends.
+/// How the transient deck ends.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Stop {
     /// once every edge has stayed in its settling band for SETTLE_MARGIN, and at STOP at the latest
@@ -221,7 +221,7 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
 /// redirections.
 fn settling_checks(grid: &[f64]) -> Result<(String, String)> {
     if grid.is_empty() {
-        fail!("the kit deck has no fixtures");
+        fail!("the transient deck has no fixtures");
     }
     let first = FIXTURE_DELAY + INPUT_RAMP + SETTLE_MARGIN;
     let checks = ((STOP - SETTLE_CHECK - first) / SETTLE_CHECK).floor() as usize + 1;
@@ -416,7 +416,7 @@ fn edge_name(direction: Direction, v_fixture: f64) -> String {
     format!("{} edge, V_fixture {v_fixture} V", direction.name())
 }
 
-/// the edges of the kit deck's transient whose record ends outside their settling band
+/// the edges of the transient deck whose record ends outside their settling band
 pub fn unsettled(plots: &[Plot], grid: &[f64]) -> Result<Vec<String>> {
     let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
     let time = tran.real("time")?;
@@ -433,7 +433,7 @@ pub fn unsettled(plots: &[Plot], grid: &[f64]) -> Result<Vec<String>> {
     Ok(out)
 }
 
-/// the last time of the kit deck's transient
+/// the last time of the transient deck
 pub fn transient_stop(plots: &[Plot]) -> Result<f64> {
     let time = raw::find_plot(plots, "Transient Analysis", 0)?.real("time")?;
     match time.last() {
@@ -442,7 +442,7 @@ pub fn transient_stop(plots: &[Plot]) -> Result<f64> {
     }
 }
 
-/// the fixture tables of both edges from the kit deck's transient, instance k at grid[k]
+/// the fixture tables of both edges from the transient deck, instance k at grid[k]
 pub fn edge_tables(plots: &[Plot], grid: &[f64]) -> Result<(Vec<EdgeTable>, Vec<EdgeTable>, Vec<(Direction, f64, f64)>)> {
     let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
     let time = tran.real("time")?;
@@ -494,7 +494,7 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
     Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
 }
 
-/// the model from the plots of the kit deck run on `grid`
+/// the model from the plots of the sweep and transient decks, the latter run on `grid`
 pub fn extract(
     plots: &[Plot],
     grid: &[f64],

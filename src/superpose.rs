@@ -596,7 +596,7 @@ mod tests {
         close(&table, 0.5 * NS, 0.0);
         close(&table, 1.25 * NS, 0.25);
         close(&table, 1.5 * NS, 0.5);
-        // the falling table from its own start, where the superposed sum would be 0.975 + 0.9 - 1
+        // the falling table from its own start, where the superposed sum stays at 0.5 + 1 - 1
         assert!((table.eval(1.5 * NS + STEP) - 1.0).abs() < 1e-6, "{table:?}");
         close(&table, 1.9 * NS, 0.9);
         close(&table, 2.2 * NS, 0.9 - 0.9 * 0.3 / 0.6);
