@@ -180,7 +180,7 @@ pub struct Part {
 }
 
 /// The deck of one edge at one fixture stops once the edge has settled at that fixture and
-/// stayed settled for SETTLE_MARGIN, as the kit deck does, but never past the fixture's tables
+/// stayed settled for SETTLE_MARGIN, as the transient deck does, but never past the fixture's tables
 /// or STOP. The time is the one that the deck reads.
 pub fn deck_stop(model: &Model, direction: Direction, fixture: &EdgeTable, edge: f64) -> Result<f64> {
     let settled = edge + measure::table_settle_time(model, direction, fixture)? + SETTLE_MARGIN;

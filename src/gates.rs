@@ -25,7 +25,7 @@ pub struct Timing {
     pub pad_midpoint: f64,
 }
 
-/// Tag of the instance of a load and direction, whose pad node is pad_TAG. The kit deck's own
+/// Tag of the instance of a load and direction, whose pad node is pad_TAG. The transient deck's own
 /// instances at the 0 V fixture, tagged by `fixture`, serve vfix0, which is the same load.
 fn tag(load: Load, direction: Direction, fixture: fn(Direction) -> String) -> String {
     match load {
@@ -34,7 +34,7 @@ fn tag(load: Load, direction: Direction, fixture: fn(Direction) -> String) -> St
     }
 }
 
-/// A rising and a falling instance on every bench load but vfix0, for the kit deck, and the
+/// A rising and a falling instance on every bench load but vfix0, for the transient deck, and the
 /// vectors to save. `inputs` are the rising and falling input nodes and `supply` the VDDQ node.
 pub fn block(buffer: &str, inputs: (&str, &str), supply: &str, fixture: fn(Direction) -> String) -> (String, Vec<String>) {
     let mut text = String::new();
@@ -90,7 +90,7 @@ pub fn crossing_after(t: &[f64], v: &[f64], start: f64, threshold: f64, directio
     }
 }
 
-/// Gate timing of every load and direction from the kit deck's transient, whose input ramps
+/// Gate timing of every load and direction from the transient deck, whose input ramps
 /// start at `start`. A gate's final value, and the pad's levels, are the first samples of the
 /// opposite instance on the same load, which starts in the edge's end state.
 pub fn timing(plots: &[Plot], vddq: f64, start: f64, fixture: fn(Direction) -> String) -> Result<Vec<Timing>> {

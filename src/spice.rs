@@ -104,7 +104,7 @@ pub fn kit_section(library: &Path, section: &str) -> Result<String> {
             out.push_str(line.trim());
             out.push('\n');
         } else {
-            fail!("section {section} of {place} holds a line that the kit deck cannot take: {}", line.trim());
+            fail!("section {section} of {place} holds a line that a deck cannot take: {}", line.trim());
         }
     }
     Ok(out)
