@@ -9,13 +9,20 @@ use crate::extract::{self, DELAY, INPUT_RAMP, MAX_STEP};
 use crate::fail;
 use crate::figures::{self, BenchData, EDGES, EdgeRecord, TRAIN_FACTORS, model_folder, written_term_names};
 use crate::ibis;
-use crate::load::Load;
+use crate::load::{LINE_DELAY, Load, OVERDRIVE_HIGH, OVERDRIVE_LOW, OVERDRIVE_SOURCE, OVERDRIVE_STATES};
 use crate::measure::{self, EdgeScore};
 use crate::model::{Direction, Error, Model, Result};
 use crate::playback;
 use crate::pool::{self, Job};
 use crate::raw;
 use crate::solve;
+
+/// the overdrive source's ramp and hold at each level
+pub const SOURCE_RAMP: f64 = 2e-9;
+pub const SOURCE_HOLD: f64 = 2e-9;
+
+/// least current that each clamp must carry at the three-stated pad's excursion
+pub const CLAMP_REACH: f64 = 1e-3;
 
 /// the model's fixture grid, the same for both edges
 pub fn fixture_grid(model: &Model) -> Result<Vec<f64>> {
@@ -221,27 +228,52 @@ fn run(args: &mut Vec<String>) -> Result<()> {
 
 fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result<Figures> {
     load.check_grid(&fixture_grid(model)?)?;
+    match load {
+        Load::Overdrive => overdrive_bench(model, context, workers),
+        _ => train_bench(model, context, load, workers),
+    }
+}
+
+/// deck values that every bench deck takes
+fn common_values(context: &Context, load: Load, stop: f64, tmax: f64) -> BTreeMap<String, String> {
+    let mut values = BTreeMap::new();
+    values.insert("buffer".into(), context.buffer.clone());
+    values.insert("corner".into(), context.corner.clone());
+    values.insert("load".into(), load.name().to_string());
+    values.insert("vddq".into(), deck::num(context.vddq));
+    values.insert("tstep".into(), deck::num(MAX_STEP));
+    values.insert("tstop".into(), deck::num(stop));
+    values.insert("tmax".into(), deck::num(tmax));
+    values.insert("point_stop".into(), deck::point_stop(deck::MAX_POINTS));
+    values.insert("point_check".into(), deck::point_check(deck::MAX_POINTS));
+    values
+}
+
+/// runs the bench's decks and gives each run's folder, with the CPU of the first deck and of the rest
+fn run_decks(jobs: Vec<Job>, workers: usize) -> Result<(Vec<PathBuf>, f64, f64)> {
+    let finished: Vec<pool::Finished> = pool::run(jobs, workers, None).into_iter().collect::<Result<_>>()?;
+    let cpu: Vec<f64> = finished.iter().filter_map(|run| run.cpu).collect();
+    if cpu.len() != finished.len() || cpu.is_empty() {
+        fail!("a deck of the bench ran without a CPU figure");
+    }
+    let folders = finished.iter().map(|run| run.folder.clone()).collect();
+    Ok((folders, cpu[0], cpu[1..].iter().sum::<f64>()))
+}
+
+fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result<Figures> {
     let duration = duration(model)?;
     let vddq = context.vddq;
     let trains: Vec<Train> =
         TRAIN_FACTORS.iter().map(|(name, factor, label)| Train::new(name, *factor, label, duration)).collect();
     let stop = trains.iter().map(|t| t.stop).fold(0.0, f64::max);
     let load_name = load.name();
-    let common = |values: &mut BTreeMap<String, String>| {
-        values.insert("buffer".into(), context.buffer.clone());
-        values.insert("corner".into(), context.corner.clone());
-        values.insert("load".into(), load_name.to_string());
-        values.insert("vddq".into(), deck::num(vddq));
-        values.insert("tstep".into(), deck::num(MAX_STEP));
-        values.insert("tstop".into(), deck::num(stop));
-        values.insert("tmax".into(), deck::num(MAX_STEP));
-        values.insert("point_stop".into(), deck::point_stop(deck::MAX_POINTS));
-        values.insert("point_check".into(), deck::point_check(deck::MAX_POINTS));
+    let probes = |tags: &[&str]| -> String {
+        tags.iter().filter_map(|tag| load.receiver(tag)).map(|node| format!(" v({node})")).collect()
     };
 
-    let mut values = BTreeMap::new();
-    common(&mut values);
+    let mut values = common_values(context, load, stop, MAX_STEP);
     values.insert("models".into(), context.models.clone());
+    values.insert("probes".into(), probes(&["slow", "fast"]));
     for level in ["lo", "hi"] {
         values.insert(format!("load_{level}"), load.lines(&format!("pad_{level}"), level));
     }
@@ -264,39 +296,32 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
         let built = playback::build_both(model, rising.clone(), falling.clone(), &train.directions(), "playback")?;
         fixture_difference.get_or_insert(built.term.fixture_difference);
         resampled.push(built.resampled);
-        let mut play_values = BTreeMap::new();
-        common(&mut play_values);
-        play_values.insert("tmax".into(), deck::num(playback::MAX_STEP));
+        let mut play_values = common_values(context, load, stop, playback::MAX_STEP);
         play_values.insert("train".into(), train.name.to_string());
         play_values.insert("subcircuit".into(), built.text);
         play_values.insert("load_lines".into(), load.lines("pad", "play"));
+        play_values.insert("probes".into(), probes(&["play"]));
         let text = deck::fill(&template, &play_values, "templates/playback.sp")?;
         let deck_name = format!("playback_{}", train.name);
         jobs.push(Job { name: job_name(&deck_name), folder: base.join(&deck_name), deck: text });
     }
 
-    let finished: Vec<pool::Finished> = pool::run(jobs, workers, None).into_iter().collect::<Result<_>>()?;
-    let cpu: Vec<f64> = finished.iter().filter_map(|run| run.cpu).collect();
-    if cpu.len() != finished.len() {
-        fail!("a deck of the bench ran without a CPU figure");
-    }
-    let (cpu_reference, cpu_play) = (cpu[0], cpu[1..].iter().sum::<f64>());
-
-    let reference = raw::read_raw_file(&finished[0].folder.join("train.raw"))?;
+    let (folders, cpu_reference, cpu_play) = run_decks(jobs, workers)?;
+    let reference = raw::read_raw_file(&folders[0].join("train.raw"))?;
     let op = raw::find_plot(&reference, "Operating Point", 0)?;
     let low = op.real("v(pad_lo)")?[0];
     let high = op.real("v(pad_hi)")?[0];
     let threshold = measure::threshold(low, high);
     let reference = raw::find_plot(&reference, "Transient Analysis", 0)?;
     let t_ref = reference.real("time")?;
-    let played = finished[1..]
+    let played = folders[1..]
         .iter()
-        .map(|run| raw::read_raw_file(&run.folder.join("playback.raw")))
+        .map(|folder| raw::read_raw_file(&folder.join("playback.raw")))
         .collect::<Result<Vec<_>>>()?;
 
     let label = |edge: &str, e: Error| Error(format!("{} at {}, load {load_name}, {edge}: {e}", context.buffer, context.corner));
     let mut lines = Vec::new();
-    let mut worst = [0.0f64; 3];
+    let mut worst: BTreeMap<&str, f64> = BTreeMap::new();
     let mut notes = Vec::new();
     let mut edges = Vec::new();
     let mut runts = Vec::new();
@@ -312,32 +337,53 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
         let i_play = into_pin(play, "i(vdd)")?;
         let i_difference = into_pin(play, "i(vdd_plain)")?;
         let i_plain: Vec<f64> = i_play.iter().zip(&i_difference).map(|(refined, difference)| refined + difference).collect();
+        let what = |figure: &str| format!("train {tag}{figure}");
 
-        let (vpad, vpad_edges) = measure::vpad_pct(
-            t_ref, v_ref, t_play, v_play, &train.edges, INPUT_RAMP / 2.0, threshold, low, high, t_end,
-        )
-        .map_err(|e| label(&format!("train {tag}"), e))?;
-        runts.push((format!("runts_{load_name}_{}", train.label), measure::runts(&vpad_edges) as f64));
-        let (ivddq, ivddq_edges) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_play, &train.edges, t_end)
-            .map_err(|e| label(&format!("train {tag}"), e))?;
-        let (plain, plain_edges) = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_plain, &train.edges, t_end)
-            .map_err(|e| label(&format!("train {tag} plain"), e))?;
-        let factor = train.label;
-        for (figure, scores) in [("vpad", &vpad_edges), ("ivddq", &ivddq_edges), ("ivddq_plain", &plain_edges)] {
-            edges.extend(scores.iter().map(|score| EdgeRecord::new(figure, factor, score)));
+        // edges are timed at the pad, or at the receiver behind the line's delay
+        let mut scored: Vec<(&str, (f64, Vec<EdgeScore>))> = Vec::new();
+        let crossing = match (load.receiver(tag), load.receiver("play")) {
+            (Some(at_ref), Some(at_play)) => {
+                let (rx_ref, rx_play) = (reference.real(&format!("v({at_ref})"))?, play.real(&format!("v({at_play})"))?);
+                let timed = measure::crossing_pct(
+                    t_ref, rx_ref, t_play, rx_play, &train.edges, INPUT_RAMP / 2.0, LINE_DELAY, threshold, low, high, t_end,
+                );
+                ("vrx", timed.map_err(|e| label(&what(" at the receiver"), e))?)
+            }
+            _ => {
+                let timed = measure::vpad_pct(
+                    t_ref, v_ref, t_play, v_play, &train.edges, INPUT_RAMP / 2.0, threshold, low, high, t_end,
+                );
+                ("vpad", timed.map_err(|e| label(&what(""), e))?)
+            }
+        };
+        runts.push((format!("runts_{load_name}_{}", train.label), measure::runts(&crossing.1.1) as f64));
+        scored.push(crossing);
+        if load.figures().iter().any(|(figure, _)| *figure == "wave") {
+            let wave = measure::wave_pct(t_ref, v_ref, t_play, v_play, &train.edges, vddq, t_end)
+                .map_err(|e| label(&what(" waveform"), e))?;
+            scored.push(("wave", wave));
         }
-        lines.push((format!("vpad_{load_name}_{factor}_pct"), vpad));
-        lines.push((format!("ivddq_{load_name}_{factor}_pct"), ivddq));
-        lines.push((format!("ivddq_plain_{load_name}_{factor}_pct"), plain));
-        worst[0] = worst[0].max(vpad);
-        worst[1] = worst[1].max(ivddq);
-        worst[2] = worst[2].max(plain);
-        notes.push(edge_note(tag, "vpad", &vpad_edges));
-        notes.push(edge_note(tag, "ivddq", &ivddq_edges));
+        let ivddq = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_play, &train.edges, t_end).map_err(|e| label(&what(""), e))?;
+        scored.push(("ivddq", ivddq));
+        let plain = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_plain, &train.edges, t_end)
+            .map_err(|e| label(&what(" plain"), e))?;
+        scored.push(("ivddq_plain", plain));
+
+        for &(figure, _) in load.figures() {
+            let Some((_, (value, scores))) = scored.iter().find(|(name, _)| *name == figure) else {
+                fail!("the bench of load {load_name} gave no figure {figure}");
+            };
+            edges.extend(scores.iter().map(|score| EdgeRecord::new(figure, train.label, score)));
+            lines.push((figures::train_figure_name(figure, load_name, train.label), *value));
+            let entry = worst.entry(figure).or_insert(0.0);
+            *entry = entry.max(*value);
+            if figure != "ivddq_plain" {
+                notes.push(edge_note(tag, figure, scores));
+            }
+        }
     }
-    lines.insert(0, (format!("ivddq_plain_{load_name}_pct"), worst[2]));
-    lines.insert(0, (format!("ivddq_{load_name}_pct"), worst[1]));
-    lines.insert(0, (format!("vpad_{load_name}_pct"), worst[0]));
+    let overall = load.figures().iter().map(|(figure, _)| (figures::figure_name(figure, load_name), worst[figure]));
+    lines.splice(0..0, overall);
 
     let mut levels = vec![
         ("duration_ps".into(), duration * 1e12),
@@ -347,11 +393,192 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     ];
     levels.extend(runts);
 
-    // budget terms
     let Some(difference) = fixture_difference else {
         fail!("no playback gave the difference of the fixtures' composite-current terms");
     };
-    let mut terms = vec![("composite_fixture_difference_pct".to_string(), difference * 100.0)];
+    let terms = budget_terms(model, context, &rising, &falling, &resampled, difference)?;
+    let cpu = cpu_figures(cpu_reference, cpu_play);
+    Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
+}
+
+fn cpu_figures(reference: f64, play: f64) -> Vec<(String, f64)> {
+    figures::CPU_FIGURES.iter().map(|name| name.to_string()).zip([reference, play, play / reference]).collect()
+}
+
+/// The overdrive source's vertices: from 0 V to OVERDRIVE_HIGH times VDDQ, then to OVERDRIVE_LOW
+/// times VDDQ, then back to 0 V, each step over SOURCE_RAMP and held for SOURCE_HOLD, and the
+/// time at which the last hold ends.
+pub fn source_points(vddq: f64) -> (Vec<(f64, f64)>, f64) {
+    let mut points = vec![(0.0, 0.0)];
+    let (mut time, mut level) = (DELAY, 0.0);
+    for next in [OVERDRIVE_HIGH * vddq, OVERDRIVE_LOW * vddq, 0.0] {
+        points.push((time, level));
+        time += SOURCE_RAMP;
+        points.push((time, next));
+        time += SOURCE_HOLD;
+        level = next;
+    }
+    (points, time)
+}
+
+/// Each clamp's current read from its table at the three-stated pad's highest and lowest
+/// voltage (A, into the pin), which must reach CLAMP_REACH and lie within the table's forward
+/// range.
+pub fn clamp_reach(model: &Model, pad_high: f64, pad_low: f64) -> Result<(f64, f64)> {
+    let vddq = model.header.vddq;
+    let (past_vddq, below_vssq) = (vddq - pad_high, pad_low);
+    for (name, x, table) in [("[POWER Clamp]", past_vddq, &model.power_clamp), ("[GND Clamp]", below_vssq, &model.gnd_clamp)] {
+        if !(x.is_finite() && x >= table.x[0]) {
+            fail!("the pad goes to {x:.4} V on the axis of the {name} table, beyond its first row at {:.4} V", table.x[0]);
+        }
+    }
+    let power = model.power_clamp.eval(past_vddq);
+    let gnd = model.gnd_clamp.eval(below_vssq);
+    for (name, current, pad) in [("power clamp", power, pad_high), ("GND clamp", gnd, pad_low)] {
+        if !(current.abs() >= CLAMP_REACH) {
+            fail!(
+                "the {name} carries {:.4} mA at the three-stated pad's {pad:.4} V, less than the {:.1} mA that the \
+                 overdrive bench must reach",
+                current.abs() * 1e3,
+                CLAMP_REACH * 1e3
+            );
+        }
+    }
+    Ok((power, gnd))
+}
+
+fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<Figures> {
+    let load = Load::Overdrive;
+    let vddq = context.vddq;
+    let (points, stop) = source_points(vddq);
+    let source = extract::pwl_text(&points);
+    let states = OVERDRIVE_STATES;
+
+    let with_loads = |values: &mut BTreeMap<String, String>| {
+        values.insert("source".into(), OVERDRIVE_SOURCE.into());
+        values.insert("pwl_source".into(), source.clone());
+        for state in states {
+            values.insert(format!("load_{state}"), load.lines(&format!("pad_{state}"), state));
+        }
+    };
+    let mut values = common_values(context, load, stop, MAX_STEP);
+    values.insert("models".into(), context.models.clone());
+    with_loads(&mut values);
+    let reference_deck =
+        deck::fill(&deck::load_template(Path::new("."), "overdrive.sp")?, &values, "templates/overdrive.sp")?;
+
+    // the driving states hold the settled state before an edge that comes after the record
+    let rising = solve::solve_edge(model, Direction::Rising)?;
+    let falling = solve::solve_edge(model, Direction::Falling)?;
+    let after = stop + 1e-9;
+    let high = playback::build_solved(model, rising.clone(), falling.clone(), &[(after, Direction::Falling)], false, "high_state")?;
+    let low = playback::build_solved(model, rising.clone(), falling.clone(), &[(after, Direction::Rising)], false, "low_state")?;
+    let subcircuits = [playback::three_stated(model, "off_state")?, high.text, low.text].join("\n");
+    let mut play_values = common_values(context, load, stop, playback::MAX_STEP);
+    play_values.insert("subcircuits".into(), subcircuits);
+    with_loads(&mut play_values);
+    let playback_deck = deck::fill(
+        &deck::load_template(Path::new("."), "overdrive_playback.sp")?,
+        &play_values,
+        "templates/overdrive_playback.sp",
+    )?;
+
+    let base = context.work.join("bench_overdrive");
+    let job_name = |deck: &str| format!("{}/{}/overdrive/{deck}", context.corner, context.buffer);
+    let jobs = vec![
+        Job { name: job_name("transistor"), folder: base.join("transistor"), deck: reference_deck },
+        Job { name: job_name("playback"), folder: base.join("playback"), deck: playback_deck },
+    ];
+    let (folders, cpu_reference, cpu_play) = run_decks(jobs, workers)?;
+    let read = |folder: &PathBuf| -> Result<raw::Plot> {
+        let plots = raw::read_raw_file(&folder.join("overdrive.raw"))?;
+        Ok(raw::find_plot(&plots, "Transient Analysis", 0)?.clone())
+    };
+    let (reference, play) = (read(&folders[0])?, read(&folders[1])?);
+    let (t_ref, t_play) = (reference.real("time")?, play.real("time")?);
+    let t_end = t_ref[t_ref.len() - 1].min(t_play[t_play.len() - 1]);
+
+    // each state is one record, from the source's first step to the end
+    let whole = [(DELAY, true)];
+    let label = |state: &str, e: Error| Error(format!("{} at {}, load overdrive, {state}: {e}", context.buffer, context.corner));
+    let mut lines = Vec::new();
+    let mut worst: BTreeMap<&str, f64> = BTreeMap::new();
+    let mut edges = Vec::new();
+    let mut notes = Vec::new();
+    let mut levels = Vec::new();
+    for state in states {
+        let into_pin = |plot: &raw::Plot| -> Result<Vec<f64>> {
+            Ok(plot.real(&format!("i(vdd_{state})"))?.iter().map(|i| -i).collect())
+        };
+        let v_ref = reference.real(&format!("v(pad_{state})"))?;
+        let v_play = play.real(&format!("v(pad_{state})"))?;
+        let (i_ref, i_play) = (into_pin(&reference)?, into_pin(&play)?);
+        let wave = measure::wave_pct(t_ref, v_ref, t_play, v_play, &whole, vddq, t_end).map_err(|e| label(state, e))?;
+        let ivddq = measure::ivddq_pct(t_ref, &i_ref, t_play, &i_play, &whole, t_end).map_err(|e| label(state, e))?;
+        for (figure, (value, scores)) in [("wave", wave), ("ivddq", ivddq)] {
+            for score in &scores {
+                let mut record = EdgeRecord::new(figure, state, score);
+                record.direction = figures::WHOLE_RECORD.to_string();
+                edges.push(record);
+            }
+            lines.push((figures::train_figure_name(figure, "overdrive", state), value));
+            let entry = worst.entry(figure).or_insert(0.0);
+            *entry = entry.max(value);
+            notes.push(format!("{figure} {state}: {value:.2} % at {:.1} ps", scores[0].delay * 1e12 + DELAY * 1e12));
+        }
+        let (highest, lowest) = (v_ref.iter().copied().fold(f64::MIN, f64::max), v_ref.iter().copied().fold(f64::MAX, f64::min));
+        levels.push((format!("pad_max_{state}_v"), highest));
+        levels.push((format!("pad_min_{state}_v"), lowest));
+    }
+    let overall = load.figures().iter().map(|(figure, _)| (figures::figure_name(figure, "overdrive"), worst[figure]));
+    lines.splice(0..0, overall);
+
+    let pad_off = reference.real("v(pad_off)")?;
+    let highest = pad_off.iter().copied().fold(f64::MIN, f64::max);
+    let lowest = pad_off.iter().copied().fold(f64::MAX, f64::min);
+    let (power, gnd) = clamp_reach(model, highest, lowest).map_err(|e| label("off", e))?;
+    levels.push(("power_clamp_peak_ma".into(), power.abs() * 1e3));
+    levels.push(("gnd_clamp_peak_ma".into(), gnd.abs() * 1e3));
+
+    // the budget terms are those of the trains' playbacks, as on every other load, and the
+    // states' own playbacks must keep the table budgets too
+    let (difference, resampled) = train_playback_terms(model, &rising, &falling)?;
+    let terms = budget_terms(model, context, &rising, &falling, &resampled, difference)?;
+    let misses = resample_misses(&written_budget_terms(&context.ibs)?, &[high.resampled, low.resampled]);
+    if !misses.is_empty() {
+        fail!("the driving states' playback of {} leaves a table budget: {}", context.buffer, misses.join("; "));
+    }
+    let cpu = cpu_figures(cpu_reference, cpu_play);
+    Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
+}
+
+/// the fixtures' composite-current difference and the resampling of the two trains' playbacks
+fn train_playback_terms(model: &Model, rising: &solve::Solved, falling: &solve::Solved) -> Result<(f64, Vec<playback::Resampled>)> {
+    let duration = duration(model)?;
+    let mut difference = None;
+    let mut resampled = Vec::new();
+    for (name, factor, label) in TRAIN_FACTORS {
+        let train = Train::new(name, factor, label, duration);
+        let built = playback::build_both(model, rising.clone(), falling.clone(), &train.directions(), "playback")?;
+        difference.get_or_insert(built.term.fixture_difference);
+        resampled.push(built.resampled);
+    }
+    let Some(difference) = difference else {
+        fail!("no playback gave the difference of the fixtures' composite-current terms");
+    };
+    Ok((difference, resampled))
+}
+
+/// the terms of the model's error budget, printed beside every bench's figures
+fn budget_terms(
+    model: &Model,
+    context: &Context,
+    rising: &solve::Solved,
+    falling: &solve::Solved,
+    resampled: &[playback::Resampled],
+    fixture_difference: f64,
+) -> Result<Vec<(String, f64)>> {
+    let mut terms = vec![("composite_fixture_difference_pct".to_string(), fixture_difference * 100.0)];
     let moved = |raw: (f64, f64), target: (f64, f64)| 100.0 * (raw.0 - target.0).abs().max((raw.1 - target.1).abs());
     let rescaled = [
         moved(rising.raw_start, (0.0, 1.0)),
@@ -361,7 +588,7 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     ];
     terms.extend(figures::RESCALE_TERMS.iter().map(|name| name.to_string()).zip(rescaled));
     let written = written_budget_terms(&context.ibs)?;
-    let misses = resample_misses(&written, &resampled);
+    let misses = resample_misses(&written, resampled);
     if !misses.is_empty() {
         fail!("the playback of {} leaves a table budget: {}", context.buffer, misses.join("; "));
     }
@@ -372,8 +599,7 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     let vertices = resampled.iter().map(|r| r.vertices).max().unwrap_or(0) as f64;
     let played = [worst(|r| r.iv_ma), worst(|r| r.vt_pct), worst(|r| r.it_pct), vertices];
     terms.extend(figures::PLAYBACK_TERMS.iter().map(|name| name.to_string()).zip(played));
-    let cpu = figures::CPU_FIGURES.iter().map(|name| name.to_string()).zip([cpu_reference, cpu_play, cpu_play / cpu_reference]).collect();
-    Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
+    Ok(terms)
 }
 
 /// the played tables' error against their budgets: each written table's own interpolation
@@ -529,16 +755,18 @@ mod tests {
             for tag in ["lo", "hi", "slow", "fast", "slow_plain", "fast_plain"] {
                 let pad = format!("pad_{tag}");
                 let lines = elements(&load.lines(&pad, tag));
+                // ground and the overdrive source are the nodes that every tag shares
+                let shared = |node: &String| node == "0" || node == OVERDRIVE_SOURCE;
                 for (element, nodes, _) in &lines {
                     assert!(seen_elements.insert(element.clone()), "{}: {element} again", load.name());
                     for node in nodes {
-                        if node != "0" && lines.iter().filter(|l| l.1.contains(node)).count() == 1 {
+                        if !shared(node) && lines.iter().filter(|l| l.1.contains(node)).count() == 1 {
                             assert_eq!(node, &pad, "{}: {node} hangs", load.name());
                         }
                     }
                 }
                 let own: std::collections::BTreeSet<String> =
-                    lines.iter().flat_map(|l| l.1.clone()).filter(|node| node != "0").collect();
+                    lines.iter().flat_map(|l| l.1.clone()).filter(|node| !shared(node)).collect();
                 assert!(own.contains(&pad), "{}: {pad} is not used", load.name());
                 for node in own {
                     assert!(seen_nodes.insert(node.clone()), "{}: node {node} again", load.name());
@@ -577,6 +805,31 @@ mod tests {
         assert_eq!(pkg[3].2, ["z0=50", "td=0.0000000005", "rel=2"]);
         assert_eq!(pkg[4].1, ["far_lo", "0"]);
         assert_eq!(value(&pkg[4].2), 50.0);
+
+        // the same package and line, then the receiver's 2 pF or the overdrive source's 50 ohm
+        for (load, kind, nodes, element_value) in
+            [(Load::Unterm, 'c', ["far_lo", "0"], 2e-12), (Load::Overdrive, 'r', ["far_lo", OVERDRIVE_SOURCE], 50.0)]
+        {
+            let lines = elements(&load.lines("pad_lo", "lo"));
+            assert_eq!(lines.len(), 5);
+            assert_eq!(lines[..4], pkg[..4], "{}", load.name());
+            assert!(lines[4].0.starts_with(kind));
+            assert_eq!(lines[4].1, nodes);
+            assert_eq!(value(&lines[4].2), element_value);
+        }
+        assert_eq!(Load::Unterm.receiver("slow").as_deref(), Some("far_slow"));
+        assert!(Load::TIMED.iter().chain([&Load::Overdrive]).all(|load| load.receiver("slow").is_none()));
+    }
+
+    #[test]
+    fn the_overdrive_source_steps_past_both_rails_and_back() {
+        let (points, stop) = source_points(1.8);
+        let levels: Vec<f64> = points.iter().map(|p| p.1).collect();
+        assert_eq!(levels, [0.0, 0.0, 5.4, 5.4, -3.6, -3.6, 0.0]);
+        assert!(points.windows(2).all(|w| w[1].0 > w[0].0));
+        assert!((points[2].0 - points[1].0 - SOURCE_RAMP).abs() < 1e-18);
+        assert!((stop - points[6].0 - SOURCE_HOLD).abs() < 1e-18);
+        assert!((stop - (DELAY + 3.0 * (SOURCE_RAMP + SOURCE_HOLD))).abs() < 1e-18);
     }
 }
 

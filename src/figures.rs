@@ -56,10 +56,6 @@ pub const CPU_FIGURES: [&str; 3] = ["cpu_transistor_s", "cpu_playback_s", "cpu_p
 /// budget of the playback's CPU as a share of the transistor deck's
 pub const CPU_RATIO_BUDGET: f64 = 0.2;
 
-/// the bench's figures, each the worst per-edge score of both trains; the plain one has no bound
-pub const FIGURES: [(&str, Option<f64>); 3] =
-    [("vpad", Some(BOUND_PCT)), ("ivddq", Some(BOUND_PCT)), ("ivddq_plain", None)];
-
 fn point_lists(points: &InterpolationPoints) -> [&[f64]; 3] {
     [&points.iv_amps, &points.waveform_share, &points.composite_share]
 }
@@ -112,6 +108,9 @@ pub fn data_folder(root: &Path) -> PathBuf {
 pub fn data_name(buffer: &str, corner: &str, load: &str) -> String {
     format!("{buffer}.{corner}.{load}.toml")
 }
+
+/// direction of an overdrive record, which spans a state's whole record
+pub const WHOLE_RECORD: &str = "whole record";
 
 /// one bench's figures, per-edge scores and budget terms
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -231,49 +230,53 @@ fn check_data(data: &BenchData, file_name: &str) -> Result<()> {
     }
 
     // figures against their edges
-    for (figure, _) in FIGURES {
+    let parts = load.parts();
+    for &(figure, _) in load.figures() {
         let name = figure_name(figure, &data.load);
         let Some(&overall) = data.figures.get(&name) else {
             fail!("no figure {name}");
         };
         check_value(&name, overall)?;
         let mut all = Vec::new();
-        for (_, _, train) in TRAIN_FACTORS {
-            let train_name = train_figure_name(figure, &data.load, train);
-            let Some(&value) = data.figures.get(&train_name) else {
-                fail!("no figure {train_name}");
+        for &part in &parts {
+            let part_name = train_figure_name(figure, &data.load, part);
+            let Some(&value) = data.figures.get(&part_name) else {
+                fail!("no figure {part_name}");
             };
             let edges: Vec<&EdgeRecord> =
-                data.edges.iter().filter(|e| e.figure == figure && e.train == train).collect();
+                data.edges.iter().filter(|e| e.figure == figure && e.train == part).collect();
             let indices: Vec<usize> = edges.iter().map(|e| e.index).collect();
-            if indices != (0..EDGES).collect::<Vec<_>>() {
-                fail!("{figure} on train {train} has edges {indices:?}, not 0 to {}", EDGES - 1);
+            if indices != (0..load.records()).collect::<Vec<_>>() {
+                fail!("{figure} on {part} has edges {indices:?}, not 0 to {}", load.records() - 1);
             }
             for edge in &edges {
-                check_value(&format!("{figure} edge {} of train {train}", edge.index), edge.pct)?;
+                check_value(&format!("{figure} edge {} of {part}", edge.index), edge.pct)?;
                 if !edge.delay_ps.is_finite() {
-                    fail!("{figure} edge {} of train {train} has a delay of {}", edge.index, edge.delay_ps);
+                    fail!("{figure} edge {} of {part} has a delay of {}", edge.index, edge.delay_ps);
                 }
-                let expected = if edge.index % 2 == 0 { "rising" } else { "falling" };
+                let expected = match load {
+                    Load::Overdrive => WHOLE_RECORD,
+                    _ if edge.index % 2 == 0 => "rising",
+                    _ => "falling",
+                };
                 if edge.direction != expected {
-                    fail!("{figure} edge {} of train {train} is '{}', not {expected}", edge.index, edge.direction);
+                    fail!("{figure} edge {} of {part} is '{}', not {expected}", edge.index, edge.direction);
                 }
             }
-            let train_worst = worst(edges.iter().map(|e| e.pct));
-            if !same(value, train_worst) {
-                fail!("{train_name} is {value} but its worst edge is {train_worst}");
+            let part_worst = worst(edges.iter().map(|e| e.pct));
+            if !same(value, part_worst) {
+                fail!("{part_name} is {value} but its worst edge is {part_worst}");
             }
             all.extend(edges.iter().map(|e| e.pct));
         }
         if !same(overall, worst(all.iter().copied())) {
-            fail!("{name} is {overall} but the worst edge of both trains is {}", worst(all.iter().copied()));
+            fail!("{name} is {overall} but the worst of its parts is {}", worst(all.iter().copied()));
         }
     }
-    let known = |e: &EdgeRecord| {
-        FIGURES.iter().any(|(figure, _)| *figure == e.figure) && TRAIN_FACTORS.iter().any(|t| t.2 == e.train)
-    };
+    let known =
+        |e: &EdgeRecord| load.figures().iter().any(|(figure, _)| *figure == e.figure) && parts.contains(&e.train.as_str());
     if let Some(stray) = data.edges.iter().find(|e| !known(e)) {
-        fail!("an edge of unknown figure '{}' or train '{}'", stray.figure, stray.train);
+        fail!("an edge of unknown figure '{}' or part '{}'", stray.figure, stray.train);
     }
 
     for name in required_terms() {
@@ -368,15 +371,19 @@ pub(crate) mod tests {
     pub(crate) fn sample_on(load: Load) -> BenchData {
         let mut figures = BTreeMap::new();
         let mut edges = Vec::new();
-        for (figure, _) in FIGURES {
+        for &(figure, _) in load.figures() {
             let mut all: Vec<f64> = Vec::new();
-            for (t, (_, _, train)) in TRAIN_FACTORS.iter().enumerate() {
-                let scores: Vec<f64> = (0..EDGES).map(|k| 0.5 + 0.25 * ((k * 3 + t) % 7) as f64).collect();
+            for (t, part) in load.parts().into_iter().enumerate() {
+                let scores: Vec<f64> = (0..load.records()).map(|k| 0.5 + 0.25 * ((k * 3 + t) % 7) as f64).collect();
                 for (index, pct) in scores.iter().enumerate() {
                     let score = EdgeScore { index, rising: index % 2 == 0, delay: 1e-10, error: 0.0, pct: *pct, runt: false };
-                    edges.push(EdgeRecord::new(figure, train, &score));
+                    let mut record = EdgeRecord::new(figure, part, &score);
+                    if load == Load::Overdrive {
+                        record.direction = WHOLE_RECORD.to_string();
+                    }
+                    edges.push(record);
                 }
-                figures.insert(train_figure_name(figure, load.name(), train), worst(scores.iter().copied()));
+                figures.insert(train_figure_name(figure, load.name(), part), worst(scores.iter().copied()));
                 all.extend(scores);
             }
             figures.insert(figure_name(figure, load.name()), worst(all.into_iter()));

@@ -39,7 +39,7 @@ fn tag(load: Load, direction: Direction, fixture: fn(Direction) -> String) -> St
 pub fn block(buffer: &str, inputs: (&str, &str), supply: &str, fixture: fn(Direction) -> String) -> (String, Vec<String>) {
     let mut text = String::new();
     let mut vectors = Vec::new();
-    for load in Load::ALL {
+    for load in Load::TIMED {
         for (direction, input) in [(Direction::Rising, inputs.0), (Direction::Falling, inputs.1)] {
             let tag = tag(load, direction, fixture);
             if load != Load::Vfix0 {
@@ -97,7 +97,7 @@ pub fn timing(plots: &[Plot], vddq: f64, start: f64, fixture: fn(Direction) -> S
     let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
     let time = tran.real("time")?;
     let mut found = Vec::new();
-    for load in Load::ALL {
+    for load in Load::TIMED {
         let pad = |direction| tran.real(&format!("v(pad_{})", tag(load, direction, fixture)));
         let (low, high) = (pad(Direction::Rising)?[0], pad(Direction::Falling)?[0]);
         for direction in [Direction::Rising, Direction::Falling] {

@@ -1,4 +1,5 @@
 use crate::fail;
+use crate::figures::BOUND_PCT;
 use crate::grid;
 use crate::model::{Error, Result};
 
@@ -11,6 +12,16 @@ pub const C_PACKAGE: f64 = 0.5e-12;
 pub const Z_LINE: f64 = 50.0;
 pub const LINE_DELAY: f64 = 0.5e-9;
 
+/// input capacitance at the open end of the unterminated line, chosen as a receiver pad's
+pub const C_RECEIVER: f64 = 2e-12;
+
+/// the overdrive source's levels behind 50 ohm, as multiples of VDDQ
+pub const OVERDRIVE_HIGH: f64 = 3.0;
+pub const OVERDRIVE_LOW: f64 = -2.0;
+
+/// node of the overdrive source, shared by every instance of a deck
+pub const OVERDRIVE_SOURCE: &str = "overdrive_source";
+
 /// The line's breakpoint threshold on the relative change of its input's slope, twice ngspice's
 /// default. At the default a breakpoint of the line can fall next to one of the input ramp's
 /// corner vertices, and the transient then stops with a step of 1.25e-24 s on a node of an
@@ -22,11 +33,26 @@ pub enum Load {
     Vfix0,
     Vfix1v5,
     Pkg,
+    Unterm,
+    Overdrive,
 }
+
+/// the figures of a load, each the worst of its parts, with their bounds (none for comparison)
+type Figures = &'static [(&'static str, Option<f64>)];
+const TIMED_FIGURES: Figures = &[("vpad", Some(BOUND_PCT)), ("ivddq", Some(BOUND_PCT)), ("ivddq_plain", None)];
+const UNTERM_FIGURES: Figures =
+    &[("vrx", Some(BOUND_PCT)), ("wave", Some(BOUND_PCT)), ("ivddq", Some(BOUND_PCT)), ("ivddq_plain", None)];
+const OVERDRIVE_FIGURES: Figures = &[("wave", Some(BOUND_PCT)), ("ivddq", Some(BOUND_PCT))];
+
+/// the overdrive bench's buffer states: three-stated, driving high, driving low
+pub const OVERDRIVE_STATES: [&str; 3] = ["off", "high", "low"];
 
 impl Load {
     /// the loads that are built
-    pub const ALL: [Load; 3] = [Load::Vfix0, Load::Vfix1v5, Load::Pkg];
+    pub const ALL: [Load; 5] = [Load::Vfix0, Load::Vfix1v5, Load::Pkg, Load::Unterm, Load::Overdrive];
+
+    /// the loads on which edges are timed at the pad, and on which the gate timing is run
+    pub const TIMED: [Load; 3] = [Load::Vfix0, Load::Vfix1v5, Load::Pkg];
 
     pub fn parse(name: &str) -> Result<Load> {
         match Load::ALL.iter().find(|load| load.name() == name) {
@@ -43,22 +69,57 @@ impl Load {
             Load::Vfix0 => "vfix0",
             Load::Vfix1v5 => "vfix1v5",
             Load::Pkg => "pkg",
+            Load::Unterm => "unterm",
+            Load::Overdrive => "overdrive",
         }
     }
 
-    /// The termination voltage behind 50 ohm, and whether the fit sees it: vfix0 is the
-    /// fixture at 0 V itself, and pkg ends in it behind the package and line.
-    pub fn termination(self) -> (f64, bool) {
+    pub fn figures(self) -> Figures {
         match self {
-            Load::Vfix0 | Load::Pkg => (0.0, true),
-            Load::Vfix1v5 => (V_TERMINATION, false),
+            Load::Vfix0 | Load::Vfix1v5 | Load::Pkg => TIMED_FIGURES,
+            Load::Unterm => UNTERM_FIGURES,
+            Load::Overdrive => OVERDRIVE_FIGURES,
+        }
+    }
+
+    /// the parts whose worst a figure is: the labels of the two trains, or the overdrive's states
+    pub fn parts(self) -> Vec<&'static str> {
+        match self {
+            Load::Overdrive => OVERDRIVE_STATES.to_vec(),
+            _ => crate::figures::TRAIN_FACTORS.iter().map(|train| train.2).collect(),
+        }
+    }
+
+    /// edge records of each part: the trains' edges, or one record of each overdrive state
+    pub fn records(self) -> usize {
+        match self {
+            Load::Overdrive => 1,
+            _ => crate::figures::EDGES,
+        }
+    }
+
+    /// node at which edges are timed, if not the pad: the open end of the unterminated line
+    pub fn receiver(self, tag: &str) -> Option<String> {
+        (self == Load::Unterm).then(|| format!("far_{tag}"))
+    }
+
+    /// The termination voltage behind 50 ohm, and whether the fit sees it: vfix0 is the
+    /// fixture at 0 V itself, and pkg ends in it behind the package and line. The open line and
+    /// the overdrive source have none.
+    pub fn termination(self) -> Option<(f64, bool)> {
+        match self {
+            Load::Vfix0 | Load::Pkg => Some((0.0, true)),
+            Load::Vfix1v5 => Some((V_TERMINATION, false)),
+            Load::Unterm | Load::Overdrive => None,
         }
     }
 
     /// A load on a fitted fixture must find that fixture in the grid, and an unseen one must lie
     /// at least a quarter of the local step from every fixture (grid::check_load).
     pub fn check_grid(self, fixtures: &[f64]) -> Result<()> {
-        let (v_load, seen) = self.termination();
+        let Some((v_load, seen)) = self.termination() else {
+            return Ok(());
+        };
         let what = |e: Error| Error(format!("load {}: {e}", self.name()));
         if seen {
             if !fixtures.contains(&v_load) {
@@ -70,20 +131,23 @@ impl Load {
         }
     }
 
-    /// SPICE lines of the load on `pad`, with element and node names made unique by `tag`
+    /// SPICE lines of the load on `pad`, with element and node names made unique by `tag`; the
+    /// overdrive's far end goes to OVERDRIVE_SOURCE, which the deck drives
     pub fn lines(self, pad: &str, tag: &str) -> String {
+        // C_pkg sits at the package pin, after R_pkg and L_pkg, as IBIS [Package] places it
+        let line = [
+            format!("rpkg_{tag} {pad} pkg_{tag} {R_PACKAGE}"),
+            format!("lpkg_{tag} pkg_{tag} pin_{tag} {L_PACKAGE}"),
+            format!("cpkg_{tag} pin_{tag} 0 {C_PACKAGE}"),
+            format!("tline_{tag} pin_{tag} 0 far_{tag} 0 z0={Z_LINE} td={LINE_DELAY} rel={LINE_BREAKPOINT_REL}"),
+        ]
+        .join("\n");
         match self {
             Load::Vfix0 => format!("rload_{tag} {pad} 0 {R_LOAD}"),
             Load::Vfix1v5 => format!("rload_{tag} {pad} term_{tag} {R_LOAD}\nvterm_{tag} term_{tag} 0 dc {V_TERMINATION}"),
-            // C_pkg sits at the package pin, after R_pkg and L_pkg, as IBIS [Package] places it
-            Load::Pkg => [
-                format!("rpkg_{tag} {pad} pkg_{tag} {R_PACKAGE}"),
-                format!("lpkg_{tag} pkg_{tag} pin_{tag} {L_PACKAGE}"),
-                format!("cpkg_{tag} pin_{tag} 0 {C_PACKAGE}"),
-                format!("tline_{tag} pin_{tag} 0 far_{tag} 0 z0={Z_LINE} td={LINE_DELAY} rel={LINE_BREAKPOINT_REL}"),
-                format!("rload_{tag} far_{tag} 0 {R_LOAD}"),
-            ]
-            .join("\n"),
+            Load::Pkg => format!("{line}\nrload_{tag} far_{tag} 0 {R_LOAD}"),
+            Load::Unterm => format!("{line}\ncrx_{tag} far_{tag} 0 {C_RECEIVER}"),
+            Load::Overdrive => format!("{line}\nrdrive_{tag} far_{tag} {OVERDRIVE_SOURCE} {R_LOAD}"),
         }
     }
 }

@@ -360,9 +360,43 @@ pub fn vpad_pct(
     high: f64,
     t_end: f64,
 ) -> Result<(f64, Vec<EdgeScore>)> {
+    crossing_pct(t_ref, v_ref, t_play, v_play, edges, input_mid_offset, 0.0, threshold, low, high, t_end)
+}
+
+/// The crossing figure at a node that sees each edge `opening` after its input, such as the far
+/// end of a line of that delay: each window opens that long after its input edge and closes as
+/// long after the next input edge of the same direction, and the delay still runs from the
+/// edge's own input.
+#[allow(clippy::too_many_arguments)]
+pub fn crossing_pct(
+    t_ref: &[f64],
+    v_ref: &[f64],
+    t_play: &[f64],
+    v_play: &[f64],
+    edges: &[(f64, bool)],
+    input_mid_offset: f64,
+    opening: f64,
+    threshold: f64,
+    low: f64,
+    high: f64,
+    t_end: f64,
+) -> Result<(f64, Vec<EdgeScore>)> {
     check_wave(t_ref, v_ref, "reference V(PAD)")?;
     check_wave(t_play, v_play, "playback V(PAD)")?;
-    let windows = windows(edges, t_end, true)?;
+    if !(opening.is_finite() && opening >= 0.0) {
+        fail!("window opening {opening:.4e} s is negative or not finite");
+    }
+    let mut windows = windows(edges, t_end, true)?;
+    let last = edges[edges.len() - 1].0;
+    if last + opening >= t_end {
+        fail!("end time {t_end:.4e} s is not after the last input edge at {last:.4e} s and the opening of {opening:.4e} s");
+    }
+    for window in &mut windows {
+        window.start += opening;
+        if !window.closed {
+            window.stop = (window.stop + opening).min(t_end);
+        }
+    }
     check_cover(t_ref, edges, t_end, "reference V(PAD)")?;
     check_cover(t_play, edges, t_end, "playback V(PAD)")?;
     if !(input_mid_offset.is_finite() && input_mid_offset >= 0.0) {
@@ -384,7 +418,7 @@ pub fn vpad_pct(
 
     let mut scores = Vec::with_capacity(windows.len());
     for (index, window) in windows.iter().enumerate() {
-        let input_mid = window.start + input_mid_offset;
+        let input_mid = window.start - opening + input_mid_offset;
         let ref_cross = crossing_in(&reference, window, last_ref);
         let play_cross = crossing_in(&playback, window, last_play);
         last_ref = ref_cross.unwrap_or(last_ref);
@@ -482,6 +516,55 @@ pub fn ivddq_pct(
             delay: worst_at - window.start,
             error: worst,
             pct: 100.0 * worst / peak,
+            runt: false,
+        });
+    }
+    Ok((worst_pct(&scores), scores))
+}
+
+/// The largest pointwise difference of two waveforms in each window from an input edge to the
+/// next edge of either direction, as a percentage of `scale`, compared on the reference's time
+/// points.
+pub fn wave_pct(
+    t_ref: &[f64],
+    v_ref: &[f64],
+    t_play: &[f64],
+    v_play: &[f64],
+    edges: &[(f64, bool)],
+    scale: f64,
+    t_end: f64,
+) -> Result<(f64, Vec<EdgeScore>)> {
+    check_wave(t_ref, v_ref, "reference V(PAD)")?;
+    check_wave(t_play, v_play, "playback V(PAD)")?;
+    if !(scale.is_finite() && scale > 0.0) {
+        fail!("waveform scale {scale} V is not a positive number");
+    }
+    let windows = windows(edges, t_end, false)?;
+    check_cover(t_ref, edges, t_end, "reference V(PAD)")?;
+    check_cover(t_play, edges, t_end, "playback V(PAD)")?;
+
+    let mut scores = Vec::with_capacity(windows.len());
+    for (index, window) in windows.iter().enumerate() {
+        let mut worst: Option<(f64, f64)> = None;
+        for (&time, &value) in t_ref.iter().zip(v_ref).filter(|(time, _)| window.contains(**time)) {
+            let difference = (interpolate(t_play, v_play, time) - value).abs();
+            if worst.is_none_or(|(largest, _)| difference > largest) {
+                worst = Some((difference, time));
+            }
+        }
+        let Some((error, at)) = worst else {
+            fail!(
+                "edge {index} ({} input at {:.4e} s): no reference point in its window",
+                direction(window.rising),
+                window.start
+            );
+        };
+        scores.push(EdgeScore {
+            index,
+            rising: window.rising,
+            delay: at - window.start,
+            error,
+            pct: 100.0 * error / scale,
             runt: false,
         });
     }
@@ -1559,5 +1642,111 @@ mod tests {
             );
             assert_eq!(rising, k % 2 == 0);
         }
+    }
+
+    // receiver windows
+
+    /// a square wave that follows `edges` `lag` later, with 20 ps ramps from 0 to 1 V
+    fn delayed(edges: &[(f64, bool)], lag: f64, stop: f64) -> (Vec<f64>, Vec<f64>) {
+        let (mut t, mut v) = (vec![0.0], vec![0.0]);
+        for &(start, rising) in edges {
+            let (from, to) = if rising { (0.0, 1.0) } else { (1.0, 0.0) };
+            t.extend([start + lag - 10.0 * PS, start + lag + 10.0 * PS]);
+            v.extend([from, to]);
+        }
+        t.push(stop);
+        v.push(v[v.len() - 1]);
+        (t, v)
+    }
+
+    #[test]
+    fn a_receiver_window_opens_one_line_delay_after_its_input() {
+        // a 515 ps period and a line of 700 ps: the receiver crosses 800 ps after each input,
+        // past the next input edge of the same direction
+        let edges = train(1030.0 * PS, 0.5, 8, 1.0 * NS);
+        let stop = edges[7].0 + 2.0 * NS;
+        let (t_ref, v_ref) = delayed(&edges, 800.0 * PS, stop);
+        let (t_play, v_play) = delayed(&edges, 810.0 * PS, stop);
+        let (worst, scores) =
+            crossing_pct(&t_ref, &v_ref, &t_play, &v_play, &edges, 25.0 * PS, 700.0 * PS, 0.5, 0.0, 1.0, stop).unwrap();
+        for score in &scores {
+            assert!(!score.runt, "edge {}", score.index);
+            assert!(close(score.delay, 775.0 * PS, 1e-15), "edge {}: {:e}", score.index, score.delay);
+            assert!(close(score.error, 10.0 * PS, 1e-15));
+        }
+        assert!(close(worst, 100.0 * 10.0 / 775.0, 1e-9), "{worst}");
+
+        // windows at the input edges pair each crossing with a later edge, and the first two are runts
+        let (_, at_input) = vpad_pct(&t_ref, &v_ref, &t_play, &v_play, &edges, 25.0 * PS, 0.5, 0.0, 1.0, stop).unwrap();
+        assert!(at_input[0].runt && at_input[1].runt);
+        assert!(close(at_input[2].delay, 800.0 * PS - 515.0 * PS - 25.0 * PS, 1e-15), "{:e}", at_input[2].delay);
+    }
+
+    #[test]
+    fn a_receiver_window_past_the_record_or_garbled_fails() {
+        let edges = train(1030.0 * PS, 0.5, 8, 1.0 * NS);
+        let stop = edges[7].0 + 2.0 * NS;
+        let (t, v) = delayed(&edges, 800.0 * PS, stop);
+        let opening = |value: f64| crossing_pct(&t, &v, &t, &v, &edges, 25.0 * PS, value, 0.5, 0.0, 1.0, stop);
+        assert!(opening(2.0 * NS - 1.0 * PS).is_ok());
+        assert!(opening(2.0 * NS).is_err());
+        assert!(opening(-1.0 * PS).is_err());
+        assert!(opening(f64::NAN).is_err());
+        let mut garbled = v.clone();
+        garbled[3] = f64::NAN;
+        assert!(crossing_pct(&t, &garbled, &t, &v, &edges, 25.0 * PS, 700.0 * PS, 0.5, 0.0, 1.0, stop).is_err());
+    }
+
+    // waveform difference
+
+    /// a flat 0.9 V record with a triangular bump of `height` peaking at each given time
+    fn bumps(peaks: &[(f64, f64)], stop: f64) -> (Vec<f64>, Vec<f64>) {
+        let mut t: Vec<f64> = (0..=(stop / PS).round() as usize).map(|k| k as f64 * PS).collect();
+        t.dedup();
+        let v = t
+            .iter()
+            .map(|&time| {
+                0.9 + peaks.iter().map(|&(at, height)| height * (1.0 - (time - at).abs() / (20.0 * PS)).max(0.0)).sum::<f64>()
+            })
+            .collect();
+        (t, v)
+    }
+
+    #[test]
+    fn waveform_difference_by_hand_in_either_order() {
+        let edges = [(100.0 * PS, true), (300.0 * PS, false), (500.0 * PS, true)];
+        let stop = 700.0 * PS;
+        let (t_ref, v_ref) = bumps(&[], stop);
+        for (first, second) in [(0.05, 0.09), (0.09, 0.05)] {
+            let (t_play, v_play) = bumps(&[(200.0 * PS, first), (600.0 * PS, second)], stop);
+            let (worst, scores) = wave_pct(&t_ref, &v_ref, &t_play, &v_play, &edges, 1.8, stop).unwrap();
+            // 0.09 V of 1.8 V is 5 %
+            assert!(close(worst, 5.0, 1e-9), "{worst}");
+            assert!(close(scores[0].pct, 100.0 * first / 1.8, 1e-9));
+            assert!(close(scores[1].pct, 0.0, 1e-9));
+            assert!(close(scores[2].pct, 100.0 * second / 1.8, 1e-9));
+            assert!(close(scores[0].delay, 100.0 * PS, 1e-15) && close(scores[2].delay, 100.0 * PS, 1e-15));
+        }
+
+        // a difference at an edge's own time belongs to the window that the edge opens
+        let (t_play, v_play) = bumps(&[(300.0 * PS, 0.02)], stop);
+        let (_, scores) = wave_pct(&t_ref, &v_ref, &t_play, &v_play, &edges, 1.8, stop).unwrap();
+        assert!(close(scores[1].error, 0.02, 1e-12) && scores[0].error < 0.02);
+    }
+
+    #[test]
+    fn waveform_difference_rejects_garbled_input() {
+        let edges = [(100.0 * PS, true), (300.0 * PS, false)];
+        let stop = 700.0 * PS;
+        let (t, v) = bumps(&[], stop);
+        assert!(wave_pct(&t, &v, &t, &v, &edges, 1.8, stop).is_ok());
+        assert!(wave_pct(&t, &v, &t, &v, &edges, 0.0, stop).is_err());
+        assert!(wave_pct(&t, &v, &t, &v, &edges, f64::NAN, stop).is_err());
+        assert!(wave_pct(&t, &v[1..], &t, &v, &edges, 1.8, stop).is_err());
+        assert!(wave_pct(&t[..100], &v[..100], &t, &v, &edges, 1.8, stop).is_err());
+        let mut garbled = v.clone();
+        garbled[50] = f64::INFINITY;
+        assert!(wave_pct(&t, &v, &t, &garbled, &edges, 1.8, stop).is_err());
+        assert!(wave_pct(&t, &v, &t, &v, &[], 1.8, stop).is_err());
     }
 }

@@ -481,27 +481,7 @@ fn render(
         "Bpulldown PAD VSSQ I = v(kd_weight,VSSQ) * pwl(v(PAD)-v(VSSQ),",
         &current_items(&model.pulldown),
     );
-    card(
-        text,
-        "Bpower_clamp PAD VDDQ I = pwl(v(VDDQ)-v(PAD),",
-        &current_items(&model.power_clamp),
-    );
-    card(
-        text,
-        "Bgnd_clamp PAD VSSQ I = pwl(v(PAD)-v(VSSQ),",
-        &current_items(&model.gnd_clamp),
-    );
-
-    let _ = writeln!(
-        text,
-        "Cpullup PAD VDDQ {}",
-        number(model.c_comp_pullup, DIGITS)
-    );
-    let _ = writeln!(
-        text,
-        "Cpulldown PAD VSSQ {}",
-        number(model.c_comp_pulldown, DIGITS)
-    );
+    clamps_and_c_comp(text, model);
 
     render_composite(text, term)?;
     if let Some(difference) = difference {
@@ -537,6 +517,30 @@ fn render(
         }
     }
     Ok(out)
+}
+
+fn clamps_and_c_comp(text: &mut String, model: &Model) {
+    card(text, "Bpower_clamp PAD VDDQ I = pwl(v(VDDQ)-v(PAD),", &current_items(&model.power_clamp));
+    card(text, "Bgnd_clamp PAD VSSQ I = pwl(v(PAD)-v(VSSQ),", &current_items(&model.gnd_clamp));
+    let _ = writeln!(text, "Cpullup PAD VDDQ {}", number(model.c_comp_pullup, DIGITS));
+    let _ = writeln!(text, "Cpulldown PAD VSSQ {}", number(model.c_comp_pulldown, DIGITS));
+}
+
+/// The playback of the buffer three-stated: ku = kd = 0, so only the clamps and C_comp remain,
+/// and no composite current flows.
+pub fn three_stated(model: &Model, name: &str) -> Result<String> {
+    check_name(name)?;
+    let header = &model.header;
+    let mut text = String::new();
+    let _ = writeln!(text, "* padtab playback of {} at corner {}, three-stated", header.buffer, header.corner);
+    let _ = writeln!(text, "* units: {UNITS}");
+    let _ = writeln!(text, ".subckt {name} PAD VDDQ VSSQ");
+    if header.extrapolated {
+        let _ = writeln!(text, "{EXTRAPOLATION_NOTE}");
+    }
+    clamps_and_c_comp(&mut text, model);
+    let _ = writeln!(text, ".ends {name}");
+    Ok(text)
 }
 
 /// the composite-current source: each fixture's term interpolated by where V(PAD) lies

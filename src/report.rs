@@ -6,7 +6,7 @@ use crate::cli;
 use crate::extract::{RAIL_INSET, WRITTEN_C_COMP};
 use crate::fail;
 use crate::figures::{
-    BOUND_PCT, CPU_RATIO_BUDGET, BenchData, EDGES, FIGURES, INTERPOLATION, TRAIN_FACTORS, check_value, data_folder, data_name, figure_name,
+    BOUND_PCT, CPU_RATIO_BUDGET, BenchData, EDGES, INTERPOLATION, TRAIN_FACTORS, check_value, data_folder, data_name, figure_name,
     model_folder, points_file, read_data, read_points, report_folder, required_terms, term_bound, train_figure_name,
     worst,
 };
@@ -138,7 +138,8 @@ pub fn svg(title: &str, unit: &str, histogram: &Histogram, bound: Option<f64>) -
 pub fn misses(data: &[BenchData]) -> Vec<String> {
     let mut lines = Vec::new();
     for item in data {
-        for (figure, bound) in FIGURES {
+        let Ok(load) = Load::parse(&item.load) else { continue };
+        for &(figure, bound) in load.figures() {
             let Some(bound) = bound else { continue };
             let name = figure_name(figure, &item.load);
             let value = item.figures[&name];
@@ -148,7 +149,7 @@ pub fn misses(data: &[BenchData]) -> Vec<String> {
                     .iter()
                     .filter(|e| e.figure == figure)
                     .max_by(|a, b| a.pct.total_cmp(&b.pct))
-                    .map(|e| format!(", worst at edge {} ({}) of train {}", e.index, e.direction, e.train))
+                    .map(|e| format!(", worst at edge {} ({}) of {}", e.index, e.direction, e.train))
                     .unwrap_or_default();
                 let text = format!("{value:.4} over {bound}{edge}");
                 lines.push((item.buffer.clone(), item.corner.clone(), name, text));
@@ -273,12 +274,13 @@ pub fn write_report(root: &Path) -> Result<(PathBuf, Vec<String>)> {
     let _ = writeln!(figures, "| buffer | corner | load | figure | value (%) | bound (%) | histogram |");
     let _ = writeln!(figures, "|---|---|---|---|---|---|---|");
     for item in &data {
-        for (figure, bound) in FIGURES {
+        let load = Load::parse(&item.load)?;
+        for &(figure, bound) in load.figures() {
             let name = figure_name(figure, &item.load);
             let values: Vec<f64> = item.edges.iter().filter(|e| e.figure == figure).map(|e| e.pct).collect();
             let histogram = Histogram::new(&values, bound, BINS)?;
             let picture = format!("{}.{}.{name}.svg", item.buffer, item.corner);
-            let title = format!("{} {} {name}: {} edges of both trains", item.buffer, item.corner, values.len());
+            let title = format!("{} {} {name}: {} records of {}", item.buffer, item.corner, values.len(), load.parts().join(", "));
             pictures.push((picture.clone(), svg(&title, "error (%)", &histogram, bound)));
             let bound_text = bound.map_or("comparison only".to_string(), |b| format!("{b}"));
             let _ = writeln!(
@@ -290,7 +292,7 @@ pub fn write_report(root: &Path) -> Result<(PathBuf, Vec<String>)> {
                 item.figures[&name],
                 link(&picture)
             );
-            for (_, _, train) in TRAIN_FACTORS {
+            for train in load.parts() {
                 let train_name = train_figure_name(figure, &item.load, train);
                 let _ = writeln!(
                     figures,
@@ -424,7 +426,7 @@ pub fn latest_gate(values: &BTreeMap<String, f64>, what: &str) -> Result<(f64, f
         fail!("{what} has no gate_limit_ps");
     };
     let mut latest: Option<(f64, String)> = None;
-    for load in Load::ALL {
+    for load in Load::TIMED {
         for direction in ["rising", "falling"] {
             for gate in GATES {
                 let name = format!("gate_{gate}_{}_{direction}_ps", load.name());
@@ -463,8 +465,8 @@ pub fn results(root: &Path, data: &[BenchData], run: &str) -> Result<String> {
     let _ = writeln!(
         text,
         "This file is written by `padtab report --run` from the bench data, the models' reports and build/cache \
-         of {run}. Figures are in %, the worst edge of each train, with the 0.8 D train first. The bound of vpad \
-         and ivddq is {BOUND_PCT} %, and the plain figures are for comparison only.\n"
+         of {run}. Figures are in %, the worst edge of each train, with the 0.8 D train first. The bound of vpad, \
+         vrx, wave and ivddq is {BOUND_PCT} %, and the plain figures are for comparison only.\n"
     );
     let _ = writeln!(text, "## Figures\n");
     let _ = writeln!(text, "| buffer | corner | load | vpad | ivddq | ivddq plain | runts |");
@@ -472,36 +474,88 @@ pub fn results(root: &Path, data: &[BenchData], run: &str) -> Result<String> {
     let mut rows: Vec<&BenchData> = data.iter().collect();
     let order = |load: &str| Load::ALL.iter().position(|l| l.name() == load);
     rows.sort_by_key(|item| (item.buffer.clone(), item.corner.clone(), order(&item.load)));
-    for item in &rows {
-        let pair = |figure: &str| -> Result<String> {
-            let mut values = Vec::new();
-            for (_, _, train) in TRAIN_FACTORS {
-                let name = train_figure_name(figure, &item.load, train);
-                match item.figures.get(&name) {
-                    Some(value) => values.push(format!("{value:.2}")),
-                    None => fail!("{} at {}: no figure {name}", item.buffer, item.corner),
-                }
+    let parts = |item: &BenchData, figure: &str| -> Result<String> {
+        let load = Load::parse(&item.load)?;
+        let mut values = Vec::new();
+        for part in load.parts() {
+            let name = train_figure_name(figure, &item.load, part);
+            match item.figures.get(&name) {
+                Some(value) => values.push(format!("{value:.2}")),
+                None => fail!("{} at {}: no figure {name}", item.buffer, item.corner),
             }
-            Ok(values.join(" / "))
-        };
-        let mut runts = Vec::new();
+        }
+        Ok(values.join(" / "))
+    };
+    let runts = |item: &BenchData| -> Result<String> {
+        let mut counts = Vec::new();
         for (_, _, train) in TRAIN_FACTORS {
             let name = format!("runts_{}_{train}", item.load);
             match item.levels.get(&name) {
-                Some(count) => runts.push(format!("{count}")),
+                Some(count) => counts.push(format!("{count}")),
                 None => fail!("{} at {}: no {name}", item.buffer, item.corner),
             }
         }
+        Ok(counts.join(" / "))
+    };
+    let level = |item: &BenchData, name: &str| -> Result<f64> {
+        match item.levels.get(name) {
+            Some(value) => Ok(*value),
+            None => fail!("{} at {}: no {name}", item.buffer, item.corner),
+        }
+    };
+    let on = |load: Load| rows.iter().filter(move |item| item.load == load.name());
+    for item in rows.iter().filter(|item| Load::TIMED.iter().any(|load| load.name() == item.load)) {
         let _ = writeln!(
             text,
             "| {} | {} | {} | {} | {} | {} | {} |",
             item.buffer,
             item.corner,
             item.load,
-            pair("vpad")?,
-            pair("ivddq")?,
-            pair("ivddq_plain")?,
-            runts.join(" / ")
+            parts(item, "vpad")?,
+            parts(item, "ivddq")?,
+            parts(item, "ivddq_plain")?,
+            runts(item)?
+        );
+    }
+
+    let _ = writeln!(
+        text,
+        "\nOn the open line (unterm) edges are timed at the receiver (vrx), and V(PAD) is judged by its largest \
+         difference from the reference as a share of VDDQ (wave).\n"
+    );
+    let _ = writeln!(text, "| buffer | corner | vrx | wave | ivddq | ivddq plain | runts |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    for item in on(Load::Unterm) {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {} | {} |",
+            item.buffer,
+            item.corner,
+            parts(item, "vrx")?,
+            parts(item, "wave")?,
+            parts(item, "ivddq")?,
+            parts(item, "ivddq_plain")?,
+            runts(item)?
+        );
+    }
+
+    let _ = writeln!(
+        text,
+        "\nThe overdrive figures are given for the buffer three-stated, driving high and driving low, and the clamp \
+         currents are read from the model's clamp tables at the three-stated pad's highest and lowest voltage.\n"
+    );
+    let _ = writeln!(text, "| buffer | corner | wave | ivddq | power clamp (mA) | GND clamp (mA) |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    for item in on(Load::Overdrive) {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {:.1} | {:.1} |",
+            item.buffer,
+            item.corner,
+            parts(item, "wave")?,
+            parts(item, "ivddq")?,
+            level(item, "power_clamp_peak_ma")?,
+            level(item, "gnd_clamp_peak_ma")?
         );
     }
 
@@ -602,7 +656,7 @@ mod tests {
         assert!(misses(std::slice::from_ref(&clean)).is_empty());
 
         let mut bounded: Vec<(String, f64, bool)> =
-            FIGURES.iter().filter_map(|(f, b)| b.map(|b| (figure_name(f, "vfix0"), b, true))).collect();
+            Load::Vfix0.figures().iter().filter_map(|(f, b)| b.map(|b| (figure_name(f, "vfix0"), b, true))).collect();
         bounded.extend(INTERPOLATION.iter().map(|t| (t.name.to_string(), t.bound(), false)));
         bounded.extend(RESCALE_TERMS.iter().map(|t| (t.to_string(), RESCALE_BOUND_PCT, false)));
         assert_eq!(bounded.len(), 9);
@@ -655,7 +709,8 @@ mod tests {
             .unwrap()
             .filter(|e| e.as_ref().unwrap().path().extension().is_some_and(|x| x == "svg"))
             .count();
-        assert_eq!(pictures, Load::ALL.len() * FIGURES.len() + INTERPOLATION.len());
+        let figures: usize = Load::ALL.iter().map(|load| load.figures().len()).sum();
+        assert_eq!(pictures, figures + INTERPOLATION.len());
 
         // a model without its bench or without one load, a points file that is missing or stale
         std::fs::write(models.join("buf_hvt.ibs"), "").unwrap();
@@ -678,7 +733,7 @@ mod tests {
 
     fn gate_values(later: &str) -> BTreeMap<String, f64> {
         let mut values = BTreeMap::from([("gate_limit_ps".to_string(), 256.0)]);
-        for load in Load::ALL {
+        for load in Load::TIMED {
             for direction in ["rising", "falling"] {
                 for gate in GATES {
                     values.insert(format!("gate_{gate}_{}_{direction}_ps", load.name()), 100.0);

@@ -13,7 +13,7 @@ set filetype=binary
 {{point_stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{point_check}}
-write playback.raw v(pad) i(vdd) i(vdd_plain)
+write playback.raw v(pad) i(vdd) i(vdd_plain){{probes}}
 quit
 .endc
 .end

@@ -28,7 +28,7 @@ set appendwrite
 {{point_stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{point_check}}
-write train.raw v(pad_slow) v(pad_fast) i(vdd_slow) i(vdd_fast)
+write train.raw v(pad_slow) v(pad_fast) i(vdd_slow) i(vdd_fast){{probes}}
 quit
 .endc
 .end

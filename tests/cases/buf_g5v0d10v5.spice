@@ -32,7 +32,10 @@ XMN PAD GN VSSQ VSSQ sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=9.7 nf=1 m=12 ad=2.813
 * clamps: 1 um2 diodes, each behind a poly ballast of about 5 ohm, as in buf_svt
 XDP CP VDDQ sky130_fd_pr__diode_pd2nw_11v0 area=1 perim=4
 XRP PAD CP sky130_fd_pr__res_generic_po W=10 L=1
-XDN VSSQ CN sky130_fd_pr__diode_pw2nd_11v0 area=1 perim=4
+* the ground clamp is drawn without perimeter: the kit gives its sidewall a built-in
+* potential of 0.29 V, and a transient that returns the clamp from forward bias stalls
+* near 0.146 V forward, about where ngspice changes its sidewall charge formula
+XDN VSSQ CN sky130_fd_pr__diode_pw2nd_11v0 area=1 perim=0
 XRN CN PAD sky130_fd_pr__res_generic_po W=10 L=1
 
 * bond pad and ESD capacitance, about 3.6 pF

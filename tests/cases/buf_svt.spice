@@ -29,7 +29,10 @@ XMN PAD GN VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=9
 * series node otherwise stalls the transient at zero bias
 XDP CP VDDQ sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4
 XRP PAD CP sky130_fd_pr__res_generic_po W=10 L=1
-XDN VSSQ CN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+* the ground clamp is drawn without perimeter: the kit gives its sidewall a built-in
+* potential of 0.2 V, and a transient that returns the clamp from forward bias stalls
+* at 0.1 V forward, where ngspice changes its sidewall charge formula
+XDN VSSQ CN sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=0
 XRN CN PAD sky130_fd_pr__res_generic_po W=10 L=1
 
 * bond pad and ESD capacitance, about 3.6 pF, so the pad's own RC sets the edge

@@ -1,0 +1,27 @@
+* padtab {{load}} {{buffer}} at {{corner}}
+{{models}}
+.option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100 method=gear
+
+* far-end source, behind 50 ohm at each instance's line end
+vsource {{source}} 0 pwl({{pwl_source}})
+
+* three-stated, driving high, driving low
+vdd_off vddq_off 0 dc {{vddq}}
+xoff 0 0 pad_off vddq_off 0 {{buffer}}
+{{load_off}}
+vdd_high vddq_high 0 dc {{vddq}}
+xhigh vddq_high vddq_high pad_high vddq_high 0 {{buffer}}
+{{load_high}}
+vdd_low vddq_low 0 dc {{vddq}}
+xlow 0 vddq_low pad_low vddq_low 0 {{buffer}}
+{{load_low}}
+
+.control
+set filetype=binary
+{{point_stop}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+{{point_check}}
+write overdrive.raw v(pad_off) v(pad_high) v(pad_low) i(vdd_off) i(vdd_high) i(vdd_low)
+quit
+.endc
+.end
