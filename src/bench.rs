@@ -732,7 +732,7 @@ mod report_tests {
         std::fs::create_dir_all(&folder).unwrap();
         let ibs = folder.join("buf_svt.ibs");
         let names = written_term_names();
-        assert_eq!(names.len(), 11);
+        assert_eq!(names.len(), 12);
         assert!(names.contains(&"c_comp_pulldown_vddq_100mhz_ff".to_string()));
         assert!(names.contains(&"c_comp_pullup_mid_1ghz_ff".to_string()));
         let full: String = names.iter().enumerate().map(|(i, name)| format!("{name} = {}.5\n", i)).collect();
@@ -740,9 +740,14 @@ mod report_tests {
         let terms = written_budget_terms(&ibs).unwrap();
         assert_eq!(terms.len(), names.len());
         assert_eq!(terms[1], ("vt_interpolation_pct".to_string(), 1.5));
-        assert_eq!(terms[10], (names[10].clone(), 10.5));
+        assert_eq!(terms[3], ("clamp_interpolation_pct".to_string(), 3.5));
+        assert_eq!(terms[11], (names[11].clone(), 11.5));
         std::fs::write(folder.join("buf_svt.report.txt"), full.replace("2.5", "garbled")).unwrap();
         assert!(written_budget_terms(&ibs).is_err());
+        for clamp in ["clamp_interpolation_pct = garbled\n", "clamp_interpolation_pct 3.5\n", ""] {
+            std::fs::write(folder.join("buf_svt.report.txt"), full.replace("clamp_interpolation_pct = 3.5\n", clamp)).unwrap();
+            assert!(written_budget_terms(&ibs).is_err(), "{clamp}");
+        }
         let last = full.lines().take(names.len() - 1).collect::<Vec<_>>().join("\n");
         std::fs::write(folder.join("buf_svt.report.txt"), last).unwrap();
         assert!(written_budget_terms(&ibs).is_err());

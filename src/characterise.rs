@@ -9,7 +9,7 @@ use crate::figures::{model_files, model_folder};
 use crate::fixture_check::{self, Part};
 use crate::gates;
 use crate::grid;
-use crate::ibis::{self, Budgets};
+use crate::ibis::{self, Budgets, InterpolationPoints};
 use crate::model::{Direction, Error, Header, Model, Result};
 use crate::pool::{self, Finished, Job};
 use crate::raw::{self, Plot};
@@ -313,7 +313,8 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
     of_pair(&written.header, buffer, corner)?;
     let mut report = summary(&extraction);
     report.push_str(&gate_lines);
-    let points = ibis::interpolation_points(&extraction.model, &written)?;
+    let points = ibis::interpolation_points(&extraction.model, &written, &Budgets::DEFAULT)?;
+    check_interpolation(&points)?;
     report.push_str(&crate::figures::worst_lines(&points));
     let points_path = crate::figures::points_file(root, &corner.name, &buffer.name);
     std::fs::write(points_path, crate::figures::points_text(&points))?;
@@ -363,6 +364,15 @@ fn finish_model(model: Written, pair: &Pair, results: &[Result<Finished>]) -> Re
         fail!("the playback misses its fixtures' composite current:\n  {}", misses.join("\n  "));
     }
     Ok(model.ibs)
+}
+
+/// the written tables, as read back, must meet every interpolation bound
+fn check_interpolation(points: &InterpolationPoints) -> Result<()> {
+    let misses = crate::figures::interpolation_misses(points);
+    if !misses.is_empty() {
+        fail!("the written tables, as read back, miss their interpolation bounds: {}", misses.join("; "));
+    }
+    Ok(())
 }
 
 /// the written model must name the buffer and corner whose runs built it
@@ -514,6 +524,56 @@ mod tests {
         assert_eq!(names(&[]), ["buf_svt", "buf_lvt", "buf_hvt"]);
         assert_eq!(names(&["buf_hvt", "buf_svt"]), ["buf_svt", "buf_hvt"]);
         assert!(chosen(list.clone(), &["buf_nokit".to_string()]).unwrap_err().0.contains("buf_nokit"));
+    }
+
+    #[test]
+    fn a_clamp_miss_past_the_larger_of_its_budgets_is_refused() {
+        let dense = crate::ibis::tests::model(25.0);
+
+        // at -1.6 V the clamps carry 54 mA, so 1 % governs; at -1.2 V they carry 0.6 mA, so 0.1 mA does
+        for x in [-1.6, -1.2] {
+            let current = dense.gnd_clamp.eval(x).abs();
+            let allowed = Budgets::DEFAULT.iv_amps.max(Budgets::DEFAULT.iv_share * current);
+            assert!(if x == -1.6 { current > 0.05 } else { current < 1e-3 }, "{current}");
+            for (factor, refused) in [(0.999, false), (1.001, true)] {
+                let mut written = dense.clone();
+                crate::ibis::tests::moved(&mut written.gnd_clamp, x, factor * allowed);
+                let points = ibis::interpolation_points(&dense, &written, &Budgets::DEFAULT).unwrap();
+                let share = factor * allowed / current.max(Budgets::DEFAULT.iv_share_floor());
+                assert!((points.worst().clamp_share - share).abs() < 1e-9 * share, "{:?}", points.worst());
+                assert!((share * 100.0 - factor).abs() < 1e-9);
+                let checked = check_interpolation(&points);
+                assert_eq!(checked.is_err(), refused, "{x} {factor}");
+                if refused {
+                    let message = checked.unwrap_err().0;
+                    let expected = "miss their interpolation bounds: clamp_interpolation_pct = 1.001000 against a bound of 1";
+                    assert!(message.contains(expected), "{message}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn a_miss_of_any_interpolation_bound_is_refused() {
+        let budgets = Budgets::DEFAULT;
+        let bounds = [budgets.iv_amps, budgets.waveform_share, budgets.composite_share, budgets.iv_share];
+        let at_bounds = || InterpolationPoints {
+            iv_amps: vec![0.0, bounds[0]],
+            waveform_share: vec![bounds[1]],
+            composite_share: vec![bounds[2], 0.0],
+            clamp_share: vec![bounds[3]],
+        };
+        check_interpolation(&at_bounds()).unwrap();
+
+        let names = ["iv_interpolation_ma", "vt_interpolation_pct", "it_interpolation_pct", "clamp_interpolation_pct"];
+        for (index, name) in names.iter().enumerate() {
+            let mut points = at_bounds();
+            let lists = [&mut points.iv_amps, &mut points.waveform_share, &mut points.composite_share, &mut points.clamp_share];
+            lists[index].push(bounds[index] * 1.0001);
+            let message = check_interpolation(&points).unwrap_err().0;
+            assert_eq!(message.matches(" = ").count(), 1, "{message}");
+            assert!(message.contains(&format!("bounds: {name} = ")), "{message}");
+        }
     }
 
     #[test]

@@ -37,10 +37,11 @@ impl Interpolation {
     }
 }
 
-pub const INTERPOLATION: [Interpolation; 3] = [
+pub const INTERPOLATION: [Interpolation; 4] = [
     Interpolation { name: "iv_interpolation_ma", scale: 1e3, budget: Budgets::DEFAULT.iv_amps },
     Interpolation { name: "vt_interpolation_pct", scale: 100.0, budget: Budgets::DEFAULT.waveform_share },
     Interpolation { name: "it_interpolation_pct", scale: 100.0, budget: Budgets::DEFAULT.composite_share },
+    Interpolation { name: "clamp_interpolation_pct", scale: 100.0, budget: Budgets::DEFAULT.iv_share },
 ];
 
 /// how far the rescaling moves ku or kd: rising start and end, falling start and end
@@ -60,18 +61,34 @@ pub const CPU_RATIO_BUDGET: f64 = 0.2;
 pub const FIGURES: [(&str, Option<f64>); 3] =
     [("vpad", Some(BOUND_PCT)), ("ivddq", Some(BOUND_PCT)), ("ivddq_plain", None)];
 
-fn point_lists(points: &InterpolationPoints) -> [&[f64]; 3] {
-    [&points.iv_amps, &points.waveform_share, &points.composite_share]
+fn point_lists(points: &InterpolationPoints) -> [&[f64]; 4] {
+    [&points.iv_amps, &points.waveform_share, &points.composite_share, &points.clamp_share]
+}
+
+/// the worst of each interpolation term in its printed unit
+fn worst_values(points: &InterpolationPoints) -> [f64; 4] {
+    let worst = points.worst();
+    let values = [worst.iv_amps, worst.waveform_share, worst.composite_share, worst.clamp_share];
+    std::array::from_fn(|k| values[k] * INTERPOLATION[k].scale)
 }
 
 /// the worst of each interpolation term as a report line, in its printed unit
 pub fn worst_lines(points: &InterpolationPoints) -> String {
-    let worst = points.worst();
     let mut out = String::new();
-    for (term, value) in INTERPOLATION.iter().zip([worst.iv_amps, worst.waveform_share, worst.composite_share]) {
-        let _ = writeln!(out, "{} = {:.6}", term.name, value * term.scale);
+    for (term, value) in INTERPOLATION.iter().zip(worst_values(points)) {
+        let _ = writeln!(out, "{} = {value:.6}", term.name);
     }
     out
+}
+
+/// the interpolation terms past their bounds, each with its worst value
+pub fn interpolation_misses(points: &InterpolationPoints) -> Vec<String> {
+    INTERPOLATION
+        .iter()
+        .zip(worst_values(points))
+        .filter(|(term, value)| !(*value <= term.bound()))
+        .map(|(term, value)| format!("{} = {value:.6} against a bound of {}", term.name, term.bound()))
+        .collect()
 }
 
 /// every point's error of each interpolation term, one line a term, in its printed unit
@@ -357,6 +374,7 @@ pub(crate) mod tests {
             iv_amps: vec![2e-6, 5e-6, 1e-6],
             waveform_share: vec![1e-6, 2e-6],
             composite_share: vec![3e-5, 1e-5],
+            clamp_share: vec![2e-3, 4e-3, 1e-3],
         }
     }
 
@@ -407,10 +425,12 @@ pub(crate) mod tests {
         backward.iv_amps.reverse();
         backward.waveform_share.reverse();
         backward.composite_share.reverse();
+        backward.clamp_share.reverse();
         assert_eq!(forward.worst(), backward.worst());
         assert_eq!(forward.worst().iv_amps, 5e-6);
         assert_eq!(worst_lines(&forward), worst_lines(&backward));
         assert!(worst_lines(&forward).contains("iv_interpolation_ma = 0.005000"));
+        assert!(worst_lines(&forward).contains("clamp_interpolation_pct = 0.400000"));
 
         // the figures of a data file must be the worst of its edges
         let mut data = sample();

@@ -29,6 +29,11 @@ impl Budgets {
         iv_rows: 100,
         waveform_rows: 1000,
     };
+
+    /// the current below which the I-V budget outside 0 to VDDQ is iv_amps rather than a share of the current
+    pub const fn iv_share_floor(&self) -> f64 {
+        self.iv_amps / self.iv_share
+    }
 }
 
 impl Default for Budgets {
@@ -46,6 +51,9 @@ pub struct InterpolationErrors {
     pub waveform_share: f64,
     /// composite-current error as a share of the table's largest abs(I)
     pub composite_share: f64,
+    /// clamp error where the clamp conducts forward, as a share of the larger of abs(I) and
+    /// Budgets::iv_share_floor
+    pub clamp_share: f64,
 }
 
 const UNITS: &str = "V, A, s, F, ohm";
@@ -192,12 +200,14 @@ pub fn read(text: &str) -> Result<Model> {
 }
 
 /// errors of the written tables at every point of the dense tables, in the units of
-/// InterpolationErrors; the I-V list holds the points where V(PAD) lies between 0 and VDDQ
+/// InterpolationErrors; the I-V list holds the points where V(PAD) lies between 0 and VDDQ,
+/// and the clamp list those of both clamp tables with x from -VDDQ to 0
 #[derive(Debug, Clone, PartialEq, Default)]
 pub struct InterpolationPoints {
     pub iv_amps: Vec<f64>,
     pub waveform_share: Vec<f64>,
     pub composite_share: Vec<f64>,
+    pub clamp_share: Vec<f64>,
 }
 
 impl InterpolationPoints {
@@ -207,16 +217,17 @@ impl InterpolationPoints {
             iv_amps: worst(&self.iv_amps),
             waveform_share: worst(&self.waveform_share),
             composite_share: worst(&self.composite_share),
+            clamp_share: worst(&self.clamp_share),
         }
     }
 }
 
 /// worst errors of the written tables at the dense tables' points
-pub fn interpolation_errors(dense: &Model, written: &Model) -> Result<InterpolationErrors> {
-    Ok(interpolation_points(dense, written)?.worst())
+pub fn interpolation_errors(dense: &Model, written: &Model, budgets: &Budgets) -> Result<InterpolationErrors> {
+    Ok(interpolation_points(dense, written, budgets)?.worst())
 }
 
-pub fn interpolation_points(dense: &Model, written: &Model) -> Result<InterpolationPoints> {
+pub fn interpolation_points(dense: &Model, written: &Model, budgets: &Budgets) -> Result<InterpolationPoints> {
     let vddq = dense.header.vddq;
     let mut points = InterpolationPoints::default();
     for (dense_table, written_table) in [
@@ -228,6 +239,16 @@ pub fn interpolation_points(dense: &Model, written: &Model) -> Result<Interpolat
         for (&x, &y) in dense_table.x.iter().zip(&dense_table.y) {
             if (0.0..=vddq).contains(&x) {
                 points.iv_amps.push((written_table.eval(x) - y).abs());
+            }
+        }
+    }
+
+    // clamps in their forward range
+    let floor = budgets.iv_share_floor();
+    for (dense_table, written_table) in [(&dense.gnd_clamp, &written.gnd_clamp), (&dense.power_clamp, &written.power_clamp)] {
+        for (&x, &y) in dense_table.x.iter().zip(&dense_table.y) {
+            if (-vddq..=0.0).contains(&x) {
+                points.clamp_share.push((written_table.eval(x) - y).abs() / y.abs().max(floor));
             }
         }
     }
@@ -1312,7 +1333,7 @@ fn read_model(header: Header, model: &Section, sections: &[Section]) -> Result<M
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     const SHA: &str = "5f0c9a4b7d21e8836ab19c0e4f7d2a6b3c8e1f09a7b6c5d4e3f2a1b0c9d8e7f6";
@@ -1366,7 +1387,7 @@ mod tests {
         }
     }
 
-    fn model(temp: f64) -> Model {
+    pub(crate) fn model(temp: f64) -> Model {
         Model {
             header: header(temp),
             pulldown: tabulate(grid(-1.8, 3.6, 5401), |v| v / 40.0),
@@ -1518,7 +1539,7 @@ mod tests {
     fn written_model_meets_the_budgets() {
         let dense = model(25.0);
         let written = read(&write(&dense, &Budgets::DEFAULT).unwrap()).unwrap();
-        let errors = interpolation_errors(&dense, &written).unwrap();
+        let errors = interpolation_errors(&dense, &written, &Budgets::DEFAULT).unwrap();
         assert!(errors.iv_amps <= 1e-4, "{errors:?}");
         assert!(errors.waveform_share <= 5e-4, "{errors:?}");
         assert!(errors.composite_share <= 2e-3, "{errors:?}");
@@ -1865,7 +1886,7 @@ mod tests {
     fn interpolation_errors_take_the_worst() {
         let dense = model(25.0);
         let written = reduce(&dense, &Budgets::DEFAULT).unwrap();
-        let base = interpolation_errors(&dense, &written).unwrap();
+        let base = interpolation_errors(&dense, &written, &Budgets::DEFAULT).unwrap();
 
         // I-V, the larger miss in either table
         for (pulldown_miss, pullup_miss) in [(2e-3, 5e-3), (5e-3, 2e-3)] {
@@ -1876,7 +1897,7 @@ mod tests {
                 .iter_mut()
                 .for_each(|y| *y += pulldown_miss);
             shifted.pullup.y.iter_mut().for_each(|y| *y += pullup_miss);
-            let errors = interpolation_errors(&dense, &shifted).unwrap();
+            let errors = interpolation_errors(&dense, &shifted, &Budgets::DEFAULT).unwrap();
             assert!((errors.iv_amps - 5e-3).abs() < 1e-4, "{errors:?}");
         }
 
@@ -1903,7 +1924,7 @@ mod tests {
                 .y
                 .iter_mut()
                 .for_each(|i| *i += falling_miss * 1e-3);
-            let errors = interpolation_errors(&dense, &shifted).unwrap();
+            let errors = interpolation_errors(&dense, &shifted, &Budgets::DEFAULT).unwrap();
 
             // both shifted edges swing by 1.0 V
             let waveform = (rising_miss / 1.0_f64).max(falling_miss / 1.0);
@@ -1921,14 +1942,14 @@ mod tests {
 
         let mut missing = written.clone();
         missing.falling.pop();
-        assert!(interpolation_errors(&dense, &missing).is_err());
+        assert!(interpolation_errors(&dense, &missing, &Budgets::DEFAULT).is_err());
     }
 
     #[test]
     fn interpolation_points_cover_every_dense_point() {
         let dense = model(25.0);
         let written = reduce(&dense, &Budgets::DEFAULT).unwrap();
-        let points = interpolation_points(&dense, &written).unwrap();
+        let points = interpolation_points(&dense, &written, &Budgets::DEFAULT).unwrap();
         let vddq = dense.header.vddq;
         let iv_count: usize = [&dense.pulldown, &dense.pullup, &dense.gnd_clamp, &dense.power_clamp]
             .iter()
@@ -1937,7 +1958,76 @@ mod tests {
         let edge_count: usize = dense.rising.iter().chain(&dense.falling).map(|e| e.voltage.len()).sum();
         assert_eq!(points.iv_amps.len(), iv_count);
         assert_eq!(points.waveform_share.len(), edge_count);
-        assert_eq!(points.worst(), interpolation_errors(&dense, &written).unwrap());
+        assert_eq!(points.worst(), interpolation_errors(&dense, &written, &Budgets::DEFAULT).unwrap());
+    }
+
+    /// moves the row of `table` at `x` by `miss`
+    pub(crate) fn moved(table: &mut Table, x: f64, miss: f64) {
+        let k = table.x.iter().position(|&v| (v - x).abs() < 1e-9).unwrap();
+        table.y[k] += miss;
+    }
+
+    #[test]
+    fn clamp_term_takes_the_larger_miss_of_either_clamp() {
+        let dense = model(25.0);
+
+        // abs(I) is 54 mA at x = -1.6 V in both clamps
+        for (gnd_share, power_share) in [(0.02, 0.03), (0.03, 0.02)] {
+            let mut written = dense.clone();
+            let current = dense.gnd_clamp.eval(-1.6).abs();
+            assert!(current > 0.05 && (dense.power_clamp.eval(-1.6).abs() - current).abs() < 1e-12);
+            moved(&mut written.gnd_clamp, -1.6, gnd_share * current);
+            moved(&mut written.power_clamp, -1.6, -power_share * current);
+            let worst = interpolation_errors(&dense, &written, &Budgets::DEFAULT).unwrap();
+            assert!((worst.clamp_share - 0.03).abs() < 1e-9, "{worst:?}");
+        }
+    }
+
+    #[test]
+    fn clamp_term_covers_only_the_forward_range() {
+        let dense = model(25.0);
+
+        // past 0 the I-V term holds the miss, and the clamp term ignores it
+        let mut written = dense.clone();
+        moved(&mut written.gnd_clamp, 0.5, 1.0);
+        let worst = interpolation_errors(&dense, &written, &Budgets::DEFAULT).unwrap();
+        assert_eq!(worst.clamp_share, 0.0);
+        assert!((worst.iv_amps - 1.0).abs() < 1e-12);
+
+        // 0 itself belongs to the forward range, where the 10 mA floor governs
+        let mut written = dense.clone();
+        moved(&mut written.gnd_clamp, 0.0, 2e-4);
+        let worst = interpolation_errors(&dense, &written, &Budgets::DEFAULT).unwrap();
+        assert!((worst.clamp_share - 2e-4 / Budgets::DEFAULT.iv_share_floor()).abs() < 1e-12);
+
+        let points = interpolation_points(&dense, &written, &Budgets::DEFAULT).unwrap();
+        let forward = |table: &Table| table.x.iter().filter(|x| (-1.8..=0.0).contains(*x)).count();
+        assert_eq!(points.clamp_share.len(), forward(&dense.gnd_clamp) + forward(&dense.power_clamp));
+    }
+
+    #[test]
+    fn two_row_power_clamp_against_a_hand_calculation() {
+        // The chord from -VDDQ to 0 lies above the diode by the most, as a share, where abs(I)
+        // reaches the 10 mA floor, because below it the error still grows and above it the
+        // diode outgrows the chord. That point is placed on the dense grid.
+        let floor = Budgets::DEFAULT.iv_share_floor();
+        let knee = 1.8 + 0.09 * (2.0 * floor + (-20.0_f64).exp()).ln();
+        assert!((diode(knee) - floor).abs() < 1e-15);
+        let mut x = grid(-1.8, 0.0, 1801);
+        x.push(-knee);
+        x.sort_by(f64::total_cmp);
+
+        let mut dense = model(25.0);
+        dense.power_clamp = tabulate(x, |v| diode(-v));
+        let mut written = dense.clone();
+        let rail = diode(1.8);
+        written.power_clamp = Table::new(vec![-1.8, 0.0], vec![rail, 0.0]).unwrap();
+
+        // 0.5 A at the rail, so the chord reads 402 mA at 1.448 V, against 10 mA in the diode
+        let expected = (rail * knee / 1.8 - floor) / floor;
+        assert!((expected - 39.22).abs() < 0.01, "{expected}");
+        let worst = interpolation_errors(&dense, &written, &Budgets::DEFAULT).unwrap();
+        assert!((worst.clamp_share - expected).abs() < 1e-9 * expected, "{} against {expected}", worst.clamp_share);
     }
 
     #[test]
@@ -1973,6 +2063,7 @@ mod tests {
         assert_eq!(budgets, Budgets::DEFAULT);
         assert_eq!((budgets.iv_rows, budgets.waveform_rows), (100, 1000));
         assert_eq!((budgets.iv_amps, budgets.iv_share), (1e-4, 0.01));
+        assert!((budgets.iv_share_floor() - 10e-3).abs() < 1e-15);
         assert_eq!(
             (budgets.waveform_share, budgets.composite_share),
             (5e-4, 2e-3)

@@ -605,11 +605,12 @@ mod tests {
             FIGURES.iter().filter_map(|(f, b)| b.map(|b| (figure_name(f, "vfix0"), b, true))).collect();
         bounded.extend(INTERPOLATION.iter().map(|t| (t.name.to_string(), t.bound(), false)));
         bounded.extend(RESCALE_TERMS.iter().map(|t| (t.to_string(), RESCALE_BOUND_PCT, false)));
-        assert_eq!(bounded.len(), 9);
+        assert_eq!(bounded.len(), 10);
         assert_eq!(bounded[0].1, 5.0);
         assert_eq!(term_bound("iv_interpolation_ma"), Some(0.1));
         assert!((term_bound("vt_interpolation_pct").unwrap() - 0.05).abs() < 1e-15);
         assert!((term_bound("it_interpolation_pct").unwrap() - 0.2).abs() < 1e-15);
+        assert_eq!(term_bound("clamp_interpolation_pct"), Some(1.0));
 
         for (name, bound, figure) in bounded {
             for (value, missed) in [(bound.next_up(), true), (bound, false), (bound.next_down(), false)] {
@@ -651,6 +652,7 @@ mod tests {
         assert!(text.contains("| buf_svt | tt_025C | vfix1v5 | ivddq_vfix1v5_0p5d_pct |"));
         assert!(text.contains("| buf_svt | tt_025C | pkg | vpad_pkg_pct |"));
         assert!(text.contains("(buf_svt.tt_025C.it_interpolation_pct.svg)"));
+        assert!(text.contains("(buf_svt.tt_025C.clamp_interpolation_pct.svg)"));
         let pictures = std::fs::read_dir(report_folder(&root))
             .unwrap()
             .filter(|e| e.as_ref().unwrap().path().extension().is_some_and(|x| x == "svg"))
@@ -671,6 +673,10 @@ mod tests {
         stale.iv_amps.push(9e-6);
         std::fs::write(points_file(&root, "tt_025C", "buf_svt"), points_text(&stale)).unwrap();
         assert!(write_report(&root).unwrap_err().0.contains("rerun padtab bench"));
+        let without_clamp: String =
+            points_text(&points()).lines().filter(|line| !line.starts_with("clamp_")).map(|line| format!("{line}\n")).collect();
+        std::fs::write(points_file(&root, "tt_025C", "buf_svt"), without_clamp).unwrap();
+        assert!(write_report(&root).unwrap_err().0.contains("no points of clamp_interpolation_pct"));
         std::fs::remove_file(points_file(&root, "tt_025C", "buf_svt")).unwrap();
         assert!(write_report(&root).is_err());
         std::fs::remove_dir_all(&root).unwrap();

@@ -89,6 +89,13 @@ current within 0.5 % of its peak, and driving the fixture load itself within 5 %
 characterise, which then leaves no model of that buffer in build/models. The figures stand in BUFFER.report.txt as
 `composite_forced_*` and `composite_loaded_*`.
 
+characterise also reads each written .ibs back and writes the worst interpolation error of its tables against the
+dense data into BUFFER.report.txt (`iv_interpolation_ma`, `vt_interpolation_pct`, `it_interpolation_pct` and
+`clamp_interpolation_pct`) and every point's error into BUFFER.interpolation.txt. The clamp term covers both clamp
+tables from -VDDQ to 0, where each clamp conducts forward, as a share of the larger of the current and 10 mA, so its
+bound of 1 % is 0.1 mA or 1 % of the simulated current, whichever is larger. A model that misses any of the four
+bounds is refused in the same way as one that misses the fixture check.
+
 The playback puts every PWL source of an instance (ku, kd, and each fixture's pad trajectory and composite-current
 term) on one set of vertex times, picked from the tables' own times so that each played table stays within half
 of its table budget. ngspice makes every vertex a breakpoint, so shared vertices keep the time points few, and the
