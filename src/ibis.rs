@@ -62,6 +62,7 @@ const EXTRAPOLATION_NOTE: &str =
 const COLDEST: f64 = -40.0;
 const HOTTEST: f64 = 125.0;
 const MAX_LINE: usize = 80;
+const RAIL_SLACK: f64 = 1e-9;
 const MAX_NAME: usize = 40;
 
 // Breakpoints are picked against 99 % of each budget, so that rounding to the written
@@ -243,11 +244,13 @@ pub fn interpolation_points(dense: &Model, written: &Model, budgets: &Budgets) -
         }
     }
 
-    // clamps in their forward range
+    // clamps in their forward range, whose ends are widened by 1 nV because the swept
+    // voltages at the rails carry rounding of about 1e-14 V
     let floor = budgets.iv_share_floor();
+    let forward = -vddq - RAIL_SLACK..=RAIL_SLACK;
     for (dense_table, written_table) in [(&dense.gnd_clamp, &written.gnd_clamp), (&dense.power_clamp, &written.power_clamp)] {
         for (&x, &y) in dense_table.x.iter().zip(&dense_table.y) {
-            if (-vddq..=0.0).contains(&x) {
+            if forward.contains(&x) {
                 points.clamp_share.push((written_table.eval(x) - y).abs() / y.abs().max(floor));
             }
         }
@@ -2002,6 +2005,14 @@ pub(crate) mod tests {
 
         let points = interpolation_points(&dense, &written, &Budgets::DEFAULT).unwrap();
         let forward = |table: &Table| table.x.iter().filter(|x| (-1.8..=0.0).contains(*x)).count();
+        assert_eq!(points.clamp_share.len(), forward(&dense.gnd_clamp) + forward(&dense.power_clamp));
+
+        // a swept rail a few 1e-14 V off its value still counts
+        let mut nudged = dense.clone();
+        let last = nudged.power_clamp.len() - 1;
+        nudged.power_clamp.x[0] -= 2e-14;
+        nudged.power_clamp.x[last] += 2e-14;
+        let points = interpolation_points(&nudged, &nudged, &Budgets::DEFAULT).unwrap();
         assert_eq!(points.clamp_share.len(), forward(&dense.gnd_clamp) + forward(&dense.power_clamp));
     }
 
