@@ -530,7 +530,7 @@ mod tests {
     fn a_clamp_miss_past_the_larger_of_its_budgets_is_refused() {
         let dense = crate::ibis::tests::model(25.0);
 
-        // at -1.6 V the clamps carry 54 mA, so 1 % governs; at -1.2 V they carry 0.6 mA, so 0.1 mA does
+        // the clamps carry 54 mA at -1.6 V, where 1 % governs, and 0.6 mA at -1.2 V, where 0.1 mA does
         for x in [-1.6, -1.2] {
             let current = dense.gnd_clamp.eval(x).abs();
             let allowed = Budgets::DEFAULT.iv_amps.max(Budgets::DEFAULT.iv_share * current);

@@ -30,7 +30,7 @@ impl Budgets {
         waveform_rows: 1000,
     };
 
-    /// the current below which the I-V budget outside 0 to VDDQ is iv_amps rather than a share of the current
+    /// current below which the I-V budget outside 0 to VDDQ is iv_amps rather than iv_share of it
     pub const fn iv_share_floor(&self) -> f64 {
         self.iv_amps / self.iv_share
     }
@@ -62,8 +62,8 @@ const EXTRAPOLATION_NOTE: &str =
 const COLDEST: f64 = -40.0;
 const HOTTEST: f64 = 125.0;
 const MAX_LINE: usize = 80;
-const RAIL_SLACK: f64 = 1e-9;
 const MAX_NAME: usize = 40;
+const RAIL_SLACK: f64 = 1e-9;
 
 // Breakpoints are picked against 99 % of each budget, so that rounding to the written
 // seven digits cannot carry a table past its full budget.
@@ -1975,10 +1975,10 @@ pub(crate) mod tests {
         let dense = model(25.0);
 
         // abs(I) is 54 mA at x = -1.6 V in both clamps
+        let current = dense.gnd_clamp.eval(-1.6).abs();
+        assert!(current > 0.05 && (dense.power_clamp.eval(-1.6).abs() - current).abs() < 1e-12);
         for (gnd_share, power_share) in [(0.02, 0.03), (0.03, 0.02)] {
             let mut written = dense.clone();
-            let current = dense.gnd_clamp.eval(-1.6).abs();
-            assert!(current > 0.05 && (dense.power_clamp.eval(-1.6).abs() - current).abs() < 1e-12);
             moved(&mut written.gnd_clamp, -1.6, gnd_share * current);
             moved(&mut written.power_clamp, -1.6, -power_share * current);
             let worst = interpolation_errors(&dense, &written, &Budgets::DEFAULT).unwrap();
@@ -2034,7 +2034,7 @@ pub(crate) mod tests {
         let rail = diode(1.8);
         written.power_clamp = Table::new(vec![-1.8, 0.0], vec![rail, 0.0]).unwrap();
 
-        // 0.5 A at the rail, so the chord reads 402 mA at 1.448 V, against 10 mA in the diode
+        // 0.5 A at 1.8 V forward, so the chord reads 402 mA at 1.448 V, where the diode carries 10 mA
         let expected = (rail * knee / 1.8 - floor) / floor;
         assert!((expected - 39.22).abs() < 0.01, "{expected}");
         let worst = interpolation_errors(&dense, &written, &Budgets::DEFAULT).unwrap();

@@ -166,8 +166,9 @@ case is buf_svt at ss_100C: its pulldown gate settles 265.9 ps after a falling i
 284.7 ps.
 
 The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/. signoff plants
-each in a copy of the project. The two writer faults are refused by characterise, whose fixture check misses on
-them, and the other two fail a row of the 0.5 D train of vfix0 at the corners of buf_svt. In the same signoff run:
+each in a copy of the project. The writer faults are refused by characterise, and the other two fail a row of the
+0.5 D train of vfix0 at the corners of buf_svt. In the same signoff run, before characterise checked the
+interpolation bounds, its fixture check refused the first two:
 
 | fault | rebuilt | caught by | value (%) |
 |---|---|---|---|
@@ -175,6 +176,17 @@ them, and the other two fail a row of the 0.5 D train of vfix0 at the corners of
 | I-V currents in mA under an A header | padtab | characterise: composite_loaded_rising_vfix1.80 at tt_025C | 95153 |
 | I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct, at all five corners | 330 to 397 |
 | pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct, at four of the five corners | up to 14.4 |
+
+characterise now refuses every writer fault before its fixture check, because the tables that it reads back miss an
+interpolation bound. `padtab characterise --buffer buf_svt --jobs 2` at tt_025C on each patched tree, outside
+signoff, gave these worst errors:
+
+| fault | term | value | bound |
+|---|---|---|---|
+| rising and falling V-t tables exchanged in the writer | vt_interpolation_pct | 100.9 | 0.05 |
+| I-V currents in mA under an A header | iv_interpolation_ma | 26589 | 0.1 |
+| I-V currents in mA under an A header | clamp_interpolation_pct | 99930 | 1 |
+| clamp tables cut to the rows at -VDDQ and 0 in their forward range | clamp_interpolation_pct | 2069 | 1 |
 
 ## Cost
 
