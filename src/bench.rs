@@ -246,6 +246,7 @@ fn common_values(context: &Context, load: Load, stop: f64, tmax: f64) -> BTreeMa
     values.insert("tmax".into(), deck::num(tmax));
     values.insert("point_stop".into(), deck::point_stop(deck::MAX_POINTS));
     values.insert("point_check".into(), deck::point_check(deck::MAX_POINTS));
+    values.insert("method".into(), load.method().into());
     values
 }
 
@@ -953,6 +954,37 @@ mod model_tests {
             }
         }
         assert!(corners > 0);
+    }
+
+    /// clamps of 2 ohm past 0.5 V forward, with 0.5 mA at 0.5 V, as currents into the pin
+    fn clamped(taus: [f64; 4]) -> Model {
+        let mut m = model(taus);
+        let x = vec![-1.8, -0.5, 0.0];
+        m.power_clamp = Table::new(x.clone(), vec![0.6505, 0.0005, 0.0]).unwrap();
+        m.gnd_clamp = Table::new(x, vec![-0.6505, -0.0005, 0.0]).unwrap();
+        m
+    }
+
+    #[test]
+    fn each_clamp_must_reach_a_milliamp_at_the_pad_s_excursion() {
+        let m = clamped([100e-12; 4]);
+        // by hand: 0.5 mA + (x - 0.5 V) / 2 ohm, so 1 mA at 1 mV past 0.5 V
+        let (power, gnd) = clamp_reach(&m, 1.8 + 0.501, -0.501).unwrap();
+        assert!((power - 1e-3).abs() < 1e-12 && (gnd + 1e-3).abs() < 1e-12, "{power} {gnd}");
+        let (power, gnd) = clamp_reach(&m, 1.8 + 0.9, -0.6).unwrap();
+        assert!((power - 0.2005).abs() < 1e-12 && (gnd + 0.0505).abs() < 1e-12, "{power} {gnd}");
+
+        // either clamp just short, in both orders
+        for (high, low, short) in [(1.8 + 0.5009, -0.9, "power clamp"), (1.8 + 0.9, -0.5009, "GND clamp")] {
+            let error = clamp_reach(&m, high, low).unwrap_err().0;
+            assert!(error.contains(short) && error.contains("less than the 1.0 mA"), "{error}");
+        }
+
+        // past the tables' first rows, or not a number
+        assert!(clamp_reach(&m, 1.8 + 1.81, -0.9).unwrap_err().0.contains("[POWER Clamp]"));
+        assert!(clamp_reach(&m, 2.7, -1.81).unwrap_err().0.contains("[GND Clamp]"));
+        assert!(clamp_reach(&m, f64::NAN, -0.9).is_err());
+        assert!(clamp_reach(&m, 2.7, f64::NAN).is_err());
     }
 
     #[test]

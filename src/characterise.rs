@@ -573,6 +573,15 @@ mod tests {
             let message = check_interpolation(&points).unwrap_err().0;
             assert_eq!(message.matches(" = ").count(), 1, "{message}");
             assert!(message.contains(&format!("bounds: {name} = ")), "{message}");
+
+            // a point that is not a number, before or after the others
+            for at in [0, 1] {
+                let mut points = at_bounds();
+                let lists = [&mut points.iv_amps, &mut points.waveform_share, &mut points.composite_share, &mut points.clamp_share];
+                lists[index].insert(at, f64::NAN);
+                let message = check_interpolation(&points).unwrap_err().0;
+                assert!(message.contains(&format!("{name} = NaN")), "{message}");
+            }
         }
     }
 

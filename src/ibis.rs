@@ -213,7 +213,8 @@ pub struct InterpolationPoints {
 
 impl InterpolationPoints {
     pub fn worst(&self) -> InterpolationErrors {
-        let worst = |values: &[f64]| values.iter().fold(0.0_f64, |m, v| m.max(*v));
+        // a point that is not a number makes the worst one, so no check passes it
+        let worst = |values: &[f64]| values.iter().fold(0.0_f64, |m, v| if v.is_nan() || m.is_nan() { f64::NAN } else { m.max(*v) });
         InterpolationErrors {
             iv_amps: worst(&self.iv_amps),
             waveform_share: worst(&self.waveform_share),

@@ -98,6 +98,16 @@ impl Load {
         }
     }
 
+    /// The deck option that sets the integration method. With the default trapezoidal method the
+    /// open line's and the overdrive's transistor decks stopped with a time step of 1.25e-24 s at a
+    /// node of a static instance, and they run with gear.
+    pub fn method(self) -> &'static str {
+        match self {
+            Load::Unterm | Load::Overdrive => " method=gear",
+            _ => "",
+        }
+    }
+
     /// node at which edges are timed, if not the pad: the open end of the unterminated line
     pub fn receiver(self, tag: &str) -> Option<String> {
         (self == Load::Unterm).then(|| format!("far_{tag}"))

@@ -1,6 +1,6 @@
 * padtab {{load}} playback {{buffer}} at {{corner}}
 {{subcircuits}}
-.option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100 method=gear
+.option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100{{method}}
 
 * far-end source, behind 50 ohm at each instance's line end
 vsource {{source}} 0 pwl({{pwl_source}})

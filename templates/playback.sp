@@ -1,6 +1,6 @@
 * padtab playback {{buffer}} at {{corner}}, load {{load}}, train {{train}}
 {{subcircuit}}
-.option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100
+.option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100{{method}}
 
 * the refined sum on vddq, the plain sum's difference on vddq_plain
 vdd vddq 0 dc {{vddq}}

@@ -1,6 +1,6 @@
 * padtab train {{buffer}} at {{corner}}, load {{load}}
 {{models}}
-.option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100
+.option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100{{method}}
 
 * settled low and high levels into the load
 vdd_lo vddq_lo 0 dc {{vddq}}
