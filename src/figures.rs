@@ -11,12 +11,7 @@ use crate::load::Load;
 use crate::measure::EdgeScore;
 use crate::model::{Error, Result};
 
-/// name, period as a share of D, and the label of its figures
-pub const TRAIN_FACTORS: [(&str, f64, &str); 2] = [("slow", 0.8, "0p8d"), ("fast", 0.5, "0p5d")];
-pub const EDGES: usize = 8;
-
-/// bound of the vpad and ivddq figures
-pub const BOUND_PCT: f64 = 5.0;
+pub use crate::load::{BOUND_PCT, EDGES, TRAIN_FACTORS};
 
 /// bound on how far the rescaling moves ku or kd at an edge's start or end
 pub const RESCALE_BOUND_PCT: f64 = 1.0;

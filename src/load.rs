@@ -1,5 +1,4 @@
 use crate::fail;
-use crate::figures::BOUND_PCT;
 use crate::grid;
 use crate::model::{Error, Result};
 
@@ -14,6 +13,13 @@ pub const LINE_DELAY: f64 = 0.5e-9;
 
 /// input capacitance at the open end of the unterminated line, chosen as a receiver pad's
 pub const C_RECEIVER: f64 = 2e-12;
+
+/// name, period as a share of D, and the label of each train's figures
+pub const TRAIN_FACTORS: [(&str, f64, &str); 2] = [("slow", 0.8, "0p8d"), ("fast", 0.5, "0p5d")];
+pub const EDGES: usize = 8;
+
+/// bound of every bounded bench figure (%)
+pub const BOUND_PCT: f64 = 5.0;
 
 /// the overdrive source's levels behind 50 ohm, as multiples of VDDQ
 pub const OVERDRIVE_HIGH: f64 = 3.0;
@@ -86,7 +92,7 @@ impl Load {
     pub fn parts(self) -> Vec<&'static str> {
         match self {
             Load::Overdrive => OVERDRIVE_STATES.to_vec(),
-            _ => crate::figures::TRAIN_FACTORS.iter().map(|train| train.2).collect(),
+            _ => TRAIN_FACTORS.iter().map(|train| train.2).collect(),
         }
     }
 
@@ -94,7 +100,7 @@ impl Load {
     pub fn records(self) -> usize {
         match self {
             Load::Overdrive => 1,
-            _ => crate::figures::EDGES,
+            _ => EDGES,
         }
     }
 
