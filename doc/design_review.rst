@@ -5,8 +5,8 @@ The review of the first architecture found eleven faults (R1 to R11), and a seco
 cases (S1 to S3). Measuring the written models of the first bench on loads that it did not run yet found R12 to R14,
 and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist.
 Measuring a clean clone of commit f549d13 found R18 and R19, and a review of the plan as changed then found R20 to
-R24. R20 and R23 are built here, and R21, R22 and R24 come with the unterminated and overdrive loads (issue 18).
-Building every buffer at every corner found R25 to R28. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+R24. R20 to R24 are built here, R21, R22 and R24 with the unterminated and overdrive loads. Building every buffer
+at every corner found R25 to R28, and building those two loads found R29. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -137,18 +137,27 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - high
      - One configuration per buffer; a missed corner is dropped and listed by buffer and corner with its error;
        accuracy rows never stand in pending.
-     - .ci/run fails when a key of signoff/pending names a spec row or a vpad or ivddq figure, and when the signoff
-       run of any buffer does not end SIGNOFF PASS. It characterises each buffer at the corners of its own
-       configuration, so a buffer and corner left out writes no model in CI. buf_lvt at ss_100C and ff_n40C stand
-       in signoff/pending by buffer and corner with their measured errors and the commit that measured them. Of the four planted faults of signoff/buf_svt.toml, two fail a vfix0 row of the 0.5 D
-       train in that run and the two writer faults are refused by characterise (README).
+     - .ci/run fails when a key of signoff/pending names a spec row or a vpad, vrx, wave or ivddq figure, and when
+       the signoff run of any buffer does not end SIGNOFF PASS. It characterises each buffer at the corners of its
+       own configuration, so a buffer and corner left out writes no model in CI. Every pair left out stands in
+       signoff/pending by buffer and corner with its measured errors and the commit that measured them. Of the
+       five planted faults of signoff/buf_svt.toml, two fail a vfix0 row of the 0.5 D train and the three writer
+       faults are refused by characterise (README).
    * - S1
      - The I-V budget covered only 0 to VDDQ, so a two-row [POWER Clamp] table would pass, and no bench load drives
        PAD past the rails.
      - medium
-     - Outside 0 to VDDQ every I-V table is held to the larger of 0.1 mA and 1 % of the current at that point.
-       The unterminated-line load is not built.
-     - ``ibis::steep_power_clamp_is_not_two_rows``. The load stands in signoff/pending as padtab:load:unterminated.
+     - Outside 0 to VDDQ the writer holds every I-V table to the larger of 0.1 mA and 1 % of the current at that
+       point. characterise reads each written file back and refuses it when a clamp misses that bound in its
+       forward range, from the rail to VDDQ past it (``clamp_interpolation_pct``, the error as a share of the
+       larger of the current and 10 mA, bound 1 %), or any other table misses its budget. The overdrive load
+       drives both clamps into that range (R21).
+     - ``ibis::steep_power_clamp_is_not_two_rows``, ``ibis::two_row_power_clamp_against_a_hand_calculation``,
+       ``ibis::clamp_term_takes_the_larger_miss_of_either_clamp``, ``ibis::clamp_term_covers_only_the_forward_range``
+       and ``characterise::a_clamp_miss_past_the_larger_of_its_budgets_is_refused``. The planted fault
+       clamp_two_rows keeps only the rows at -VDDQ and 0 of each clamp's forward range. In the signoff
+       run of the clean-clone .ci/run of commit 29d010e characterise refused it with clamp_interpolation_pct at
+       2069 against its bound of 1, and the written models held that term to 0.060 % at most.
    * - S2
      - Sign-off could pass on a playback that carries more than the shipped .ibs file.
      - high
@@ -253,6 +262,62 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        that moves before its input, the pad's crossing in its own direction. In the clean-clone .ci/run of commit
        64d0a9c every configured model passed; the closest was buf_svt at ss_100C, whose pulldown gate settles
        265.9 ps after a falling input into pkg against its limit of 284.7 ps (doc/results.md).
+   * - R21
+     - No passive load brings a clamp to 1 mA. The open lines of 50 to 100 ohm kept the pad of buf_svt between
+       -0.39 V and 2.00 V, where the clamps carry microamps, so the unterminated load alone would never judge the
+       clamps' forward ranges.
+     - high
+     - A second load, overdrive (``load::Load::Overdrive``): the far end of the pkg line is driven through 50 ohm
+       from 0 V to 3 VDDQ, to -2 VDDQ and back, each step over 2 ns, with the buffer three-stated, driving high
+       and driving low, in the transistor netlist and in the playback of the written model (ku = kd = 0, and the
+       held states of a falling and a rising edge). Each clamp's current is read from its table at the
+       three-stated pad's highest and lowest voltage, and the bench fails below 1 mA or past the table's first
+       row. The rows wave_overdrive_pct and ivddq_overdrive_pct hold the playback to 5 % of VDDQ and of each
+       state's peak current.
+     - ``bench::model_tests::each_clamp_must_reach_a_milliamp_at_the_pad_s_excursion`` (a 2 ohm clamp against
+       hand values just over and just under 1 mA, either clamp short, past the table, not a number) and
+       ``bench::tests::the_overdrive_source_steps_past_both_rails_and_back``. In the clean-clone .ci/run of commit 29d010e every
+       configured buffer and corner passed both overdrive rows. The three-stated pad reached VDDQ + 0.78 to 1.35 V
+       and -0.97 to -1.13 V, where the clamp tables give 42.5 to 122.2 mA, and the worst figures were wave 1.20 %
+       (buf_svt at sf_025C) and ivddq 3.84 % (buf_g5v0d10v5 at sf_025C, driving low, the power clamp's knee).
+       Steps faster than 2 ns miss when driving low (padtab:overdrive:source_ramp, doc/method.md).
+   * - R22
+     - On the open 0.5 ns line the receiver crosses VDDQ/2 766 to 971 ps after its input edge, past the 515 ps
+       period of the 0.5 D train, so a window from the input edge would take the previous edge's crossing and the
+       first edges would score as runts.
+     - high
+     - Each receiver window opens one line delay after its input edge and closes as long after the next input
+       edge of the same direction, and the delay runs from the edge's own input (``measure::crossing_pct``,
+       vrx_unterm_pct). V(PAD) on the open line is judged by its waveform (wave_unterm_pct).
+     - ``measure::tests::a_receiver_window_opens_one_line_delay_after_its_input`` (a 700 ps line and a 515 ps
+       period: every edge paired with its own crossing at 775 ps, where windows at the input pair the third edge
+       with the first edge's crossing and score the first two as runts),
+       ``measure::tests::a_receiver_window_past_the_record_or_garbled_fails`` and
+       ``measure::tests::waveform_difference_by_hand_in_either_order``. In the same run vrx_unterm_pct was at most 2.72 % (buf_svt at
+       ss_100C) and wave_unterm_pct at most 2.57 % (buf_hvt at ss_100C). The receiver missed VDDQ/2 at two to six
+       edges of the 0.5 D train of six buffers and corners, which are scored as runts. ivddq_unterm_pct left out
+       buf_svt at ff_n40C (5.003 %) and buf_lvt at fs_025C (5.40 %), measured outside CI (signoff/pending).
+   * - R24
+     - The bench budget of 60 s was for three loads, and the plan now has five.
+     - medium
+     - 60 s of CPU for the three timed loads, and 20 s more for each of unterm and overdrive. Each bench prints
+       the CPU of its transistor and playback decks.
+     - In the clean-clone .ci/run of commit 29d010e an open-line bench took 3.3 to 5.0 s of CPU and an
+       overdrive bench 2.8 to 4.1 s, and the five loads of a buffer and corner 22.1 s at most
+       (build/report/report.md of that run).
+   * - R29
+     - The open-line and overdrive decks stopped where a clamp returns from forward bias. With its perimeter, the
+       kit's ground clamp diode crept at steps of a few attoseconds at 0.100 V forward (pw2nd_05v5) or 0.146 V
+       (pw2nd_11v0), near half its sidewall's built-in potential, in nine of 30 overdrive decks of buf_svt at
+       tt_025C, and a 13 ns deck took about 290 s of CPU to reach the limit of 100,000 time points. Under
+       trapezoidal integration the open line of buf_g5v0d10v5 at ff_n40C and the overdrive of buf_svt at tt_025C
+       stopped with a step of 1.25e-24 s at the enable node of a static instance.
+     - high
+     - The ground clamps of the four netlists are drawn without perimeter, which leaves out about 0.1 fF of
+       sidewall, and the decks of both loads and their playbacks integrate with gear (``load::Load::method``).
+       No other option cured the stops (doc/method.md, Clamps past the rails).
+     - Seven of the nine stopped decks ran to their end without the perimeter (probes outside CI), and every
+       configured bench of both loads ran to its end in the clean-clone .ci/run of commit 29d010e.
    * - R18
      - The playback was slower than the transistors that it stands for: the vfix0 bench's playback deck took 64 s
        of CPU against 13 s for its transistor deck, with 63,255 time points against 7,028, because each of the

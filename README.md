@@ -30,8 +30,8 @@ The corners are tests/cases/corners/*.toml, as the architecture's table gives th
 
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
-| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C | |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | tt_025C, sf_025C, fs_025C | ss_100C, ff_n40C |
+| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, ss_100C, sf_025C, fs_025C | ff_n40C |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | tt_025C, sf_025C | ss_100C, ff_n40C, fs_025C |
 | buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C | |
 | buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C, sf_025C, fs_025C | ss_100C |
 
@@ -58,7 +58,7 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 | command | does |
 |---|---|
 | `padtab characterise [--corner F]... [--buffers F] [--buffer NAME]... [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V]` | runs the sweep deck templates/sweeps.sp (DC sweeps and AC analysis) and the transient deck templates/characterise.sp (fixture transients on the grid and the gate timing) for each buffer of the list, or each one named, at each corner, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
-| `padtab bench --load vfix0\|vfix1v5\|pkg [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
+| `padtab bench --load vfix0\|vfix1v5\|pkg\|unterm\|overdrive [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
 | `padtab report [--run TEXT]` | writes build/report/report.md and an SVG histogram for each figure and interpolation term, and prints the misses by buffer, corner and term; with `--run` also build/report/results.md, the summary of doc/results.md, naming the run |
 | `padtab playback MODEL.ibs --edges 1e-9:r,2e-9:f [--plain] --out F` | playback subcircuit for any edge list |
 
@@ -129,78 +129,87 @@ as `gate_GATE_LOAD_DIRECTION_ps` and `pad_midpoint_LOAD_DIRECTION_ps`, beside `g
 | vfix0 | 50 ohm to 0 V | yes |
 | pkg | R_pkg 0.25 ohm, L_pkg 2 nH, C_pkg 0.5 pF at the pin, a 50 ohm line of 0.5 ns, 50 ohm to 0 V; V(PAD) at the die pad | yes |
 | vfix1v5 | 50 ohm to 1.5 V, between the fixtures at 1.4 and 1.6 V (vddq_1v8) or 1.35 and 1.8 V (vddq_3v3) | yes |
+| unterm | the pkg package and line, left open at a 2 pF receiver; edges timed at the receiver (vrx), V(PAD) by its waveform (wave) | yes |
+| overdrive | the pkg package and line, its far end driven through 50 ohm to 3 VDDQ and -2 VDDQ, with the buffer three-stated, driving high and driving low; V(PAD) by its waveform and I(VDDQ) | yes |
 
 An edge's crossing of the load's midpoint is looked for until the next input edge of the same direction. An edge on
 which the reference or the playback does not cross (a runt) is scored by the difference of their turning points as
-a share of the load's DC swing, and the bench prints the runt count of each train.
+a share of the load's DC swing, and the bench prints the runt count of each train. On the open line the window of
+each edge opens and closes one line delay later, at the receiver, and the delay still runs from the edge's own
+input. The wave figures are the largest pointwise difference of V(PAD) from the transistor netlist as a share of
+VDDQ. The overdrive bench prints each clamp's current, read from its table at the three-stated pad's highest and
+lowest voltage, and fails when either is under 1 mA. Both of these loads integrate with gear, and the ground clamps
+of the netlists are drawn without perimeter, because their decks otherwise stop where a clamp comes back from
+forward bias (doc/method.md, Clamps past the rails).
 
 ## Results
 
-Every figure below is from one clean-clone run of .ci/run on two cores (commit 81aef88, ngspice-45), from the
-signoff runs of the four configurations, whose benches run `padtab bench --load vfix0`, `--load vfix1v5` and
-`--load pkg` at each configured corner on the models that `padtab characterise` wrote in the same run.
-doc/results.md, written by `padtab report --run` from that run, gives every buffer, corner and load, the runt
-counts and the gate timing. The worst figure of each buffer over its corners and loads (%):
+Every figure below is from one clean-clone run of .ci/run on two cores (commit 29d010e, ngspice-45), from the
+signoff runs of the four configurations, whose benches run `padtab bench` on the five loads at each configured
+corner on the models that `padtab characterise` wrote in the same run. doc/results.md, written by
+`padtab report --run` from that run, gives every buffer, corner and load, the runt counts, the clamp currents and
+the gate timing. The worst figure of each buffer over its corners on the three timed loads (%):
 
 | buffer | figure | 0.8 D train | 0.5 D train | bound |
 |---|---|---|---|---|
-| buf_svt | vpad | 1.77 (ss_100C, vfix0) | 2.93 (ss_100C, vfix0) | 5 |
-| buf_svt | ivddq | 2.97 (ss_100C, vfix1v5) | 4.24 (ss_100C, vfix1v5) | 5 |
-| buf_lvt | vpad | 1.27 (sf_025C, vfix0) | 2.77 (fs_025C, vfix1v5) | 5 |
-| buf_lvt | ivddq | 2.77 (sf_025C, vfix1v5) | 4.23 (fs_025C, vfix0) | 5 |
-| buf_hvt | vpad | 2.44 (ss_100C, vfix0) | 4.30 (ff_n40C, vfix0) | 5 |
-| buf_hvt | ivddq | 3.01 (ss_100C, vfix1v5) | 4.20 (ss_100C, vfix1v5) | 5 |
+| buf_svt | vpad | 1.78 (ss_100C, vfix0) | 2.94 (ss_100C, vfix0) | 5 |
+| buf_svt | ivddq | 2.98 (ss_100C, vfix1v5) | 4.24 (ss_100C, vfix1v5) | 5 |
+| buf_lvt | vpad | 1.26 (sf_025C, vfix0) | 2.37 (sf_025C, vfix1v5) | 5 |
+| buf_lvt | ivddq | 2.77 (sf_025C, vfix1v5) | 4.13 (sf_025C, vfix1v5) | 5 |
+| buf_hvt | vpad | 2.45 (ss_100C, vfix0) | 4.30 (ff_n40C, vfix0) | 5 |
+| buf_hvt | ivddq | 2.90 (ss_100C, vfix1v5) | 4.20 (ss_100C, vfix1v5) | 5 |
 | buf_g5v0d10v5 | vpad | 2.38 (sf_025C, vfix0) | 3.69 (fs_025C, pkg) | 5 |
-| buf_g5v0d10v5 | ivddq | 3.16 (sf_025C, vfix1v5) | 4.35 (sf_025C, vfix1v5) | 5 |
+| buf_g5v0d10v5 | ivddq | 3.11 (sf_025C, vfix1v5) | 4.35 (sf_025C, vfix1v5) | 5 |
 
-No train had a runt. The plain superposition of the [Composite Current] tables, for comparison only, misses by
-103 % to 359 %. The worst figures lie on the over-clocked edges of the 0.5 D train, which start while the pad still
-moves from the edge before. Three buffers and corners are left out with their measured errors in signoff/pending:
-buf_lvt at ss_100C (6.60 %) and ff_n40C (5.35 %), and buf_g5v0d10v5 at ss_100C (5.17 % and 5.05 %).
-doc/method.md gives the method, the studies that chose it and its limits.
+On the open line and the overdrive, the worst of both trains or of the three states (%), with the corner:
 
-The written tables stay within 0.012 mA (I-V), 0.001 % of swing (V-t) and 0.004 % of peak (composite current) of
-the simulated data, and the playback's shared vertex times add at most 0.050 mA, 0.025 % and 0.150 %
-(build/report/report.md). Every model passed the fixture check of characterise and the gate timing, whose closest
-case is buf_svt at ss_100C: its pulldown gate settles 265.9 ps after a falling input into pkg against its limit of
-284.7 ps.
+| buffer | vrx, unterm | wave, unterm | ivddq, unterm | wave, overdrive | ivddq, overdrive |
+|---|---|---|---|---|---|
+| buf_svt | 2.72 (ss_100C) | 2.12 (ss_100C) | 2.67 (fs_025C) | 1.20 (sf_025C) | 2.54 (sf_025C) |
+| buf_lvt | 0.47 (sf_025C) | 1.33 (tt_025C) | 3.38 (sf_025C) | 0.61 (tt_025C) | 1.27 (sf_025C) |
+| buf_hvt | 2.45 (ss_100C) | 2.57 (ss_100C) | 3.30 (fs_025C) | 0.97 (ff_n40C) | 2.56 (ff_n40C) |
+| buf_g5v0d10v5 | 1.21 (fs_025C) | 2.02 (ff_n40C) | 4.67 (ff_n40C) | 1.11 (fs_025C) | 3.84 (sf_025C) |
+
+Three-stated under the overdrive, the pad reached VDDQ + 0.78 to 1.35 V and -0.97 to -1.13 V, where the clamp
+tables give 42.5 to 122.2 mA. On the open line the receiver missed VDDQ/2 at two to six edges of the 0.5 D train of
+six buffers and corners, which are scored as runts, and no timed load had a runt. The plain superposition of the
+[Composite Current] tables, for comparison only, misses by 160 % to 395 %. The worst figures lie on the over-clocked
+edges of the 0.5 D train, which start while the pad still moves from the edge before. Five buffers and corners are
+left out with their measured errors in signoff/pending: buf_lvt at ss_100C (6.60 %), ff_n40C (5.35 %) and fs_025C
+(5.40 % on the open line), buf_svt at ff_n40C (5.003 % on the open line) and buf_g5v0d10v5 at ss_100C (5.17 % and
+5.05 %). doc/method.md gives the method, the studies that chose it and its limits.
+
+The written tables stay within 0.012 mA (I-V), 0.001 % of swing (V-t), 0.004 % of peak (composite current) and
+0.060 % (clamps' forward range) of the simulated data, and the playback's shared vertex times add at most
+0.050 mA, 0.025 % and 0.150 % (build/report/report.md). Every model passed the fixture check of characterise and
+the gate timing, whose closest case is buf_svt at sf_025C: its pulldown gate settles 239.9 ps after a falling input
+into pkg against its limit of 258.5 ps.
 
 The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/. signoff plants
-each in a copy of the project. The writer faults are refused by characterise, and the other two fail a row of the
-0.5 D train of vfix0 at the corners of buf_svt. In the same signoff run, before characterise checked the
-interpolation bounds, its fixture check refused the first two:
+each in a copy of the project. characterise refuses the three writer faults, because the tables that it reads back
+miss an interpolation bound, and the other two fail a row of the 0.5 D train of vfix0 at the corners of buf_svt:
 
-| fault | rebuilt | caught by | value (%) |
+| fault | rebuilt | caught by | value |
 |---|---|---|---|
-| rising and falling V-t tables exchanged in the writer | padtab | characterise: composite_loaded_falling_vfix1.80 at tt_025C | 532 |
-| I-V currents in mA under an A header | padtab | characterise: composite_loaded_rising_vfix1.80 at tt_025C | 95153 |
-| I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct, at all five corners | 330 to 397 |
-| pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct, at four of the five corners | up to 14.4 |
-
-characterise now refuses every writer fault before its fixture check, because the tables that it reads back miss an
-interpolation bound. `padtab characterise --buffer buf_svt --jobs 2` at tt_025C on each patched tree, outside
-signoff, gave these worst errors:
-
-| fault | term | value | bound |
-|---|---|---|---|
-| rising and falling V-t tables exchanged in the writer | vt_interpolation_pct | 100.9 | 0.05 |
-| I-V currents in mA under an A header | iv_interpolation_ma | 26589 | 0.1 |
-| I-V currents in mA under an A header | clamp_interpolation_pct | 99930 | 1 |
-| clamp tables cut to the rows at -VDDQ and 0 in their forward range | clamp_interpolation_pct | 2069 | 1 |
+| rising and falling V-t tables exchanged in the writer | padtab | characterise: vt_interpolation_pct | 100.9 (bound 0.05) |
+| I-V currents in mA under an A header | padtab | characterise: iv_interpolation_ma | 26589 (bound 0.1) |
+| clamp tables cut to the rows at -VDDQ and 0 in their forward range | padtab | characterise: clamp_interpolation_pct | 2069 (bound 1) |
+| I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct, at all four corners | 330 to 365 % |
+| pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct, at three of the four corners | up to 9.16 % |
 
 ## Cost
 
-The same clean clone ran .ci/run in 501 s: tests 167 s with the build, the models of the 17 configured buffers and
-corners 114 s, and signoff 219 s, of which the faults took 111 s. build/cache held 56 MB at the end. Each bench
-took 3.6 s of CPU on average for its transistor and playback decks.
+The same clean clone ran .ci/run in 543 s: tests 168 s with the build, the models of the 15 configured buffers and
+corners 98 s, and signoff 277 s, of which the faults took 101 s. build/cache held 54 MB at the end.
 
 | figure | value in that run | budget |
 |---|---|---|
-| characterise of one buffer and corner, CPU of its ngspice runs | 15.3 s at most for the 1.8 V buffers, 18.5 s for buf_g5v0d10v5 at tt_025C and 51.8 s at fs_025C | 20 s |
-| mean of sweep deck, transient deck and fixture check | 3.9 s, 6.2 s and 4.4 s | |
-| bench of one load, CPU | 3.0 to 4.5 s | 20 s (60 s for three loads) |
-| playback decks against the transistor deck, CPU | 0.57 to 1.27 s against 2.21 to 3.51 s, ratio 0.20 to 0.43 | 0.2 |
-| CI on two cores | 501 s | 30 min |
+| characterise of one buffer and corner, CPU of its ngspice runs | 12.2 s at most for the 1.8 V buffers, 14.7 s for buf_g5v0d10v5 at tt_025C and 53.2 s at fs_025C | 20 s |
+| mean of sweep deck, transient deck and fixture check | 4.1 s, 5.3 s and 3.9 s | |
+| bench of one load, CPU | 2.8 to 5.2 s; the five loads of a buffer and corner 22.1 s at most | 60 s for the three timed loads, 20 s more for each of unterm and overdrive |
+| playback decks against the transistor deck, CPU | 0.60 to 1.35 s against 2.30 to 4.36 s, ratio 0.17 to 0.42 on the timed loads and the open line; 0.02 to 0.04 on the overdrive | 0.2 |
+| CI on two cores | 543 s | 30 min |
 
-The sweep deck of buf_g5v0d10v5 at fs_025C took 44.1 s, because ngspice needs its transient operating point at one
-point past VDDQ, and the playback ratio is above a fifth on every bench. Both stand in signoff/pending.
+The sweep deck of buf_g5v0d10v5 at fs_025C took 43.9 s, because ngspice needs its transient operating point at one
+point past VDDQ, and the playback ratio is above a fifth on 57 of the 60 benches with edges. Both stand in
+signoff/pending.

@@ -241,6 +241,50 @@ superposed, made V(PAD) worse (buf_lvt at ss_100C into 50 ohm to 1.5 V, 3.61 % t
 devices do carry the tail of the earlier edge. buf_lvt still misses at ss_100C and ff_n40C on the edges that follow
 an unfinished one, where its playback pad lags the transistor's by 2 to 4 ps on a steep current slope.
 
+### Clamps past the rails
+
+The three timed loads keep PAD between the rails, so two more loads judge the clamps where they conduct. On the
+open line (unterm) the pkg package drives a 50 ohm line of 0.5 ns that ends in a 2 pF receiver. Its edges are timed
+at the receiver, where each window opens one line delay after its input edge (R22), and V(PAD) is judged by its
+largest difference from the transistor netlist as a share of VDDQ. The open line rings the pad by a few hundred
+millivolts past a rail, not far enough to reach a clamp's forward current, so the overdrive load drives the far
+end of the pkg line through 50 ohm from a source that goes from 0 V to 3 VDDQ, then to -2 VDDQ and back to 0 V,
+each step over 2 ns and held for 2 ns. Three instances of the buffer take the same source: three-stated, driving
+high and driving low. Their playbacks are the written model with ku = kd = 0 (the clamps and C_comp alone), and
+with the settled state of a falling and of a rising edge held (ku = 1 and kd = 1). Each instance is one record,
+and its I(VDDQ) error is a share of its own peak, because the steps that take the pad below ground draw almost
+nothing from VDDQ. The bench reads each clamp's current from its table at the three-stated pad's highest and lowest
+voltage and fails below 1 mA. buf_svt at tt_025C reaches 2.82 V and -1.05 V there, where the tables give 51.5 mA
+and 51.1 mA.
+
+The source's steps were chosen from ngspice decks of the three states of buf_svt at tt_025C, run outside padtab
+with the tables of the model written on commit b6e5f16 played at fixed ku and kd and holds of 3 ns. The driving-low instance, pushed past VDDQ, is the hard
+one: its I(VDDQ) is the power clamp's current alone, and the transistor netlist's pad lags the playback's by about
+20 mV on the steep part of the clamp's knee, because the pad lifts the pulldown's gate through its gate-drain
+capacitance against the NOR2 pullups that hold it.
+
+| source step | wave, driving low (%) | ivddq, driving low (%) | ivddq, three-stated (%) |
+|---|---|---|---|
+| 0.5 ns | 2.34 | 17.6 | 3.0 |
+| 1 ns | 1.85 | 7.6 | 1.7 |
+| 2 ns | 1.26 | 2.4 | 0.8 |
+
+With the NOR2 pullups five times as wide, the 0.5 ns step gave 0.77 % and 6.9 %. The bench steps over 2 ns, and
+the faster steps stand in signoff/pending as padtab:overdrive:source_ramp.
+
+Both loads first stopped where a clamp comes back from forward bias. With the kit's ground clamp diode drawn with
+its perimeter, a transient that returned it from forward bias crept at steps of a few attoseconds with the diode
+at 0.100 V forward (pw2nd_05v5) or 0.146 V (pw2nd_11v0), near half the built-in potential of its sidewall (0.2 V
+and 0.29 V), where ngspice changes its formula for the sidewall charge. Nine of 30 single-state overdrive decks of
+buf_svt at tt_025C under gear integration, with steps of 0.1 ns to 2 ns, three states and line thresholds of 1
+and 2, stopped that way. On three of them, trapezoidal integration, gmin of 1e-10 or 1e-9, abstol of 1e-5, chgtol
+of 1e-16 and reltol of 1e-3 each left at least two stopped, and rshunt, maxord of 2 and trtol of 1 did not cure
+the one on which they were tried. Seven of the nine ran to their end with the perimeter left out. The ground clamps of the four netlists are now drawn without perimeter,
+which leaves out a sidewall of about 0.1 fF against the pad's 3.6 pF. With that, the open line of buf_g5v0d10v5 at
+ff_n40C and the overdrive of buf_svt at tt_025C still stopped, with a time step of 1.25e-24 s at the enable node of
+a static instance, under the default trapezoidal integration, and both ran with gear, so both loads' decks and
+their playbacks integrate with gear.
+
 ## The playback's cost
 
 The playback is worth having only if it runs well below the transistor netlist that it stands for. Each instance
