@@ -381,8 +381,8 @@ pub fn crossing_pct(
     high: f64,
     t_end: f64,
 ) -> Result<(f64, Vec<EdgeScore>)> {
-    check_wave(t_ref, v_ref, "reference V(PAD)")?;
-    check_wave(t_play, v_play, "playback V(PAD)")?;
+    check_wave(t_ref, v_ref, "reference waveform")?;
+    check_wave(t_play, v_play, "playback waveform")?;
     if !(opening.is_finite() && opening >= 0.0) {
         fail!("window opening {opening:.4e} s is negative or not finite");
     }
@@ -397,8 +397,8 @@ pub fn crossing_pct(
             window.stop = (window.stop + opening).min(t_end);
         }
     }
-    check_cover(t_ref, edges, t_end, "reference V(PAD)")?;
-    check_cover(t_play, edges, t_end, "playback V(PAD)")?;
+    check_cover(t_ref, edges, t_end, "reference waveform")?;
+    check_cover(t_play, edges, t_end, "playback waveform")?;
     if !(input_mid_offset.is_finite() && input_mid_offset >= 0.0) {
         fail!("input 50 % offset {input_mid_offset:.4e} s is negative or not finite");
     }
