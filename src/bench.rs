@@ -507,6 +507,7 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
     let mut edges = Vec::new();
     let mut notes = Vec::new();
     let mut levels = Vec::new();
+    let mut three_stated = None;
     for state in states {
         let into_pin = |plot: &raw::Plot| -> Result<Vec<f64>> {
             Ok(plot.real(&format!("i(vdd_{state})"))?.iter().map(|i| -i).collect())
@@ -530,13 +531,16 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
         let (highest, lowest) = (v_ref.iter().copied().fold(f64::MIN, f64::max), v_ref.iter().copied().fold(f64::MAX, f64::min));
         levels.push((format!("pad_max_{state}_v"), highest));
         levels.push((format!("pad_min_{state}_v"), lowest));
+        if state == "off" {
+            three_stated = Some((highest, lowest));
+        }
     }
     let overall = load.figures().iter().map(|(figure, _)| (figures::figure_name(figure, "overdrive"), worst[figure]));
     lines.splice(0..0, overall);
 
-    let pad_off = reference.real("v(pad_off)")?;
-    let highest = pad_off.iter().copied().fold(f64::MIN, f64::max);
-    let lowest = pad_off.iter().copied().fold(f64::MAX, f64::min);
+    let Some((highest, lowest)) = three_stated else {
+        fail!("the overdrive bench has no three-stated state");
+    };
     let (power, gnd) = clamp_reach(model, highest, lowest).map_err(|e| label("off", e))?;
     levels.push(("power_clamp_peak_ma".into(), power.abs() * 1e3));
     levels.push(("gnd_clamp_peak_ma".into(), gnd.abs() * 1e3));
