@@ -138,7 +138,13 @@ pub fn svg(title: &str, unit: &str, histogram: &Histogram, bound: Option<f64>) -
 pub fn misses(data: &[BenchData]) -> Vec<String> {
     let mut lines = Vec::new();
     for item in data {
-        let Ok(load) = Load::parse(&item.load) else { continue };
+        let load = match Load::parse(&item.load) {
+            Ok(load) => load,
+            Err(error) => {
+                lines.push((item.buffer.clone(), item.corner.clone(), "load".to_string(), error.0));
+                continue;
+            }
+        };
         for &(figure, bound) in load.figures() {
             let Some(bound) = bound else { continue };
             let name = figure_name(figure, &item.load);
@@ -678,6 +684,12 @@ mod tests {
                 }
             }
         }
+
+        // a file of a load that is not built cannot be judged, so it is a miss
+        let mut unknown = clean.clone();
+        unknown.load = "nokit".into();
+        let lines = misses(&[unknown]);
+        assert!(lines.len() == 1 && lines[0].contains("unknown load nokit"), "{lines:?}");
 
         // the plain figure and unbounded terms never miss
         let mut data = clean.clone();
