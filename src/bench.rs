@@ -24,36 +24,7 @@ pub const SOURCE_HOLD: f64 = 2e-9;
 /// least current that each clamp must carry at the three-stated pad's excursion
 pub const CLAMP_REACH: f64 = 1e-3;
 
-/// the model's fixture grid, the same for both edges
-pub fn fixture_grid(model: &Model) -> Result<Vec<f64>> {
-    let grid = |direction: Direction| {
-        let mut v: Vec<f64> = model.edges(direction).iter().map(|e| e.v_fixture).collect();
-        v.sort_by(f64::total_cmp);
-        v
-    };
-    let (rising, falling) = (grid(Direction::Rising), grid(Direction::Falling));
-    if rising != falling {
-        fail!("the rising edge has fixtures at {rising:?} V but the falling edge at {falling:?} V");
-    }
-    Ok(rising)
-}
-
-/// The edge duration D: the longest settling time of the written waveforms at the grid's two
-/// ends, 0 V and VDDQ, as characterise takes it. Each waveform settles to the first value of the
-/// opposite edge's waveform at its fixture.
-pub fn duration(model: &Model) -> Result<f64> {
-    let grid = fixture_grid(model)?;
-    let (Some(&low), Some(&high)) = (grid.first(), grid.last()) else {
-        fail!("the model has no fixture tables");
-    };
-    let mut longest: f64 = 0.0;
-    for direction in [Direction::Rising, Direction::Falling] {
-        for edge in model.edges(direction).iter().filter(|e| e.v_fixture == low || e.v_fixture == high) {
-            longest = longest.max(measure::table_settle_time(model, direction, edge)?);
-        }
-    }
-    Ok(longest)
-}
+pub use crate::measure::{duration, fixture_grid};
 
 pub struct Train {
     pub name: &'static str,
@@ -227,7 +198,7 @@ fn run(args: &mut Vec<String>) -> Result<()> {
 }
 
 fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result<Figures> {
-    load.check_grid(&fixture_grid(model)?)?;
+    load.check_grid(&fixture_grid(model)?, context.vddq)?;
     match load {
         Load::Overdrive => overdrive_bench(model, context, workers),
         _ => train_bench(model, context, load, workers),
@@ -274,14 +245,16 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
 
     let mut values = common_values(context, load, stop, MAX_STEP);
     values.insert("models".into(), context.models.clone());
-    values.insert("probes".into(), probes(&["slow", "fast"]));
+    let names: Vec<&str> = trains.iter().map(|train| train.name).collect();
+    values.insert("probes".into(), probes(&names));
     for level in ["lo", "hi"] {
-        values.insert(format!("load_{level}"), load.lines(&format!("pad_{level}"), level));
+        values.insert(format!("load_{level}"), load.lines(&format!("pad_{level}"), level, vddq));
     }
-    for train in &trains {
-        values.insert(format!("pwl_{}", train.name), train.input_pwl(vddq));
-        values.insert(format!("load_{}", train.name), load.lines(&format!("pad_{}", train.name), train.name));
-    }
+    values.insert("periods".into(), crate::load::periods_text());
+    values.insert("trains".into(), trains_block(&trains, &context.buffer, load, vddq));
+    let vectors: Vec<String> =
+        names.iter().map(|name| format!("v(pad_{name})")).chain(names.iter().map(|name| format!("i(vdd_{name})"))).collect();
+    values.insert("train_vectors".into(), vectors.join(" "));
     let reference_deck = deck::fill(&deck::load_template(Path::new("."), "train.sp")?, &values, "templates/train.sp")?;
 
     let rising = solve::solve_edge(model, Direction::Rising)?;
@@ -300,7 +273,7 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
         let mut play_values = common_values(context, load, stop, playback::MAX_STEP);
         play_values.insert("train".into(), train.name.to_string());
         play_values.insert("subcircuit".into(), built.text);
-        play_values.insert("load_lines".into(), load.lines("pad", "play"));
+        play_values.insert("load_lines".into(), load.lines("pad", "play", vddq));
         play_values.insert("probes".into(), probes(&["play"]));
         let text = deck::fill(&template, &play_values, "templates/playback.sp")?;
         let deck_name = format!("playback_{}", train.name);
@@ -402,6 +375,19 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
     Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
 }
 
+/// the transistor deck's lines of each train: its input, supply, instance and load
+fn trains_block(trains: &[Train], buffer: &str, load: Load, vddq: f64) -> String {
+    let mut text = String::new();
+    for train in trains {
+        let name = train.name;
+        let _ = writeln!(text, "va_{name} a_{name} 0 pwl({})", train.input_pwl(vddq));
+        let _ = writeln!(text, "vdd_{name} vddq_{name} 0 dc {}", deck::num(vddq));
+        let _ = writeln!(text, "x{name} a_{name} vddq_{name} pad_{name} vddq_{name} 0 {buffer}");
+        let _ = writeln!(text, "{}", load.lines(&format!("pad_{name}"), name, vddq));
+    }
+    text.trim_end().to_string()
+}
+
 fn cpu_figures(reference: f64, play: f64) -> Vec<(String, f64)> {
     figures::CPU_FIGURES.iter().map(|name| name.to_string()).zip([reference, play, play / reference]).collect()
 }
@@ -459,7 +445,7 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
         values.insert("source".into(), OVERDRIVE_SOURCE.into());
         values.insert("pwl_source".into(), source.clone());
         for state in states {
-            values.insert(format!("load_{state}"), load.lines(&format!("pad_{state}"), state));
+            values.insert(format!("load_{state}"), load.lines(&format!("pad_{state}"), state, vddq));
         }
     };
     let mut values = common_values(context, load, stop, MAX_STEP);
@@ -557,7 +543,7 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
     Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
 }
 
-/// the fixtures' composite-current difference and the resampling of the two trains' playbacks
+/// the fixtures' composite-current difference and the resampling of the trains' playbacks
 fn train_playback_terms(model: &Model, rising: &solve::Solved, falling: &solve::Solved) -> Result<(f64, Vec<playback::Resampled>)> {
     let duration = duration(model)?;
     let mut difference = None;
@@ -757,9 +743,9 @@ mod tests {
         for load in Load::ALL {
             let mut seen_elements = std::collections::BTreeSet::new();
             let mut seen_nodes = std::collections::BTreeSet::new();
-            for tag in ["lo", "hi", "slow", "fast", "slow_plain", "fast_plain"] {
+            for tag in ["lo", "hi", "slow", "mid", "fast", "slow_plain", "fast_plain"] {
                 let pad = format!("pad_{tag}");
-                let lines = elements(&load.lines(&pad, tag));
+                let lines = elements(&load.lines(&pad, tag, 1.8));
                 // ground and the overdrive source are the nodes that every tag shares
                 let shared = |node: &String| node == "0" || node == OVERDRIVE_SOURCE;
                 for (element, nodes, _) in &lines {
@@ -784,20 +770,31 @@ mod tests {
     fn loads_hold_their_elements() {
         let value = |words: &[String]| words.last().unwrap().rsplit('=').next().unwrap().parse::<f64>().unwrap();
 
-        let vfix0 = elements(&Load::Vfix0.lines("pad_lo", "lo"));
+        let vfix0 = elements(&Load::Vfix0.lines("pad_lo", "lo", 1.8));
         assert_eq!(vfix0.len(), 1);
         assert_eq!(vfix0[0].1, ["pad_lo", "0"]);
         assert_eq!(value(&vfix0[0].2), 50.0);
 
-        let vfix1v5 = elements(&Load::Vfix1v5.lines("pad_lo", "lo"));
+        let vfix1v5 = elements(&Load::Vfix1v5.lines("pad_lo", "lo", 1.8));
         assert_eq!(vfix1v5.len(), 2);
         assert_eq!(vfix1v5[0].1, ["pad_lo", "term_lo"]);
         assert_eq!(value(&vfix1v5[0].2), 50.0);
         assert_eq!(vfix1v5[1].1, ["term_lo", "0"]);
         assert_eq!(vfix1v5[1].2, ["dc", "1.5"]);
 
+        // the termination at VDDQ follows the supply
+        for vddq in [1.62, 3.3] {
+            let vfixvddq = elements(&Load::Vfixvddq.lines("pad_lo", "lo", vddq));
+            assert_eq!(vfixvddq.len(), 2);
+            assert_eq!(vfixvddq[0].1, ["pad_lo", "term_lo"]);
+            assert_eq!(value(&vfixvddq[0].2), 50.0);
+            assert_eq!(vfixvddq[1].1, ["term_lo", "0"]);
+            assert_eq!(vfixvddq[1].2[0], "dc");
+            assert!((value(&vfixvddq[1].2) - vddq).abs() < 1e-12, "{:?}", vfixvddq[1]);
+        }
+
         // pad, R_pkg, L_pkg, the pin with C_pkg to ground, the line and its 50 ohm end
-        let pkg = elements(&Load::Pkg.lines("pad_lo", "lo"));
+        let pkg = elements(&Load::Pkg.lines("pad_lo", "lo", 1.8));
         let kinds: String = pkg.iter().map(|e| e.0.chars().next().unwrap()).collect();
         assert_eq!(kinds, "rlctr");
         assert_eq!(pkg[0].1, ["pad_lo", "pkg_lo"]);
@@ -815,7 +812,7 @@ mod tests {
         for (load, kind, nodes, element_value) in
             [(Load::Unterm, 'c', ["far_lo", "0"], 2e-12), (Load::Overdrive, 'r', ["far_lo", OVERDRIVE_SOURCE], 50.0)]
         {
-            let lines = elements(&load.lines("pad_lo", "lo"));
+            let lines = elements(&load.lines("pad_lo", "lo", 1.8));
             assert_eq!(lines.len(), 5);
             assert_eq!(lines[..4], pkg[..4], "{}", load.name());
             assert!(lines[4].0.starts_with(kind));
@@ -933,13 +930,19 @@ mod model_tests {
     fn every_load_is_checked_against_the_grid() {
         let grid = [0.0, 0.6, 1.2, 1.8];
         for load in Load::ALL {
-            assert!(load.check_grid(&grid).is_ok(), "{}", load.name());
+            assert!(load.check_grid(&grid, 1.8).is_ok(), "{}", load.name());
         }
         // the unseen load 10 mV from a fixture, and the fitted one missing from the grid
-        let error = Load::Vfix1v5.check_grid(&[0.0, 0.75, 1.49, 2.25, 3.0]).unwrap_err().0;
+        let error = Load::Vfix1v5.check_grid(&[0.0, 0.75, 1.49, 2.25, 3.0], 3.0).unwrap_err().0;
         assert!(error.contains("vfix1v5") && error.contains("10.0 mV"), "{error}");
-        assert!(Load::Vfix0.check_grid(&[0.2, 1.8]).is_err());
-        assert!(Load::Pkg.check_grid(&[0.2, 1.8]).is_err());
+        assert!(Load::Vfix0.check_grid(&[0.2, 1.8], 1.8).is_err());
+        assert!(Load::Pkg.check_grid(&[0.2, 1.8], 1.8).is_err());
+        // vfixvddq is the fixture at VDDQ: a grid that stops short of it, or a supply that is
+        // not its last fixture, is refused; the .ibs text's rounding is allowed
+        let error = Load::Vfixvddq.check_grid(&[0.0, 0.6, 1.2], 1.8).unwrap_err().0;
+        assert!(error.contains("vfixvddq") && error.contains("1.8 V"), "{error}");
+        assert!(Load::Vfixvddq.check_grid(&grid, 1.98).is_err());
+        assert!(Load::Vfixvddq.check_grid(&[0.0, 0.99, 1.98 + 1e-9], 1.98).is_ok());
     }
 
     #[test]
@@ -952,8 +955,9 @@ mod model_tests {
             corners += 1;
             for buffer in &buffers {
                 let fixtures = grid::of_buffer(buffer, &corner, None).unwrap();
+                let vddq = corner.supply_of(&buffer.class).unwrap();
                 for load in Load::ALL {
-                    load.check_grid(&fixtures).unwrap_or_else(|e| panic!("{} at {}: {e}", buffer.name, corner.name));
+                    load.check_grid(&fixtures, vddq).unwrap_or_else(|e| panic!("{} at {}: {e}", buffer.name, corner.name));
                 }
             }
         }

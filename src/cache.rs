@@ -10,7 +10,7 @@ use crate::extract::sha256_hex;
 use crate::spice::{find_section, lines, words};
 use crate::fail;
 use crate::model::{Error, Result};
-use crate::pool::{self, Finished, Job, SPICEINIT};
+use crate::pool::{self, Finished, Job};
 use crate::raw;
 
 pub const STAMP: &str = "stamp";
@@ -53,7 +53,7 @@ enum Reference {
 pub fn key(deck: &str, run: &Path, ngspice: &str) -> Result<String> {
     let mut hasher = Sha256::new();
     feed(&mut hasher, "deck", deck.as_bytes());
-    feed(&mut hasher, "spiceinit", SPICEINIT.as_bytes());
+    feed(&mut hasher, "spiceinit", pool::spiceinit()?.as_bytes());
     feed(&mut hasher, "ngspice", ngspice.as_bytes());
     let mut seen = BTreeSet::new();
     follow(&mut hasher, deck.as_bytes(), run, "the deck", &mut seen)?;
@@ -172,6 +172,9 @@ pub fn written_files(deck: &str) -> Result<Vec<Written>> {
     Ok(files)
 }
 
+/// the word of a `write` line that asks for every vector of the plot
+pub const ALL_VECTORS: &str = "all";
+
 /// requested plots and vectors present, no measure failed
 pub fn check_outputs(deck: &str, folder: &Path, log: &str) -> Result<()> {
     for written in written_files(deck)? {
@@ -183,6 +186,13 @@ pub fn check_outputs(deck: &str, folder: &Path, log: &str) -> Result<()> {
         for (index, (plot, names)) in plots.iter().zip(&written.plots).enumerate() {
             if plot.points() == 0 {
                 fail!("{}: plot {} '{}' has no points", path.display(), index + 1, plot.name);
+            }
+            // `write FILE all` asks for every vector of the plot, so it must hold some
+            if names.len() == 1 && names[0].eq_ignore_ascii_case(ALL_VECTORS) {
+                if plot.vectors.is_empty() {
+                    fail!("{}: plot {} '{}' has no vectors", path.display(), index + 1, plot.name);
+                }
+                continue;
             }
             for name in names {
                 plot.vector(name).map_err(|e| Error(format!("{}: plot {}: {e}", path.display(), index + 1)))?;

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use crate::cache::{self, Cache};
 use crate::corner::{Buffer, Corner};
-use crate::extract::{self, Extraction, Stop};
+use crate::extract::{self, Extraction, Stop, SweepPass};
 use crate::fail;
 use crate::figures::{model_files, model_folder};
 use crate::fixture_check::{self, Part};
@@ -106,6 +106,23 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         owners.into_iter().zip(results).collect()
     };
 
+    // the operating points at the sweeps' start, whose nodes set the sweep decks' nodesets
+    let mut operating: Vec<Result<(String, f64)>> = Vec::new();
+    let mut jobs = Vec::new();
+    for (index, pair) in pairs.iter().enumerate() {
+        operating.push(Err(Error("the deck was not run".into())));
+        match sweeps_job(&options.root, pair, SweepPass::Operating) {
+            Ok(job) => jobs.push((index, job)),
+            Err(e) => operating[index] = Err(e),
+        }
+    }
+    for (index, result) in run_jobs(jobs) {
+        let pair = &pairs[index];
+        operating[index] = result
+            .and_then(|finished| run_of(&finished, pair, "sweeps_op.raw"))
+            .and_then(|run| Ok((extract::sweep_nodesets(&run.plots)?, run.cpu)));
+    }
+
     // sweep and transient decks, and a second run to the fixed stop of any transient whose
     // edges end outside their band
     let mut sweeps: Vec<Result<DeckRun>> = Vec::new();
@@ -116,13 +133,20 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         let not_run = || Err(Error("the deck was not run".into()));
         sweeps.push(not_run());
         transients.push(not_run());
-        for (kind, job) in [(Deck::Sweeps, sweeps_job(&options.root, pair)), (Deck::Transient, transient_job(&options.root, pair, Stop::Settled))] {
+        let sweep = match &operating[index] {
+            Ok((nodesets, _)) => sweeps_job(&options.root, pair, SweepPass::Sweeps { nodesets }),
+            Err(e) => Err(Error(format!("the operating point of the sweep deck: {e}"))),
+        };
+        for (kind, job) in [(Deck::Sweeps, sweep), (Deck::Transient, transient_job(&options.root, pair, Stop::Settled))] {
             match job {
                 Ok(job) => {
                     jobs.push((index, job));
                     kinds.push(kind);
                 }
-                Err(e) => transients[index] = Err(e),
+                Err(e) => match kind {
+                    Deck::Sweeps => sweeps[index] = Err(e),
+                    Deck::Transient => transients[index] = Err(e),
+                },
             }
         }
     }
@@ -135,7 +159,9 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
         };
         let run = result.and_then(|finished| run_of(&finished, pair, file));
         if kind == Deck::Sweeps {
-            sweeps[index] = run;
+            // the sweeps' CPU holds that of their operating point
+            let op_cpu = operating[index].as_ref().map_or(0.0, |(_, cpu)| *cpu);
+            sweeps[index] = run.map(|run| DeckRun { cpu: run.cpu + op_cpu, ..run });
             continue;
         }
         transients[index] = run;
@@ -247,14 +273,18 @@ fn transient_job(root: &Path, pair: &Pair, stop: Stop) -> Result<Job> {
     })
 }
 
-/// the sweep deck of one pair, in the run folder sweeps
-fn sweeps_job(root: &Path, pair: &Pair) -> Result<Job> {
+/// the sweep deck of one pair, in the run folder sweeps, or its operating point in sweeps_op
+fn sweeps_job(root: &Path, pair: &Pair, pass: SweepPass) -> Result<Job> {
     let (corner, buffer) = (pair.corner, pair.buffer);
-    let folder = pool::run_folder(root, &[&corner.name, &buffer.name, "sweeps"]);
+    let name = match pass {
+        SweepPass::Operating => "sweeps_op",
+        SweepPass::Sweeps { .. } => "sweeps",
+    };
+    let folder = pool::run_folder(root, &[&corner.name, &buffer.name, name]);
     std::fs::create_dir_all(&folder)?;
     Ok(Job {
-        name: format!("{}/{}/sweeps", corner.name, buffer.name),
-        deck: extract::sweeps_deck(root, buffer, corner, &folder)?,
+        name: format!("{}/{}/{name}", corner.name, buffer.name),
+        deck: extract::sweeps_deck(root, buffer, corner, &folder, pass)?,
         folder,
     })
 }
@@ -285,7 +315,8 @@ pub fn cached_extraction(root: &Path, cache: &Cache, buffer: &Buffer, corner: &C
     if !extract::unsettled(&plots, &pair.grid)?.is_empty() {
         plots = entry(transient_job(root, &pair, Stop::Fixed)?, "characterise.raw")?;
     }
-    let mut all = entry(sweeps_job(root, &pair)?, "sweeps.raw")?;
+    let nodesets = extract::sweep_nodesets(&entry(sweeps_job(root, &pair, SweepPass::Operating)?, "sweeps_op.raw")?)?;
+    let mut all = entry(sweeps_job(root, &pair, SweepPass::Sweeps { nodesets: &nodesets })?, "sweeps.raw")?;
     all.extend(plots);
     extract::extract(&all, &pair.grid, buffer, corner, ngspice)
 }
@@ -296,7 +327,9 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
     let (buffer, corner) = (pair.buffer, pair.corner);
     let plots: Vec<Plot> = sweeps.plots.iter().chain(&transient.plots).cloned().collect();
     let extraction = extract::extract(&plots, &pair.grid, buffer, corner, ngspice)?;
-    let timings = gates::timing(&transient.plots, extraction.model.header.vddq, extract::FIXTURE_DELAY, extract::zero_fixture_tag)?;
+    let fixtures = pair.grid.len();
+    let fixture = |load, direction| extract::load_fixture_tag(load, direction, fixtures);
+    let timings = gates::timing(&transient.plots, extraction.model.header.vddq, extract::FIXTURE_DELAY, &fixture)?;
     let gate_lines = gates::lines(&timings, extraction.duration);
     let lagging = gates::misses(&timings, extraction.duration);
     if !lagging.is_empty() {
@@ -359,6 +392,15 @@ fn finish_model(model: Written, pair: &Pair, results: &[Result<Finished>]) -> Re
     let _ = writeln!(report, "cpu_transients_s = {:.3}", model.cpu.1);
     let _ = writeln!(report, "cpu_fixture_check_s = {cpu_check:.3}");
     std::fs::write(model.ibs.with_extension("report.txt"), report)?;
+    // a cache hit reports the CPU of the run that made the entry, so this is the cold figure
+    eprintln!(
+        "padtab: {}/{} cold characterise CPU {:.2} s (sweeps {:.2}, transients {:.2}, fixture check {cpu_check:.2})",
+        pair.corner.name,
+        pair.buffer.name,
+        model.cpu.0 + model.cpu.1 + cpu_check,
+        model.cpu.0,
+        model.cpu.1
+    );
     let misses = fixture_check::misses(&figures);
     if !misses.is_empty() {
         fail!("the playback misses its fixtures' composite current:\n  {}", misses.join("\n  "));

@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use crate::corner::{Buffer, Corner};
 use crate::deck;
 use crate::fail;
+use crate::load::Load;
 use crate::measure;
 use crate::model::{Direction, EdgeTable, Error, Header, Model, Ramp, Result, Table};
 use crate::raw::{self, Plot};
@@ -135,24 +136,84 @@ fn fixture_tag(direction: Direction, k: usize) -> String {
     format!("{}{k}", &direction.name()[..1])
 }
 
+/// The sweep decks' instances, whose internal nodes take nodesets
+pub const SWEEP_INSTANCES: [&str; 3] = ["xpd", "xpu", "xoff"];
+
+/// The analyses of a sweep deck, templates/sweeps.sp: the operating point at the sweep's start
+/// (the deck sweeps_op), or the DC sweeps and AC analysis (the deck sweeps) with the nodesets
+/// that the first gave.
+pub enum SweepPass<'a> {
+    Operating,
+    Sweeps { nodesets: &'a str },
+}
+
 /// The sweep deck: the DC sweeps of the pulldown, the pullup and the three-stated buffer, and the
 /// AC analysis of the last. It holds only those three instances, because a DC sweep solves every
-/// instance of its circuit at each point.
-pub fn sweeps_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path) -> Result<String> {
+/// instance of its circuit at each point. Under the kit's setting ngspice solves each DC point as
+/// a new operating point from its junction guesses, and starts it from the nodesets (R36).
+pub fn sweeps_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Path, pass: SweepPass) -> Result<String> {
     let vddq = corner.supply_of(&buffer.class)?;
     let mut values = common_values(root, buffer, corner, run)?;
-    for (key, value) in [("vmax", 2.0 * vddq), ("vmin", -vddq), ("vstep", SWEEP_STEP)] {
-        values.insert(key.into(), deck::num(value));
-    }
-    for (tag, share) in AC_BIASES {
-        values.insert(format!("bias_{tag}"), deck::num(ac_bias(share, vddq)));
-    }
+    let (analyses, nodesets) = match pass {
+        SweepPass::Operating => {
+            let text = deck::fill(&deck::load_template(root, "sweeps_op.sp")?, &BTreeMap::<String, String>::new(), "templates/sweeps_op.sp")?;
+            (text, "* no nodesets: this deck finds them".to_string())
+        }
+        SweepPass::Sweeps { nodesets } => {
+            let mut sweep_values = BTreeMap::new();
+            for (key, value) in [("vmax", 2.0 * vddq), ("vmin", -vddq), ("vstep", SWEEP_STEP)] {
+                sweep_values.insert(key.to_string(), deck::num(value));
+            }
+            for (tag, share) in AC_BIASES {
+                sweep_values.insert(format!("bias_{tag}"), deck::num(ac_bias(share, vddq)));
+            }
+            let text = deck::fill(&deck::load_template(root, "sweeps_dc.sp")?, &sweep_values, "templates/sweeps_dc.sp")?;
+            (text, nodesets.to_string())
+        }
+    };
+    values.insert("analyses".into(), analyses.trim_end().to_string());
+    values.insert("nodesets".into(), nodesets);
     deck::fill(&deck::load_template(root, "sweeps.sp")?, &values, "templates/sweeps.sp")
 }
 
-/// tag of the instance at the 0 V fixture, grid[0]
-pub fn zero_fixture_tag(direction: Direction) -> String {
-    fixture_tag(direction, 0)
+/// The nodesets of the sweep deck from the operating point of the deck sweeps_op: every node
+/// that the netlist names inside each instance of SWEEP_INSTANCES (the devices' own internal
+/// nodes, named with '#', are left to ngspice). An operating point that names none fails.
+pub fn sweep_nodesets(plots: &[Plot]) -> Result<String> {
+    let op = raw::find_plot(plots, "Operating Point", 0)?;
+    let mut lines = vec![
+        "* initial guesses for every DC point: each node inside the three instances at the operating".to_string(),
+        "* point of the sweep's start, from the deck sweeps_op (R36)".to_string(),
+    ];
+    let mut count = 0;
+    for vector in &op.vectors {
+        let name = vector.name.to_ascii_lowercase();
+        let Some(node) = name.strip_prefix("v(").and_then(|n| n.strip_suffix(')')) else { continue };
+        let inside = SWEEP_INSTANCES.iter().any(|instance| node.strip_prefix(instance).is_some_and(|rest| rest.starts_with('.')));
+        if !inside || node.contains('#') {
+            continue;
+        }
+        let value = op.real(&vector.name)?.first().copied().unwrap_or(f64::NAN);
+        if !value.is_finite() {
+            fail!("the operating point gives {} = {value}", vector.name);
+        }
+        lines.push(format!(".nodeset v({node})={}", deck::num(value)));
+        count += 1;
+    }
+    if count == 0 {
+        fail!("the operating point of the sweep deck names no node inside its instances");
+    }
+    Ok(lines.join("\n"))
+}
+
+/// Tag of the deck's instance of a fitted fixture load on a grid of `fixtures` fixtures: vfix0 is
+/// grid[0] at 0 V and vfixvddq the last, at VDDQ.
+pub fn load_fixture_tag(load: Load, direction: Direction, fixtures: usize) -> Option<String> {
+    match load {
+        Load::Vfix0 => Some(fixture_tag(direction, 0)),
+        Load::Vfixvddq => Some(fixture_tag(direction, fixtures.checked_sub(1)?)),
+        _ => None,
+    }
 }
 
 /// How the transient deck ends.
@@ -198,7 +259,8 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
             vectors.push(format!("i(vdd_{tag})"));
         }
     }
-    let (gates, gate_vectors) = crate::gates::block(&buffer.name, ("a_rise", "a_fall"), "vddq_dc", zero_fixture_tag);
+    let fixture = |load, direction| load_fixture_tag(load, direction, grid.len());
+    let (gates, gate_vectors) = crate::gates::block(&buffer.name, ("a_rise", "a_fall"), "vddq_dc", vddq, &fixture);
     vectors.extend(gate_vectors);
     values.insert("fixtures".into(), block.trim_end().to_string());
     values.insert("gates".into(), gates);
@@ -863,11 +925,47 @@ mod tests {
         let source = Path::new(env!("CARGO_MANIFEST_DIR"));
         let corner = Corner::load(&source.join("tests/cases/corners/tt_025C.toml")).unwrap();
         let buffer = Buffer { name: "buf_svt".into(), netlist: source.join("tests/cases/buf_svt.spice"), class: "vddq_1v8".into() };
-        let deck = sweeps_deck(source, &buffer, &corner, &source.join("tests/cases")).unwrap();
+        let nodesets = ".nodeset v(xpd.gp)=1.8";
+        let deck = sweeps_deck(source, &buffer, &corner, &source.join("tests/cases"), SweepPass::Sweeps { nodesets }).unwrap();
         assert_eq!(deck.matches("\nx").count(), 3);
         assert_eq!(deck.matches("\nac dec 1 10meg 1g\n").count(), 3);
         assert!(deck.contains("\ndc vsweep 0 3.600000000e0 5.000000000e-3\n"), "{deck}");
         assert!(deck.contains("\ndc vsweep 0 -1.800000000e0 -5.000000000e-3\n"), "{deck}");
-        assert!(!deck.contains("tran "));
+        assert!(deck.contains("\n.nodeset v(xpd.gp)=1.8\n\n.control\n"), "{deck}");
+        assert!(!deck.contains("tran ") && !deck.contains("\nop\n"));
+
+        // the operating point's deck: the same circuit, op alone, every vector written
+        let op = sweeps_deck(source, &buffer, &corner, &source.join("tests/cases"), SweepPass::Operating).unwrap();
+        let circuit = |text: &str| text.split("\n.control").next().unwrap().lines().filter(|l| !l.starts_with('*')).collect::<Vec<_>>().join("\n");
+        assert_eq!(circuit(&op), circuit(&deck).replace("\n.nodeset v(xpd.gp)=1.8", ""));
+        assert!(op.contains("\nop\nwrite sweeps_op.raw all\nquit\n"), "{op}");
+        assert!(!op.contains("dc vsweep") && !op.contains(".nodeset"));
+    }
+
+    fn operating_point(names: &[(&str, f64)]) -> Vec<Plot> {
+        let vectors = names.iter().map(|(name, value)| real(name, vec![*value])).collect();
+        vec![plot("Operating Point", false, vectors)]
+    }
+
+    #[test]
+    fn nodesets_take_the_nodes_inside_each_instance() {
+        let plots = operating_point(&[
+            ("v(sweep)", 0.0),
+            ("v(xpd.gp)", 1.8),
+            ("v(xpu.gn)", 0.0),
+            ("v(xoff.nb)", 0.6),
+            ("v(m.xpd.xmp.msky130_fd_pr__pfet_01v8#body)", 1.8),
+            ("v(xpd.xmp.x#body)", 1.8),
+            ("v(xpdq.gp)", 1.0),
+            ("i(vpd)", 1e-3),
+        ]);
+        let text = sweep_nodesets(&plots).unwrap();
+        let lines: Vec<&str> = text.lines().filter(|l| !l.starts_with('*')).collect();
+        assert_eq!(lines, [".nodeset v(xpd.gp)=1.800000000e0", ".nodeset v(xpu.gn)=0.000000000e0", ".nodeset v(xoff.nb)=6.000000000e-1"]);
+
+        // none inside the instances, a value that is not finite, or no operating point fails
+        assert!(sweep_nodesets(&operating_point(&[("v(sweep)", 0.0)])).is_err());
+        assert!(sweep_nodesets(&operating_point(&[("v(xpd.gp)", f64::NAN)])).is_err());
+        assert!(sweep_nodesets(&[plot("DC transfer characteristic", false, vec![real("v(xpd.gp)", vec![1.0])])]).is_err());
     }
 }

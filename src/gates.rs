@@ -25,26 +25,31 @@ pub struct Timing {
     pub pad_midpoint: f64,
 }
 
-/// Tag of the instance of a load and direction, whose pad node is pad_TAG. The transient deck's own
-/// instances at the 0 V fixture, tagged by `fixture`, serve vfix0, which is the same load.
-fn tag(load: Load, direction: Direction, fixture: fn(Direction) -> String) -> String {
-    match load {
-        Load::Vfix0 => fixture(direction),
-        _ => format!("gate_{}_{}", load.name(), direction.name()),
+/// The tag of the transient deck's own instance of a fitted fixture load (vfix0 at the 0 V
+/// fixture, vfixvddq at VDDQ) and direction, or None for a load that needs instances of its own.
+pub type FixtureTag<'a> = &'a dyn Fn(Load, Direction) -> Option<String>;
+
+/// Tag of the instance of a load and direction, whose pad node is pad_TAG: the fixture's own
+/// instance where `fixture` names one, which is the same load.
+fn tag(load: Load, direction: Direction, fixture: FixtureTag) -> (String, bool) {
+    match fixture(load, direction) {
+        Some(tag) => (tag, true),
+        None => (format!("gate_{}_{}", load.name(), direction.name()), false),
     }
 }
 
-/// A rising and a falling instance on every bench load but vfix0, for the transient deck, and the
-/// vectors to save. `inputs` are the rising and falling input nodes and `supply` the VDDQ node.
-pub fn block(buffer: &str, inputs: (&str, &str), supply: &str, fixture: fn(Direction) -> String) -> (String, Vec<String>) {
+/// A rising and a falling instance on every timed bench load that is not a fixture of the deck,
+/// for the transient deck, and the vectors to save. `inputs` are the rising and falling input
+/// nodes and `supply` the VDDQ node at `vddq`.
+pub fn block(buffer: &str, inputs: (&str, &str), supply: &str, vddq: f64, fixture: FixtureTag) -> (String, Vec<String>) {
     let mut text = String::new();
     let mut vectors = Vec::new();
     for load in Load::TIMED {
         for (direction, input) in [(Direction::Rising, inputs.0), (Direction::Falling, inputs.1)] {
-            let tag = tag(load, direction, fixture);
-            if load != Load::Vfix0 {
+            let (tag, of_fixture) = tag(load, direction, fixture);
+            if !of_fixture {
                 let _ = writeln!(text, "x{tag} {input} {supply} pad_{tag} {supply} 0 {buffer}");
-                let _ = writeln!(text, "{}", load.lines(&format!("pad_{tag}"), &tag));
+                let _ = writeln!(text, "{}", load.lines(&format!("pad_{tag}"), &tag, vddq));
                 vectors.push(format!("v(pad_{tag})"));
             }
             vectors.extend(GATES.iter().map(|gate| format!("v(x{tag}.{gate})")));
@@ -93,15 +98,15 @@ pub fn crossing_after(t: &[f64], v: &[f64], start: f64, threshold: f64, directio
 /// Gate timing of every load and direction from the transient deck, whose input ramps
 /// start at `start`. A gate's final value, and the pad's levels, are the first samples of the
 /// opposite instance on the same load, which starts in the edge's end state.
-pub fn timing(plots: &[Plot], vddq: f64, start: f64, fixture: fn(Direction) -> String) -> Result<Vec<Timing>> {
+pub fn timing(plots: &[Plot], vddq: f64, start: f64, fixture: FixtureTag) -> Result<Vec<Timing>> {
     let tran = raw::find_plot(plots, "Transient Analysis", 0)?;
     let time = tran.real("time")?;
     let mut found = Vec::new();
     for load in Load::TIMED {
-        let pad = |direction| tran.real(&format!("v(pad_{})", tag(load, direction, fixture)));
+        let pad = |direction| tran.real(&format!("v(pad_{})", tag(load, direction, fixture).0));
         let (low, high) = (pad(Direction::Rising)?[0], pad(Direction::Falling)?[0]);
         for direction in [Direction::Rising, Direction::Falling] {
-            let (this, other) = (tag(load, direction, fixture), tag(load, direction.opposite(), fixture));
+            let (this, other) = (tag(load, direction, fixture).0, tag(load, direction.opposite(), fixture).0);
             let what = |part: &str, e: Error| Error(format!("gate timing, {} {}, {part}: {e}", load.name(), direction.name()));
             let mut gates = [0.0; 2];
             for (settle, gate) in gates.iter_mut().zip(GATES) {
@@ -222,19 +227,29 @@ mod tests {
         assert!(crossing_after(&t, &v, 3.0, 0.5, Direction::Falling).is_err());
     }
 
-    fn fixture(direction: Direction) -> String {
-        format!("{}0", &direction.name()[..1])
+    /// the 0 V fixture is instance 0 and VDDQ instance 9, as on a grid of ten
+    fn fixture(load: Load, direction: Direction) -> Option<String> {
+        let k = match load {
+            Load::Vfix0 => 0,
+            Load::Vfixvddq => 9,
+            _ => return None,
+        };
+        Some(format!("{}{k}", &direction.name()[..1]))
     }
 
     #[test]
     fn the_block_names_each_gate_of_each_instance() {
-        let (text, vectors) = block("buf_svt", ("a_rise", "a_fall"), "vddq_dc", fixture);
-        assert_eq!(vectors.len(), 2 * 2 * 3 + 2 * 2);
+        let (text, vectors) = block("buf_svt", ("a_rise", "a_fall"), "vddq_dc", 1.8, &fixture);
+        // vfix1v5 and pkg have instances of their own (pad and two gates), vfix0 and vfixvddq
+        // only their gates
+        assert_eq!(vectors.len(), 2 * 2 * 3 + 2 * 2 * 2);
         assert!(text.contains("xgate_pkg_falling a_fall vddq_dc pad_gate_pkg_falling vddq_dc 0 buf_svt"));
         assert!(vectors.contains(&"v(xgate_vfix1v5_rising.gn)".to_string()));
         assert!(text.contains("vterm_gate_vfix1v5_rising"));
         // vfix0 is read from the fixture instances, which the block does not add again
         assert!(vectors.contains(&"v(xf0.gp)".to_string()) && !vectors.contains(&"v(pad_f0)".to_string()));
         assert!(!text.contains("vfix0"));
+        assert!(vectors.contains(&"v(xr9.gn)".to_string()) && !vectors.contains(&"v(pad_r9)".to_string()));
+        assert!(!text.contains("vfixvddq"));
     }
 }

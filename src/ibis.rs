@@ -104,8 +104,25 @@ const GRID_NOTE: [&str; 8] = [
     "and C_comp_pullup current at that fixture.",
 ];
 
+/// The [Notes] lines that give the model's range of periods: down to SHORTEST_PERIOD of its
+/// edge duration D, the fastest train of the correlation bench, with D in ps.
+pub fn period_note(duration: f64) -> Vec<String> {
+    let shortest = crate::load::SHORTEST_PERIOD;
+    vec![
+        "The edge duration D, from the input ramp's start until the slowest edge at".to_string(),
+        format!("0 V or VDDQ has settled within 0.5 % of its swing, is {:.1} ps. The model is", duration * 1e12),
+        format!("meant for periods down to {shortest} D, {:.1} ps, the fastest train of the", shortest * duration * 1e12),
+        "correlation bench, at which the output gates settle before the next input".to_string(),
+        "edge; faster trains are outside its range.".to_string(),
+    ]
+}
+
+/// The .ibs text of a model: its tables reduced to their budgets, and its range of periods from
+/// the edge duration D of the written tables, which the bench reads back.
 pub fn write(model: &Model, budgets: &Budgets) -> Result<String> {
-    render(&reduce(model, budgets)?)
+    let reduced = reduce(model, budgets)?;
+    let note = period_note(crate::measure::duration(&reduced)?);
+    render(&reduced, &note)
 }
 
 /// reads an IBIS file, as `write` produces it, back into a model
@@ -537,7 +554,8 @@ fn number_text(value: f64) -> String {
     format!("{mantissa}e{sign}{:02}", exponent.abs())
 }
 
-fn render(model: &Model) -> Result<String> {
+/// the .ibs text of a reduced model, with `period` as the [Notes] lines on its range of periods
+fn render(model: &Model, period: &[String]) -> Result<String> {
     let header = &model.header;
     let buffer = &header.buffer;
     let mut out = String::new();
@@ -584,6 +602,9 @@ fn render(model: &Model) -> Result<String> {
         "The package is not modelled, so R_pkg, L_pkg and C_pkg are 0."
     );
     for line in GRID_NOTE {
+        let _ = writeln!(text, "{line}");
+    }
+    for line in period {
         let _ = writeln!(text, "{line}");
     }
     if header.extrapolated {
@@ -1476,11 +1497,24 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn the_notes_give_d_and_the_shortest_period_in_ps() {
+        // by hand: half of 635 ps is 317.5 ps
+        let note = period_note(635e-12).join("\n");
+        assert!(note.contains("is 635.0 ps"), "{note}");
+        assert!(note.contains("down to 0.5 D, 317.5 ps"), "{note}");
+        let text = write(&model(25.0), &Budgets::DEFAULT).unwrap();
+        let notes = text.split("[Notes]").nth(1).unwrap().split("[Disclaimer]").next().unwrap();
+        assert!(notes.contains("The model is\nmeant for periods down to 0.5 D"), "{notes}");
+        assert!(text.lines().all(|line| line.len() <= 80));
+    }
+
+    #[test]
     fn write_then_read_gives_the_picked_tables() {
         let dense = model(25.0);
         let reduced = reduce(&dense, &Budgets::DEFAULT).unwrap();
         let text = write(&dense, &Budgets::DEFAULT).unwrap();
-        assert_eq!(text, render(&reduced).unwrap());
+        let note = period_note(crate::measure::duration(&reduced).unwrap());
+        assert_eq!(text, render(&reduced, &note).unwrap());
         assert_eq!(text, write(&dense, &Budgets::DEFAULT).unwrap());
         let read = read(&text).unwrap();
 
@@ -1598,7 +1632,7 @@ pub(crate) mod tests {
         dense.pulldown = zigzag(0.0, 1.8, 100, 1e-3, |v| v / 40.0);
         let reduced = reduce(&dense, &Budgets::DEFAULT).unwrap();
         assert_eq!(reduced.pulldown.len(), 100);
-        let read_back = read(&render(&reduced).unwrap()).unwrap();
+        let read_back = read(&render(&reduced, &[]).unwrap()).unwrap();
         assert_eq!(read_back.pulldown.len(), 100);
 
         dense.pulldown = zigzag(0.0, 1.8, 101, 1e-3, |v| v / 40.0);
@@ -1615,7 +1649,7 @@ pub(crate) mod tests {
         let reduced = reduce(&dense, &Budgets::DEFAULT).unwrap();
         assert_eq!(reduced.rising[0].voltage.len(), 1000);
         assert_eq!(
-            read(&render(&reduced).unwrap()).unwrap().rising[0]
+            read(&render(&reduced, &[]).unwrap()).unwrap().rising[0]
                 .voltage
                 .len(),
             1000

@@ -9,6 +9,7 @@ pub mod figures;
 pub mod fixture_check;
 pub mod gates;
 pub mod grid;
+pub mod kit;
 pub mod ibis;
 pub mod load;
 pub mod measure;

@@ -14,8 +14,13 @@ pub const LINE_DELAY: f64 = 0.5e-9;
 /// input capacitance at the open end of the unterminated line, chosen as a receiver pad's
 pub const C_RECEIVER: f64 = 2e-12;
 
-/// name, period as a share of D, and the label of each train's figures
-pub const TRAIN_FACTORS: [(&str, f64, &str); 2] = [("slow", 0.8, "0p8d"), ("fast", 0.5, "0p5d")];
+/// name, period as a share of D, and the label of each train's figures, slowest first; the
+/// 0.5 D train is the over-clocked one on which the planted faults are judged, and 0.65 D lies
+/// between (R31)
+pub const TRAIN_FACTORS: [(&str, f64, &str); 3] = [("slow", 0.8, "0p8d"), ("mid", 0.65, "0p65d"), ("fast", 0.5, "0p5d")];
+
+/// the shortest period for which a model is meant, as a share of D: that of the fastest train
+pub const SHORTEST_PERIOD: f64 = 0.5;
 pub const EDGES: usize = 8;
 
 /// bound of every bounded bench figure (%)
@@ -34,12 +39,22 @@ pub const OVERDRIVE_SOURCE: &str = "overdrive_source";
 /// instance that does not switch.
 pub const LINE_BREAKPOINT_REL: f64 = 2.0;
 
+/// the trains' periods as the deck's comment gives them, as "0.8 D, 0.65 D and 0.5 D"
+pub fn periods_text() -> String {
+    let periods: Vec<String> = TRAIN_FACTORS.iter().map(|(_, factor, _)| format!("{factor} D")).collect();
+    match periods.split_last() {
+        Some((last, rest)) if !rest.is_empty() => format!("{} and {last}", rest.join(", ")),
+        _ => periods.join(""),
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Load {
     Vfix0,
     Vfix1v5,
     Pkg,
     Unterm,
+    Vfixvddq,
     Overdrive,
 }
 
@@ -55,10 +70,10 @@ pub const OVERDRIVE_STATES: [&str; 3] = ["off", "high", "low"];
 
 impl Load {
     /// the loads that are built
-    pub const ALL: [Load; 5] = [Load::Vfix0, Load::Vfix1v5, Load::Pkg, Load::Unterm, Load::Overdrive];
+    pub const ALL: [Load; 6] = [Load::Vfix0, Load::Vfix1v5, Load::Pkg, Load::Unterm, Load::Vfixvddq, Load::Overdrive];
 
     /// the loads on which edges are timed at the pad, and on which the gate timing is run
-    pub const TIMED: [Load; 3] = [Load::Vfix0, Load::Vfix1v5, Load::Pkg];
+    pub const TIMED: [Load; 4] = [Load::Vfix0, Load::Vfix1v5, Load::Pkg, Load::Vfixvddq];
 
     pub fn parse(name: &str) -> Result<Load> {
         match Load::ALL.iter().find(|load| load.name() == name) {
@@ -76,19 +91,20 @@ impl Load {
             Load::Vfix1v5 => "vfix1v5",
             Load::Pkg => "pkg",
             Load::Unterm => "unterm",
+            Load::Vfixvddq => "vfixvddq",
             Load::Overdrive => "overdrive",
         }
     }
 
     pub fn figures(self) -> Figures {
         match self {
-            Load::Vfix0 | Load::Vfix1v5 | Load::Pkg => TIMED_FIGURES,
+            Load::Vfix0 | Load::Vfix1v5 | Load::Pkg | Load::Vfixvddq => TIMED_FIGURES,
             Load::Unterm => UNTERM_FIGURES,
             Load::Overdrive => OVERDRIVE_FIGURES,
         }
     }
 
-    /// the parts whose worst a figure is: the labels of the two trains, or the overdrive's states
+    /// the parts whose worst a figure is: the labels of the trains, or the overdrive's states
     pub fn parts(self) -> Vec<&'static str> {
         match self {
             Load::Overdrive => OVERDRIVE_STATES.to_vec(),
@@ -119,12 +135,13 @@ impl Load {
         (self == Load::Unterm).then(|| format!("far_{tag}"))
     }
 
-    /// The termination voltage behind 50 ohm, and whether the fit sees it: vfix0 is the
-    /// fixture at 0 V itself, and pkg ends in it behind the package and line. The open line and
-    /// the overdrive source have none.
-    pub fn termination(self) -> Option<(f64, bool)> {
+    /// The termination voltage behind 50 ohm at supply `vddq`, and whether the fit sees it:
+    /// vfix0 and vfixvddq are the fixtures at 0 V and VDDQ themselves, and pkg ends in the one at
+    /// 0 V behind the package and line. The open line and the overdrive source have none.
+    pub fn termination(self, vddq: f64) -> Option<(f64, bool)> {
         match self {
             Load::Vfix0 | Load::Pkg => Some((0.0, true)),
+            Load::Vfixvddq => Some((vddq, true)),
             Load::Vfix1v5 => Some((V_TERMINATION, false)),
             Load::Unterm | Load::Overdrive => None,
         }
@@ -132,13 +149,14 @@ impl Load {
 
     /// A load on a fitted fixture must find that fixture in the grid, and an unseen one must lie
     /// at least a quarter of the local step from every fixture (grid::check_load).
-    pub fn check_grid(self, fixtures: &[f64]) -> Result<()> {
-        let Some((v_load, seen)) = self.termination() else {
+    pub fn check_grid(self, fixtures: &[f64], vddq: f64) -> Result<()> {
+        let Some((v_load, seen)) = self.termination(vddq) else {
             return Ok(());
         };
         let what = |e: Error| Error(format!("load {}: {e}", self.name()));
         if seen {
-            if !fixtures.contains(&v_load) {
+            // the fixtures come from the .ibs text and VDDQ from the corner, so equal within 1 uV
+            if !fixtures.iter().any(|v| (v - v_load).abs() <= 1e-6) {
                 fail!("load {} ends in the fixture at {v_load} V, which the grid {fixtures:?} V lacks", self.name());
             }
             Ok(())
@@ -147,9 +165,9 @@ impl Load {
         }
     }
 
-    /// SPICE lines of the load on `pad`, with element and node names made unique by `tag`; the
-    /// overdrive's far end goes to OVERDRIVE_SOURCE, which the deck drives
-    pub fn lines(self, pad: &str, tag: &str) -> String {
+    /// SPICE lines of the load on `pad` at supply `vddq`, with element and node names made unique
+    /// by `tag`; the overdrive's far end goes to OVERDRIVE_SOURCE, which the deck drives
+    pub fn lines(self, pad: &str, tag: &str, vddq: f64) -> String {
         // C_pkg sits at the package pin, after R_pkg and L_pkg, as IBIS [Package] places it
         let line = [
             format!("rpkg_{tag} {pad} pkg_{tag} {R_PACKAGE}"),
@@ -161,6 +179,7 @@ impl Load {
         match self {
             Load::Vfix0 => format!("rload_{tag} {pad} 0 {R_LOAD}"),
             Load::Vfix1v5 => format!("rload_{tag} {pad} term_{tag} {R_LOAD}\nvterm_{tag} term_{tag} 0 dc {V_TERMINATION}"),
+            Load::Vfixvddq => format!("rload_{tag} {pad} term_{tag} {R_LOAD}\nvterm_{tag} term_{tag} 0 dc {}", crate::deck::num(vddq)),
             Load::Pkg => format!("{line}\nrload_{tag} far_{tag} 0 {R_LOAD}"),
             Load::Unterm => format!("{line}\ncrx_{tag} far_{tag} 0 {C_RECEIVER}"),
             Load::Overdrive => format!("{line}\nrdrive_{tag} far_{tag} {OVERDRIVE_SOURCE} {R_LOAD}"),

@@ -578,6 +578,37 @@ pub fn train(duration: f64, period_factor: f64, count: usize, t0: f64) -> Vec<(f
         .collect()
 }
 
+/// the model's fixture grid, the same for both edges
+pub fn fixture_grid(model: &Model) -> Result<Vec<f64>> {
+    let grid = |direction: Direction| {
+        let mut v: Vec<f64> = model.edges(direction).iter().map(|e| e.v_fixture).collect();
+        v.sort_by(f64::total_cmp);
+        v
+    };
+    let (rising, falling) = (grid(Direction::Rising), grid(Direction::Falling));
+    if rising != falling {
+        fail!("the rising edge has fixtures at {rising:?} V but the falling edge at {falling:?} V");
+    }
+    Ok(rising)
+}
+
+/// The edge duration D: the longest settling time of the written waveforms at the grid's two
+/// ends, 0 V and VDDQ, as characterise takes it. Each waveform settles to the first value of the
+/// opposite edge's waveform at its fixture.
+pub fn duration(model: &Model) -> Result<f64> {
+    let grid = fixture_grid(model)?;
+    let (Some(&low), Some(&high)) = (grid.first(), grid.last()) else {
+        fail!("the model has no fixture tables");
+    };
+    let mut longest: f64 = 0.0;
+    for direction in [Direction::Rising, Direction::Falling] {
+        for edge in model.edges(direction).iter().filter(|e| e.v_fixture == low || e.v_fixture == high) {
+            longest = longest.max(table_settle_time(model, direction, edge)?);
+        }
+    }
+    Ok(longest)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

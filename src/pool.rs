@@ -37,8 +37,26 @@ impl Finished {
     }
 }
 
-// wnflag=1 gives the kit's nf-versus-W convention, all that its hsa is set for, without hsa's full operating point at every DC sweep point
-pub const SPICEINIT: &str = "set wnflag=1\nset ng_nomodcheck\nset num_threads=1\n";
+/// what every run adds to the kit's start-up lines
+pub const ONE_THREAD: &str = "set num_threads=1";
+
+/// The .spiceinit of every run: the kit's own start-up file (libs.tech/combined/spinit, read
+/// from the kit, so `set ngbehavior=hsa` and `set ng_nomodcheck`), then one thread a run (R30).
+pub fn spiceinit() -> Result<String> {
+    let kit = crate::kit::kit_spinit()?;
+    let mut text = String::from("* the kit's libs.tech/combined/spinit, as padtab read it\n");
+    text.push_str(kit.trim_end());
+    text.push_str("\n* padtab: one thread a run\n");
+    text.push_str(ONE_THREAD);
+    text.push('\n');
+    Ok(text)
+}
+
+/// The `set` lines of a start-up file that ngspice reads, comments left out. The kit's lines must
+/// all be among a run's (the test `runs_carry_the_kits_start_up_lines`).
+pub fn set_lines(text: &str) -> Vec<String> {
+    text.lines().map(str::trim).filter(|line| line.starts_with("set ")).map(String::from).collect()
+}
 
 const LOG_FAULTS: [&str; 7] = [
     "is not available",
@@ -75,7 +93,7 @@ pub fn prepare(job: &Job) -> Result<()> {
     }
     std::fs::create_dir_all(&job.folder)?;
     std::fs::write(job.folder.join("deck.sp"), &job.deck)?;
-    std::fs::write(job.folder.join(".spiceinit"), SPICEINIT)?;
+    std::fs::write(job.folder.join(".spiceinit"), spiceinit()?)?;
     Ok(())
 }
 
@@ -256,6 +274,35 @@ mod tests {
         let result = run_one(&job(&base, "x", "* x\n.end\n"), Some("no-such-launcher-padtab"));
         assert!(result.is_err());
         std::fs::remove_dir_all(&base).ok();
+    }
+
+    /// R30: a run's start-up file holds every line of the kit's own, and so its setting
+    #[test]
+    fn runs_carry_the_kits_start_up_lines() {
+        let _lock = ngspice_test_lock();
+        let base = std::env::temp_dir().join(format!("padtab-pool-init-{}", std::process::id()));
+        let deck = "* op\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n";
+        let finished = run_one(&job(&base, "init", deck), None).unwrap();
+        let written = std::fs::read_to_string(finished.folder.join(".spiceinit")).unwrap();
+        let kit = crate::kit::kit_spinit().unwrap();
+        let (kit_lines, run_lines) = (set_lines(&kit), set_lines(&written));
+        assert!(kit_lines.iter().any(|line| line.contains("ngbehavior=hsa")), "{kit}");
+        assert!(kit_lines.iter().any(|line| line.contains("ng_nomodcheck")), "{kit}");
+        for line in &kit_lines {
+            assert!(run_lines.contains(line), "the run's start-up file lacks the kit's line '{line}':\n{written}");
+        }
+        // the kit's lines come first, so that none of padtab's own can undo them
+        assert_eq!(run_lines[..kit_lines.len()], kit_lines[..]);
+        assert_eq!(run_lines[kit_lines.len()..], [ONE_THREAD.to_string()]);
+        // and ngspice took them: its log names the compatibility mode
+        assert!(finished.log.contains("Compatibility modes selected: hs a"), "{}", finished.log);
+        std::fs::remove_dir_all(&base).unwrap();
+    }
+
+    #[test]
+    fn start_up_lines_skip_comments() {
+        let text = "* set ngbehavior=ps\nset ngbehavior=hsa\n  set ng_nomodcheck  \n";
+        assert_eq!(set_lines(text), ["set ngbehavior=hsa", "set ng_nomodcheck"]);
     }
 
     #[test]

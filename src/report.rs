@@ -351,14 +351,13 @@ pub fn write_report(root: &Path) -> Result<(PathBuf, Vec<String>)> {
     let misses = misses(&data);
     let mut text = String::new();
     let _ = writeln!(text, "# padtab results\n");
-    let periods: Vec<String> = TRAIN_FACTORS.iter().map(|t| format!("{} D", t.1)).collect();
     let _ = writeln!(
         text,
         "The correlation bench runs the playback of each written model and the transistor netlist on each load, \
-         with trains of {EDGES} edges at periods of {}. A figure is the worst per-edge score of both trains, and \
-         its histogram holds every edge of both trains, with the bound as a dashed line. The ivddq_plain figures \
+         with trains of {EDGES} edges at periods of {}. A figure is the worst per-edge score of every train, and \
+         its histogram holds every edge of every train, with the bound as a dashed line. The ivddq_plain figures \
          use plain superposition and are for comparison only.\n",
-        periods.join(" and ")
+        crate::load::periods_text()
     );
     let _ = writeln!(text, "## Figures\n\n{figures}");
     let (bias, frequency) = WRITTEN_C_COMP;
@@ -448,7 +447,7 @@ pub fn latest_gate(values: &BTreeMap<String, f64>, what: &str) -> Result<(f64, f
             }
         }
     }
-    let (settle, place) = latest.expect("three loads, two directions and two gates");
+    let (settle, place) = latest.expect("the timed loads, two directions and two gates");
     Ok((settle, limit, place))
 }
 
@@ -471,8 +470,9 @@ pub fn results(root: &Path, data: &[BenchData], run: &str) -> Result<String> {
     let _ = writeln!(
         text,
         "This file is written by `padtab report --run` from the bench data, the models' reports and build/cache \
-         of {run}. Figures are in %, the worst edge of each train, with the 0.8 D train first. The bound of vpad, \
-         vrx, wave and ivddq is {BOUND_PCT} %, and the plain figures are for comparison only.\n"
+         of {run}. Figures are in %, the worst edge of each train, in the order {}. The bound of vpad, \
+         vrx, wave and ivddq is {BOUND_PCT} %, and the plain figures are for comparison only.\n",
+        crate::load::periods_text()
     );
     let _ = writeln!(text, "## Figures\n");
     let _ = writeln!(text, "| buffer | corner | load | vpad | ivddq | ivddq plain | runts |");

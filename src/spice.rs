@@ -66,14 +66,7 @@ pub(crate) fn find_section<'a>(text: &'a [u8], section: &str, what: &str) -> Res
     }
 }
 
-pub fn kit_library() -> Result<String> {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let path = Path::new(&root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    if !path.exists() {
-        fail!("kit library {} is missing (set PDK_ROOT)", path.display());
-    }
-    Ok(path.display().to_string())
-}
+pub use crate::kit::{kit_library, kit_spinit};
 
 /// The lines of one section of the kit library, its includes named by absolute path. ngspice
 /// reads every section's includes for a `.lib` call, so the section's own lines load its

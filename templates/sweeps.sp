@@ -17,23 +17,11 @@ xpd 0 vddq_dc pad_pd vddq_dc 0 {{buffer}}
 xpu vddq_dc vddq_dc pad_pu vddq_dc 0 {{buffer}}
 xoff 0 0 pad_off vddq_off vssq_off {{buffer}}
 
+{{nodesets}}
+
 .control
 set filetype=binary
-dc vsweep 0 {{vmax}} {{vstep}}
-write sweeps.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
-set appendwrite
-dc vsweep 0 {{vmin}} -{{vstep}}
-write sweeps.raw v(sweep) i(vpd) i(vpu) i(voff) i(vdd_off) i(vss_off)
-
-alter vsweep dc = {{bias_0v}}
-ac dec 1 10meg 1g
-write sweeps.raw i(voff) i(vdd_off) i(vss_off)
-alter vsweep dc = {{bias_mid}}
-ac dec 1 10meg 1g
-write sweeps.raw i(voff) i(vdd_off) i(vss_off)
-alter vsweep dc = {{bias_vddq}}
-ac dec 1 10meg 1g
-write sweeps.raw i(voff) i(vdd_off) i(vss_off)
+{{analyses}}
 quit
 .endc
 .end

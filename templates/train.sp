@@ -10,15 +10,8 @@ vdd_hi vddq_hi 0 dc {{vddq}}
 xhi vddq_hi vddq_hi pad_hi vddq_hi 0 {{buffer}}
 {{load_hi}}
 
-* trains at 0.8 D and 0.5 D
-va_slow a_slow 0 pwl({{pwl_slow}})
-va_fast a_fast 0 pwl({{pwl_fast}})
-vdd_slow vddq_slow 0 dc {{vddq}}
-vdd_fast vddq_fast 0 dc {{vddq}}
-xslow a_slow vddq_slow pad_slow vddq_slow 0 {{buffer}}
-xfast a_fast vddq_fast pad_fast vddq_fast 0 {{buffer}}
-{{load_slow}}
-{{load_fast}}
+* trains at {{periods}}: input, supply, instance and load of each
+{{trains}}
 
 .control
 set filetype=binary
@@ -28,7 +21,7 @@ set appendwrite
 {{point_stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{point_check}}
-write train.raw v(pad_slow) v(pad_fast) i(vdd_slow) i(vdd_fast){{probes}}
+write train.raw {{train_vectors}}{{probes}}
 quit
 .endc
 .end

@@ -15,25 +15,44 @@ const R_LOAD: f64 = 50.0;
 const PAD_RAMP: f64 = 2e-9;
 const BIASES: [(&str, f64, f64); 3] = [("0v", 1e-3, 1e-3), ("mid", VDDQ / 2.0, 0.2), ("vddq", VDDQ - 1e-3, 1e-3)];
 
-const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+fn kit_root() -> String {
+    std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())
+}
+
+/// The second simulations' start-up file: the kit's own libs.tech/combined/spinit, read from the
+/// kit, and one thread.
+fn kit_spiceinit() -> String {
+    let path = format!("{}/sky130A/libs.tech/combined/spinit", kit_root());
+    let kit = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
+    format!("{kit}\nset num_threads=1\n")
+}
 
 fn preamble(title: &str, netlist: &Path) -> String {
-    let kit = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    preamble_at(title, netlist, "tt", 25.0)
+}
+
+fn preamble_at(title: &str, netlist: &Path, process: &str, temp: f64) -> String {
     format!(
         "* {title}\n\
-         .lib {kit}/sky130A/libs.tech/combined/sky130.lib.spice tt\n\
+         .lib {}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n\
          .include {}\n\
-         .temp 25\n\
+         .temp {temp}\n\
          .option reltol=1e-4 abstol=1e-6\n",
+        kit_root(),
         netlist.display()
     )
 }
 
-/// runs `deck` in batch mode in its own folder and returns the printed value of each name
+/// runs `deck` in batch mode in its own folder under the kit's start-up file and returns the
+/// printed value of each name
 fn run_deck(folder: &Path, deck: &str, names: &[&str]) -> Vec<f64> {
+    run_deck_with(folder, deck, names, &kit_spiceinit())
+}
+
+fn run_deck_with(folder: &Path, deck: &str, names: &[&str], spiceinit: &str) -> Vec<f64> {
     std::fs::create_dir_all(folder).unwrap();
     std::fs::write(folder.join("deck.sp"), deck).unwrap();
-    std::fs::write(folder.join(".spiceinit"), SPICEINIT).unwrap();
+    std::fs::write(folder.join(".spiceinit"), spiceinit).unwrap();
     let output = Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .current_dir(folder)
@@ -285,4 +304,55 @@ fn written_model_matches_second_simulation() {
 
     assert!(failures.is_empty(), "in {}:\n{}", root.display(), failures.join("\n"));
     std::fs::remove_dir_all(&root).unwrap();
+}
+
+/// The written model's high level into 50 ohm to 0 V: the V(PAD) at which the pullup, both clamps
+/// (currents into the pin) and the load's V/50 out of the pad sum to nothing, by bisection.
+fn model_high_level(model: &padtab::model::Model) -> f64 {
+    let vddq = model.header.vddq;
+    let into_pad = |v: f64| model.pullup.eval(vddq - v) + model.power_clamp.eval(vddq - v) + model.gnd_clamp.eval(v) + v / R_LOAD;
+    let (mut low, mut high) = (0.0, vddq);
+    assert!(into_pad(low) < 0.0 && into_pad(high) > 0.0, "no high level between 0 V and {vddq} V");
+    for _ in 0..60 {
+        let mid = 0.5 * (low + high);
+        if into_pad(mid) < 0.0 { low = mid } else { high = mid }
+    }
+    0.5 * (low + high)
+}
+
+/// R30: buf_hvt's output PMOS (W = 5 um) lies on the edge between two width bins of
+/// pfet_01v8_hvt, and the start-up setting decides which bin it takes. At ff_n40C the written
+/// model's high level into 50 ohm to 0 V must be that of a second simulation under the kit's own
+/// start-up file, to within what the I-V bound of 0.1 mA moves it through 50 ohm (5 mV); the
+/// same operating point with `set wnflag=1` alone, as padtab's decks ran before, lies about
+/// 49 mV lower, so the test tells the two settings apart.
+#[test]
+fn buf_hvt_high_level_at_ff_n40c_is_the_kits() {
+    let root = common::project_copy("hvt_ff");
+    let netlist = root.join("tests/cases/buf_hvt.spice");
+    let cache = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/cache");
+    let output = Command::new(env!("CARGO_BIN_EXE_padtab"))
+        .args(["characterise", "--jobs", "2", "--buffer", "buf_hvt", "--corner", "tests/cases/corners/ff_n40C.toml", "--cache"])
+        .arg(&cache)
+        .current_dir(&root)
+        .output()
+        .expect("cannot start padtab");
+    assert!(output.status.success(), "padtab characterise failed:\n{}", String::from_utf8_lossy(&output.stderr));
+    let ibs = root.join("build/models/ff_n40C/buf_hvt.ibs");
+    let model = ibis::read(&std::fs::read_to_string(&ibs).unwrap()).unwrap_or_else(|e| panic!("{}: {e}", ibs.display()));
+    let vddq = model.header.vddq;
+    assert!((vddq - 1.98).abs() < 1e-9, "{vddq}");
+
+    let deck = format!(
+        "{}va a 0 dc {vddq}\nvdd vddq 0 dc {vddq}\nxhigh a vddq pad vddq 0 buf_hvt\nrload pad 0 {R_LOAD}\n\
+         .control\nop\nprint v(pad)\n.endc\n.end\n",
+        preamble_at("buf_hvt high into 50 ohm to 0 V at ff, -40 C", &netlist, "ff", -40.0)
+    );
+    let second = root.join("second");
+    let kit = run_deck(&second.join("kit"), &deck, &["v(pad)"])[0];
+    let wnflag = run_deck_with(&second.join("wnflag"), &deck, &["v(pad)"], "set wnflag=1\nset ng_nomodcheck\nset num_threads=1\n")[0];
+    let written = model_high_level(&model);
+    println!("high level: kit's setting {kit:.4} V, wnflag=1 alone {wnflag:.4} V, written model {written:.4} V");
+    assert!((kit - wnflag).abs() > 0.03, "the two settings agree ({kit} V, {wnflag} V), so the case tells nothing");
+    assert!((written - kit).abs() < 5e-3, "the model's high level {written:.4} V is not the kit setting's {kit:.4} V");
 }
