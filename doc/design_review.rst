@@ -6,7 +6,9 @@ cases (S1 to S3). Measuring the written models of the first bench on loads that 
 and a reading of the changed plan found R15 and R16. The grid of fixtures found R17 in the buffer netlist.
 Measuring a clean clone of commit f549d13 found R18 and R19, and a review of the plan as changed then found R20 to
 R24. R20 to R24 are built here, R21, R22 and R24 with the unterminated and overdrive loads. Building every buffer
-at every corner found R25 to R28, and building those two loads found R29. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+at every corner found R25 to R28, and building those two loads found R29. Measuring commit f55bb17 found R30 to
+R33, and a review of the plan as then changed found R34 to R38; R30, R31 and R36 are built here, and the others
+name the issue that will cover them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -219,9 +221,10 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - The planted faults lose their rows when their corner is dropped.
      - high
      - The faults live in the configuration of a buffer and corner whose vfix0 rows pass, and move when it is
-       dropped.
-     - The faults are in signoff/buf_svt.toml, whose vfix0 rows pass at all five corners in the signoff run of
-       .ci/run, and the two writer faults run characterise of buf_svt alone.
+       dropped. While no buffer and corner passes, they stand open in signoff/pending.
+     - Since R31 every buffer and corner misses a row, so the faults in signoff/buf_svt.toml are not judged and
+       each stands open in signoff/pending as ``padtab:faults:NAME``; .ci/run fails when a configuration without
+       a corner lacks those rows or a left-out row for any of its corners.
    * - R16
      - A fixture grid can land on an unseen load, so vfix1v5 would read a fitted point.
      - high
@@ -429,3 +432,48 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        points under limits of 500 and 10,000), and ``extract::tests::the_kit_deck_stops_once_every_edge_has_settled``
        (the count armed before the transient and at every resume). A creeping single thick-oxide NMOS deck stopped
        at 3,000 points in 0.6 s of CPU under the same control lines (a probe outside CI).
+   * - R30
+     - padtab's decks set ``wnflag=1`` without ``ngbehavior=hsa``, the setting that the kit's spinit files
+       prescribe and signoff's own simulations use. buf_hvt's output PMOS (W = 5 um) lies on the edge between two
+       width bins of pfet_01v8_hvt, and the setting decides which bin it takes: at ff_n40C its high level into
+       50 ohm to 0 V is 0.695 V under the kit's setting and 0.646 V without it, so buf_hvt at ff_n40C was signed off
+       against a reference 7.5 % weaker in drive than the kit's.
+     - high
+     - Every run's .spiceinit is the kit's libs.tech/combined/spinit, read from the kit, and one thread
+       (``pool::spiceinit``); the cache key holds its text.
+     - ``pool::tests::runs_carry_the_kits_start_up_lines`` (every ``set`` line of the kit's file, first, and the
+       log's "Compatibility modes selected: hs a"), ``kit::tests::the_kits_start_up_file_is_read_and_an_empty_or_missing_one_fails``,
+       and tests/second_simulation.rs ``buf_hvt_high_level_at_ff_n40c_is_the_kits``: the model that characterise
+       writes at ff_n40C gives a high level of 0.6947 V, a second simulation under the kit's file 0.6950 V and
+       one with ``wnflag=1`` alone 0.6463 V.
+   * - R31
+     - The bench's two periods and three timed loads left misses beside them: I(VDDQ) into 50 ohm to VDDQ on the
+       0.5 D train and on the open line at 0.65 D, found by a second implementation of the figures.
+     - high
+     - A third train at 0.65 D on every load (``load::TRAIN_FACTORS``), the load vfixvddq, 50 ohm to VDDQ, on
+       the grid's last fixture, with its rows in signoff/loads.toml, and the range of periods down to 0.5 D, with
+       D in ps, in the .ibs [Notes] (``ibis::period_note``). Every buffer and corner misses a new row, so every
+       pair is left out of the models and of its configuration and stands in signoff/pending with its error,
+       and the planted faults stand open there (R15) until issue 24 mends the method.
+     - ``bench::tests::loads_hold_their_elements``, ``bench::model_tests::every_load_is_checked_against_the_grid``,
+       ``gates::tests::the_block_names_each_gate_of_each_instance``, ``ibis::tests::the_notes_give_d_and_the_shortest_period_in_ps``,
+       and the characterise and bench of every buffer at every corner on commit 2d8493f (doc/results.md): I(VDDQ)
+       into vfixvddq misses at 16 of the 19 modelled pairs, by up to 10.66 % (buf_lvt at ss_100C, 0.5 D), and on
+       the open line at 0.65 D at eight, by up to 7.21 % (buf_hvt at fs_025C); buf_g5v0d10v5 at ss_100C writes
+       no model, because its pullup gate settles 308.7 ps after a rising input into vfixvddq, past the 0.25 D
+       limit of 292.7 ps.
+   * - R36
+     - Under the kit's setting ngspice solves each DC sweep point as a new operating point from its junction
+       guesses, and at ff_n40C the direct Newton iteration failed at every point, so dynamic gmin stepping ran at
+       each: the sweep deck of buf_hvt took 101.4 s of CPU against 1.9 s before, and those of buf_svt and buf_lvt
+       79.1 and 85.3 s.
+     - medium
+     - The sweeps keep their own deck of three instances, and a deck sweeps_op first solves their operating
+       point at the sweep's start; every node inside the three instances becomes a ``.nodeset`` of the sweep deck
+       (``extract::sweep_nodesets``), from which each point's iteration converges. characterise prints the cold
+       CPU of each pair.
+     - ``extract::tests::nodesets_take_the_nodes_inside_each_instance`` and
+       ``extract::tests::the_sweep_deck_holds_the_three_sweep_instances_alone``. doc/study/sweep_nodesets.py on the
+       caches of every pair with and without the nodesets: identical currents from 0 V to VDDQ, and at most
+       108 uA apart (0.0065 %) at 1.66 A beyond the rails; buf_hvt's sweep deck at ff_n40C 3.2 s (doc/method.md,
+       The kit's start-up setting). The cold characterise CPU of every pair stands in README, Cost.

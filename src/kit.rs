@@ -1,7 +1,7 @@
 use std::path::Path;
 
 use crate::fail;
-use crate::model::{Error, Result};
+use crate::model::Result;
 
 /// The kit's combined SPICE library, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 /// (PDK_ROOT defaults to /opt/pdk).

@@ -30,21 +30,25 @@ The corners are tests/cases/corners/*.toml, as the architecture's table gives th
 
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
-| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, ss_100C, sf_025C, fs_025C | ff_n40C |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | tt_025C, sf_025C | ss_100C, ff_n40C, fs_025C |
-| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C | |
-| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C, sf_025C, fs_025C | ss_100C |
+| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | none | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | none | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C |
+| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | none | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | none | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C |
 
 A buffer and corner whose model misses a bound is left out of its configuration, signoff/BUFFER.toml, and stands
-in signoff/pending with its measured error. .ci/run characterises each buffer only at the corners of its
-configuration, so no model of a left-out pair is written there. tests/cases/extrapolation/tt_150C.toml is a corner
-past 125 C that only the test tests/pairs.rs uses.
+in signoff/pending with its measured error. Since the bench gained a train at 0.65 D and the load vfixvddq, every
+buffer and corner misses I(VDDQ) on at least one of them (see Results), so every pair is left out, no
+configuration holds a corner, and the planted faults of signoff/buf_svt.toml stand open in signoff/pending. .ci/run
+characterises and signs off each buffer only at the corners of its configuration, so it now builds no model and
+runs no signoff; it fails if a configuration without a corner lacks a left-out row for any corner file or an open
+row for any of its faults. tests/cases/extrapolation/tt_150C.toml is a corner past 125 C that only the test
+tests/pairs.rs uses.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| ngspice 45 | every simulation, one thread a run |
+| ngspice 45 | every simulation, one thread a run, under the kit's own start-up file (libs.tech/combined/spinit) |
 | sky130A kit in $PDK_ROOT (default /opt/pdk) | libs.tech/combined/sky130.lib.spice |
 | Rust (cargo) | padtab itself |
 | Python 3 with venv | the test tests/independent_parser.rs, which makes build/venv with ecdtools and pyibis-ami (versions in tests/ibis_parsers.*.txt) and reads every written .ibs with both |
@@ -57,8 +61,8 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 
 | command | does |
 |---|---|
-| `padtab characterise [--corner F]... [--buffers F] [--buffer NAME]... [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V]` | runs the sweep deck templates/sweeps.sp (DC sweeps and AC analysis) and the transient deck templates/characterise.sp (fixture transients on the grid and the gate timing) for each buffer of the list, or each one named, at each corner, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
-| `padtab bench --load vfix0\|vfix1v5\|pkg\|unterm\|overdrive [--buffer NAME] [--corner F]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
+| `padtab characterise [--corner F]... [--buffers F] [--buffer NAME]... [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V]` | runs the sweep deck templates/sweeps.sp (its operating point, then the DC sweeps and AC analysis) and the transient deck templates/characterise.sp (fixture transients on the grid and the gate timing) for each buffer of the list, or each one named, at each corner, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
+| `padtab bench --load vfix0\|vfix1v5\|pkg\|unterm\|vfixvddq\|overdrive [--buffer NAME] [--corner F] [--jobs N]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
 | `padtab report [--run TEXT]` | writes build/report/report.md and an SVG histogram for each figure and interpolation term, and prints the misses by buffer, corner and term; with `--run` also build/report/results.md, the summary of doc/results.md, naming the run |
 | `padtab playback MODEL.ibs --edges 1e-9:r,2e-9:f [--plain] --out F` | playback subcircuit for any edge list |
 
@@ -106,8 +110,12 @@ the transistor deck and of the playback decks and their ratio (`cpu_transistor_s
 `cpu_playback_ratio`), which `padtab report` tables beside the figures. The budget of the ratio is 0.2. doc/method.md
 gives the design and the study of the step.
 
-The sweep deck holds the three instances of the DC sweeps and the AC analysis alone, because a DC sweep solves
-every instance of its circuit at each point. The transient deck holds a rising and a falling instance at every
+Every run's .spiceinit is the kit's own libs.tech/combined/spinit (`set ngbehavior=hsa`, `set ng_nomodcheck`),
+read from the kit, and `set num_threads=1` (R30). The sweep deck holds the three instances of the DC sweeps and the
+AC analysis alone, because a DC sweep solves every instance of its circuit at each point. Under the kit's setting
+ngspice solves each DC point afresh from its junction guesses, so a deck sweeps_op of the same circuit first solves
+the operating point at the sweep's start, and the sweep deck sets every node inside the three instances to it as a
+`.nodeset` (R36, doc/method.md, The kit's start-up setting). The transient deck holds a rising and a falling instance at every
 fixture and, for the gate timing, at vfix1v5 and pkg (vfix0 is the 0 V fixture). Both decks take the kit section's
 own lines, which load in about 0.2 s. The input ramp starts at 100 ps, time zero of every table. The ramps of the
 transient deck and of the bench's trains carry collinear vertices 1, 10 and 100 fs after each corner, so that both
@@ -124,13 +132,20 @@ train, a quarter of D after their own input edge, on every bench load and in bot
 fails for that buffer and corner. BUFFER.report.txt gives each gate's settling time and the pad's midpoint crossing
 as `gate_GATE_LOAD_DIRECTION_ps` and `pad_midpoint_LOAD_DIRECTION_ps`, beside `gate_limit_ps`.
 
-| load | bench | signed off |
+| load | bench | seen by the fit |
 |---|---|---|
-| vfix0 | 50 ohm to 0 V | yes |
-| pkg | R_pkg 0.25 ohm, L_pkg 2 nH, C_pkg 0.5 pF at the pin, a 50 ohm line of 0.5 ns, 50 ohm to 0 V; V(PAD) at the die pad | yes |
-| vfix1v5 | 50 ohm to 1.5 V, between the fixtures at 1.4 and 1.6 V (vddq_1v8) or 1.35 and 1.8 V (vddq_3v3) | yes |
-| unterm | the pkg package and line, left open at a 2 pF receiver; edges timed at the receiver (vrx), V(PAD) by its waveform (wave) | yes |
-| overdrive | the pkg package and line, its far end driven through 50 ohm to 3 VDDQ and -2 VDDQ, with the buffer three-stated, driving high and driving low; V(PAD) by its waveform and I(VDDQ) | yes |
+| vfix0 | 50 ohm to 0 V | the fixture at 0 V |
+| pkg | R_pkg 0.25 ohm, L_pkg 2 nH, C_pkg 0.5 pF at the pin, a 50 ohm line of 0.5 ns, 50 ohm to 0 V; V(PAD) at the die pad | no |
+| vfix1v5 | 50 ohm to 1.5 V, between the fixtures at 1.4 and 1.6 V (vddq_1v8) or 1.35 and 1.8 V (vddq_3v3) | no |
+| unterm | the pkg package and line, left open at a 2 pF receiver; edges timed at the receiver (vrx), V(PAD) by its waveform (wave) | no |
+| vfixvddq | 50 ohm to VDDQ, the termination of a pseudo-open-drain interface | the fixture at VDDQ |
+| overdrive | the pkg package and line, its far end driven through 50 ohm to 3 VDDQ and -2 VDDQ, with the buffer three-stated, driving high and driving low; V(PAD) by its waveform and I(VDDQ) | no |
+
+Every load but the overdrive runs three trains of eight edges, at periods of 0.8 D, 0.65 D and 0.5 D, and its
+figures are the worst over the three; the planted faults are judged on the 0.5 D rows of vfix0. The fit sees no
+period: its fixture edges are single edges. The .ibs [Notes] give the model's D in ps and its range of periods,
+down to 0.5 D. signoff/loads.toml holds every load's rows, and the gate timing of characterise covers the four
+timed loads, vfix0 and vfixvddq by the fixtures' own instances.
 
 An edge's crossing of the load's midpoint is looked for until the next input edge of the same direction. An edge on
 which the reference or the playback does not cross (a runt) is scored by the difference of their turning points as
@@ -144,58 +159,38 @@ forward bias (doc/method.md, Clamps past the rails).
 
 ## Results
 
-Every figure below is from one clean-clone run of .ci/run on two cores (commit 29d010e, ngspice-45), from the
-signoff runs of the four configurations, whose benches run `padtab bench` on the five loads at each configured
-corner on the models that `padtab characterise` wrote in the same run. doc/results.md, written by
-`padtab report --run` from that run, gives every buffer, corner and load, the runt counts, the clamp currents and
-the gate timing. The worst figure of each buffer over its corners on the three timed loads (%):
+Every figure below is from `padtab characterise` and `padtab bench` of every buffer at every corner on the six
+loads, run on commit 2d8493f outside CI (ngspice-45), because no configuration holds a corner for .ci/run to sign
+off. doc/results.md, written by `padtab report --run` from that run, gives every buffer, corner and load, the runt
+counts, the clamp currents and the gate timing; buf_hvt at ff_n40C is missing there, because its open-line bench
+stops with an error, and buf_g5v0d10v5 at ss_100C, which writes no model. The worst figure of each buffer over its
+corners and trains (%), with the corner and the train or the overdrive's state:
 
-| buffer | figure | 0.8 D train | 0.5 D train | bound |
-|---|---|---|---|---|
-| buf_svt | vpad | 1.78 (ss_100C, vfix0) | 2.94 (ss_100C, vfix0) | 5 |
-| buf_svt | ivddq | 2.98 (ss_100C, vfix1v5) | 4.24 (ss_100C, vfix1v5) | 5 |
-| buf_lvt | vpad | 1.26 (sf_025C, vfix0) | 2.37 (sf_025C, vfix1v5) | 5 |
-| buf_lvt | ivddq | 2.77 (sf_025C, vfix1v5) | 4.13 (sf_025C, vfix1v5) | 5 |
-| buf_hvt | vpad | 2.45 (ss_100C, vfix0) | 4.30 (ff_n40C, vfix0) | 5 |
-| buf_hvt | ivddq | 2.90 (ss_100C, vfix1v5) | 4.20 (ss_100C, vfix1v5) | 5 |
-| buf_g5v0d10v5 | vpad | 2.38 (sf_025C, vfix0) | 3.69 (fs_025C, pkg) | 5 |
-| buf_g5v0d10v5 | ivddq | 3.11 (sf_025C, vfix1v5) | 4.35 (sf_025C, vfix1v5) | 5 |
+| buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
+|---|---|---|---|---|---|---|---|
+| buf_svt | 4.54 (ff_n40C, unterm, 0.65 D) | 1.97 (fs_025C, 0.5 D) | 4.20 (ss_100C, 0.5 D) | 1.87 (fs_025C, 0.5 D) | 5.43 (fs_025C, 0.65 D) | 7.03 (ff_n40C, 0.5 D) | 2.59 (ff_n40C, low) |
+| buf_lvt | 3.62 (ss_100C, vfix1v5, 0.5 D) | 5.39 (ff_n40C, 0.5 D) | 8.50 (ss_100C, 0.5 D) | 4.94 (ff_n40C, 0.5 D) | 6.22 (ff_n40C, 0.65 D) | 10.66 (ss_100C, 0.5 D) | 1.27 (sf_025C, low) |
+| buf_hvt | 4.06 (ff_n40C, vfix0, 0.5 D) | 2.02 (fs_025C, 0.5 D) | 4.20 (ss_100C, 0.5 D) | 1.94 (fs_025C, 0.5 D) | 7.21 (fs_025C, 0.65 D) | 7.39 (sf_025C, 0.5 D) | 2.60 (ff_n40C, low) |
+| buf_g5v0d10v5 | 4.75 (sf_025C, vfixvddq, 0.5 D) | 3.87 (ff_n40C, 0.5 D) | 4.48 (sf_025C, 0.5 D) | 3.85 (ff_n40C, 0.5 D) | 4.67 (ff_n40C, 0.8 D) | 9.33 (sf_025C, 0.5 D) | 3.84 (sf_025C, low) |
 
-On the open line and the overdrive, the worst of both trains or of the three states (%), with the corner:
+The bound of every figure is 5 %. The timing figures hold everywhere, and every miss is of I(VDDQ): into vfixvddq at
+16 of the 19 modelled pairs, mostly on the 0.5 D train, and on the open line at 0.65 D at eight, where the 0.8 D
+and 0.5 D trains pass at all but buf_lvt at ff_n40C and fs_025C. buf_lvt also misses into 50 ohm to 0 V at
+ff_n40C and to 1.5 V at sf_025C and ss_100C, as before. buf_hvt at ff_n40C gives no vrx figure on the open line,
+because its receiver crosses its midpoint at no edge of the 0.65 D train, and buf_g5v0d10v5 at ss_100C fails the
+gate timing into vfixvddq. signoff/pending gives each pair's errors, and doc/method.md (Trains at 0.65 D and the
+termination at VDDQ) the pattern. The plain superposition of the [Composite Current] tables, for comparison only,
+misses by far more, as before.
 
-| buffer | vrx, unterm | wave, unterm | ivddq, unterm | wave, overdrive | ivddq, overdrive |
-|---|---|---|---|---|---|
-| buf_svt | 2.72 (ss_100C) | 2.12 (ss_100C) | 2.67 (fs_025C) | 1.20 (sf_025C) | 2.54 (sf_025C) |
-| buf_lvt | 0.47 (sf_025C) | 1.33 (tt_025C) | 3.38 (sf_025C) | 0.61 (tt_025C) | 1.27 (sf_025C) |
-| buf_hvt | 2.45 (ss_100C) | 2.57 (ss_100C) | 3.30 (fs_025C) | 0.97 (ff_n40C) | 2.56 (ff_n40C) |
-| buf_g5v0d10v5 | 1.21 (fs_025C) | 2.02 (ff_n40C) | 4.67 (ff_n40C) | 1.11 (fs_025C) | 3.84 (sf_025C) |
-
-Three-stated under the overdrive, the pad reached VDDQ + 0.78 to 1.35 V and -0.97 to -1.13 V, where the clamp
-tables give 42.5 to 122.2 mA. On the open line the receiver missed VDDQ/2 at two to six edges of the 0.5 D train of
-six buffers and corners, which are scored as runts, and no timed load had a runt. The plain superposition of the
-[Composite Current] tables, for comparison only, misses by 160 % to 395 %. The worst figures lie on the over-clocked
-edges of the 0.5 D train, which start while the pad still moves from the edge before. Five buffers and corners are
-left out with their measured errors in signoff/pending: buf_lvt at ss_100C (6.60 %), ff_n40C (5.35 %) and fs_025C
-(5.40 % on the open line), buf_svt at ff_n40C (5.003 % on the open line) and buf_g5v0d10v5 at ss_100C (5.17 % and
-5.05 %). doc/method.md gives the method, the studies that chose it and its limits.
-
-The written tables stay within 0.012 mA (I-V), 0.001 % of swing (V-t), 0.004 % of peak (composite current) and
-0.060 % (clamps' forward range) of the simulated data, and the playback's shared vertex times add at most
-0.050 mA, 0.025 % and 0.150 % (build/report/report.md). Every model passed the fixture check of characterise and
-the gate timing, whose closest case is buf_svt at sf_025C: its pulldown gate settles 239.9 ps after a falling input
-into pkg against its limit of 258.5 ps.
+The written tables stay within the interpolation bounds at every modelled pair (build/report/report.md of that
+run), and every written model passed the fixture check of characterise. The kit's setting moved buf_hvt at ff_n40C
+most: its high level into 50 ohm to 0 V rose from 0.646 V to 0.695 V (R30), and its vfix0 timing figure fell from
+4.30 % to 4.06 %.
 
 The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/. signoff plants
-each in a copy of the project. characterise refuses the three writer faults, because the tables that it reads back
-miss an interpolation bound, and the other two fail a row of the 0.5 D train of vfix0 at the corners of buf_svt:
-
-| fault | rebuilt | caught by | value |
-|---|---|---|---|
-| rising and falling V-t tables exchanged in the writer | padtab | characterise: vt_interpolation_pct | 100.9 (bound 0.05) |
-| I-V currents in mA under an A header | padtab | characterise: iv_interpolation_ma | 26589 (bound 0.1) |
-| clamp tables cut to the rows at -VDDQ and 0 in their forward range | padtab | characterise: clamp_interpolation_pct | 2069 (bound 1) |
-| I(0) shift dropped in the superposition | padtab | ivddq_vfix0_0p5d_pct, at all four corners | 330 to 365 % |
-| pull-down length doubled in buf_svt.spice | nothing | vpad_vfix0_0p5d_pct, at three of the four corners | up to 9.16 % |
+each in a copy of the project, at the configuration's corners; with none configured they are not judged and stand
+open in signoff/pending. Before this change the three writer faults were refused by characterise and the other two
+failed a row of the 0.5 D train of vfix0 (the .ci/run of commit 29d010e).
 
 ## Cost
 

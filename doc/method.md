@@ -11,8 +11,9 @@ This document gives the method as built and the study on buf_svt at tt_025C that
 |---|---|
 | grid | V_fixture = 0 V, every grid step above it, and VDDQ; the step is 0.2 V in the class vddq_1v8 and 0.45 V in vddq_3v3, and a point less than half a step below VDDQ is left out |
 | fixture transients | a rising and a falling instance at each V_fixture in the transient deck (templates/characterise.sp), stopped once every edge has settled |
-| sweeps and C_comp | the DC sweeps and the AC analysis in the sweep deck (templates/sweeps.sp), which holds only its three instances |
-| gate timing | a rising and a falling instance on vfix1v5 and pkg in the transient deck, and the 0 V fixture's own for vfix0; both output gates must settle before 0.25 D |
+| start-up setting | the kit's own libs.tech/combined/spinit (`set ngbehavior=hsa`, `set ng_nomodcheck`) in every run's .spiceinit, and one thread |
+| sweeps and C_comp | the DC sweeps and the AC analysis in the sweep deck (templates/sweeps.sp), which holds only its three instances and starts every point from the nodes of their operating point, solved first in the deck sweeps_op |
+| gate timing | a rising and a falling instance on vfix1v5 and pkg in the transient deck, and the 0 V and VDDQ fixtures' own for vfix0 and vfixvddq; both output gates must settle before 0.25 D |
 | ku and kd | 2EQ/2UK on the tables at 0 V and VDDQ, as in the two-waveform algorithm |
 | composite current | at each instant, the term of the two fixtures whose pad trajectories of the edge in force bracket V(PAD), interpolated linearly in V(PAD) |
 | term of a fixture | its superposed [Composite Current] table less the playback's own pullup, POWER Clamp and C_comp_pullup current at that fixture |
@@ -240,6 +241,56 @@ V(PAD) does not depend on the term, because VDDQ is an ideal source. The same ch
 superposed, made V(PAD) worse (buf_lvt at ss_100C into 50 ohm to 1.5 V, 3.61 % to 9.80 %), because the output
 devices do carry the tail of the earlier edge. buf_lvt still misses at ss_100C and ff_n40C on the edges that follow
 an unfinished one, where its playback pad lags the transistor's by 2 to 4 ps on a steep current slope.
+
+### The kit's start-up setting
+
+The kit's spinit files (libs.tech/combined and libs.tech/ngspice) set `ngbehavior=hsa` and `ng_nomodcheck`, and
+signoff's own simulations run under them. padtab's decks set `wnflag=1` alone until R30, which gives the same
+nf-versus-W convention but not the rest of the HSPICE mode. For a device whose width lies exactly on the edge of two
+of the kit's width bins, the setting decides which bin it takes. buf_hvt's output PMOS (W = 5 um, L = 0.15 um) is
+one: at ff its high level into 50 ohm to 0 V is 0.695 V under the kit's setting and 0.646 V with `wnflag=1` alone,
+and the test ``buf_hvt_high_level_at_ff_n40c_is_the_kits`` of tests/second_simulation.rs holds the written model's
+level (0.6947 V) to the first. Every run's .spiceinit is now the kit's file, read from the kit by `pool::spiceinit`,
+followed by `set num_threads=1`, so no deck keeps another setting.
+
+The setting changes how ngspice solves a DC sweep: it solves each point as a new operating point, starting from
+the devices' junction guesses, where it otherwise starts from the point before. At ff_n40C the direct Newton
+iteration from those guesses failed at every point of the 1.8 V buffers' sweeps, and dynamic gmin stepping ran at
+each, so buf_hvt's sweep deck took 101.4 s of CPU, buf_lvt's 85.3 s and buf_svt's 79.1 s, against 1.9 s before
+(characterise of every buffer at every corner without the nodesets, outside CI). A raised itl1, noopiter and a lower
+itl1 brought buf_hvt's first sweep only from 52 s to 28, 19 and 25 s. Nodesets on the gates GP and GN alone did
+not help (53 s), while nodesets on every node of the predriver brought it to 4.1 s. The sweep deck now takes its
+nodesets from a deck of its own circuit, sweeps_op, that solves the operating point at the sweep's start and
+writes every vector: each node inside the three instances becomes a `.nodeset`, the devices' internal nodes
+(named with '#') left out (`extract::sweep_nodesets`). A nodeset only starts each point's iteration, which then
+converges on the circuit's own solution. doc/study/sweep_nodesets.py compares the two sweep decks of every buffer
+and corner from their caches, both under the kit's setting: from 0 V to VDDQ every current is the same to the
+last bit, and beyond the rails they differ by at most 108 uA at 1.66 A (0.0065 %, within the deck's reltol of
+1e-4). The sweep deck of buf_hvt at ff_n40C took 3.2 s with them. The sweep deck of buf_g5v0d10v5 at fs_025C
+still takes about 82 s, as it did with `wnflag=1` alone, at one point past VDDQ where Newton, gmin stepping and
+source stepping all fail (signoff/pending, padtab:budget:characterise_cpu).
+
+### Trains at 0.65 D and the termination at VDDQ
+
+A second implementation of the bench figures found signed-off models missing beside the bench's points (R31):
+into 50 ohm to VDDQ on the 0.5 D train, and on the open line at 0.65 D. Every load now runs three trains, at
+0.8 D, 0.65 D and 0.5 D, and a sixth load, vfixvddq, 50 ohm to VDDQ, the termination of a pseudo-open-drain
+interface. It is the grid's last fixture, so the bench requires that fixture in the grid as it requires 0 V for
+vfix0 and pkg, and its gate timing reads the VDDQ fixture's own instances. Its rows are those of the timed loads:
+vpad, ivddq and a plain stretch row.
+
+In the characterise and bench of every buffer at every corner on commit 2d8493f (doc/results.md), every modelled
+pair misses at least one of the new rows, and every miss is of I(VDDQ). Into vfixvddq 16 of the 19 modelled
+pairs miss, by up to 10.66 % (buf_lvt at ss_100C), most on the 0.5 D train: on its rising edges at
+buf_g5v0d10v5 and buf_lvt, whose edges start before the fall has ended, as the second implementation found, and
+on its falling edges at buf_hvt and at buf_svt at ff_n40C and sf_025C. On the open line the 0.65 D train misses
+on falling edges at eight pairs, by up to 7.21 % (buf_hvt at fs_025C), where the 0.8 D and 0.5 D trains pass at
+all but buf_lvt at ff_n40C and fs_025C. buf_hvt at ff_n40C gives no vrx figure on the open line at 0.65 D: the
+receiver does not cross its midpoint at any edge of that train, and the bench stops with that error.
+buf_g5v0d10v5 at ss_100C writes no model, because its pullup gate settles 308.7 ps after a rising input into
+vfixvddq, past the limit of 292.7 ps. The timing figures (vpad, vrx, wave) hold at every pair and load within
+4.75 %. Every pair is left out of the models and of its configuration, and the method is mended in the next
+issue.
 
 ### Clamps past the rails
 
