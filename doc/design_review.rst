@@ -303,11 +303,13 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
    * - R24
      - The bench budget of 60 s was for three loads, and the plan now has five.
      - medium
-     - 60 s of CPU for the three timed loads, and 20 s more for each of unterm and overdrive. Each bench prints
-       the CPU of its transistor and playback decks.
+     - 60 s of CPU for the three timed loads, and 20 s more for each of unterm and overdrive; with the third
+       train and vfixvddq (R31), 120 s for the six loads of a pair. Each bench prints the CPU of its transistor
+       and playback decks.
      - In the clean-clone .ci/run of commit 29d010e an open-line bench took 3.3 to 5.0 s of CPU and an
        overdrive bench 2.8 to 4.1 s, and the five loads of a buffer and corner 22.1 s at most
-       (build/report/report.md of that run).
+       (build/report/report.md of that run). In the bench of every pair on commit 2d8493f, outside CI, the six
+       loads of a pair took 33.7 to 48.3 s.
    * - R29
      - The open-line and overdrive decks stopped where a clamp returns from forward bias. With its perimeter, the
        kit's ground clamp diode crept at steps of a few attoseconds at 0.100 V forward (pw2nd_05v5) or 0.146 V
@@ -476,4 +478,4 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        ``extract::tests::the_sweep_deck_holds_the_three_sweep_instances_alone``. doc/study/sweep_nodesets.py on the
        caches of every pair with and without the nodesets: identical currents from 0 V to VDDQ, and at most
        108 uA apart (0.0065 %) at 1.66 A beyond the rails; buf_hvt's sweep deck at ff_n40C 3.2 s (doc/method.md,
-       The kit's start-up setting). The cold characterise CPU of every pair stands in README, Cost.
+       The kit's start-up setting). characterise prints the cold CPU of each pair, and README, Cost gives them before and after the kit's setting.

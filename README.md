@@ -194,17 +194,28 @@ failed a row of the 0.5 D train of vfix0 (the .ci/run of commit 29d010e).
 
 ## Cost
 
-The same clean clone ran .ci/run in 543 s: tests 168 s with the build, the models of the 15 configured buffers and
-corners 98 s, and signoff 277 s, of which the faults took 101 s. build/cache held 54 MB at the end.
+A clean clone of commit 334cc8a ran .ci/run in 275 s on two cores with an empty HOME: the tools 1 s and the tests
+274 s with the build. No configuration holds a corner, so it built no model and ran no signoff, and build/cache,
+filled by the tests, held 21 MB at the end.
 
-| figure | value in that run | budget |
+The cold characterise CPU of every pair, with `--jobs 2` on two cores and an empty cache, before the kit's setting
+(commit f55bb17) and after it (commit 2d8493f), both at once on four cores while a CI run used two others (s):
+
+| figure | before | after | budget |
+|---|---|---|---|
+| median of the 19 pairs that write a model | 18.3 | 22.2 | two model loads and 20 s |
+| pairs past 20.4 s | 3 of 20 | 12 of 19 | |
+| buf_g5v0d10v5 at fs_025C | 97.0 (82.3 in its sweeps) | 108.5 (91.6 in its sweeps) | |
+| sweep decks of the 1.8 V buffers | 0.7 to 1.9 | 2.6 to 5.1, of which the deck sweeps_op about 0.3 | |
+
+Without the nodesets (R36) the sweep decks of the 1.8 V buffers at ff_n40C took 79.1 to 101.4 s. characterise
+prints each pair's cold CPU, and the pairs past the budget stand in signoff/pending.
+
+| figure | value | budget |
 |---|---|---|
-| characterise of one buffer and corner, CPU of its ngspice runs | 12.2 s at most for the 1.8 V buffers, 14.7 s for buf_g5v0d10v5 at tt_025C and 53.2 s at fs_025C | 20 s |
-| mean of sweep deck, transient deck and fixture check | 4.1 s, 5.3 s and 3.9 s | |
-| bench of one load, CPU | 2.8 to 5.2 s; the five loads of a buffer and corner 22.1 s at most | 60 s for the three timed loads, 20 s more for each of unterm and overdrive |
-| playback decks against the transistor deck, CPU | 0.60 to 1.35 s against 2.30 to 4.36 s, ratio 0.17 to 0.42 on the timed loads and the open line; 0.02 to 0.04 on the overdrive | 0.2 |
-| CI on two cores | 543 s | 30 min |
+| bench of one pair, CPU of the six loads at three trains and the overdrive | 33.7 to 48.3 s, one load 10.5 s at most | 120 s |
+| playback decks against the transistor deck, CPU | ratio 0.25 to 0.57 on the loads with edges, 0.015 to 0.038 on the overdrive | 0.2 |
+| CI on two cores | 275 s | 30 min |
 
-The sweep deck of buf_g5v0d10v5 at fs_025C took 43.9 s, because ngspice needs its transient operating point at one
-point past VDDQ, and the playback ratio is above a fifth on 57 of the 60 benches with edges. Both stand in
-signoff/pending.
+The bench figures are from the run of commit 2d8493f above, three benches at a time on six cores. The playback
+ratio stands in signoff/pending.
