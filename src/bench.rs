@@ -943,6 +943,8 @@ mod model_tests {
         assert!(error.contains("vfixvddq") && error.contains("1.8 V"), "{error}");
         assert!(Load::Vfixvddq.check_grid(&grid, 1.98).is_err());
         assert!(Load::Vfixvddq.check_grid(&[0.0, 0.99, 1.98 + 1e-9], 1.98).is_ok());
+        assert!(Load::Vfixvddq.check_grid(&[0.0, 0.99, 1.98 + 1.1e-6], 1.98).is_err());
+        assert!(Load::Vfixvddq.check_grid(&[0.0, 0.99, 1.98 - 1.1e-6], 1.98).is_err());
     }
 
     #[test]

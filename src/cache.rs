@@ -725,6 +725,12 @@ mod tests {
         let err = check_outputs(&deck, &folder, "Error: measure  vend  : out of interval\n").unwrap_err().0;
         assert!(err.contains("measure failed: vend"), "{err}");
         assert!(check_outputs(&deck.replace("mixed.raw", "absent.raw"), &folder, "").is_err());
+
+        // `all` asks for every vector of its plot, which must hold some, in place of names
+        let all = deck.replace("write mixed.raw v(out) vin#branch", "write mixed.raw all");
+        check_outputs(&all, &folder, "").unwrap();
+        let all_and_more = deck.replace("write mixed.raw v(out) vin#branch", "write mixed.raw all v(in2)");
+        assert!(check_outputs(&all_and_more, &folder, "").is_err());
     }
 
     fn corner(name: &str, process: &str, temp: f64, vddq: f64, other: f64) -> Corner {
