@@ -36,6 +36,11 @@ pub struct Train {
 }
 
 impl Train {
+    /// the trains of TRAIN_FACTORS for a buffer of edge duration `duration`
+    pub fn all(duration: f64) -> Vec<Train> {
+        TRAIN_FACTORS.iter().map(|(name, factor, label)| Train::new(name, *factor, label, duration)).collect()
+    }
+
     pub fn new(name: &'static str, factor: f64, label: &'static str, duration: f64) -> Train {
         let edges = measure::train(duration, factor, EDGES, DELAY);
         let last = edges.last().map(|e| e.0).unwrap_or(DELAY);
@@ -235,8 +240,7 @@ fn run_decks(jobs: Vec<Job>, workers: usize) -> Result<(Vec<PathBuf>, f64, f64)>
 fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result<Figures> {
     let duration = duration(model)?;
     let vddq = context.vddq;
-    let trains: Vec<Train> =
-        TRAIN_FACTORS.iter().map(|(name, factor, label)| Train::new(name, *factor, label, duration)).collect();
+    let trains = Train::all(duration);
     let stop = trains.iter().map(|t| t.stop).fold(0.0, f64::max);
     let load_name = load.name();
     let probes = |tags: &[&str]| -> String {
@@ -263,16 +267,12 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
     let base = context.work.join(format!("bench_{load_name}"));
     let job_name = |deck: &str| format!("{}/{}/{load_name}/{deck}", context.corner, context.buffer);
     let mut jobs = vec![Job { name: job_name("transistor"), folder: base.join("transistor"), deck: reference_deck }];
-    let mut fixture_difference = None;
-    let mut resampled: Vec<playback::Resampled> = Vec::new();
+    let playbacks = train_playbacks(model, &rising, &falling, &trains)?;
     let template = deck::load_template(Path::new("."), "playback.sp")?;
-    for train in &trains {
-        let built = playback::build_both(model, rising.clone(), falling.clone(), &train.directions(), "playback")?;
-        fixture_difference.get_or_insert(built.term.fixture_difference);
-        resampled.push(built.resampled);
+    for (train, subcircuit) in trains.iter().zip(&playbacks.texts) {
         let mut play_values = common_values(context, load, stop, playback::MAX_STEP);
         play_values.insert("train".into(), train.name.to_string());
-        play_values.insert("subcircuit".into(), built.text);
+        play_values.insert("subcircuit".into(), subcircuit.clone());
         play_values.insert("load_lines".into(), load.lines("pad", "play", vddq));
         play_values.insert("probes".into(), probes(&["play"]));
         let text = deck::fill(&template, &play_values, "templates/playback.sp")?;
@@ -367,10 +367,7 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
     ];
     levels.extend(runts);
 
-    let Some(difference) = fixture_difference else {
-        fail!("no playback gave the difference of the fixtures' composite-current terms");
-    };
-    let terms = budget_terms(model, context, &rising, &falling, &resampled, difference)?;
+    let terms = budget_terms(model, context, &rising, &falling, &playbacks.resampled, playbacks.difference)?;
     let cpu = cpu_figures(cpu_reference, cpu_play);
     Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
 }
@@ -533,8 +530,8 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
 
     // the budget terms are those of the trains' playbacks, as on every other load, and the
     // states' own playbacks must keep the table budgets too
-    let (difference, resampled) = train_playback_terms(model, &rising, &falling)?;
-    let terms = budget_terms(model, context, &rising, &falling, &resampled, difference)?;
+    let playbacks = train_playbacks(model, &rising, &falling, &Train::all(duration(model)?))?;
+    let terms = budget_terms(model, context, &rising, &falling, &playbacks.resampled, playbacks.difference)?;
     let misses = resample_misses(&written_budget_terms(&context.ibs)?, &[high.resampled, low.resampled]);
     if !misses.is_empty() {
         fail!("the driving states' playback of {} leaves a table budget: {}", context.buffer, misses.join("; "));
@@ -543,21 +540,28 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
     Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
 }
 
-/// the fixtures' composite-current difference and the resampling of the trains' playbacks
-fn train_playback_terms(model: &Model, rising: &solve::Solved, falling: &solve::Solved) -> Result<(f64, Vec<playback::Resampled>)> {
-    let duration = duration(model)?;
+/// the playback subcircuit of each train, the fixtures' composite-current difference and the
+/// resampling of each playback
+struct TrainPlaybacks {
+    texts: Vec<String>,
+    difference: f64,
+    resampled: Vec<playback::Resampled>,
+}
+
+fn train_playbacks(model: &Model, rising: &solve::Solved, falling: &solve::Solved, trains: &[Train]) -> Result<TrainPlaybacks> {
+    let mut texts = Vec::new();
     let mut difference = None;
     let mut resampled = Vec::new();
-    for (name, factor, label) in TRAIN_FACTORS {
-        let train = Train::new(name, factor, label, duration);
+    for train in trains {
         let built = playback::build_both(model, rising.clone(), falling.clone(), &train.directions(), "playback")?;
         difference.get_or_insert(built.term.fixture_difference);
         resampled.push(built.resampled);
+        texts.push(built.text);
     }
     let Some(difference) = difference else {
         fail!("no playback gave the difference of the fixtures' composite-current terms");
     };
-    Ok((difference, resampled))
+    Ok(TrainPlaybacks { texts, difference, resampled })
 }
 
 /// the terms of the model's error budget, printed beside every bench's figures
