@@ -327,8 +327,8 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
     let (buffer, corner) = (pair.buffer, pair.corner);
     let plots: Vec<Plot> = sweeps.plots.iter().chain(&transient.plots).cloned().collect();
     let extraction = extract::extract(&plots, &pair.grid, buffer, corner, ngspice)?;
-    let fixtures = pair.grid.len();
-    let fixture = |load, direction| extract::load_fixture_tag(load, direction, fixtures);
+    let vddq = extraction.model.header.vddq;
+    let fixture = |load, direction| extract::load_fixture_tag(load, direction, &pair.grid, vddq);
     let timings = gates::timing(&transient.plots, extraction.model.header.vddq, extract::FIXTURE_DELAY, &fixture)?;
     let gate_lines = gates::lines(&timings, extraction.duration);
     let lagging = gates::misses(&timings, extraction.duration);

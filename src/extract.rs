@@ -84,18 +84,29 @@ pub struct Extraction {
     pub stop: f64,
 }
 
-/// Offsets after each corner of an input ramp at which its PWL gets a collinear vertex. Every
-/// vertex is a breakpoint, so the simulator resolves the step in the predriver's displacement
-/// current at a corner within a femtosecond, as it otherwise would only over its first step
-/// after the corner, which depends on the steps before it.
-pub const CORNER_VERTICES: [f64; 3] = [1e-15, 1e-14, 1e-13];
+/// Length of each rounded corner of an input ramp, and its count of PWL segments. Over a corner
+/// the input's slope rises or falls in CORNER_SEGMENTS equal steps, so the predriver's displacement
+/// current does too. A sharp corner steps that current by about 2 mA at once, which each
+/// simulation spreads over its own first step after the corner, and the playback's tables and
+/// the transistor deck then differed by up to 0.85 mA within 0.1 ps of a corner (R39).
+pub const CORNER_ROUNDING: f64 = 5e-12;
+pub const CORNER_SEGMENTS: usize = 4;
 
-/// PWL points of an input that leaves `from` at `start` and reaches `to` INPUT_RAMP later
+/// PWL points of an input that leaves `from` at `start` and reaches `to` INPUT_RAMP later, with
+/// corners rounded as parabolas over CORNER_ROUNDING and its midpoint at half the ramp
 pub fn ramp_points(start: f64, from: f64, to: f64) -> Vec<(f64, f64)> {
+    let (rounding, swing) = (CORNER_ROUNDING, to - from);
+    let curve = |t: f64| swing * t * t / (2.0 * rounding * (INPUT_RAMP - rounding));
     let mut points = vec![(start, from)];
-    points.extend(CORNER_VERTICES.iter().map(|&offset| (start + offset, from + (to - from) * offset / INPUT_RAMP)));
+    for k in 1..=CORNER_SEGMENTS {
+        let t = rounding * k as f64 / CORNER_SEGMENTS as f64;
+        points.push((start + t, from + curve(t)));
+    }
+    for k in 0..CORNER_SEGMENTS {
+        let t = rounding * k as f64 / CORNER_SEGMENTS as f64;
+        points.push((start + INPUT_RAMP - rounding + t, to - curve(rounding - t)));
+    }
     points.push((start + INPUT_RAMP, to));
-    points.extend(CORNER_VERTICES.iter().map(|&offset| (start + INPUT_RAMP + offset, to)));
     points
 }
 
@@ -206,12 +217,13 @@ pub fn sweep_nodesets(plots: &[Plot]) -> Result<String> {
     Ok(lines.join("\n"))
 }
 
-/// Tag of the deck's instance of a fitted fixture load on a grid of `fixtures` fixtures: vfix0 is
-/// grid[0] at 0 V and vfixvddq the last, at VDDQ.
-pub fn load_fixture_tag(load: Load, direction: Direction, fixtures: usize) -> Option<String> {
+/// Tag of the deck's instance of a fitted fixture load on `grid`: vfix0 is the fixture at 0 V and
+/// vfixvddq the one at VDDQ.
+pub fn load_fixture_tag(load: Load, direction: Direction, grid: &[f64], vddq: f64) -> Option<String> {
+    let at = |v: f64| grid.iter().position(|&fixture| fixture == v);
     match load {
-        Load::Vfix0 => Some(fixture_tag(direction, 0)),
-        Load::Vfixvddq => Some(fixture_tag(direction, fixtures.checked_sub(1)?)),
+        Load::Vfix0 => Some(fixture_tag(direction, at(0.0)?)),
+        Load::Vfixvddq => Some(fixture_tag(direction, at(vddq)?)),
         _ => None,
     }
 }
@@ -259,7 +271,7 @@ pub fn characterise_deck(root: &Path, buffer: &Buffer, corner: &Corner, run: &Pa
             vectors.push(format!("i(vdd_{tag})"));
         }
     }
-    let fixture = |load, direction| load_fixture_tag(load, direction, grid.len());
+    let fixture = |load, direction| load_fixture_tag(load, direction, grid, vddq);
     let (gates, gate_vectors) = crate::gates::block(&buffer.name, ("a_rise", "a_fall"), "vddq_dc", vddq, &fixture);
     vectors.extend(gate_vectors);
     values.insert("fixtures".into(), block.trim_end().to_string());
@@ -537,7 +549,7 @@ pub fn edge_tables(plots: &[Plot], grid: &[f64]) -> Result<(Vec<EdgeTable>, Vec<
 
 /// [Ramp] from the rising waveform at 0 V and the falling one at VDDQ, each on its swing to the
 /// first value of the opposite waveform at its fixture
-pub fn ramp(rising: &[EdgeTable], falling: &[EdgeTable]) -> Result<Ramp> {
+pub fn ramp(rising: &[EdgeTable], falling: &[EdgeTable], vddq: f64) -> Result<Ramp> {
     let pick = |edges: &[EdgeTable], opposite: &[EdgeTable], v_fixture: f64| -> Result<(f64, f64)> {
         let at_fixture = |e: &&EdgeTable| e.v_fixture == v_fixture;
         let (Some(edge), Some(other)) = (edges.iter().find(at_fixture), opposite.iter().find(at_fixture)) else {
@@ -545,7 +557,6 @@ pub fn ramp(rising: &[EdgeTable], falling: &[EdgeTable]) -> Result<Ramp> {
         };
         measure::ramp_20_80(&edge.voltage.x, &edge.voltage.y, other.voltage.first())
     };
-    let vddq = falling.iter().map(|e| e.v_fixture).fold(0.0, f64::max);
     let (dv_rise, dt_rise) = pick(rising, falling, 0.0)?;
     let (dv_fall, dt_fall) = pick(falling, rising, vddq)?;
     Ok(Ramp { dv_rise, dt_rise, dv_fall, dt_fall, r_load: R_FIXTURE })
@@ -581,11 +592,11 @@ pub fn extract(
     let Some(written) = c_comp.iter().find(|s| (s.bias, s.frequency) == WRITTEN_C_COMP) else {
         fail!("no C_comp split at {WRITTEN_C_COMP:?}");
     };
-    if grid.first() != Some(&0.0) || grid.last() != Some(&vddq) {
-        fail!("the fixture grid {grid:?} V must run from 0 V to VDDQ, {vddq} V");
+    if !grid.contains(&0.0) || !grid.contains(&vddq) {
+        fail!("the fixture grid {grid:?} V must hold 0 V and VDDQ, {vddq} V");
     }
     let (rising, falling, settle) = edge_tables(plots, grid)?;
-    let ramp = ramp(&rising, &falling)?;
+    let ramp = ramp(&rising, &falling, vddq)?;
     let duration = settle.iter().filter(|s| s.1 == 0.0 || s.1 == vddq).map(|s| s.2).fold(0.0, f64::max);
     let model = Model {
         header,
@@ -608,19 +619,30 @@ mod tests {
 
 
     #[test]
-    fn an_input_ramp_has_its_corners_resolved() {
-        let points = ramp_points(1e-10, 1.8, 0.0);
+    fn an_input_ramp_has_rounded_corners_and_its_midpoint_at_half_the_ramp() {
+        let (start, from, to) = (1e-10, 1.8, 0.0);
+        let points = ramp_points(start, from, to);
         let times: Vec<f64> = points.iter().map(|p| p.0).collect();
         assert!(times.windows(2).all(|pair| pair[1] > pair[0]));
-        assert_eq!((points[0], points[points.len() - 1].1), ((1e-10, 1.8), 0.0));
-        for offset in CORNER_VERTICES {
-            // on the ramp after the first corner, on the new level after the second
-            let after_start = points.iter().find(|p| p.0 == 1e-10 + offset).unwrap();
-            assert!((after_start.1 - 1.8 * (1.0 - offset / INPUT_RAMP)).abs() < 1e-12);
-            let after_end = points.iter().find(|p| p.0 == 1e-10 + INPUT_RAMP + offset).unwrap();
-            assert_eq!(after_end.1, 0.0);
+        assert_eq!(points.len(), 2 * CORNER_SEGMENTS + 2);
+        assert_eq!((points[0], points[points.len() - 1]), ((start, from), (start + INPUT_RAMP, to)));
+
+        // the slope of each segment, from 0 to the full slope and back in equal steps
+        let slopes: Vec<f64> = points.windows(2).map(|pair| (pair[1].1 - pair[0].1) / (pair[1].0 - pair[0].0)).collect();
+        let full = (to - from) / (INPUT_RAMP - CORNER_ROUNDING);
+        let step = full / CORNER_SEGMENTS as f64;
+        let mut previous = 0.0;
+        for slope in slopes.iter().chain([&0.0]) {
+            assert!((slope - previous).abs() <= step.abs() * (1.0 + 1e-6), "{slopes:?}");
+            previous = *slope;
         }
-        assert!(points.iter().any(|p| p == &(1e-10 + INPUT_RAMP, 0.0)));
+        assert!((slopes[CORNER_SEGMENTS] - full).abs() < 1e-9 * full.abs());
+
+        // symmetric about the midpoint
+        let table = Table::new(times, points.iter().map(|p| p.1).collect()).unwrap();
+        assert!((table.eval(start + INPUT_RAMP / 2.0) - 0.9).abs() < 1e-9);
+        let quarter = table.eval(start + INPUT_RAMP / 4.0) - from;
+        assert!((quarter + (table.eval(start + 0.75 * INPUT_RAMP) - to)).abs() < 1e-9);
     }
     use crate::raw::{Data, Vector};
 
@@ -849,7 +871,7 @@ mod tests {
         assert!((settle[0].2 - expected).abs() < 0.01 * tau, "{:e} against {expected:e}", settle[0].2);
 
         // [Ramp] takes the same swing, to 1.002 V
-        let ramp = ramp(&rising, &falling).unwrap();
+        let ramp = ramp(&rising, &falling, 0.0).unwrap();
         assert!((ramp.dv_rise - 0.6 * 1.002).abs() < 1e-12 && (ramp.dv_fall - 0.6 * 1.002).abs() < 1e-12, "{ramp:?}");
         let t20 = tau * (1.0_f64 / (1.0 - 0.2 * 1.002)).ln();
         let t80 = tau * (1.0_f64 / (1.0 - 0.8 * 1.002)).ln();

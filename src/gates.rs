@@ -227,11 +227,11 @@ mod tests {
         assert!(crossing_after(&t, &v, 3.0, 0.5, Direction::Falling).is_err());
     }
 
-    /// the 0 V fixture is instance 0 and VDDQ instance 9, as on a grid of ten
+    /// the 0 V fixture is instance 1 and VDDQ instance 10, as on the grid of a 1.8 V buffer
     fn fixture(load: Load, direction: Direction) -> Option<String> {
         let k = match load {
-            Load::Vfix0 => 0,
-            Load::Vfixvddq => 9,
+            Load::Vfix0 => 1,
+            Load::Vfixvddq => 10,
             _ => return None,
         };
         Some(format!("{}{k}", &direction.name()[..1]))
@@ -247,9 +247,9 @@ mod tests {
         assert!(vectors.contains(&"v(xgate_vfix1v5_rising.gn)".to_string()));
         assert!(text.contains("vterm_gate_vfix1v5_rising"));
         // vfix0 is read from the fixture instances, which the block does not add again
-        assert!(vectors.contains(&"v(xf0.gp)".to_string()) && !vectors.contains(&"v(pad_f0)".to_string()));
+        assert!(vectors.contains(&"v(xf1.gp)".to_string()) && !vectors.contains(&"v(pad_f1)".to_string()));
         assert!(!text.contains("vfix0"));
-        assert!(vectors.contains(&"v(xr9.gn)".to_string()) && !vectors.contains(&"v(pad_r9)".to_string()));
+        assert!(vectors.contains(&"v(xr10.gn)".to_string()) && !vectors.contains(&"v(pad_r10)".to_string()));
         assert!(!text.contains("vfixvddq"));
     }
 }

@@ -21,9 +21,10 @@ pub fn of_buffer(buffer: &Buffer, corner: &Corner, step: Option<f64>) -> Result<
     })
 }
 
-/// V_fixture of every fixture at supply `vddq`: 0 V, every `step` volts above it, then VDDQ
-/// itself. A point less than half a step below VDDQ is left out, so that no interval is
-/// shorter than half a step.
+/// V_fixture of every fixture at supply `vddq`: one step below 0 V, 0 V, every `step` volts
+/// above it, VDDQ itself and one step above VDDQ. A point less than half a step below VDDQ is
+/// left out, so that no interval is shorter than half a step. The fixtures past the rails hold
+/// the pad where an edge that starts before the last one has ended moves it (R39).
 pub fn fixtures(vddq: f64, step: f64) -> Result<Vec<f64>> {
     if !(vddq.is_finite() && vddq > 0.0) {
         fail!("fixture grid: VDDQ of {vddq} V");
@@ -31,11 +32,12 @@ pub fn fixtures(vddq: f64, step: f64) -> Result<Vec<f64>> {
     if !(step.is_finite() && step > 0.0) {
         fail!("fixture grid: step of {step} V");
     }
-    let mut points = vec![0.0];
+    let micro = |v: f64| (v * 1e6).round() / 1e6;
+    let mut points = vec![micro(-step), 0.0];
     let mut k = 1u32;
     loop {
         // rounded to the microvolt, so that 3 x 0.2 is written as 0.6
-        let v = (f64::from(k) * step * 1e6).round() / 1e6;
+        let v = micro(f64::from(k) * step);
         if v > vddq - 0.5 * step - 1e-9 {
             break;
         }
@@ -43,7 +45,13 @@ pub fn fixtures(vddq: f64, step: f64) -> Result<Vec<f64>> {
         k += 1;
     }
     points.push(vddq);
+    points.push(micro(vddq + step));
     Ok(points)
+}
+
+/// the grid's fixtures from 0 V to VDDQ, the loads that a reader of the two-waveform algorithm knows
+pub fn inside_rails(grid: &[f64], vddq: f64) -> Vec<f64> {
+    grid.iter().copied().filter(|&v| (0.0..=vddq).contains(&v)).collect()
 }
 
 /// The load's V_fixture must lie inside the grid and at least a quarter of its interval away
@@ -84,19 +92,26 @@ mod tests {
 
     #[test]
     fn grid_of_each_supply() {
-        assert_eq!(fixtures(1.8, STEP_1V8).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8]);
-        assert_eq!(fixtures(1.62, STEP_1V8).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.62]);
-        assert_eq!(fixtures(1.98, STEP_1V8).unwrap().last(), Some(&1.98));
-        assert_eq!(fixtures(1.98, STEP_1V8).unwrap().len(), 11);
-        assert_eq!(fixtures(1.8, 0.9).unwrap(), [0.0, 0.9, 1.8]);
-        assert_eq!(fixtures(1.8, 1.8).unwrap(), [0.0, 1.8]);
-        assert_eq!(fixtures(1.8, 5.0).unwrap(), [0.0, 1.8]);
+        assert_eq!(fixtures(1.8, STEP_1V8).unwrap(), [-0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0]);
+        assert_eq!(fixtures(1.62, STEP_1V8).unwrap(), [-0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.62, 1.82]);
+        assert_eq!(fixtures(1.98, STEP_1V8).unwrap().last(), Some(&2.18));
+        assert_eq!(fixtures(1.98, STEP_1V8).unwrap().len(), 13);
+        assert_eq!(fixtures(1.8, 0.9).unwrap(), [-0.9, 0.0, 0.9, 1.8, 2.7]);
+        assert_eq!(fixtures(1.8, 1.8).unwrap(), [-1.8, 0.0, 1.8, 3.6]);
+        assert_eq!(fixtures(1.8, 5.0).unwrap(), [-5.0, 0.0, 1.8, 6.8]);
     }
 
     #[test]
     fn a_point_just_inside_half_a_step_of_vddq_is_left_out() {
-        assert_eq!(fixtures(1.69, STEP_1V8).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.69]);
-        assert_eq!(fixtures(1.71, STEP_1V8).unwrap(), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.71]);
+        assert_eq!(fixtures(1.69, STEP_1V8).unwrap(), [-0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.69, 1.89]);
+        assert_eq!(fixtures(1.71, STEP_1V8).unwrap(), [-0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.71, 1.91]);
+    }
+
+    #[test]
+    fn the_two_waveform_fixtures_are_those_inside_the_rails() {
+        let grid = fixtures(1.62, STEP_1V8).unwrap();
+        assert_eq!(inside_rails(&grid, 1.62), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.62]);
+        assert_eq!(inside_rails(&[-0.2, 0.0, 1.8, 2.0], 1.8), [0.0, 1.8]);
     }
 
     #[test]
@@ -131,13 +146,13 @@ mod tests {
     #[test]
     fn each_class_has_its_step_and_an_unknown_one_fails() {
         assert_eq!(step("vddq_1v8").unwrap(), STEP_1V8);
-        assert_eq!(fixtures(3.3, step("vddq_3v3").unwrap()).unwrap(), [0.0, 0.45, 0.9, 1.35, 1.8, 2.25, 2.7, 3.3]);
+        assert_eq!(fixtures(3.3, step("vddq_3v3").unwrap()).unwrap(), [-0.45, 0.0, 0.45, 0.9, 1.35, 1.8, 2.25, 2.7, 3.3, 3.75]);
         assert!(step("vddq_5v0").unwrap_err().0.contains("vddq_5v0"));
         let buffer = Buffer { name: "b".into(), netlist: "b.spice".into(), class: "vddq_3v3".into() };
         let supply = [("vddq_3v3".to_string(), 3.0)].into_iter().collect();
         let corner = Corner { name: "ss_100C".into(), process: "ss".into(), temp: 100.0, supply };
-        assert_eq!(of_buffer(&buffer, &corner, None).unwrap(), [0.0, 0.45, 0.9, 1.35, 1.8, 2.25, 2.7, 3.0]);
-        assert_eq!(of_buffer(&buffer, &corner, Some(1.0)).unwrap(), [0.0, 1.0, 2.0, 3.0]);
+        assert_eq!(of_buffer(&buffer, &corner, None).unwrap(), [-0.45, 0.0, 0.45, 0.9, 1.35, 1.8, 2.25, 2.7, 3.0, 3.45]);
+        assert_eq!(of_buffer(&buffer, &corner, Some(1.0)).unwrap(), [-1.0, 0.0, 1.0, 2.0, 3.0, 4.0]);
         assert!(of_buffer(&Buffer { class: "vddq_1v8".into(), ..buffer }, &corner, None).is_err());
     }
 

@@ -592,14 +592,15 @@ pub fn fixture_grid(model: &Model) -> Result<Vec<f64>> {
     Ok(rising)
 }
 
-/// The edge duration D: the longest settling time of the written waveforms at the grid's two
-/// ends, 0 V and VDDQ, as characterise takes it. Each waveform settles to the first value of the
-/// opposite edge's waveform at its fixture.
+/// The edge duration D: the longest settling time of the written waveforms at 0 V and VDDQ, as
+/// characterise takes it. Each waveform settles to the first value of the opposite edge's
+/// waveform at its fixture.
 pub fn duration(model: &Model) -> Result<f64> {
     let grid = fixture_grid(model)?;
-    let (Some(&low), Some(&high)) = (grid.first(), grid.last()) else {
-        fail!("the model has no fixture tables");
-    };
+    let (low, high) = (0.0, model.header.vddq);
+    if !grid.contains(&low) || !grid.contains(&high) {
+        fail!("the model has no fixture tables at both 0 V and VDDQ, {high} V: {grid:?} V");
+    }
     let mut longest: f64 = 0.0;
     for direction in [Direction::Rising, Direction::Falling] {
         for edge in model.edges(direction).iter().filter(|e| e.v_fixture == low || e.v_fixture == high) {

@@ -1,5 +1,6 @@
 use std::fmt::Write;
 
+use crate::extract::INPUT_RAMP;
 use crate::fail;
 use crate::model::{Direction, Error, Model, Result, Table};
 use crate::solve::{Solved, solve_edge};
@@ -118,6 +119,15 @@ fn assemble(
     };
     if !(first.is_finite() && first >= 0.0) {
         fail!("playback {name}: the first input edge is at t = {first} s, not at or after 0 s");
+    }
+    // the tables hold edges whose input ramp has ended before the next one starts
+    if let Some(pair) = edges.windows(2).find(|pair| pair[1].0 - pair[0].0 < INPUT_RAMP) {
+        fail!(
+            "playback {name}: the input edge at {:e} s starts before the ramp of the edge at {:e} s has ended ({} ps)",
+            pair[1].0,
+            pair[0].0,
+            INPUT_RAMP * 1e12
+        );
     }
 
     // coefficients and composite-current term
@@ -1416,6 +1426,12 @@ mod tests {
             );
         }
         assert!(build(&model, &[(0.0, falling)], false, "buf_test").is_ok());
+
+        // the next edge just inside and just past the input ramp of the one before
+        let inside = build(&model, &[(1.0 * NS, rising), (1.0 * NS + INPUT_RAMP * 0.999, falling)], false, "buf_test");
+        let error = inside.unwrap_err().0;
+        assert!(error.contains("1.04995e-9") && error.contains("1e-9"), "{error}");
+        assert!(build(&model, &[(1.0 * NS, rising), (1.0 * NS + INPUT_RAMP * 1.001, falling)], false, "buf_test").is_ok());
     }
 
     #[test]

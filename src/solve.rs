@@ -55,14 +55,12 @@ pub(crate) fn supply(model: &Model) -> Result<f64> {
     Ok(vddq)
 }
 
-/// the fixture tables of an edge at the lowest and the highest V_fixture, lower first; the
-/// grid's inner fixtures do not enter the solve
+/// the fixture tables of an edge at 0 V and at VDDQ, lower first; the grid's other fixtures do
+/// not enter the solve
 pub(crate) fn fixture_pair(model: &Model, direction: Direction) -> Result<[&EdgeTable; 2]> {
     let edge = direction.name();
+    let vddq = supply(model)?;
     let tables = model.edges(direction);
-    if tables.len() < 2 {
-        fail!("{edge} edge has {} fixture tables, at least 2 are needed", tables.len());
-    }
     for table in tables {
         if !table.v_fixture.is_finite() {
             fail!("{edge} edge has a fixture table with V_fixture = {}", table.v_fixture);
@@ -75,12 +73,15 @@ pub(crate) fn fixture_pair(model: &Model, direction: Direction) -> Result<[&Edge
             );
         }
     }
-    let mut sorted: Vec<&EdgeTable> = tables.iter().collect();
-    sorted.sort_by(|a, b| a.v_fixture.total_cmp(&b.v_fixture));
-    if let Some(pair) = sorted.windows(2).find(|w| w[0].v_fixture == w[1].v_fixture) {
-        fail!("{edge} edge: two fixture tables are at V_fixture = {} V", pair[0].v_fixture);
-    }
-    Ok([sorted[0], sorted[sorted.len() - 1]])
+    let at = |v_fixture: f64| -> Result<&EdgeTable> {
+        let mut found = tables.iter().filter(|table| table.v_fixture == v_fixture);
+        match (found.next(), found.next()) {
+            (Some(table), None) => Ok(table),
+            (None, _) => fail!("{edge} edge has no fixture table at V_fixture = {v_fixture} V"),
+            (Some(_), Some(_)) => fail!("{edge} edge: two fixture tables are at V_fixture = {v_fixture} V"),
+        }
+    };
+    Ok([at(0.0)?, at(vddq)?])
 }
 
 fn union_times(tables: &[&Table]) -> Vec<f64> {
