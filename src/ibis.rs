@@ -93,16 +93,30 @@ const UNSUPPORTED: [&str; 10] = [
 
 /// picks breakpoints of the dense tables under `budgets` and returns the .ibs text
 /// how padtab's playback uses the waveform tables beyond the two-waveform algorithm
-const GRID_NOTE: [&str; 8] = [
-    "Each edge has waveform tables on a grid of V_fixture values from 0 V to",
-    "VDDQ into 50 ohm, each followed by its [Composite Current] table. The",
-    "playback written beside this file solves ku and kd from the tables at 0 V",
-    "and VDDQ alone, as the two-waveform algorithm does. Its VDDQ current uses",
-    "every table: at each instant it interpolates, linearly in V(PAD), between",
-    "the two fixtures whose superposed pad waveforms bracket V(PAD), each",
-    "fixture's composite current less the playback's own pullup, POWER Clamp",
-    "and C_comp_pullup current at that fixture.",
+const GRID_NOTE: [&str; 10] = [
+    "Each edge has waveform tables into 50 ohm on a grid of V_fixture values",
+    "from one grid step below 0 V to one step above VDDQ, each followed by",
+    "its [Composite Current] table. The playback written beside this file",
+    "solves ku and kd from the tables at 0 V and VDDQ alone, as the two-waveform",
+    "algorithm does. Its VDDQ current uses every table: at each instant it",
+    "interpolates, linearly in V(PAD), between the two fixtures whose pad",
+    "waveforms of the last edge started bracket V(PAD), each fixture's",
+    "composite current less the playback's own pullup, POWER Clamp and",
+    "C_comp_pullup current at that fixture. The fixtures past the rails hold",
+    "the pad where an edge that starts before the last one has ended leaves it.",
 ];
+
+/// the [Notes] lines that give the input edge of every table
+fn input_note() -> [String; 2] {
+    [
+        format!(
+            "The input of every table is a {:.0} ps ramp with corners rounded over {:.0} ps;",
+            crate::extract::INPUT_RAMP * 1e12,
+            crate::extract::CORNER_ROUNDING * 1e12
+        ),
+        "an edge list with an edge inside the ramp of the one before is refused.".to_string(),
+    ]
+}
 
 /// The [Notes] lines that give the model's range of periods: down to SHORTEST_PERIOD of its
 /// edge duration D, the fastest train of the correlation bench, with D in ps.
@@ -602,6 +616,9 @@ fn render(model: &Model, period: &[String]) -> Result<String> {
         "The package is not modelled, so R_pkg, L_pkg and C_pkg are 0."
     );
     for line in GRID_NOTE {
+        let _ = writeln!(text, "{line}");
+    }
+    for line in input_note() {
         let _ = writeln!(text, "{line}");
     }
     for line in period {
@@ -1505,6 +1522,7 @@ pub(crate) mod tests {
         let text = write(&model(25.0), &Budgets::DEFAULT).unwrap();
         let notes = text.split("[Notes]").nth(1).unwrap().split("[Disclaimer]").next().unwrap();
         assert!(notes.contains("The model is\nmeant for periods down to 0.5 D"), "{notes}");
+        assert!(notes.contains("a 50 ps ramp with corners rounded over 5 ps"), "{notes}");
         assert!(text.lines().all(|line| line.len() <= 80));
     }
 
@@ -1842,7 +1860,7 @@ pub(crate) mod tests {
         dense.rising.insert(1, edge(0.9, 0.4, 1.3, 1.45e-10, 0.012));
         dense.falling.insert(1, edge(0.9, 1.3, 0.4, 1.25e-10, -0.009));
         let text = write(&dense, &Budgets::DEFAULT).unwrap();
-        assert!(text.contains("as the two-waveform algorithm does"));
+        assert!(text.contains("as the two-waveform\nalgorithm does"));
         let back = read(&text).unwrap();
         for direction in [Direction::Rising, Direction::Falling] {
             let v: Vec<f64> = back.edges(direction).iter().map(|e| e.v_fixture).collect();

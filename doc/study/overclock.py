@@ -2,19 +2,22 @@
 """Study of R39: where the I(VDDQ) error of an over-clocked edge comes from.
 
 Reads the bench run folders of a padtab build (build/runs/CORNER/BUFFER/bench_LOAD) and, for each
-case BUFFER:CORNER:LOAD:TRAIN:EDGE, runs two decks in OUT/CASE:
+case BUFFER:CORNER:LOAD:TRAIN:EDGE, runs three decks in OUT/CASE:
 
   sensed  the bench's transistor deck with a 0 V source in series with the source of the output
           PMOS and of the output NMOS, and the output gates written
   forced  the bench's playback deck of that train with PAD forced to the sensed deck's V(PAD)
+  edge    one instance of the netlist that starts settled and takes only this edge's input ramp,
+          with PAD forced to the same V(PAD)
 
-Then the playback's error in the edge's window, Iplay - Iref, splits at every reference time point
-into the share of V(PAD)'s lag, Iplay - Iforced, and the share of the playback's own elements at the
-transistor's V(PAD), Iforced - Iref. The second splits again into the pullup's share, the played
-ku times the [Pullup] table at the transistor's V(PAD) against the output PMOS's own current, and
-the rest, which the composite-current term carries (predriver, crowbar, C_comp). The effective ku
-of the transistor, its PMOS current over the [Pullup] table at its own V(PAD), is printed beside
-the played ku at the same instants.
+The playback's error at the worst point of the edge's window, Iplay - Iref, splits into the share
+of V(PAD)'s lag, Iplay - Iforced, and the share of the playback's own elements at the transistor's
+V(PAD), Iforced - Iref. The second splits again: Iforced - Iedge is what a buffer that starts
+settled draws on the same pad trajectory and the tables do not give (the pad's state), and
+Iedge - Iref is what the interrupted edge leaves inside the buffer besides the pad (its gates and
+predriver). The played ku is printed beside the transistor's own, its PMOS current over the
+[Pullup] table at its own V(PAD), and the output gates beside their settled levels at the edge's
+start.
 
     python3 doc/study/overclock.py ROOT OUT CASE...
 
@@ -60,10 +63,14 @@ def ngspice(folder, deck, spiceinit):
         sys.exit(f"{folder}: ngspice exited with {result.returncode}")
 
 
-def input_starts(deck, train):
+def input_points(deck, train):
     match = re.search(rf"^va_{train} a_{train} 0 pwl\((.*?)\)", deck, re.M)
     values = [float(x) for x in match.group(1).split()]
-    times, levels = values[0::2], values[1::2]
+    return values[0::2], values[1::2]
+
+
+def input_starts(deck, train):
+    times, levels = input_points(deck, train)
     starts = []
     for i in range(1, len(times)):
         if levels[i] != levels[i - 1] and (i < 2 or levels[i - 1] == levels[i - 2]):
@@ -125,6 +132,27 @@ def run_case(root, out, case):
         flags=re.M,
     )
     ngspice(forced_folder, forced, os.path.join(bench, "transistor", ".spiceinit"))
+
+    # edge deck: this edge alone from the settled state, PAD forced as above
+    edge_folder = os.path.join(folder, "edge")
+    os.makedirs(edge_folder, exist_ok=True)
+    times, levels = input_points(deck, train)
+    starts = input_starts(deck, train)
+    begin = starts[edge]
+    end = starts[edge + 1] if edge + 1 < len(starts) else times[-1]
+    before = levels[times.index(begin)]
+    own = [(0.0, before)] + [(t, v) for t, v in zip(times, levels) if begin <= t < end]
+    head = deck.split("* settled low")[0]
+    vddq = float(re.search(r"^vdd_fast vddq_fast 0 dc (\S+)", deck, re.M).group(1))
+    single = (
+        head
+        + f"va a 0 pwl({' '.join(f'{t:.12e} {v:.9e}' for t, v in own)})\n"
+        + f"vdd vddq 0 dc {vddq}\nxedge a vddq pad vddq 0 {buffer}\nvforce pad 0 pwl({pwl})\n"
+        + ".control\nset filetype=binary\n"
+        + f"tran 1e-12 {end:.9e} 0 1e-12\nwrite edge.raw i(vdd)\nquit\n.endc\n.end\n"
+    )
+    ngspice(edge_folder, single.replace(".include netlist.spice", f".include {os.path.abspath(sensed_folder)}/netlist.spice"), os.path.join(bench, "transistor", ".spiceinit"))
+    single_edge = plot(os.path.join(edge_folder, "edge.raw"), "Transient")
     played_forced = plot(os.path.join(forced_folder, "playback.raw"), "Transient")
     played = plot(os.path.join(bench, f"playback_{train}", "playback.raw"), "Transient")
 
@@ -134,35 +162,31 @@ def run_case(root, out, case):
     i_forced = -at(played_forced, "i(vdd)")
     ku = at(played_forced, "v(xplay.ku_weight)")
 
+    i_edge = -at(single_edge, "i(vdd)")
+
     # window of the edge: its input edge to the next
-    starts = input_starts(open(os.path.join(bench, "transistor", "deck.sp")).read(), train)
-    begin = starts[edge]
-    end = starts[edge + 1] if edge + 1 < len(starts) else t_ref[-1]
     window = (t_ref >= begin) & (t_ref <= end)
     peak = np.max(np.abs(i_ref[window]))
     error = np.where(window, i_play - i_ref, 0.0)
     k = int(np.argmax(np.abs(error)))
 
-    # pullup share at the transistor's V(PAD)
-    ibs = os.path.join(root, "build", "models", corner, f"{buffer}.ibs")
-    voltage, current = pullup_table(ibs)
-    vddq = float(re.search(r"^vdd_fast vddq_fast 0 dc (\S+)", deck, re.M).group(1))
+    # the transistor's own ku: its PMOS current over the [Pullup] table at its V(PAD)
+    voltage, current = pullup_table(os.path.join(root, "build", "models", corner, f"{buffer}.ibs"))
     table = np.interp(vddq - v_ref, voltage, current)
-    pullup_play = -ku * table
-    pullup_ref = i_pu
     with np.errstate(divide="ignore", invalid="ignore"):
         ku_ref = np.where(np.abs(table) > 1e-4, -i_pu / table, np.nan)
 
     lag = i_play - i_forced
     own = i_forced - i_ref
-    pullup = pullup_play - pullup_ref
-    rest = own - pullup
+    pad_state = i_forced - i_edge
+    inside = i_edge - i_ref
     share = lambda x: 100 * x[k] / peak  # noqa: E731
+    first = int(np.searchsorted(t_ref, begin))
     print(
         f"| {buffer} | {corner} | {load} | {train} | {edge} | {(t_ref[k] - begin) * 1e12:.1f} | {peak * 1e3:.2f} "
-        f"| {share(error):+.2f} | {share(lag):+.2f} | {share(own):+.2f} | {share(pullup):+.2f} | {share(rest):+.2f} "
-        f"| {(v_play[k] - v_ref[k]) * 1e3:+.1f} | {ku[k]:.3f} | {ku_ref[k]:.3f} | {gp[k]:.3f} | {gn[k]:.3f} "
-        f"| {100 * np.max(np.abs(np.where(window, i_bench - i_ref, 0))) / peak:.2f} |"
+        f"| {share(error):+.2f} | {share(lag):+.2f} | {share(own):+.2f} | {share(pad_state):+.2f} | {share(inside):+.2f} "
+        f"| {(v_play[k] - v_ref[k]) * 1e3:+.1f} | {ku[k]:.3f} | {ku_ref[k]:.3f} "
+        f"| {gp[first]:.3f}, {gn[first]:.3f} | {100 * np.max(np.abs(np.where(window, i_bench - i_ref, 0))) / peak:.2f} |"
     )
     if os.environ.get("STUDY_TRACE"):
         step = float(os.environ["STUDY_TRACE"]) * 1e-12
@@ -170,8 +194,8 @@ def run_case(root, out, case):
             j = np.searchsorted(t_ref, t)
             print(
                 f"  {(t - begin) * 1e12:6.1f} ps vref {v_ref[j]:.4f} vplay {v_play[j]:.4f} iref {i_ref[j] * 1e3:7.3f} "
-                f"iplay {i_play[j] * 1e3:7.3f} iforced {i_forced[j] * 1e3:7.3f} pu_ref {pullup_ref[j] * 1e3:7.3f} "
-                f"pu_play {pullup_play[j] * 1e3:7.3f} ku {ku[j]:.4f} ku_ref {ku_ref[j]:.4f} gp {gp[j]:.3f} gn {gn[j]:.3f}"
+                f"iplay {i_play[j] * 1e3:7.3f} iforced {i_forced[j] * 1e3:7.3f} iedge {i_edge[j] * 1e3:7.3f} "
+                f"ku {ku[j]:.4f} ku_ref {ku_ref[j]:.4f} gp {gp[j]:.3f} gn {gn[j]:.3f}"
             )
 
 
@@ -181,10 +205,10 @@ def main():
     root, out = sys.argv[1:3]
     print(
         "| buffer | corner | load | train | edge | worst at (ps) | window peak (mA) | error (%) | V(PAD) lag (%) "
-        "| own elements (%) | pullup (%) | rest (%) | Vplay - Vref (mV) | ku played | ku of the transistor "
-        "| GP (V) | GN (V) | sense sources (%) |"
+        "| own elements (%) | pad's state (%) | inside the buffer (%) | Vplay - Vref (mV) | ku played "
+        "| ku of the transistor | GP, GN at the edge's start (V) | sense sources (%) |"
     )
-    print("|---" * 18 + "|")
+    print("|---" * 17 + "|")
     for case in sys.argv[3:]:
         run_case(root, out, case)
 
