@@ -8,7 +8,7 @@ Measuring a clean clone of commit f549d13 found R18 and R19, and a review of the
 R24. R20 to R24 are built here, R21, R22 and R24 with the unterminated and overdrive loads. Building every buffer
 at every corner found R25 to R28, and building those two loads found R29. Measuring commit f55bb17 found R30 to
 R33, and a review of the plan as then changed found R34 to R38; R30, R31 and R36 are built here, and the others
-name the issue that will cover them. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+name the issue that will cover them. A study of the pairs left out after R31 found R39, which is built here. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -222,9 +222,9 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - high
      - The faults live in the configuration of a buffer and corner whose vfix0 rows pass, and move when it is
        dropped. While no buffer and corner passes, they stand open in signoff/pending.
-     - Since R31 every buffer and corner misses a row, so the faults in signoff/buf_svt.toml are not judged and
-       each stands open in signoff/pending as ``padtab:faults:NAME``; .ci/run fails when a configuration without
-       a corner lacks those rows or a left-out row for any of its corners.
+     - After R31 no buffer and corner passed, and the faults stood open in signoff/pending; .ci/run fails when a
+       configuration without a corner lacks those rows or a left-out row for any of its corners. Since R39 buf_svt
+       passes at tt_025C, ss_100C and sf_025C, where signoff judges the faults again (the .ci/run of each commit).
    * - R16
      - A fixture grid can land on an unseen load, so vfix1v5 would read a fitted point.
      - high
@@ -453,10 +453,10 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        0.5 D train and on the open line at 0.65 D, found by a second implementation of the figures.
      - high
      - A third train at 0.65 D on every load (``load::TRAIN_FACTORS``), the load vfixvddq, 50 ohm to VDDQ, on
-       the grid's last fixture, with its rows in signoff/loads.toml, and the range of periods down to 0.5 D, with
+       the grid's fixture at VDDQ, with its rows in signoff/loads.toml, and the range of periods down to 0.5 D, with
        D in ps, in the .ibs [Notes] (``ibis::period_note``). Every buffer and corner misses a new row, so every
        pair is left out of the models and of its configuration and stands in signoff/pending with its error,
-       and the planted faults stand open there (R15) until issue 24 mends the method.
+       and the planted faults stood open there (R15) until R39 mended the method.
      - ``bench::tests::loads_hold_their_elements``, ``bench::model_tests::every_load_is_checked_against_the_grid``,
        ``gates::tests::the_block_names_each_gate_of_each_instance``, ``ibis::tests::the_notes_give_d_and_the_shortest_period_in_ps``,
        and the characterise and bench of every buffer at every corner on commit 2d8493f (doc/results.md): I(VDDQ)
@@ -479,3 +479,20 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        caches of every pair with and without the nodesets: identical currents from 0 V to VDDQ, and at most
        108 uA apart (0.0065 %) at 1.66 A beyond the rails; buf_hvt's sweep deck at ff_n40C 3.2 s (doc/method.md,
        The kit's start-up setting). characterise prints the cold CPU of each pair, and README, Cost gives them before and after the kit's setting.
+   * - R39
+     - On an edge that starts before the one before it has ended, the playback misses I(VDDQ): into vfixvddq on the
+       0.5 D train by up to 10.66 % (buf_lvt at ss_100C, edge 4r), into vfix1v5 by 8.50 % there, and on the open
+       line at 0.65 D by up to 7.21 % (buf_hvt at fs_025C), so every pair was left out after R31.
+     - high
+     - doc/study/overclock.py splits each miss into V(PAD)'s lag, the pad's state and what the interrupted edge
+       leaves inside the buffer (doc/method.md, Edges that start before the last one has ended). The pad's state
+       dominates: the pad of an interrupted edge lies outside every fixture's trajectory, and the sharp corners of
+       the input ramp stepped the predriver's displacement current, which two simulations resolved differently. The
+       grid gains a fixture one step past each rail (``grid::fixtures``), the input ramp's corners are rounded over
+       5 ps (``extract::ramp_points``), and the playback refuses an edge inside the ramp of the one before.
+     - ``grid::tests::grid_of_each_supply``, ``extract::tests::an_input_ramp_has_rounded_corners_and_its_midpoint_at_half_the_ramp``,
+       ``playback::tests::bad_edge_lists_fail`` (an edge 0.999 and 1.001 ramps after the one before),
+       ``ibis::tests::the_notes_give_d_and_the_shortest_period_in_ps``, and the characterise and bench of every buffer at every
+       corner on commit ce07f9a (doc/results.md): eleven pairs pass every row, buf_lvt at ss_100C into vfixvddq by
+       4.52 %; eight pairs still miss, by up to 6.54 % (buf_hvt at fs_025C, open line, 0.65 D), and stand in
+       signoff/pending.

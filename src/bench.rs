@@ -928,6 +928,17 @@ mod model_tests {
         assert_eq!(duration(&graded).unwrap(), duration(&model([tau; 4])).unwrap());
         graded.falling.remove(1);
         assert!(duration(&graded).unwrap_err().0.contains("falling edge at"));
+
+        // the fixtures past the rails settle later, and D stays that of 0 V and VDDQ
+        let mut outside = model([tau; 4]);
+        for (v_fixture, at) in [(-0.2, 0), (2.0, 3)] {
+            outside.rising.insert(at, edge(v_fixture, 3.0 * tau, true));
+            outside.falling.insert(at, edge(v_fixture, 3.0 * tau, false));
+        }
+        assert_eq!(duration(&outside).unwrap(), duration(&model([tau; 4])).unwrap());
+        outside.rising.retain(|e| e.v_fixture != 1.8);
+        outside.falling.retain(|e| e.v_fixture != 1.8);
+        assert!(duration(&outside).unwrap_err().0.contains("0 V and VDDQ"));
     }
 
     #[test]

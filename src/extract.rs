@@ -619,6 +619,17 @@ mod tests {
 
 
     #[test]
+    fn the_fitted_loads_read_the_fixtures_at_0_v_and_vddq() {
+        let grid = crate::grid::fixtures(1.62, 0.2).unwrap();
+        assert_eq!(load_fixture_tag(Load::Vfix0, Direction::Rising, &grid, 1.62).as_deref(), Some("r1"));
+        assert_eq!(load_fixture_tag(Load::Vfixvddq, Direction::Falling, &grid, 1.62).as_deref(), Some("f9"));
+        assert_eq!(load_fixture_tag(Load::Vfix1v5, Direction::Rising, &grid, 1.62), None);
+        // a grid without the fixture at VDDQ, or without 0 V
+        assert_eq!(load_fixture_tag(Load::Vfixvddq, Direction::Rising, &grid[..9], 1.62), None);
+        assert_eq!(load_fixture_tag(Load::Vfix0, Direction::Rising, &grid[2..], 1.62), None);
+    }
+
+    #[test]
     fn an_input_ramp_has_rounded_corners_and_its_midpoint_at_half_the_ramp() {
         let (start, from, to) = (1e-10, 1.8, 0.0);
         let points = ramp_points(start, from, to);

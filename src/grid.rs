@@ -49,11 +49,6 @@ pub fn fixtures(vddq: f64, step: f64) -> Result<Vec<f64>> {
     Ok(points)
 }
 
-/// the grid's fixtures from 0 V to VDDQ, the loads that a reader of the two-waveform algorithm knows
-pub fn inside_rails(grid: &[f64], vddq: f64) -> Vec<f64> {
-    grid.iter().copied().filter(|&v| (0.0..=vddq).contains(&v)).collect()
-}
-
 /// The load's V_fixture must lie inside the grid and at least a quarter of its interval away
 /// from both fixtures that bracket it, so that an unseen load is never read off a fitted one.
 pub fn check_load(fixtures: &[f64], v_load: f64) -> Result<()> {
@@ -105,13 +100,6 @@ mod tests {
     fn a_point_just_inside_half_a_step_of_vddq_is_left_out() {
         assert_eq!(fixtures(1.69, STEP_1V8).unwrap(), [-0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.69, 1.89]);
         assert_eq!(fixtures(1.71, STEP_1V8).unwrap(), [-0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.71, 1.91]);
-    }
-
-    #[test]
-    fn the_two_waveform_fixtures_are_those_inside_the_rails() {
-        let grid = fixtures(1.62, STEP_1V8).unwrap();
-        assert_eq!(inside_rails(&grid, 1.62), [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.62]);
-        assert_eq!(inside_rails(&[-0.2, 0.0, 1.8, 2.0], 1.8), [0.0, 1.8]);
     }
 
     #[test]

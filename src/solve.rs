@@ -534,6 +534,30 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn fixtures_past_the_rails_leave_the_solve_to_0_v_and_vddq() {
+        let model = sound_model(1.0);
+        let vddq = model.header.vddq;
+        let mut outside = model.clone();
+        for (v_fixture, at) in [(-0.2, 0), (vddq + 0.2, 3)] {
+            let mut table = fixture_from_coefficients(v_fixture, Direction::Rising);
+            table.voltage.y.iter_mut().for_each(|v| *v *= 0.7);
+            outside.rising.insert(at, table);
+        }
+        let pair = fixture_pair(&outside, Direction::Rising).unwrap();
+        assert_eq!((pair[0].v_fixture, pair[1].v_fixture), (0.0, vddq));
+        let ends = solve_edge(&model, Direction::Rising).unwrap();
+        let with_outside = solve_edge(&outside, Direction::Rising).unwrap();
+        assert_eq!((ends.ku, ends.kd), (with_outside.ku, with_outside.kd));
+
+        // no table at VDDQ, or none at 0 V
+        let mut short = outside.clone();
+        short.rising.retain(|table| table.v_fixture != vddq);
+        assert!(fixture_pair(&short, Direction::Rising).unwrap_err().0.contains(&format!("V_fixture = {vddq} V")));
+        outside.rising.retain(|table| table.v_fixture != 0.0);
+        assert!(fixture_pair(&outside, Direction::Rising).unwrap_err().0.contains("V_fixture = 0 V"));
+    }
+
+    #[test]
     fn fixture_tables_are_checked() {
         let model = sound_model(1.0);
 

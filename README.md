@@ -30,18 +30,17 @@ The corners are tests/cases/corners/*.toml, as the architecture's table gives th
 
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
-| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | none | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | none | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C |
-| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | none | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C |
-| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | none | tt_025C, ss_100C, ff_n40C, sf_025C, fs_025C |
+| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, ss_100C, sf_025C | ff_n40C, fs_025C |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | tt_025C, ss_100C, sf_025C, fs_025C | ff_n40C |
+| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | ss_100C | tt_025C, ff_n40C, sf_025C, fs_025C |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C, fs_025C | ss_100C, sf_025C |
 
 A buffer and corner whose model misses a bound is left out of its configuration, signoff/BUFFER.toml, and stands
-in signoff/pending with its measured error. Since the bench gained a train at 0.65 D and the load vfixvddq, every
-buffer and corner misses I(VDDQ) on at least one of them (see Results), so every pair is left out, no
-configuration holds a corner, and the planted faults of signoff/buf_svt.toml stand open in signoff/pending. .ci/run
-characterises and signs off each buffer only at the corners of its configuration, so it now builds no model and
-runs no signoff; it fails if a configuration without a corner lacks a left-out row for any corner file or an open
-row for any of its faults. tests/cases/extrapolation/tt_150C.toml is a corner past 125 C that only the test
+in signoff/pending with its measured error. Since the bench gained a train at 0.65 D and the load vfixvddq (R31),
+the pairs left out miss I(VDDQ) on an edge that starts before the one before it has ended, and buf_g5v0d10v5 at
+ss_100C writes no model because a gate settles late (see Results). .ci/run characterises and signs off each buffer
+only at the corners of its configuration, and fails if a configuration without a corner lacks a left-out row for
+any corner file or an open row for any of its faults. tests/cases/extrapolation/tt_150C.toml is a corner past 125 C that only the test
 tests/pairs.rs uses.
 
 ## Tools
@@ -81,9 +80,10 @@ each deck that it ran, or `cached`, and writes the CPU of the sweep deck, of the
 of the fixture check into BUFFER.report.txt as `cpu_sweeps_s`, `cpu_transients_s` and `cpu_fixture_check_s`. A cache entry keeps the CPU of the run that made
 it, which a cache hit reports. These are benchmark figures and no bound is placed on them.
 
-Each edge is written at a grid of fixtures, 50 ohm to V_fixture at 0 V, every grid step and VDDQ, each with its
-[Composite Current] table. The step is 0.2 V in the supply class vddq_1v8 (ten fixtures at 1.8 V) and 0.45 V in
-vddq_3v3 (eight at 3.3 V). The playback solves ku and kd from the 0 V and VDDQ tables, carries each fixture's
+Each edge is written at a grid of fixtures, 50 ohm to V_fixture at one grid step below 0 V, 0 V, every grid step,
+VDDQ and one step above VDDQ, each with its [Composite Current] table. The step is 0.2 V in the supply class
+vddq_1v8 (twelve fixtures at 1.8 V) and 0.45 V in vddq_3v3 (ten at 3.3 V). The fixtures past the rails hold the pad
+where an edge that starts before the one before it has ended moves it (R39). The playback solves ku and kd from the 0 V and VDDQ tables, carries each fixture's
 composite-current term and interpolates it at run time by where V(PAD) lies between the fixtures' pad trajectories
 of the edge in force, the last one started. doc/method.md gives the method and the study that chose it. The bench refuses a grid
 that lacks a load's fitted fixture or that puts an unseen load within a quarter of a grid interval of a fixture.
@@ -117,9 +117,10 @@ ngspice solves each DC point afresh from its junction guesses, so a deck sweeps_
 the operating point at the sweep's start, and the sweep deck sets every node inside the three instances to it as a
 `.nodeset` (R36, doc/method.md, The kit's start-up setting). The transient deck holds a rising and a falling instance at every
 fixture and, for the gate timing, at vfix1v5 and pkg (vfix0 is the 0 V fixture). Both decks take the kit section's
-own lines, which load in about 0.2 s. The input ramp starts at 100 ps, time zero of every table. The ramps of the
-transient deck and of the bench's trains carry collinear vertices 1, 10 and 100 fs after each corner, so that both
-simulations resolve the step of the predriver's displacement current at a corner alike. The transient stops once
+own lines, which load in about 0.2 s. The input ramp starts at 100 ps, time zero of every table, and runs 50 ps
+with each corner rounded as a parabola over 5 ps in four segments, in the transient deck and in the bench's trains
+alike, so that the predriver's displacement current rises over the corner rather than stepping (R39). The playback
+refuses an edge list in which an edge starts within the input ramp of the one before. The transient stops once
 every edge has stayed within 0.5 % of its swing of its final value for 400 ps, checked every 100 ps, and at 12 ns at
 the latest. The final value of an edge is the operating point of the opposite instance at the same fixture, where
 the transient starts. A record that ends outside that band is run again to 12 ns without the early stop, and
@@ -160,62 +161,64 @@ forward bias (doc/method.md, Clamps past the rails).
 ## Results
 
 Every figure below is from `padtab characterise` and `padtab bench` of every buffer at every corner on the six
-loads, run on commit 2d8493f outside CI (ngspice-45), because no configuration holds a corner for .ci/run to sign
-off. doc/results.md, written by `padtab report --run` from that run, gives every buffer, corner and load, the runt
-counts, the clamp currents and the gate timing; buf_hvt at ff_n40C is missing there, because its open-line bench
-stops with an error, and buf_g5v0d10v5 at ss_100C, which writes no model. The worst figure of each buffer over its
-corners and trains (%), with the corner and the train or the overdrive's state:
+loads, run on commit ce07f9a outside CI (ngspice-45). doc/results.md, written by `padtab report --run` from that
+run, gives every buffer, corner and load, the runt counts, the clamp currents and the gate timing; buf_hvt at
+ff_n40C is missing there, because its open-line bench stops with an error, and buf_g5v0d10v5 at ss_100C, which
+writes no model. The worst figure of each buffer over its corners and trains (%), with the corner and the train or
+the overdrive's state:
 
 | buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
 |---|---|---|---|---|---|---|---|
-| buf_svt | 4.54 (ff_n40C, unterm, 0.65 D) | 1.97 (fs_025C, 0.5 D) | 4.20 (ss_100C, 0.5 D) | 1.87 (fs_025C, 0.5 D) | 5.43 (fs_025C, 0.65 D) | 7.03 (ff_n40C, 0.5 D) | 2.59 (ff_n40C, low) |
-| buf_lvt | 3.62 (ss_100C, vfix1v5, 0.5 D) | 5.39 (ff_n40C, 0.5 D) | 8.50 (ss_100C, 0.5 D) | 4.94 (ff_n40C, 0.5 D) | 6.22 (ff_n40C, 0.65 D) | 10.66 (ss_100C, 0.5 D) | 1.27 (sf_025C, low) |
-| buf_hvt | 4.06 (ff_n40C, vfix0, 0.5 D) | 2.02 (fs_025C, 0.5 D) | 4.20 (ss_100C, 0.5 D) | 1.94 (fs_025C, 0.5 D) | 7.21 (fs_025C, 0.65 D) | 7.39 (sf_025C, 0.5 D) | 2.60 (ff_n40C, low) |
-| buf_g5v0d10v5 | 4.75 (sf_025C, vfixvddq, 0.5 D) | 3.87 (ff_n40C, 0.5 D) | 4.48 (sf_025C, 0.5 D) | 3.85 (ff_n40C, 0.5 D) | 4.67 (ff_n40C, 0.8 D) | 9.33 (sf_025C, 0.5 D) | 3.84 (sf_025C, low) |
+| buf_svt | 3.91 (ff_n40C, unterm, 0.65 D) | 1.32 (ss_100C, 0.5 D) | 3.17 (ss_100C, 0.5 D) | 1.36 (ss_100C, 0.5 D) | 5.28 (fs_025C, 0.65 D) | 6.31 (ff_n40C, 0.5 D) | 2.59 (ff_n40C, low) |
+| buf_lvt | 3.83 (ss_100C, vfix1v5, 0.5 D) | 3.19 (ff_n40C, 0.5 D) | 4.09 (ss_100C, 0.5 D) | 2.71 (ff_n40C, 0.5 D) | 5.99 (ff_n40C, 0.65 D) | 4.52 (ss_100C, 0.5 D) | 1.28 (sf_025C, low) |
+| buf_hvt | 3.52 (ff_n40C, vfix0, 0.5 D) | 1.69 (ff_n40C, 0.5 D) | 4.52 (ss_100C, 0.5 D) | 1.68 (ff_n40C, 0.5 D) | 6.54 (fs_025C, 0.65 D) | 6.40 (sf_025C, 0.5 D) | 2.60 (ff_n40C, low) |
+| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D) | 3.12 (sf_025C, 0.5 D) | 3.78 (sf_025C, 0.5 D) | 3.15 (sf_025C, 0.5 D) | 4.61 (ff_n40C, 0.65 D) | 6.31 (sf_025C, 0.5 D) | 3.92 (sf_025C, low) |
 
-The bound of every figure is 5 %. The timing figures hold everywhere, and every miss is of I(VDDQ): into vfixvddq at
-16 of the 19 modelled pairs, mostly on the 0.5 D train, and on the open line at 0.65 D at eight, where the 0.8 D
-and 0.5 D trains pass at all but buf_lvt at ff_n40C and fs_025C. buf_lvt also misses into 50 ohm to 0 V at
-ff_n40C and to 1.5 V at sf_025C and ss_100C, as before. buf_hvt at ff_n40C gives no vrx figure on the open line,
-because its receiver crosses its midpoint at no edge of the 0.65 D train, and buf_g5v0d10v5 at ss_100C fails the
-gate timing into vfixvddq. signoff/pending gives each pair's errors, and doc/method.md (Trains at 0.65 D and the
-termination at VDDQ) the pattern. The plain superposition of the [Composite Current] tables, for comparison only,
-misses by far more, as before.
+The bound of every figure is 5 %. The timing figures hold everywhere, and every miss is of I(VDDQ). Eleven pairs
+pass every row and are signed off (see Buffers and corners). Of the eight modelled pairs left out, five miss into
+vfixvddq on the 0.5 D train, by up to 6.40 % (buf_hvt at sf_025C), and four on the open line at 0.65 D, by up to
+6.54 % (buf_hvt at fs_025C). Before R39 (commit 2d8493f) every pair missed, by up to 10.66 %; doc/method.md (Edges
+that start before the last one has ended) gives the study, the change and every pair before and after. buf_hvt at
+ff_n40C gives no vrx figure on the open line, because its receiver crosses its midpoint at no edge of the 0.65 D
+train, and buf_g5v0d10v5 at ss_100C fails the gate timing into vfixvddq. signoff/pending gives each pair's errors.
+The plain superposition of the [Composite Current] tables, for comparison only, misses by far more.
 
 The written tables stay within the interpolation bounds at every modelled pair (build/report/report.md of that
-run), and every written model passed the fixture check of characterise. The kit's setting moved buf_hvt at ff_n40C
-most: its high level into 50 ohm to 0 V rose from 0.646 V to 0.695 V (R30), and its vfix0 timing figure fell from
-4.30 % to 4.06 %.
+run), and every written model passed the fixture check of characterise. With the rounded input corners the solved
+ku and kd start every edge within 0.84 % of their DC values, where they were rescaled by up to 4.24 % before.
 
 The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/. signoff plants
-each in a copy of the project, at the configuration's corners; with none configured they are not judged and stand
-open in signoff/pending. Before this change the three writer faults were refused by characterise and the other two
-failed a row of the 0.5 D train of vfix0 (the .ci/run of commit 29d010e).
+each in a copy of the project at the configuration's corners: the three writer faults must be refused by
+characterise and the other two must fail a row of the 0.5 D train of vfix0.
 
 ## Cost
 
-A clean clone of commit 334cc8a ran .ci/run in 275 s on two cores with an empty HOME: the tools 1 s and the tests
-274 s with the build. No configuration holds a corner, so it built no model and ran no signoff, and build/cache,
-filled by the tests, held 21 MB at the end.
+A clean clone of commit 2473c29 ran .ci/run in 996 s on two cores with an empty HOME: the tests 355 s with the
+build, the characterise of the eleven configured pairs 197 s, signoff of the four configurations 443 s (buf_svt's
+228 s, 147 s of it the five planted faults) and the report 1 s. build/cache held 51 MB at the end.
 
-The cold characterise CPU of every pair, with `--jobs 2` on two cores and an empty cache, before the kit's setting
-(commit f55bb17) and after it (commit 2d8493f), both at once on four cores while a CI run used two others (s):
+The cold characterise CPU of every pair, with an empty cache (s):
 
-| figure | before | after | budget |
+| figure | before R39 | after R39 | budget |
 |---|---|---|---|
-| median of the 19 pairs that write a model | 18.3 | 22.2 | two model loads and 20 s |
-| pairs past 20.4 s | 3 of 20 | 12 of 19 | |
-| buf_g5v0d10v5 at fs_025C | 97.0 (82.3 in its sweeps) | 108.5 (91.6 in its sweeps) | |
-| sweep decks of the 1.8 V buffers | 0.7 to 1.9 | 2.6 to 5.1, of which the deck sweeps_op about 0.3 | |
+| median of the 19 pairs that write a model | 22.2 | 27.2 | two model loads and 20 s |
+| pairs past 20.4 s | 12 of 19 | 19 of 19 | |
+| buf_g5v0d10v5 at fs_025C | 108.5 (91.6 in its sweeps) | 113.0 | |
 
-Without the nodesets (R36) the sweep decks of the 1.8 V buffers at ff_n40C took 79.1 to 101.4 s. characterise
-prints each pair's cold CPU, and the pairs past the budget stand in signoff/pending.
+The figures before are of `--jobs 2` on two cores of commit 2d8493f, and those after of `--jobs 6` on six cores of
+commit ce07f9a, every pair at once. The grid's two fixtures past the rails add four fixture transients and grow the
+fixture check. Without the nodesets (R36) the sweep decks of the 1.8 V buffers at ff_n40C took 79.1 to 101.4 s.
+characterise prints each pair's cold CPU, and the pairs past the budget stand in signoff/pending.
 
-| figure | value | budget |
-|---|---|---|
-| bench of one pair, CPU of the six loads at three trains and the overdrive | 33.7 to 48.3 s, one load 10.5 s at most | 120 s |
-| playback decks against the transistor deck, CPU | ratio 0.25 to 0.57 on the loads with edges, 0.015 to 0.038 on the overdrive | 0.2 |
-| CI on two cores | 275 s | 30 min |
+| figure | before R39 | after R39 | budget |
+|---|---|---|---|
+| bench of one pair, CPU of the six loads at three trains and the overdrive | 33.7 to 48.3 s | 31.2 to 55.6 s, one load 11.1 s at most | 120 s |
+| transistor deck of a bench, median CPU | 5.6 s | 4.7 s | |
+| playback decks of a bench, median CPU | 2.1 s | 2.7 s | |
+| playback decks against the transistor deck, CPU | ratio 0.25 to 0.57, median 0.38 | ratio 0.35 to 0.91, median 0.59 | 0.2 |
+| ratio on the overdrive, whose playbacks hold no edge | 0.015 to 0.038 | 0.028 to 0.10 | 0.2 |
 
-The bench figures are from the run of commit 2d8493f above, three benches at a time on six cores. The playback
-ratio stands in signoff/pending.
+The bench figures are of the runs of commits 2d8493f and ce07f9a, each three benches at a time on six cores. The
+fixtures past the rails add four PWL sources and a weight to every playback instance, the rounded corners add
+vertices, and the transistor deck, rid of the corners' femtosecond vertices, runs faster, so the median ratio rose
+from 0.38 to 0.59. It stands in signoff/pending, and doc/method.md gives what a coarser grid would trade for it.

@@ -9,8 +9,9 @@ This document gives the method as built and the study on buf_svt at tt_025C that
 
 | part | choice |
 |---|---|
-| grid | V_fixture = 0 V, every grid step above it, and VDDQ; the step is 0.2 V in the class vddq_1v8 and 0.45 V in vddq_3v3, and a point less than half a step below VDDQ is left out |
+| grid | V_fixture = one grid step below 0 V, 0 V, every grid step above it, VDDQ and one step above VDDQ; the step is 0.2 V in the class vddq_1v8 and 0.45 V in vddq_3v3, and a point less than half a step below VDDQ is left out |
 | fixture transients | a rising and a falling instance at each V_fixture in the transient deck (templates/characterise.sp), stopped once every edge has settled |
+| input edge | a ramp of 50 ps whose corners are rounded as parabolas over 5 ps in four segments, in the fixture transients and the bench's trains alike |
 | start-up setting | the kit's own libs.tech/combined/spinit (`set ngbehavior=hsa`, `set ng_nomodcheck`) in every run's .spiceinit, and one thread |
 | sweeps and C_comp | the DC sweeps and the AC analysis in the sweep deck (templates/sweeps.sp), which holds only its three instances and starts every point from the nodes of their operating point, solved first in the deck sweeps_op |
 | gate timing | a rising and a falling instance on vfix1v5 and pkg in the transient deck, and the 0 V and VDDQ fixtures' own for vfix0 and vfixvddq; both output gates must settle before 0.25 D |
@@ -20,7 +21,7 @@ This document gives the method as built and the study on buf_svt at tt_025C that
 | C_comp | three-stated, PAD at VDDQ/2, 100 MHz, split by the rail that returns it |
 | edge duration D | longest settling time of the four tables at 0 V and VDDQ, each toward the operating point of the opposite edge at its fixture |
 
-At tt_025C the grid of a 1.8 V buffer has ten fixtures and that of a 3.3 V buffer eight. Every table is IBIS 5.0: a [Rising Waveform] and a
+At tt_025C the grid of a 1.8 V buffer has twelve fixtures and that of a 3.3 V buffer ten. Every table is IBIS 5.0: a [Rising Waveform] and a
 [Falling Waveform] at each V_fixture, each followed by its [Composite Current]. The .ibs [Notes] say that the
 playback solves ku and kd from the 0 V and VDDQ tables and interpolates the composite current over all of them. A
 reader that knows only the two-waveform algorithm can use the 0 V and VDDQ tables and leave the rest.
@@ -88,7 +89,7 @@ The finer grid cost 1.7 to 2 times the CPU and moved no figure by more than 0.1 
 
 ### Thick-oxide devices
 
-With the input ramps of the transient deck, whose corners carry vertices 1, 10 and 100 fs after them, ngspice-45
+With the input ramps of the transient deck as they were then, with vertices 1, 10 and 100 fs after each corner, ngspice-45
 crept on in steps of about 1e-18 s and never finished once a single sky130_fd_pr__nfet_g5v0d10v5 of 8 um or more
 had its gate or drain on the ramp. It ran with a plain ramp, with the 10 and 100 fs vertices alone, and with
 nfet_01v8, and reltol of 1e-3, abstol of 1e-12 and method=gear did not help. buf_g5v0d10v5 therefore gives every
@@ -275,7 +276,7 @@ source stepping all fail (signoff/pending, padtab:budget:characterise_cpu).
 A second implementation of the bench figures found signed-off models missing beside the bench's points (R31):
 into 50 ohm to VDDQ on the 0.5 D train, and on the open line at 0.65 D. Every load now runs three trains, at
 0.8 D, 0.65 D and 0.5 D, and a sixth load, vfixvddq, 50 ohm to VDDQ, the termination of a pseudo-open-drain
-interface. It is the grid's last fixture, so the bench requires that fixture in the grid as it requires 0 V for
+interface. It is the grid's fixture at VDDQ, so the bench requires that fixture in the grid as it requires 0 V for
 vfix0 and pkg, and its gate timing reads the VDDQ fixture's own instances. Its rows are those of the timed loads:
 vpad, ivddq and a plain stretch row.
 
@@ -289,8 +290,156 @@ all but buf_lvt at ff_n40C and fs_025C. buf_hvt at ff_n40C gives no vrx figure o
 receiver does not cross its midpoint at any edge of that train, and the bench stops with that error.
 buf_g5v0d10v5 at ss_100C writes no model, because its pullup gate settles 308.7 ps after a rising input into
 vfixvddq, past the limit of 292.7 ps. The timing figures (vpad, vrx, wave) hold at every pair and load within
-4.75 %. Every pair is left out of the models and of its configuration, and the method is mended in the next
-issue.
+4.75 %. Every pair was left out of the models and of its configuration until the change below.
+
+### Edges that start before the last one has ended
+
+Every pair left out after R31 missed on an edge that starts while the one before it is still moving (R39).
+`doc/study/overclock.py ROOT OUT CASE...` splits the I(VDDQ) error of one edge of a bench run. It runs the bench's
+transistor deck again with the output devices' currents and gates written, the bench's playback deck with PAD
+forced to the transistor's V(PAD), and one instance of the netlist that starts settled, takes that edge's input
+ramp alone and has PAD forced to the same V(PAD). At the worst point of the edge's window the error then splits
+into the share of V(PAD)'s lag (free playback less forced playback), the share of the pad's state (forced
+playback less the settled instance on the same pad) and the share of what the interrupted edge leaves inside the
+buffer (the settled instance less the transistor deck). Each share is a percentage of the window's peak, as the
+ivddq figure is. The run below is of the worst ivddq edge of every load that missed at each pair, on the bench runs
+of commit 2d8493f:
+
+| buffer | corner | load, train, edge | at (ps) | window peak (mA) | error | V(PAD) lag | pad's state | inside the buffer | ku played, transistor's |
+|---|---|---|---|---|---|---|---|---|---|
+| buf_g5v0d10v5 | ff_n40C | vfixvddq, 0.5 D, 6r | 50.0 | 36.05 | +5.06 | +0.15 | +5.07 | -0.16 | -0.118, 0.040 |
+| buf_g5v0d10v5 | fs_025C | vfixvddq, 0.5 D, 4r | 50.0 | 21.46 | +7.70 | +0.24 | +7.84 | -0.39 | -0.101, 0.034 |
+| buf_g5v0d10v5 | sf_025C | vfixvddq, 0.5 D, 6r | 50.0 | 20.91 | +9.33 | +0.29 | +9.29 | -0.26 | -0.131, 0.043 |
+| buf_g5v0d10v5 | tt_025C | vfixvddq, 0.5 D, 2r | 50.0 | 21.40 | +8.28 | +0.34 | +8.22 | -0.28 | -0.116, 0.038 |
+| buf_hvt | fs_025C | unterm, 0.65 D, 7f | 44.8 | 9.60 | -7.21 | -4.55 | -1.11 | -1.55 | 0.953, 0.733 |
+| buf_hvt | fs_025C | vfixvddq, 0.5 D, 1f | 124.2 | 6.06 | +5.66 | +0.51 | +4.31 | +0.84 | 0.028, -0.412 |
+| buf_hvt | sf_025C | unterm, 0.65 D, 7f | 48.8 | 12.30 | -5.19 | -3.36 | -0.71 | -1.12 | 0.952, 0.856 |
+| buf_hvt | sf_025C | vfixvddq, 0.5 D, 5f | 0.1 | 4.77 | -7.39 | +0.52 | -7.60 | -0.31 | 1.010, 1.066 |
+| buf_hvt | ss_100C | vfixvddq, 0.5 D, 3f | 0.1 | 3.87 | -6.24 | +0.82 | -6.52 | -0.54 | 0.981, 1.069 |
+| buf_hvt | tt_025C | unterm, 0.65 D, 7f | 47.8 | 11.13 | -6.26 | -3.90 | -1.09 | -1.27 | 0.937, 0.801 |
+| buf_hvt | tt_025C | vfixvddq, 0.5 D, 5f | 0.1 | 5.09 | -6.11 | +1.06 | -6.83 | -0.34 | 1.005, 1.066 |
+| buf_lvt | ff_n40C | unterm, 0.65 D, 5f | 65.8 | 31.59 | +6.22 | -0.04 | +6.30 | -0.04 | 0.278, 0.008 |
+| buf_lvt | ff_n40C | vfix0, 0.5 D, 1f | 50.1 | 40.58 | +5.39 | -0.22 | +5.59 | +0.01 | 0.757, 0.540 |
+| buf_lvt | fs_025C | unterm, 0.65 D, 5f | 0.1 | 15.86 | -5.40 | -2.95 | -2.22 | -0.24 | 1.000, 1.989 |
+| buf_lvt | fs_025C | vfixvddq, 0.5 D, 4r | 98.8 | 15.70 | +7.26 | +0.80 | +6.39 | +0.07 | 0.605, 0.879 |
+| buf_lvt | sf_025C | vfix1v5, 0.5 D, 4r | 50.0 | 16.05 | +5.35 | +0.03 | +3.65 | +1.66 | -0.116, 0.249 |
+| buf_lvt | sf_025C | vfixvddq, 0.5 D, 4r | 50.0 | 14.22 | +8.56 | +0.05 | +6.60 | +1.91 | -0.116, 0.285 |
+| buf_lvt | ss_100C | vfix1v5, 0.5 D, 4r | 50.0 | 9.02 | +8.50 | +0.07 | +9.97 | -1.53 | -0.053, 0.048 |
+| buf_lvt | ss_100C | vfixvddq, 0.5 D, 4r | 50.0 | 7.95 | +10.66 | +0.09 | +12.31 | -1.75 | -0.053, 0.056 |
+| buf_lvt | tt_025C | vfixvddq, 0.5 D, 6r | 49.8 | 15.51 | +5.66 | +0.03 | +7.75 | -2.12 | -0.094, 0.221 |
+| buf_svt | ff_n40C | vfixvddq, 0.5 D, 7f | 0.1 | 6.90 | -7.03 | -2.53 | -4.36 | -0.13 | 1.012, 1.050 |
+| buf_svt | fs_025C | unterm, 0.65 D, 7f | 39.8 | 9.28 | -5.43 | -3.38 | -1.21 | -0.85 | 0.953, 0.733 |
+| buf_svt | sf_025C | unterm, 0.65 D, 7f | 42.8 | 10.99 | -5.02 | -3.15 | -0.89 | -0.98 | 0.960, 0.854 |
+| buf_svt | sf_025C | vfixvddq, 0.5 D, 5f | 0.1 | 4.78 | -6.36 | -1.52 | -4.69 | -0.15 | 1.010, 1.088 |
+| buf_svt | ss_100C | vfixvddq, 0.5 D, 4r | 134.8 | 6.48 | +6.24 | +0.69 | +5.37 | +0.18 | 0.651, 0.835 |
+| buf_svt | tt_025C | unterm, 0.65 D, 7f | 40.8 | 10.13 | -5.26 | -3.31 | -0.93 | -1.02 | 0.962, 0.818 |
+
+V(PAD)'s lag explains the misses on the open line at 0.65 D (3.0 to 4.6 points of 5.0 to 7.2 %) and little
+elsewhere. What the interrupted edge leaves inside the buffer explains at most 2.1 points: both output gates start
+each edge within 0.10 V and 5.3 % of VDDQ of their settled levels, as the gate timing of characterise requires, and the settled
+instance driven along the transistor's pad trajectory draws what the transistor draws. The rest is the pad's state,
+which the superposed tables did not carry for two reasons.
+
+- After an unfinished fall the pad starts a rising edge above the trajectories of every fixture, and after an
+  unfinished rise it starts a falling edge below them, where the playback held the outermost fixture's term and
+  let ku times the [Pullup] table carry the rest. The played ku is the two-waveform solve's, right for V(PAD) but
+  not for the supply current (An Investigation of the Gate Modulation Effect in IBIS Models, section
+  "Conclusions"): on buf_lvt at ss_100C into vfixvddq, 110 ps into edge 4r, it is 0.50 where the transistor's
+  PMOS carries 0.88 of the [Pullup] table, with the pad at 1.25 V against 1.02 V on the VDDQ fixture's trajectory.
+  There the output PMOS is in its linear region, and the composite current falls by 10 mA/V with the pad, against
+  5.4 mA/V between the two highest fixtures.
+- 13 of the 26 worst points lie 0.1 ps or 50 ps after the input edge, at a corner of the input ramp. The sharp
+  corner steps the predriver's displacement current by about 2 mA, which the fixture transient and the bench's
+  transistor deck resolved differently: at the end corner of edge 4r above, the played table stood 0.85 mA above
+  the transistor deck, and two transistor decks of that edge into other loads differed by 0.3 mA at the corner
+  itself.
+
+Two changes mend these, both in IBIS 5.0 tables that padtab writes. The grid gains a fixture one grid step below
+0 V and one above VDDQ, each with its waveforms and [Composite Current] tables, whose trajectories bracket the pad
+of an interrupted edge, and the input ramp of every table and every bench train gets corners rounded as parabolas
+over 5 ps in four segments, so that the displacement current rises over the corner. ku and kd still come from the
+0 V and VDDQ tables, and the .ibs [Notes] give the grid and the input.
+
+Each change alone leaves most of the misses. `doc/study/variant.sh doc/study/sharp_corners.patch OUT LOAD...`
+builds a copy with the corners sharp again, and `doc/study/grid_in_rails.patch` one without the fixtures past the
+rails, with `STUDY_BUFFER` and `STUDY_CORNER` naming the pair. Both were run on commit 2473c29, and the first and
+last rows are the runs of every pair on commits 2d8493f and ce07f9a (ivddq, worst over the three trains, %):
+
+| model | buf_lvt ss_100C vfixvddq, vfix1v5 | buf_g5v0d10v5 tt_025C vfixvddq | buf_svt ss_100C vfixvddq | buf_hvt tt_025C vfixvddq, unterm | buf_svt tt_025C unterm | buf_lvt ff_n40C vfix0, unterm |
+|---|---|---|---|---|---|---|
+| before R39 | 10.66, 8.50 | 8.28 | 6.24 | 6.10, 6.26 | 5.26 | 5.39, 6.22 |
+| fixtures past the rails, sharp corners | 9.19, 7.21 | 6.86 | 5.42 | 6.11, 6.27 | 5.28 | 3.06, 6.22 |
+| rounded corners, grid within the rails | 10.23, 5.39 | 5.85 | 6.25 | 5.14, 5.69 | 4.61 | 5.40, 5.99 |
+| both (R39) | 4.52, 4.09 | 4.99 | 4.28 | 5.14, 5.71 | 4.61 | 3.19, 5.99 |
+
+On buf_lvt at ss_100C the fixture past VDDQ takes the error 110 ps into edge 4r from 0.77 mA to 0.27 mA, and the
+rounded corners take the rest at the end of the ramp (doc/study/overclock.py on the sharp_corners run and on commit 2d8493f).
+Reading the weights from pad trajectories superposed over the edges, as the terms are, in place of those of the
+edge in force (`doc/study/superposed_trajectories.patch`, run the same way on commit 2473c29) made vfixvddq worse
+at every pair tried: buf_lvt at ss_100C 10.35 %, buf_hvt at tt_025C 10.61 %, at sf_025C 9.28 % and at fs_025C
+11.17 %, and buf_svt at tt_025C 9.24 %, so the trajectories stay those of the edge in force.
+
+Every buffer at every corner was characterised and benched again on commit ce07f9a (doc/results.md). The worst
+figure over all rows and the ivddq figures of the three loads where the misses were (%):
+
+| buffer | corner | worst before (%) | worst after (%) | ivddq vfix1v5, unterm, vfixvddq before (%) | after (%) | in the models |
+|---|---|---|---|---|---|---|
+| buf_g5v0d10v5 | ff_n40C | 5.06 (ivddq_vfixvddq) | 4.61 (ivddq_unterm) | 3.12, 4.67, 5.06 | 3.11, 4.61, 4.19 | yes |
+| buf_g5v0d10v5 | fs_025C | 7.70 (ivddq_vfixvddq) | 4.33 (ivddq_vfixvddq) | 3.79, 3.93, 7.70 | 3.61, 3.41, 4.33 | yes |
+| buf_g5v0d10v5 | sf_025C | 9.33 (ivddq_vfixvddq) | 6.31 (ivddq_vfixvddq) | 4.48, 4.07, 9.33 | 3.78, 3.78, 6.31 | no |
+| buf_g5v0d10v5 | ss_100C | no model | no model | –, –, – | –, –, – | no |
+| buf_g5v0d10v5 | tt_025C | 8.28 (ivddq_vfixvddq) | 4.99 (ivddq_vfixvddq) | 3.80, 3.63, 8.28 | 3.03, 3.23, 4.99 | yes |
+| buf_hvt | ff_n40C | 6.93 (ivddq_vfixvddq) | 5.77 (ivddq_vfixvddq) | 4.00, –, 6.93 | 3.28, –, 5.77 | no |
+| buf_hvt | fs_025C | 7.21 (ivddq_unterm) | 6.54 (ivddq_unterm) | 4.03, 7.21, 5.66 | 4.23, 6.54, 5.39 | no |
+| buf_hvt | sf_025C | 7.39 (ivddq_vfixvddq) | 6.40 (ivddq_vfixvddq) | 4.16, 5.19, 7.39 | 4.22, 4.59, 6.40 | no |
+| buf_hvt | ss_100C | 6.24 (ivddq_vfixvddq) | 4.81 (ivddq_vfixvddq) | 4.20, 3.12, 6.24 | 4.52, 2.89, 4.81 | yes |
+| buf_hvt | tt_025C | 6.26 (ivddq_unterm) | 5.71 (ivddq_unterm) | 4.11, 6.26, 6.10 | 4.23, 5.71, 5.14 | no |
+| buf_lvt | ff_n40C | 6.22 (ivddq_unterm) | 5.99 (ivddq_unterm) | 2.55, 6.22, 4.04 | 2.41, 5.99, 3.46 | no |
+| buf_lvt | fs_025C | 7.26 (ivddq_vfixvddq) | 4.27 (ivddq_unterm) | 2.64, 5.40, 7.26 | 1.86, 4.27, 4.17 | yes |
+| buf_lvt | sf_025C | 8.56 (ivddq_vfixvddq) | 4.28 (ivddq_vfixvddq) | 5.34, 3.38, 8.56 | 2.79, 2.53, 4.28 | yes |
+| buf_lvt | ss_100C | 10.66 (ivddq_vfixvddq) | 4.52 (ivddq_vfixvddq) | 8.50, 4.91, 10.66 | 4.09, 3.11, 4.52 | yes |
+| buf_lvt | tt_025C | 5.66 (ivddq_vfixvddq) | 4.11 (ivddq_vfixvddq) | 2.90, 4.66, 5.66 | 2.54, 3.69, 4.11 | yes |
+| buf_svt | ff_n40C | 7.03 (ivddq_vfixvddq) | 6.31 (ivddq_vfixvddq) | 2.60, 4.89, 7.03 | 2.75, 4.75, 6.31 | no |
+| buf_svt | fs_025C | 5.43 (ivddq_unterm) | 5.28 (ivddq_unterm) | 3.09, 5.43, 4.02 | 2.54, 5.28, 3.13 | no |
+| buf_svt | sf_025C | 6.36 (ivddq_vfixvddq) | 4.69 (ivddq_vfixvddq) | 3.34, 5.02, 6.36 | 2.51, 4.28, 4.69 | yes |
+| buf_svt | ss_100C | 6.24 (ivddq_vfixvddq) | 4.28 (ivddq_vfixvddq) | 4.20, 3.12, 6.24 | 3.17, 2.82, 4.28 | yes |
+| buf_svt | tt_025C | 5.26 (ivddq_unterm) | 4.61 (ivddq_unterm) | 3.22, 5.26, 4.83 | 2.69, 4.61, 4.09 | yes |
+
+Eleven pairs now pass every row and are signed off, and no figure rose by more than 0.5 points. The same study on
+the bench runs of commit ce07f9a, at the worst edge of each load that still misses:
+
+| buffer | corner | load, train, edge | at (ps) | window peak (mA) | error | V(PAD) lag | pad's state | inside the buffer | ku played, transistor's |
+|---|---|---|---|---|---|---|---|---|---|
+| buf_g5v0d10v5 | sf_025C | vfixvddq, 0.5 D, 4r | 46.3 | 20.91 | +6.31 | -0.02 | +7.04 | -0.71 | -0.076, 0.038 |
+| buf_hvt | ff_n40C | vfixvddq, 0.5 D, 5f | 2.5 | 6.93 | -5.77 | -2.91 | -2.80 | -0.06 | 1.031, 1.050 |
+| buf_hvt | fs_025C | unterm, 0.65 D, 5f | 92.5 | 9.04 | -6.54 | -0.09 | -6.53 | +0.08 | 0.057, 0.058 |
+| buf_hvt | fs_025C | vfixvddq, 0.5 D, 1f | 122.6 | 6.11 | +5.39 | +0.28 | +4.27 | +0.84 | 0.028, -0.442 |
+| buf_hvt | sf_025C | vfixvddq, 0.5 D, 5f | 2.7 | 4.63 | -6.40 | +0.50 | -6.11 | -0.79 | 1.014, 1.085 |
+| buf_hvt | tt_025C | unterm, 0.65 D, 7f | 45.3 | 10.87 | -5.71 | -3.36 | -1.11 | -1.24 | 0.961, 0.814 |
+| buf_hvt | tt_025C | vfixvddq, 0.5 D, 5f | 2.7 | 4.96 | -5.14 | +0.94 | -5.27 | -0.81 | 1.008, 1.085 |
+| buf_lvt | ff_n40C | unterm, 0.65 D, 5f | 63.5 | 32.79 | +5.99 | -0.03 | +6.05 | -0.03 | 0.310, 0.047 |
+| buf_svt | ff_n40C | vfixvddq, 0.5 D, 5f | 2.6 | 7.04 | -6.31 | -2.37 | -3.76 | -0.19 | 1.014, 1.059 |
+| buf_svt | fs_025C | unterm, 0.65 D, 5f | 75.5 | 9.30 | -5.28 | +0.11 | -5.41 | +0.02 | 0.048, -0.009 |
+
+Into vfixvddq the falling edges of buf_hvt and buf_svt at ff_n40C miss within 3 ps of their input edge. There the
+pad's state share is a step of the played term when the edge starts: the pad, which lay between the trajectories
+of the 1.8 V and 2.0 V fixtures of the rising edge, lies at the 1.6 V fixture's start on the falling edge, and the
+superposed tails of the rising edge differ between those fixtures by 0.2 mA (buf_hvt at tt_025C). Each edge's
+tail would have to be read among its own trajectories, which needs a second set of weights in every instance. On
+the open line, buf_hvt at tt_025C still misses by V(PAD)'s lag, and buf_hvt at fs_025C, buf_svt at fs_025C and
+buf_lvt at ff_n40C by the pad's state on the reflection's return, 60 to 95 ps into the edge. These pairs stand in
+signoff/pending with their errors.
+
+The change raised the cost of the playback. The two fixtures add four PWL sources and a weight to each instance,
+and the falling table at one step above VDDQ has the least peak of the grid (2.73 mA for buf_svt at tt_025C
+against 4.12 mA at VDDQ), which sets the vertex tolerance of the terms. The playback decks of a bench took a median
+of 2.7 s of CPU against 2.1 s before, while the transistor deck, rid of the femtosecond vertices at the ramp's
+corners, took 4.7 s against 5.6 s, so the median ratio rose from 0.38 to 0.59 (signoff/pending,
+padtab:budget:playback_cpu). A coarser grid would win it back at a cost in accuracy. With `padtab characterise
+--grid-step 0.35` on commit 2473c29 (eight fixtures at 1.62 V), buf_lvt at ss_100C gave vfixvddq 4.62 %, vfix1v5
+4.12 % and vfix0 2.33 %, and the six benches of both pairs ratios of 0.36 to 0.42, but buf_svt at tt_025C missed the open line by 5.41 %, where the
+0.2 V grid gives 4.61 %, so the step stays 0.2 V. The rounded corners also removed the rescaling at the start of an edge: the solved ku
+and kd now start every edge within 0.84 % of their DC values, where they were 1.05 to 4.24 % off at eleven pairs.
 
 ### Clamps past the rails
 
@@ -388,15 +537,13 @@ of the 1,263 vertices of the 0.8 D train.
 
 ### Input ramp corners
 
-The input ramp's slope changes at once at both corners, so the predriver's displacement current steps there
-(about 1.2 mA out of VDDQ at the start of a rising input of buf_svt). Each simulation spreads the step over its first
-step after the corner, a tenth of the step before it: 0.1 ps in the fixture transients, and anything from 2 fs to
-0.1 ps in the bench's transistor deck, where the two trains' breakpoints fall near each other. The ivddq figures then
-caught that difference in resolution at a corner, and one edge of the pkg 0.5 D train went from 0.69 % to 1.80 %
-when D moved by 0.02 ps. Both decks now give each input three collinear vertices 1, 10 and 100 fs after each
-corner, so both resolve the step within a femtosecond. On the same models this moved ivddq_pkg on the 0.5 D train
-from 1.80 % to 1.19 %, vfix1v5 on the 0.5 D train from 3.80 % to 3.65 % and vfix0 on the 0.8 D train from 0.91 %
-to 0.61 %, and the edges of one train now give nearly equal figures.
+A sharp corner of the input ramp steps the predriver's displacement current at once (about 2 mA out of VDDQ at the
+end of a rising input of buf_lvt at ss_100C), and each simulation spreads the step over its own first step after
+the corner. Collinear vertices 1, 10 and 100 fs after each corner made both decks resolve it within a femtosecond,
+but the value at the corner itself still differed by up to 0.85 mA between the fixture transient and the bench's
+transistor deck, which is how the worst ivddq edges of R39 came to lie at 0.1 ps and 50 ps after their input edge.
+The ramp's corners are now rounded (see Edges that start before the last one has ended), so the current rises over
+5 ps and both decks resolve it with their 1 ps maximum step.
 
 ## Limits
 
