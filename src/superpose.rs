@@ -225,36 +225,12 @@ fn fixtures_by_voltage(model: &Model, direction: Direction) -> Result<Vec<&EdgeT
     Ok(tables)
 }
 
-/// Weights of `level` on the fixtures whose pad levels are `levels`, lowest V_fixture first: the
-/// two that bracket it, linearly, or the nearer end past either, as the playback reads them.
-/// Levels that come within HOLD_GAP of each other give the lower one.
-fn bracket_weights(levels: &[f64], level: f64) -> Vec<f64> {
-    let mut weights = vec![0.0; levels.len()];
-    let Some(last) = levels.len().checked_sub(1) else {
-        return weights;
-    };
-    match levels.windows(2).position(|pair| level >= pair[0] && level <= pair[1]) {
-        Some(k) if levels[k + 1] - levels[k] >= HOLD_GAP => {
-            let share = (level - levels[k]) / (levels[k + 1] - levels[k]);
-            weights[k] = 1.0 - share;
-            weights[k + 1] = share;
-        }
-        Some(k) => weights[k] = 1.0,
-        None if level < levels[0] => weights[0] = 1.0,
-        None => weights[last] = 1.0,
-    }
-    weights
-}
-
 /// Each fixture's composite-current term, the superposed [Composite Current] table less the
 /// superposed draw of the playback's pullup, power clamp and C_comp_pullup at that fixture,
 /// with the fixture's pad trajectory of the edge in force, which the playback interpolates it
 /// by. An over-clocked edge's term is read where the pad lies among that edge's own
 /// trajectories, because the pullup's part-drive current that the term carries depends on
-/// the gate drive since its own input edge and on the pad voltage. At each later edge's start
-/// the sum of the edges before it is carried over to each fixture as the playback read it at
-/// that fixture's starting pad level among the trajectories just before, so that the term read
-/// at the pad does not step where the trajectories do (R39).
+/// the gate drive since its own input edge and on the pad voltage.
 pub fn composite_term(
     model: &Model,
     rising: &Solved,
@@ -281,12 +257,10 @@ pub fn composite_term(
         );
     }
 
-    // each edge's term and pad table at every fixture
-    let count = rising_fixtures.len();
-    let mut v_fixtures = Vec::with_capacity(count);
-    let mut own: [Vec<(Table, Table)>; 2] = [Vec::with_capacity(count), Vec::with_capacity(count)];
+    // per fixture, composite, draw and pad superposed
+    let mut fixtures = Vec::with_capacity(rising_fixtures.len());
     let mut largest = 0.0_f64;
-    for (rising_fixture, falling_fixture) in rising_fixtures.iter().zip(&falling_fixtures) {
+    for (rising_fixture, falling_fixture) in rising_fixtures.into_iter().zip(falling_fixtures) {
         if rising_fixture.v_fixture != falling_fixture.v_fixture {
             fail!(
                 "the rising edge has a fixture at V_fixture = {} V where the falling edge has one at {} V",
@@ -294,73 +268,34 @@ pub fn composite_term(
                 falling_fixture.v_fixture
             );
         }
-        v_fixtures.push(rising_fixture.v_fixture);
-        for (slot, fixture, solved) in [(0, rising_fixture, rising), (1, falling_fixture, falling)] {
+        let rising_draw = fixture_draw(model, vddq, rising, rising_fixture)?;
+        let falling_draw = fixture_draw(model, vddq, falling, falling_fixture)?;
+
+        let mut composite_edges = Vec::with_capacity(edges.len());
+        let mut draw_edges = Vec::with_capacity(edges.len());
+        let mut pad_edges = Vec::with_capacity(edges.len());
+        for &(time, direction) in edges {
+            let (fixture, draw) = match direction {
+                Direction::Rising => (rising_fixture, &rising_draw),
+                Direction::Falling => (falling_fixture, &falling_draw),
+            };
             largest = largest.max(fixture.current.max_abs());
-            own[slot].push((fixture.current.clone(), fixture_draw(model, vddq, solved, fixture)?));
+            composite_edges.push((time, &fixture.current));
+            draw_edges.push((time, draw));
+            pad_edges.push((time, &fixture.voltage));
         }
+        let composite = superpose(&composite_edges, !plain)?;
+        let draw = superpose(&draw_edges, true)?;
+        let times = merge_times(composite.x.iter().chain(&draw.x).copied().collect());
+        let values = times.iter().map(|&t| composite.eval(t) - draw.eval(t)).collect();
+        fixtures.push(FixtureTerm {
+            v_fixture: rising_fixture.v_fixture,
+            trajectory: in_force(&pad_edges)?,
+            term: Table::new(times, values)?,
+        });
     }
     if largest == 0.0 {
         fail!("the composite-current tables of the edge list are zero");
-    }
-    let slot = |direction: Direction| if direction == Direction::Rising { 0 } else { 1 };
-    let pads = |direction: Direction| -> Vec<&EdgeTable> {
-        if direction == Direction::Rising { rising_fixtures.clone() } else { falling_fixtures.clone() }
-    };
-
-    // trajectories of the edge in force, and the map of the terms at each later edge's start
-    let mut trajectories = Vec::with_capacity(count);
-    for k in 0..count {
-        let pad_edges: Vec<(f64, &Table)> = edges.iter().map(|&(time, direction)| (time, &pads(direction)[k].voltage)).collect();
-        trajectories.push(in_force(&pad_edges)?);
-    }
-    let maps: Vec<Vec<Vec<f64>>> = (1..edges.len())
-        .map(|j| {
-            let (time, direction) = edges[j];
-            let before: Vec<f64> = trajectories.iter().map(|trajectory| trajectory.eval(time)).collect();
-            pads(direction).iter().map(|fixture| bracket_weights(&before, fixture.voltage.first())).collect()
-        })
-        .collect();
-
-    // the sum at each sample time: every started edge's own term, less its value at its start
-    // for all but the first, carried through the map of each edge that started after it
-    let mut times = Vec::new();
-    for (index, &(time, direction)) in edges.iter().enumerate() {
-        times.push(time);
-        if index > 0 {
-            times.push(time + STEP);
-        }
-        for (current, draw) in &own[slot(direction)] {
-            times.extend(current.x.iter().chain(&draw.x).map(|x| x + time).filter(|&t| t >= time));
-        }
-    }
-    let times = merge_times(times);
-    let mut values = vec![Vec::with_capacity(times.len()); count];
-    for &t in &times {
-        let started = edges.iter().filter(|&&(time, _)| time < t).count().max(1);
-        let mut sum = vec![0.0; count];
-        for (index, &(time, direction)) in edges[..started].iter().enumerate() {
-            let mut part: Vec<f64> = own[slot(direction)]
-                .iter()
-                .map(|(current, draw)| {
-                    let at = (t.max(time) - time).max(0.0);
-                    let mut value = current.eval(at) - draw.eval(at);
-                    if index > 0 {
-                        value -= if plain { 0.0 } else { current.eval(0.0) } - draw.eval(0.0);
-                    }
-                    value
-                })
-                .collect();
-            for map in &maps[index..started - 1] {
-                part = map.iter().map(|row| row.iter().zip(&part).map(|(c, v)| c * v).sum()).collect();
-            }
-            sum.iter_mut().zip(&part).for_each(|(total, value)| *total += value);
-        }
-        values.iter_mut().zip(sum).for_each(|(column, value)| column.push(value));
-    }
-    let mut fixtures = Vec::with_capacity(count);
-    for ((v_fixture, trajectory), column) in v_fixtures.into_iter().zip(trajectories).zip(values) {
-        fixtures.push(FixtureTerm { v_fixture, trajectory, term: Table::new(times.clone(), column)? });
     }
 
     // largest difference of neighbouring fixtures' terms
@@ -720,16 +655,10 @@ mod tests {
         let low_fall_middle = 0.4 * 1.3 / 40.0 * 1000.0 + 1.3 + 1.25;
         let low_fall_draw = low_fall_start + (low_fall_middle - low_fall_start) * 0.25 / 0.3;
         let low_fall_composite = 24.0 - 22.5 * 0.05 / 0.7;
-        // the rise's term is mapped at the fall's start: 0.8 ns into the rise the pads lie at
-        // 0.84 V and 1.68 V, and the low fixture's fall starts at 1.0 V, a share of 0.16 / 0.84
-        // of the way to the high fixture, whose rise term (1.1 mA) it takes that share of
-        let share = (1.0 - 0.84) / (1.68 - 0.84);
-        let mapped = share * (0.5 + 0.6 - 0.0);
         let low_refined =
-            (20.0 + low_fall_composite - 20.0) - (20.0 + low_fall_draw - low_fall_start) + mapped;
-        let low_plain = (20.0 + low_fall_composite) - (20.0 + low_fall_draw - low_fall_start) + mapped;
+            (20.0 + low_fall_composite - 20.0) - (20.0 + low_fall_draw - low_fall_start);
+        let low_plain = (20.0 + low_fall_composite) - (20.0 + low_fall_draw - low_fall_start);
 
-        // high fixture, whose fall starts at 1.8 V, past the rise's highest pad: its own terms
         // high fixture: rise composite 0.5, draw -0.6; fall composite 0.2 + 6.8 * 0.25 / 0.6
         // high fall draw at 0 ns: -Ipu(0) - Ipc(0) + 1 pF * 1.3333 V/ns
         // high fall draw at 0.3 ns: -0.4 Ipu(0.4) - Ipc(0.4) + 1 pF * 1.1667 V/ns
@@ -758,46 +687,6 @@ mod tests {
             let plain_end = plain.fixtures[k].term.last();
             assert!((plain_end - refined_end - start).abs() < 1e-12, "fixture {k}");
         }
-    }
-
-    #[test]
-    fn bracket_weights_inside_past_either_end_and_at_a_meeting() {
-        let levels = [0.2, 0.8, 1.4];
-        assert_eq!(bracket_weights(&levels, 0.8), [0.0, 1.0, 0.0]);
-        let inside = bracket_weights(&levels, 1.25);
-        assert!((inside[1] - 0.25).abs() < 1e-12 && (inside[2] - 0.75).abs() < 1e-12, "{inside:?}");
-        let lower = bracket_weights(&levels, 0.35);
-        assert!((lower[0] - 0.75).abs() < 1e-12 && (lower[1] - 0.25).abs() < 1e-12, "{lower:?}");
-        assert_eq!(bracket_weights(&levels, 0.1), [1.0, 0.0, 0.0]);
-        assert_eq!(bracket_weights(&levels, 1.5), [0.0, 0.0, 1.0]);
-        // two levels closer than HOLD_GAP give the lower one
-        assert_eq!(bracket_weights(&[0.2, 0.2 + 0.5 * HOLD_GAP, 1.4], 0.2 + 0.25 * HOLD_GAP), [1.0, 0.0, 0.0]);
-        assert!(bracket_weights(&[], 1.0).is_empty());
-    }
-
-    #[test]
-    fn the_term_read_at_a_fixture_start_keeps_its_value_through_the_edge_start() {
-        let model = composite_model();
-        let (rising, falling) = (composite_rising(), composite_falling());
-        let edges = [(1.0 * NS, Direction::Rising), (1.8 * NS, Direction::Falling)];
-        let term = composite_term(&model, &rising, &falling, &edges, false).unwrap();
-        let (low, high) = (&term.fixtures[0], &term.fixtures[1]);
-
-        // just before the fall, a pad at 1.0 V lies between the rise's pads at 0.84 and 1.68 V
-        let before = 1.8 * NS;
-        let (a, b) = (low.trajectory.eval(before), high.trajectory.eval(before));
-        assert!((a - 0.84).abs() < 1e-9 && (b - 1.68).abs() < 1e-9);
-        let share = (1.0 - a) / (b - a);
-        let read_before = low.term.eval(before) + share * (high.term.eval(before) - low.term.eval(before));
-
-        // just after, the low fixture's fall starts at 1.0 V, so the pad reads its term alone
-        let after = before + STEP;
-        assert!((low.trajectory.eval(after) - 1.0).abs() < 1e-5);
-        assert!((low.term.eval(after) - read_before).abs() < 1e-7, "{:e} against {read_before:e}", low.term.eval(after));
-
-        // the low fixture's own term steps there by that share of the two terms' difference
-        let step = low.term.eval(after) - low.term.eval(before);
-        assert!(step.abs() > 1e-6 && (step - share * (high.term.eval(before) - low.term.eval(before))).abs() < 1e-7, "{step:e}");
     }
 
     #[test]
