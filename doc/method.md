@@ -424,8 +424,14 @@ the bench runs of commit ce07f9a, at the worst edge of each load that still miss
 Into vfixvddq the falling edges of buf_hvt and buf_svt at ff_n40C miss within 3 ps of their input edge. There the
 pad's state share is a step of the played term when the edge starts: the pad, which lay between the trajectories
 of the 1.8 V and 2.0 V fixtures of the rising edge, lies at the 1.6 V fixture's start on the falling edge, and the
-superposed tails of the rising edge differ between those fixtures by 0.2 mA (buf_hvt at tt_025C). Each edge's
-tail would have to be read among its own trajectories, which needs a second set of weights in every instance. On
+superposed tails of the rising edge differ between those fixtures by 0.2 mA (buf_hvt at tt_025C). Carrying the
+earlier edges' terms over to each fixture at an edge's start, as the playback read them at that fixture's starting
+pad level (`doc/study/carried_terms.patch`, characterised and benched at every pair as commit acf38be), removes the
+step but freezes the mix while the earlier edge still moves. It brought buf_svt at ff_n40C back (vfixvddq 6.31 %
+to 4.14 %) and buf_svt at sf_025C from 4.69 % to 2.90 %, but took buf_hvt at ss_100C out (vfixvddq 4.81 % to
+6.05 %, vfix1v5 4.52 % to 5.53 %), and raised buf_g5v0d10v5 at ff_n40C from 4.19 % to 4.88 %, so it was not kept.
+Each edge's tail would have to be read among its own trajectories, which needs a second set of weights in every
+instance and would raise the playback's cost further. On
 the open line, buf_hvt at tt_025C still misses by V(PAD)'s lag, and buf_hvt at fs_025C, buf_svt at fs_025C and
 buf_lvt at ff_n40C by the pad's state on the reflection's return, 60 to 95 ps into the edge. These pairs stand in
 signoff/pending with their errors.
