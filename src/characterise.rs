@@ -329,7 +329,7 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
     let extraction = extract::extract(&plots, &pair.grid, buffer, corner, ngspice)?;
     let vddq = extraction.model.header.vddq;
     let fixture = |load, direction| extract::load_fixture_tag(load, direction, &pair.grid, vddq);
-    let timings = gates::timing(&transient.plots, extraction.model.header.vddq, extract::FIXTURE_DELAY, &fixture)?;
+    let timings = gates::timing(&transient.plots, vddq, extract::FIXTURE_DELAY, &fixture)?;
     let gate_lines = gates::lines(&timings, extraction.duration);
     let lagging = gates::misses(&timings, extraction.duration);
     if !lagging.is_empty() {

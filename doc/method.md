@@ -303,7 +303,7 @@ into the share of V(PAD)'s lag (free playback less forced playback), the share o
 playback less the settled instance on the same pad) and the share of what the interrupted edge leaves inside the
 buffer (the settled instance less the transistor deck). Each share is a percentage of the window's peak, as the
 ivddq figure is. The run below is of the worst ivddq edge of every load that missed at each pair, on the bench runs
-of commit 2d8493f:
+of commit 2d8493f (buf_hvt at ff_n40C with its model written again from that run's cache):
 
 | buffer | corner | load, train, edge | at (ps) | window peak (mA) | error | V(PAD) lag | pad's state | inside the buffer | ku played, transistor's |
 |---|---|---|---|---|---|---|---|---|---|
@@ -311,6 +311,7 @@ of commit 2d8493f:
 | buf_g5v0d10v5 | fs_025C | vfixvddq, 0.5 D, 4r | 50.0 | 21.46 | +7.70 | +0.24 | +7.84 | -0.39 | -0.101, 0.034 |
 | buf_g5v0d10v5 | sf_025C | vfixvddq, 0.5 D, 6r | 50.0 | 20.91 | +9.33 | +0.29 | +9.29 | -0.26 | -0.131, 0.043 |
 | buf_g5v0d10v5 | tt_025C | vfixvddq, 0.5 D, 2r | 50.0 | 21.40 | +8.28 | +0.34 | +8.22 | -0.28 | -0.116, 0.038 |
+| buf_hvt | ff_n40C | vfixvddq, 0.5 D, 4r | 50.0 | 10.11 | +6.93 | +0.22 | +5.74 | +0.96 | -0.137, 0.165 |
 | buf_hvt | fs_025C | unterm, 0.65 D, 7f | 44.8 | 9.60 | -7.21 | -4.55 | -1.11 | -1.55 | 0.953, 0.733 |
 | buf_hvt | fs_025C | vfixvddq, 0.5 D, 1f | 124.2 | 6.06 | +5.66 | +0.51 | +4.31 | +0.84 | 0.028, -0.412 |
 | buf_hvt | sf_025C | unterm, 0.65 D, 7f | 48.8 | 12.30 | -5.19 | -3.36 | -0.71 | -1.12 | 0.952, 0.856 |
@@ -334,8 +335,8 @@ of commit 2d8493f:
 | buf_svt | ss_100C | vfixvddq, 0.5 D, 4r | 134.8 | 6.48 | +6.24 | +0.69 | +5.37 | +0.18 | 0.651, 0.835 |
 | buf_svt | tt_025C | unterm, 0.65 D, 7f | 40.8 | 10.13 | -5.26 | -3.31 | -0.93 | -1.02 | 0.962, 0.818 |
 
-V(PAD)'s lag explains the misses on the open line at 0.65 D (3.0 to 4.6 points of 5.0 to 7.2 %) and little
-elsewhere. What the interrupted edge leaves inside the buffer explains at most 2.1 points: both output gates start
+V(PAD)'s lag explains the larger share of every miss on the open line at 0.65 D but buf_lvt's at ff_n40C (2.95
+to 4.55 points of 5.02 to 7.21 %) and at most 2.53 points elsewhere. What the interrupted edge leaves inside the buffer explains at most 2.1 points: both output gates start
 each edge within 0.10 V and 5.3 % of VDDQ of their settled levels, as the gate timing of characterise requires, and the settled
 instance driven along the transistor's pad trajectory draws what the transistor draws. The rest is the pad's state,
 which the superposed tables did not carry for two reasons.
@@ -348,7 +349,7 @@ which the superposed tables did not carry for two reasons.
   PMOS carries 0.88 of the [Pullup] table, with the pad at 1.25 V against 1.02 V on the VDDQ fixture's trajectory.
   There the output PMOS is in its linear region, and the composite current falls by 10 mA/V with the pad, against
   5.4 mA/V between the two highest fixtures.
-- 13 of the 26 worst points lie 0.1 ps or 50 ps after the input edge, at a corner of the input ramp. The sharp
+- 14 of the 27 worst points lie 0.1 ps or 50 ps after the input edge, at a corner of the input ramp. The sharp
   corner steps the predriver's displacement current by about 2 mA, which the fixture transient and the bench's
   transistor deck resolved differently: at the end corner of edge 4r above, the played table stood 0.85 mA above
   the transistor deck, and two transistor decks of that edge into other loads differed by 0.3 mA at the corner
