@@ -9,6 +9,7 @@ use crate::deck;
 use crate::extract::sha256_hex;
 use crate::spice::{find_section, lines, words};
 use crate::fail;
+use crate::files;
 use crate::model::{Error, Result};
 use crate::pool::{self, Finished, Job};
 use crate::raw;
@@ -80,7 +81,7 @@ fn follow(hasher: &mut Sha256, text: &[u8], base: &Path, what: &str, seen: &mut 
         let path = if Path::new(name).is_absolute() { PathBuf::from(name) } else { base.join(name) };
         let bytes = std::fs::read(&path)
             .map_err(|e| Error(format!("{}, named on line {number} of {what}, cannot be read: {e}", path.display())))?;
-        let identity = std::fs::canonicalize(&path)?;
+        let identity = std::fs::canonicalize(&path).map_err(|e| files::error(&path, e))?;
         let folder = path.parent().unwrap_or(Path::new("."));
         let place = path.display().to_string();
         match section {
@@ -362,7 +363,7 @@ impl Cache {
                 return Ok(entry);
             }
             if attempt == 0 && self.lookup(&stamp.key, &stamp.ngspice, written)?.is_some() {
-                std::fs::remove_dir_all(&temporary)?;
+                files::remove_dir_all(&temporary)?;
                 return Ok(entry);
             }
         }
@@ -377,7 +378,7 @@ impl Cache {
         let key = key(&job.deck, &job.folder, ngspice).map_err(|e| Error(format!("{}: {e}", job.name)))?;
         let written = written_files(&job.deck).map_err(|e| Error(format!("{}: {e}", job.name)))?;
         if let Some(entry) = self.lookup(&key, ngspice, &written)? {
-            let log = std::fs::read_to_string(entry.join(LOG))?;
+            let log = files::read_to_string(&entry.join(LOG))?;
             let cpu = recorded_cpu(&entry)?;
             return Ok(Finished { name: job.name.clone(), folder: entry, log, cached: true, cpu: Some(cpu) });
         }
@@ -404,8 +405,8 @@ impl Cache {
     fn discard(&self, entry: &Path) -> Result<()> {
         let aside = self.temporary("discarded");
         match std::fs::rename(entry, &aside) {
-            Ok(()) if aside.is_dir() => std::fs::remove_dir_all(&aside)?,
-            Ok(()) => std::fs::remove_file(&aside)?,
+            Ok(()) if aside.is_dir() => files::remove_dir_all(&aside)?,
+            Ok(()) => files::remove_file(&aside)?,
             Err(_) if std::fs::symlink_metadata(entry).is_err() => {}
             Err(e) => fail!("cannot remove cache entry {}: {e}", entry.display()),
         }
@@ -417,22 +418,22 @@ fn fill(temporary: &Path, stamp: &Stamp, run: &Path, written: &[Written], cpu: f
     if !(cpu.is_finite() && cpu >= 0.0) {
         fail!("a CPU figure of {cpu} s");
     }
-    std::fs::create_dir(temporary)?;
+    std::fs::create_dir(temporary).map_err(|e| files::error(temporary, e))?;
     let mut names: Vec<&str> = written.iter().map(|w| w.file.as_str()).collect();
     names.push(LOG);
     for name in &names {
         std::fs::copy(run.join(name), temporary.join(name))
             .map_err(|e| Error(format!("{}: {e}", run.join(name).display())))?;
     }
-    std::fs::write(temporary.join(STAMP), stamp.text())?;
-    std::fs::write(temporary.join(CPU), format!("{cpu:.6}\n"))?;
+    files::write(&temporary.join(STAMP), stamp.text())?;
+    files::write(&temporary.join(CPU), format!("{cpu:.6}\n"))?;
     names.extend([STAMP, CPU]);
     names.sort();
     let mut sums = String::new();
     for name in names {
-        sums.push_str(&format!("{}  {name}\n", sha256_hex(&std::fs::read(temporary.join(name))?)));
+        sums.push_str(&format!("{}  {name}\n", sha256_hex(&files::read(&temporary.join(name))?)));
     }
-    std::fs::write(temporary.join(CHECKSUMS), sums)?;
+    files::write(&temporary.join(CHECKSUMS), sums)?;
     Ok(())
 }
 

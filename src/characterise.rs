@@ -5,6 +5,7 @@ use crate::cache::{self, Cache};
 use crate::corner::{Buffer, Corner};
 use crate::extract::{self, Extraction, Stop, SweepPass};
 use crate::fail;
+use crate::files;
 use crate::figures::{model_files, model_folder};
 use crate::fixture_check::{self, Part};
 use crate::gates;
@@ -265,7 +266,7 @@ fn transient_job(root: &Path, pair: &Pair, stop: Stop) -> Result<Job> {
         Stop::Fixed => "characterise_fixed_stop",
     };
     let folder = pool::run_folder(root, &[&corner.name, &buffer.name, name]);
-    std::fs::create_dir_all(&folder)?;
+    files::create_dir_all(&folder)?;
     Ok(Job {
         name: format!("{}/{}/{name}", corner.name, buffer.name),
         deck: extract::characterise_deck(root, buffer, corner, &folder, &pair.grid, stop)?,
@@ -281,7 +282,7 @@ fn sweeps_job(root: &Path, pair: &Pair, pass: SweepPass) -> Result<Job> {
         SweepPass::Sweeps { .. } => "sweeps",
     };
     let folder = pool::run_folder(root, &[&corner.name, &buffer.name, name]);
-    std::fs::create_dir_all(&folder)?;
+    files::create_dir_all(&folder)?;
     Ok(Job {
         name: format!("{}/{}/{name}", corner.name, buffer.name),
         deck: extract::sweeps_deck(root, buffer, corner, &folder, pass)?,
@@ -338,9 +339,9 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
     let text = ibis::write(&extraction.model, &Budgets::DEFAULT)?;
 
     let folder = model_folder(root, &corner.name);
-    std::fs::create_dir_all(&folder)?;
+    files::create_dir_all(&folder)?;
     let ibs = folder.join(format!("{}.ibs", buffer.name));
-    std::fs::write(&ibs, &text)?;
+    files::write(&ibs, &text)?;
 
     let written = ibis::read_file(&ibs)?;
     of_pair(&written.header, buffer, corner)?;
@@ -350,7 +351,7 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
     check_interpolation(&points)?;
     report.push_str(&crate::figures::worst_lines(&points));
     let points_path = crate::figures::points_file(root, &corner.name, &buffer.name);
-    std::fs::write(points_path, crate::figures::points_text(&points))?;
+    files::write(&points_path, crate::figures::points_text(&points))?;
     let rising = solve::solve_edge(&written, Direction::Rising)?;
     let falling = solve::solve_edge(&written, Direction::Falling)?;
     for solved in [&rising, &falling] {
@@ -391,7 +392,7 @@ fn finish_model(model: Written, pair: &Pair, results: &[Result<Finished>]) -> Re
     let _ = writeln!(report, "cpu_sweeps_s = {:.3}", model.cpu.0);
     let _ = writeln!(report, "cpu_transients_s = {:.3}", model.cpu.1);
     let _ = writeln!(report, "cpu_fixture_check_s = {cpu_check:.3}");
-    std::fs::write(model.ibs.with_extension("report.txt"), report)?;
+    files::write(&model.ibs.with_extension("report.txt"), report)?;
     // a cache hit reports the CPU of the run that made the entry, so this is the cold figure
     eprintln!(
         "padtab: {}/{} cold characterise CPU {:.2} s (sweeps {:.2}, transients {:.2}, fixture check {cpu_check:.2})",

@@ -167,12 +167,10 @@ impl EdgeRecord {
 /// writes the data file of one bench through a temporary file, so a reader never sees half of it
 pub fn write_data(root: &Path, data: &BenchData) -> Result<PathBuf> {
     let folder = data_folder(root);
-    std::fs::create_dir_all(&folder).map_err(|e| Error(format!("{}: {e}", folder.display())))?;
+    crate::files::create_dir_all(&folder)?;
     let path = folder.join(data_name(&data.buffer, &data.corner, &data.load));
     let text = toml::to_string(data).map_err(|e| Error(format!("{}: {e}", path.display())))?;
-    let partial = path.with_extension("toml.partial");
-    std::fs::write(&partial, text).map_err(|e| Error(format!("{}: {e}", partial.display())))?;
-    std::fs::rename(&partial, &path).map_err(|e| Error(format!("{}: {e}", path.display())))?;
+    crate::files::write_whole(&path, text)?;
     Ok(path)
 }
 

@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use crate::deck;
 use crate::extract::{FIXTURE_DELAY, SETTLE_MARGIN, STOP};
 use crate::fail;
+use crate::files;
 use crate::measure;
 use crate::model::{Direction, EdgeTable, Error, Model, Result, Table};
 use crate::playback;
@@ -327,7 +328,7 @@ pub fn prepare(folder: &Path, root: &Path, written: &Model, rising: &Solved, fal
 
     // a grid of another step leaves other fixtures' folders behind
     if folder.exists() {
-        std::fs::remove_dir_all(folder)?;
+        files::remove_dir_all(folder)?;
     }
     let jobs: Vec<Job> = parts
         .iter()
@@ -344,8 +345,8 @@ pub fn prepare(folder: &Path, root: &Path, written: &Model, rising: &Solved, fal
 /// figures.txt.
 pub fn finish(folder: &Path, parts: &[Part], results: &[Result<Finished>], dense: &Model) -> Result<Vec<Figure>> {
     let figures = judge_runs(parts, results, dense, FIXTURE_DELAY)?;
-    std::fs::create_dir_all(folder)?;
-    std::fs::write(folder.join("figures.txt"), lines(&figures))?;
+    files::create_dir_all(folder)?;
+    files::write(&folder.join("figures.txt"), lines(&figures))?;
     Ok(figures)
 }
 

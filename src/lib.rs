@@ -6,6 +6,7 @@ pub mod corner;
 pub mod deck;
 pub mod extract;
 pub mod figures;
+pub mod files;
 pub mod fixture_check;
 pub mod gates;
 pub mod grid;

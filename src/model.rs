@@ -13,12 +13,6 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
-impl From<std::io::Error> for Error {
-    fn from(e: std::io::Error) -> Self {
-        Error(e.to_string())
-    }
-}
-
 #[macro_export]
 macro_rules! fail {
     ($($arg:tt)*) => { return Err($crate::model::Error(format!($($arg)*))) };

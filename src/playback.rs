@@ -2,6 +2,7 @@ use std::fmt::Write;
 
 use crate::extract::INPUT_RAMP;
 use crate::fail;
+use crate::files;
 use crate::model::{Direction, Error, Model, Result, Table};
 use crate::solve::{Solved, solve_edge};
 use crate::ibis::Budgets;
@@ -1462,7 +1463,7 @@ mod tests {
 pub fn write_default(model: &Model, rising: Solved, falling: Solved, path: &std::path::Path, duration: f64) -> Result<()> {
     let edges = [(crate::extract::DELAY, Direction::Rising), (crate::extract::DELAY + duration, Direction::Falling)];
     let built = build_solved(model, rising, falling, &edges, false, &model.header.buffer)?;
-    std::fs::write(path, built.text)?;
+    files::write(path, built.text)?;
     Ok(())
 }
 
@@ -1495,7 +1496,7 @@ pub fn main(args: &mut Vec<String>) -> std::result::Result<(), String> {
         let ibs = args.remove(0);
         let model = crate::ibis::read_file(std::path::Path::new(&ibs))?;
         let built = build(&model, &parse_edges(&edges)?, plain, &model.header.buffer)?;
-        std::fs::write(&out, built.text)?;
+        files::write(std::path::Path::new(&out), built.text)?;
         Ok(())
     };
     run(args).map_err(|e| e.to_string())

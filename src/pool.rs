@@ -5,6 +5,7 @@ use std::process::{Child, Command, ExitStatus, Stdio};
 use std::sync::{Arc, Mutex};
 
 use crate::fail;
+use crate::files;
 use crate::model::{Error, Result};
 
 #[derive(Debug, Clone)]
@@ -89,11 +90,11 @@ pub fn run_one(job: &Job, launcher: Option<&str>) -> Result<Finished> {
 /// empty run folder with deck and .spiceinit
 pub fn prepare(job: &Job) -> Result<()> {
     if job.folder.exists() {
-        std::fs::remove_dir_all(&job.folder)?;
+        files::remove_dir_all(&job.folder)?;
     }
-    std::fs::create_dir_all(&job.folder)?;
-    std::fs::write(job.folder.join("deck.sp"), &job.deck)?;
-    std::fs::write(job.folder.join(".spiceinit"), spiceinit()?)?;
+    files::create_dir_all(&job.folder)?;
+    files::write(&job.folder.join("deck.sp"), &job.deck)?;
+    files::write(&job.folder.join(".spiceinit"), spiceinit()?)?;
     Ok(())
 }
 
@@ -104,18 +105,18 @@ pub fn execute(job: &Job, launcher: Option<&str>) -> Result<Finished> {
         .unwrap_or_default();
     words.extend(["ngspice", "-b", "deck.sp"].map(String::from));
     let log_path = job.folder.join("run.log");
-    let log_file = std::fs::File::create(&log_path)?;
+    let log_file = files::create(&log_path)?;
     let child = Command::new(&words[0])
         .args(&words[1..])
         .current_dir(&job.folder)
         .env("OMP_NUM_THREADS", "1")
         .stdin(Stdio::null())
-        .stdout(log_file.try_clone()?)
+        .stdout(log_file.try_clone().map_err(|e| files::error(&log_path, e))?)
         .stderr(log_file)
         .spawn()
         .map_err(|e| Error(format!("{}: cannot start {}: {e}", job.name, words[0])))?;
     let (status, cpu) = wait_with_cpu(child).map_err(|e| Error(format!("{}: {e}", job.name)))?;
-    let log = String::from_utf8_lossy(&std::fs::read(&log_path)?).into_owned();
+    let log = String::from_utf8_lossy(&files::read(&log_path)?).into_owned();
 
     if !status.success() {
         fail!("{}: ngspice exited with {} (log {})", job.name, status, log_path.display());

@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use crate::cli;
 use crate::extract::{RAIL_INSET, WRITTEN_C_COMP};
 use crate::fail;
+use crate::files;
 use crate::figures::{
     BOUND_PCT, CPU_RATIO_BUDGET, BenchData, EDGES, INTERPOLATION, TRAIN_FACTORS, check_value, data_folder, data_name, figure_name,
     model_folder, points_file, read_data, read_points, report_folder, required_terms, term_bound, train_figure_name,
@@ -188,8 +189,7 @@ fn read_all(root: &Path) -> Result<Vec<BenchData>> {
     let folder = data_folder(root);
     let mut paths = Vec::new();
     if folder.is_dir() {
-        for entry in std::fs::read_dir(&folder).map_err(|e| Error(format!("{}: {e}", folder.display())))? {
-            let path = entry?.path();
+        for path in files::list(&folder)? {
             if path.extension().is_some_and(|e| e == "toml") {
                 paths.push(path);
             }
@@ -205,13 +205,11 @@ fn read_all(root: &Path) -> Result<Vec<BenchData>> {
     let models = root.join("build").join("models");
     let mut missing = Vec::new();
     if models.is_dir() {
-        for corner in std::fs::read_dir(&models)? {
-            let corner = corner?.path();
+        for corner in files::list(&models)? {
             if !corner.is_dir() {
                 continue;
             }
-            for file in std::fs::read_dir(&corner)? {
-                let file = file?.path();
+            for file in files::list(&corner)? {
                 if file.extension().is_none_or(|e| e != "ibs") {
                     continue;
                 }
@@ -264,10 +262,9 @@ pub fn write_report(root: &Path) -> Result<(PathBuf, Vec<String>)> {
     // earlier output goes first, so a failed run leaves no stale report
     let folder = report_folder(root);
     if folder.is_dir() {
-        for entry in std::fs::read_dir(&folder)? {
-            let path = entry?.path();
+        for path in files::list(&folder)? {
             if path.extension().is_some_and(|e| e == "svg" || e == "md") {
-                std::fs::remove_file(&path)?;
+                files::remove_file(&path)?;
             }
         }
     }
@@ -402,10 +399,10 @@ pub fn write_report(root: &Path) -> Result<(PathBuf, Vec<String>)> {
     }
 
     for (name, picture) in &pictures {
-        std::fs::write(folder.join(name), picture)?;
+        files::write(&folder.join(name), picture)?;
     }
     let path = folder.join("report.md");
-    std::fs::write(&path, text)?;
+    files::write(&path, text)?;
     Ok((path, misses))
 }
 
@@ -453,10 +450,9 @@ pub fn latest_gate(values: &BTreeMap<String, f64>, what: &str) -> Result<(f64, f
 
 fn folder_bytes(folder: &Path) -> Result<u64> {
     let mut total = 0;
-    for entry in std::fs::read_dir(folder).map_err(|e| Error(format!("{}: {e}", folder.display())))? {
-        let entry = entry?;
-        let kind = entry.file_type()?;
-        total += if kind.is_dir() { folder_bytes(&entry.path())? } else { entry.metadata()?.len() };
+    for path in files::list(folder)? {
+        let metadata = std::fs::symlink_metadata(&path).map_err(|e| files::error(&path, e))?;
+        total += if metadata.is_dir() { folder_bytes(&path)? } else { metadata.len() };
     }
     Ok(total)
 }
@@ -609,7 +605,7 @@ pub fn main(args: &[String]) -> std::result::Result<(), String> {
         if let Some(run) = named {
             let results = results(Path::new("."), &read_all(Path::new("."))?, &run)?;
             let written = report_folder(Path::new(".")).join("results.md");
-            std::fs::write(&written, results)?;
+            files::write(&written, results)?;
             println!("{}", written.display());
         }
         println!("{}", path.display());
