@@ -7,8 +7,8 @@ and a reading of the changed plan found R15 and R16. The grid of fixtures found 
 Measuring a clean clone of commit f549d13 found R18 and R19, and a review of the plan as changed then found R20 to
 R24. R20 to R24 are built here, R21, R22 and R24 with the unterminated and overdrive loads. Building every buffer
 at every corner found R25 to R28, and building those two loads found R29. Measuring commit f55bb17 found R30 to
-R33, and a review of the plan as then changed found R34 to R38; R30, R31 and R36 are built here, and the others
-name the issue that will cover them. A study of the pairs left out after R31 found R39, which is built here. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+R33, and a review of the plan as then changed found R34 to R38; R30 to R33, R36 and R37 are built here, and the
+others name the issue that will cover them. A study of the pairs left out after R31 found R39, which is built here. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -464,6 +464,32 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        the open line at 0.65 D at eight, by up to 7.21 % (buf_hvt at fs_025C); buf_g5v0d10v5 at ss_100C writes
        no model, because its pullup gate settles 308.7 ps after a rising input into vfixvddq, past the 0.25 D
        limit of 292.7 ps.
+   * - R33
+     - Runs in one build folder spoiled each other, and failures lost good models (probes of commit f55bb17). Two
+       characterise runs of one pair started 0.5 s apart left one that exited 0 and printed a model that did not
+       exist and one that read a half-written .ibs, because both emptied and wrote the same run folders and
+       models. An interrupt during the fixture check left a model that had never passed it. ``--grid-step 0``, a
+       corner without the buffer's supply class, a missing netlist or an empty PDK_ROOT deleted the pair's model
+       of an earlier run. A corner named ``../../../x`` made run folders outside build, ``--grid-step 1e-6`` wrote
+       a deck of 1.4 GB, and an unwritable cache or models folder was found only after the decks had run, with an
+       error that named no file.
+     - high
+     - characterise takes an flock(2) lock on build/locks/build.lock and the bench a shared one beside a lock of
+       its own buffer, corner and load, and a refused run names the holder's process and command line
+       (``lock::Lock``). Models are written to build/runs/CORNER/BUFFER/model and renamed into build/models after
+       the fixture check and report, the .ibs last, under a journal that the next run completes
+       (``publish::commit``). Every input is checked before a file is touched (``characterise::Inputs``), corner
+       names are words, temperatures lie above absolute zero and supplies below twice their class's nominal, and
+       every file operation's error names its file (``files``).
+     - tests/reliability.rs: ``inputs_are_refused_before_any_file_is_touched`` (fifteen mistakes, each with its
+       message, leave build byte for byte as it was),
+       ``a_second_run_stops_at_once_and_an_interrupted_one_leaves_the_model`` (a second characterise and a bench
+       name the first's process, SIGINT to its process group leaves the earlier model, and the next run takes
+       the lock over), ``a_second_bench_of_one_load_stops_at_once`` and
+       ``a_run_killed_in_its_fixture_check_leaves_the_earlier_model`` (SIGKILL with the new model staged).
+       ``lock::tests``, ``publish::tests`` (renames cut short after two of four are refused by the bench and
+       finished by the next run), ``corner::tests``, ``characterise::tests::a_folder_under_a_file_is_not_writable``
+       and tests/pairs.rs (a pair whose ngspice run fails leaves its earlier files as they were).
    * - R36
      - Under the kit's setting ngspice solves each DC sweep point as a new operating point from its junction
        guesses, and at ff_n40C the direct Newton iteration failed at every point, so dynamic gmin stepping ran at
@@ -479,6 +505,18 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        caches of every pair with and without the nodesets: identical currents from 0 V to VDDQ, and at most
        108 uA apart (0.0065 %) at 1.66 A beyond the rails; buf_hvt's sweep deck at ff_n40C 3.2 s (doc/method.md,
        The kit's start-up setting). characterise prints the cold CPU of each pair, and README, Cost gives them before and after the kit's setting.
+   * - R37
+     - The grid step was bounded only by being positive. A step of 0.5 V puts a fixture at 1.5 V, which only the
+       bench refused (R16), after characterise had replaced the model. A step of 0.01 V gives 183 fixtures at 1.8 V and
+       363 at 3.60 V, past IBIS 5.0's 100 waveform tables a direction.
+     - medium
+     - ``grid::fixtures`` refuses a step that gives more than 100 fixtures (``grid::MAX_FIXTURES``) or fewer than
+       three from 0 V to VDDQ, and characterise checks every bench load against each pair's grid
+       (``load::Load::check_grid``) before any simulation.
+     - ``grid::tests::a_step_just_past_either_bound_is_refused`` (100 fixtures at 0.0185 V and 101 at 0.0184 V at
+       1.8 V; three from 0 V to VDDQ at 1.1999 V and two at 1.2 V) and tests/reliability.rs
+       ``inputs_are_refused_before_any_file_is_touched`` (steps of 0, 1e-6 and 1.2 V, and 0.5 V, whose fixture at
+       1.5 V lands on vfix1v5).
    * - R39
      - On an edge that starts before the one before it has ended, the playback misses I(VDDQ): into vfixvddq on the
        0.5 D train by up to 10.66 % (buf_lvt at ss_100C, edge 4r), into vfix1v5 by 8.50 % there, and on the open

@@ -7,6 +7,7 @@ use crate::corner::{self, Corner};
 use crate::deck;
 use crate::extract::{self, DELAY, INPUT_RAMP, MAX_STEP};
 use crate::fail;
+use crate::lock::{Lock, Mode};
 use crate::figures::{self, BenchData, EDGES, EdgeRecord, TRAIN_FACTORS, model_folder, written_term_names};
 use crate::ibis;
 use crate::load::{LINE_DELAY, Load, OVERDRIVE_HIGH, OVERDRIVE_LOW, OVERDRIVE_SOURCE, OVERDRIVE_STATES};
@@ -175,6 +176,11 @@ fn run(args: &mut Vec<String>) -> Result<()> {
     let context = context(args)?;
     cli::finish(args)?;
 
+    // benches of other loads and corners may run side by side, but not beside characterise
+    let build = Path::new("build");
+    let _build = Lock::take(build, "build", Mode::Shared)?;
+    let _load = Lock::take(build, &format!("bench.{}.{}.{}", context.corner, context.buffer, load.name()), Mode::Exclusive)?;
+    crate::publish::check_whole(Path::new("."), &context.corner, &context.buffer)?;
     let model = ibis::read_file(&context.ibs)?;
     same_corner(&model, &context.process, context.temp, context.vddq)?;
 

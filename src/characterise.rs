@@ -6,13 +6,16 @@ use crate::corner::{Buffer, Corner};
 use crate::extract::{self, Extraction, Stop, SweepPass};
 use crate::fail;
 use crate::files;
-use crate::figures::{model_files, model_folder};
+use crate::figures::model_folder;
 use crate::fixture_check::{self, Part};
 use crate::gates;
 use crate::grid;
 use crate::ibis::{self, Budgets, InterpolationPoints};
+use crate::load::Load;
+use crate::lock::{Lock, Mode};
 use crate::model::{Direction, Error, Header, Model, Result};
 use crate::pool::{self, Finished, Job};
+use crate::publish;
 use crate::raw::{self, Plot};
 use crate::solve;
 
@@ -62,39 +65,37 @@ struct Written {
 }
 
 /// Builds every buffer at every corner in one pool: the sweep and transient decks of all pairs
-/// first, then the fixture checks of all of them. A pair that fails leaves no model, and the
-/// others are written.
+/// first, then the fixture checks of all of them. Every input is checked before a file is
+/// touched. A pair's model is renamed into build/models only once its fixture check has passed,
+/// so a pair that fails or a run that stops leaves the model of an earlier run as it was.
 pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
-    if options.corners.is_empty() {
-        fail!("no corner file is given");
-    }
-    let corners = options.corners.iter().map(|path| Corner::load(path)).collect::<Result<Vec<_>>>()?;
-    for (index, corner) in corners.iter().enumerate() {
-        if corners[..index].iter().any(|other| other.name == corner.name) {
-            fail!("two corner files name the corner {}", corner.name);
+    let inputs = Inputs::read(options)?;
+    let mut pairs = Vec::new();
+    for (corner, file) in inputs.corners.iter().zip(&options.corners) {
+        for buffer in &inputs.buffers {
+            pairs.push(pair(corner, file, buffer, options.grid_step)?);
         }
     }
-    let buffers = chosen(crate::corner::load_buffers(&options.buffers)?, &options.only)?;
-    for corner in corners.iter().filter(|corner| corner.extrapolated()) {
+    let ngspice = pool::ngspice_version()?;
+    let build = options.root.join("build");
+    writable(&options.cache, "--cache")?;
+    writable(&build, "the build folder")?;
+    for corner in &inputs.corners {
+        writable(&model_folder(&options.root, &corner.name), "the models folder")?;
+    }
+
+    let _lock = Lock::take(&build, "build", Mode::Exclusive)?;
+    publish::finish_interrupted(&options.root)?;
+    for corner in inputs.corners.iter().filter(|corner| corner.extrapolated()) {
         eprintln!(
             "padtab: corner {} at {} C lies outside -40 to 125 C; its models are an extrapolation",
             corner.name, corner.temp
         );
     }
-    let ngspice = pool::ngspice_version()?;
     let cache = Cache::open(&options.cache)?;
     let launcher = options.launcher.as_deref();
-
-    let mut pairs = Vec::new();
     let mut failures = Vec::new();
-    for corner in &corners {
-        for buffer in &buffers {
-            match grid::of_buffer(buffer, corner, options.grid_step) {
-                Ok(grid) => pairs.push(Pair { buffer, corner, grid }),
-                Err(e) => failures.push(failed(&options.root, corner, buffer, e)),
-            }
-        }
-    }
+
     let run_jobs = |jobs: Vec<(usize, Job)>| -> Vec<(usize, Result<Finished>)> {
         let (owners, jobs): (Vec<usize>, Vec<Job>) = jobs.into_iter().unzip();
         let results = pool::run_with(jobs, options.jobs, |index, job| {
@@ -216,7 +217,7 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
 
     let mut written = Vec::new();
     for ((pair, model), results) in pairs.iter().zip(models).zip(checks) {
-        match model.and_then(|model| finish_model(model, pair, &results)) {
+        match model.and_then(|model| finish_model(&options.root, model, pair, &results)) {
             Ok(path) => written.push(path),
             Err(e) => failures.push(failed(&options.root, pair.corner, pair.buffer, e)),
         }
@@ -235,26 +236,86 @@ fn chosen(buffers: Vec<Buffer>, only: &[String]) -> Result<Vec<Buffer>> {
     Ok(buffers.into_iter().filter(|buffer| only.is_empty() || only.contains(&buffer.name)).collect())
 }
 
-/// the failure of one pair, whose model files are removed
-fn failed(root: &Path, corner: &Corner, buffer: &Buffer, error: Error) -> String {
-    let name = format!("{}/{}", corner.name, buffer.name);
-    let mut failure = format!("{name}: {error}");
-    if let Err(removal) = remove_model(root, &corner.name, &buffer.name) {
-        failure.push_str(&format!("\n{name}: {removal}"));
-    }
-    failure
+/// the corners and buffers of a run, read and checked before any file is touched
+struct Inputs {
+    corners: Vec<Corner>,
+    buffers: Vec<Buffer>,
 }
 
-/// A buffer that fails leaves no model behind, not even one of an earlier run.
-fn remove_model(root: &Path, corner: &str, buffer: &str) -> Result<()> {
-    for file in model_files(root, corner, buffer) {
-        match std::fs::remove_file(&file) {
-            Ok(()) => {}
-            Err(e) if e.kind() == std::io::ErrorKind::NotFound => {}
-            Err(e) => return Err(Error(format!("cannot remove {}: {e}", file.display()))),
+impl Inputs {
+    fn read(options: &Options) -> Result<Inputs> {
+        if options.corners.is_empty() {
+            fail!("no corner file is given");
+        }
+        let corners = options.corners.iter().map(|path| Corner::load(path)).collect::<Result<Vec<_>>>()?;
+        for (index, corner) in corners.iter().enumerate() {
+            if corners[..index].iter().any(|other| other.name == corner.name) {
+                fail!("two corner files name the corner {}", corner.name);
+            }
+        }
+        let list = options.buffers.display();
+        let buffers = chosen(crate::corner::load_buffers(&options.buffers)?, &options.only)
+            .map_err(|e| Error(format!("{list}: {e}")))?;
+        for buffer in &buffers {
+            files::read(&buffer.netlist).map_err(|e| Error(format!("{list}: netlist of buffer {}: {e}", buffer.name)))?;
+        }
+
+        // the kit, and its section of every corner's process
+        let library = crate::spice::kit_library()?;
+        crate::spice::kit_spinit()?;
+        for (corner, file) in corners.iter().zip(&options.corners) {
+            crate::spice::kit_section(Path::new(&library), &corner.process)
+                .map_err(|e| Error(format!("{}: process {}: {e}", file.display(), corner.process)))?;
+        }
+        Ok(Inputs { corners, buffers })
+    }
+}
+
+/// A pair and its grid, which must hold every bench load at this corner (R16, R37).
+fn pair<'a>(corner: &'a Corner, file: &Path, buffer: &'a Buffer, step: Option<f64>) -> Result<Pair<'a>> {
+    let name = format!("{}/{}", corner.name, buffer.name);
+    let vddq = corner.supply_of(&buffer.class).map_err(|e| Error(format!("{}: {e}", file.display())))?;
+    let grid = grid::of_buffer(buffer, corner, step).map_err(|e| Error(format!("{name}: {e}")))?;
+    for load in Load::ALL {
+        load.check_grid(&grid, vddq).map_err(|e| Error(format!("{name}: grid {grid:?} V: {e}")))?;
+    }
+    Ok(Pair { buffer, corner, grid })
+}
+
+/// A folder that padtab will write must be a folder, or not yet be there, and be writable.
+fn writable(folder: &Path, what: &str) -> Result<()> {
+    let mut existing = folder;
+    while std::fs::symlink_metadata(existing).is_err() {
+        match existing.parent() {
+            Some(parent) if !parent.as_os_str().is_empty() => existing = parent,
+            _ => {
+                existing = Path::new(".");
+                break;
+            }
         }
     }
+    if !existing.is_dir() {
+        fail!("{what} {}: {} is not a folder", folder.display(), existing.display());
+    }
+    let Ok(name) = std::ffi::CString::new(existing.as_os_str().as_encoded_bytes()) else {
+        fail!("{what} {}: the path holds a NUL byte", folder.display());
+    };
+    // SAFETY: the name is a valid NUL-terminated string for the length of the call
+    if unsafe { libc::access(name.as_ptr(), libc::W_OK | libc::X_OK) } != 0 {
+        fail!("{what} {}: {} cannot be written: {}", folder.display(), existing.display(), std::io::Error::last_os_error());
+    }
     Ok(())
+}
+
+/// The failure of one pair. Its model files stay in its stage folder, and the model of an earlier
+/// run is left as it was.
+fn failed(root: &Path, corner: &Corner, buffer: &Buffer, error: Error) -> String {
+    let mut failure = format!("{}/{}: {error}", corner.name, buffer.name);
+    let placed = model_folder(root, &corner.name).join(format!("{}.ibs", buffer.name));
+    if placed.exists() {
+        failure.push_str(&format!("\n  the model of an earlier run, {}, is left as it was", placed.display()));
+    }
+    failure
 }
 
 /// the transient deck of one pair, in the run folder characterise, or characterise_fixed_stop
@@ -338,7 +399,11 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
     }
     let text = ibis::write(&extraction.model, &Budgets::DEFAULT)?;
 
-    let folder = model_folder(root, &corner.name);
+    // staged until the fixture check has passed
+    let folder = publish::stage_folder(root, &corner.name, &buffer.name);
+    if folder.exists() {
+        files::remove_dir_all(&folder)?;
+    }
     files::create_dir_all(&folder)?;
     let ibs = folder.join(format!("{}.ibs", buffer.name));
     files::write(&ibs, &text)?;
@@ -350,7 +415,7 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
     let points = ibis::interpolation_points(&extraction.model, &written, &Budgets::DEFAULT)?;
     check_interpolation(&points)?;
     report.push_str(&crate::figures::worst_lines(&points));
-    let points_path = crate::figures::points_file(root, &corner.name, &buffer.name);
+    let points_path = folder.join(format!("{}.interpolation.txt", buffer.name));
     files::write(&points_path, crate::figures::points_text(&points))?;
     let rising = solve::solve_edge(&written, Direction::Rising)?;
     let falling = solve::solve_edge(&written, Direction::Falling)?;
@@ -375,7 +440,7 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
 }
 
 /// Judges the fixture check and writes the report. A miss is an error.
-fn finish_model(model: Written, pair: &Pair, results: &[Result<Finished>]) -> Result<PathBuf> {
+fn finish_model(root: &Path, model: Written, pair: &Pair, results: &[Result<Finished>]) -> Result<PathBuf> {
     for finished in results.iter().flatten() {
         cache::check_entry(&finished.folder, pair.buffer, pair.corner)?;
     }
@@ -404,9 +469,13 @@ fn finish_model(model: Written, pair: &Pair, results: &[Result<Finished>]) -> Re
     );
     let misses = fixture_check::misses(&figures);
     if !misses.is_empty() {
-        fail!("the playback misses its fixtures' composite current:\n  {}", misses.join("\n  "));
+        fail!(
+            "the playback misses its fixtures' composite current (the model that missed is in {}):\n  {}",
+            model.ibs.parent().unwrap_or(Path::new(".")).display(),
+            misses.join("\n  ")
+        );
     }
-    Ok(model.ibs)
+    publish::commit(root, &pair.corner.name, &pair.buffer.name)
 }
 
 /// the written tables, as read back, must meet every interpolation bound
@@ -629,20 +698,31 @@ mod tests {
     }
 
     #[test]
-    fn a_failed_buffer_leaves_no_model() {
-        let root = std::env::temp_dir().join(format!("padtab-remove-{}", std::process::id()));
+    fn a_failed_pair_names_the_model_it_leaves() {
+        let root = std::env::temp_dir().join(format!("padtab-left-{}", std::process::id()));
+        let buffer = Buffer { name: "buf_svt".into(), netlist: "buf_svt.spice".into(), class: "vddq_1v8".into() };
+        let tt = corner("tt_025C", "tt", 25.0, 1.8);
+        let message = failed(&root, &tt, &buffer, Error("a miss".into()));
+        assert_eq!(message, "tt_025C/buf_svt: a miss");
         let folder = model_folder(&root, "tt_025C");
         std::fs::create_dir_all(&folder).unwrap();
-        let files = model_files(&root, "tt_025C", "buf_svt");
-        assert_eq!(files.len(), 4);
-        for file in &files[..3] {
-            std::fs::write(file, "x").unwrap();
-        }
-        std::fs::write(folder.join("buf_lvt.ibs"), "x").unwrap();
-        remove_model(&root, "tt_025C", "buf_svt").unwrap();
-        assert!(files.iter().all(|file| !file.exists()));
-        assert!(folder.join("buf_lvt.ibs").exists());
-        remove_model(&root, "tt_025C", "buf_svt").unwrap();
+        std::fs::write(folder.join("buf_svt.ibs"), "earlier").unwrap();
+        let message = failed(&root, &tt, &buffer, Error("a miss".into()));
+        assert!(message.ends_with("tt_025C/buf_svt.ibs, is left as it was"), "{message}");
+        assert_eq!(std::fs::read_to_string(folder.join("buf_svt.ibs")).unwrap(), "earlier");
+        std::fs::remove_dir_all(&root).unwrap();
+    }
+
+    #[test]
+    fn a_folder_under_a_file_is_not_writable() {
+        let root = std::env::temp_dir().join(format!("padtab-writable-{}", std::process::id()));
+        std::fs::create_dir_all(&root).unwrap();
+        writable(&root.join("not/yet/made"), "--cache").unwrap();
+        writable(&root, "--cache").unwrap();
+        std::fs::write(root.join("file"), "").unwrap();
+        let err = writable(&root.join("file/cache"), "--cache").unwrap_err().0;
+        assert!(err.starts_with("--cache ") && err.contains("file/cache") && err.contains("is not a folder"), "{err}");
+        assert!(writable(&root.join("file"), "the models folder").is_err());
         std::fs::remove_dir_all(&root).unwrap();
     }
 }

@@ -9,6 +9,45 @@ use crate::model::{Error, Result};
 pub const PROCESSES: [&str; 5] = ["tt", "ff", "ss", "sf", "fs"];
 pub const TEMP_RANGE: (f64, f64) = (-40.0, 125.0);
 
+/// absolute zero (C); a corner must lie above it
+pub const ABSOLUTE_ZERO: f64 = -273.15;
+
+/// a supply class: its nominal VDDQ and the spacing of its fixture grid (V)
+#[derive(Debug)]
+pub struct Class {
+    pub name: &'static str,
+    pub nominal: f64,
+    pub step: f64,
+}
+
+impl Class {
+    /// a corner's supply of this class must lie below this
+    pub fn limit(&self) -> f64 {
+        2.0 * self.nominal
+    }
+}
+
+pub const CLASSES: [Class; 2] =
+    [Class { name: "vddq_1v8", nominal: 1.8, step: 0.2 }, Class { name: "vddq_3v3", nominal: 3.3, step: 0.45 }];
+
+pub fn class(name: &str) -> Result<&'static Class> {
+    match CLASSES.iter().find(|class| class.name == name) {
+        Some(class) => Ok(class),
+        None => {
+            let known: Vec<&str> = CLASSES.iter().map(|class| class.name).collect();
+            fail!("unknown supply class {name} (known: {})", known.join(", "))
+        }
+    }
+}
+
+/// Corner names become folder names, so they are plain words.
+pub fn check_name(name: &str) -> Result<()> {
+    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        fail!("corner name '{name}' is not a word of letters, digits and underscores");
+    }
+    Ok(())
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Corner {
     pub name: String,
@@ -77,19 +116,31 @@ impl Corner {
             }
         }
         let name = string("name")?;
+        check_name(&name).map_err(|e| Error(format!("{file}: key name: {e}")))?;
         let process = string("process")?;
         if !PROCESSES.contains(&process.as_str()) {
             fail!("{file}: key process: unknown process {process} (known: {})", PROCESSES.join(", "));
         }
         let temp = number(table.get("temp"), "temp")?;
+        if temp <= ABSOLUTE_ZERO {
+            fail!("{file}: key temp: {temp} C is not above absolute zero ({ABSOLUTE_ZERO} C)");
+        }
 
         let mut supply = BTreeMap::new();
         match table.get("supply") {
             Some(toml::Value::Table(classes)) => {
                 for (class, value) in classes {
                     let volts = number(Some(value), &format!("supply.{class}"))?;
+                    let known = self::class(class).map_err(|e| Error(format!("{file}: key supply.{class}: {e}")))?;
                     if volts <= 0.0 {
                         fail!("{file}: key supply.{class} must be positive");
+                    }
+                    if volts >= known.limit() {
+                        fail!(
+                            "{file}: key supply.{class}: {volts} V is not below {} V, twice the class's nominal {} V",
+                            known.limit(),
+                            known.nominal
+                        );
                     }
                     supply.insert(class.clone(), volts);
                 }
@@ -117,6 +168,7 @@ pub fn load_buffers(path: &Path) -> Result<Vec<Buffer>> {
         if buffers.iter().any(|b: &Buffer| b.name == entry.name) {
             fail!("{file}: buffer {} is listed twice", entry.name);
         }
+        class(&entry.class).map_err(|e| Error(format!("{file}: buffer {}: {e}", entry.name)))?;
         buffers.push(Buffer {
             name: entry.name,
             netlist: folder.join(entry.netlist),
@@ -174,6 +226,49 @@ mod tests {
             let text = TT.replace("temp = 25", &format!("temp = {temp}"));
             assert_eq!(Corner::parse(&text, "x").unwrap().extrapolated(), outside, "{temp}");
         }
+    }
+
+    #[test]
+    fn a_corner_name_that_is_not_a_plain_word_fails() {
+        for name in ["../../../x", "", "tt 025C", "tt/025C", "tt-025C", ".."] {
+            let err = Corner::parse(&TT.replace("tt_025C", name), "corners/x.toml").unwrap_err().0;
+            assert!(err.contains("corners/x.toml: key name") && err.contains("letters, digits and underscores"), "{name}: {err}");
+        }
+        assert_eq!(Corner::parse(&TT.replace("tt_025C", "Tt_025C_2"), "x").unwrap().name, "Tt_025C_2");
+    }
+
+    #[test]
+    fn a_temperature_at_or_below_absolute_zero_fails() {
+        for (temp, refused) in [(-273.15, true), (-300.0, true), (-273.14, false)] {
+            let parsed = Corner::parse(&TT.replace("temp = 25", &format!("temp = {temp}")), "x");
+            assert_eq!(parsed.is_err(), refused, "{temp}");
+            if refused {
+                assert!(parsed.unwrap_err().0.contains("absolute zero"));
+            }
+        }
+    }
+
+    #[test]
+    fn a_supply_at_twice_its_class_nominal_fails() {
+        let err = Corner::parse(&TT.replace("1.80", "18"), "corners/x.toml").unwrap_err().0;
+        assert!(err.contains("supply.vddq_1v8") && err.contains("18 V is not below 3.6 V"), "{err}");
+        assert!(Corner::parse(&TT.replace("1.80", "3.6"), "x").is_err());
+        assert!(Corner::parse(&TT.replace("1.80", "3.59"), "x").is_ok());
+        assert!(Corner::parse(&TT.replace("3.30", "6.6"), "x").unwrap_err().0.contains("6.6 V"));
+        assert!(Corner::parse(&TT.replace("3.30", "6.59"), "x").is_ok());
+    }
+
+    #[test]
+    fn an_unknown_supply_class_fails_in_a_corner_and_in_a_buffer_list() {
+        let err = Corner::parse(&TT.replace("vddq_3v3", "vddq_nokit"), "x").unwrap_err().0;
+        assert!(err.contains("supply.vddq_nokit") && err.contains("unknown supply class"), "{err}");
+        let folder = std::env::temp_dir().join(format!("padtab-classes-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let list = folder.join("buffers.toml");
+        std::fs::write(&list, "[[buffer]]\nname = \"buf_svt\"\nnetlist = \"buf_svt.spice\"\nclass = \"vddq_nokit\"\n").unwrap();
+        let err = load_buffers(&list).unwrap_err().0;
+        assert!(err.contains("buffers.toml: buffer buf_svt: unknown supply class vddq_nokit"), "{err}");
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

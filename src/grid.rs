@@ -1,24 +1,27 @@
 use crate::corner::{Buffer, Corner};
 use crate::fail;
-use crate::model::Result;
-
-/// spacing of the fixture grid of each supply class (V)
-pub const STEPS: [(&str, f64); 2] = [("vddq_1v8", 0.2), ("vddq_3v3", 0.45)];
+use crate::model::{Error, Result};
 
 pub fn step(class: &str) -> Result<f64> {
-    match STEPS.iter().find(|(name, _)| *name == class) {
-        Some((_, step)) => Ok(*step),
-        None => fail!("no fixture grid is set for the supply class {class}"),
-    }
+    Ok(crate::corner::class(class)?.step)
 }
+
+/// IBIS 5.0 allows at most 100 [Rising Waveform] and 100 [Falling Waveform] tables a model,
+/// and the grid writes one of each a fixture
+pub const MAX_FIXTURES: usize = 100;
+
+/// fixtures from 0 V to VDDQ: at least one between the rails, so that a load between them is
+/// read off two fitted fixtures
+pub const LEAST_FIXTURES_IN_RAILS: usize = 3;
 
 /// the grid of a buffer at a corner, on its class's step or on `step` where one is given
 pub fn of_buffer(buffer: &Buffer, corner: &Corner, step: Option<f64>) -> Result<Vec<f64>> {
     let vddq = corner.supply_of(&buffer.class)?;
-    fixtures(vddq, match step {
-        Some(step) => step,
-        None => self::step(&buffer.class)?,
-    })
+    match step {
+        Some(step) => fixtures(vddq, step).map_err(|e| Error(format!("--grid-step {step}: {e}"))),
+        None => fixtures(vddq, self::step(&buffer.class)?)
+            .map_err(|e| Error(format!("the step of supply class {}: {e}", buffer.class))),
+    }
 }
 
 /// V_fixture of every fixture at supply `vddq`: one step below 0 V, 0 V, every `step` volts
@@ -42,10 +45,23 @@ pub fn fixtures(vddq: f64, step: f64) -> Result<Vec<f64>> {
             break;
         }
         points.push(v);
+        if points.len() + 2 > MAX_FIXTURES {
+            fail!(
+                "a step of {step} V gives more than {MAX_FIXTURES} fixtures at VDDQ = {vddq} V, and IBIS 5.0 \
+                 allows at most {MAX_FIXTURES} waveform tables a direction"
+            );
+        }
         k += 1;
     }
     points.push(vddq);
     points.push(micro(vddq + step));
+    let in_rails = points.len() - 2;
+    if in_rails < LEAST_FIXTURES_IN_RAILS {
+        fail!(
+            "a step of {step} V gives {in_rails} fixtures from 0 V to VDDQ = {vddq} V, fewer than \
+             {LEAST_FIXTURES_IN_RAILS}"
+        );
+    }
     Ok(points)
 }
 
@@ -92,8 +108,21 @@ mod tests {
         assert_eq!(fixtures(1.98, STEP_1V8).unwrap().last(), Some(&2.18));
         assert_eq!(fixtures(1.98, STEP_1V8).unwrap().len(), 13);
         assert_eq!(fixtures(1.8, 0.9).unwrap(), [-0.9, 0.0, 0.9, 1.8, 2.7]);
-        assert_eq!(fixtures(1.8, 1.8).unwrap(), [-1.8, 0.0, 1.8, 3.6]);
-        assert_eq!(fixtures(1.8, 5.0).unwrap(), [-5.0, 0.0, 1.8, 6.8]);
+    }
+
+    #[test]
+    fn a_step_just_past_either_bound_is_refused() {
+        // 100 fixtures at 0.0185 V, 101 at 0.0184 V
+        assert_eq!(fixtures(1.8, 0.0185).unwrap().len(), MAX_FIXTURES);
+        let err = fixtures(1.8, 0.0184).unwrap_err().0;
+        assert!(err.contains("more than 100 fixtures") && err.contains("IBIS 5.0"), "{err}");
+        assert!(fixtures(1.8, 1e-6).is_err());
+
+        // three fixtures from 0 V to VDDQ at 1.1999 V, two at 1.2 V
+        assert_eq!(fixtures(1.8, 1.1999).unwrap(), [-1.1999, 0.0, 1.1999, 1.8, 2.9999]);
+        let err = fixtures(1.8, 1.2).unwrap_err().0;
+        assert!(err.contains("gives 2 fixtures from 0 V to VDDQ") && err.contains("fewer than 3"), "{err}");
+        assert!(fixtures(1.8, 5.0).is_err());
     }
 
     #[test]
@@ -141,6 +170,7 @@ mod tests {
         let corner = Corner { name: "ss_100C".into(), process: "ss".into(), temp: 100.0, supply };
         assert_eq!(of_buffer(&buffer, &corner, None).unwrap(), [-0.45, 0.0, 0.45, 0.9, 1.35, 1.8, 2.25, 2.7, 3.0, 3.45]);
         assert_eq!(of_buffer(&buffer, &corner, Some(1.0)).unwrap(), [-1.0, 0.0, 1.0, 2.0, 3.0, 4.0]);
+        assert!(of_buffer(&buffer, &corner, Some(0.0)).unwrap_err().0.starts_with("--grid-step 0: "));
         assert!(of_buffer(&Buffer { class: "vddq_1v8".into(), ..buffer }, &corner, None).is_err());
     }
 

@@ -4,9 +4,9 @@ use std::process::Command;
 
 /// Two pairs side by side at a corner past 125 C: buf_svt is written and marked as an
 /// extrapolation, and a netlist whose output NMOS names a model that no kit holds fails and
-/// leaves no file of its pair, not even one of an earlier run.
+/// leaves the files of an earlier run of its pair as they were (R33).
 #[test]
-fn a_failed_pair_leaves_no_model_beside_one_that_is_written() {
+fn a_failed_pair_leaves_its_earlier_model_beside_one_that_is_written() {
     let root = common::project_copy("pairs");
     let cases = root.join("tests/cases");
     let netlist = std::fs::read_to_string(cases.join("buf_svt.spice")).unwrap();
@@ -40,10 +40,11 @@ fn a_failed_pair_leaves_no_model_beside_one_that_is_written() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(!output.status.success(), "{stderr}");
     assert!(stderr.contains("tt_150C/buf_nokit: ") && stderr.contains("ngspice exited"), "{stderr}");
+    assert!(stderr.contains("tt_150C/buf_nokit.ibs, is left as it was"), "{stderr}");
     assert!(!stderr.contains("tt_150C/buf_svt: "), "{stderr}");
     assert!(stderr.contains("corner tt_150C at 150 C lies outside -40 to 125 C"), "{stderr}");
     for file in &stale {
-        assert!(!file.exists(), "{} is left", file.display());
+        assert_eq!(std::fs::read_to_string(file).unwrap(), "from an earlier run\n", "{}", file.display());
     }
 
     let ibs = std::fs::read_to_string(models.join("buf_svt.ibs")).unwrap();

@@ -74,23 +74,41 @@ sign-off's own simulation.
 
 `--corner` can be given more than once. Every buffer is built at every corner in one pool of `--jobs` ngspice runs:
 the sweep and transient decks of all buffer-corner pairs first, then the fixture-check decks of all of them. A pair
-that fails leaves no model in build/models, and the other pairs are still written. The written model must name its
+that fails leaves build/models as it was, with the model of an earlier run if there is one, and the other pairs are
+still written. The written model must name its
 pair's buffer and corner, and every cache entry that built it must be of that pair. characterise prints the CPU of
 each deck that it ran, or `cached`, and writes the CPU of the sweep deck, of the transient deck and the summed CPU
 of the fixture check into BUFFER.report.txt as `cpu_sweeps_s`, `cpu_transients_s` and `cpu_fixture_check_s`. A cache entry keeps the CPU of the run that made
 it, which a cache hit reports. These are benchmark figures and no bound is placed on them.
 
+One build folder serves one characterise at a time. characterise takes build/locks/build.lock, and a second
+characterise, or a bench, started beside it stops at once with an error that names the running process and its
+command line. Benches share that lock, so the loads and corners of a signoff run can be benched side by side, and
+each takes a lock of its own buffer, corner and load. The kernel releases the lock of a process that is interrupted
+or killed, and the next run takes over the holder file that it left, saying so. A pair's model files are written to
+build/runs/CORNER/BUFFER/model and renamed into build/models only after the fixture check has passed and the report
+is written, the .ibs last. An interrupted run therefore leaves the model of an earlier run whole, or none where there
+was none, and a failed pair's files stay in its model folder under build/runs. A run stopped among the four renames
+leaves build/models/CORNER/BUFFER.commit, which the bench refuses and the next characterise completes. Every input
+is checked before a file is touched (the corner files, the buffer list and its netlists, the kit and its section of
+each process, the grid against every bench load, and the cache, build and models folders), so a mistake leaves build
+as it was. A corner's name must be a word of letters, digits and underscores, its temperature above absolute zero
+and each supply below twice its class's nominal voltage. Every error names the file or option and the cause, and a
+failed ngspice run quotes the first error line of its log (R33).
+
 Each edge is written at a grid of fixtures, 50 ohm to V_fixture at one grid step below 0 V, 0 V, every grid step,
 VDDQ and one step above VDDQ, each with its [Composite Current] table. The step is 0.2 V in the supply class
 vddq_1v8 (twelve fixtures at 1.8 V) and 0.45 V in vddq_3v3 (ten at 3.3 V). The fixtures past the rails hold the pad
-where an edge that starts before the one before it has ended moves it (R39). The playback solves ku and kd from the 0 V and VDDQ tables, carries each fixture's
+where an edge that starts before the one before it has ended moves it (R39). `--grid-step` sets another step, which
+must give at most 100 fixtures, IBIS 5.0's limit of waveform tables a direction, and at least three from 0 V to
+VDDQ, and must keep every bench load clear of the fixtures as below (R37). The playback solves ku and kd from the 0 V and VDDQ tables, carries each fixture's
 composite-current term and interpolates it at run time by where V(PAD) lies between the fixtures' pad trajectories
 of the edge in force, the last one started. doc/method.md gives the method and the study that chose it. The bench refuses a grid
 that lacks a load's fitted fixture or that puts an unseen load within a quarter of a grid interval of a fixture.
 The fixture check (templates/fixture_check.sp, one deck for each edge and fixture) holds every model written to
 that: a one-edge playback with PAD forced to each fixture's V-t table must draw that fixture's simulated composite
 current within 0.5 % of its peak, and driving the fixture load itself within 5 %. A miss is an error of
-characterise, which then leaves no model of that buffer in build/models. The figures stand in BUFFER.report.txt as
+characterise, which then puts no new model of that buffer in build/models. The figures stand in BUFFER.report.txt as
 `composite_forced_*` and `composite_loaded_*`.
 
 characterise also reads each written .ibs back and writes the worst interpolation error of its tables against the
