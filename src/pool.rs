@@ -119,7 +119,11 @@ pub fn execute(job: &Job, launcher: Option<&str>) -> Result<Finished> {
     let log = String::from_utf8_lossy(&files::read(&log_path)?).into_owned();
 
     if !status.success() {
-        fail!("{}: ngspice exited with {} (log {})", job.name, status, log_path.display());
+        let quoted = match first_error(&log) {
+            Some(line) => format!("its log's first error line is '{line}'"),
+            None => "its log holds no error line".to_string(),
+        };
+        fail!("{}: ngspice exited with {status}, and {quoted} (log {})", job.name, log_path.display());
     }
     let lower = log.to_lowercase();
     for fault in LOG_FAULTS {
@@ -128,6 +132,14 @@ pub fn execute(job: &Job, launcher: Option<&str>) -> Result<Finished> {
         }
     }
     Ok(Finished { name: job.name.clone(), folder: job.folder.clone(), log, cached: false, cpu: Some(cpu) })
+}
+
+/// the first line of a log that names a fault or an error, trimmed
+fn first_error(log: &str) -> Option<&str> {
+    log.lines().map(str::trim).find(|line| {
+        let lower = line.to_lowercase();
+        lower.contains("error") || LOG_FAULTS.iter().any(|fault| lower.contains(fault))
+    })
 }
 
 /// Reaps the child with wait4, which gives the CPU of that process alone; getrusage of all
@@ -266,6 +278,31 @@ mod tests {
         assert!(cpu >= second && cpu < second + 0.25, "{cpu} s against {second} s");
         println!("pool {cpu:.3} s, wrapper {second:.3} s");
         std::fs::remove_dir_all(&base).unwrap();
+    }
+
+    #[test]
+    fn failed_run_quotes_the_first_error_of_its_log() {
+        let _lock = ngspice_test_lock();
+        let base = std::env::temp_dir().join(format!("padtab-pool-e-{}", std::process::id()));
+        let deck = "* unknown subcircuit\nv1 a 0 1\nx1 a 0 nosuchsubckt\n.control\nop\n.endc\n.end\n";
+        let err = run_one(&job(&base, "subckt", deck), None).unwrap_err().0;
+        assert!(err.contains("'Error: unknown subckt: x1 a 0 nosuchsubckt'"), "{err}");
+        assert!(err.contains(&base.join("subckt/run.log").display().to_string()), "{err}");
+
+        // a launcher that fails before ngspice prints anything
+        let err = run_one(&job(&base, "silent", deck), Some("false")).unwrap_err().0;
+        assert!(err.contains("no error line"), "{err}");
+        assert!(err.contains(&base.join("silent/run.log").display().to_string()), "{err}");
+        std::fs::remove_dir_all(&base).unwrap();
+    }
+
+    #[test]
+    fn first_error_line_is_found() {
+        let log = "Note: one\n  ngspice reports: Timestep too small; time = 1e-9  \nError: later\n";
+        assert_eq!(first_error(log), Some("ngspice reports: Timestep too small; time = 1e-9"));
+        assert_eq!(first_error("a\n\tERROR on line 3 or its substitute:\nb\n"), Some("ERROR on line 3 or its substitute:"));
+        assert_eq!(first_error("Note: fine\nCircuit: * x\n"), None);
+        assert_eq!(first_error(""), None);
     }
 
     #[test]
