@@ -1435,6 +1435,35 @@ mod tests {
         assert!(build(&model, &[(1.0 * NS, rising), (1.0 * NS + INPUT_RAMP * 1.001, falling)], false, "buf_test").is_ok());
     }
 
+    /// the test model written as an IBIS file, and the arguments of a playback of it
+    fn playback_arguments(run: &Run, edges: &str, out: &std::path::Path) -> Vec<String> {
+        let ibs = run.folder.join("buf_test.ibs");
+        std::fs::write(&ibs, crate::ibis::write(&model(), &Budgets::DEFAULT).unwrap()).unwrap();
+        [ibs.to_str().unwrap(), "--edges", edges, "--out", out.to_str().unwrap()].map(String::from).to_vec()
+    }
+
+    #[test]
+    fn edge_times_that_are_not_finite_fail() {
+        let run = Run::new("infinite");
+        let out = run.folder.join("playback.sp");
+        main(&mut playback_arguments(&run, "1e-9:r", &out)).unwrap();
+        assert!(out.exists());
+        for edges in ["inf:r", "-inf:r", "+INF:f", "Infinity:r", "NaN:f", "nan:r", "1e-9:r,inf:f"] {
+            let err = main(&mut playback_arguments(&run, edges, &out)).unwrap_err();
+            let edge = edges.split(',').next_back().unwrap();
+            assert!(err.contains(edge) && err.contains("not a finite number of seconds"), "{edges}: {err}");
+        }
+    }
+
+    #[test]
+    fn output_in_a_missing_folder_names_the_path() {
+        let run = Run::new("missing");
+        let out = run.folder.join("missing_folder/x.sp");
+        let err = main(&mut playback_arguments(&run, "1e-9:r", &out)).unwrap_err();
+        assert!(err.contains(&out.display().to_string()), "{err}");
+        assert!(!run.folder.join("missing_folder").exists());
+    }
+
     #[test]
     fn broken_model_fails() {
         let edges = [(1.0 * NS, Direction::Rising)];
@@ -1473,13 +1502,16 @@ fn parse_edges(text: &str) -> Result<Vec<(f64, Direction)>> {
         let Some((time, sense)) = item.trim().split_once(':') else {
             fail!("edge {item} is not TIME:r or TIME:f");
         };
-        let time: f64 = time.parse().map_err(|_| Error(format!("edge time {time} is not a number (seconds)")))?;
+        let seconds: f64 = time.parse().map_err(|_| Error(format!("edge time {time} is not a number (seconds)")))?;
+        if !seconds.is_finite() {
+            fail!("edge {}: the time {time} is not a finite number of seconds", item.trim());
+        }
         let direction = match sense {
             "r" => Direction::Rising,
             "f" => Direction::Falling,
             _ => fail!("edge {item}: direction must be r or f"),
         };
-        edges.push((time, direction));
+        edges.push((seconds, direction));
     }
     Ok(edges)
 }
