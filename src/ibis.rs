@@ -853,7 +853,7 @@ fn header_comments(comments: &[(usize, String)]) -> Result<Header> {
         let Some((key, value)) = text.split_once(':') else {
             continue;
         };
-        let key = key.trim().to_lowercase();
+        let key = key.split_whitespace().collect::<Vec<_>>().join(" ").to_lowercase();
         let mut value = value.trim().to_string();
         if key == "netlist sha256" && value.is_empty() {
             value = lines
@@ -889,7 +889,7 @@ fn header_comments(comments: &[(usize, String)]) -> Result<Header> {
     };
 
     let (line, units) = field("units")?;
-    if units != UNITS {
+    if !units.split(',').map(str::trim).eq(UNITS.split(", ")) {
         fail!("line {line}: the file's units are '{units}', padtab reads '{UNITS}'");
     }
     let (line, netlist_sha256) = field("netlist sha256")?;
@@ -1757,6 +1757,32 @@ pub(crate) mod tests {
         assert!(read(&garbled_vddq).is_err());
         let short_hash = text.replace(SHA, &SHA[1..]);
         assert!(read(&short_hash).is_err());
+    }
+
+    #[test]
+    fn tabs_in_the_file_header_are_whitespace() {
+        let text = write(&model(25.0), &Budgets::DEFAULT).unwrap();
+        let units = "| units: V, A, s, F, ohm";
+        for tabbed in [
+            "| units:\tV, A, s, F, ohm",
+            "| units: V,\tA, s, F, ohm",
+            "|\tunits:\tV,\tA,\ts,\tF,\tohm\t",
+            "| units: V ,A,  s, F,ohm",
+        ] {
+            let header = read(&text.replace(units, tabbed)).unwrap_or_else(|e| panic!("{tabbed:?}: {e}")).header;
+            assert_eq!(header, model(25.0).header, "{tabbed:?}");
+        }
+        for other in ["| units: V,\tmA, s, F, ohm", "| units: V, A, s, F", "| units: V A, s, F, ohm", "| units: V, A, s, F, ohm,"] {
+            let err = read(&text.replace(units, other)).unwrap_err().0;
+            assert!(err.contains("units"), "{other:?}: {err}");
+        }
+
+        // the other fields
+        let tabbed = text
+            .replace("| netlist sha256:", "| netlist\tsha256:")
+            .replace("| temperature: 25 C", "| temperature:\t25\tC")
+            .replace("| corner: tt_025C", "| corner:\ttt_025C\t");
+        assert_eq!(read(&tabbed).unwrap().header, model(25.0).header);
     }
 
     #[test]
