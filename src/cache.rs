@@ -484,6 +484,15 @@ fn verify(entry: &Path, key: &str, ngspice: &str, written: &[Written]) -> std::r
         if &sha256_hex(&bytes) != sum {
             return Err(format!("has a {name} that does not match its checksum"));
         }
+
+        // A raw file cut short before it was stored matches its checksum, so every plot is read
+        // again here.
+        if let Some(output) = written.iter().find(|w| &w.file == name) {
+            let plots = raw::read_raw(&bytes).map_err(|e| format!("has a damaged {name} ({e})"))?;
+            if plots.len() != output.plots.len() {
+                return Err(format!("has a {name} of {} plots, but the deck writes {}", plots.len(), output.plots.len()));
+            }
+        }
     }
 
     recorded_cpu(entry).map_err(|e| format!("has a bad CPU figure ({e})"))?;
@@ -819,6 +828,16 @@ mod tests {
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
+    /// a binary raw file of one plot of v(a), as DECK writes it
+    fn raw_of(value: f64, points: usize) -> Vec<u8> {
+        let header = format!(
+            "Title: * tiny deck\nDate: Thu Jan  1 00:00:00  1970\nPlotname: Operating Point\nFlags: real\n\
+             No. Variables: 1\nNo. Points: {points}\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n"
+        );
+        let data = (0..points).flat_map(|_| value.to_le_bytes());
+        header.into_bytes().into_iter().chain(data).collect()
+    }
+
     /// a stored entry of a made-up run: out.raw, run.log
     fn stored(cache: &Cache, run: &Path, raw: &[u8]) -> (PathBuf, Vec<Written>) {
         write(&run.join("out.raw"), "");
@@ -834,7 +853,7 @@ mod tests {
         let base = scratch("damaged");
         let cache = Cache::open(&base.join("cache")).unwrap();
         let run = base.join("run");
-        let raw = vec![7u8; 4096];
+        let raw = raw_of(1.0, 512);
 
         let (entry, written) = stored(&cache, &run, &raw);
         assert_eq!(cache.lookup(&some_key(), NGSPICE, &written).unwrap(), Some(entry.clone()));
@@ -852,6 +871,8 @@ mod tests {
         let damages = [
             "raw one byte short",
             "raw one byte changed",
+            "raw one value short, checksum refreshed",
+            "raw with a plot the deck does not write, checksum refreshed",
             "raw missing",
             "log missing",
             "stamp missing",
@@ -882,9 +903,14 @@ mod tests {
 
     fn damage(entry: &Path, what: &str) {
         let checksums = std::fs::read_to_string(entry.join(CHECKSUMS)).unwrap();
+        let raw = std::fs::read(entry.join("out.raw")).unwrap_or_default();
         match what {
-            "raw one byte short" => std::fs::write(entry.join("out.raw"), vec![7u8; 4095]).unwrap(),
-            "raw one byte changed" => std::fs::write(entry.join("out.raw"), [vec![8u8], vec![7u8; 4095]].concat()).unwrap(),
+            "raw one byte short" => std::fs::write(entry.join("out.raw"), &raw[..raw.len() - 1]).unwrap(),
+            "raw one byte changed" => std::fs::write(entry.join("out.raw"), [&raw[..raw.len() - 1], &[0x40]].concat()).unwrap(),
+            "raw one value short, checksum refreshed" => refreshed(entry, "out.raw", &raw[..raw.len() - 8], &checksums),
+            "raw with a plot the deck does not write, checksum refreshed" => {
+                refreshed(entry, "out.raw", &[raw.clone(), raw_of(2.0, 3)].concat(), &checksums)
+            }
             "raw missing" => std::fs::remove_file(entry.join("out.raw")).unwrap(),
             "log missing" => std::fs::remove_file(entry.join(LOG)).unwrap(),
             "stamp missing" => std::fs::remove_file(entry.join(STAMP)).unwrap(),
@@ -895,20 +921,20 @@ mod tests {
             "unlisted file" => std::fs::write(entry.join("extra.raw"), "x").unwrap(),
             "stamp garbled, checksum refreshed" => {
                 let stamp = std::fs::read_to_string(entry.join(STAMP)).unwrap().replace("temp = 25", "temp = warm");
-                refreshed(entry, STAMP, &stamp, &checksums);
+                refreshed(entry, STAMP, stamp.as_bytes(), &checksums);
             }
             "cpu missing" => std::fs::remove_file(entry.join(CPU)).unwrap(),
-            "cpu garbled, checksum refreshed" => refreshed(entry, CPU, "1.25 s\n", &checksums),
+            "cpu garbled, checksum refreshed" => refreshed(entry, CPU, b"1.25 s\n", &checksums),
             _ => unreachable!("{what}"),
         }
     }
 
-    /// `name` rewritten to `text`, with its checksum line to match
-    fn refreshed(entry: &Path, name: &str, text: &str, checksums: &str) {
-        std::fs::write(entry.join(name), text).unwrap();
+    /// `name` rewritten to `contents`, with its checksum line to match
+    fn refreshed(entry: &Path, name: &str, contents: &[u8], checksums: &str) {
+        std::fs::write(entry.join(name), contents).unwrap();
         let fresh: String = checksums
             .lines()
-            .map(|l| if l.ends_with(&format!("  {name}")) { format!("{}  {name}\n", sha256_hex(text.as_bytes())) } else { format!("{l}\n") })
+            .map(|l| if l.ends_with(&format!("  {name}")) { format!("{}  {name}\n", sha256_hex(contents)) } else { format!("{l}\n") })
             .collect();
         std::fs::write(entry.join(CHECKSUMS), fresh).unwrap();
     }
@@ -934,7 +960,7 @@ mod tests {
                         scope.spawn(move || {
                             let run = base.join(format!("run{round}-{writer}"));
                             write(&run.join(LOG), "log\n");
-                            std::fs::write(run.join("out.raw"), vec![round as u8; 100_000]).unwrap();
+                            std::fs::write(run.join("out.raw"), raw_of(round as f64, 12_500)).unwrap();
                             let written = written_files(DECK).unwrap();
                             let key = sha256_hex(format!("round {round}").as_bytes());
                             let stamp = Stamp { key, ..Stamp::new(&some_key(), NGSPICE, &buffer("tiny"), &corner("tt", "tt", 25.0, 1.8, 3.3)).unwrap() };
@@ -1002,6 +1028,24 @@ mod tests {
         });
         assert_eq!(results[0].folder, results[1].folder);
         assert_eq!(std::fs::read_dir(cache.folder()).unwrap().count(), 2);
+        std::fs::remove_dir_all(&base).unwrap();
+    }
+
+    #[test]
+    fn cut_raw_with_a_matching_checksum_runs_again() {
+        let _lock = pool::ngspice_test_lock();
+        let base = scratch("cut");
+        let cache = Cache::open(&base.join("cache")).unwrap();
+        let (tiny, tt) = (buffer("tiny"), corner("tt_025C", "tt", 25.0, 1.8, 3.3));
+        let first = cache.run(&job(&base, "one", TINY), &tiny, &tt, NGSPICE, None).unwrap();
+        let raw = std::fs::read(first.folder.join("out.raw")).unwrap();
+        let checksums = std::fs::read_to_string(first.folder.join(CHECKSUMS)).unwrap();
+        refreshed(&first.folder, "out.raw", &raw[..raw.len() - 8], &checksums);
+
+        let second = cache.run(&job(&base, "two", TINY), &tiny, &tt, NGSPICE, None).unwrap();
+        assert!(!second.cached);
+        assert_eq!(raw::read_raw_file(&second.folder.join("out.raw")).unwrap().len(), 1);
+        assert_eq!(undated(&std::fs::read(second.folder.join("out.raw")).unwrap()), undated(&raw));
         std::fs::remove_dir_all(&base).unwrap();
     }
 
