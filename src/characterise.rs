@@ -307,8 +307,8 @@ fn writable(folder: &Path, what: &str) -> Result<()> {
     Ok(())
 }
 
-/// The failure of one pair. Its model files stay in its stage folder, and the model of an earlier
-/// run is left as it was.
+/// The failure of one pair. Any model files that it wrote stay in its stage folder, and the model
+/// of an earlier run is left as it was.
 fn failed(root: &Path, corner: &Corner, buffer: &Buffer, error: Error) -> String {
     let mut failure = format!("{}/{}: {error}", corner.name, buffer.name);
     let placed = model_folder(root, &corner.name).join(format!("{}.ibs", buffer.name));
