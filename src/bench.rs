@@ -7,9 +7,9 @@ use crate::corner::{self, Corner};
 use crate::deck;
 use crate::extract::{self, DELAY, INPUT_RAMP, MAX_STEP};
 use crate::fail;
-use crate::figures::{self, BenchData, EDGES, EdgeRecord, TRAIN_FACTORS, model_folder, written_term_names};
+use crate::figures::{self, BenchData, EDGES, EdgeRecord, TRAINS, model_folder, written_term_names};
 use crate::ibis;
-use crate::load::{LINE_DELAY, Load, OVERDRIVE_HIGH, OVERDRIVE_LOW, OVERDRIVE_SOURCE, OVERDRIVE_STATES};
+use crate::load::{LINE_DELAY, Load, TrainKind, OVERDRIVE_HIGH, OVERDRIVE_LOW, OVERDRIVE_SOURCE, OVERDRIVE_STATES};
 use crate::lock::{Lock, Mode};
 use crate::measure::{self, EdgeScore};
 use crate::model::{Direction, Error, Model, Result};
@@ -28,7 +28,6 @@ pub const CLAMP_REACH: f64 = 1e-3;
 pub use crate::measure::{duration, fixture_grid};
 
 pub struct Train {
-    pub name: &'static str,
     pub label: &'static str,
     pub factor: f64,
     pub duration: f64,
@@ -37,27 +36,29 @@ pub struct Train {
 }
 
 impl Train {
-    /// the trains of TRAIN_FACTORS for a buffer of edge duration `duration`
+    /// the trains of TRAINS for a buffer of edge duration `duration`
     pub fn all(duration: f64) -> Vec<Train> {
-        TRAIN_FACTORS.iter().map(|(name, factor, label)| Train::new(name, *factor, label, duration)).collect()
+        TRAINS.iter().map(|kind| Train::new(kind, duration)).collect()
     }
 
-    pub fn new(name: &'static str, factor: f64, label: &'static str, duration: f64) -> Train {
-        let edges = measure::train(duration, factor, EDGES, DELAY);
+    pub fn new(kind: &TrainKind, duration: f64) -> Train {
+        let edges = measure::train(duration, kind.factor, EDGES, DELAY, kind.rising_first);
         let last = edges.last().map(|e| e.0).unwrap_or(DELAY);
-        Train { name, label, factor, duration, edges, stop: last + 2.0 * duration + 1e-9 }
+        Train { label: kind.label, factor: kind.factor, duration, edges, stop: last + 2.0 * duration + 1e-9 }
     }
 
     pub fn half_period(&self) -> f64 {
         self.factor * self.duration / 2.0
     }
 
+    /// the input from the settled level before the first edge
     pub fn input_pwl(&self, vddq: f64) -> String {
-        let mut points = vec![(0.0, 0.0)];
-        let mut level = 0.0;
-        for (start, rising) in &self.edges {
-            let next = if *rising { vddq } else { 0.0 };
-            points.extend(extract::ramp_points(*start, level, next));
+        let level_of = |rising: bool| if rising { vddq } else { 0.0 };
+        let mut level = self.edges.first().map_or(0.0, |&(_, rising)| level_of(!rising));
+        let mut points = vec![(0.0, level)];
+        for &(start, rising) in &self.edges {
+            let next = level_of(rising);
+            points.extend(extract::ramp_points(start, level, next));
             level = next;
         }
         extract::pwl_text(&points)
@@ -232,72 +233,84 @@ fn common_values(context: &Context, load: Load, stop: f64, tmax: f64) -> BTreeMa
     values
 }
 
-/// runs the bench's decks and gives each run's folder, with the CPU of the first deck and of the rest
-fn run_decks(jobs: Vec<Job>, workers: usize) -> Result<(Vec<PathBuf>, f64, f64)> {
+/// runs the bench's decks and gives each run's folder with its CPU
+fn run_decks(jobs: Vec<Job>, workers: usize) -> Result<Vec<(PathBuf, f64)>> {
     let finished: Vec<pool::Finished> = pool::run(jobs, workers, None).into_iter().collect::<Result<_>>()?;
-    let cpu: Vec<f64> = finished.iter().filter_map(|run| run.cpu).collect();
-    if cpu.len() != finished.len() || cpu.is_empty() {
-        fail!("a deck of the bench ran without a CPU figure");
-    }
-    let folders = finished.iter().map(|run| run.folder.clone()).collect();
-    Ok((folders, cpu[0], cpu[1..].iter().sum::<f64>()))
+    finished
+        .into_iter()
+        .map(|run| match run.cpu {
+            Some(cpu) => Ok((run.folder, cpu)),
+            None => fail!("the deck in {} ran without a CPU figure", run.folder.display()),
+        })
+        .collect()
 }
 
 fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result<Figures> {
     let duration = duration(model)?;
     let vddq = context.vddq;
     let trains = Train::all(duration);
-    let stop = trains.iter().map(|t| t.stop).fold(0.0, f64::max);
     let load_name = load.name();
-    let probes = |tags: &[&str]| -> String {
-        tags.iter().filter_map(|tag| load.receiver(tag)).map(|node| format!(" v({node})")).collect()
-    };
+    let probes = |tag: &str| -> String { load.receiver(tag).map(|node| format!(" v({node})")).unwrap_or_default() };
+    let base = context.work.join(format!("bench_{load_name}"));
+    let job_name = |deck: &str| format!("{}/{}/{load_name}/{deck}", context.corner, context.buffer);
 
-    let mut values = common_values(context, load, stop, MAX_STEP);
-    values.insert("models".into(), context.models.clone());
-    let names: Vec<&str> = trains.iter().map(|train| train.name).collect();
-    values.insert("probes".into(), probes(&names));
+    // the settled levels, then one transistor deck and one playback deck a train, so that each
+    // deck runs to its own train's end and steps only at its own train's vertices
+    let mut values: BTreeMap<String, String> = BTreeMap::new();
+    for (key, value) in [("buffer", &context.buffer), ("corner", &context.corner), ("models", &context.models)] {
+        values.insert(key.into(), value.clone());
+    }
+    values.insert("load".into(), load_name.into());
+    values.insert("vddq".into(), deck::num(vddq));
+    values.insert("method".into(), load.method().into());
     for level in ["lo", "hi"] {
         values.insert(format!("load_{level}"), load.lines(&format!("pad_{level}"), level, vddq));
     }
-    values.insert("periods".into(), crate::load::periods_text());
-    values.insert("trains".into(), trains_block(&trains, &context.buffer, load, vddq));
-    let vectors: Vec<String> =
-        names.iter().map(|name| format!("v(pad_{name})")).chain(names.iter().map(|name| format!("i(vdd_{name})"))).collect();
-    values.insert("train_vectors".into(), vectors.join(" "));
-    let reference_deck = deck::fill(&deck::load_template(Path::new("."), "train.sp")?, &values, "templates/train.sp")?;
+    let levels_deck = deck::fill(&deck::load_template(Path::new("."), "levels.sp")?, &values, "templates/levels.sp")?;
+    let mut jobs = vec![Job { name: job_name("levels"), folder: base.join("levels"), deck: levels_deck }];
 
-    let rising = solve::solve_edge(model, Direction::Rising)?;
-    let falling = solve::solve_edge(model, Direction::Falling)?;
-    // one playback deck a train, so that each deck steps only at its own train's vertices
-    let base = context.work.join(format!("bench_{load_name}"));
-    let job_name = |deck: &str| format!("{}/{}/{load_name}/{deck}", context.corner, context.buffer);
-    let mut jobs = vec![Job { name: job_name("transistor"), folder: base.join("transistor"), deck: reference_deck }];
-    let playbacks = train_playbacks(model, &rising, &falling, &trains)?;
-    let template = deck::load_template(Path::new("."), "playback.sp")?;
-    for (train, subcircuit) in trains.iter().zip(&playbacks.texts) {
-        let mut play_values = common_values(context, load, stop, playback::MAX_STEP);
-        play_values.insert("train".into(), train.name.to_string());
-        play_values.insert("subcircuit".into(), subcircuit.clone());
-        play_values.insert("load_lines".into(), load.lines("pad", "play", vddq));
-        play_values.insert("probes".into(), probes(&["play"]));
-        let text = deck::fill(&template, &play_values, "templates/playback.sp")?;
-        let deck_name = format!("playback_{}", train.name);
+    let template = deck::load_template(Path::new("."), "train.sp")?;
+    for train in &trains {
+        let mut values = common_values(context, load, train.stop, MAX_STEP);
+        values.insert("models".into(), context.models.clone());
+        values.insert("train".into(), train.label.to_string());
+        values.insert("train_lines".into(), train_lines(train, &context.buffer, load, vddq));
+        values.insert("probes".into(), probes(train.label));
+        let deck_name = format!("transistor_{}", train.label);
+        let text = deck::fill(&template, &values, "templates/train.sp")?;
         jobs.push(Job { name: job_name(&deck_name), folder: base.join(&deck_name), deck: text });
     }
 
-    let (folders, cpu_reference, cpu_play) = run_decks(jobs, workers)?;
-    let reference = raw::read_raw_file(&folders[0].join("train.raw"))?;
-    let op = raw::find_plot(&reference, "Operating Point", 0)?;
+    let rising = solve::solve_edge(model, Direction::Rising)?;
+    let falling = solve::solve_edge(model, Direction::Falling)?;
+    let playbacks = train_playbacks(model, &rising, &falling, &trains)?;
+    let template = deck::load_template(Path::new("."), "playback.sp")?;
+    for (train, subcircuit) in trains.iter().zip(&playbacks.texts) {
+        let mut play_values = common_values(context, load, train.stop, playback::MAX_STEP);
+        play_values.insert("train".into(), train.label.to_string());
+        play_values.insert("subcircuit".into(), subcircuit.clone());
+        play_values.insert("load_lines".into(), load.lines("pad", "play", vddq));
+        play_values.insert("probes".into(), probes("play"));
+        let text = deck::fill(&template, &play_values, "templates/playback.sp")?;
+        let deck_name = format!("playback_{}", train.label);
+        jobs.push(Job { name: job_name(&deck_name), folder: base.join(&deck_name), deck: text });
+    }
+
+    let runs = run_decks(jobs, workers)?;
+    let (levels_run, rest) = runs.split_first().ok_or_else(|| Error("the bench ran no deck".into()))?;
+    let (transistor_runs, playback_runs) = rest.split_at(trains.len());
+    let levels = raw::read_raw_file(&levels_run.0.join("levels.raw"))?;
+    let op = raw::find_plot(&levels, "Operating Point", 0)?;
     let low = op.real("v(pad_lo)")?[0];
     let high = op.real("v(pad_hi)")?[0];
     let threshold = measure::threshold(low, high);
-    let reference = raw::find_plot(&reference, "Transient Analysis", 0)?;
-    let t_ref = reference.real("time")?;
-    let played = folders[1..]
-        .iter()
-        .map(|folder| raw::read_raw_file(&folder.join("playback.raw")))
-        .collect::<Result<Vec<_>>>()?;
+    let read = |runs: &[(PathBuf, f64)], file: &str| -> Result<Vec<Vec<raw::Plot>>> {
+        runs.iter().map(|(folder, _)| raw::read_raw_file(&folder.join(file))).collect()
+    };
+    let references = read(transistor_runs, "train.raw")?;
+    let played = read(playback_runs, "playback.raw")?;
+    let cpu_reference = levels_run.1 + transistor_runs.iter().map(|run| run.1).sum::<f64>();
+    let cpu_play = playback_runs.iter().map(|run| run.1).sum::<f64>();
 
     let label = |edge: &str, e: Error| Error(format!("{} at {}, load {load_name}, {edge}: {e}", context.buffer, context.corner));
     let mut lines = Vec::new();
@@ -305,9 +318,11 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
     let mut notes = Vec::new();
     let mut edges = Vec::new();
     let mut runts = Vec::new();
-    for (train, played) in trains.iter().zip(&played) {
-        let tag = train.name;
+    for ((train, reference), played) in trains.iter().zip(&references).zip(&played) {
+        let tag = train.label;
         let into_pin = |plot: &raw::Plot, name: &str| -> Result<Vec<f64>> { Ok(plot.real(name)?.iter().map(|i| -i).collect()) };
+        let reference = raw::find_plot(reference, "Transient Analysis", 0)?;
+        let t_ref = reference.real("time")?;
         let play = raw::find_plot(played, "Transient Analysis", 0)?;
         let t_play = play.real("time")?;
         let t_end = t_ref[t_ref.len() - 1].min(t_play[t_play.len() - 1]);
@@ -378,17 +393,16 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
     Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
 }
 
-/// the transistor deck's lines of each train: its input, supply, instance and load
-fn trains_block(trains: &[Train], buffer: &str, load: Load, vddq: f64) -> String {
-    let mut text = String::new();
-    for train in trains {
-        let name = train.name;
-        let _ = writeln!(text, "va_{name} a_{name} 0 pwl({})", train.input_pwl(vddq));
-        let _ = writeln!(text, "vdd_{name} vddq_{name} 0 dc {}", deck::num(vddq));
-        let _ = writeln!(text, "x{name} a_{name} vddq_{name} pad_{name} vddq_{name} 0 {buffer}");
-        let _ = writeln!(text, "{}", load.lines(&format!("pad_{name}"), name, vddq));
-    }
-    text.trim_end().to_string()
+/// the transistor deck's lines of a train: its input, supply, instance and load
+fn train_lines(train: &Train, buffer: &str, load: Load, vddq: f64) -> String {
+    let name = train.label;
+    [
+        format!("va_{name} a_{name} 0 pwl({})", train.input_pwl(vddq)),
+        format!("vdd_{name} vddq_{name} 0 dc {}", deck::num(vddq)),
+        format!("x{name} a_{name} vddq_{name} pad_{name} vddq_{name} 0 {buffer}"),
+        load.lines(&format!("pad_{name}"), name, vddq),
+    ]
+    .join("\n")
 }
 
 fn cpu_figures(reference: f64, play: f64) -> Vec<(String, f64)> {
@@ -479,7 +493,9 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
         Job { name: job_name("transistor"), folder: base.join("transistor"), deck: reference_deck },
         Job { name: job_name("playback"), folder: base.join("playback"), deck: playback_deck },
     ];
-    let (folders, cpu_reference, cpu_play) = run_decks(jobs, workers)?;
+    let runs = run_decks(jobs, workers)?;
+    let folders: Vec<PathBuf> = runs.iter().map(|run| run.0.clone()).collect();
+    let (cpu_reference, cpu_play) = (runs[0].1, runs[1].1);
     let read = |folder: &PathBuf| -> Result<raw::Plot> {
         let plots = raw::read_raw_file(&folder.join("overdrive.raw"))?;
         Ok(raw::find_plot(&plots, "Transient Analysis", 0)?.clone())
@@ -696,31 +712,46 @@ mod tests {
     #[test]
     fn trains_are_over_clocked() {
         let duration = 635e-12;
-        for (name, factor, label) in TRAIN_FACTORS {
-            let train = Train::new(name, factor, label, duration);
+        for kind in &TRAINS {
+            let train = Train::new(kind, duration);
             let period = 2.0 * (train.edges[1].0 - train.edges[0].0);
-            assert!(period < duration, "{name}");
-            assert!((period - factor * duration).abs() < 1e-18);
+            assert!(period <= duration * (1.0 + 1e-12), "{}", kind.label);
+            assert!((period - kind.factor * duration).abs() < 1e-18);
+            assert!(kind.factor >= crate::load::SHORTEST_PERIOD, "{}", kind.label);
             assert_eq!(train.edges.len(), EDGES);
+            assert_eq!(train.edges[0].1, kind.rising_first, "{}", kind.label);
+            assert!(train.edges.windows(2).all(|pair| pair[0].1 != pair[1].1), "{}", kind.label);
             assert!((train.half_period() - period / 2.0).abs() < 1e-18);
         }
+        // the periods of issue 39, and the present ones from either state
+        for (factor, rising_first) in [(0.57, true), (0.72, true), (1.0, true), (0.8, false), (0.65, false), (0.5, false)] {
+            assert!(TRAINS.iter().any(|kind| kind.factor == factor && kind.rising_first == rising_first), "{factor}");
+        }
+        let labels: std::collections::BTreeSet<&str> = TRAINS.iter().map(|kind| kind.label).collect();
+        assert_eq!(labels.len(), TRAINS.len());
     }
 
     #[test]
-    fn input_pwl_alternates() {
-        let train = Train::new("fast", 0.5, "0p5d", 400e-12);
-        let pwl = train.input_pwl(1.8);
-        let values: Vec<f64> = pwl.split_whitespace().map(|w| w.parse().unwrap()).collect();
-        let (times, levels): (Vec<f64>, Vec<f64>) = values.chunks(2).map(|p| (p[0], p[1])).unzip();
-        assert!(times.windows(2).all(|w| w[1] > w[0]));
-        let input = crate::model::Table::new(times, levels).unwrap();
-        for (k, &(start, rising)) in train.edges.iter().enumerate() {
-            let (from, to) = if rising { (0.0, 1.8) } else { (1.8, 0.0) };
-            for (t, level) in [(start, from), (start + INPUT_RAMP / 2.0, 0.9), (start + INPUT_RAMP, to)] {
-                assert!((input.eval(t) - level).abs() < 1e-6, "edge {k} at {t:e} s: {}", input.eval(t));
+    fn input_pwl_alternates_from_the_settled_level() {
+        for (rising_first, start) in [(true, 0.0), (false, 1.8)] {
+            let kind = TrainKind { label: "0p5d", factor: 0.5, rising_first };
+            let train = Train::new(&kind, 400e-12);
+            let pwl = train.input_pwl(1.8);
+            let values: Vec<f64> = pwl.split_whitespace().map(|w| w.parse().unwrap()).collect();
+            let (times, levels): (Vec<f64>, Vec<f64>) = values.chunks(2).map(|p| (p[0], p[1])).unzip();
+            assert!(times.windows(2).all(|w| w[1] > w[0]));
+            assert_eq!(levels[0], start);
+            let input = crate::model::Table::new(times, levels).unwrap();
+            assert_eq!(input.eval(train.edges[0].0), start);
+            for (k, &(start, rising)) in train.edges.iter().enumerate() {
+                assert_eq!(rising, (k % 2 == 0) == rising_first);
+                let (from, to) = if rising { (0.0, 1.8) } else { (1.8, 0.0) };
+                for (t, level) in [(start, from), (start + INPUT_RAMP / 2.0, 0.9), (start + INPUT_RAMP, to)] {
+                    assert!((input.eval(t) - level).abs() < 1e-6, "edge {k} at {t:e} s: {}", input.eval(t));
+                }
             }
+            assert_eq!(train.edges.len(), EDGES);
         }
-        assert_eq!(train.edges.len(), EDGES);
     }
 
     #[test]
@@ -753,7 +784,7 @@ mod tests {
         for load in Load::ALL {
             let mut seen_elements = std::collections::BTreeSet::new();
             let mut seen_nodes = std::collections::BTreeSet::new();
-            for tag in ["lo", "hi", "slow", "mid", "fast", "slow_plain", "fast_plain"] {
+            for tag in ["lo", "hi", "play", "1p0d", "0p8d", "0p5d", "0p8d_fall", "0p5d_fall"] {
                 let pad = format!("pad_{tag}");
                 let lines = elements(&load.lines(&pad, tag, 1.8));
                 // ground and the overdrive source are the nodes that every tag shares
@@ -829,8 +860,8 @@ mod tests {
             assert_eq!(lines[4].1, nodes);
             assert_eq!(value(&lines[4].2), element_value);
         }
-        assert_eq!(Load::Unterm.receiver("slow").as_deref(), Some("far_slow"));
-        assert!(Load::TIMED.iter().chain([&Load::Overdrive]).all(|load| load.receiver("slow").is_none()));
+        assert_eq!(Load::Unterm.receiver("0p5d_fall").as_deref(), Some("far_0p5d_fall"));
+        assert!(Load::TIMED.iter().chain([&Load::Overdrive]).all(|load| load.receiver("0p5d").is_none()));
     }
 
     #[test]

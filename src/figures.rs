@@ -11,7 +11,7 @@ use crate::load::Load;
 use crate::measure::EdgeScore;
 use crate::model::{Error, Result};
 
-pub use crate::load::{BOUND_PCT, EDGES, TRAIN_FACTORS};
+pub use crate::load::{BOUND_PCT, EDGES, TRAINS};
 
 /// bound on how far the rescaling moves ku or kd at an edge's start or end
 pub const RESCALE_BOUND_PCT: f64 = 1.0;
@@ -438,7 +438,8 @@ pub(crate) mod tests {
         data.edges[vpad].pct = 9.0;
         assert!(check_data(&data, "buf_svt.tt_025C.vfix0.toml").is_err());
         *data.figures.get_mut("vpad_vfix0_pct").unwrap() = 9.0;
-        *data.figures.get_mut("vpad_vfix0_0p8d_pct").unwrap() = 9.0;
+        let part = data.edges[vpad].train.clone();
+        *data.figures.get_mut(&train_figure_name("vpad", "vfix0", &part)).unwrap() = 9.0;
         assert!(check_data(&data, "buf_svt.tt_025C.vfix0.toml").is_ok());
     }
 

@@ -14,10 +14,33 @@ pub const LINE_DELAY: f64 = 0.5e-9;
 /// input capacitance at the open end of the unterminated line, chosen as a receiver pad's
 pub const C_RECEIVER: f64 = 2e-12;
 
-/// name, period as a share of D, and the label of each train's figures, slowest first; the
-/// 0.5 D train is the over-clocked one on which the planted faults are judged, and 0.65 D lies
-/// between (R31)
-pub const TRAIN_FACTORS: [(&str, f64, &str); 3] = [("slow", 0.8, "0p8d"), ("mid", 0.65, "0p65d"), ("fast", 0.5, "0p5d")];
+/// A train of the bench: the label of its figures, its period as a share of D, and whether its
+/// first edge rises. Every train starts from the settled state before its first edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct TrainKind {
+    pub label: &'static str,
+    pub factor: f64,
+    pub rising_first: bool,
+}
+
+const fn kind(label: &'static str, factor: f64, rising_first: bool) -> TrainKind {
+    TrainKind { label, factor, rising_first }
+}
+
+/// The trains of every load but the overdrive, slowest first: periods from D down to the model's
+/// shortest, and the 0.8, 0.65 and 0.5 D trains again from the high state (R31, R50). The
+/// planted faults are judged on the 0.5 D train.
+pub const TRAINS: [TrainKind; 9] = [
+    kind("1p0d", 1.0, true),
+    kind("0p8d", 0.8, true),
+    kind("0p72d", 0.72, true),
+    kind("0p65d", 0.65, true),
+    kind("0p57d", 0.57, true),
+    kind("0p5d", 0.5, true),
+    kind("0p8d_fall", 0.8, false),
+    kind("0p65d_fall", 0.65, false),
+    kind("0p5d_fall", 0.5, false),
+];
 
 /// the shortest period for which a model is meant, as a share of D: that of the fastest train
 pub const SHORTEST_PERIOD: f64 = 0.5;
@@ -39,13 +62,20 @@ pub const OVERDRIVE_SOURCE: &str = "overdrive_source";
 /// instance that does not switch.
 pub const LINE_BREAKPOINT_REL: f64 = 2.0;
 
-/// the trains' periods as the deck's comment gives them, as "0.8 D, 0.65 D and 0.5 D"
+/// the trains as the deck's comment and the reports give them
 pub fn periods_text() -> String {
-    let periods: Vec<String> = TRAIN_FACTORS.iter().map(|(_, factor, _)| format!("{factor} D")).collect();
-    match periods.split_last() {
-        Some((last, rest)) if !rest.is_empty() => format!("{} and {last}", rest.join(", ")),
-        _ => periods.join(""),
+    let list = |trains: Vec<&TrainKind>| -> String {
+        let periods: Vec<String> = trains.iter().map(|train| format!("{:?} D", train.factor)).collect();
+        match periods.split_last() {
+            Some((last, rest)) if !rest.is_empty() => format!("{} and {last}", rest.join(", ")),
+            _ => periods.join(""),
+        }
+    };
+    let (rising, falling): (Vec<&TrainKind>, Vec<&TrainKind>) = TRAINS.iter().partition(|train| train.rising_first);
+    if falling.is_empty() {
+        return list(rising);
     }
+    format!("{} from the low state, and {} from the high state", list(rising), list(falling))
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -108,7 +138,7 @@ impl Load {
     pub fn parts(self) -> Vec<&'static str> {
         match self {
             Load::Overdrive => OVERDRIVE_STATES.to_vec(),
-            _ => TRAIN_FACTORS.iter().map(|train| train.2).collect(),
+            _ => TRAINS.iter().map(|train| train.label).collect(),
         }
     }
 

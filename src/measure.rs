@@ -571,10 +571,11 @@ pub fn wave_pct(
     Ok((worst_pct(&scores), scores))
 }
 
-pub fn train(duration: f64, period_factor: f64, count: usize, t0: f64) -> Vec<(f64, bool)> {
+/// `count` alternating input edges from `t0`, half a period apart, the first rising or falling
+pub fn train(duration: f64, period_factor: f64, count: usize, t0: f64, rising_first: bool) -> Vec<(f64, bool)> {
     let half_period = 0.5 * period_factor * duration;
     (0..count)
-        .map(|k| (t0 + k as f64 * half_period, k % 2 == 0))
+        .map(|k| (t0 + k as f64 * half_period, (k % 2 == 0) == rising_first))
         .collect()
 }
 
@@ -1123,7 +1124,7 @@ mod tests {
     #[test]
     fn vpad_falling_crossing_after_next_rising_input() {
         let duration = 700.0 * PS;
-        let edges = train(duration, 0.5, 8, 1.0 * NS);
+        let edges = train(duration, 0.5, 8, 1.0 * NS, true);
         let half_period = 0.25 * duration;
         let mid = 25.0 * PS;
         let t_end = edges[7].0 + 1.0 * NS;
@@ -1180,7 +1181,7 @@ mod tests {
     #[test]
     fn vpad_inverted_playback_scores_half_period() {
         let duration = 700.0 * PS;
-        let edges = train(duration, 0.5, 8, 1.0 * NS);
+        let edges = train(duration, 0.5, 8, 1.0 * NS, true);
         let half_period = 0.25 * duration;
         let t_end = edges[7].0 + 1.0 * NS;
         let (low, high) = (0.0, 0.9);
@@ -1656,7 +1657,7 @@ mod tests {
     fn train_periods_below_duration() {
         let duration = 710.0 * PS;
         for factor in [0.8, 0.5] {
-            let edges = train(duration, factor, 8, 1.0 * NS);
+            let edges = train(duration, factor, 8, 1.0 * NS, true);
             let period = edges[2].0 - edges[0].0;
             assert!(period < duration, "factor {factor}: period {period:e}");
             assert!(close(period, factor * duration, 1e-18));
@@ -1665,7 +1666,7 @@ mod tests {
 
     #[test]
     fn train_edge_times_and_directions() {
-        let edges = train(800.0 * PS, 0.5, 8, 1.0 * NS);
+        let edges = train(800.0 * PS, 0.5, 8, 1.0 * NS, true);
         assert_eq!(edges.len(), 8);
         for (k, &(time, rising)) in edges.iter().enumerate() {
             assert!(
@@ -1673,6 +1674,11 @@ mod tests {
                 "edge {k} at {time:e}"
             );
             assert_eq!(rising, k % 2 == 0);
+        }
+        let falling_first = train(800.0 * PS, 0.5, 8, 1.0 * NS, false);
+        for (k, (&(time, rising), &(rising_time, _))) in falling_first.iter().zip(&edges).enumerate() {
+            assert_eq!(time, rising_time);
+            assert_eq!(rising, k % 2 == 1, "edge {k}");
         }
     }
 
@@ -1695,7 +1701,7 @@ mod tests {
     fn a_receiver_window_opens_one_line_delay_after_its_input() {
         // a 515 ps period and a line of 700 ps: the receiver crosses 800 ps after each input,
         // past the next input edge of the same direction
-        let edges = train(1030.0 * PS, 0.5, 8, 1.0 * NS);
+        let edges = train(1030.0 * PS, 0.5, 8, 1.0 * NS, true);
         let stop = edges[7].0 + 2.0 * NS;
         let (t_ref, v_ref) = delayed(&edges, 800.0 * PS, stop);
         let (t_play, v_play) = delayed(&edges, 810.0 * PS, stop);
@@ -1716,7 +1722,7 @@ mod tests {
 
     #[test]
     fn a_receiver_window_past_the_record_or_garbled_fails() {
-        let edges = train(1030.0 * PS, 0.5, 8, 1.0 * NS);
+        let edges = train(1030.0 * PS, 0.5, 8, 1.0 * NS, true);
         let stop = edges[7].0 + 2.0 * NS;
         let (t, v) = delayed(&edges, 800.0 * PS, stop);
         let opening = |value: f64| crossing_pct(&t, &v, &t, &v, &edges, 25.0 * PS, value, 0.5, 0.0, 1.0, stop);

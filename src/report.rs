@@ -7,7 +7,7 @@ use crate::extract::{RAIL_INSET, WRITTEN_C_COMP};
 use crate::fail;
 use crate::files;
 use crate::figures::{
-    BOUND_PCT, CPU_RATIO_BUDGET, BenchData, EDGES, INTERPOLATION, TRAIN_FACTORS, check_value, data_folder, data_name, figure_name,
+    BOUND_PCT, CPU_RATIO_BUDGET, BenchData, EDGES, INTERPOLATION, TRAINS, check_value, data_folder, data_name, figure_name,
     model_folder, points_file, read_data, read_points, report_folder, required_terms, term_bound, train_figure_name,
     worst,
 };
@@ -490,7 +490,7 @@ pub fn results(root: &Path, data: &[BenchData], run: &str) -> Result<String> {
     };
     let runts = |item: &BenchData| -> Result<String> {
         let mut counts = Vec::new();
-        for (_, _, train) in TRAIN_FACTORS {
+        for train in TRAINS.map(|kind| kind.label) {
             let name = format!("runts_{}_{train}", item.load);
             match item.levels.get(&name) {
                 Some(count) => counts.push(format!("{count}")),

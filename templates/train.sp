@@ -1,27 +1,16 @@
-* padtab train {{buffer}} at {{corner}}, load {{load}}
+* padtab train {{buffer}} at {{corner}}, load {{load}}, train {{train}}
 {{models}}
 .option reltol=1e-4 abstol=1e-6 itl1=500 itl4=100{{method}}
 
-* settled low and high levels into the load
-vdd_lo vddq_lo 0 dc {{vddq}}
-xlo 0 vddq_lo pad_lo vddq_lo 0 {{buffer}}
-{{load_lo}}
-vdd_hi vddq_hi 0 dc {{vddq}}
-xhi vddq_hi vddq_hi pad_hi vddq_hi 0 {{buffer}}
-{{load_hi}}
-
-* trains at {{periods}}: input, supply, instance and load of each
-{{trains}}
+* input, supply of {{vddq}} V, instance and load
+{{train_lines}}
 
 .control
 set filetype=binary
-op
-write train.raw v(pad_lo) v(pad_hi)
-set appendwrite
 {{point_stop}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 {{point_check}}
-write train.raw {{train_vectors}}{{probes}}
+write train.raw v(pad_{{train}}) i(vdd_{{train}}){{probes}}
 quit
 .endc
 .end

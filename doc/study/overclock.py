@@ -2,7 +2,8 @@
 """Study of R39: where the I(VDDQ) error of an over-clocked edge comes from.
 
 Reads the bench run folders of a padtab build (build/runs/CORNER/BUFFER/bench_LOAD) and, for each
-case BUFFER:CORNER:LOAD:TRAIN:EDGE, runs three decks in OUT/CASE:
+case BUFFER:CORNER:LOAD:TRAIN:EDGE, where TRAIN is the train's label (0p5d, 0p65d_fall, ...), runs
+three decks in OUT/CASE:
 
   sensed  the bench's transistor deck with a 0 V source in series with the source of the output
           PMOS and of the output NMOS, and the output gates written
@@ -99,15 +100,17 @@ def run_case(root, out, case):
     os.makedirs(forced_folder, exist_ok=True)
 
     # sensed transistor deck: the bench's own, with the sensed netlist
-    deck = open(os.path.join(bench, "transistor", "deck.sp")).read()
+    transistor = os.path.join(bench, f"transistor_{train}")
+    deck = open(os.path.join(transistor, "deck.sp")).read()
     include = re.search(r"^\.include (\S+/tests/cases/\w+\.spice)$", deck, re.M)
     netlist = sensed_netlist(open(include.group(1)).read(), buffer)
     with open(os.path.join(sensed_folder, "netlist.spice"), "w") as out_file:
         out_file.write(netlist)
     deck = deck.replace(include.group(0), ".include netlist.spice")
     extra = f" i(v.x{train}.vsense_pu) i(v.x{train}.vsense_pd) v(x{train}.gp) v(x{train}.gn)"
-    deck = re.sub(r"^(write train\.raw v\(pad_slow\).*)$", lambda m: m.group(1) + extra, deck, flags=re.M)
-    ngspice(sensed_folder, deck, os.path.join(bench, "transistor", ".spiceinit"))
+    deck = re.sub(r"^(write train\.raw .*)$", lambda m: m.group(1) + extra, deck, flags=re.M)
+    spiceinit = os.path.join(transistor, ".spiceinit")
+    ngspice(sensed_folder, deck, spiceinit)
     reference = plot(os.path.join(sensed_folder, "train.raw"), "Transient")
     t_ref = reference["time"]
     v_ref = reference[f"v(pad_{train})"]
@@ -116,7 +119,7 @@ def run_case(root, out, case):
     gp, gn = reference[f"v(x{train}.gp)"], reference[f"v(x{train}.gn)"]
 
     # the bench's own transistor record, to show that the sense sources change nothing
-    bench_ref = plot(os.path.join(bench, "transistor", "train.raw"), "Transient")
+    bench_ref = plot(os.path.join(transistor, "train.raw"), "Transient")
     i_bench = np.interp(t_ref, bench_ref["time"], -bench_ref[f"i(vdd_{train})"])
 
     # forced playback deck: PAD follows the sensed V(PAD)
@@ -131,7 +134,7 @@ def run_case(root, out, case):
         forced,
         flags=re.M,
     )
-    ngspice(forced_folder, forced, os.path.join(bench, "transistor", ".spiceinit"))
+    ngspice(forced_folder, forced, spiceinit)
 
     # edge deck: this edge alone from the settled state, PAD forced as above
     edge_folder = os.path.join(folder, "edge")
@@ -142,8 +145,8 @@ def run_case(root, out, case):
     end = starts[edge + 1] if edge + 1 < len(starts) else times[-1]
     before = levels[times.index(begin)]
     own = [(0.0, before)] + [(t, v) for t, v in zip(times, levels) if begin <= t < end]
-    head = deck.split("* settled low")[0]
-    vddq = float(re.search(r"^vdd_fast vddq_fast 0 dc (\S+)", deck, re.M).group(1))
+    head = deck.split("* input, supply")[0]
+    vddq = float(re.search(rf"^vdd_{train} vddq_{train} 0 dc (\S+)", deck, re.M).group(1))
     single = (
         head
         + f"va a 0 pwl({' '.join(f'{t:.12e} {v:.9e}' for t, v in own)})\n"
@@ -151,7 +154,7 @@ def run_case(root, out, case):
         + ".control\nset filetype=binary\n"
         + f"tran 1e-12 {end:.9e} 0 1e-12\nwrite edge.raw i(vdd)\nquit\n.endc\n.end\n"
     )
-    ngspice(edge_folder, single.replace(".include netlist.spice", f".include {os.path.abspath(sensed_folder)}/netlist.spice"), os.path.join(bench, "transistor", ".spiceinit"))
+    ngspice(edge_folder, single.replace(".include netlist.spice", f".include {os.path.abspath(sensed_folder)}/netlist.spice"), spiceinit)
     single_edge = plot(os.path.join(edge_folder, "edge.raw"), "Transient")
     played_forced = plot(os.path.join(forced_folder, "playback.raw"), "Transient")
     played = plot(os.path.join(bench, f"playback_{train}", "playback.raw"), "Transient")
