@@ -264,10 +264,11 @@ fn check_data(data: &BenchData, file_name: &str) -> Result<()> {
                 if !edge.delay_ps.is_finite() {
                     fail!("{figure} edge {} of {part} has a delay of {}", edge.index, edge.delay_ps);
                 }
-                let expected = match load {
-                    Load::Overdrive => WHOLE_RECORD,
-                    _ if edge.index % 2 == 0 => "rising",
-                    _ => "falling",
+                let expected = match (load, crate::load::edge_rises(part, edge.index)) {
+                    (Load::Overdrive, _) => WHOLE_RECORD,
+                    (_, Some(true)) => "rising",
+                    (_, Some(false)) => "falling",
+                    (_, None) => fail!("{figure} edge {} of {part}: no train has that label", edge.index),
                 };
                 if edge.direction != expected {
                     fail!("{figure} edge {} of {part} is '{}', not {expected}", edge.index, edge.direction);
@@ -387,7 +388,8 @@ pub(crate) mod tests {
             for (t, part) in load.parts().into_iter().enumerate() {
                 let scores: Vec<f64> = (0..load.records()).map(|k| 0.5 + 0.25 * ((k * 3 + t) % 7) as f64).collect();
                 for (index, pct) in scores.iter().enumerate() {
-                    let score = EdgeScore { index, rising: index % 2 == 0, delay: 1e-10, error: 0.0, pct: *pct, runt: false };
+                    let rising = crate::load::edge_rises(part, index).unwrap_or(false);
+                    let score = EdgeScore { index, rising, delay: 1e-10, error: 0.0, pct: *pct, runt: false };
                     let mut record = EdgeRecord::new(figure, part, &score);
                     if load == Load::Overdrive {
                         record.direction = WHOLE_RECORD.to_string();
@@ -441,6 +443,22 @@ pub(crate) mod tests {
         let part = data.edges[vpad].train.clone();
         *data.figures.get_mut(&train_figure_name("vpad", "vfix0", &part)).unwrap() = 9.0;
         assert!(check_data(&data, "buf_svt.tt_025C.vfix0.toml").is_ok());
+    }
+
+    #[test]
+    fn edge_directions_follow_each_train_s_first_edge() {
+        assert!(check_data(&sample(), "buf_svt.tt_025C.vfix0.toml").is_ok());
+        for part in ["0p5d", "0p5d_fall"] {
+            let mut flipped = sample();
+            let edge = flipped.edges.iter_mut().find(|e| e.train == part && e.index == 0).unwrap();
+            edge.direction = if edge.direction == "rising" { "falling" } else { "rising" }.to_string();
+            let error = check_data(&flipped, "buf_svt.tt_025C.vfix0.toml").unwrap_err().0;
+            assert!(error.contains(&format!("edge 0 of {part} is")), "{error}");
+        }
+        assert_eq!(crate::load::edge_rises("0p5d", 0), Some(true));
+        assert_eq!(crate::load::edge_rises("0p5d_fall", 0), Some(false));
+        assert_eq!(crate::load::edge_rises("0p5d_fall", 7), Some(true));
+        assert_eq!(crate::load::edge_rises("nokit", 0), None);
     }
 
     #[test]

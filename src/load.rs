@@ -42,6 +42,11 @@ pub const TRAINS: [TrainKind; 9] = [
     kind("0p5d_fall", 0.5, false),
 ];
 
+/// whether edge `index` of the train labelled `label` rises, where there is such a train
+pub fn edge_rises(label: &str, index: usize) -> Option<bool> {
+    TRAINS.iter().find(|train| train.label == label).map(|train| (index % 2 == 0) == train.rising_first)
+}
+
 /// the shortest period for which a model is meant, as a share of D: that of the fastest train
 pub const SHORTEST_PERIOD: f64 = 0.5;
 pub const EDGES: usize = 8;
