@@ -6,7 +6,7 @@ use crate::corner::{Buffer, Corner};
 use crate::extract::{self, Extraction, Stop, SweepPass};
 use crate::fail;
 use crate::files;
-use crate::figures::model_folder;
+use crate::figures::{model_files, model_folder};
 use crate::fixture_check::{self, Part};
 use crate::gates;
 use crate::grid;
@@ -31,6 +31,10 @@ pub struct Options {
     pub cache: PathBuf,
     /// spacing of the fixture grid (V) in place of each supply class's own
     pub grid_step: Option<f64>,
+    /// the pending list, whose padtab:left_out rows name the pairs left out of the models
+    pub pending: PathBuf,
+    /// build the pairs left out too, each with a [Notes] line that gives the row's reason
+    pub with_left_out: bool,
 }
 
 /// one buffer at one corner, with its fixture grid
@@ -38,6 +42,8 @@ struct Pair<'a> {
     buffer: &'a Buffer,
     corner: &'a Corner,
     grid: Vec<f64>,
+    /// the pending list's reason where the pair is left out of the models
+    left_out: Option<&'a str>,
 }
 
 /// the plots of one of a pair's decks and the CPU of its runs
@@ -67,13 +73,21 @@ struct Written {
 /// Builds every buffer at every corner in one pool: the sweep and transient decks of all pairs
 /// first, then the fixture checks of all of them. Every input is checked before a file is
 /// touched. A pair's model is renamed into build/models only once its fixture check has passed,
-/// so a pair that fails or a run that stops leaves the model of an earlier run as it was.
+/// so a pair that fails or a run that stops leaves the model of an earlier run as it was. A pair
+/// that the pending list leaves out is not built, and its model of an earlier run is removed,
+/// unless `with_left_out` asks for it.
 pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
     let inputs = Inputs::read(options)?;
     let mut pairs = Vec::new();
+    let mut left_out = Vec::new();
     for (corner, file) in inputs.corners.iter().zip(&options.corners) {
         for buffer in &inputs.buffers {
-            pairs.push(pair(corner, file, buffer, options.grid_step)?);
+            let mut pair = pair(corner, file, buffer, options.grid_step)?;
+            pair.left_out = inputs.left_out.get(&(buffer.name.clone(), corner.name.clone())).map(String::as_str);
+            match pair.left_out {
+                Some(reason) if !options.with_left_out => left_out.push((pair.corner, pair.buffer, reason)),
+                _ => pairs.push(pair),
+            }
         }
     }
     let ngspice = pool::ngspice_version()?;
@@ -86,6 +100,18 @@ pub fn run(options: &Options) -> Result<Vec<PathBuf>> {
 
     let _lock = Lock::take(&build, "build", Mode::Exclusive)?;
     publish::finish_interrupted(&options.root)?;
+    for (corner, buffer, reason) in left_out {
+        eprintln!(
+            "padtab: {}/{} is left out of the models ({}): {reason}",
+            corner.name,
+            buffer.name,
+            options.pending.display()
+        );
+        for placed in model_files(&options.root, &corner.name, &buffer.name).into_iter().filter(|file| file.exists()) {
+            files::remove_file(&placed)?;
+            eprintln!("padtab: removed {}, the model of an earlier run", placed.display());
+        }
+    }
     for corner in inputs.corners.iter().filter(|corner| corner.extrapolated()) {
         eprintln!(
             "padtab: corner {} at {} C lies outside -40 to 125 C; its models are an extrapolation",
@@ -240,6 +266,8 @@ fn chosen(buffers: Vec<Buffer>, only: &[String]) -> Result<Vec<Buffer>> {
 struct Inputs {
     corners: Vec<Corner>,
     buffers: Vec<Buffer>,
+    /// (buffer, corner) of each pair left out of the models, with the reason
+    left_out: std::collections::BTreeMap<(String, String), String>,
 }
 
 impl Inputs {
@@ -267,7 +295,8 @@ impl Inputs {
             crate::spice::kit_section(Path::new(&library), &corner.process)
                 .map_err(|e| Error(format!("{}: process {}: {e}", file.display(), corner.process)))?;
         }
-        Ok(Inputs { corners, buffers })
+        let left_out = crate::pending::left_out(&options.pending)?;
+        Ok(Inputs { corners, buffers, left_out })
     }
 }
 
@@ -279,7 +308,7 @@ fn pair<'a>(corner: &'a Corner, file: &Path, buffer: &'a Buffer, step: Option<f6
     for load in Load::ALL {
         load.check_grid(&grid, vddq).map_err(|e| Error(format!("{name}: grid {grid:?} V: {e}")))?;
     }
-    Ok(Pair { buffer, corner, grid })
+    Ok(Pair { buffer, corner, grid, left_out: None })
 }
 
 /// A folder that padtab will write must be a folder, or not yet be there, and be writable.
@@ -369,7 +398,7 @@ fn run_of(finished: &Finished, pair: &Pair, file: &str) -> Result<DeckRun> {
 /// first one's edges end unsettled.
 pub fn cached_extraction(root: &Path, cache: &Cache, buffer: &Buffer, corner: &Corner, ngspice: &str) -> Result<Extraction> {
     let grid = grid::of_buffer(buffer, corner, None)?;
-    let pair = Pair { buffer, corner, grid };
+    let pair = Pair { buffer, corner, grid, left_out: None };
     let entry = |job: Job, file: &str| -> Result<Vec<Plot>> {
         entry_plots(&cache.entry(&cache::key(&job.deck, &job.folder, ngspice)?), buffer, corner, file)
     };
@@ -397,7 +426,7 @@ fn write_model(root: &Path, pair: &Pair, ngspice: &str, sweeps: &DeckRun, transi
     if !lagging.is_empty() {
         fail!("a gate of the output stage lags its input edge:\n  {}", lagging.join("\n  "));
     }
-    let text = ibis::write(&extraction.model, &Budgets::DEFAULT)?;
+    let text = ibis::write_marked(&extraction.model, &Budgets::DEFAULT, pair.left_out)?;
 
     // staged until the fixture check has passed
     let folder = publish::stage_folder(root, &corner.name, &buffer.name);
@@ -611,6 +640,8 @@ mod tests {
             launcher: None,
             cache: std::env::temp_dir().join(format!("padtab-corners-{}", std::process::id())),
             grid_step: None,
+            pending: PathBuf::from("signoff/pending"),
+            with_left_out: false,
         }
     }
 

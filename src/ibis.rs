@@ -134,9 +134,40 @@ pub fn period_note(duration: f64) -> Vec<String> {
 /// The .ibs text of a model: its tables reduced to their budgets, and its range of periods from
 /// the edge duration D of the written tables, which the bench reads back.
 pub fn write(model: &Model, budgets: &Budgets) -> Result<String> {
+    write_marked(model, budgets, None)
+}
+
+/// `write`, for a pair that the pending list leaves out of the models: [Notes] then give its
+/// reason, so that the model is not read as one that the project stands behind
+pub fn write_marked(model: &Model, budgets: &Budgets, left_out: Option<&str>) -> Result<String> {
     let reduced = reduce(model, budgets)?;
-    let note = period_note(crate::measure::duration(&reduced)?);
+    let mut note = period_note(crate::measure::duration(&reduced)?);
+    if let Some(reason) = left_out {
+        note.extend(left_out_note(reason)?);
+    }
     render(&reduced, &note)
+}
+
+/// the [Notes] lines of a model left out of the project's models, its reason folded into lines
+/// of at most MAX_LINE characters
+pub fn left_out_note(reason: &str) -> Result<Vec<String>> {
+    let text = format!(
+        "This model is left out of the project's models, and the bench's figures do not hold for it: {reason}"
+    );
+    let mut lines: Vec<String> = Vec::new();
+    for word in text.split_whitespace() {
+        if !word.is_ascii() || word.len() > MAX_LINE {
+            fail!("the reason of a left-out model holds a word that no [Notes] line can carry: {word}");
+        }
+        match lines.last_mut() {
+            Some(line) if line.len() + 1 + word.len() <= MAX_LINE => {
+                line.push(' ');
+                line.push_str(word);
+            }
+            _ => lines.push(word.to_string()),
+        }
+    }
+    Ok(lines)
 }
 
 /// reads an IBIS file, as `write` produces it, back into a model
@@ -1511,6 +1542,24 @@ pub(crate) mod tests {
             }
         }
         out
+    }
+
+    #[test]
+    fn a_left_out_model_gives_its_reason_in_folded_notes() {
+        let reason = format!("figure not met: {}", "I(VDDQ) on the open line misses by 9.99 % ".repeat(4));
+        let lines = left_out_note(&reason).unwrap();
+        assert!(lines.len() > 2 && lines.iter().all(|line| line.len() <= MAX_LINE), "{lines:?}");
+        let folded = lines.join(" ");
+        assert!(folded.starts_with("This model is left out of the project's models"), "{folded}");
+        assert!(folded.ends_with(reason.trim_end()), "{folded}");
+        assert!(left_out_note(&"x".repeat(MAX_LINE + 1)).is_err());
+        assert!(left_out_note("misses by 5 \u{b5}A").is_err());
+
+        let model = model(25.0);
+        let marked = write_marked(&model, &Budgets::DEFAULT, Some(&reason)).unwrap();
+        let plain = write(&model, &Budgets::DEFAULT).unwrap();
+        assert!(marked.contains(&lines[0]) && !plain.contains(&lines[0]));
+        assert_eq!(read(&marked).unwrap(), read(&plain).unwrap());
     }
 
     #[test]

@@ -16,6 +16,7 @@ pub mod ibis;
 pub mod load;
 pub mod measure;
 pub mod model;
+pub mod pending;
 pub mod pick;
 pub mod playback;
 pub mod pool;

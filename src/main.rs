@@ -6,7 +6,8 @@ use padtab::cli;
 
 const USAGE: &str = "usage:
   padtab characterise [--corner FILE]... [--buffers FILE] [--buffer NAME]... [--jobs N]
-                        [--launcher CMD] [--cache DIR] [--grid-step V]
+                        [--launcher CMD] [--cache DIR] [--grid-step V] [--pending FILE]
+                        [--with-left-out]
   padtab bench --load vfix0 [--buffer NAME] [--corner FILE] [--buffers FILE] [--jobs N]
   padtab playback MODEL.ibs --edges T:r,T:f,... [--plain] --out FILE
   padtab report";
@@ -54,6 +55,8 @@ fn run_characterise(args: &mut Vec<String>) -> padtab::model::Result<()> {
             Some(text) => Some(text.parse().map_err(|_| padtab::model::Error(format!("--grid-step takes a voltage, not {text}")))?),
             None => None,
         },
+        pending: PathBuf::from(cli::take(args, "--pending")?.unwrap_or("signoff/pending".into())),
+        with_left_out: cli::flag(args, "--with-left-out"),
     };
     cli::finish(args)?;
     for path in characterise::run(&options)? {

@@ -63,6 +63,45 @@ fn failed(output: Output) -> String {
     stderr
 }
 
+/// A pair that the pending list leaves out is not built, and the model that an earlier run
+/// wrote of it is removed. `--with-left-out` builds it, with the row's reason in its [Notes].
+#[test]
+fn a_left_out_pair_is_built_only_when_asked_for() {
+    let root = with_earlier_model("left_out");
+    let reason = "figure not met: I(VDDQ) on the open line misses by 9.99 % (a row of this test)";
+    std::fs::write(root.join("signoff/pending"), format!("# rows\npadtab:left_out:buf_svt/tt_025C   {reason}\n")).unwrap();
+    let cache = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("build/cache");
+    let run = |extra: &[&str]| {
+        let mut command = padtab(&root, &["characterise", "--buffer", "buf_svt", "--jobs", "2", "--cache"]);
+        command.arg(&cache).args(extra);
+        let output = command.output().unwrap();
+        let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
+        assert!(output.status.success(), "{extra:?}: {stderr}");
+        (String::from_utf8_lossy(&output.stdout).into_owned(), stderr)
+    };
+
+    let (written, stderr) = run(&[]);
+    assert!(written.is_empty(), "{written}");
+    assert!(stderr.contains(&format!("tt_025C/buf_svt is left out of the models (signoff/pending): {reason}")), "{stderr}");
+    assert!(!stderr.contains("job "), "a left-out pair ran a deck: {stderr}");
+    let models = root.join("build/models/tt_025C");
+    for extension in MODEL_FILES {
+        let path = models.join(format!("buf_svt.{extension}"));
+        assert!(!path.exists(), "{}", path.display());
+        assert!(stderr.contains(&format!("removed {}", Path::new(".").join("build/models/tt_025C").join(format!("buf_svt.{extension}")).display())), "{stderr}");
+    }
+
+    let (written, _) = run(&["--with-left-out"]);
+    assert!(written.trim_end().ends_with("tt_025C/buf_svt.ibs"), "{written}");
+    let ibs = std::fs::read_to_string(models.join("buf_svt.ibs")).unwrap();
+    let notes = ibs.split("[Notes]").nth(1).unwrap().split("[Disclaimer]").next().unwrap();
+    let folded = notes.split_whitespace().collect::<Vec<_>>().join(" ");
+    assert!(folded.contains(&format!("This model is left out of the project's models, and the bench's figures do not hold for it: {reason}")), "{notes}");
+    assert!(notes.lines().all(|line| line.len() <= 80), "{notes}");
+    padtab::ibis::read_file(&models.join("buf_svt.ibs")).unwrap();
+    std::fs::remove_dir_all(&root).unwrap();
+}
+
 /// waits for a file that a running padtab writes, for at most `polls` polls of 50 ms
 fn wait_for(child: &mut Child, polls: usize, ready: impl Fn() -> bool) {
     for _ in 0..polls {
@@ -119,9 +158,10 @@ fn inputs_are_refused_before_any_file_is_touched() {
     let no_netlist = buffers("r_netlist", list.replace("\"buf_svt.spice\"", "\"missing.spice\""));
     std::fs::write(root.join("file"), "").unwrap();
     std::fs::create_dir_all(root.join("empty_kit")).unwrap();
+    std::fs::write(root.join("signoff/garbled"), "padtab:left_out:buf_svt figure not met\n").unwrap();
     let before = snapshot(&root);
 
-    let runs: [(&[&str], Option<&str>, &[&str]); 15] = [
+    let runs: [(&[&str], Option<&str>, &[&str]); 17] = [
         (&["--grid-step", "0"], None, &["--grid-step 0: ", "step of 0 V"]),
         (&["--grid-step", "1e-6"], None, &["--grid-step 0.000001: ", "more than 100 fixtures", "IBIS 5.0"]),
         (&["--grid-step", "1.2"], None, &["--grid-step 1.2: ", "fewer than 3"]),
@@ -136,6 +176,8 @@ fn inputs_are_refused_before_any_file_is_touched() {
         (&[], Some("empty_kit"), &["empty_kit/sky130A/libs.tech/combined/sky130.lib.spice is missing (set PDK_ROOT)"]),
         (&["--cache", "file/cache"], None, &["--cache file/cache: file is not a folder"]),
         (&["--buffer", "buf_nokit"], None, &["buffers.toml: the buffer list names no buffer buf_nokit"]),
+        (&["--pending", "signoff/missing"], None, &["signoff/missing: No such file"]),
+        (&["--pending", "signoff/garbled"], None, &["signoff/garbled: line 1: padtab:left_out:buf_svt does not name a pair"]),
         (&["--corner", "tests/cases/corners/ss_100C.toml"], None, &["the models folder ./build/models/ss_100C: "]),
     ];
     std::fs::create_dir_all(root.join("build/models")).unwrap();

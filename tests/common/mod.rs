@@ -23,6 +23,9 @@ fn fresh_copy(root: &Path) {
     }
     copy_tree(&source.join("templates"), &root.join("templates"));
     copy_tree(&source.join("tests/cases"), &root.join("tests/cases"));
+    // a pending list of its own, so that the copy builds every pair whatever the project leaves out
+    std::fs::create_dir_all(root.join("signoff")).unwrap();
+    std::fs::write(root.join("signoff/pending"), "# the pending list of a test copy, which leaves no pair out\n").unwrap();
 }
 
 /// a fresh project root in the temp folder with the templates and test cases, for padtab to run in
