@@ -8,7 +8,7 @@ Measuring a clean clone of commit f549d13 found R18 and R19, and a review of the
 R24. R20 to R24 are built here, R21, R22 and R24 with the unterminated and overdrive loads. Building every buffer
 at every corner found R25 to R28, and building those two loads found R29. Measuring commit f55bb17 found R30 to
 R33, and a review of the plan as then changed found R34 to R38; R30 to R33, R36 and R37 are built here, and the
-others name the issue that will cover them. A study of the pairs left out after R31 found R39, which is built here. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
+others name the issue that will cover them. A study of the pairs left out after R31 found R39, which is built here, and trains at other periods and phases found R50. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. A row whose part is not built yet names the issue that will cover it and stands in signoff/pending.
 
 Tests are named as ``module::test`` under src/, or as the file under tests/.
@@ -534,3 +534,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        corner on commit ce07f9a (doc/results.md): eleven pairs pass every row, buf_lvt at ss_100C into vfixvddq by
        4.52 %; eight pairs still miss, by up to 6.54 % (buf_hvt at fs_025C, open line, 0.65 D), and stand in
        signoff/pending.
+   * - R50
+     - The bench's three trains, all rising first, hid misses beside them at 18 of 19 pairs (issue 39).
+     - high
+     - Nine trains; characterise builds no pair that signoff/pending leaves out.
+     - ``bench::tests::trains_are_over_clocked``, tests/reliability.rs.

@@ -9,17 +9,20 @@ each are in doc/design_review.rst.
 ## On a fresh machine
 
 The main job, on the embedded default (corner tests/cases/corners/tt_025C.toml and every buffer of the list
-tests/cases/buffers.toml), writes build/models/tt_025C/:
+tests/cases/buffers.toml), writes the models of build/models/tt_025C/ that signoff/pending does not leave out:
 
     cargo run --release -- characterise
+
+signoff/pending leaves every buffer out at tt_025C at present (see Results), so the main job writes no model there
+and prints each pair's row instead.
 
 The tests:
 
     cargo test --release
 
 CI runs `bash .ci/run`, which installs what is missing, runs the tests, builds each buffer's models at the corners
-of its signoff configuration, signs off every buffer (the planted faults are in buf_svt's configuration), writes the
-report and prints signoff/pending.
+of its signoff configuration, signs off every buffer (the planted faults are in buf_g5v0d10v5's configuration),
+writes the report and prints signoff/pending.
 
 ## Buffers and corners
 
@@ -30,17 +33,20 @@ The corners are tests/cases/corners/*.toml, as the architecture's table gives th
 
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
-| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, ss_100C, sf_025C | ff_n40C, fs_025C |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | tt_025C, ss_100C, sf_025C, fs_025C | ff_n40C |
-| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | ss_100C | tt_025C, ff_n40C, sf_025C, fs_025C |
-| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C, fs_025C | ss_100C, sf_025C |
+| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | | every corner |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | | every corner |
+| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | | every corner |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | ff_n40C | tt_025C, ss_100C, sf_025C, fs_025C |
 
-A buffer and corner whose model misses a bound is left out of its configuration, signoff/BUFFER.toml, and stands
-in signoff/pending with its measured error. Since the bench gained a train at 0.65 D and the load vfixvddq (R31),
-the pairs left out miss I(VDDQ) on an edge that starts before the one before it has ended, and buf_g5v0d10v5 at
-ss_100C writes no model because a gate settles late (see Results). .ci/run characterises and signs off each buffer
-only at the corners of its configuration, and fails if a configuration without a corner lacks a left-out row for
-any corner file or an open row for any of its faults. tests/cases/extrapolation/tt_150C.toml is a corner past 125 C that only the test
+A buffer and corner whose model misses a bound is left out of the models and of its configuration,
+signoff/BUFFER.toml, and stands in signoff/pending as padtab:left_out:BUFFER/CORNER with its measured error.
+characterise reads those rows and builds no model of such a pair, and removes the model that an earlier run wrote of
+it, unless `--with-left-out` asks for it; such a model then gives the row's reason in its [Notes]. The pairs left
+out miss I(VDDQ) on an edge that starts before the one before it has ended, or V(PAD)'s crossing on the 0.5 D train
+from the high state, or their open-line bench stops because the receiver crosses its midpoint at no edge of a
+train, and buf_g5v0d10v5 at ss_100C writes no model because a gate settles late (see Results). .ci/run
+characterises and signs off each buffer only at the corners of its configuration, and fails if a configuration
+without a corner lacks a left-out row for any corner file or an open row for any of its faults. tests/cases/extrapolation/tt_150C.toml is a corner past 125 C that only the test
 tests/pairs.rs uses.
 
 ## Tools
@@ -60,7 +66,7 @@ yet met stand in signoff/pending, each with its reason, and no release is cut wh
 
 | command | does |
 |---|---|
-| `padtab characterise [--corner F]... [--buffers F] [--buffer NAME]... [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V]` | runs the sweep deck templates/sweeps.sp (its operating point, then the DC sweeps and AC analysis) and the transient deck templates/characterise.sp (fixture transients on the grid and the gate timing) for each buffer of the list, or each one named, at each corner, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
+| `padtab characterise [--corner F]... [--buffers F] [--buffer NAME]... [--jobs N] [--launcher CMD] [--cache DIR] [--grid-step V] [--pending F] [--with-left-out]` | leaves out each pair that the pending list (default signoff/pending) names in a padtab:left_out row, and for the others runs the sweep deck templates/sweeps.sp (its operating point, then the DC sweeps and AC analysis) and the transient deck templates/characterise.sp (fixture transients on the grid and the gate timing) for each buffer of the list, or each one named, at each corner, writes BUFFER.ibs, BUFFER.sp, BUFFER.report.txt and BUFFER.interpolation.txt, and runs the fixture check on them |
 | `padtab bench --load vfix0\|vfix1v5\|pkg\|unterm\|vfixvddq\|overdrive [--buffer NAME] [--corner F] [--jobs N]` | correlation bench against the transistor netlist, figures on stdout and in build/report/data/; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST |
 | `padtab report [--run TEXT]` | writes build/report/report.md and an SVG histogram for each figure and interpolation term, and prints the misses by buffer, corner and term; with `--run` also build/report/results.md, the summary of doc/results.md, naming the run |
 | `padtab playback MODEL.ibs --edges 1e-9:r,2e-9:f [--plain] --out F` | playback subcircuit for any edge list |
@@ -160,9 +166,11 @@ as `gate_GATE_LOAD_DIRECTION_ps` and `pad_midpoint_LOAD_DIRECTION_ps`, beside `g
 | vfixvddq | 50 ohm to VDDQ, the termination of a pseudo-open-drain interface | the fixture at VDDQ |
 | overdrive | the pkg package and line, its far end driven through 50 ohm to 3 VDDQ and -2 VDDQ, with the buffer three-stated, driving high and driving low; V(PAD) by its waveform and I(VDDQ) | no |
 
-Every load but the overdrive runs three trains of eight edges, at periods of 0.8 D, 0.65 D and 0.5 D, and its
-figures are the worst over the three; the planted faults are judged on the 0.5 D rows of vfix0. The fit sees no
-period: its fixture edges are single edges. The .ibs [Notes] give the model's D in ps and its range of periods,
+Every load but the overdrive runs nine trains of eight edges: from the low state at periods of 1.0, 0.8, 0.72,
+0.65, 0.57 and 0.5 D, and from the high state, with a falling edge first, at 0.8, 0.65 and 0.5 D. Each load's
+figures are the worst over the nine, and the bench also prints each train's; the planted faults are judged on the
+0.5 D rows of vfix0, from the low state. Each train has a transistor deck and a playback deck of its own, beside one
+deck of the load's settled levels. The fit sees no period: its fixture edges are single edges. The .ibs [Notes] give the model's D in ps and its range of periods,
 down to 0.5 D. signoff/loads.toml holds every load's rows, and the gate timing of characterise covers the four
 timed loads, vfix0 and vfixvddq by the fixtures' own instances.
 
@@ -178,36 +186,44 @@ forward bias (doc/method.md, Clamps past the rails).
 
 ## Results
 
-Every figure below is from `padtab characterise` and `padtab bench` of every buffer at every corner on the six
-loads, run on commit ce07f9a outside CI (ngspice-45). doc/results.md, written by `padtab report --run` from that
-run, gives every buffer, corner and load, the runt counts, the clamp currents and the gate timing; buf_hvt at
-ff_n40C is missing there, because its open-line bench stops with an error, and buf_g5v0d10v5 at ss_100C, which
-writes no model. The worst figure of each buffer over its corners and trains (%), with the corner and the train or
-the overdrive's state:
+Every figure below is from `padtab characterise` of every buffer at every corner on commit f7f20ae and `padtab
+bench` of the six loads at the nine trains on commit e85033a, whose method is the same, run outside CI
+(ngspice-45). doc/results.md, written by `padtab report --run` from that run, gives every buffer, corner, load and
+train, the runt counts, the clamp currents and the gate timing. buf_hvt at ff_n40C and ss_100C, buf_lvt at ss_100C
+and buf_svt at ss_100C are missing there, because their open-line bench stops with an error, and so is
+buf_g5v0d10v5 at ss_100C, which writes no model. The worst figure of each buffer over its corners and trains (%),
+with the corner and the train or the overdrive's state:
 
 | buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
 |---|---|---|---|---|---|---|---|
-| buf_svt | 3.91 (ff_n40C, unterm, 0.65 D) | 1.32 (ss_100C, 0.5 D) | 3.17 (ss_100C, 0.5 D) | 1.36 (ss_100C, 0.5 D) | 5.28 (fs_025C, 0.65 D) | 6.31 (ff_n40C, 0.5 D) | 2.59 (ff_n40C, low) |
-| buf_lvt | 3.83 (ss_100C, vfix1v5, 0.5 D) | 3.19 (ff_n40C, 0.5 D) | 4.09 (ss_100C, 0.5 D) | 2.71 (ff_n40C, 0.5 D) | 5.99 (ff_n40C, 0.65 D) | 4.52 (ss_100C, 0.5 D) | 1.28 (sf_025C, low) |
-| buf_hvt | 3.52 (ff_n40C, vfix0, 0.5 D) | 1.69 (ff_n40C, 0.5 D) | 4.52 (ss_100C, 0.5 D) | 1.68 (ff_n40C, 0.5 D) | 6.54 (fs_025C, 0.65 D) | 6.40 (sf_025C, 0.5 D) | 2.60 (ff_n40C, low) |
-| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D) | 3.12 (sf_025C, 0.5 D) | 3.78 (sf_025C, 0.5 D) | 3.15 (sf_025C, 0.5 D) | 4.61 (ff_n40C, 0.65 D) | 6.31 (sf_025C, 0.5 D) | 3.92 (sf_025C, low) |
+| buf_svt | 5.60 (ss_100C, vfixvddq, 0.5 D from high) | 1.11 (ss_100C, 0.5 D from high) | 3.18 (ss_100C, 0.5 D from high) | 1.11 (ss_100C, 0.5 D from high) | 16.69 (ff_n40C, 0.72 D) | 5.37 (ff_n40C, 0.5 D from high) | 2.59 (ff_n40C, low) |
+| buf_lvt | 4.71 (ss_100C, vfix1v5, 0.5 D from high) | 2.71 (ff_n40C, 0.5 D) | 4.08 (ss_100C, 0.5 D) | 2.35 (ss_100C, 0.5 D) | 7.75 (ff_n40C, 0.72 D) | 4.63 (ss_100C, 0.5 D from high) | 1.28 (sf_025C, low) |
+| buf_hvt | 8.23 (ss_100C, vfixvddq, 0.5 D from high) | 1.69 (ff_n40C, 0.5 D) | 4.53 (ss_100C, 0.5 D) | 1.68 (ff_n40C, 0.5 D) | 10.83 (sf_025C, 0.65 D from high) | 5.75 (sf_025C, 0.5 D from high) | 2.60 (ff_n40C, low) |
+| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D from high) | 3.29 (sf_025C, 0.5 D from high) | 3.89 (sf_025C, 0.5 D from high) | 3.30 (sf_025C, 0.5 D from high) | 6.45 (sf_025C, 0.5 D from high) | 6.71 (sf_025C, 0.5 D from high) | 3.92 (sf_025C, low) |
 
-The bound of every figure is 5 %. The timing figures hold everywhere, and every miss is of I(VDDQ). Eleven pairs
-pass every row and are signed off (see Buffers and corners). Of the eight modelled pairs left out, five miss into
-vfixvddq on the 0.5 D train, by up to 6.40 % (buf_hvt at sf_025C), and four on the open line at 0.65 D, by up to
-6.54 % (buf_hvt at fs_025C). Before R39 (commit 2d8493f) every pair missed, by up to 10.66 %; doc/method.md (Edges
-that start before the last one has ended) gives the study, the change and every pair before and after. buf_hvt at
-ff_n40C gives no vrx figure on the open line, because its receiver crosses its midpoint at no edge of the 0.65 D
-train, and buf_g5v0d10v5 at ss_100C fails the gate timing into vfixvddq. signoff/pending gives each pair's errors.
-The plain superposition of the [Composite Current] tables, for comparison only, misses by far more.
+The bound of every figure is 5 %. One pair, buf_g5v0d10v5 at ff_n40C, passes every row (ivddq_unterm 4.97 % at
+0.8 D from the high state) and is signed off. The other 18 modelled pairs are left out, with each miss in
+signoff/pending:
 
-The written tables stay within the interpolation bounds at every modelled pair (build/report/report.md of that
-run), and every written model passed the fixture check of characterise. With the rounded input corners the solved
-ku and kd start every edge within 0.84 % of their DC values, where they were rescaled by up to 4.24 % before.
+- I(VDDQ) on the open line misses at 14 pairs, most on falling edges whose window peak is a few mA, by up to
+  16.69 % (buf_svt at ff_n40C, 0.72 D, a 0.5 mA error on a window peak of about 3 mA).
+- I(VDDQ) into vfixvddq misses at seven pairs on the 0.5 D trains, by up to 6.71 % (buf_g5v0d10v5 at sf_025C, from
+  the high state).
+- V(PAD)'s crossing misses at ss_100C on the 0.5 D train from the high state, into vfixvddq by 8.23 % (buf_hvt) and
+  5.60 % (buf_svt) and into vfix1v5 by 7.48 % and 5.38 %, on its first rising edge, whose crossing lies within a
+  few tens of mV of the pad's turning point.
+- On the open line at ss_100C the receiver crosses its midpoint at no edge of the 0.5 D train from the high state
+  (buf_svt, buf_lvt and buf_hvt), nor at ff_n40C at any edge of buf_hvt's 0.65 D train, so those benches stop with
+  an error.
 
-The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/. signoff plants
-each in a copy of the project at the configuration's corners: the three writer faults must be refused by
-characterise and the other two must fail a row of the 0.5 D train of vfix0.
+The plain superposition of the [Composite Current] tables, for comparison only, misses by far more. The written
+tables stay within the interpolation bounds at every modelled pair, and every written model passed the fixture
+check of characterise.
+
+The planted faults are [[fault]] entries of signoff/buf_g5v0d10v5.toml with their patches in tests/faults/, where
+they moved when buf_svt at tt_025C was left out (R15). signoff plants each in a copy of the project at the
+configuration's corner: the three writer faults must be refused by characterise and the other four must fail a row
+of the 0.5 D train of vfix0.
 
 ## Cost
 
@@ -228,15 +244,16 @@ commit ce07f9a, every pair at once. The grid's two fixtures past the rails add f
 fixture check. Without the nodesets (R36) the sweep decks of the 1.8 V buffers at ff_n40C took 79.1 to 101.4 s.
 characterise prints each pair's cold CPU, and the pairs past the budget stand in signoff/pending.
 
-| figure | before R39 | after R39 | budget |
+| figure | three trains (commit ce07f9a) | nine trains (commit e85033a) | budget |
 |---|---|---|---|
-| bench of one pair, CPU of the six loads at three trains and the overdrive | 33.7 to 48.3 s | 31.2 to 55.6 s, one load 11.1 s at most | 120 s |
-| transistor deck of a bench, median CPU | 5.6 s | 4.7 s | |
-| playback decks of a bench, median CPU | 2.1 s | 2.7 s | |
-| playback decks against the transistor deck, CPU | ratio 0.25 to 0.57, median 0.38 | ratio 0.35 to 0.91, median 0.59 | 0.2 |
-| ratio on the overdrive, whose playbacks hold no edge | 0.015 to 0.038 | 0.028 to 0.10 | 0.2 |
+| bench of one pair, CPU of the six loads and the overdrive | 31.2 to 55.6 s, one load 11.1 s at most | 112 to 130 s (median 120 s), one load 26.8 s at most | 120 s |
+| transistor decks of a load, median CPU | 4.7 s | 12.7 s | |
+| playback decks of a load, median CPU | 2.7 s | 10.6 s | |
+| playback decks against the transistor decks, CPU | ratio 0.35 to 0.91, median 0.59 | ratio 0.58 to 1.17, median 0.85 | 0.2 |
+| ratio on the overdrive, whose playbacks hold no edge | 0.028 to 0.10 | 0.027 to 0.048 | 0.2 |
 
-The bench figures are of the runs of commits 2d8493f and ce07f9a, each three benches at a time on six cores. The
-fixtures past the rails add four PWL sources and a weight to every playback instance, the rounded corners add
-vertices, and the transistor deck, rid of the corners' femtosecond vertices, runs faster, so the median ratio rose
-from 0.38 to 0.59. It stands in signoff/pending, and doc/method.md gives what a coarser grid would trade for it.
+The figures of commit ce07f9a are of three benches at a time on six cores, and those of commit e85033a of eight
+benches at a time on eight cores, over the 15 pairs whose every load gives figures. With nine trains each load
+runs a transistor deck and a playback deck a train, beside a deck of the settled levels, and its transistor decks
+take 2.7 times the CPU of the one deck that held three trains. The ratio and the pairs past the bench's
+budget stand in signoff/pending, and doc/method.md gives what a coarser grid would trade for the ratio.

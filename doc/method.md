@@ -274,8 +274,8 @@ source stepping all fail (signoff/pending, padtab:budget:characterise_cpu).
 ### Trains at 0.65 D and the termination at VDDQ
 
 A second implementation of the bench figures found signed-off models missing beside the bench's points (R31):
-into 50 ohm to VDDQ on the 0.5 D train, and on the open line at 0.65 D. Every load now runs three trains, at
-0.8 D, 0.65 D and 0.5 D, and a sixth load, vfixvddq, 50 ohm to VDDQ, the termination of a pseudo-open-drain
+into 50 ohm to VDDQ on the 0.5 D train, and on the open line at 0.65 D. Every load then gained a train at 0.65 D
+beside 0.8 D and 0.5 D, and a sixth load, vfixvddq, 50 ohm to VDDQ, the termination of a pseudo-open-drain
 interface. It is the grid's fixture at VDDQ, so the bench requires that fixture in the grid as it requires 0 V for
 vfix0 and pkg, and its gate timing reads the VDDQ fixture's own instances. Its rows are those of the timed loads:
 vpad, ivddq and a plain stretch row.
@@ -406,7 +406,7 @@ figure over all rows and the ivddq figures of the three loads where the misses w
 | buf_svt | ss_100C | 6.24 (ivddq_vfixvddq) | 4.28 (ivddq_vfixvddq) | 4.20, 3.12, 6.24 | 3.17, 2.82, 4.28 | yes |
 | buf_svt | tt_025C | 5.26 (ivddq_unterm) | 4.61 (ivddq_unterm) | 3.22, 5.26, 4.83 | 2.69, 4.61, 4.09 | yes |
 
-Eleven pairs now pass every row and are signed off, and no figure rose by more than 0.5 points. The same study on
+Eleven pairs then passed every row of the three trains, and no figure rose by more than 0.5 points. The same study on
 the bench runs of commit ce07f9a, at the worst edge of each load that still misses:
 
 | buffer | corner | load, train, edge | at (ps) | window peak (mA) | error | V(PAD) lag | pad's state | inside the buffer | ku played, transistor's |
@@ -447,6 +447,48 @@ padtab:budget:playback_cpu). A coarser grid would win it back at a cost in accur
 4.12 % and vfix0 2.33 %, and the six benches of both pairs ratios of 0.36 to 0.42, but buf_svt at tt_025C missed the open line by 5.41 %, where the
 0.2 V grid gives 4.61 %, so the step stays 0.2 V. The rounded corners also removed the rescaling at the start of an edge: the solved ku
 and kd now start every edge within 0.84 % of their DC values, where they were 1.05 to 4.24 % off at eleven pairs.
+
+### Trains at other periods and from the high state
+
+The bench runs nine trains (R50): from the low state at 1.0, 0.8, 0.72, 0.65, 0.57 and 0.5 D, and from the high
+state, with a falling edge first, at 0.8, 0.65 and 0.5 D. On the models that characterise writes on commit f7f20ae,
+benched on commit e85033a, 18 of the 19 modelled pairs miss at least one row of the new trains, and one,
+buf_g5v0d10v5 at ff_n40C, passes every row (README, Results). `doc/study/overclock.py` on the worst edge of nine of
+them, run the same way as the tables above:
+
+| buffer | corner | load, train, edge | at (ps) | window peak (mA) | error | V(PAD) lag | pad's state | inside the buffer | ku played, transistor's |
+|---|---|---|---|---|---|---|---|---|---|
+| buf_g5v0d10v5 | sf_025C | vfixvddq, 0.5 D from high, 1r | 46.2 | 20.77 | +6.71 | -0.00 | +7.42 | -0.71 | -0.073, 0.039 |
+| buf_hvt | fs_025C | unterm, 0.72 D, 7f | 49.9 | 20.90 | -4.95 | +0.67 | -4.25 | -1.37 | 0.835, 0.836 |
+| buf_hvt | sf_025C | unterm, 0.65 D from high, 4f | 113.5 | 2.73 | -10.83 | +0.09 | -11.07 | +0.15 | 0.038, -0.445 |
+| buf_hvt | sf_025C | vfixvddq, 0.5 D from high, 6f | 4.0 | 4.63 | -5.75 | +0.47 | -5.40 | -0.82 | 1.017, 1.114 |
+| buf_hvt | tt_025C | unterm, 0.65 D from high, 4f | 110.5 | 2.99 | -9.37 | -0.04 | -9.59 | +0.26 | 0.036, -0.509 |
+| buf_lvt | ff_n40C | unterm, 0.72 D, 7f | 15.5 | 12.56 | -7.75 | -5.08 | -2.27 | -0.41 | 1.014, -1.366 |
+| buf_lvt | fs_025C | unterm, 0.5 D from high, 5r | 91.5 | 14.27 | +7.21 | +0.49 | +6.64 | +0.09 | 0.504, 0.842 |
+| buf_lvt | tt_025C | unterm, 0.5 D from high, 5r | 92.5 | 14.38 | +6.21 | +0.35 | +5.75 | +0.11 | 0.641, 0.949 |
+| buf_svt | tt_025C | unterm, 0.65 D from high, 6f | 4.3 | 4.77 | -5.85 | -4.08 | -1.20 | -0.57 | 1.010, 1.437 |
+
+What the interrupted edge leaves inside the buffer stays within 1.4 points, as before. Three mechanisms remain.
+
+- On the open line the falling windows of buf_hvt peak at the predriver's 3 mA. 110 ps into edge 4f at tt_025C the
+  pad falls through 1.75 V between the trajectories of the 1.6 V and 1.8 V fixtures, whose composite currents are
+  2.53 and 2.31 mA there, while the transistor draws 2.86 mA and the settled buffer driven along the same pad
+  draws 2.87 mA. The current then depends on how the pad got there, not only on where it lies, which no term read
+  in V(PAD) holds.
+- Where the pad stands above VDDQ on the reflection's return as a falling edge starts, the pullup is fully on and a
+  few mV of V(PAD) move I(VDDQ) through its on resistance: buf_svt at tt_025C, 4.3 ps into edge 6f, with the
+  playback's pad 4.6 mV high, and buf_svt at ff_n40C, whose 16.69 % is 0.5 mA on a window peak of about 3 mA, 5 ps
+  into edge 7f of the 0.72 D train with the pad 7.5 mV high.
+- After an unfinished fall a rising edge starts with the pad above the trajectory of every fixture (buf_lvt at
+  tt_025C, 92.5 ps into edge 5r: pad 1.32 V, the 2.0 V fixture's trajectory 1.12 V), where the outermost term is
+  held and the played ku carries the rest, as in the study above.
+
+V(PAD)'s crossing misses at ss_100C on the first rising edge of the 0.5 D train from the high state (buf_hvt into
+vfixvddq by 8.23 %): that edge starts 284 ps into a fall from the settled high, and the pads turn 31 and 39 mV
+below the 1.27 V midpoint, so a difference of 8 to 17 mV on the way up moves the crossing by about 10 ps. On the
+open line at ss_100C the receiver never falls through its midpoint on the 0.5 D train from the high state (it
+stays between 1.00 and 1.80 V for buf_svt), so that bench stops with the error that a train without a crossing
+gives. These pairs stand in signoff/pending with their errors.
 
 ### Clamps past the rails
 
