@@ -723,7 +723,7 @@ mod tests {
             assert!(train.edges.windows(2).all(|pair| pair[0].1 != pair[1].1), "{}", kind.label);
             assert!((train.half_period() - period / 2.0).abs() < 1e-18);
         }
-        // the periods of issue 39, and the present ones from either state
+        // periods between D and the shortest, and the 0.8, 0.65 and 0.5 D trains from the high state
         for (factor, rising_first) in [(0.57, true), (0.72, true), (1.0, true), (0.8, false), (0.65, false), (0.5, false)] {
             assert!(TRAINS.iter().any(|kind| kind.factor == factor && kind.rising_first == rising_first), "{factor}");
         }
