@@ -227,9 +227,9 @@ of the 0.5 D train of vfix0.
 
 ## Cost
 
-A clean clone of commit 2473c29 ran .ci/run in 996 s on two cores with an empty HOME: the tests 355 s with the
-build, the characterise of the eleven configured pairs 197 s, signoff of the four configurations 443 s (buf_svt's
-228 s, 147 s of it the five planted faults) and the report 1 s. build/cache held 51 MB at the end.
+A clean clone of commit 9ac5e75 ran .ci/run in 686 s on two cores with an empty HOME: the tests 323 s with the
+build, the characterise of the one configured pair 18 s, its signoff 344 s (286 s of it the seven planted faults, 57 s
+the six benches) and the report under a second. build/cache held 26 MB at the end.
 
 The cold characterise CPU of every pair, with an empty cache (s):
 
