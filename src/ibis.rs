@@ -148,15 +148,17 @@ pub fn write_marked(model: &Model, budgets: &Budgets, left_out: Option<&str>) ->
     render(&reduced, &note)
 }
 
-/// the [Notes] lines of a model left out of the project's models, its reason folded into lines
-/// of at most MAX_LINE characters
+/// The [Notes] lines of a model left out of the project's models, its reason folded into lines
+/// of at most MAX_LINE characters. Lines after the first are indented, so that a word of the
+/// reason such as [Pullup] or |, which a reader takes for a keyword or a comment in the first
+/// column, never starts one.
 pub fn left_out_note(reason: &str) -> Result<Vec<String>> {
     let text = format!(
         "This model is left out of the project's models, and the bench's figures do not hold for it: {reason}"
     );
     let mut lines: Vec<String> = Vec::new();
     for word in text.split_whitespace() {
-        if !word.is_ascii() || word.len() > MAX_LINE {
+        if !word.is_ascii() || word.len() + 2 > MAX_LINE {
             fail!("the reason of a left-out model holds a word that no [Notes] line can carry: {word}");
         }
         match lines.last_mut() {
@@ -164,7 +166,8 @@ pub fn left_out_note(reason: &str) -> Result<Vec<String>> {
                 line.push(' ');
                 line.push_str(word);
             }
-            _ => lines.push(word.to_string()),
+            Some(_) => lines.push(format!("  {word}")),
+            None => lines.push(word.to_string()),
         }
     }
     Ok(lines)
@@ -1549,17 +1552,24 @@ pub(crate) mod tests {
         let reason = format!("figure not met: {}", "I(VDDQ) on the open line misses by 9.99 % ".repeat(4));
         let lines = left_out_note(&reason).unwrap();
         assert!(lines.len() > 2 && lines.iter().all(|line| line.len() <= MAX_LINE), "{lines:?}");
-        let folded = lines.join(" ");
+        assert!(lines[1..].iter().all(|line| line.starts_with("  ") && !line.starts_with("   ")), "{lines:?}");
+        let folded = lines.iter().map(|line| line.trim()).collect::<Vec<_>>().join(" ");
         assert!(folded.starts_with("This model is left out of the project's models"), "{folded}");
         assert!(folded.ends_with(reason.trim_end()), "{folded}");
-        assert!(left_out_note(&"x".repeat(MAX_LINE + 1)).is_err());
+        assert!(left_out_note(&"x".repeat(MAX_LINE - 2)).is_ok());
+        assert!(left_out_note(&"x".repeat(MAX_LINE - 1)).is_err());
         assert!(left_out_note("misses by 5 \u{b5}A").is_err());
 
+        // a reason whose words a reader would take for a keyword or a comment at a line's start
         let model = model(25.0);
-        let marked = write_marked(&model, &Budgets::DEFAULT, Some(&reason)).unwrap();
         let plain = write(&model, &Budgets::DEFAULT).unwrap();
-        assert!(marked.contains(&lines[0]) && !plain.contains(&lines[0]));
-        assert_eq!(read(&marked).unwrap(), read(&plain).unwrap());
+        let keyword = format!("{} [Pullup] | [Composite Current] misses", "x".repeat(60));
+        for reason in [reason.as_str(), keyword.as_str()] {
+            let marked = write_marked(&model, &Budgets::DEFAULT, Some(reason)).unwrap();
+            let first = &left_out_note(reason).unwrap()[0];
+            assert!(marked.contains(first.as_str()) && !plain.contains(first.as_str()));
+            assert_eq!(read(&marked).unwrap(), read(&plain).unwrap(), "{reason}");
+        }
     }
 
     #[test]
