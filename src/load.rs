@@ -67,7 +67,7 @@ pub const OVERDRIVE_SOURCE: &str = "overdrive_source";
 /// instance that does not switch.
 pub const LINE_BREAKPOINT_REL: f64 = 2.0;
 
-/// the trains as the deck's comment and the reports give them
+/// the trains as the reports give them
 pub fn periods_text() -> String {
     let list = |trains: Vec<&TrainKind>| -> String {
         let periods: Vec<String> = trains.iter().map(|train| format!("{:?} D", train.factor)).collect();
@@ -77,9 +77,6 @@ pub fn periods_text() -> String {
         }
     };
     let (rising, falling): (Vec<&TrainKind>, Vec<&TrainKind>) = TRAINS.iter().partition(|train| train.rising_first);
-    if falling.is_empty() {
-        return list(rising);
-    }
     format!("{} from the low state, and {} from the high state", list(rising), list(falling))
 }
 
