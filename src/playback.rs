@@ -43,6 +43,14 @@ pub const RESAMPLE_SHARE: f64 = 0.5;
 /// share of the composite-current budget that ku's resampling may spend in the pullup's draw
 pub const DRAW_SHARE: f64 = 0.25;
 
+/// Beyond the outermost trajectory the term goes on along the [Pullup] table with the pullup
+/// share of the outermost pair, which is held to 0 up to this much of the table.
+const SHARE_LIMIT: f64 = 1.1;
+
+/// A pair whose pullup currents at their pads differ by less than this share of the largest
+/// [Pullup] current between the rails gives no share, and the term is held there.
+const SHARE_FLOOR: f64 = 0.01;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Playback {
     pub text: String,
@@ -140,8 +148,17 @@ fn assemble(
         _ => None,
     };
     let (ku, kd, term, resampled) = share_vertices(model, edges, &ku, &kd, &exact)?;
+    // the continuation beyond the outermost trajectories is that of the refined sum in every
+    // case, so that the plain playback is the refined one with the plain sum's terms
+    let beyond = if plain {
+        let refined = composite_term(model, &rising, &falling, edges, false)?;
+        let (ku, _, refined, _) = share_vertices(model, edges, &ku, &kd, &refined)?;
+        beyond(model, edges, &ku, &refined)?
+    } else {
+        beyond(model, edges, &ku, &term)?
+    };
 
-    let text = render(model, edges, superposition, name, &ku, &kd, &term, difference.as_ref())?;
+    let text = render(model, edges, superposition, name, &ku, &kd, &term, &beyond, difference.as_ref())?;
     Ok(Playback {
         text,
         rising,
@@ -195,6 +212,67 @@ fn swings_and_peaks(model: &Model, term: &Term) -> Result<(Vec<[f64; 2]>, Vec<[f
         peaks.push([rising, falling].map(|table| table.current.max_abs()));
     }
     Ok((swings, peaks))
+}
+
+/// How the term goes on beyond the outermost trajectory on the side that the pad comes from
+/// after an unfinished edge before: above the highest one while a rising edge is in force,
+/// below the lowest one while a falling edge is. There the output PMOS carries its own share
+/// of the [Pullup] table at the pad, not the solved ku. Each table is the outermost pair's
+/// share less ku, from the pair's terms: the term of a fixture holds what the pullup draws
+/// beyond ku Ipu, so the difference of two terms over the difference of their pullup currents
+/// gives the share less ku. It is zero while the other direction is in force.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Beyond {
+    pub above: Table,
+    pub below: Table,
+}
+
+/// index of the edge in force at time t, as the trajectories of the edge in force step: the
+/// edge before holds at its successor's time and the successor takes over just after
+fn force_index(edges: &[(f64, Direction)], t: f64) -> usize {
+    edges.partition_point(|&(time, _)| time < t).saturating_sub(1)
+}
+
+fn beyond(model: &Model, edges: &[(f64, Direction)], ku: &Table, term: &Term) -> Result<Beyond> {
+    let n = term.fixtures.len();
+    if n < 2 {
+        fail!("the composite-current term has {n} fixtures, at least 2 are needed");
+    }
+    let vddq = model.header.vddq;
+    let floor = SHARE_FLOOR * largest_current(&model.pullup, vddq);
+    if !(floor.is_finite() && floor > 0.0) {
+        fail!("the [Pullup] table carries no current between 0 and VDDQ");
+    }
+    let times = &term.fixtures[0].term.x;
+    if let Some(fixture) = term.fixtures.iter().find(|f| &f.term.x != times || &f.trajectory.x != times) {
+        fail!("the term of the fixture at {} V is not on the shared vertex times", fixture.v_fixture);
+    }
+    let share = |outer: &FixtureTerm, inner: &FixtureTerm, t: f64| -> f64 {
+        let pull = |fixture: &FixtureTerm| model.pullup.eval(vddq - fixture.trajectory.eval(t));
+        let difference = pull(outer) - pull(inner);
+        if difference.abs() < floor {
+            return 0.0;
+        }
+        // the draw is -k Ipu, so the terms differ by -(k - ku) times the pullup currents' difference
+        let less_ku = -(outer.term.eval(t) - inner.term.eval(t)) / difference;
+        let ku = ku.eval(t);
+        (ku + less_ku).clamp(0.0, SHARE_LIMIT) - ku
+    };
+    let mut above = Vec::with_capacity(times.len());
+    let mut below = Vec::with_capacity(times.len());
+    for &t in times {
+        match edges[force_index(edges, t)].1 {
+            Direction::Rising => {
+                above.push(share(&term.fixtures[n - 1], &term.fixtures[n - 2], t));
+                below.push(0.0);
+            }
+            Direction::Falling => {
+                above.push(0.0);
+                below.push(share(&term.fixtures[0], &term.fixtures[1], t));
+            }
+        }
+    }
+    Ok(Beyond { above: Table::new(times.clone(), above)?, below: Table::new(times.clone(), below)? })
 }
 
 /// Puts ku, kd and every fixture's pad trajectory and term on one set of vertex times, so
@@ -430,6 +508,7 @@ fn render(
     ku: &Table,
     kd: &Table,
     term: &Term,
+    beyond: &Beyond,
     difference: Option<&Term>,
 ) -> Result<String> {
     let header = &model.header;
@@ -495,6 +574,7 @@ fn render(
     clamps_and_c_comp(text, model);
 
     render_composite(text, term)?;
+    render_beyond(text, model, term, beyond)?;
     if let Some(difference) = difference {
         render_difference(text, difference)?;
     }
@@ -588,6 +668,30 @@ fn render_composite(text: &mut String, term: &Term) -> Result<()> {
         let _ = writeln!(text, "Rleak{k} hold{k} VSSQ {}", number(WEIGHT_RESISTANCE, DIGITS));
     }
     card(text, "Bcomposite VDDQ VSSQ I =", &interpolated_sum("term", term.fixtures.len()));
+    Ok(())
+}
+
+/// the term beyond the outermost trajectories: the share less ku times the [Pullup] table's
+/// current at the pad less that at the outermost trajectory, zero on the inner side
+fn render_beyond(text: &mut String, model: &Model, term: &Term, beyond: &Beyond) -> Result<()> {
+    let top = term.fixtures.len() - 1;
+    let _ = writeln!(text, "* beyond the outermost trajectories, the outermost pair's pullup share less ku");
+    card(text, "Vabove above VSSQ PWL(", &time_items(&beyond.above, "the share above the trajectories")?);
+    card(text, "Vbelow below VSSQ PWL(", &time_items(&beyond.below, "the share below the trajectories")?);
+    let pullup = current_items(&model.pullup);
+    let mut items = vec![format!("-v(above,VSSQ) * (pwl(v(VDDQ,VSSQ) - max(v(PAD,VSSQ), v(track{top},VSSQ)),")];
+    items.extend(pullup.iter().cloned());
+    items.push(format!("- pwl(v(VDDQ,track{top}),"));
+    items.extend(pullup.iter().cloned());
+    items.push(")".into());
+    items.push("- v(below,VSSQ) * (pwl(v(VDDQ,VSSQ) - min(v(PAD,VSSQ), v(track0,VSSQ)),".into());
+    items.extend(pullup.iter().cloned());
+    items.push("- pwl(v(VDDQ,track0),".into());
+    items.extend(pullup);
+    items.push(")".into());
+    card(text, "Bbeyond VDDQ VSSQ I =", &items);
+    let _ = writeln!(text, "Rabove above VSSQ {}", number(WEIGHT_RESISTANCE, DIGITS));
+    let _ = writeln!(text, "Rbelow below VSSQ {}", number(WEIGHT_RESISTANCE, DIGITS));
     Ok(())
 }
 
@@ -1172,6 +1276,11 @@ mod tests {
                     "Vterm1",
                     "Bweight0",
                     "Bcomposite",
+                    "Vabove",
+                    "Vbelow",
+                    "Bbeyond",
+                    "Rabove",
+                    "Rbelow",
                     "Vku",
                     "Rku",
                     "Vkd",
@@ -1307,6 +1416,170 @@ mod tests {
         let values: Vec<f64> = numbers.iter().map(|w| w.trim_end_matches(')').parse().unwrap()).collect();
         let (x, y): (Vec<f64>, Vec<f64>) = values.chunks(2).map(|pair| (pair[0], pair[1])).unzip();
         Table::new(x, y).unwrap()
+    }
+
+    /// Four fixtures on shared times whose terms are a common predriver current plus -(k - ku)
+    /// Ipu at their pads, with the top pair's share 0.8 and the bottom pair's 0.3, and ku
+    /// rising from 0.2 to 0.6
+    fn shares(edges: &[(f64, Direction)]) -> Beyond {
+        let model = model();
+        let times = [0.0, 0.5 * NS, 1.0 * NS, 1.5 * NS, 2.5 * NS, 3.0 * NS];
+        let ku = table(&times, &[0.2, 0.3, 0.4, 0.5, 0.6, 0.6]);
+        let pads = [
+            [0.1, 0.15, 0.2, 0.25, 0.3, 0.35],
+            [0.5, 0.52, 0.55, 0.6, 0.65, 0.7],
+            [0.9, 0.94, 0.96, 1.0, 1.02, 1.05],
+            [1.2, 1.25, 1.3, 1.4, 1.45, 1.5],
+        ];
+        let shares = [0.3, 0.3, 0.8, 0.8];
+        let fixtures = pads
+            .iter()
+            .zip(shares)
+            .enumerate()
+            .map(|(k, (pad, share))| {
+                let term: Vec<f64> = times
+                    .iter()
+                    .zip(pad)
+                    .map(|(&t, &v)| 2e-3 * t / NS - (share - ku.eval(t)) * model.pullup.eval(VDDQ - v))
+                    .collect();
+                fixture_term(0.6 * k as f64, table(&times, pad), table(&times, &term))
+            })
+            .collect();
+        beyond(&model, edges, &ku, &Term { fixtures, fixture_difference: 0.0 }).unwrap()
+    }
+
+    /// A rising edge in force takes the top pair's share above the trajectories and a falling
+    /// one the bottom pair's below them, in either order of the edges; the predriver pulse,
+    /// common to the pair, drops out.
+    #[test]
+    fn beyond_takes_the_outermost_pair_on_the_side_of_the_edge_in_force() {
+        let ku = [0.2, 0.3, 0.4, 0.5, 0.6, 0.6];
+        let rising_first = shares(&[(0.0, Direction::Rising), (1.0 * NS, Direction::Falling)]);
+        let falling_first = shares(&[(0.0, Direction::Falling), (1.0 * NS, Direction::Rising)]);
+        for k in 0..6 {
+            let rising_in_force = k <= 2;
+            let (above, below) = if rising_in_force { (0.8 - ku[k], 0.0) } else { (0.0, 0.3 - ku[k]) };
+            assert!((rising_first.above.y[k] - above).abs() < 1e-12, "vertex {k}: above {}", rising_first.above.y[k]);
+            assert!((rising_first.below.y[k] - below).abs() < 1e-12, "vertex {k}: below {}", rising_first.below.y[k]);
+            let (above, below) = if rising_in_force { (0.0, 0.3 - ku[k]) } else { (0.8 - ku[k], 0.0) };
+            assert!((falling_first.above.y[k] - above).abs() < 1e-12, "vertex {k}: above {}", falling_first.above.y[k]);
+            assert!((falling_first.below.y[k] - below).abs() < 1e-12, "vertex {k}: below {}", falling_first.below.y[k]);
+        }
+    }
+
+    /// the share of a pair whose terms give `share` at one vertex, with ku 0.5 and the pads
+    /// 0.1 and `gap` V apart
+    fn pair_share(share: f64, gap: f64) -> f64 {
+        let model = model();
+        let times = [0.0, 1.0 * NS];
+        let pads = [0.6, 0.6 + gap];
+        let fixtures = pads
+            .iter()
+            .enumerate()
+            .map(|(k, &v)| {
+                let term = -(share - 0.5) * model.pullup.eval(VDDQ - v);
+                fixture_term(0.9 * k as f64, table(&times, &[v, v]), table(&times, &[term, term]))
+            })
+            .collect();
+        let ku = table(&times, &[0.5, 0.5]);
+        let beyond = beyond(&model, &[(0.0, Direction::Rising)], &ku, &Term { fixtures, fixture_difference: 0.0 }).unwrap();
+        beyond.above.y[1] + 0.5
+    }
+
+    #[test]
+    fn beyond_holds_the_share_between_0_and_its_limit() {
+        for (share, expected) in [(SHARE_LIMIT - 1e-3, SHARE_LIMIT - 1e-3), (SHARE_LIMIT + 1e-3, SHARE_LIMIT), (1e-3, 1e-3), (-1e-3, 0.0)] {
+            let read = pair_share(share, 0.1);
+            assert!((read - expected).abs() < 1e-9, "share {share}: {read}, expected {expected}");
+        }
+    }
+
+    /// The largest [Pullup] current between the rails is 45 mA, so the floor is 0.45 mA, 18 mV
+    /// of the 40 ohm table.
+    #[test]
+    fn beyond_gives_no_share_where_the_pair_s_pullup_currents_meet() {
+        let gap = SHARE_FLOOR * 0.045 / 0.025;
+        assert!((pair_share(0.8, gap * 1.01) - 0.8).abs() < 1e-9);
+        assert!((pair_share(0.8, gap * 0.99) - 0.5).abs() < 1e-12);
+    }
+
+    #[test]
+    fn beyond_refuses_a_single_fixture_or_times_that_are_not_shared() {
+        let model = model();
+        let times = [0.0, 1.0 * NS];
+        let ku = table(&times, &[0.5, 0.5]);
+        let edges = [(0.0, Direction::Rising)];
+        let one = Term { fixtures: vec![fixture_term(0.0, table(&times, &[0.1, 0.2]), table(&times, &[0.0, 0.0]))], fixture_difference: 0.0 };
+        assert!(beyond(&model, &edges, &ku, &one).unwrap_err().0.contains("at least 2"));
+        let apart = Term {
+            fixtures: vec![
+                fixture_term(0.0, table(&times, &[0.1, 0.2]), table(&times, &[0.0, 0.0])),
+                fixture_term(0.9, table(&[0.0, 2.0 * NS], &[0.6, 0.7]), table(&[0.0, 2.0 * NS], &[0.0, 0.0])),
+            ],
+            fixture_difference: 0.0,
+        };
+        assert!(beyond(&model, &edges, &ku, &apart).unwrap_err().0.contains("shared vertex times"));
+    }
+
+    /// The pad forced above the highest trajectory while a rising edge is in force, below the
+    /// lowest while a falling one is, and between them, at times off the vertices and in the
+    /// last interval. Above, I(VDDQ) is the top term less the share times the [Pullup]
+    /// table's current at the pad less that at the trajectory; the table is 25 mA/V between
+    /// the rails.
+    #[test]
+    fn the_term_goes_on_along_the_pullup_table_beyond_the_outermost_trajectories() {
+        const MA: f64 = 1e-3;
+        let model = model();
+        let times = [0.0, 1.0 * NS, 2.0 * NS, 4.0 * NS];
+        let term = Term {
+            fixtures: vec![
+                fixture_term(0.0, table(&times, &[0.3, 0.2, 0.25, 0.35]), table(&times, &[1.0 * MA, 2.0 * MA, 1.5 * MA, 1.2 * MA])),
+                fixture_term(0.9, table(&times, &[0.8, 0.7, 0.75, 0.85]), table(&times, &[3.0 * MA, 4.0 * MA, 3.5 * MA, 3.1 * MA])),
+                fixture_term(1.8, table(&times, &[1.2, 1.1, 1.0, 1.3]), table(&times, &[5.0 * MA, 7.0 * MA, 6.0 * MA, 5.5 * MA])),
+            ],
+            fixture_difference: 0.0,
+        };
+        let shares = Beyond {
+            above: table(&times, &[0.1, 0.3, 0.0, 0.0]),
+            below: table(&times, &[0.0, 0.0, 0.2, 0.4]),
+        };
+        let mut subcircuit = String::from(".subckt composite PAD VDDQ VSSQ\n");
+        render_composite(&mut subcircuit, &term).unwrap();
+        render_beyond(&mut subcircuit, &model, &term, &shares).unwrap();
+        subcircuit.push_str(".ends composite\n");
+        let run = Run::new("beyond");
+        let mut deck = format!("composite-current source beyond the trajectories\n{}\n", run.include("composite.sp", &subcircuit));
+        let pads = [1.5, 0.05, 0.5];
+        for (k, pad) in pads.iter().enumerate() {
+            let _ = writeln!(deck, "Vpad{k} pad{k} 0 {pad}\nVsense{k} supply vddq{k} 0\nX{k} pad{k} vddq{k} 0 composite");
+        }
+        let _ = writeln!(deck, "Vsupply supply 0 {VDDQ}\n.control\ntran 1p 5n 0 1p");
+        let at = [0.5 * NS, 3.0 * NS, 4.5 * NS];
+        for k in 0..pads.len() {
+            for (j, t) in at.iter().enumerate() {
+                let _ = writeln!(deck, "meas tran i{k}_{j} find i(vsense{k}) at={t:e}");
+            }
+        }
+        deck.push_str(".endc\n.end\n");
+        let values = run.ngspice(&deck);
+
+        // at 0.5 ns the top trajectory is 1.15 V, its term 6 mA and the share above 0.2; at
+        // 3 ns the bottom trajectory is 0.3 V, its term 1.35 mA and the share below 0.3; at
+        // 4.5 ns 0.35 V, 1.2 mA and 0.4. The pad at 0.5 V lies between the two lower
+        // trajectories: 0.25 and 0.75 V with terms of 1.5 and 3.5 mA at 0.5 ns, 0.3 and
+        // 0.8 V with 1.35 and 3.3 mA at 3 ns, 0.35 and 0.85 V with 1.2 and 3.1 mA beyond 4 ns
+        let pull = |v: f64| -0.025 * (VDDQ - v);
+        let hand = [
+            [6.0 * MA - 0.2 * (pull(1.5) - pull(1.15)), 5.75 * MA, 5.5 * MA],
+            [1.5 * MA, 1.35 * MA - 0.3 * (pull(0.05) - pull(0.3)), 1.2 * MA - 0.4 * (pull(0.05) - pull(0.35))],
+            [2.5 * MA, 1.35 * MA + 0.4 * 1.95 * MA, 1.2 * MA + 0.3 * 1.9 * MA],
+        ];
+        for (k, row) in hand.iter().enumerate() {
+            for (j, expected) in row.iter().enumerate() {
+                let read = value(&values, &format!("i{k}_{j}"));
+                assert!((read - expected).abs() < 2e-3 * MA, "pad {} V at {:e} s: {read} A, expected {expected} A", pads[k], at[j]);
+            }
+        }
     }
 
     #[test]
