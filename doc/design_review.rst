@@ -535,7 +535,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        4.52 %; eight pairs still miss, by up to 6.54 % (buf_hvt at fs_025C, open line, 0.65 D), and stand in
        signoff/pending.
    * - R50
-     - The bench's three trains, all rising first, hid misses beside them at 18 of 19 pairs (issue 39).
+     - Three trains, all rising first, hid misses at 18 of 19 pairs (issue 39).
      - high
-     - Nine trains; characterise builds no pair that signoff/pending leaves out.
-     - ``bench::tests::trains_are_over_clocked``, tests/reliability.rs.
+     - Nine trains; characterise builds no pair that signoff/pending leaves out; past the outermost trajectory
+       the term follows the [Pullup] table.
+     - ``bench::tests::trains_are_over_clocked``, tests/reliability.rs, ``playback::beyond_*``.

@@ -93,7 +93,7 @@ const UNSUPPORTED: [&str; 10] = [
 
 /// picks breakpoints of the dense tables under `budgets` and returns the .ibs text
 /// how padtab's playback uses the waveform tables beyond the two-waveform algorithm
-const GRID_NOTE: [&str; 10] = [
+const GRID_NOTE: [&str; 14] = [
     "Each edge has waveform tables into 50 ohm on a grid of V_fixture values",
     "from one grid step below 0 V to one step above VDDQ, each followed by",
     "its [Composite Current] table. The playback written beside this file",
@@ -104,6 +104,10 @@ const GRID_NOTE: [&str; 10] = [
     "composite current less the playback's own pullup, POWER Clamp and",
     "C_comp_pullup current at that fixture. The fixtures past the rails hold",
     "the pad where an edge that starts before the last one has ended leaves it.",
+    "Where V(PAD) lies beyond the outermost waveforms on the side where such an",
+    "edge leaves it, above them after a rising input edge and below them after",
+    "a falling one, the outermost fixture's difference goes on along the table",
+    "of [Pullup] with the outermost pair's own share of that table.",
 ];
 
 /// the [Notes] lines that give the input edge of every table

@@ -13,8 +13,8 @@ tests/cases/buffers.toml), writes the models of build/models/tt_025C/ that signo
 
     cargo run --release -- characterise
 
-signoff/pending leaves every buffer out at tt_025C at present (see Results), so the main job writes no model there
-and prints each pair's row instead.
+signoff/pending leaves buf_svt, buf_lvt and buf_hvt out at tt_025C at present (see Results), so the main job writes
+the model of buf_g5v0d10v5 alone and prints the other pairs' rows.
 
 The tests:
 
@@ -34,9 +34,9 @@ The corners are tests/cases/corners/*.toml, as the architecture's table gives th
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
 | buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | | every corner |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | | every corner |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | sf_025C | tt_025C, ss_100C, ff_n40C, fs_025C |
 | buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | | every corner |
-| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | ff_n40C | tt_025C, ss_100C, sf_025C, fs_025C |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C | ss_100C, sf_025C, fs_025C |
 
 A buffer and corner whose model misses a bound is left out of the models and of its configuration,
 signoff/BUFFER.toml, and stands in signoff/pending as padtab:left_out:BUFFER/CORNER with its measured error.
@@ -109,7 +109,9 @@ where an edge that starts before the one before it has ended moves it (R39). `--
 must give at most 100 fixtures, IBIS 5.0's limit of waveform tables a direction, and at least three from 0 V to
 VDDQ, and must keep every bench load clear of the fixtures as below (R37). The playback solves ku and kd from the 0 V and VDDQ tables, carries each fixture's
 composite-current term and interpolates it at run time by where V(PAD) lies between the fixtures' pad trajectories
-of the edge in force, the last one started. doc/method.md gives the method and the study that chose it. The bench refuses a grid
+of the edge in force, the last one started. Where the pad lies beyond the outermost trajectory on the side that an
+unfinished edge before leaves it, above them while a rising edge is in force and below them while a falling one is,
+the term goes on along the [Pullup] table with the outermost pair's own share of that table. doc/method.md gives the method and the study that chose it. The bench refuses a grid
 that lacks a load's fitted fixture or that puts an unseen load within a quarter of a grid interval of a fixture.
 The fixture check (templates/fixture_check.sp, one deck for each edge and fixture) holds every model written to
 that: a one-edge playback with PAD forced to each fixture's V-t table must draw that fixture's simulated composite
@@ -186,29 +188,31 @@ forward bias (doc/method.md, Clamps past the rails).
 
 ## Results
 
-Every figure below is from `padtab characterise` of every buffer at every corner on commit f7f20ae and `padtab
-bench` of the six loads at the nine trains on commit e85033a, whose method is the same, run outside CI
-(ngspice-45). doc/results.md, written by `padtab report --run` from that run, gives every buffer, corner, load and
-train, the runt counts, the clamp currents and the gate timing. buf_hvt at ff_n40C and ss_100C, buf_lvt at ss_100C
-and buf_svt at ss_100C are missing there, because their open-line bench stops with an error, and so is
-buf_g5v0d10v5 at ss_100C, which writes no model. The worst figure of each buffer over its corners and trains (%),
-with the corner and the train or the overdrive's state:
+Every figure below is from `padtab characterise` of every buffer at every corner and `padtab bench` of the six
+loads at the nine trains, both on commit 60076bc, run outside CI (ngspice-45). doc/results.md, written by `padtab
+report --run` from that run, gives every buffer, corner, load and train, the runt counts, the clamp currents and
+the gate timing. buf_hvt at ff_n40C and ss_100C, buf_lvt at ss_100C and buf_svt at ss_100C are missing there,
+because their open-line bench stops with an error, and so is buf_g5v0d10v5 at ss_100C, which writes no model. The
+worst figure of each buffer over its corners and trains (%), with the corner and the train or the overdrive's
+state:
 
 | buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
 |---|---|---|---|---|---|---|---|
-| buf_svt | 5.60 (ss_100C, vfixvddq, 0.5 D from high) | 1.11 (ss_100C, 0.5 D from high) | 3.18 (ss_100C, 0.5 D from high) | 1.11 (ss_100C, 0.5 D from high) | 16.69 (ff_n40C, 0.72 D) | 5.37 (ff_n40C, 0.5 D from high) | 2.59 (ff_n40C, low) |
-| buf_lvt | 4.71 (ss_100C, vfix1v5, 0.5 D from high) | 2.71 (ff_n40C, 0.5 D) | 4.08 (ss_100C, 0.5 D) | 2.35 (ss_100C, 0.5 D) | 7.75 (ff_n40C, 0.72 D) | 4.63 (ss_100C, 0.5 D from high) | 1.28 (sf_025C, low) |
-| buf_hvt | 8.23 (ss_100C, vfixvddq, 0.5 D from high) | 1.69 (ff_n40C, 0.5 D) | 4.53 (ss_100C, 0.5 D) | 1.68 (ff_n40C, 0.5 D) | 10.83 (sf_025C, 0.65 D from high) | 5.75 (sf_025C, 0.5 D from high) | 2.60 (ff_n40C, low) |
-| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D from high) | 3.29 (sf_025C, 0.5 D from high) | 3.89 (sf_025C, 0.5 D from high) | 3.30 (sf_025C, 0.5 D from high) | 6.45 (sf_025C, 0.5 D from high) | 6.71 (sf_025C, 0.5 D from high) | 3.92 (sf_025C, low) |
+| buf_svt | 5.60 (ss_100C, vfixvddq, 0.5 D from high) | 1.11 (ss_100C, 0.5 D from high) | 3.18 (ss_100C, 0.5 D from high) | 1.11 (ss_100C, 0.5 D from high) | 16.69 (ff_n40C, 0.72 D) | 5.37 (ff_n40C, 0.5 D from high) | 2.60 (ff_n40C, low) |
+| buf_lvt | 4.71 (ss_100C, vfix1v5, 0.5 D from high) | 2.33 (ss_100C, 0.5 D) | 4.13 (ss_100C, 0.5 D) | 2.35 (ss_100C, 0.5 D) | 7.75 (ff_n40C, 0.72 D) | 4.67 (ss_100C, 0.5 D) | 1.28 (sf_025C, low) |
+| buf_hvt | 8.23 (ss_100C, vfixvddq, 0.5 D from high) | 1.69 (ff_n40C, 0.5 D) | 4.53 (ss_100C, 0.5 D) | 1.68 (ff_n40C, 0.5 D) | 10.83 (sf_025C, 0.65 D from high) | 5.75 (sf_025C, 0.5 D from high) | 2.62 (ff_n40C, low) |
+| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D from high) | 3.29 (sf_025C, 0.5 D from high) | 3.89 (sf_025C, 0.5 D from high) | 3.30 (sf_025C, 0.5 D from high) | 5.68 (fs_025C, 0.57 D) | 5.40 (sf_025C, 0.5 D from high) | 3.97 (sf_025C, low) |
 
-The bound of every figure is 5 %. One pair, buf_g5v0d10v5 at ff_n40C, passes every row (ivddq_unterm 4.97 % at
-0.8 D from the high state) and is signed off. The other 18 modelled pairs are left out, with each miss in
-signoff/pending:
+The bound of every figure is 5 %. Three pairs pass every row and are signed off: buf_g5v0d10v5 at ff_n40C
+(ivddq_unterm 4.94 % at 0.8 D from the high state), buf_g5v0d10v5 at tt_025C (ivddq_unterm 4.89 %) and buf_lvt at
+sf_025C (ivddq_unterm 4.72 %). The other 16 modelled pairs are left out, with each miss in signoff/pending:
 
-- I(VDDQ) on the open line misses at 14 pairs, most on falling edges whose window peak is a few mA, by up to
-  16.69 % (buf_svt at ff_n40C, 0.72 D, a 0.5 mA error on a window peak of about 3 mA).
-- I(VDDQ) into vfixvddq misses at seven pairs on the 0.5 D trains, by up to 6.71 % (buf_g5v0d10v5 at sf_025C, from
-  the high state).
+- I(VDDQ) on the open line misses at 12 pairs, most on falling edges whose window peak is a few mA, by up to
+  16.69 % (buf_svt at ff_n40C, 0.72 D, a 0.5 mA error on a window peak of about 3 mA). The buffer's supply current
+  there depends on V(PAD)'s slope as well as its level, which a term read in V(PAD) does not carry (doc/method.md,
+  Trains at other periods and from the high state).
+- I(VDDQ) into vfixvddq misses at four pairs on the 0.5 D trains, by up to 5.75 % (buf_hvt at sf_025C, from the
+  high state).
 - V(PAD)'s crossing misses at ss_100C on the 0.5 D train from the high state, into vfixvddq by 8.23 % (buf_hvt) and
   5.60 % (buf_svt) and into vfix1v5 by 7.48 % and 5.38 %, on its first rising edge, whose crossing lies within a
   few tens of mV of the pad's turning point.
@@ -244,16 +248,17 @@ commit ce07f9a, every pair at once. The grid's two fixtures past the rails add f
 fixture check. Without the nodesets (R36) the sweep decks of the 1.8 V buffers at ff_n40C took 79.1 to 101.4 s.
 characterise prints each pair's cold CPU, and the pairs past the budget stand in signoff/pending.
 
-| figure | three trains (commit ce07f9a) | nine trains (commit e85033a) | budget |
+| figure | three trains (commit ce07f9a) | nine trains (commit 60076bc) | budget |
 |---|---|---|---|
-| bench of one pair, CPU of the six loads and the overdrive | 31.2 to 55.6 s, one load 11.1 s at most | 112 to 130 s (median 120 s), one load 26.8 s at most | 120 s |
-| transistor decks of a load, median CPU | 4.7 s | 12.7 s | |
-| playback decks of a load, median CPU | 2.7 s | 10.6 s | |
-| playback decks against the transistor decks, CPU | ratio 0.35 to 0.91, median 0.59 | ratio 0.58 to 1.17, median 0.85 | 0.2 |
-| ratio on the overdrive, whose playbacks hold no edge | 0.028 to 0.10 | 0.027 to 0.048 | 0.2 |
+| bench of one pair, CPU of the six loads and the overdrive | 31.2 to 55.6 s, one load 11.1 s at most | 97 to 127 s (median 117 s), one load 28.0 s at most | 120 s |
+| transistor decks of a load, median CPU | 4.7 s | 11.8 s | |
+| playback decks of a load, median CPU | 2.7 s | 10.5 s | |
+| playback decks against the transistor decks, CPU | ratio 0.35 to 0.91, median 0.59 | ratio 0.58 to 1.44, median 0.87 | 0.2 |
+| ratio on the overdrive, whose playbacks hold no edge | 0.028 to 0.10 | 0.030 to 0.048 | 0.2 |
 
-The figures of commit ce07f9a are of three benches at a time on six cores, and those of commit e85033a of eight
-benches at a time on eight cores, over the 15 pairs whose every load gives figures. With nine trains each load
-runs a transistor deck and a playback deck a train, beside a deck of the settled levels, and its transistor decks
-take 2.7 times the CPU of the one deck that held three trains. The ratio and the pairs past the bench's
+The figures of commit ce07f9a are of three benches at a time on six cores, and those of commit 60076bc of eight
+benches at a time on eight cores, over the 15 pairs whose every load gives figures. Two such runs of the same
+decks gave ratios that differed by a median of 0.08 and up to 0.42 for one bench. With nine trains each load runs a transistor deck and a playback deck a train,
+beside a deck of the settled levels, and its transistor decks take 2.5 times the CPU of the one deck that held
+three trains. The ratio and the pairs past the bench's
 budget stand in signoff/pending, and doc/method.md gives what a coarser grid would trade for the ratio.

@@ -16,7 +16,7 @@ This document gives the method as built and the study on buf_svt at tt_025C that
 | sweeps and C_comp | the DC sweeps and the AC analysis in the sweep deck (templates/sweeps.sp), which holds only its three instances and starts every point from the nodes of their operating point, solved first in the deck sweeps_op |
 | gate timing | a rising and a falling instance on vfix1v5 and pkg in the transient deck, and the 0 V and VDDQ fixtures' own for vfix0 and vfixvddq; both output gates must settle before 0.25 D |
 | ku and kd | 2EQ/2UK on the tables at 0 V and VDDQ, as in the two-waveform algorithm |
-| composite current | at each instant, the term of the two fixtures whose pad trajectories of the edge in force bracket V(PAD), interpolated linearly in V(PAD) |
+| composite current | at each instant, the term of the two fixtures whose pad trajectories of the edge in force bracket V(PAD), interpolated linearly in V(PAD); beyond the outermost trajectory on the side that an unfinished edge before leaves the pad (above while a rising edge is in force, below while a falling one is), the outermost term goes on along the [Pullup] table with the outermost pair's own share of it |
 | term of a fixture | its superposed [Composite Current] table less the playback's own pullup, POWER Clamp and C_comp_pullup current at that fixture |
 | C_comp | three-stated, PAD at VDDQ/2, 100 MHz, split by the rail that returns it |
 | edge duration D | longest settling time of the four tables at 0 V and VDDQ, each toward the operating point of the opposite edge at its fixture |
@@ -468,20 +468,66 @@ them, run the same way as the tables above:
 | buf_lvt | tt_025C | unterm, 0.5 D from high, 5r | 92.5 | 14.38 | +6.21 | +0.35 | +5.75 | +0.11 | 0.641, 0.949 |
 | buf_svt | tt_025C | unterm, 0.65 D from high, 6f | 4.3 | 4.77 | -5.85 | -4.08 | -1.20 | -0.57 | 1.010, 1.437 |
 
-What the interrupted edge leaves inside the buffer stays within 1.4 points, as before. Three mechanisms remain.
+What the interrupted edge leaves inside the buffer stays within 1.4 points, as before. Three mechanisms remain, and
+the third is mended below.
 
 - On the open line the falling windows of buf_hvt peak at the predriver's 3 mA. 110 ps into edge 4f at tt_025C the
-  pad falls through 1.75 V between the trajectories of the 1.6 V and 1.8 V fixtures, whose composite currents are
-  2.53 and 2.31 mA there, while the transistor draws 2.86 mA and the settled buffer driven along the same pad
-  draws 2.87 mA. The current then depends on how the pad got there, not only on where it lies, which no term read
-  in V(PAD) holds.
+  pad falls through 1.754 V at 2.95 V/ns, between the trajectories of the 1.6 V and 1.8 V fixtures, which fall at
+  1.15 and 0.58 V/ns there. The buffer's supply current depends on the pad's slope as well as on its level.
+  `doc/study/slope.py`, run on the case folder that `doc/study/overclock.py` wrote from the bench of commit
+  60076bc, forces the pad of a settled buffer, which takes that edge's input alone, along ramps through a level at
+  that instant:
+
+  | pad (V) | I(VDDQ) at -10, -3, 0, +3, +10 V/ns (mA) | coupling between those slopes (fF) |
+  |---|---|---|
+  | 1.754 | 4.118, 3.178, 2.425, 1.813, 1.134 | 134, 251, 204, 97 |
+  | 1.2 | 2.494, 2.155, 1.889, 1.697, 1.361 | 48, 89, 64, 48 |
+  | 0.8 | 2.390, 2.085, 1.904, 1.728, 1.424 | 43, 60, 58, 43 |
+  | 0.4 | 2.384, 2.104, 1.930, 1.761, 1.481 | 40, 58, 56, 40 |
+
+  The model's C_comp_pullup is 46.9 fF. Near VDDQ the pad couples to the supply through 100 to 250 fF, and the
+  term, read in V(PAD), carries the slope of the fixtures' trajectories at that level, about 1.0 V/ns there. The
+  pad's 1.9 V/ns beyond it, at 160 to 200 fF beyond C_comp_pullup, gives 0.3 to 0.4 mA, where the playback
+  misses by 0.28 mA. The grid's tables cannot tell the slope from the level: `doc/study/slope_fit.py` fits the
+  twelve terms of the playback that `padtab playback` of commit 60076bc writes for one falling edge of that model,
+  at each time, in V(PAD), its square and its slope, and gives couplings of 4.4 to 5.3 pF from 20 to 80 ps after
+  the edge's start, 0.4 to 1.5 pF from 110 to 140 ps and 11 fF at 200 ps, because across the grid the trajectories' slope follows their level. A second family of tables that moves the pad at
+  other rates through the same levels would separate them, such as waveforms with a C_fixture, which IBIS 5.0
+  allows. That is not built.
 - Where the pad stands above VDDQ on the reflection's return as a falling edge starts, the pullup is fully on and a
   few mV of V(PAD) move I(VDDQ) through its on resistance: buf_svt at tt_025C, 4.3 ps into edge 6f, with the
   playback's pad 4.6 mV high, and buf_svt at ff_n40C, whose 16.69 % is 0.5 mA on a window peak of about 3 mA, 5 ps
   into edge 7f of the 0.72 D train with the pad 7.5 mV high.
 - After an unfinished fall a rising edge starts with the pad above the trajectory of every fixture (buf_lvt at
-  tt_025C, 92.5 ps into edge 5r: pad 1.32 V, the 2.0 V fixture's trajectory 1.12 V), where the outermost term is
-  held and the played ku carries the rest, as in the study above.
+  tt_025C, 92.5 ps into edge 5r: pad 1.32 V, the 2.0 V fixture's trajectory 1.12 V), where the outermost term was
+  held and the played ku carried the rest. The output PMOS there carries 0.95 of its [Pullup] table and the solved
+  ku is 0.64.
+
+The playback now carries the term beyond the outermost trajectory on that side, above them while a rising edge is
+in force and below them while a falling one is, along the [Pullup] table: the term there is the outermost one less
+the share times the table's current at the pad less that at the outermost trajectory. The share less ku is the
+difference of the outermost pair's terms over the difference of the table's current at their pads, since each term
+holds what the pullup draws beyond ku times the table, and the share is held to 0 up to 1.1 of the table. A pair
+whose currents there differ by less than 1 % of the table's largest current between the rails gives no share
+(`playback::beyond_*` and `playback::the_term_goes_on_along_the_pullup_table_beyond_the_outermost_trajectories`).
+The same continuation past both outermost trajectories, whatever the edge in force, had failed buf_hvt's loaded
+fixture check of the falling table at VDDQ + 0.2 V at four corners (6.9 % against 5 %). On the side of the
+unfinished edge alone every fixture check passes at every pair, in the characterise of every buffer at every
+corner on commit 60076bc, and its bench gave (worst figure over the nine trains, %):
+
+| buffer | corner | load | before (commit e85033a) | after (commit 60076bc) |
+|---|---|---|---|---|
+| buf_g5v0d10v5 | tt_025C | unterm, vfixvddq | 5.37, 5.59 | 4.89, 4.58 |
+| buf_g5v0d10v5 | sf_025C | unterm, vfixvddq | 6.45, 6.71 | 5.44, 5.40 |
+| buf_lvt | sf_025C | unterm | 5.93 | 4.72 |
+| buf_lvt | tt_025C | unterm | 6.21 | 5.27 |
+| buf_lvt | fs_025C | unterm | 7.21 | 6.03 |
+| buf_hvt | ff_n40C | vfixvddq | 5.34 | 4.74 |
+| buf_hvt | ss_100C | vfixvddq | 5.16 | 4.75 |
+
+No other figure of doc/results.md, every train of every load of the 15 pairs there, rose by more than 0.05 points. buf_g5v0d10v5 at tt_025C and buf_lvt at sf_025C pass every
+row and are signed off; at buf_lvt at tt_025C the 0.5 D train from the high state went from 6.21 to 4.83 % and the
+0.72 D train, whose misses are falling edges of the first kind, stays at 5.27 %.
 
 V(PAD)'s crossing misses at ss_100C on the first rising edge of the 0.5 D train from the high state (buf_hvt into
 vfixvddq by 8.23 %): that edge starts 284 ps into a fall from the settled high, and the pads turn 31 and 39 mV
