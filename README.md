@@ -204,8 +204,8 @@ state:
 | buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D from high) | 3.29 (sf_025C, 0.5 D from high) | 3.89 (sf_025C, 0.5 D from high) | 3.30 (sf_025C, 0.5 D from high) | 5.68 (fs_025C, 0.57 D) | 5.40 (sf_025C, 0.5 D from high) | 3.97 (sf_025C, low) |
 
 The bound of every figure is 5 %. Three pairs pass every row and are signed off: buf_g5v0d10v5 at ff_n40C
-(ivddq_unterm 4.94 % at 0.8 D from the high state), buf_g5v0d10v5 at tt_025C (ivddq_unterm 4.89 %) and buf_lvt at
-sf_025C (ivddq_unterm 4.72 %). The other 16 modelled pairs are left out, with each miss in signoff/pending:
+(ivddq_unterm 4.94 % at 1.0 D), buf_g5v0d10v5 at tt_025C (ivddq_unterm 4.89 % at 0.57 D) and buf_lvt at sf_025C
+(ivddq_unterm 4.72 % at 0.5 D from the high state). The other 16 modelled pairs are left out, with each miss in signoff/pending:
 
 - I(VDDQ) on the open line misses at 12 pairs, most on falling edges whose window peak is a few mA, by up to
   16.69 % (buf_svt at ff_n40C, 0.72 D, a 0.5 mA error on a window peak of about 3 mA). The buffer's supply current
