@@ -453,8 +453,8 @@ and kd now start every edge within 0.84 % of their DC values, where they were 1.
 The bench runs nine trains (R50): from the low state at 1.0, 0.8, 0.72, 0.65, 0.57 and 0.5 D, and from the high
 state, with a falling edge first, at 0.8, 0.65 and 0.5 D. On the models that characterise writes on commit f7f20ae,
 benched on commit e85033a, 18 of the 19 modelled pairs miss at least one row of the new trains, and one,
-buf_g5v0d10v5 at ff_n40C, passes every row (README, Results). `doc/study/overclock.py` on the worst edge of nine of
-them, run the same way as the tables above:
+buf_g5v0d10v5 at ff_n40C, passes every row; the continuation below brought two more within every row.
+`doc/study/overclock.py` on the worst edge of nine of them, run the same way as the tables above:
 
 | buffer | corner | load, train, edge | at (ps) | window peak (mA) | error | V(PAD) lag | pad's state | inside the buffer | ku played, transistor's |
 |---|---|---|---|---|---|---|---|---|---|
