@@ -231,9 +231,10 @@ of the 0.5 D train of vfix0.
 
 ## Cost
 
-A clean clone of commit 9ac5e75 ran .ci/run in 686 s on two cores with an empty HOME: the tests 323 s with the
-build, the characterise of the one configured pair 18 s, its signoff 344 s (286 s of it the seven planted faults, 57 s
-the six benches) and the report under a second. build/cache held 26 MB at the end.
+A clean clone of commit 840ede8 ran .ci/run in 943 s on two cores (taskset 0,1) with an empty HOME: the tests 337 s
+with the build, the characterise of the three configured pairs 41 s, and their signoff 565 s, of which
+buf_g5v0d10v5's took 499 s (357 s the seven planted faults, 141 s the benches of its two corners) and buf_lvt's
+66 s, and the report under a second. build/cache held 30 MB at the end.
 
 The cold characterise CPU of every pair, with an empty cache (s):
 
