@@ -40,9 +40,14 @@ pub fn class(name: &str) -> Result<&'static Class> {
     }
 }
 
+/// a plain word of ASCII letters, digits and underscores, as folder names need
+pub fn is_word(text: &str) -> bool {
+    !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
 /// Corner names become folder names, so they are plain words.
 pub fn check_name(name: &str) -> Result<()> {
-    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+    if !is_word(name) {
         fail!("corner name '{name}' is not a word of letters, digits and underscores");
     }
     Ok(())

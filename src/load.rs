@@ -44,7 +44,7 @@ pub const TRAINS: [TrainKind; 9] = [
 
 /// whether edge `index` of the train labelled `label` rises, where there is such a train
 pub fn edge_rises(label: &str, index: usize) -> Option<bool> {
-    TRAINS.iter().find(|train| train.label == label).map(|train| (index % 2 == 0) == train.rising_first)
+    TRAINS.iter().find(|train| train.label == label).map(|train| crate::measure::edge_rises(index, train.rising_first))
 }
 
 /// the shortest period for which a model is meant, as a share of D: that of the fastest train

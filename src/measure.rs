@@ -575,8 +575,13 @@ pub fn wave_pct(
 pub fn train(duration: f64, period_factor: f64, count: usize, t0: f64, rising_first: bool) -> Vec<(f64, bool)> {
     let half_period = 0.5 * period_factor * duration;
     (0..count)
-        .map(|k| (t0 + k as f64 * half_period, (k % 2 == 0) == rising_first))
+        .map(|k| (t0 + k as f64 * half_period, edge_rises(k, rising_first)))
         .collect()
+}
+
+/// whether edge `index` of a train of alternating edges rises
+pub fn edge_rises(index: usize, rising_first: bool) -> bool {
+    (index % 2 == 0) == rising_first
 }
 
 /// the model's fixture grid, the same for both edges

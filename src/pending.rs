@@ -1,6 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
+use crate::corner::is_word;
 use crate::fail;
 use crate::files;
 use crate::model::{Error, Result};
@@ -27,8 +28,7 @@ fn parse(text: &str) -> Result<BTreeMap<(String, String), String>> {
             continue;
         };
         let line_number = index + 1;
-        let words = |text: &str| !text.is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
-        let Some((buffer, corner)) = pair.split_once('/').filter(|(buffer, corner)| words(buffer) && words(corner)) else {
+        let Some((buffer, corner)) = pair.split_once('/').filter(|(buffer, corner)| is_word(buffer) && is_word(corner)) else {
             fail!("line {line_number}: {key} does not name a pair as {LEFT_OUT}BUFFER/CORNER");
         };
         let reason = reason.trim();
