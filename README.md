@@ -29,14 +29,15 @@ writes the report and prints signoff/pending.
 Each buffer is a netlist of its own in tests/cases, listed with its supply class in tests/cases/buffers.toml. All
 four are two-stage push-pull drivers of about 40 ohm at tt_025C with about 3.6 pF at the pad and clamp diodes of
 their supply class behind a poly ballast. Their output gate nets are named GP and GN, which characterise times.
-The corners are tests/cases/corners/*.toml, as the architecture's table gives them.
+The corners are tests/cases/corners/*.toml: the five of the architecture's table, and ss_n40C, ss_125C and ff_125C,
+which take the ss and ff supplies to the ends of -40 to 125 C, the normal range of a corner.
 
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
 | buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | | every corner |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | sf_025C | tt_025C, ss_100C, ff_n40C, fs_025C |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | sf_025C | every other corner |
 | buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | | every corner |
-| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C | ss_100C, sf_025C, fs_025C |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C | every other corner |
 
 A buffer and corner whose model misses a bound is left out of the models and of its configuration,
 signoff/BUFFER.toml, and stands in signoff/pending as padtab:left_out:BUFFER/CORNER with its measured error.
@@ -44,7 +45,10 @@ characterise reads those rows and builds no model of such a pair, and removes th
 it, unless `--with-left-out` asks for it; such a model then gives the row's reason in its [Notes]. The pairs left
 out miss I(VDDQ) on an edge that starts before the one before it has ended, or V(PAD)'s crossing on the 0.5 D train
 from the high state, or their open-line bench stops because the receiver crosses its midpoint at no edge of a
-train, and buf_g5v0d10v5 at ss_100C writes no model because a gate settles late (see Results). .ci/run
+train, and characterise writes no model of buf_g5v0d10v5 at ss_100C, ss_125C and ff_125C, nor of buf_svt and
+buf_hvt at ss_n40C, because a gate settles late (see Results). The test tests/temperature_ends.rs characterises every
+buffer at ss_n40C, ss_125C and ff_125C and fails unless each pair writes a model or stands in signoff/pending for a
+gate that settles late. .ci/run
 characterises and signs off each buffer only at the corners of its configuration, and fails if a configuration
 without a corner lacks a left-out row for any corner file or an open row for any of its faults. tests/cases/extrapolation/tt_150C.toml is a corner past 125 C that only the test
 tests/pairs.rs uses.
