@@ -540,3 +540,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - Nine trains; characterise builds no pair that signoff/pending leaves out; past the outermost trajectory
        the term follows the [Pullup] table.
      - ``bench::tests::trains_are_over_clocked``, tests/reliability.rs, ``playback::beyond_*``.
+   * - R51
+     - At ss_n40C, ss_125C and ff_125C an output gate settled past 0.25 D in four pairs (issue 40).
+     - medium
+     - buf_svt's NOR2 pull-ups widened to 7.5 um; buf_hvt and buf_g5v0d10v5 stay listed.
+     - tests/temperature_ends.rs, signoff/pending.

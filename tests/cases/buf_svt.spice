@@ -1,5 +1,5 @@
 * buf_svt: two-stage push-pull three-state output buffer, standard threshold 1.8 V devices
-* output stage about 40 ohm at tt; fan-out from the predriver inputs 3.5 at the nand2 and 3.0 at the nor2
+* output stage about 40 ohm at tt; fan-out from the predriver inputs 3.5 at the nand2 and 2.5 at the nor2
 
 .subckt buf_svt A OE PAD VDDQ VSSQ
 
@@ -14,8 +14,8 @@ XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=3
 XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=3
 
 * nor2 (A, OEB) to the pulldown gate
-XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 m=2
-XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 m=2
+XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 m=2
+XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 m=2
 XMB3 GN A VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=2
 XMB4 GN OEB VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=2
 

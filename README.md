@@ -45,8 +45,8 @@ characterise reads those rows and builds no model of such a pair, and removes th
 it, unless `--with-left-out` asks for it; such a model then gives the row's reason in its [Notes]. The pairs left
 out miss I(VDDQ) on an edge that starts before the one before it has ended, or V(PAD)'s crossing on the 0.5 D train
 from the high state, or their open-line bench stops because the receiver crosses its midpoint at no edge of a
-train, and characterise writes no model of buf_g5v0d10v5 at ss_100C, ss_125C and ff_125C, nor of buf_svt and
-buf_hvt at ss_n40C, because a gate settles late (see Results). The test tests/temperature_ends.rs characterises every
+train, and characterise writes no model of buf_g5v0d10v5 at ss_100C, ss_125C and ff_125C, nor of buf_hvt at
+ss_n40C, because a gate settles late (see Results). The test tests/temperature_ends.rs characterises every
 buffer at ss_n40C, ss_125C and ff_125C and fails unless each pair writes a model or stands in signoff/pending for a
 gate that settles late. .ci/run
 characterises and signs off each buffer only at the corners of its configuration, and fails if a configuration
@@ -193,36 +193,41 @@ forward bias (doc/method.md, Clamps past the rails).
 ## Results
 
 Every figure below is from `padtab characterise` of every buffer at every corner and `padtab bench` of the six
-loads at the nine trains, both on commit 60076bc, run outside CI (ngspice-45). doc/results.md, written by `padtab
-report --run` from that run, gives every buffer, corner, load and train, the runt counts, the clamp currents and
-the gate timing. buf_hvt at ff_n40C and ss_100C, buf_lvt at ss_100C and buf_svt at ss_100C are missing there,
-because their open-line bench stops with an error, and so is buf_g5v0d10v5 at ss_100C, which writes no model. The
-worst figure of each buffer over its corners and trains (%), with the corner and the train or the overdrive's
-state:
+loads at the nine trains, on commit 3206256 with buf_svt's NOR2 pull-ups widened to 7.5 um, as
+tests/cases/buf_svt.spice now holds them, run outside CI (ngspice-45). doc/results.md, written by `padtab report --run` from that run, gives every
+buffer, corner, load and train, the runt counts, the clamp currents and the gate timing. buf_hvt at ff_n40C, ss_100C
+and ss_125C, buf_lvt at ss_100C and ss_125C and buf_svt at ss_n40C, ss_100C and ss_125C are missing there, because
+their open-line bench stops with an error, and so are the pairs that write no model: buf_g5v0d10v5 at ss_100C,
+ss_125C and ff_125C, and buf_hvt at ss_n40C. The worst figure of each buffer over its corners and trains (%), with
+the corner and the train or the overdrive's state:
 
 | buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
 |---|---|---|---|---|---|---|---|
-| buf_svt | 5.60 (ss_100C, vfixvddq, 0.5 D from high) | 1.11 (ss_100C, 0.5 D from high) | 3.18 (ss_100C, 0.5 D from high) | 1.11 (ss_100C, 0.5 D from high) | 16.69 (ff_n40C, 0.72 D) | 5.37 (ff_n40C, 0.5 D from high) | 2.60 (ff_n40C, low) |
-| buf_lvt | 4.71 (ss_100C, vfix1v5, 0.5 D from high) | 2.33 (ss_100C, 0.5 D) | 4.13 (ss_100C, 0.5 D) | 2.35 (ss_100C, 0.5 D) | 7.75 (ff_n40C, 0.72 D) | 4.67 (ss_100C, 0.5 D) | 1.28 (sf_025C, low) |
-| buf_hvt | 8.23 (ss_100C, vfixvddq, 0.5 D from high) | 1.69 (ff_n40C, 0.5 D) | 4.53 (ss_100C, 0.5 D) | 1.68 (ff_n40C, 0.5 D) | 10.83 (sf_025C, 0.65 D from high) | 5.75 (sf_025C, 0.5 D from high) | 2.62 (ff_n40C, low) |
-| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D from high) | 3.29 (sf_025C, 0.5 D from high) | 3.89 (sf_025C, 0.5 D from high) | 3.30 (sf_025C, 0.5 D from high) | 5.68 (fs_025C, 0.57 D) | 5.40 (sf_025C, 0.5 D from high) | 3.97 (sf_025C, low) |
+| buf_svt | 6.02 (ss_n40C, vfixvddq, 0.5 D from high) | 1.34 (ss_n40C, 0.5 D) | 3.70 (ss_n40C, 0.5 D from high) | 1.33 (ss_n40C, 0.5 D) | 10.06 (ff_n40C, 0.5 D from high) | 5.15 (ss_n40C, 0.5 D from high) | 2.39 (ss_n40C, low) |
+| buf_lvt | 5.00 (ss_125C, vfix1v5, 0.5 D from high) | 2.70 (ff_125C, 0.5 D from high) | 5.05 (ss_125C, 0.5 D from high) | 2.73 (ff_125C, 0.5 D from high) | 7.75 (ff_n40C, 0.72 D) | 5.77 (ss_125C, 0.5 D from high) | 1.68 (ff_125C, low) |
+| buf_hvt | 8.23 (ss_100C, vfixvddq, 0.5 D from high) | 1.80 (ss_125C, 0.5 D) | 4.71 (ss_125C, 0.5 D) | 1.82 (ss_125C, 0.5 D) | 10.83 (sf_025C, 0.65 D from high) | 5.75 (sf_025C, 0.5 D from high) | 2.62 (ff_n40C, low) |
+| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D from high) | 3.29 (sf_025C, 0.5 D from high) | 3.89 (sf_025C, 0.5 D from high) | 3.30 (sf_025C, 0.5 D from high) | 5.68 (fs_025C, 0.57 D) | 5.45 (ss_n40C, 0.5 D from high) | 3.97 (sf_025C, low) |
 
 The bound of every figure is 5 %. Three pairs pass every row and are signed off: buf_g5v0d10v5 at ff_n40C
 (ivddq_unterm 4.94 % at 1.0 D), buf_g5v0d10v5 at tt_025C (ivddq_unterm 4.89 % at 0.57 D) and buf_lvt at sf_025C
-(ivddq_unterm 4.72 % at 0.5 D from the high state). The other 16 modelled pairs are left out, with each miss in signoff/pending:
+(ivddq_unterm 4.72 % at 0.5 D from the high state). The other 25 modelled pairs are left out, with each miss in
+signoff/pending:
 
-- I(VDDQ) on the open line misses at 12 pairs, most on falling edges whose window peak is a few mA, by up to
-  16.69 % (buf_svt at ff_n40C, 0.72 D, a 0.5 mA error on a window peak of about 3 mA). The buffer's supply current
-  there depends on V(PAD)'s slope as well as its level, which a term read in V(PAD) does not carry (doc/method.md,
-  Trains at other periods and from the high state).
-- I(VDDQ) into vfixvddq misses at four pairs on the 0.5 D trains, by up to 5.75 % (buf_hvt at sf_025C, from the
-  high state).
-- V(PAD)'s crossing misses at ss_100C on the 0.5 D train from the high state, into vfixvddq by 8.23 % (buf_hvt) and
-  5.60 % (buf_svt) and into vfix1v5 by 7.48 % and 5.38 %, on its first rising edge, whose crossing lies within a
-  few tens of mV of the pad's turning point.
-- On the open line at ss_100C the receiver crosses its midpoint at no edge of the 0.5 D train from the high state
-  (buf_svt, buf_lvt and buf_hvt), nor at ff_n40C at any edge of buf_hvt's 0.65 D train, so those benches stop with
-  an error.
+- I(VDDQ) on the open line misses at 17 pairs, most on falling edges whose window peak is a few mA, by up to
+  10.83 % (buf_hvt at sf_025C, 0.65 D from the high state). The buffer's supply current there depends on V(PAD)'s
+  slope as well as its level, which a term read in V(PAD) does not carry (doc/method.md, Trains at other periods
+  and from the high state).
+- I(VDDQ) into vfixvddq misses at seven pairs on the 0.5 D trains, by up to 5.77 % (buf_lvt at ss_125C, from the
+  high state), and into vfix1v5 at buf_lvt at ss_125C by 5.05 %.
+- V(PAD)'s crossing misses on the 0.5 D train from the high state at buf_hvt at ss_100C and ss_125C, buf_lvt at
+  ss_125C and buf_svt at ss_n40C, by up to 8.23 % (buf_hvt at ss_100C into vfixvddq). At ss_100C the miss is on the
+  train's first rising edge, whose crossing lies within a few tens of mV of the pad's turning point.
+- On the open line at ss_100C, ss_125C and ss_n40C the receiver crosses its midpoint at no edge of the 0.5 D train
+  from the high state (buf_svt, buf_lvt and buf_hvt at ss_100C and ss_125C, buf_svt at ss_n40C), nor at ff_n40C at
+  any edge of buf_hvt's 0.65 D train, so those benches stop with an error.
+- characterise writes no model of buf_hvt at ss_n40C, nor of buf_g5v0d10v5 at ss_100C, ss_125C and ff_125C,
+  because an output gate settles after the next input edge of the 0.5 D train, by up to 33.7 ps (buf_g5v0d10v5 at
+  ss_125C; doc/method.md, The predriver).
 
 The plain superposition of the [Composite Current] tables, for comparison only, misses by far more. The written
 tables stay within the interpolation bounds at every modelled pair, and every written model passed the fixture

@@ -159,7 +159,7 @@ pad's crossing of the load's 1.13 V midpoint, from the start of the input ramp, 
 | netlist | rising input: GP, GN, PAD (ps) | falling input: GP, GN, PAD (ps) |
 |---|---|---|
 | earlier predriver | 133, 218, 173 | 232, 316, 331 |
-| doubled stacks (tests/cases/buf_svt.spice) | 138, 137, 163 | 139, 196, 258 |
+| doubled stacks | 138, 137, 163 | 139, 196, 258 |
 
 The earlier NOR2 let GN reach its final value only after the pad had crossed its midpoint, so at the next input edge
 of the 0.5 D train the pulldown gate was still moving. That is state inside the buffer that no superposition of pad
@@ -203,6 +203,15 @@ buf_hvt and buf_lvt were sized in the same way for their own devices. buf_lvt's 
 so its output gate carries about 2.5 times the capacitance of buf_svt's, and its predriver is larger (fan-out 1.7
 and 1.2). Six further sizings of buf_lvt's stacks moved its worst ivddq at ss_100C and ff_n40C between 4.9 and 7.4 %
 without bringing both under 5 %, so buf_lvt stands at those two corners in signoff/pending.
+
+The corners ss_n40C, ss_125C and ff_125C take the ss and ff supplies to the ends of -40 to 125 C. buf_svt's NOR2
+pull-ups are 7.5 um wide, a fan-out of 2.5, so that its pulldown gate settles before the limit at ss_n40C, where at
+6 um it settled 2.5 ps late into pkg. buf_hvt's pulldown gate still settles 8.9 ps late at ss_n40C, and
+buf_g5v0d10v5's pullup gate late at ss_100C, ss_125C and ff_125C (by 33.7 ps at ss_125C into vfixvddq), so
+characterise writes no model of those pairs. Each sizing of their stacks that settled those gates moved a row that
+holds at another corner past 5 % in the bench of every corner (buf_g5v0d10v5's NAND2 series NMOS at 1.2 times their
+width: ivddq_unterm at ff_n40C from 4.94 to 5.66 %; buf_hvt's NOR2 pull-ups at 1.125 times: ivddq_vfixvddq at
+ss_100C from 4.75 to 5.78 %), so those netlists keep their sizing.
 
 ### The edge in force
 
