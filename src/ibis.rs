@@ -123,7 +123,8 @@ fn input_note() -> [String; 2] {
 }
 
 /// The [Notes] lines that give the model's range of periods: down to SHORTEST_PERIOD of its
-/// edge duration D, the fastest train of the correlation bench, with D in ps.
+/// edge duration D, the fastest train of the correlation bench, with D in ps, and the loads on
+/// which its VDDQ current is shown.
 pub fn period_note(duration: f64) -> Vec<String> {
     let shortest = crate::load::SHORTEST_PERIOD;
     vec![
@@ -131,7 +132,9 @@ pub fn period_note(duration: f64) -> Vec<String> {
         format!("0 V or VDDQ has settled within 0.5 % of its swing, is {:.1} ps. The model is", duration * 1e12),
         format!("meant for periods down to {shortest} D, {:.1} ps, the fastest train of the", shortest * duration * 1e12),
         "correlation bench, at which the output gates settle before the next input".to_string(),
-        "edge; faster trains are outside its range.".to_string(),
+        "edge; faster trains are outside its range. Its VDDQ current is shown within".to_string(),
+        "5 % on the bench's loads only: a heavier reflecting load, such as the bench's".to_string(),
+        "package and line left open into 10 pF, fails that bound.".to_string(),
     ]
 }
 
@@ -1586,6 +1589,8 @@ pub(crate) mod tests {
         let notes = text.split("[Notes]").nth(1).unwrap().split("[Disclaimer]").next().unwrap();
         assert!(notes.contains("The model is\nmeant for periods down to 0.5 D"), "{notes}");
         assert!(notes.contains("a 50 ps ramp with corners rounded over 5 ps"), "{notes}");
+        assert!(notes.contains("shown within\n5 % on the bench's loads only"), "{notes}");
+        assert!(notes.contains("left open into 10 pF, fails that bound."), "{notes}");
         assert!(text.lines().all(|line| line.len() <= 80));
     }
 

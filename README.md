@@ -172,12 +172,15 @@ as `gate_GATE_LOAD_DIRECTION_ps` and `pad_midpoint_LOAD_DIRECTION_ps`, beside `g
 | vfixvddq | 50 ohm to VDDQ, the termination of a pseudo-open-drain interface | the fixture at VDDQ |
 | overdrive | the pkg package and line, its far end driven through 50 ohm to 3 VDDQ and -2 VDDQ, with the buffer three-stated, driving high and driving low; V(PAD) by its waveform and I(VDDQ) | no |
 
+I(VDDQ) is shown within 5 % on these loads only. A heavier reflecting load, such as the pkg package and line left
+open into 10 pF instead of 2 pF, fails it.
+
 Every load but the overdrive runs nine trains of eight edges: from the low state at periods of 1.0, 0.8, 0.72,
 0.65, 0.57 and 0.5 D, and from the high state, with a falling edge first, at 0.8, 0.65 and 0.5 D. Each load's
 figures are the worst over the nine, and the bench also prints each train's; the planted faults are judged on the
 0.5 D rows of vfix0, from the low state. Each train has a transistor deck and a playback deck of its own, beside one
 deck of the load's settled levels. The fit sees no period: its fixture edges are single edges. The .ibs [Notes] give the model's D in ps and its range of periods,
-down to 0.5 D. signoff/loads.toml holds every load's rows, and the gate timing of characterise covers the four
+down to 0.5 D, and say that its VDDQ current is shown on the bench's loads only. signoff/loads.toml holds every load's rows, and the gate timing of characterise covers the four
 timed loads, vfix0 and vfixvddq by the fixtures' own instances.
 
 An edge's crossing of the load's midpoint is looked for until the next input edge of the same direction. An edge on
@@ -191,6 +194,10 @@ of the netlists are drawn without perimeter, because their decks otherwise stop 
 forward bias (doc/method.md, Clamps past the rails).
 
 ## Results
+
+Every figure is with VDDQ an ideal source in every bench deck. Through a supply network (series resistance and
+inductance with on-die decoupling) the supply current of the playback and of the transistor netlist was seen to
+differ by more than the 5 % bound.
 
 Every figure below is from `padtab characterise` of every buffer at every corner and `padtab bench` of the six
 loads at the nine trains, on commit 3206256 with buf_svt's NOR2 pull-ups widened to 7.5 um, as
