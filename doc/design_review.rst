@@ -545,3 +545,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - medium
      - buf_svt's NOR2 pull-ups widened to 7.5 um; buf_hvt and buf_g5v0d10v5 stay listed.
      - tests/temperature_ends.rs, signoff/pending.
+   * - R52
+     - The bench fed OE from the compared VDDQ source, adding I(OE) to I(VDDQ) (issue 46).
+     - high
+     - A and OE on sources of their own; buf_lvt at sf_025C left out, buf_g5v0d10v5 at sf_025C signed off.
+     - ``bench::tests::every_compared_supply_feeds_the_vddq_pin_alone``.

@@ -393,13 +393,16 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
     Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
 }
 
-/// the transistor deck's lines of a train: its input, supply, instance and load
+/// The transistor deck's lines of a train: its input, supply, instance and load. OE has a source
+/// of its own, as in characterise, so that vdd_TRAIN, whose current is compared, feeds the VDDQ
+/// pin alone.
 fn train_lines(train: &Train, buffer: &str, load: Load, vddq: f64) -> String {
     let name = train.label;
     [
         format!("va_{name} a_{name} 0 pwl({})", train.input_pwl(vddq)),
+        format!("voe_{name} oe_{name} 0 dc {}", deck::num(vddq)),
         format!("vdd_{name} vddq_{name} 0 dc {}", deck::num(vddq)),
-        format!("x{name} a_{name} vddq_{name} pad_{name} vddq_{name} 0 {buffer}"),
+        format!("x{name} a_{name} oe_{name} pad_{name} vddq_{name} 0 {buffer}"),
         load.lines(&format!("pad_{name}"), name, vddq),
     ]
     .join("\n")
@@ -671,6 +674,72 @@ fn edge_note(train: &str, figure: &str, scores: &[EdgeScore]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    /// Where a supply source of a deck, a line `vdd_* NODE 0 ...` whose current the bench compares,
+    /// feeds anything but the VDDQ pin (the fourth node) of an instance `x* A OE PAD VDDQ VSSQ
+    /// SUBCIRCUIT`, one line each; a deck without such a source gives a line too.
+    fn supply_faults(deck: &str) -> Vec<String> {
+        let lines: Vec<Vec<&str>> = deck
+            .lines()
+            .map(|line| line.split_whitespace().collect::<Vec<_>>())
+            .filter(|tokens| tokens.first().is_some_and(|first| !first.starts_with('*') && !first.starts_with('.')))
+            .collect();
+        let supplies: Vec<&str> =
+            lines.iter().filter(|tokens| tokens[0].starts_with("vdd_") && tokens.len() > 2).map(|tokens| tokens[1]).collect();
+        let mut faults = Vec::new();
+        if supplies.is_empty() {
+            faults.push("the deck has no supply source vdd_*".to_string());
+        }
+        for tokens in &lines {
+            for (index, node) in tokens.iter().enumerate().skip(1) {
+                if !supplies.contains(node) {
+                    continue;
+                }
+                let source = tokens[0].starts_with("vdd_") && index == 1;
+                let vddq_pin = tokens[0].starts_with('x') && tokens.len() == 7 && index == 4;
+                if !(source || vddq_pin) {
+                    faults.push(format!("'{}' ties node {index} to the supply {node}", tokens.join(" ")));
+                }
+            }
+        }
+        faults
+    }
+
+    #[test]
+    fn every_compared_supply_feeds_the_vddq_pin_alone() {
+        for load in Load::ALL.into_iter().filter(|load| *load != Load::Overdrive) {
+            for train in Train::all(1e-9) {
+                let lines = train_lines(&train, "buf_x", load, 1.8);
+                assert_eq!(supply_faults(&lines), Vec::<String>::new(), "{} {}:\n{lines}", load.name(), train.label);
+            }
+        }
+        let overdrive = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("templates/overdrive.sp")).unwrap();
+        assert_eq!(supply_faults(&overdrive), Vec::<String>::new());
+        assert_eq!(overdrive.lines().filter(|line| line.starts_with("vdd_")).count(), 3);
+    }
+
+    #[test]
+    fn a_supply_that_feeds_another_pin_or_a_load_is_found() {
+        let good = "vdd_t vddq_t 0 dc 1.8\nx1 a oe pad vddq_t 0 buf_x\nrload pad 0 50";
+        assert!(supply_faults(good).is_empty());
+        // the wiring that the bench had: OE on the compared source
+        let oe = "vdd_t vddq_t 0 dc 1.8\nx1 a vddq_t pad vddq_t 0 buf_x";
+        assert_eq!(supply_faults(oe).len(), 1, "{:?}", supply_faults(oe));
+        assert!(supply_faults(oe)[0].contains("node 2"));
+        let input = "vdd_t vddq_t 0 dc 1.8\nx1 vddq_t oe pad vddq_t 0 buf_x";
+        assert!(supply_faults(input)[0].contains("node 1"));
+        let both = "vdd_t vddq_t 0 dc 1.8\nx1 vddq_t vddq_t pad vddq_t 0 buf_x";
+        assert_eq!(supply_faults(both).len(), 2);
+        let load = "vdd_t vddq_t 0 dc 1.8\nx1 a oe pad vddq_t 0 buf_x\nrload pad vddq_t 50";
+        assert!(supply_faults(load)[0].contains("rload"));
+        // a supply on the ground pin, and a second source on the node
+        assert!(!supply_faults("vdd_t vddq_t 0 dc 1.8\nx1 a oe pad vddq_t vddq_t buf_x").is_empty());
+        assert!(!supply_faults("vdd_t vddq_t 0 dc 1.8\nvx vddq_t 0 dc 1\nx1 a oe pad vddq_t 0 buf_x").is_empty());
+        // comments and control lines are not circuit
+        assert!(supply_faults("vdd_t vddq_t 0 dc 1.8\n* x1 vddq_t\n.save v(vddq_t)\nx1 a oe pad vddq_t 0 buf_x").is_empty());
+        // no compared source, or nothing at all
+        assert!(supply_faults("vx vddq 0 dc 1.8\nx1 a oe pad vddq 0 buf_x")[0].contains("no supply source"));
+        assert!(!supply_faults("").is_empty());
+    }
 
     fn resampled(iv_ma: f64, vt_pct: f64, it_pct: f64) -> playback::Resampled {
         playback::Resampled { iv_ma, vt_pct, it_pct, vertices: 100 }

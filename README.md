@@ -35,9 +35,9 @@ which take the ss and ff supplies to the ends of -40 to 125 C, the normal range 
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
 | buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | | every corner |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | sf_025C | every other corner |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | | every corner |
 | buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | | every corner |
-| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C | every other corner |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C, sf_025C | every other corner |
 
 A buffer and corner whose model misses a bound is left out of the models and of its configuration,
 signoff/BUFFER.toml, and stands in signoff/pending as padtab:left_out:BUFFER/CORNER with its measured error.
@@ -134,7 +134,9 @@ The playback puts every PWL source of an instance (ku, kd, and each fixture's pa
 term) on one set of vertex times, picked from the tables' own times so that each played table stays within half
 of its table budget. ngspice makes every vertex a breakpoint, so shared vertices keep the time points few, and the
 playback's maximum step is 20 ps. The bench runs the transistor deck and one playback deck for each train, whose
-instance also carries the plain superposition on a fourth pin. It stops with an error if a written table's own
+instance also carries the plain superposition on a fourth pin. In the transistor decks of the trains and the
+overdrive, A and OE are driven by sources of their own, as in characterise, so that the source whose current is
+compared as I(VDDQ) feeds the VDDQ pin alone (`bench::tests::every_compared_supply_feeds_the_vddq_pin_alone`). It stops with an error if a written table's own
 interpolation error and what the shared vertices add leave the table budget, and prints both. It prints the CPU of
 the transistor deck and of the playback decks and their ratio (`cpu_transistor_s`, `cpu_playback_s`,
 `cpu_playback_ratio`), which `padtab report` tables beside the figures. The budget of the ratio is 0.2. doc/method.md
@@ -200,8 +202,8 @@ inductance with on-die decoupling) the supply current of the playback and of the
 differ by more than the 5 % bound.
 
 Every figure below is from `padtab characterise` of every buffer at every corner and `padtab bench` of the six
-loads at the nine trains, on commit 3206256 with buf_svt's NOR2 pull-ups widened to 7.5 um, as
-tests/cases/buf_svt.spice now holds them, run outside CI (ngspice-45). doc/results.md, written by `padtab report --run` from that run, gives every
+loads at the nine trains, on commit 1584682 with the bench's A and OE on sources of their own, as
+src/bench.rs and templates/overdrive.sp now drive them, run outside CI (ngspice-45). doc/results.md, written by `padtab report --run` from that run, gives every
 buffer, corner, load and train, the runt counts, the clamp currents and the gate timing. buf_hvt at ff_n40C, ss_100C
 and ss_125C, buf_lvt at ss_100C and ss_125C and buf_svt at ss_n40C, ss_100C and ss_125C are missing there, because
 their open-line bench stops with an error, and so are the pairs that write no model: buf_g5v0d10v5 at ss_100C,
@@ -210,22 +212,22 @@ the corner and the train or the overdrive's state:
 
 | buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
 |---|---|---|---|---|---|---|---|
-| buf_svt | 6.02 (ss_n40C, vfixvddq, 0.5 D from high) | 1.34 (ss_n40C, 0.5 D) | 3.70 (ss_n40C, 0.5 D from high) | 1.33 (ss_n40C, 0.5 D) | 10.06 (ff_n40C, 0.5 D from high) | 5.15 (ss_n40C, 0.5 D from high) | 2.39 (ss_n40C, low) |
-| buf_lvt | 5.00 (ss_125C, vfix1v5, 0.5 D from high) | 2.70 (ff_125C, 0.5 D from high) | 5.05 (ss_125C, 0.5 D from high) | 2.73 (ff_125C, 0.5 D from high) | 7.75 (ff_n40C, 0.72 D) | 5.77 (ss_125C, 0.5 D from high) | 1.68 (ff_125C, low) |
-| buf_hvt | 8.23 (ss_100C, vfixvddq, 0.5 D from high) | 1.80 (ss_125C, 0.5 D) | 4.71 (ss_125C, 0.5 D) | 1.82 (ss_125C, 0.5 D) | 10.83 (sf_025C, 0.65 D from high) | 5.75 (sf_025C, 0.5 D from high) | 2.62 (ff_n40C, low) |
-| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D from high) | 3.29 (sf_025C, 0.5 D from high) | 3.89 (sf_025C, 0.5 D from high) | 3.30 (sf_025C, 0.5 D from high) | 5.68 (fs_025C, 0.57 D) | 5.45 (ss_n40C, 0.5 D from high) | 3.97 (sf_025C, low) |
+| buf_svt | 6.02 (ss_n40C, vfixvddq, 0.5 D from high) | 0.85 (ss_125C, 0.5 D from high) | 4.23 (ss_n40C, 0.5 D from high) | 0.86 (ss_125C, 0.5 D from high) | 9.04 (ff_n40C, 0.5 D from high) | 5.12 (ss_n40C, 0.5 D from high) | 2.39 (ss_n40C, low) |
+| buf_lvt | 5.00 (ss_125C, vfix1v5, 0.5 D from high) | 2.04 (ff_125C, 0.57 D) | 3.22 (ss_125C, 0.5 D) | 1.75 (ss_125C, 0.5 D) | 7.52 (ff_125C, 0.5 D from high) | 5.42 (ff_125C, 0.5 D from high) | 1.65 (ff_125C, low) |
+| buf_hvt | 8.23 (ss_100C, vfixvddq, 0.5 D from high) | 1.61 (ss_125C, 0.5 D) | 4.42 (ss_125C, 0.5 D) | 1.63 (ss_125C, 0.5 D) | 11.51 (sf_025C, 0.65 D from high) | 4.94 (sf_025C, 0.5 D from high) | 2.62 (ff_n40C, low) |
+| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D from high) | 2.28 (fs_025C, 0.5 D) | 3.57 (fs_025C, 0.5 D) | 2.34 (fs_025C, 0.5 D) | 5.62 (fs_025C, 0.57 D) | 3.84 (fs_025C, 0.5 D) | 3.97 (sf_025C, low) |
 
-The bound of every figure is 5 %. Three pairs pass every row and are signed off: buf_g5v0d10v5 at ff_n40C
-(ivddq_unterm 4.94 % at 1.0 D), buf_g5v0d10v5 at tt_025C (ivddq_unterm 4.89 % at 0.57 D) and buf_lvt at sf_025C
-(ivddq_unterm 4.72 % at 0.5 D from the high state). The other 25 modelled pairs are left out, with each miss in
+The bound of every figure is 5 %. Three pairs pass every row and are signed off, all of buf_g5v0d10v5: at
+ff_n40C (ivddq_unterm 4.98 % at 0.8 D from the high state), at tt_025C (ivddq_unterm 4.87 % at 0.65 D from the high
+state) and at sf_025C (ivddq_unterm 4.94 % at 0.65 D from the high state). The other 25 modelled pairs are left out, with each miss in
 signoff/pending:
 
 - I(VDDQ) on the open line misses at 17 pairs, most on falling edges whose window peak is a few mA, by up to
-  10.83 % (buf_hvt at sf_025C, 0.65 D from the high state). The buffer's supply current there depends on V(PAD)'s
+  11.51 % (buf_hvt at sf_025C, 0.65 D from the high state). The buffer's supply current there depends on V(PAD)'s
   slope as well as its level, which a term read in V(PAD) does not carry (doc/method.md, Trains at other periods
   and from the high state).
-- I(VDDQ) into vfixvddq misses at seven pairs on the 0.5 D trains, by up to 5.77 % (buf_lvt at ss_125C, from the
-  high state), and into vfix1v5 at buf_lvt at ss_125C by 5.05 %.
+- I(VDDQ) into vfixvddq misses on the 0.5 D train from the high state at buf_lvt at ff_125C by 5.42 % and at
+  buf_svt at ss_n40C by 5.12 %.
 - V(PAD)'s crossing misses on the 0.5 D train from the high state at buf_hvt at ss_100C and ss_125C, buf_lvt at
   ss_125C and buf_svt at ss_n40C, by up to 8.23 % (buf_hvt at ss_100C into vfixvddq). At ss_100C the miss is on the
   train's first rising edge, whose crossing lies within a few tens of mV of the pad's turning point.

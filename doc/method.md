@@ -20,6 +20,7 @@ This document gives the method as built and the study on buf_svt at tt_025C that
 | term of a fixture | its superposed [Composite Current] table less the playback's own pullup, POWER Clamp and C_comp_pullup current at that fixture |
 | C_comp | three-stated, PAD at VDDQ/2, 100 MHz, split by the rail that returns it |
 | edge duration D | longest settling time of the four tables at 0 V and VDDQ, each toward the operating point of the opposite edge at its fixture |
+| bench supply | A and OE of every transistor instance of the bench's trains and overdrive on sources of their own, as in the fixture transients, so that the compared I(VDDQ) is the VDDQ pin's current alone, which the [Composite Current] tables hold |
 
 At tt_025C the grid of a 1.8 V buffer has twelve fixtures and that of a 3.3 V buffer ten. Every table is IBIS 5.0: a [Rising Waveform] and a
 [Falling Waveform] at each V_fixture, each followed by its [Composite Current]. The .ibs [Notes] say that the
@@ -534,8 +535,9 @@ corner on commit 60076bc, and its bench gave (worst figure over the nine trains,
 | buf_hvt | ff_n40C | vfixvddq | 5.34 | 4.74 |
 | buf_hvt | ss_100C | vfixvddq | 5.16 | 4.75 |
 
-No other figure of doc/results.md, every train of every load of the 15 pairs there, rose by more than 0.05 points. buf_g5v0d10v5 at tt_025C and buf_lvt at sf_025C pass every
-row and are signed off; at buf_lvt at tt_025C the 0.5 D train from the high state went from 6.21 to 4.83 % and the
+No other figure of doc/results.md, every train of every load of the 15 pairs there, rose by more than 0.05 points. In that run buf_g5v0d10v5 at tt_025C and buf_lvt at sf_025C
+passed every row. Its bench fed OE from the compared VDDQ source (R52); with the VDDQ pin's current alone buf_lvt at
+sf_025C misses on the open line by 5.53 % (README, Results). At buf_lvt at tt_025C the 0.5 D train from the high state went from 6.21 to 4.83 % and the
 0.72 D train, whose misses are falling edges of the first kind, stays at 5.27 %.
 
 V(PAD)'s crossing misses at ss_100C on the first rising edge of the 0.5 D train from the high state (buf_hvt into
