@@ -543,8 +543,9 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
    * - R51
      - At ss_n40C, ss_125C and ff_125C an output gate settled past 0.25 D in four pairs (issue 40).
      - medium
-     - buf_svt's NOR2 pull-ups widened to 7.5 um; buf_hvt and buf_g5v0d10v5 stay listed.
-     - tests/temperature_ends.rs, signoff/pending.
+     - buf_svt's NOR2 pull-ups 7.5 um, buf_hvt's enable inverter six times wider, buf_g5v0d10v5's NAND2 series
+       NMOS 11.5 um.
+     - tests/temperature_ends.rs.
    * - R52
      - The bench fed OE from the compared VDDQ source, adding I(OE) to I(VDDQ) (issue 46).
      - high

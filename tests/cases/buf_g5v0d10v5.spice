@@ -14,8 +14,8 @@ XMI2 OEB OE VSSQ VSSQ sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.5 nf=1 m=1 ad=0.435
 * nand2 (A, OE) to the pullup gate
 XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2 GP OE VDDQ VDDQ sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA3 GP A NA VSSQ sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMA3 GP A NA VSSQ sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=11.5 nf=1 m=5 ad=3.335 as=3.335 pd=23.58 ps=23.58
+XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=11.5 nf=1 m=5 ad=3.335 as=3.335 pd=23.58 ps=23.58
 
 * nor2 (A, OEB) to the pulldown gate
 * OEB drives the rail end of the stack, because a switching OEB device next to GN kicks the small

@@ -45,8 +45,7 @@ characterise reads those rows and builds no model of such a pair, and removes th
 it, unless `--with-left-out` asks for it; such a model then gives the row's reason in its [Notes]. The pairs left
 out miss I(VDDQ) on an edge that starts before the one before it has ended, or V(PAD)'s crossing on the 0.5 D train
 from the high state, or their open-line bench stops because the receiver crosses its midpoint at no edge of a
-train, and characterise writes no model of buf_g5v0d10v5 at ss_100C, ss_125C and ff_125C, nor of buf_hvt at
-ss_n40C, because a gate settles late (see Results). The test tests/temperature_ends.rs characterises every
+train (see Results). The test tests/temperature_ends.rs characterises every
 buffer at ss_n40C, ss_125C and ff_125C and fails unless each pair writes a model or stands in signoff/pending for a
 gate that settles late. .ci/run
 characterises and signs off each buffer only at the corners of its configuration, and fails if a configuration
@@ -202,41 +201,39 @@ inductance with on-die decoupling) the supply current of the playback and of the
 differ by more than the 5 % bound.
 
 Every figure below is from `padtab characterise` of every buffer at every corner and `padtab bench` of the six
-loads at the nine trains, on commit 1584682 with the bench's A and OE on sources of their own, as
-src/bench.rs and templates/overdrive.sp now drive them, run outside CI (ngspice-45). doc/results.md, written by `padtab report --run` from that run, gives every
-buffer, corner, load and train, the runt counts, the clamp currents and the gate timing. buf_hvt at ff_n40C, ss_100C
-and ss_125C, buf_lvt at ss_100C and ss_125C and buf_svt at ss_n40C, ss_100C and ss_125C are missing there, because
-their open-line bench stops with an error, and so are the pairs that write no model: buf_g5v0d10v5 at ss_100C,
-ss_125C and ff_125C, and buf_hvt at ss_n40C. The worst figure of each buffer over its corners and trains (%), with
-the corner and the train or the overdrive's state:
+loads at the nine trains, on commit 82f1e37 with buf_hvt's enable inverter at 12 and 6 um and buf_g5v0d10v5's
+NAND2 series NMOS at 11.5 um, as tests/cases now holds them, run outside CI (ngspice-45). doc/results.md, written
+by `padtab report --run` from that run, gives every buffer, corner, load and train, the runt counts, the clamp
+currents and the gate timing. Eleven pairs are missing there, because their open-line bench stops with an error:
+buf_g5v0d10v5 at ss_100C and ss_125C, buf_hvt at ff_n40C, ss_n40C, ss_100C and ss_125C, buf_lvt at ss_100C and
+ss_125C, and buf_svt at ss_n40C, ss_100C and ss_125C. The worst figure of each buffer over its corners and trains
+(%), with the corner and the train or the overdrive's state:
 
 | buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
 |---|---|---|---|---|---|---|---|
 | buf_svt | 6.02 (ss_n40C, vfixvddq, 0.5 D from high) | 0.85 (ss_125C, 0.5 D from high) | 4.23 (ss_n40C, 0.5 D from high) | 0.86 (ss_125C, 0.5 D from high) | 9.04 (ff_n40C, 0.5 D from high) | 5.12 (ss_n40C, 0.5 D from high) | 2.39 (ss_n40C, low) |
 | buf_lvt | 5.00 (ss_125C, vfix1v5, 0.5 D from high) | 2.04 (ff_125C, 0.57 D) | 3.22 (ss_125C, 0.5 D) | 1.75 (ss_125C, 0.5 D) | 7.52 (ff_125C, 0.5 D from high) | 5.42 (ff_125C, 0.5 D from high) | 1.65 (ff_125C, low) |
-| buf_hvt | 8.23 (ss_100C, vfixvddq, 0.5 D from high) | 1.61 (ss_125C, 0.5 D) | 4.42 (ss_125C, 0.5 D) | 1.63 (ss_125C, 0.5 D) | 11.51 (sf_025C, 0.65 D from high) | 4.94 (sf_025C, 0.5 D from high) | 2.62 (ff_n40C, low) |
-| buf_g5v0d10v5 | 3.23 (sf_025C, vfixvddq, 0.5 D from high) | 2.28 (fs_025C, 0.5 D) | 3.57 (fs_025C, 0.5 D) | 2.34 (fs_025C, 0.5 D) | 5.62 (fs_025C, 0.57 D) | 3.84 (fs_025C, 0.5 D) | 3.97 (sf_025C, low) |
+| buf_hvt | 21.79 (ss_n40C, vfix1v5, 0.5 D from high) | 1.94 (ss_125C, 0.5 D) | 4.50 (ss_125C, 0.5 D) | 1.98 (ss_125C, 0.5 D) | 12.13 (sf_025C, 0.65 D from high) | 4.77 (ss_n40C, 0.5 D) | 2.62 (ff_n40C, low) |
+| buf_g5v0d10v5 | 3.75 (ss_125C, vfixvddq, 0.5 D from high) | 3.53 (ss_125C, 0.5 D) | 3.90 (ss_125C, 0.5 D) | 3.67 (ss_125C, 0.5 D from high) | 5.76 (ss_n40C, 0.65 D from high) | 4.66 (ss_125C, 0.5 D) | 3.97 (sf_025C, low) |
 
-The bound of every figure is 5 %. Three pairs pass every row and are signed off, all of buf_g5v0d10v5: at
-ff_n40C (ivddq_unterm 4.98 % at 0.8 D from the high state), at tt_025C (ivddq_unterm 4.87 % at 0.65 D from the high
-state) and at sf_025C (ivddq_unterm 4.94 % at 0.65 D from the high state). The other 25 modelled pairs are left out, with each miss in
-signoff/pending:
+The bound of every figure is 5 %. Every pair writes a model. Three pairs pass every row and are signed off, all of
+buf_g5v0d10v5: at ff_n40C (ivddq_unterm 4.73 % at 0.8 D from the high state), at tt_025C (ivddq_unterm 4.88 % at
+0.65 D from the high state) and at sf_025C (ivddq_unterm 4.93 % at 0.65 D from the high state). The other 29 pairs
+are left out, with each miss in signoff/pending:
 
-- I(VDDQ) on the open line misses at 17 pairs, most on falling edges whose window peak is a few mA, by up to
-  11.51 % (buf_hvt at sf_025C, 0.65 D from the high state). The buffer's supply current there depends on V(PAD)'s
+- I(VDDQ) on the open line misses at 18 pairs, most on falling edges whose window peak is a few mA, by up to
+  12.13 % (buf_hvt at sf_025C, 0.65 D from the high state). The buffer's supply current there depends on V(PAD)'s
   slope as well as its level, which a term read in V(PAD) does not carry (doc/method.md, Trains at other periods
   and from the high state).
 - I(VDDQ) into vfixvddq misses on the 0.5 D train from the high state at buf_lvt at ff_125C by 5.42 % and at
   buf_svt at ss_n40C by 5.12 %.
-- V(PAD)'s crossing misses on the 0.5 D train from the high state at buf_hvt at ss_100C and ss_125C, buf_lvt at
-  ss_125C and buf_svt at ss_n40C, by up to 8.23 % (buf_hvt at ss_100C into vfixvddq). At ss_100C the miss is on the
-  train's first rising edge, whose crossing lies within a few tens of mV of the pad's turning point.
-- On the open line at ss_100C, ss_125C and ss_n40C the receiver crosses its midpoint at no edge of the 0.5 D train
-  from the high state (buf_svt, buf_lvt and buf_hvt at ss_100C and ss_125C, buf_svt at ss_n40C), nor at ff_n40C at
-  any edge of buf_hvt's 0.65 D train, so those benches stop with an error.
-- characterise writes no model of buf_hvt at ss_n40C, nor of buf_g5v0d10v5 at ss_100C, ss_125C and ff_125C,
-  because an output gate settles after the next input edge of the 0.5 D train, by up to 33.7 ps (buf_g5v0d10v5 at
-  ss_125C; doc/method.md, The predriver).
+- V(PAD)'s crossing misses on the 0.5 D train from the high state at buf_hvt at ss_n40C, by 21.79 % into vfix1v5
+  and 8.33 % into vfixvddq, at buf_svt at ss_n40C, by 6.02 % into vfixvddq, and at buf_lvt at ss_125C into vfix1v5
+  by 5.00 %.
+- On the open line the receiver crosses its midpoint at no edge of a train at eleven pairs, so those benches stop
+  with an error: the 0.5 D train from the high state at ss_100C and ss_125C (buf_svt, buf_lvt and buf_hvt) and at
+  buf_svt at ss_n40C, the 0.5 D train from the low state at buf_g5v0d10v5 at ss_100C and ss_125C and at buf_hvt at
+  ss_n40C, and buf_hvt's 0.65 D train at ff_n40C.
 
 The plain superposition of the [Composite Current] tables, for comparison only, misses by far more. The written
 tables stay within the interpolation bounds at every modelled pair, and every written model passed the fixture

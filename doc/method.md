@@ -205,14 +205,17 @@ so its output gate carries about 2.5 times the capacitance of buf_svt's, and its
 and 1.2). Six further sizings of buf_lvt's stacks moved its worst ivddq at ss_100C and ff_n40C between 4.9 and 7.4 %
 without bringing both under 5 %, so buf_lvt stands at those two corners in signoff/pending.
 
-The corners ss_n40C, ss_125C and ff_125C take the ss and ff supplies to the ends of -40 to 125 C. buf_svt's NOR2
-pull-ups are 7.5 um wide, a fan-out of 2.5, so that its pulldown gate settles before the limit at ss_n40C, where at
-6 um it settled 2.5 ps late into pkg. buf_hvt's pulldown gate still settles 8.9 ps late at ss_n40C, and
-buf_g5v0d10v5's pullup gate late at ss_100C, ss_125C and ff_125C (by 33.7 ps at ss_125C into vfixvddq), so
-characterise writes no model of those pairs. Each sizing of their stacks that settled those gates moved a row that
-holds at another corner past 5 % in the bench of every corner (buf_g5v0d10v5's NAND2 series NMOS at 1.2 times their
-width: ivddq_unterm at ff_n40C from 4.94 to 5.66 %; buf_hvt's NOR2 pull-ups at 1.125 times: ivddq_vfixvddq at
-ss_100C from 4.75 to 5.78 %), so those netlists keep their sizing.
+The corners ss_n40C, ss_125C and ff_125C take the ss and ff supplies to the ends of -40 to 125 C, and at each of
+them every buffer's gates settle before the limit. buf_svt's NOR2 pull-ups are 7.5 um wide, a fan-out of 2.5: at
+6 um its pulldown gate settled 2.5 ps late at ss_n40C into pkg. buf_hvt's enable inverter is six times buf_svt's
+(12 and 6 um). OEB gates the NOR2 pull-up next to GN, and with the smaller inverter GN settled 8.9 ps late at
+ss_n40C; with the larger one it settles 2.0 ps before the limit there. Its NOR2 pull-ups widened instead, by 1.125
+or 1.25 times, settled the gate as well but moved ivddq_vfixvddq past 5 % at ss_100C and ss_125C, or at ff_125C,
+fs_025C and ss_125C. buf_g5v0d10v5's NAND2 series NMOS are five fingers of 11.5 um, 1.15 times the earlier
+10 um, at which its pullup gate settled 33.7 ps late at ss_125C into vfixvddq; it now settles 3.1 ps before the
+limit there. With six fingers of 10 um, 1.2 times, ivddq_unterm at ff_n40C, a signed-off row, rose from 4.98 to
+5.16 %. Each of these figures is from the
+characterise and bench of every corner with the bench's A and OE on sources of their own (R52).
 
 ### The edge in force
 
