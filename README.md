@@ -246,10 +246,11 @@ of the 0.5 D train of vfix0.
 
 ## Cost
 
-A clean clone of commit 840ede8 ran .ci/run in 943 s on two cores (taskset 0,1) with an empty HOME: the tests 337 s
-with the build, the characterise of the three configured pairs 41 s, and their signoff 565 s, of which
-buf_g5v0d10v5's took 499 s (357 s the seven planted faults, 141 s the benches of its two corners) and buf_lvt's
-66 s, and the report under a second. build/cache held 30 MB at the end.
+A clean clone of commit a029061 ran .ci/run in 1270 s on two cores (taskset 0,1) with an empty HOME. The tests took
+520 s with the build, among them tests/temperature_ends.rs, which characterises every buffer at ss_n40C, ss_125C and
+ff_125C from a cold cache. The characterise of buf_g5v0d10v5's three configured corners took 37 s and its signoff
+713 s (480 s the seven planted faults, 231 s the benches of its three corners), and the report under a second.
+build/cache held 73 MB at the end.
 
 The cold characterise CPU of every pair, with an empty cache (s):
 
