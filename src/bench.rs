@@ -674,6 +674,7 @@ fn edge_note(train: &str, figure: &str, scores: &[EdgeScore]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+
     /// Where a supply source of a deck, a line `vdd_* NODE 0 ...` whose current the bench compares,
     /// feeds anything but the VDDQ pin (the fourth node) of an instance `x* A OE PAD VDDQ VSSQ
     /// SUBCIRCUIT`, one line each; a deck without such a source gives a line too.

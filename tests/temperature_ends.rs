@@ -1,6 +1,6 @@
 mod common;
 
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::Command;
 
 /// the corners that take the project's ss and ff supplies to the ends of -40 to 125 C, the normal
@@ -12,17 +12,6 @@ const GATE_LAGS: &str = "a gate of the output stage lags its input edge";
 
 /// the words of a signoff/pending reason that leaves a pair out for that error
 const GATE_ROW: &str = "gate settles";
-
-fn buffers(root: &Path) -> Vec<String> {
-    let text = std::fs::read_to_string(root.join("tests/cases/buffers.toml")).unwrap();
-    let names: Vec<String> = text
-        .lines()
-        .filter_map(|line| line.trim().strip_prefix("name = \"").and_then(|rest| rest.strip_suffix('"')))
-        .map(str::to_string)
-        .collect();
-    assert!(!names.is_empty(), "tests/cases/buffers.toml names no buffer");
-    names
-}
 
 /// What one pair gave, against the project's pending list: None where it holds, or the fault.
 /// `listed` is the pending list's reason for the pair where it leaves the pair out.
@@ -73,10 +62,11 @@ fn every_buffer_is_characterised_at_the_ends_of_the_temperature_range() {
     assert!(matches!(status, Some(0 | 1)), "characterise ended with {status:?}:\n{stderr}");
 
     let listed = padtab::pending::left_out(&source.join("signoff/pending")).unwrap();
+    let buffers = padtab::corner::load_buffers(&root.join("tests/cases/buffers.toml")).unwrap();
     let mut faults = Vec::new();
     let mut misses = Vec::new();
     for corner in CORNERS {
-        for buffer in buffers(&root) {
+        for buffer in buffers.iter().map(|buffer| &buffer.name) {
             let pair = format!("{corner}/{buffer}");
             let written = root.join(format!("build/models/{corner}/{buffer}.ibs")).is_file();
             let lags = stderr.contains(&format!("{pair}: {GATE_LAGS}"));
