@@ -4,23 +4,24 @@
 
 .subckt buf_hvt A OE PAD VDDQ VSSQ
 
-* enable inverter, six times buf_svt's: OEB gates the nor2 pullup next to GN, through which
-* GN's rise moves OEB; with buf_svt's inverter GN settled 8.9 ps past the next input edge of
-* the 0.5 D train at ss_n40C
+* enable inverter, six times buf_svt's, as sized for GN to settle in time at ss_n40C
+* (doc/method.md, The predriver)
 XMI1 OEB OE VDDQ VDDQ sky130_fd_pr__pfet_01v8_hvt L=0.15 W=12 nf=1 m=1
 XMI2 OEB OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 m=1
 
-* nand2 (A, OE) to the pullup gate
-XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6.5 nf=1 m=4
+* nand2 (A, OE) to the pullup gate; the pullup on A is 71.5 um and the series NMOS 19.5 um,
+* because at 26 and 13 um I(VDDQ) on the open line missed on falling edges
+XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6.5 nf=1 m=11
 XMA2 GP OE VDDQ VDDQ sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6.5 nf=1 m=4
-XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=6.5 nf=1 m=2
-XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=6.5 nf=1 m=2
+XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=6.5 nf=1 m=3
+XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=6.5 nf=1 m=3
 
 * nor2 (A, OEB) to the pulldown gate
 * the series pullups are 18 um each, against buf_svt's 15 um, because at 12 um the
-* high threshold stack leaves GN unsettled at the next edge of the 0.5 D train
-XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6 nf=1 m=3
-XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6 nf=1 m=3
+* high threshold stack leaves GN unsettled at the next edge of the 0.5 D train; OEB gates
+* the pullup at the rail end, so that NB stays at VDDQ while the buffer drives
+XMB1 NB OEB VDDQ VDDQ sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6 nf=1 m=3
+XMB2 GN A NB VDDQ sky130_fd_pr__pfet_01v8_hvt L=0.15 W=6 nf=1 m=3
 XMB3 GN A VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=2
 XMB4 GN OEB VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=2
 

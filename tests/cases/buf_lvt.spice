@@ -9,15 +9,17 @@ XMI2 OEB OE VSSQ VSSQ sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 m=1
 
 * nand2 (A, OE) to the pullup gate
 * it is larger than gate settling alone needs, because a slower pullup gate left more
-* supply-current error on the over-clocked rising edges into 50 ohm to 1.5 V at ss
-XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 m=12
+* supply-current error on the over-clocked rising edges into 50 ohm to 1.5 V at ss, and the
+* pullup on A is 105 um, because at 60 um I(VDDQ) on the open line missed on falling edges
+XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 m=21
 XMA2 GP OE VDDQ VDDQ sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 m=12
 XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=6
 XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 m=6
 
-* nor2 (A, OEB) to the pulldown gate
-XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=1 m=4
-XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=1 m=4
+* nor2 (A, OEB) to the pulldown gate; OEB gates the pullup at the rail end, so that NB stays at
+* VDDQ while the buffer drives instead of floating after each rising edge
+XMB1 NB OEB VDDQ VDDQ sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=1 m=4
+XMB2 GN A NB VDDQ sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=1 m=4
 XMB3 GN A VSSQ VSSQ sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 m=3
 XMB4 GN OEB VSSQ VSSQ sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 m=3
 

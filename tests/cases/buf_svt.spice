@@ -1,5 +1,5 @@
 * buf_svt: two-stage push-pull three-state output buffer, standard threshold 1.8 V devices
-* output stage about 40 ohm at tt; fan-out from the predriver inputs 3.5 at the nand2 and 2.5 at the nor2
+* output stage about 40 ohm at tt; fan-out from the predriver inputs 2.5 at the nand2 and 2.5 at the nor2
 
 .subckt buf_svt A OE PAD VDDQ VSSQ
 
@@ -7,15 +7,17 @@
 XMI1 OEB OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
 XMI2 OEB OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 
-* nand2 (A, OE) to the pullup gate
-XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=5
+* nand2 (A, OE) to the pullup gate; the pullup on A is 40 um, because at 25 um I(VDDQ) on the
+* open line missed on falling edges
+XMA1 GP A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=8
 XMA2 GP OE VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 m=5
 XMA3 GP A NA VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=3
 XMA4 NA OE VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 m=3
 
-* nor2 (A, OEB) to the pulldown gate
-XMB1 NB A VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 m=2
-XMB2 GN OEB NB VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 m=2
+* nor2 (A, OEB) to the pulldown gate; OEB gates the pullup at the rail end, so that NB stays at
+* VDDQ while the buffer drives instead of floating after each rising edge
+XMB1 NB OEB VDDQ VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 m=2
+XMB2 GN A NB VDDQ sky130_fd_pr__pfet_01v8 L=0.15 W=7.5 nf=1 m=2
 XMB3 GN A VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=2
 XMB4 GN OEB VSSQ VSSQ sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 m=2
 
