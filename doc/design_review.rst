@@ -541,11 +541,11 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
        the term follows the [Pullup] table.
      - ``bench::tests::trains_are_over_clocked``, tests/reliability.rs, ``playback::beyond_*``.
    * - R51
-     - At ss_n40C, ss_125C and ff_125C an output gate settled past 0.25 D in four pairs (issue 40).
+     - At the temperature ends four gates settled past 0.25 D; 1.8 V NOR2s floated NB; slow pullup gates missed
+       open-line I(VDDQ) (issue 40).
      - medium
-     - buf_svt's NOR2 pull-ups 7.5 um, buf_hvt's enable inverter six times wider, buf_g5v0d10v5's NAND2 series
-       NMOS 11.5 um.
-     - tests/temperature_ends.rs.
+     - Wider predrivers; OEB at the NOR2's rail end; wider NAND2 pull-ups on A.
+     - tests/temperature_ends.rs, tests/series_stacks.rs.
    * - R52
      - The bench fed OE from the compared VDDQ source, adding I(OE) to I(VDDQ) (issue 46).
      - high

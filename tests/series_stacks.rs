@@ -2,7 +2,7 @@
 //! buffer drives. The device at the rail end of each stack is gated by the enable, OE or OEB,
 //! which does not switch then, and the input A gates the device at the output end. With A at
 //! the rail end the inner node floats after each edge, at a level that depends on the time
-//! since the edge before, and the supply current of the next edge depends on it too (R53).
+//! since the edge before, and the supply current of the next edge depends on it too (R51).
 
 use std::collections::BTreeMap;
 use std::path::Path;

@@ -34,18 +34,19 @@ which take the ss and ff supplies to the ends of -40 to 125 C, the normal range 
 
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
-| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | | every corner |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | | every corner |
-| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | | every corner |
-| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C, sf_025C | every other corner |
+| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, sf_025C, fs_025C, ff_125C, ss_100C, ss_125C | ff_n40C, ss_n40C |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | every corner but ff_n40C | ff_n40C |
+| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | tt_025C, sf_025C, fs_025C, ff_125C | ff_n40C, ss_n40C, ss_100C, ss_125C |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C, sf_025C | fs_025C, ff_125C, ss_n40C, ss_100C, ss_125C |
 
 A buffer and corner whose model misses a bound is left out of the models and of its configuration,
 signoff/BUFFER.toml, and stands in signoff/pending as padtab:left_out:BUFFER/CORNER with its measured error.
 characterise reads those rows and builds no model of such a pair, and removes the model that an earlier run wrote of
 it, unless `--with-left-out` asks for it; such a model then gives the row's reason in its [Notes]. The pairs left
-out miss I(VDDQ) on an edge that starts before the one before it has ended, or V(PAD)'s crossing on the 0.5 D train
-from the high state, or their open-line bench stops because the receiver crosses its midpoint at no edge of a
-train (see Results). The test tests/temperature_ends.rs characterises every
+out miss I(VDDQ) on the open line, or V(PAD)'s crossing on the 0.5 D trains, or their open-line bench stops because
+the receiver crosses its midpoint at no edge of a train (see Results). In each predriver stack of every netlist the
+enable gates the device at the rail end, so that the node inside the stack does not float while the buffer drives
+(tests/series_stacks.rs). The test tests/temperature_ends.rs characterises every
 buffer at ss_n40C, ss_125C and ff_125C and fails unless each pair writes a model or stands in signoff/pending for a
 gate that settles late. .ci/run
 characterises and signs off each buffer only at the corners of its configuration, and fails if a configuration
@@ -201,39 +202,42 @@ inductance with on-die decoupling) the supply current of the playback and of the
 differ by more than the 5 % bound.
 
 Every figure below is from `padtab characterise` of every buffer at every corner and `padtab bench` of the six
-loads at the nine trains, on commit 82f1e37 with buf_hvt's enable inverter at 12 and 6 um and buf_g5v0d10v5's
-NAND2 series NMOS at 11.5 um, as tests/cases now holds them, run outside CI (ngspice-45). doc/results.md, written
-by `padtab report --run` from that run, gives every buffer, corner, load and train, the runt counts, the clamp
-currents and the gate timing. Eleven pairs are missing there, because their open-line bench stops with an error:
-buf_g5v0d10v5 at ss_100C and ss_125C, buf_hvt at ff_n40C, ss_n40C, ss_100C and ss_125C, buf_lvt at ss_100C and
-ss_125C, and buf_svt at ss_n40C, ss_100C and ss_125C. The worst figure of each buffer over its corners and trains
-(%), with the corner and the train or the overdrive's state:
+loads at the nine trains, on commit d3f7256, run outside CI (ngspice-45). doc/results.md, written by `padtab report
+--run` from that run, gives every buffer, corner, load and train, the runt counts, the clamp currents and the gate
+timing. Seven pairs are missing there, because their open-line bench stops with an error: buf_g5v0d10v5 at ss_100C
+and ss_125C, buf_hvt at ff_n40C, ss_n40C, ss_100C and ss_125C, and buf_svt at ss_n40C. The worst figure of each
+buffer over its corners and trains (%), with the corner and the train or the overdrive's state:
 
 | buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
 |---|---|---|---|---|---|---|---|
-| buf_svt | 6.02 (ss_n40C, vfixvddq, 0.5 D from high) | 0.85 (ss_125C, 0.5 D from high) | 4.23 (ss_n40C, 0.5 D from high) | 0.86 (ss_125C, 0.5 D from high) | 9.04 (ff_n40C, 0.5 D from high) | 5.12 (ss_n40C, 0.5 D from high) | 2.39 (ss_n40C, low) |
-| buf_lvt | 5.00 (ss_125C, vfix1v5, 0.5 D from high) | 2.04 (ff_125C, 0.57 D) | 3.22 (ss_125C, 0.5 D) | 1.75 (ss_125C, 0.5 D) | 7.52 (ff_125C, 0.5 D from high) | 5.42 (ff_125C, 0.5 D from high) | 1.65 (ff_125C, low) |
-| buf_hvt | 21.79 (ss_n40C, vfix1v5, 0.5 D from high) | 1.94 (ss_125C, 0.5 D) | 4.50 (ss_125C, 0.5 D) | 1.98 (ss_125C, 0.5 D) | 12.13 (sf_025C, 0.65 D from high) | 4.77 (ss_n40C, 0.5 D) | 2.62 (ff_n40C, low) |
+| buf_svt | 3.06 (ss_n40C, vfixvddq, 0.5 D from high) | 0.88 (ss_125C, 0.5 D from high) | 2.75 (ss_125C, 0.5 D from high) | 0.76 (ss_125C, 0.5 D from high) | 5.40 (ff_n40C, 0.8 D) | 3.36 (ff_n40C, 0.5 D from high) | 2.39 (ss_n40C, low) |
+| buf_lvt | 1.92 (ss_125C, unterm, 0.65 D from high) | 1.20 (ss_125C, 0.5 D from high) | 2.81 (ss_n40C, 0.5 D) | 1.20 (ss_125C, 0.5 D from high) | 5.27 (ff_n40C, 0.72 D) | 3.51 (ss_n40C, 0.5 D) | 1.58 (ff_125C, low) |
+| buf_hvt | 11.57 (ss_n40C, vfixvddq, 0.5 D from high) | 1.55 (ss_125C, 0.5 D from high) | 3.79 (ss_125C, 0.65 D from high) | 1.19 (ss_125C, 0.5 D from high) | 4.96 (fs_025C, 0.8 D from high) | 4.65 (ss_125C, 0.65 D from high) | 2.62 (ff_n40C, low) |
 | buf_g5v0d10v5 | 3.75 (ss_125C, vfixvddq, 0.5 D from high) | 3.53 (ss_125C, 0.5 D) | 3.90 (ss_125C, 0.5 D) | 3.67 (ss_125C, 0.5 D from high) | 5.76 (ss_n40C, 0.65 D from high) | 4.66 (ss_125C, 0.5 D) | 3.97 (sf_025C, low) |
 
-The bound of every figure is 5 %. Every pair writes a model. Three pairs pass every row and are signed off, all of
-buf_g5v0d10v5: at ff_n40C (ivddq_unterm 4.73 % at 0.8 D from the high state), at tt_025C (ivddq_unterm 4.88 % at
-0.65 D from the high state) and at sf_025C (ivddq_unterm 4.93 % at 0.65 D from the high state). The other 29 pairs
-are left out, with each miss in signoff/pending:
+The bound of every figure is 5 %. Every pair writes a model. Twenty pairs pass every row and are signed off, and the
+worst figure of each is ivddq_unterm (%):
 
-- I(VDDQ) on the open line misses at 18 pairs, most on falling edges whose window peak is a few mA, by up to
-  12.13 % (buf_hvt at sf_025C, 0.65 D from the high state). The buffer's supply current there depends on V(PAD)'s
-  slope as well as its level, which a term read in V(PAD) does not carry (doc/method.md, Trains at other periods
-  and from the high state).
-- I(VDDQ) into vfixvddq misses on the 0.5 D train from the high state at buf_lvt at ff_125C by 5.42 % and at
-  buf_svt at ss_n40C by 5.12 %.
-- V(PAD)'s crossing misses on the 0.5 D train from the high state at buf_hvt at ss_n40C, by 21.79 % into vfix1v5
-  and 8.33 % into vfixvddq, at buf_svt at ss_n40C, by 6.02 % into vfixvddq, and at buf_lvt at ss_125C into vfix1v5
-  by 5.00 %.
-- On the open line the receiver crosses its midpoint at no edge of a train at eleven pairs, so those benches stop
-  with an error: the 0.5 D train from the high state at ss_100C and ss_125C (buf_svt, buf_lvt and buf_hvt) and at
-  buf_svt at ss_n40C, the 0.5 D train from the low state at buf_g5v0d10v5 at ss_100C and ss_125C and at buf_hvt at
-  ss_n40C, and buf_hvt's 0.65 D train at ff_n40C.
+| buffer | signed off, worst ivddq_unterm |
+|---|---|
+| buf_svt | tt_025C 4.47, sf_025C 4.71, fs_025C 4.40, ff_125C 4.41, ss_100C 3.73, ss_125C 3.70 |
+| buf_lvt | tt_025C 4.52, sf_025C 4.78, fs_025C 4.24, ff_125C 4.51, ss_100C 4.41, ss_125C 4.40, ss_n40C 4.30 |
+| buf_hvt | tt_025C 4.63, sf_025C 4.91, fs_025C 4.96, ff_125C 4.53 |
+| buf_g5v0d10v5 | ff_n40C 4.73, tt_025C 4.88, sf_025C 4.93 |
+
+The other twelve pairs are left out, with each miss in signoff/pending:
+
+- I(VDDQ) on the open line misses at six pairs, by 5.23 to 5.76 %: buf_svt (5.40 %) and buf_lvt (5.27 %) at
+  ff_n40C, on falling edges, and buf_g5v0d10v5 at ff_125C, fs_025C and ss_n40C. The buffer's supply current
+  there depends on V(PAD)'s slope as well as its level, which a term read in V(PAD) does not carry (doc/method.md,
+  Trains at other periods and from the high state, and The predriver).
+- V(PAD)'s crossing misses at buf_hvt at ss_n40C, by 8.38 % into vfix1v5 and 11.57 % into vfixvddq, on the 0.5 D
+  train from the high state.
+- On the open line the receiver crosses its midpoint at no edge of a train at seven pairs, so those benches stop
+  with an error: the 0.5 D train from the low state at buf_svt and buf_hvt at ss_n40C and at buf_g5v0d10v5 at
+  ss_100C and ss_125C, the 0.5 D train from the high state at buf_hvt at ss_100C and ss_125C, and buf_hvt's 0.65 D
+  train at ff_n40C. The pullup of buf_svt and buf_hvt at ss_n40C is 77 and 89 ohm into 50 ohm to 0 V, and on the
+  0.5 D train buf_svt's receiver peaks at 0.78 V against its 0.81 V midpoint.
 
 The plain superposition of the [Composite Current] tables, for comparison only, misses by far more. The written
 tables stay within the interpolation bounds at every modelled pair, and every written model passed the fixture

@@ -198,24 +198,68 @@ of the working tree that became commit 175db7a:
 | NAND2 pull-ups x 1.25, series NMOS x 2 | 2.96 | 4.89, ss_100C vfix1v5 |
 
 A stronger NAND2 pulls the pullup gate down faster on a rising edge, where the playback had lagged. A stronger NOR2
-made the falling edges worse, and so did NAND2 pull-ups beyond 1.25 times. buf_svt takes the row with the least
+made the falling edges worse, and so did NAND2 pull-ups beyond 1.25 times. buf_svt took the row with the least
 worst figure: NAND2 pull-ups of 25 um and series NMOS of 15 um, a fan-out of 3.5, with the NOR2 unchanged at 3.0.
 buf_hvt and buf_lvt were sized in the same way for their own devices. buf_lvt's PMOS has a least length of 0.35 um,
-so its output gate carries about 2.5 times the capacitance of buf_svt's, and its predriver is larger (fan-out 1.7
+so its output gate carries about 2.5 times the capacitance of buf_svt's, and its predriver was larger (fan-out 1.7
 and 1.2). Six further sizings of buf_lvt's stacks moved its worst ivddq at ss_100C and ff_n40C between 4.9 and 7.4 %
-without bringing both under 5 %, so buf_lvt stands at those two corners in signoff/pending.
+without bringing both under 5 %, so buf_lvt stood at those two corners in signoff/pending until the changes below.
 
 The corners ss_n40C, ss_125C and ff_125C take the ss and ff supplies to the ends of -40 to 125 C, and at each of
-them every buffer's gates settle before the limit. buf_svt's NOR2 pull-ups are 7.5 um wide, a fan-out of 2.5: at
-6 um its pulldown gate settled 2.5 ps late at ss_n40C into pkg. buf_hvt's enable inverter is six times buf_svt's
-(12 and 6 um). OEB gates the NOR2 pull-up next to GN, and with the smaller inverter GN settled 8.9 ps late at
-ss_n40C; with the larger one it settles 2.0 ps before the limit there. Its NOR2 pull-ups widened instead, by 1.125
-or 1.25 times, settled the gate as well but moved ivddq_vfixvddq past 5 % at ss_100C and ss_125C, or at ff_125C,
-fs_025C and ss_125C. buf_g5v0d10v5's NAND2 series NMOS are five fingers of 11.5 um, 1.15 times the earlier
-10 um, at which its pullup gate settled 33.7 ps late at ss_125C into vfixvddq; it now settles 3.1 ps before the
-limit there. With six fingers of 10 um, 1.2 times, ivddq_unterm at ff_n40C, a signed-off row, rose from 4.98 to
-5.16 %. Each of these figures is from the
-characterise and bench of every corner with the bench's A and OE on sources of their own (R52).
+them every buffer's gates settle before the limit. buf_g5v0d10v5's NAND2 series NMOS are five fingers of 11.5 um,
+1.15 times the earlier 10 um, at which its pullup gate settled 33.7 ps late at ss_125C into vfixvddq; it now
+settles 3.1 ps before the limit there. With six fingers of 10 um, 1.2 times, ivddq_unterm at ff_n40C, a
+signed-off row, rose from 4.98 to 5.16 %. buf_hvt's enable inverter is six times buf_svt's (12 and 6 um): with
+buf_svt's, GN settled 8.9 ps late at ss_n40C while OEB gated the NOR2 pull-up next to GN, and with OEB at the rail
+end, as below, and the NAND2 of before, the receiver's crossing on the open line at fs_025C missed by 16.8 %.
+
+The NOR2 of the three 1.8 V buffers had A at the rail end of its PMOS stack and OEB next to GN. After each rising
+edge the node between them, NB, floats below VDDQ at a level that depends on the time since that edge, and the next
+falling edge recharges it from VDDQ. No fixture edge carries that charge, since each starts from its operating
+point. Into 50 ohm to VDDQ at ss_n40C buf_svt's first falling edge from the settled high missed I(VDDQ) by 0.61 %,
+while every falling edge after a rising one missed by 4.45 to 4.52 % on the 1.0 D train, and by 5.88, 7.0 and 8.5 % with
+the NOR2 pull-ups 1.5, 2 and 3 times as wide. OEB now gates the pull-up at the rail end, so NB stays at VDDQ while
+the buffer drives, as in buf_g5v0d10v5, and tests/series_stacks.rs checks that every stack of every netlist has
+the enable at its rail end. The pulldown gate then settles sooner: 47.6 ps before the limit at buf_svt at ss_n40C,
+where it settled 2.5 ps late with 6 um pull-ups and A at the rail end, and 15.8 ps before it at buf_hvt there.
+
+On the open line I(VDDQ) still missed on falling edges. A wider NAND2 pull-up on A raises the pullup gate sooner,
+and brought most of them within the bound. Each row is characterised and benched on the open line at the nine
+trains outside CI, on commit 586e15b with OEB at the NOR2's rail end and the pull-up on A as given, at every corner
+but those marked not run, where the run was stopped; the rows with A at the rail end are the run of commit 82f1e37
+with the netlists of a029061, whose source differs only by a blank line in a test. The figure is the worst
+ivddq_unterm over the nine trains (%), and stops marks a bench that stops because the receiver crosses its midpoint
+at no edge of a train:
+
+| buffer, pull-up on A | tt_025C | ff_n40C | sf_025C | fs_025C | ff_125C | ss_100C | ss_125C | ss_n40C |
+|---|---|---|---|---|---|---|---|---|
+| buf_svt, 25 um, A at the rail end as before | 6.61 | 9.04 | 7.68 | 6.36 | 5.74 | stops | stops | stops |
+| buf_svt, 25 um | 6.29 | 7.57 | 7.09 | 5.59 | 5.97 | 6.26 | 5.96 | stops |
+| buf_svt, 35 um, and 35 um on OE | 4.47 | 5.80 | 4.70 | 4.40 | 4.58 | 4.29 | 4.02 | not run |
+| buf_svt, 40 um | 4.47 | 5.40 | 4.71 | 4.40 | 4.41 | 3.73 | 3.70 | stops |
+| buf_svt, 50 um and 50 um on OE | 4.56 | 5.00 | 4.83 | 4.18 | 4.63 | 3.27 | 5.88 | stops |
+| buf_lvt, 60 um, A at the rail end as before | 5.90 | 7.47 | 5.53 | 6.53 | 7.52 | stops | stops | 5.84 |
+| buf_lvt, 60 um | 5.79 | 8.43 | 5.93 | 5.52 | 5.79 | 4.60 | 5.04 | 5.53 |
+| buf_lvt, 90 um | 4.85 | 5.94 | 5.06 | 4.59 | 4.53 | 4.37 | 4.56 | 5.13 |
+| buf_lvt, 105 um | 4.52 | 5.27 | 4.78 | 4.24 | 4.51 | 4.41 | 4.40 | 4.30 |
+| buf_lvt, 120 um | 4.24 | 4.90 | 4.43 | 4.19 | 4.51 | 4.51 | 8.33 | 4.13 |
+| buf_hvt, 26 um, series NMOS 13 um, A at the rail end as before | 10.74 | stops | 12.13 | 9.26 | 5.93 | stops | stops | stops |
+| buf_hvt, 52 um, series NMOS 13 um | 4.84 | stops | 5.35 | 5.78 | 5.19 | stops | stops | stops |
+| buf_hvt, 65 um, series NMOS 19.5 um | 4.62 | stops | 4.71 | 5.19 | 4.70 | stops | stops | stops |
+| buf_hvt, 71.5 um, series NMOS 19.5 um | 4.63 | stops | 4.91 | 4.96 | 4.53 | stops | stops | stops |
+| buf_hvt, 78 um, series NMOS 19.5 um | 4.78 | stops | 4.72 | 4.91 | 4.34 | stops | not run | not run |
+
+buf_svt's pull-up on A is 40 um, its pull-up on OE still 25 um; at 50 um with 25 um on OE the receiver's crossing
+at fs_025C missed by 6.01 %, and the 50 um row above misses it by 6.45 %. buf_lvt's is 105 um: at 120 um every
+rising edge on the open line at ss_125C misses, from the first edge out of the settled state on. buf_hvt's is
+71.5 um with series NMOS of 19.5 um: at 52 and 78 um the receiver's crossing at tt_025C missed by 5.38 and 5.10 %,
+and 78 um with series NMOS of 26 um missed I(VDDQ) at tt_025C and fs_025C. buf_g5v0d10v5's pull-up on A 1.5
+times as wide let its pullup gate settle past the limit at ss_125C, and with series NMOS 1.2 or 1.4 times as wide
+as well, ivddq_unterm at ff_n40C, a signed-off row, rose to 5.61 or 7.22 %, so it is unchanged. The remaining
+stops are receivers that turn short of their midpoint on the 0.5 D trains at ss, such as buf_svt at ss_n40C on the
+0.5 D train from the low state, whose receiver peaks at 0.78 V against 0.81 V: its pullup there is about 77 ohm
+into 50 ohm to 0 V, against 40 ohm at tt_025C. At ff_n40C buf_svt and buf_lvt still miss on falling edges (README,
+Results).
 
 ### The edge in force
 
@@ -543,12 +587,14 @@ passed every row. Its bench fed OE from the compared VDDQ source (R52); with the
 sf_025C misses on the open line by 5.53 % (README, Results). At buf_lvt at tt_025C the 0.5 D train from the high state went from 6.21 to 4.83 % and the
 0.72 D train, whose misses are falling edges of the first kind, stays at 5.27 %.
 
-V(PAD)'s crossing misses at ss_100C on the first rising edge of the 0.5 D train from the high state (buf_hvt into
-vfixvddq by 8.23 %): that edge starts 284 ps into a fall from the settled high, and the pads turn 31 and 39 mV
-below the 1.27 V midpoint, so a difference of 8 to 17 mV on the way up moves the crossing by about 10 ps. On the
-open line at ss_100C the receiver never falls through its midpoint on the 0.5 D train from the high state (it
-stays between 1.00 and 1.80 V for buf_svt), so that bench stops with the error that a train without a crossing
-gives. These pairs stand in signoff/pending with their errors.
+In that run V(PAD)'s crossing missed at ss_100C on the first rising edge of the 0.5 D train from the high state
+(buf_hvt into vfixvddq by 8.23 %): that edge starts 284 ps into a fall from the settled high, and the pads turn 31
+and 39 mV below the 1.27 V midpoint, so a difference of 8 to 17 mV on the way up moves the crossing by about 10 ps.
+On the open line at ss_100C the receiver never fell through its midpoint on the 0.5 D train from the high state (it
+stayed between 1.00 and 1.80 V for buf_svt), so that bench stopped with the error that a train without a crossing
+gives. With the predrivers of The predriver above, buf_hvt's crossing into vfixvddq at ss_100C is within 3.04 %
+and the open-line bench at ss_100C gives figures at buf_svt and buf_lvt, but it still stops at buf_hvt (README,
+Results).
 
 ### Clamps past the rails
 
