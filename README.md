@@ -13,8 +13,8 @@ tests/cases/buffers.toml), writes the models of build/models/tt_025C/ that signo
 
     cargo run --release -- characterise
 
-signoff/pending leaves buf_svt, buf_lvt and buf_hvt out at tt_025C at present (see Results), so the main job writes
-the model of buf_g5v0d10v5 alone and prints the other pairs' rows.
+signoff/pending leaves no buffer out at tt_025C at present (see Results), so the main job writes the models of all
+four buffers.
 
 The tests:
 
@@ -228,9 +228,9 @@ worst figure of each is ivddq_unterm (%):
 The other twelve pairs are left out, with each miss in signoff/pending:
 
 - I(VDDQ) on the open line misses at six pairs, by 5.23 to 5.76 %: buf_svt (5.40 %) and buf_lvt (5.27 %) at
-  ff_n40C, on falling edges, and buf_g5v0d10v5 at ff_125C, fs_025C and ss_n40C. The buffer's supply current
-  there depends on V(PAD)'s slope as well as its level, which a term read in V(PAD) does not carry (doc/method.md,
-  Trains at other periods and from the high state, and The predriver).
+  ff_n40C, on falling edges, and buf_g5v0d10v5 at ff_125C, fs_025C and ss_n40C. Where such misses were studied,
+  the buffer's supply current depended on V(PAD)'s slope as well as its level, which a term read in V(PAD) does not
+  carry (doc/method.md, Trains at other periods and from the high state); these six were not studied one by one.
 - V(PAD)'s crossing misses at buf_hvt at ss_n40C, by 8.38 % into vfix1v5 and 11.57 % into vfixvddq, on the 0.5 D
   train from the high state.
 - On the open line the receiver crosses its midpoint at no edge of a train at seven pairs, so those benches stop
