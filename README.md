@@ -250,11 +250,13 @@ of the 0.5 D train of vfix0.
 
 ## Cost
 
-A clean clone of commit a029061 ran .ci/run in 1270 s on two cores (taskset 0,1) with an empty HOME. The tests took
-520 s with the build, among them tests/temperature_ends.rs, which characterises every buffer at ss_n40C, ss_125C and
-ff_125C from a cold cache. The characterise of buf_g5v0d10v5's three configured corners took 37 s and its signoff
-713 s (480 s the seven planted faults, 231 s the benches of its three corners), and the report under a second.
-build/cache held 73 MB at the end.
+A clean clone of commit 5ae0df2 ran .ci/run in 2308 s on two cores (taskset 0,1) with an empty HOME, past the
+budget of 1800 s, which stands in signoff/pending. The tests took 504 s with the build, among them
+tests/temperature_ends.rs, which characterises every buffer at ss_n40C, ss_125C and ff_125C from a cold cache. The
+characterise of the 20 configured pairs took 175 s and their signoff 1627 s: 390 s the seven planted faults and
+1230 s the benches of the 20 corners, about 62 s a corner, and the report 2 s. build/cache held 100 MB at the end.
+A clean clone of commit c344c1c, whose code and configurations are the same, ran .ci/run in 1006 s on all eight
+cores.
 
 The cold characterise CPU of every pair, with an empty cache (s):
 
