@@ -36,13 +36,18 @@ pub struct Train {
 }
 
 impl Train {
-    /// the trains of TRAINS for a buffer of edge duration `duration`
+    /// the trains of TRAINS, those of every timed load, for a buffer of edge duration `duration`
     pub fn all(duration: f64) -> Vec<Train> {
         TRAINS.iter().map(|kind| Train::new(kind, duration)).collect()
     }
 
+    /// the trains of a load for a buffer of edge duration `duration`
+    pub fn of_load(load: Load, duration: f64) -> Vec<Train> {
+        load.trains().iter().map(|kind| Train::new(kind, duration)).collect()
+    }
+
     pub fn new(kind: &TrainKind, duration: f64) -> Train {
-        let edges = measure::train(duration, kind.factor, EDGES, DELAY, kind.rising_first);
+        let edges = measure::train(duration, kind.factor, kind.edges, DELAY, kind.rising_first);
         let last = edges.last().map(|e| e.0).unwrap_or(DELAY);
         Train { label: kind.label, factor: kind.factor, duration, edges, stop: last + 2.0 * duration + 1e-9 }
     }
@@ -217,8 +222,9 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     }
 }
 
-/// deck values that every bench deck takes
-fn common_values(context: &Context, load: Load, stop: f64, tmax: f64) -> BTreeMap<String, String> {
+/// deck values that every bench deck takes, for a run of `edges` input edges
+fn common_values(context: &Context, load: Load, stop: f64, tmax: f64, edges: usize) -> BTreeMap<String, String> {
+    let points = point_limit(edges);
     let mut values = BTreeMap::new();
     values.insert("buffer".into(), context.buffer.clone());
     values.insert("corner".into(), context.corner.clone());
@@ -227,10 +233,17 @@ fn common_values(context: &Context, load: Load, stop: f64, tmax: f64) -> BTreeMa
     values.insert("tstep".into(), deck::num(MAX_STEP));
     values.insert("tstop".into(), deck::num(stop));
     values.insert("tmax".into(), deck::num(tmax));
-    values.insert("point_stop".into(), deck::point_stop(deck::MAX_POINTS));
-    values.insert("point_check".into(), deck::point_check(deck::MAX_POINTS));
+    values.insert("point_stop".into(), deck::point_stop(points));
+    values.insert("point_check".into(), deck::point_check(points));
     values.insert("method".into(), load.method().into());
     values
+}
+
+/// The time points that a bench deck of `edges` input edges may take: deck::MAX_POINTS for each
+/// EDGES edges begun. The playback deck of buf_lvt's burst at ss_125C took 78,705, and
+/// bursts of 128 edges passed 100,000 at the ss corners.
+pub fn point_limit(edges: usize) -> usize {
+    deck::MAX_POINTS * edges.div_ceil(EDGES).max(1)
 }
 
 /// runs the bench's decks and gives each run's folder with its CPU
@@ -248,7 +261,7 @@ fn run_decks(jobs: Vec<Job>, workers: usize) -> Result<Vec<(PathBuf, f64)>> {
 fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result<Figures> {
     let duration = duration(model)?;
     let vddq = context.vddq;
-    let trains = Train::all(duration);
+    let trains = Train::of_load(load, duration);
     let load_name = load.name();
     let probes = |tag: &str| -> String { load.receiver(tag).map(|node| format!(" v({node})")).unwrap_or_default() };
     let base = context.work.join(format!("bench_{load_name}"));
@@ -271,7 +284,7 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
 
     let template = deck::load_template(Path::new("."), "train.sp")?;
     for train in &trains {
-        let mut values = common_values(context, load, train.stop, MAX_STEP);
+        let mut values = common_values(context, load, train.stop, MAX_STEP, train.edges.len());
         values.insert("models".into(), context.models.clone());
         values.insert("train".into(), train.label.to_string());
         values.insert("train_lines".into(), train_lines(train, &context.buffer, load, vddq));
@@ -286,7 +299,7 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
     let playbacks = train_playbacks(model, &rising, &falling, &trains)?;
     let template = deck::load_template(Path::new("."), "playback.sp")?;
     for (train, subcircuit) in trains.iter().zip(&playbacks.texts) {
-        let mut play_values = common_values(context, load, train.stop, playback::MAX_STEP);
+        let mut play_values = common_values(context, load, train.stop, playback::MAX_STEP, train.edges.len());
         play_values.insert("train".into(), train.label.to_string());
         play_values.insert("subcircuit".into(), subcircuit.clone());
         play_values.insert("load_lines".into(), load.lines("pad", "play", vddq));
@@ -468,7 +481,7 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
             values.insert(format!("load_{state}"), load.lines(&format!("pad_{state}"), state, vddq));
         }
     };
-    let mut values = common_values(context, load, stop, MAX_STEP);
+    let mut values = common_values(context, load, stop, MAX_STEP, 1);
     values.insert("models".into(), context.models.clone());
     with_loads(&mut values);
     let reference_deck =
@@ -481,7 +494,7 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
     let high = playback::build_solved(model, rising.clone(), falling.clone(), &[(after, Direction::Falling)], false, "high_state")?;
     let low = playback::build_solved(model, rising.clone(), falling.clone(), &[(after, Direction::Rising)], false, "low_state")?;
     let subcircuits = [playback::three_stated(model, "off_state")?, high.text, low.text].join("\n");
-    let mut play_values = common_values(context, load, stop, playback::MAX_STEP);
+    let mut play_values = common_values(context, load, stop, playback::MAX_STEP, 1);
     play_values.insert("subcircuits".into(), subcircuits);
     with_loads(&mut play_values);
     let playback_deck = deck::fill(
@@ -614,8 +627,12 @@ fn budget_terms(
     }
     terms.extend(written);
     terms.push(("c_comp_pullup_ff".into(), model.c_comp_pullup * 1e15));
-    let worst = |pick: fn(&playback::Resampled) -> f64| resampled.iter().map(pick).fold(0.0, f64::max);
     terms.push(("c_comp_pulldown_ff".into(), model.c_comp_pulldown * 1e15));
+    // every playback is checked against the budgets above, but the printed terms are those of
+    // the trains that every load runs, so that they are the model's alone and agree between
+    // loads; the open line's burst resamples its own longer edge list
+    let resampled = &resampled[..resampled.len().min(TRAINS.len())];
+    let worst = |pick: fn(&playback::Resampled) -> f64| resampled.iter().map(pick).fold(0.0, f64::max);
     let vertices = resampled.iter().map(|r| r.vertices).max().unwrap_or(0) as f64;
     let played = [worst(|r| r.iv_ma), worst(|r| r.vt_pct), worst(|r| r.it_pct), vertices];
     terms.extend(figures::PLAYBACK_TERMS.iter().map(|name| name.to_string()).zip(played));
@@ -708,7 +725,7 @@ mod tests {
     #[test]
     fn every_compared_supply_feeds_the_vddq_pin_alone() {
         for load in Load::ALL.into_iter().filter(|load| *load != Load::Overdrive) {
-            for train in Train::all(1e-9) {
+            for train in Train::of_load(load, 1e-9) {
                 let lines = train_lines(&train, "buf_x", load, 1.8);
                 assert_eq!(supply_faults(&lines), Vec::<String>::new(), "{} {}:\n{lines}", load.name(), train.label);
             }
@@ -802,9 +819,40 @@ mod tests {
     }
 
     #[test]
+    fn the_open_line_alone_runs_the_burst() {
+        let duration = 635e-12;
+        for load in Load::ALL {
+            let trains = Train::of_load(load, duration);
+            let labels: Vec<&str> = trains.iter().map(|train| train.label).collect();
+            assert_eq!(labels, load.parts().into_iter().filter(|_| load != Load::Overdrive).collect::<Vec<_>>());
+            let burst = trains.iter().find(|train| train.label == crate::load::BURST.label);
+            assert_eq!(burst.is_some(), load == Load::Unterm, "{}", load.name());
+            if let Some(burst) = burst {
+                assert_eq!(burst.edges.len(), crate::load::BURST_EDGES);
+                assert!(crate::load::BURST_EDGES > EDGES);
+                // the 0.5 D train from the low state, only longer, and stopped 2 D + 1 ns after its last edge
+                let short = trains.iter().find(|train| train.label == "0p5d").unwrap();
+                assert_eq!(&burst.edges[..EDGES], &short.edges[..]);
+                let last = burst.edges.last().unwrap().0;
+                assert!((burst.stop - (last + 2.0 * duration + 1e-9)).abs() < 1e-18);
+            }
+        }
+    }
+
+    #[test]
+    fn the_point_limit_grows_with_each_eight_edges_begun() {
+        assert_eq!(point_limit(0), deck::MAX_POINTS);
+        assert_eq!(point_limit(1), deck::MAX_POINTS);
+        assert_eq!(point_limit(EDGES), deck::MAX_POINTS);
+        assert_eq!(point_limit(EDGES + 1), 2 * deck::MAX_POINTS);
+        assert_eq!(point_limit(crate::load::BURST_EDGES), 8 * deck::MAX_POINTS);
+        assert_eq!(point_limit(crate::load::BURST_EDGES + 1), 9 * deck::MAX_POINTS);
+    }
+
+    #[test]
     fn input_pwl_alternates_from_the_settled_level() {
         for (rising_first, start) in [(true, 0.0), (false, 1.8)] {
-            let kind = TrainKind { label: "0p5d", factor: 0.5, rising_first };
+            let kind = TrainKind { label: "0p5d", factor: 0.5, rising_first, edges: EDGES };
             let train = Train::new(&kind, 400e-12);
             let pwl = train.input_pwl(1.8);
             let values: Vec<f64> = pwl.split_whitespace().map(|w| w.parse().unwrap()).collect();

@@ -256,8 +256,11 @@ fn check_data(data: &BenchData, file_name: &str) -> Result<()> {
             let edges: Vec<&EdgeRecord> =
                 data.edges.iter().filter(|e| e.figure == figure && e.train == part).collect();
             let indices: Vec<usize> = edges.iter().map(|e| e.index).collect();
-            if indices != (0..load.records()).collect::<Vec<_>>() {
-                fail!("{figure} on {part} has edges {indices:?}, not 0 to {}", load.records() - 1);
+            let Some(records) = load.records(part) else {
+                fail!("load {} has no part {part}", data.load);
+            };
+            if indices != (0..records).collect::<Vec<_>>() {
+                fail!("{figure} on {part} has edges {indices:?}, not 0 to {}", records - 1);
             }
             for edge in &edges {
                 check_value(&format!("{figure} edge {} of {part}", edge.index), edge.pct)?;
@@ -386,7 +389,7 @@ pub(crate) mod tests {
         for &(figure, _) in load.figures() {
             let mut all: Vec<f64> = Vec::new();
             for (t, part) in load.parts().into_iter().enumerate() {
-                let scores: Vec<f64> = (0..load.records()).map(|k| 0.5 + 0.25 * ((k * 3 + t) % 7) as f64).collect();
+                let scores: Vec<f64> = (0..load.records(part).unwrap()).map(|k| 0.5 + 0.25 * ((k * 3 + t) % 7) as f64).collect();
                 for (index, pct) in scores.iter().enumerate() {
                     let rising = crate::load::edge_rises(part, index).unwrap_or(false);
                     let score = EdgeScore { index, rising, delay: 1e-10, error: 0.0, pct: *pct, runt: false };
@@ -459,6 +462,33 @@ pub(crate) mod tests {
         assert_eq!(crate::load::edge_rises("0p5d_fall", 0), Some(false));
         assert_eq!(crate::load::edge_rises("0p5d_fall", 7), Some(true));
         assert_eq!(crate::load::edge_rises("nokit", 0), None);
+        // the burst alternates past the eighth edge and ends at its own count
+        assert_eq!(crate::load::edge_rises("0p5d", 8), None);
+        assert_eq!(crate::load::edge_rises("0p5d_burst", 8), Some(true));
+        assert_eq!(crate::load::edge_rises("0p5d_burst", 63), Some(false));
+        assert_eq!(crate::load::edge_rises("0p5d_burst", 64), None);
+    }
+
+    #[test]
+    fn the_open_line_s_burst_holds_all_its_edges() {
+        let name = "buf_svt.tt_025C.unterm.toml";
+        let data = sample_on(Load::Unterm);
+        assert!(check_data(&data, name).is_ok());
+        assert_eq!(data.edges.iter().filter(|e| e.figure == "ivddq" && e.train == "0p5d_burst").count(), 64);
+        // a burst cut to eight edges, or a burst on a load that has none, fails
+        let mut short = data.clone();
+        short.edges.retain(|e| !(e.train == "0p5d_burst" && e.index >= 8));
+        let error = check_data(&short, name).unwrap_err().0;
+        assert!(error.contains("on 0p5d_burst has edges"), "{error}");
+        let mut elsewhere = sample();
+        let burst: Vec<EdgeRecord> = data.edges.iter().filter(|e| e.train == "0p5d_burst").cloned().collect();
+        elsewhere.edges.extend(burst);
+        assert!(check_data(&elsewhere, "buf_svt.tt_025C.vfix0.toml").is_err());
+        assert_eq!(Load::Vfix0.records("0p5d_burst"), None);
+        assert_eq!(Load::Unterm.records("0p5d_burst"), Some(64));
+        assert_eq!(Load::Unterm.records("0p5d"), Some(8));
+        assert_eq!(Load::Overdrive.records("high"), Some(1));
+        assert_eq!(Load::Overdrive.records("0p5d"), None);
     }
 
     #[test]

@@ -14,17 +14,19 @@ pub const LINE_DELAY: f64 = 0.5e-9;
 /// input capacitance at the open end of the unterminated line, chosen as a receiver pad's
 pub const C_RECEIVER: f64 = 2e-12;
 
-/// A train of the bench: the label of its figures, its period as a share of D, and whether its
-/// first edge rises. Every train starts from the settled state before its first edge.
+/// A train of the bench: the label of its figures, its period as a share of D, whether its
+/// first edge rises, and its count of edges. Every train starts from the settled state before
+/// its first edge.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct TrainKind {
     pub label: &'static str,
     pub factor: f64,
     pub rising_first: bool,
+    pub edges: usize,
 }
 
 const fn kind(label: &'static str, factor: f64, rising_first: bool) -> TrainKind {
-    TrainKind { label, factor, rising_first }
+    TrainKind { label, factor, rising_first, edges: EDGES }
 }
 
 /// The trains of every load but the overdrive, slowest first: periods from D down to the model's
@@ -42,9 +44,22 @@ pub const TRAINS: [TrainKind; 9] = [
     kind("0p5d_fall", 0.5, false),
 ];
 
+/// The burst of the open line: the 0.5 D train from the low state, BURST_EDGES long. Into the
+/// open line the line's reflections build up over the first tens of edges and start later
+/// edges from pad levels that the trains of EDGES edges never reach.
+pub const BURST: TrainKind = TrainKind { label: "0p5d_burst", factor: 0.5, rising_first: true, edges: BURST_EDGES };
+
+/// Edges of the burst. Its figures at the pairs benched with 128 edges reach their verdict
+/// within the first 64 edges, at which the figures of most pairs stop growing.
+pub const BURST_EDGES: usize = 64;
+
 /// whether edge `index` of the train labelled `label` rises, where there is such a train
 pub fn edge_rises(label: &str, index: usize) -> Option<bool> {
-    TRAINS.iter().find(|train| train.label == label).map(|train| crate::measure::edge_rises(index, train.rising_first))
+    TRAINS
+        .iter()
+        .chain([&BURST])
+        .find(|train| train.label == label && index < train.edges)
+        .map(|train| crate::measure::edge_rises(index, train.rising_first))
 }
 
 /// the shortest period for which a model is meant, as a share of D: that of the fastest train
@@ -77,7 +92,15 @@ pub fn periods_text() -> String {
         }
     };
     let (rising, falling): (Vec<&TrainKind>, Vec<&TrainKind>) = TRAINS.iter().partition(|train| train.rising_first);
-    format!("{} from the low state, and {} from the high state", list(rising), list(falling))
+    format!(
+        "{} from the low state, and {} from the high state, each of {EDGES} edges, and on the open line also the {:?} D \
+         train from the low state of {} edges ({})",
+        list(rising),
+        list(falling),
+        BURST.factor,
+        BURST.edges,
+        BURST.label
+    )
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -136,19 +159,30 @@ impl Load {
         }
     }
 
+    /// the trains of the load: those of TRAINS, and on the open line the burst; none on the
+    /// overdrive
+    pub fn trains(self) -> Vec<TrainKind> {
+        match self {
+            Load::Overdrive => Vec::new(),
+            Load::Unterm => TRAINS.iter().copied().chain([BURST]).collect(),
+            _ => TRAINS.to_vec(),
+        }
+    }
+
     /// the parts whose worst a figure is: the labels of the trains, or the overdrive's states
     pub fn parts(self) -> Vec<&'static str> {
         match self {
             Load::Overdrive => OVERDRIVE_STATES.to_vec(),
-            _ => TRAINS.iter().map(|train| train.label).collect(),
+            _ => self.trains().iter().map(|train| train.label).collect(),
         }
     }
 
-    /// edge records of each part: the trains' edges, or one record of each overdrive state
-    pub fn records(self) -> usize {
+    /// edge records of a part: its train's edges, or one record of each overdrive state; none
+    /// for a part that the load does not have
+    pub fn records(self, part: &str) -> Option<usize> {
         match self {
-            Load::Overdrive => 1,
-            _ => EDGES,
+            Load::Overdrive => OVERDRIVE_STATES.contains(&part).then_some(1),
+            _ => self.trains().iter().find(|train| train.label == part).map(|train| train.edges),
         }
     }
 

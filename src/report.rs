@@ -7,7 +7,7 @@ use crate::extract::{RAIL_INSET, WRITTEN_C_COMP};
 use crate::fail;
 use crate::files;
 use crate::figures::{
-    BOUND_PCT, CPU_RATIO_BUDGET, BenchData, EDGES, INTERPOLATION, TRAINS, check_value, data_folder, data_name, figure_name,
+    BOUND_PCT, CPU_RATIO_BUDGET, BenchData, INTERPOLATION, check_value, data_folder, data_name, figure_name,
     model_folder, points_file, read_data, read_points, report_folder, required_terms, term_bound, train_figure_name,
     worst,
 };
@@ -351,7 +351,7 @@ pub fn write_report(root: &Path) -> Result<(PathBuf, Vec<String>)> {
     let _ = writeln!(
         text,
         "The correlation bench runs the playback of each written model and the transistor netlist on each load, \
-         with trains of {EDGES} edges at periods of {}. A figure is the worst per-edge score of every train, and \
+         with trains at periods of {}. A figure is the worst per-edge score of every train, and \
          its histogram holds every edge of every train, with the bound as a dashed line. The ivddq_plain figures \
          use plain superposition and are for comparison only.\n",
         crate::load::periods_text()
@@ -490,7 +490,7 @@ pub fn results(root: &Path, data: &[BenchData], run: &str) -> Result<String> {
     };
     let runts = |item: &BenchData| -> Result<String> {
         let mut counts = Vec::new();
-        for train in TRAINS.map(|kind| kind.label) {
+        for train in Load::parse(&item.load)?.parts() {
             let name = format!("runts_{}_{train}", item.load);
             match item.levels.get(&name) {
                 Some(count) => counts.push(format!("{count}")),

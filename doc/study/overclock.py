@@ -22,6 +22,9 @@ start.
 
     python3 doc/study/overclock.py ROOT OUT CASE...
 
+STUDY_EDGES=1 also prints the ivddq score of every edge of the train with PAD forced, and
+STUDY_TRACE=STEP_PS the records of the case's edge every STEP_PS.
+
 ROOT is a copy of the project whose build folder holds the bench runs of every case.
 """
 import os
@@ -82,7 +85,8 @@ def input_starts(deck, train):
 def pullup_table(ibs):
     """the [Pullup] table's typical column, VDDQ - V(PAD) against the current into the pin"""
     text = open(ibs).read()
-    block = text.split("[Pullup]", 1)[1].split("[", 1)[0]
+    # the keyword at the start of a line: the [Notes] name [Pullup] too
+    block = text.split("\n[Pullup]", 1)[1].split("[", 1)[0]
     rows = [line.split() for line in block.splitlines() if line.strip() and not line.lstrip().startswith("|")]
     voltage = np.array([float(row[0]) for row in rows])
     current = np.array([float(row[1]) for row in rows])
@@ -134,6 +138,10 @@ def run_case(root, out, case):
         forced,
         flags=re.M,
     )
+    # the forced source has a vertex at every time point of the sensed deck, each a breakpoint,
+    # so the playback deck's point limit is left out
+    forced = re.sub(r"^stop after .*$", "", forced, flags=re.M)
+    forced = re.sub(r"^if length\(time\) ge .*?^end$", "", forced, flags=re.M | re.S)
     ngspice(forced_folder, forced, spiceinit)
 
     # edge deck: this edge alone from the settled state, PAD forced as above
@@ -142,7 +150,8 @@ def run_case(root, out, case):
     times, levels = input_points(deck, train)
     starts = input_starts(deck, train)
     begin = starts[edge]
-    end = starts[edge + 1] if edge + 1 < len(starts) else times[-1]
+    # the last edge's window runs to the end of the record, as the bench's does
+    end = starts[edge + 1] if edge + 1 < len(starts) else float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
     before = levels[times.index(begin)]
     own = [(0.0, before)] + [(t, v) for t, v in zip(times, levels) if begin <= t < end]
     head = deck.split("* input, supply")[0]
@@ -191,6 +200,15 @@ def run_case(root, out, case):
         f"| {(v_play[k] - v_ref[k]) * 1e3:+.1f} | {ku[k]:.3f} | {ku_ref[k]:.3f} "
         f"| {gp[first]:.3f}, {gn[first]:.3f} | {100 * np.max(np.abs(np.where(window, i_bench - i_ref, 0))) / peak:.2f} |"
     )
+    if os.environ.get("STUDY_EDGES"):
+        # the ivddq score of every edge with PAD forced, each window from its input edge to the next
+        scores = []
+        for k, start in enumerate(starts):
+            stop = starts[k + 1] if k + 1 < len(starts) else t_ref[-1]
+            inside = (t_ref >= start) & (t_ref <= stop)
+            worst = np.max(np.abs(i_forced - i_ref)[inside]) / np.max(np.abs(i_ref[inside]))
+            scores.append(f"{k}{'rf'[k % 2] if levels[0] == 0 else 'fr'[k % 2]}:{100 * worst:.2f}")
+        print("  forced playback, ivddq by edge (%): " + " ".join(scores))
     if os.environ.get("STUDY_TRACE"):
         step = float(os.environ["STUDY_TRACE"]) * 1e-12
         for t in np.arange(begin, end, step):
