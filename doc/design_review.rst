@@ -551,3 +551,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - high
      - A and OE on sources of their own; buf_lvt at sf_025C left out, buf_g5v0d10v5 at sf_025C signed off.
      - ``bench::tests::every_compared_supply_feeds_the_vddq_pin_alone``.
+   * - R53
+     - Trains of eight edges hid open-line misses that build up over a long 0.5 D burst (issue 51).
+     - high
+     - A 0.5 D burst of 64 edges on the open line; nine pairs that miss it left out.
+     - ``bench::tests::the_open_line_alone_runs_the_burst``, ``figures::tests::the_open_line_s_burst_holds_all_its_edges``.

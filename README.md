@@ -13,8 +13,8 @@ tests/cases/buffers.toml), writes the models of build/models/tt_025C/ that signo
 
     cargo run --release -- characterise
 
-signoff/pending leaves no buffer out at tt_025C at present (see Results), so the main job writes the models of all
-four buffers.
+At tt_025C signoff/pending leaves buf_lvt and buf_g5v0d10v5 out (see Results), so the main job writes the models of
+buf_svt and buf_hvt.
 
 The tests:
 
@@ -34,10 +34,10 @@ which take the ss and ff supplies to the ends of -40 to 125 C, the normal range 
 
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
-| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, sf_025C, fs_025C, ff_125C, ss_100C, ss_125C | ff_n40C, ss_n40C |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | every corner but ff_n40C | ff_n40C |
-| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | tt_025C, sf_025C, fs_025C, ff_125C | ff_n40C, ss_n40C, ss_100C, ss_125C |
-| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | tt_025C, ff_n40C, sf_025C | fs_025C, ff_125C, ss_n40C, ss_100C, ss_125C |
+| buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, sf_025C, fs_025C | ff_n40C, ff_125C, ss_n40C, ss_100C, ss_125C |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | ss_n40C, ss_100C, ss_125C | tt_025C, sf_025C, fs_025C, ff_n40C, ff_125C |
+| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | tt_025C, sf_025C, fs_025C | ff_n40C, ff_125C, ss_n40C, ss_100C, ss_125C |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | ff_n40C, sf_025C | tt_025C, fs_025C, ff_125C, ss_n40C, ss_100C, ss_125C |
 
 A buffer and corner whose model misses a bound is left out of the models and of its configuration,
 signoff/BUFFER.toml, and stands in signoff/pending as padtab:left_out:BUFFER/CORNER with its measured error.
@@ -178,8 +178,11 @@ I(VDDQ) is shown within 5 % on these loads only. A heavier reflecting load, such
 open into 10 pF instead of 2 pF, fails it.
 
 Every load but the overdrive runs nine trains of eight edges: from the low state at periods of 1.0, 0.8, 0.72,
-0.65, 0.57 and 0.5 D, and from the high state, with a falling edge first, at 0.8, 0.65 and 0.5 D. Each load's
-figures are the worst over the nine, and the bench also prints each train's; the planted faults are judged on the
+0.65, 0.57 and 0.5 D, and from the high state, with a falling edge first, at 0.8, 0.65 and 0.5 D. The open line
+also runs the 0.5 D train from the low state for 64 edges (the burst, 0p5d_burst), over which the line's reflections
+build up and start later edges from pad levels that no train of eight edges reaches; signoff/loads.toml holds its
+I(VDDQ) figure as a row of its own. Each load's
+figures are the worst over its trains, and the bench also prints each train's; the planted faults are judged on the
 0.5 D rows of vfix0, from the low state. Each train has a transistor deck and a playback deck of its own, beside one
 deck of the load's settled levels. The fit sees no period: its fixture edges are single edges. The .ibs [Notes] give the model's D in ps and its range of periods,
 down to 0.5 D, and say that its VDDQ current is shown on the bench's loads only. signoff/loads.toml holds every load's rows, and the gate timing of characterise covers the four
@@ -201,36 +204,45 @@ Every figure is with VDDQ an ideal source in every bench deck. Through a supply 
 inductance with on-die decoupling) the supply current of the playback and of the transistor netlist was seen to
 differ by more than the 5 % bound.
 
-Every figure below is from `padtab characterise` of every buffer at every corner and `padtab bench` of the six
-loads at the nine trains, on commit d3f7256, run outside CI (ngspice-45). doc/results.md, written by `padtab report
---run` from that run, gives every buffer, corner, load and train, the runt counts, the clamp currents and the gate
-timing. Seven pairs are missing there, because their open-line bench stops with an error: buf_g5v0d10v5 at ss_100C
-and ss_125C, buf_hvt at ff_n40C, ss_n40C, ss_100C and ss_125C, and buf_svt at ss_n40C. The worst figure of each
-buffer over its corners and trains (%), with the corner and the train or the overdrive's state:
+Every figure below is from `padtab characterise` of every buffer at every corner on commit b3a582f, whose
+characterise commit 9fee354 keeps, and `padtab bench` of the six loads at their trains on commit 9fee354, run
+outside CI (ngspice-45). doc/results.md, written by `padtab report --run` from that run, gives every buffer,
+corner, load and train, the runt counts, the clamp currents and the gate timing. Seven pairs are missing there,
+because their open-line bench stops with an error: buf_g5v0d10v5 at ss_100C and ss_125C, buf_hvt at ff_n40C,
+ss_n40C, ss_100C and ss_125C, and buf_svt at ss_n40C. The worst figure of each buffer over its corners and trains
+(%), with the corner and the train or the overdrive's state:
 
 | buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
 |---|---|---|---|---|---|---|---|
-| buf_svt | 3.06 (ss_n40C, vfixvddq, 0.5 D from high) | 0.88 (ss_125C, 0.5 D from high) | 2.75 (ss_125C, 0.5 D from high) | 0.76 (ss_125C, 0.5 D from high) | 5.40 (ff_n40C, 0.8 D) | 3.36 (ff_n40C, 0.5 D from high) | 2.39 (ss_n40C, low) |
-| buf_lvt | 1.92 (ss_125C, unterm, 0.65 D from high) | 1.20 (ss_125C, 0.5 D from high) | 2.81 (ss_n40C, 0.5 D) | 1.20 (ss_125C, 0.5 D from high) | 5.27 (ff_n40C, 0.72 D) | 3.51 (ss_n40C, 0.5 D) | 1.58 (ff_125C, low) |
-| buf_hvt | 11.57 (ss_n40C, vfixvddq, 0.5 D from high) | 1.55 (ss_125C, 0.5 D from high) | 3.79 (ss_125C, 0.65 D from high) | 1.19 (ss_125C, 0.5 D from high) | 4.96 (fs_025C, 0.8 D from high) | 4.65 (ss_125C, 0.65 D from high) | 2.62 (ff_n40C, low) |
-| buf_g5v0d10v5 | 3.75 (ss_125C, vfixvddq, 0.5 D from high) | 3.53 (ss_125C, 0.5 D) | 3.90 (ss_125C, 0.5 D) | 3.67 (ss_125C, 0.5 D from high) | 5.76 (ss_n40C, 0.65 D from high) | 4.66 (ss_125C, 0.5 D) | 3.97 (sf_025C, low) |
+| buf_svt | 32.82 (ss_100C, unterm, 0.5 D, 64 edges) | 0.88 (ss_125C, 0.5 D from high) | 2.75 (ss_125C, 0.5 D from high) | 0.76 (ss_125C, 0.5 D from high) | 18.39 (ff_125C, 0.5 D, 64 edges) | 3.36 (ff_n40C, 0.5 D from high) | 2.39 (ss_n40C, low) |
+| buf_lvt | 5.83 (sf_025C, unterm, 0.5 D, 64 edges) | 1.20 (ss_125C, 0.5 D from high) | 2.81 (ss_n40C, 0.5 D) | 1.20 (ss_125C, 0.5 D from high) | 15.83 (sf_025C, 0.5 D, 64 edges) | 3.51 (ss_n40C, 0.5 D) | 1.58 (ff_125C, low) |
+| buf_hvt | 11.57 (ss_n40C, vfixvddq, 0.5 D from high) | 1.55 (ss_125C, 0.5 D from high) | 3.79 (ss_125C, 0.65 D from high) | 1.19 (ss_125C, 0.5 D from high) | 13.33 (ff_125C, 0.5 D, 64 edges) | 4.65 (ss_125C, 0.65 D from high) | 2.62 (ff_n40C, low) |
+| buf_g5v0d10v5 | 32.22 (ff_125C, unterm, 0.5 D, 64 edges) | 3.53 (ss_125C, 0.5 D) | 3.90 (ss_125C, 0.5 D) | 3.67 (ss_125C, 0.5 D from high) | 5.76 (ss_n40C, 0.65 D from high) | 4.66 (ss_125C, 0.5 D) | 3.97 (sf_025C, low) |
 
-The bound of every figure is 5 %. Every pair writes a model. Twenty pairs pass every row and are signed off, and the
-worst figure of each is ivddq_unterm (%):
+The bound of every figure is 5 %. Every pair writes a model. Eleven pairs pass every row and are signed off, and
+the worst figure of each (%):
 
-| buffer | signed off, worst ivddq_unterm |
+| buffer | signed off, worst figure |
 |---|---|
-| buf_svt | tt_025C 4.47, sf_025C 4.71, fs_025C 4.40, ff_125C 4.41, ss_100C 3.73, ss_125C 3.70 |
-| buf_lvt | tt_025C 4.52, sf_025C 4.78, fs_025C 4.24, ff_125C 4.51, ss_100C 4.41, ss_125C 4.40, ss_n40C 4.30 |
-| buf_hvt | tt_025C 4.63, sf_025C 4.91, fs_025C 4.96, ff_125C 4.53 |
-| buf_g5v0d10v5 | ff_n40C 4.73, tt_025C 4.88, sf_025C 4.93 |
+| buf_svt | tt_025C 4.47, sf_025C 4.71, fs_025C 4.48 (the burst's ivddq_unterm) |
+| buf_lvt | ss_100C 4.41, ss_125C 4.40, ss_n40C 4.30 |
+| buf_hvt | tt_025C 4.63, sf_025C 4.91, fs_025C 4.96 |
+| buf_g5v0d10v5 | ff_n40C 4.73, sf_025C 4.93 |
 
-The other twelve pairs are left out, with each miss in signoff/pending:
+Each of these but buf_svt at fs_025C has its worst figure in ivddq_unterm on a train of eight edges. The other 21
+pairs are left out, with each miss in signoff/pending:
 
-- I(VDDQ) on the open line misses at six pairs, by 5.23 to 5.76 %: buf_svt (5.40 %) and buf_lvt (5.27 %) at
-  ff_n40C, on falling edges, and buf_g5v0d10v5 at ff_125C, fs_025C and ss_n40C. Where such misses were studied,
-  the buffer's supply current depended on V(PAD)'s slope as well as its level, which a term read in V(PAD) does not
-  carry (doc/method.md, Trains at other periods and from the high state); these six were not studied one by one.
+- The burst on the open line (0.5 D, 64 edges) misses at nine pairs that pass every train of eight edges. I(VDDQ)
+  misses at buf_svt at ff_125C by 18.39 %, buf_lvt at sf_025C, fs_025C, tt_025C and ff_125C by 15.83, 13.45, 12.70
+  and 5.95 %, and buf_hvt at ff_125C by 13.33 %, and V(PAD) by 5.79 to 6.52 % of VDDQ at three of them. The
+  crossing at the receiver misses at buf_svt at ss_100C and ss_125C by 32.82 and 22.70 % and at buf_g5v0d10v5 at
+  tt_025C by 6.66 %. The error grows along the burst: at buf_svt at ff_125C the eight edges of the 0.5 D train miss
+  by 2.77 % at most (doc/method.md, The burst on the open line).
+- I(VDDQ) on the open line misses on trains of eight edges at five pairs, by 5.23 to 5.76 %: buf_svt (5.40 %) and
+  buf_lvt (5.27 %) at ff_n40C, on falling edges, and buf_g5v0d10v5 at ff_125C, fs_025C and ss_n40C. Where such
+  misses were studied, the buffer's supply current depended on V(PAD)'s slope as well as its level, which a term
+  read in V(PAD) does not carry (doc/method.md, Trains at other periods and from the high state); these five were
+  not studied one by one.
 - V(PAD)'s crossing misses at buf_hvt at ss_n40C, by 8.38 % into vfix1v5 and 11.57 % into vfixvddq, on the 0.5 D
   train from the high state.
 - On the open line the receiver crosses its midpoint at no edge of a train at seven pairs, so those benches stop

@@ -596,6 +596,32 @@ gives. With the predrivers of The predriver above, buf_hvt's crossing into vfixv
 and the open-line bench at ss_100C gives figures at buf_svt and buf_lvt, but it still stops at buf_hvt (README,
 Results).
 
+### The burst on the open line
+
+On the open line the bench also runs the 0.5 D train from the low state for 64 edges (`load::BURST`). Over its
+first tens of edges the line's reflections build up, and later edges start from pad levels that no train of eight
+edges reaches: at buf_svt at ff_125C the first falling edges start with the pad at 0.9 V, and from the 18th edge
+on they start at about 2.0 V, above VDDQ. Its figures reach their verdict within 64 edges: every pair whose burst
+of 128 edges ran to its end, on a copy of commit b3a582f whose burst length was set through the environment, gave the same verdict on the burst as
+at 64 edges, though buf_lvt at tt_025C rose from 12.70 to 14.01 % and buf_hvt at ff_125C from 13.33 to 14.37 %,
+and the playback decks of six pairs at the ss corners passed 100,000 time points before their end.
+
+`doc/study/overclock.py` with `STUDY_EDGES=1` at the worst edge of two pairs that miss, on the bench run of commit
+9fee354 (README, Results), in the columns of the tables above (%):
+
+| buffer | corner | edge | at (ps) | window peak (mA) | error | V(PAD) lag | pad's state | inside the buffer | worst edge with PAD forced |
+|---|---|---|---|---|---|---|---|---|---|
+| buf_svt | ff_125C | 35f | 13.5 | 4.99 | -18.40 | -13.97 | -3.79 | -0.64 | 8.35 (27f) |
+| buf_hvt | ff_125C | 63f | 58.5 | 15.42 | -13.33 | -0.44 | -12.39 | -0.50 | 13.09 (63f) |
+
+At buf_svt the pad near VDDQ, where the pullup conducts in its linear region, turns a V(PAD) difference of 15 mV
+into most of the error, on a window peak of 5 mA; the played V(PAD) stays within 1.8 % of VDDQ. With PAD forced to
+the transistor's V(PAD) the falling edges from the 17th to the 37th still miss by 5.48 to 8.35 %. At buf_hvt the
+pad's state gives nearly all of it: the line's reflection pulls the pad down from above VDDQ as the falling edge
+starts, faster than any fixture's pad moves then, and at the worst point a settled buffer driven along that pad
+draws 1.9 mA more than the terms read among the fixtures' trajectories. The forced error grows with the burst, from 0.61 % on the
+first falling edges to 13.09 % on the last. The pairs that miss the burst stand in signoff/pending.
+
 ### Clamps past the rails
 
 The three timed loads keep PAD between the rails, so two more loads judge the clamps where they conduct. On the
