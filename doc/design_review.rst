@@ -556,3 +556,8 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - high
      - A 0.5 D burst of 64 edges on the open line; nine pairs that miss it left out.
      - ``bench::tests::the_open_line_alone_runs_the_burst``, ``figures::tests::the_open_line_s_burst_holds_all_its_edges``.
+   * - R54
+     - The bench played every load at a 20 ps step, which understated open-line I(VDDQ) errors by up to 2.0 points (issue 52).
+     - high
+     - Every playback deck at the transistor decks' 1 ps; six more pairs left out; the planted faults moved to buf_svt.
+     - ``bench::PLAYBACK_STEP``, the [[fault]] entries of signoff/buf_svt.toml.

@@ -247,7 +247,7 @@ fn common_values(context: &Context, load: Load, stop: f64, tmax: f64, edges: usi
 }
 
 /// The time points that a bench deck of `edges` input edges may take: deck::MAX_POINTS for each
-/// EDGES edges begun. The playback deck of buf_lvt's burst at ss_125C took 78,705, and
+/// EDGES edges begun. The playback deck of buf_lvt's burst at ss_125C took 83,733 at a 1 ps step, and
 /// bursts of 128 edges passed 100,000 at the ss corners.
 pub fn point_limit(edges: usize) -> usize {
     deck::MAX_POINTS * edges.div_ceil(EDGES).max(1)

@@ -21,7 +21,8 @@ The tests:
     cargo test --release
 
 CI runs `bash .ci/run`, which installs what is missing, runs the tests, builds each buffer's models at the corners
-of its signoff configuration, signs off every buffer (the planted faults are in buf_g5v0d10v5's configuration),
+of its signoff configuration, signs off every buffer that keeps a corner (the planted faults are in buf_svt's
+configuration),
 writes the report and prints signoff/pending.
 
 ## Buffers and corners
@@ -35,9 +36,9 @@ which take the ss and ff supplies to the ends of -40 to 125 C, the normal range 
 | buffer | devices | class | corners signed off | left out (signoff/pending) |
 |---|---|---|---|---|
 | buf_svt | nfet_01v8, pfet_01v8 | vddq_1v8 | tt_025C, sf_025C, fs_025C | ff_n40C, ff_125C, ss_n40C, ss_100C, ss_125C |
-| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | ss_n40C, ss_100C, ss_125C | tt_025C, sf_025C, fs_025C, ff_n40C, ff_125C |
-| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | tt_025C, sf_025C, fs_025C | ff_n40C, ff_125C, ss_n40C, ss_100C, ss_125C |
-| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | ff_n40C, sf_025C | tt_025C, fs_025C, ff_125C, ss_n40C, ss_100C, ss_125C |
+| buf_lvt | nfet_01v8_lvt, pfet_01v8_lvt | vddq_1v8 | none | every corner |
+| buf_hvt | nfet_01v8, pfet_01v8_hvt | vddq_1v8 | tt_025C, sf_025C | fs_025C, ff_n40C, ff_125C, ss_n40C, ss_100C, ss_125C |
+| buf_g5v0d10v5 | nfet_g5v0d10v5, pfet_g5v0d10v5 | vddq_3v3 | none | every corner |
 
 A buffer and corner whose model misses a bound is left out of the models and of its configuration,
 signoff/BUFFER.toml, and stands in signoff/pending as padtab:left_out:BUFFER/CORNER with its measured error.
@@ -205,44 +206,37 @@ inductance with on-die decoupling) the supply current of the playback and of the
 differ by more than the 5 % bound.
 
 Every figure below is from `padtab characterise` of every buffer at every corner on commit b3a582f, whose
-characterise commit 9fee354 keeps, and `padtab bench` of the six loads at their trains on commit 9fee354, run
-outside CI (ngspice-45). doc/results.md, written by `padtab report --run` from that run, gives every buffer,
-corner, load and train, the runt counts, the clamp currents and the gate timing. Seven pairs are missing there,
-because their open-line bench stops with an error: buf_g5v0d10v5 at ss_100C and ss_125C, buf_hvt at ff_n40C,
-ss_n40C, ss_100C and ss_125C, and buf_svt at ss_n40C. The worst figure of each buffer over its corners and trains
-(%), with the corner and the train or the overdrive's state:
+characterise commit 2745444 keeps, and `padtab bench` of the six loads at their trains on commit 2745444, with
+every playback deck at a 1 ps maximum step, run outside CI (ngspice-45). doc/results.md, written by `padtab report
+--run` from that run, gives every buffer, corner, load and train, the runt counts, the clamp currents and the gate
+timing. Seven pairs are missing there, because their open-line bench stops with an error: buf_g5v0d10v5 at ss_100C
+and ss_125C, buf_hvt at ff_n40C, ss_n40C, ss_100C and ss_125C, and buf_svt at ss_n40C. The worst figure of each
+buffer over its corners and trains (%), with the corner and the train or the overdrive's state:
 
 | buffer | timing (vpad, vrx, wave) | ivddq, vfix0 | ivddq, vfix1v5 | ivddq, pkg | ivddq, unterm | ivddq, vfixvddq | ivddq, overdrive |
 |---|---|---|---|---|---|---|---|
-| buf_svt | 32.82 (ss_100C, unterm, 0.5 D, 64 edges) | 0.88 (ss_125C, 0.5 D from high) | 2.75 (ss_125C, 0.5 D from high) | 0.76 (ss_125C, 0.5 D from high) | 18.39 (ff_125C, 0.5 D, 64 edges) | 3.36 (ff_n40C, 0.5 D from high) | 2.39 (ss_n40C, low) |
-| buf_lvt | 5.83 (sf_025C, unterm, 0.5 D, 64 edges) | 1.20 (ss_125C, 0.5 D from high) | 2.81 (ss_n40C, 0.5 D) | 1.20 (ss_125C, 0.5 D from high) | 15.83 (sf_025C, 0.5 D, 64 edges) | 3.51 (ss_n40C, 0.5 D) | 1.58 (ff_125C, low) |
-| buf_hvt | 11.57 (ss_n40C, vfixvddq, 0.5 D from high) | 1.55 (ss_125C, 0.5 D from high) | 3.79 (ss_125C, 0.65 D from high) | 1.19 (ss_125C, 0.5 D from high) | 13.33 (ff_125C, 0.5 D, 64 edges) | 4.65 (ss_125C, 0.65 D from high) | 2.62 (ff_n40C, low) |
-| buf_g5v0d10v5 | 32.22 (ff_125C, unterm, 0.5 D, 64 edges) | 3.53 (ss_125C, 0.5 D) | 3.90 (ss_125C, 0.5 D) | 3.67 (ss_125C, 0.5 D from high) | 5.76 (ss_n40C, 0.65 D from high) | 4.66 (ss_125C, 0.5 D) | 3.97 (sf_025C, low) |
+| buf_svt | 32.84 (ss_100C, unterm, 0.5 D, 64 edges) | 0.88 (ss_125C, 0.5 D from high) | 2.75 (ss_125C, 0.5 D from high) | 0.76 (ss_125C, 0.5 D from high) | 19.13 (ff_125C, 0.5 D, 64 edges) | 3.37 (ff_n40C, 0.5 D from high) | 2.76 (ff_n40C, low) |
+| buf_lvt | 5.97 (tt_025C, unterm, 0.5 D, 64 edges) | 1.20 (ss_125C, 0.5 D from high) | 2.81 (ss_n40C, 0.5 D) | 1.20 (ss_125C, 0.5 D from high) | 15.67 (sf_025C, 0.5 D, 64 edges) | 3.51 (ss_n40C, 0.5 D) | 1.56 (ff_125C, low) |
+| buf_hvt | 11.57 (ss_n40C, vfixvddq, 0.5 D from high) | 1.55 (ss_125C, 0.5 D from high) | 3.79 (ss_125C, 0.65 D from high) | 1.19 (ss_125C, 0.5 D from high) | 13.31 (ff_125C, 0.5 D, 64 edges) | 4.65 (ss_125C, 0.65 D from high) | 3.37 (ff_n40C, low) |
+| buf_g5v0d10v5 | 32.33 (ff_125C, unterm, 0.5 D, 64 edges) | 3.53 (ss_125C, 0.5 D) | 3.90 (ss_125C, 0.5 D) | 3.67 (ss_125C, 0.5 D from high) | 6.55 (ss_n40C, 0.65 D from high) | 4.66 (ss_125C, 0.5 D) | 4.53 (ss_n40C, low) |
 
-The bound of every figure is 5 %. Every pair writes a model. Eleven pairs pass every row and are signed off, and
-the worst figure of each (%):
-
-| buffer | signed off, worst figure |
-|---|---|
-| buf_svt | tt_025C 4.47, sf_025C 4.71, fs_025C 4.48 (the burst's ivddq_unterm) |
-| buf_lvt | ss_100C 4.41, ss_125C 4.40, ss_n40C 4.30 |
-| buf_hvt | tt_025C 4.63, sf_025C 4.91, fs_025C 4.96 |
-| buf_g5v0d10v5 | ff_n40C 4.73, sf_025C 4.93 |
-
-Each of these but buf_svt at fs_025C has its worst figure in ivddq_unterm on a train of eight edges. The other 21
+The bound of every figure is 5 %. Every pair writes a model. Five pairs pass every row and are signed off, each
+with its worst figure in ivddq_unterm (%): buf_svt at tt_025C 4.56, sf_025C 4.68 and fs_025C 4.54 (on the burst),
+and buf_hvt at tt_025C 4.58 and sf_025C 4.85, the others on the 0.8 D train from the high state. The other 27
 pairs are left out, with each miss in signoff/pending:
 
-- The burst on the open line (0.5 D, 64 edges) misses at nine pairs that pass every train of eight edges. I(VDDQ)
-  misses at buf_svt at ff_125C by 18.39 %, buf_lvt at sf_025C, fs_025C, tt_025C and ff_125C by 15.83, 13.45, 12.70
-  and 5.95 %, and buf_hvt at ff_125C by 13.33 %, and V(PAD) by 5.79 to 6.52 % of VDDQ at three of them. The
-  crossing at the receiver misses at buf_svt at ss_100C and ss_125C by 32.82 and 22.70 % and at buf_g5v0d10v5 at
-  tt_025C by 6.66 %. The error grows along the burst: at buf_svt at ff_125C the eight edges of the 0.5 D train miss
-  by 2.77 % at most (doc/method.md, The burst on the open line).
-- I(VDDQ) on the open line misses on trains of eight edges at five pairs, by 5.23 to 5.76 %: buf_svt (5.40 %) and
-  buf_lvt (5.27 %) at ff_n40C, on falling edges, and buf_g5v0d10v5 at ff_125C, fs_025C and ss_n40C. Where such
-  misses were studied, the buffer's supply current depended on V(PAD)'s slope as well as its level, which a term
-  read in V(PAD) does not carry (doc/method.md, Trains at other periods and from the high state); these five were
-  not studied one by one.
+- The burst on the open line (0.5 D, 64 edges) misses at nine pairs. I(VDDQ) misses at buf_svt at ff_125C by
+  19.13 %, buf_lvt at sf_025C, fs_025C, tt_025C, ff_125C and ff_n40C by 15.67, 13.36, 13.22, 6.06 and 5.88 %, and
+  buf_hvt at ff_125C by 13.31 %, and V(PAD) by 5.85 to 6.56 % of VDDQ at three of them. The crossing at the
+  receiver misses at buf_svt at ss_100C and ss_125C by 32.84 and 22.82 %, and at buf_g5v0d10v5 at ff_125C and
+  tt_025C by 32.33 and 6.73 %. The error grows along the burst: at buf_svt at ff_125C the eight edges of the 0.5 D
+  train miss by 2.77 % at most (doc/method.md, The burst on the open line).
+- I(VDDQ) on the open line misses on trains of eight edges at fourteen pairs, by 5.0004 to 6.55 %, most on the
+  0.8 and 0.65 D trains from the high state: buf_g5v0d10v5 at every corner where its bench gives figures, buf_lvt
+  at tt_025C, sf_025C, ff_n40C, ss_n40C, ss_100C and ss_125C, buf_hvt at fs_025C and buf_svt at ff_n40C. Nine of
+  these held 5 % with the playback at the 20 ps step that the bench used before. Where such misses were studied, the buffer's supply current
+  depended on V(PAD)'s slope as well as its level, which a term read in V(PAD) does not carry (doc/method.md,
+  Trains at other periods and from the high state); these were not studied one by one.
 - V(PAD)'s crossing misses at buf_hvt at ss_n40C, by 8.38 % into vfix1v5 and 11.57 % into vfixvddq, on the 0.5 D
   train from the high state.
 - On the open line the receiver crosses its midpoint at no edge of a train at seven pairs, so those benches stop
@@ -255,10 +249,10 @@ The plain superposition of the [Composite Current] tables, for comparison only, 
 tables stay within the interpolation bounds at every modelled pair, and every written model passed the fixture
 check of characterise.
 
-The planted faults are [[fault]] entries of signoff/buf_g5v0d10v5.toml with their patches in tests/faults/, where
-they moved when buf_svt at tt_025C was left out (R15). signoff plants each in a copy of the project at the
-configuration's corner: the three writer faults must be refused by characterise and the other four must fail a row
-of the 0.5 D train of vfix0.
+The planted faults are [[fault]] entries of signoff/buf_svt.toml with their patches in tests/faults/, where they
+moved when buf_g5v0d10v5 kept no corner (R15). signoff plants each in a copy of the project at the configuration's
+corners: the three writer faults must be refused by characterise and the other four must fail a row of the 0.5 D
+train of vfix0.
 
 ## Cost
 

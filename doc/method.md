@@ -681,7 +681,7 @@ clone of f549d13.
 | tolerance of a played table | half of its table budget: a trajectory 0.025 % of the swing of the edge in force, a term 0.1 % of that edge's table peak at its fixture, ku and kd 0.05 mA at the largest I-V current |
 | ku in I(VDDQ) | its error times the pullup's current at each fixture's pad held to a quarter of the composite-current budget at that fixture's peak |
 | held at every edge | the input edges' times are always vertices |
-| maximum step | 20 ps: no step spans a bend of a source, since every vertex is a breakpoint |
+| maximum step | 20 ps in the fixture check, where no step spans a bend of a source, since every vertex is a breakpoint; 1 ps in the bench, the step of its transistor decks |
 | weight hold | written only for a pair of fixtures whose trajectories come within 2 mV of each other |
 | bench decks | one playback deck a train, since the trains' vertices differ |
 | plain superposition | on a fourth pin of the same instance, as the plain sum less the refined one, which the refined weights interpolate |
@@ -708,8 +708,14 @@ figures are indicative only.
 | 20 ps | 0.611, 0.983 | 0.542, 1.248 / 2.087, 3.651 | 0.691, 1.194 | 3.5 |
 | 100 ps | 0.611, 0.983 | 0.542, 1.248 / 2.087, 3.651 | 0.691, 1.194 | 3.3 |
 
-From 5 ps up the breakpoints alone set the steps. 20 ps was kept, below the 100 ps at which the figures were last
-equal. In the signoff run of the clean-clone .ci/run of commit e728c0b the two playback decks of a bench took 0.9 to
+From 5 ps up the breakpoints alone set the steps. That study ran vfix0, vfix1v5 and pkg only, whose figures did not
+move from 1 to 100 ps, and 20 ps was kept for the fixture check, which plays into the fixtures' own 50 ohm. On the
+open line a step finer than 20 ps raised the I(VDDQ) error: at buf_lvt at sf_025C the 0.5 D train from the high
+state gave 4.32 % at 20 ps and 5.83 % at 1 ps, past the bound (the benches of every pair on commits 9fee354 and
+2745444), because the pad rings with the line's reflections after the last input edge, where no vertex of the
+playback's sources bounds the step. The bench therefore plays every load at 1 ps, its transistor decks' step; at
+buf_hvt at sf_025C the worst figure of the open line's nine trains of eight edges moved from 4.85 to 4.88 % with the playback at
+0.5 ps. In the signoff run of the clean-clone .ci/run of commit e728c0b the two playback decks of a bench took 0.9 to
 1.2 s against 2.4 to 2.8 s for its transistor deck, whose kit now loads in a fraction of a second (see Limits), so
 the ratio of 0.34 to 0.42 misses its budget of 0.2 and stands in signoff/pending. The playback steps about five
 times in each interval of its vertex times, because ngspice cuts its step to a tenth of the next interval at every
