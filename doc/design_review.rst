@@ -560,4 +560,4 @@ Tests are named as ``module::test`` under src/, or as the file under tests/.
      - The bench played every load at a 20 ps step, which understated open-line I(VDDQ) errors by up to 2.0 points (issue 52).
      - high
      - Every playback deck at the transistor decks' 1 ps; six more pairs left out; the planted faults moved to buf_svt.
-     - ``bench::PLAYBACK_STEP``, the [[fault]] entries of signoff/buf_svt.toml.
+     - ``load::PLAYBACK_STEP``, the [[fault]] entries of signoff/buf_svt.toml.

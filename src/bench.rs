@@ -222,13 +222,6 @@ fn bench(model: &Model, context: &Context, load: Load, workers: usize) -> Result
     }
 }
 
-/// Maximum step of the bench's playback decks, the same as that of its transistor decks. On the
-/// open line the pad rings with the line's reflections long after the last input edge, where no
-/// vertex of the playback's sources bounds the step: at buf_lvt at sf_025C the I(VDDQ) error of
-/// the 0.5 D train from the high state is 4.32 % with the playback at 20 ps and 5.83 % at 1 ps,
-/// and at buf_hvt at sf_025C the open line's worst is 4.85 % at 1 ps and 4.88 % at 0.5 ps.
-pub const PLAYBACK_STEP: f64 = extract::MAX_STEP;
-
 /// deck values that every bench deck takes, for a run of `edges` input edges
 fn common_values(context: &Context, load: Load, stop: f64, tmax: f64, edges: usize) -> BTreeMap<String, String> {
     let points = point_limit(edges);
@@ -306,7 +299,7 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
     let playbacks = train_playbacks(model, &rising, &falling, &trains)?;
     let template = deck::load_template(Path::new("."), "playback.sp")?;
     for (train, subcircuit) in trains.iter().zip(&playbacks.texts) {
-        let mut play_values = common_values(context, load, train.stop, PLAYBACK_STEP, train.edges.len());
+        let mut play_values = common_values(context, load, train.stop, crate::load::PLAYBACK_STEP, train.edges.len());
         play_values.insert("train".into(), train.label.to_string());
         play_values.insert("subcircuit".into(), subcircuit.clone());
         play_values.insert("load_lines".into(), load.lines("pad", "play", vddq));
@@ -501,7 +494,7 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
     let high = playback::build_solved(model, rising.clone(), falling.clone(), &[(after, Direction::Falling)], false, "high_state")?;
     let low = playback::build_solved(model, rising.clone(), falling.clone(), &[(after, Direction::Rising)], false, "low_state")?;
     let subcircuits = [playback::three_stated(model, "off_state")?, high.text, low.text].join("\n");
-    let mut play_values = common_values(context, load, stop, PLAYBACK_STEP, 1);
+    let mut play_values = common_values(context, load, stop, crate::load::PLAYBACK_STEP, 1);
     play_values.insert("subcircuits".into(), subcircuits);
     with_loads(&mut play_values);
     let playback_deck = deck::fill(
@@ -844,6 +837,11 @@ mod tests {
                 assert!((burst.stop - (last + 2.0 * duration + 1e-9)).abs() < 1e-18);
             }
         }
+    }
+
+    #[test]
+    fn the_playback_steps_as_the_transistor_decks_do() {
+        assert_eq!(crate::load::PLAYBACK_STEP, MAX_STEP);
     }
 
     #[test]

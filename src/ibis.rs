@@ -133,8 +133,11 @@ pub fn period_note(duration: f64) -> Vec<String> {
         format!("meant for periods down to {shortest} D, {:.1} ps, the fastest train of the", shortest * duration * 1e12),
         "correlation bench, at which the output gates settle before the next input".to_string(),
         "edge; faster trains are outside its range. Its VDDQ current is shown within".to_string(),
-        "5 % on the bench's loads only: a heavier reflecting load, such as the bench's".to_string(),
-        "package and line left open into 10 pF, fails that bound.".to_string(),
+        format!("5 % on the bench's loads only, on trains of {} edges and, on the open line,", crate::load::EDGES),
+        format!("on a 0.5 D train of {} edges, with the playback at a maximum step of", crate::load::BURST_EDGES),
+        format!("{:.0} ps: a heavier reflecting load, such as the bench's package and line", crate::load::PLAYBACK_STEP * 1e12),
+        "left open into 10 pF, fails that bound. Longer trains and finer steps were".to_string(),
+        "run only at some corners and buffers (the project's README, Results).".to_string(),
     ]
 }
 
@@ -1589,7 +1592,8 @@ pub(crate) mod tests {
         let notes = text.split("[Notes]").nth(1).unwrap().split("[Disclaimer]").next().unwrap();
         assert!(notes.contains("The model is\nmeant for periods down to 0.5 D"), "{notes}");
         assert!(notes.contains("a 50 ps ramp with corners rounded over 5 ps"), "{notes}");
-        assert!(notes.contains("shown within\n5 % on the bench's loads only"), "{notes}");
+        assert!(notes.contains("shown within\n5 % on the bench's loads only, on trains of 8 edges"), "{notes}");
+        assert!(notes.contains("on a 0.5 D train of 64 edges, with the playback at a maximum step of\n1 ps"), "{notes}");
         assert!(notes.contains("left open into 10 pF, fails that bound."), "{notes}");
         assert!(text.lines().all(|line| line.len() <= 80));
     }

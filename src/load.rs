@@ -66,6 +66,14 @@ pub fn edge_rises(label: &str, index: usize) -> Option<bool> {
 pub const SHORTEST_PERIOD: f64 = 0.5;
 pub const EDGES: usize = 8;
 
+/// Maximum step of the bench's playback decks, the same as that of its transistor decks,
+/// extract::MAX_STEP. On the open line the pad rings with the line's reflections long after the
+/// last input edge, where no vertex of the playback's sources bounds the step: at buf_lvt at
+/// sf_025C the I(VDDQ) error of the 0.5 D train from the high state is 4.32 % with the playback at
+/// 20 ps and 5.83 % at 1 ps, and at buf_hvt at sf_025C the open line's worst is 4.85 % at 1 ps and
+/// 4.88 % at 0.5 ps.
+pub const PLAYBACK_STEP: f64 = 1e-12;
+
 /// bound of every bounded bench figure (%)
 pub const BOUND_PCT: f64 = 5.0;
 

@@ -35,7 +35,7 @@ const HOLD_CAPACITANCE: f64 = 1e-12;
 /// Maximum step of the fixture check's playback decks. Every vertex of every source is a
 /// breakpoint, so no step spans a bend of a source, and this only bounds the steps in an edge's
 /// settled tail. Into a fixture's 50 ohm the figures did not move from 1 to 100 ps (doc/method.md,
-/// The playback's cost); on the open line they did, and the bench plays at bench::PLAYBACK_STEP.
+/// The playback's cost); on the open line they did, and the bench plays at load::PLAYBACK_STEP.
 pub const MAX_STEP: f64 = 20e-12;
 
 /// Share of each table budget that the shared vertex times may spend, so that a written

@@ -175,8 +175,14 @@ as `gate_GATE_LOAD_DIRECTION_ps` and `pad_midpoint_LOAD_DIRECTION_ps`, beside `g
 | vfixvddq | 50 ohm to VDDQ, the termination of a pseudo-open-drain interface | the fixture at VDDQ |
 | overdrive | the pkg package and line, its far end driven through 50 ohm to 3 VDDQ and -2 VDDQ, with the buffer three-stated, driving high and driving low; V(PAD) by its waveform and I(VDDQ) | no |
 
-I(VDDQ) is shown within 5 % on these loads only. A heavier reflecting load, such as the pkg package and line left
-open into 10 pF instead of 2 pF, fails it.
+I(VDDQ) is shown within 5 % on these loads only, on trains of eight edges and, on the open line, on a 0.5 D burst
+of 64 edges, with every playback deck at a maximum step of 1 ps. A heavier reflecting load, such as the pkg package
+and line left open into 10 pF instead of 2 pF, fails it. A longer burst and a finer step fail it at models that the
+project leaves out: the burst of 64 edges took nine pairs past the bound that trains of eight edges kept within it,
+and the step of 1 ps, against the 20 ps at which the bench played before, six more (see Results). At the five
+signed-off pairs a burst of 128 edges with the playback at 1 ps, and the open line's ten trains with the playback at
+0.5 ps, held the bound, worst 4.54 % and 4.88 % (a copy of commit 254d891 whose burst length and step were set
+through the environment, outside CI); no longer burst or finer step was run.
 
 Every load but the overdrive runs nine trains of eight edges: from the low state at periods of 1.0, 0.8, 0.72,
 0.65, 0.57 and 0.5 D, and from the high state, with a falling edge first, at 0.8, 0.65 and 0.5 D. The open line
@@ -186,7 +192,8 @@ I(VDDQ) figure as a row of its own. Each load's
 figures are the worst over its trains, and the bench also prints each train's; the planted faults are judged on the
 0.5 D rows of vfix0, from the low state. Each train has a transistor deck and a playback deck of its own, beside one
 deck of the load's settled levels. The fit sees no period: its fixture edges are single edges. The .ibs [Notes] give the model's D in ps and its range of periods,
-down to 0.5 D, and say that its VDDQ current is shown on the bench's loads only. signoff/loads.toml holds every load's rows, and the gate timing of characterise covers the four
+down to 0.5 D, and say that its VDDQ current is shown on the bench's loads only, on which trains and at which
+playback step. signoff/loads.toml holds every load's rows, and the gate timing of characterise covers the four
 timed loads, vfix0 and vfixvddq by the fixtures' own instances.
 
 An edge's crossing of the load's midpoint is looked for until the next input edge of the same direction. An edge on
