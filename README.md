@@ -263,13 +263,13 @@ train of vfix0.
 
 ## Cost
 
-A clean clone of commit 5ae0df2 ran .ci/run in 2308 s on two cores (taskset 0,1) with an empty HOME, past the
-budget of 1800 s, which stands in signoff/pending. The tests took 504 s with the build, among them
-tests/temperature_ends.rs, which characterises every buffer at ss_n40C, ss_125C and ff_125C from a cold cache. The
-characterise of the 20 configured pairs took 175 s and their signoff 1627 s: 390 s the seven planted faults and
-1230 s the benches of the 20 corners, about 62 s a corner, and the report 2 s. build/cache held 100 MB at the end.
-A clean clone of commit c344c1c, whose code and configurations are the same, ran .ci/run in 1006 s on all eight
-cores.
+A clean clone of commit 0deaf74 ran .ci/run in 1158 s on two cores (taskset 0,1) with an empty HOME, within the
+budget of 1800 s. The tests took 384 s with the build, among them tests/temperature_ends.rs, which characterises
+every buffer at ss_n40C, ss_125C and ff_125C from a cold cache. The characterise of the five configured pairs took
+40 s and their signoff 733 s: 368 s the seven planted faults, 150 s the benches of buf_hvt's two corners and 213 s
+those of buf_svt's three, about 73 s a corner with the open line's burst and every playback at 1 ps. build/cache held
+76 MB at the end. A clean clone of the same commit ran .ci/run in 570 s on all eight cores. Commit 5ae0df2, which
+signed off 20 pairs on trains of eight edges with the playback at 20 ps, ran in 2308 s on two cores.
 
 The cold characterise CPU of every pair, with an empty cache (s):
 
