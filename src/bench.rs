@@ -401,7 +401,15 @@ fn train_bench(model: &Model, context: &Context, load: Load, workers: usize) -> 
     ];
     levels.extend(runts);
 
-    let terms = budget_terms(model, context, &rising, &falling, &playbacks.resampled, playbacks.difference)?;
+    // the printed terms are those of the trains that every load runs, so that they are the
+    // model's alone and agree between loads; the open line's burst is checked, not printed
+    let shared: Vec<playback::Resampled> = trains
+        .iter()
+        .zip(&playbacks.resampled)
+        .filter(|(train, _)| TRAINS.iter().any(|kind| kind.label == train.label))
+        .map(|(_, resampled)| *resampled)
+        .collect();
+    let terms = budget_terms(model, context, &rising, &falling, &playbacks.resampled, &shared, playbacks.difference)?;
     let cpu = cpu_figures(cpu_reference, cpu_play);
     Ok(Figures { figures: lines, levels, terms, cpu, edges, notes })
 }
@@ -569,7 +577,7 @@ fn overdrive_bench(model: &Model, context: &Context, workers: usize) -> Result<F
     // the budget terms are those of the trains' playbacks, as on every other load, and the
     // states' own playbacks must keep the table budgets too
     let playbacks = train_playbacks(model, &rising, &falling, &Train::all(duration(model)?))?;
-    let terms = budget_terms(model, context, &rising, &falling, &playbacks.resampled, playbacks.difference)?;
+    let terms = budget_terms(model, context, &rising, &falling, &playbacks.resampled, &playbacks.resampled, playbacks.difference)?;
     let misses = resample_misses(&written_budget_terms(&context.ibs)?, &[high.resampled, low.resampled]);
     if !misses.is_empty() {
         fail!("the driving states' playback of {} leaves a table budget: {}", context.buffer, misses.join("; "));
@@ -609,6 +617,7 @@ fn budget_terms(
     rising: &solve::Solved,
     falling: &solve::Solved,
     resampled: &[playback::Resampled],
+    shared: &[playback::Resampled],
     fixture_difference: f64,
 ) -> Result<Vec<(String, f64)>> {
     let mut terms = vec![("composite_fixture_difference_pct".to_string(), fixture_difference * 100.0)];
@@ -628,12 +637,9 @@ fn budget_terms(
     terms.extend(written);
     terms.push(("c_comp_pullup_ff".into(), model.c_comp_pullup * 1e15));
     terms.push(("c_comp_pulldown_ff".into(), model.c_comp_pulldown * 1e15));
-    // every playback is checked against the budgets above, but the printed terms are those of
-    // the trains that every load runs, so that they are the model's alone and agree between
-    // loads; the open line's burst resamples its own longer edge list
-    let resampled = &resampled[..resampled.len().min(TRAINS.len())];
-    let worst = |pick: fn(&playback::Resampled) -> f64| resampled.iter().map(pick).fold(0.0, f64::max);
-    let vertices = resampled.iter().map(|r| r.vertices).max().unwrap_or(0) as f64;
+    // every playback is checked against the budgets above, and the shared trains' are printed
+    let worst = |pick: fn(&playback::Resampled) -> f64| shared.iter().map(pick).fold(0.0, f64::max);
+    let vertices = shared.iter().map(|r| r.vertices).max().unwrap_or(0) as f64;
     let played = [worst(|r| r.iv_ma), worst(|r| r.vt_pct), worst(|r| r.it_pct), vertices];
     terms.extend(figures::PLAYBACK_TERMS.iter().map(|name| name.to_string()).zip(played));
     Ok(terms)
