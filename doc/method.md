@@ -105,8 +105,10 @@ operating point converges (at a PAD of 4.2 V at fs_025C), so the sweep deck took
 
 The thick-oxide predriver is large for its gates to settle within 0.25 D (fan-out 1.6 at the NAND2 and 0.8 at the
 NOR2, with OEB at the rail end of the NOR2 stack, since next to GN its switching kicked the small enable inverter
-and left GN a tail of about 400 ps). It moves the pad through its capacitance as the input ramp starts, so ku and
-kd are rescaled by up to 4.4 % at the start of an edge (signoff/pending).
+and left GN a tail of about 400 ps). It moves the pad through its capacitance as the input ramp starts. With the
+input ramp's corners sharp, that rescaled ku and kd by up to 4.4 % at the start of an edge; with them rounded, the
+solved ku and kd start every edge within 0.84 % of their DC values (see Edges that start before the last one has
+ended).
 
 ### ku and kd from the pair that brackets the pad
 
